@@ -1,0 +1,18 @@
+* Bench photodiode, bondwire and receive pad (a bench model, not IP)
+
+* The light node carries the photocurrent as a voltage, 1 V for 1 mA. The fast
+* response and the diffusion tail are first-order RC filters driven from it, and
+* a transconductance adds them 75:25 into the diode node. Only the pad capacitor
+* is on the receive die, so only it takes cscale.
+.subckt photodiode light pad
+Rfast light fast 1k
+Cfast fast 0 34.45f
+Rtail light tail 1k
+Ctail tail 0 440f
+Gfast 0 diode fast 0 0.75m
+Gtail 0 diode tail 0 0.25m
+Cj diode 0 150f
+Lbond diode bond 1n
+Rbond bond pad 0.5
+Cpad pad 0 {150f*cscale}
+.ends photodiode

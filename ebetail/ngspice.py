@@ -1,0 +1,84 @@
+"""Running ngspice in batch and reading its binary raw files."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timestep too small|"
+                   r"no such command|unable to open|too (few|many) parameters|undefined parameter|"
+                   r"could not find a valid modelname|unknown subckt", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def run(deck_text, folder, name, stop=None):
+    """Write NAME.sp in FOLDER, run it, and return the vectors of NAME.raw.
+
+    A run that prints an error, leaves no raw file, or stops short of STOP
+    (seconds, for a transient) raises SimulationError, because ngspice can
+    abort and still exit 0."""
+    folder = Path(folder)
+    deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
+    deck.write_text(deck_text)
+    raw.unlink(missing_ok=True)
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=folder, stdout=out,
+                              stderr=subprocess.STDOUT, env=os.environ.copy())
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} on {deck}; see {log}")
+    if found := ERROR.search(text):
+        raise SimulationError(f"ngspice printed '{found[0].strip()}' on {deck}; see {log}")
+    if not raw.is_file():
+        raise SimulationError(f"ngspice wrote no raw file for {deck}; see {log}")
+    plots = read_raw(raw)
+    if stop is not None:
+        time = plots[-1]["time"]
+        if time[-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{deck} stopped at {time[-1]:.4g} s of {stop:.4g} s; see {log}")
+    return plots, text
+
+
+def read_raw(path):
+    """Every plot of a binary raw file, as a list of {vector name: numpy array}."""
+    data = Path(path).read_bytes()
+    plots, at = [], 0
+    while at < len(data):
+        header = {}
+        names = []
+        while True:
+            end = data.index(b"\n", at)
+            line = data[at:end].decode("latin-1")
+            at = end + 1
+            if line.startswith("Variables:"):
+                count = int(header["No. Variables"])
+                for _ in range(count):
+                    end = data.index(b"\n", at)
+                    names.append(data[at:end].decode("latin-1").split()[1].lower())
+                    at = end + 1
+                continue
+            if line.startswith("Binary:"):
+                break
+            if ":" in line:
+                key, value = line.split(":", 1)
+                header[key.strip()] = value.strip()
+        points = int(header["No. Points"])
+        complex_values = "complex" in header.get("Flags", "")
+        width = 16 if complex_values else 8
+        size = points * len(names) * width
+        values = np.frombuffer(data[at:at + size], dtype="<f8")
+        at += size
+        if complex_values:
+            values = values.reshape(points, len(names), 2)
+            table = values[:, :, 0] + 1j * values[:, :, 1]
+        else:
+            table = values.reshape(points, len(names))
+        plots.append({name: table[:, index].copy() for index, name in enumerate(names)})
+    if not plots:
+        raise SimulationError(f"{path} holds no plot")
+    return plots
