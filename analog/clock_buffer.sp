@@ -5,17 +5,17 @@
 * is the cke chain at half size with half the load, so both have the same delay
 * and the edge spacing stays at half a period over the corners.
 
-* cke, 4 then 16 fins: 12 fF of two slicer clock pins at fanout 4
-Ncke1p cke_b clk8p vdd vdd pmos_lvt l=20n nfin=4
-Ncke1n cke_b clk8p vss vss nmos_lvt l=20n nfin=4
-Ncke2p cke cke_b vdd vdd pmos_lvt l=20n nfin=16
-Ncke2n cke cke_b vss vss nmos_lvt l=20n nfin=16
+* cke, 6 then 24 fins: 12 fF of two slicer clock pins with sharp edges at slow
+Ncke1p cke_b clk8p vdd vdd pmos_lvt l=20n nfin=6
+Ncke1n cke_b clk8p vss vss nmos_lvt l=20n nfin=6
+Ncke2p cke cke_b vdd vdd pmos_lvt l=20n nfin=24
+Ncke2n cke cke_b vss vss nmos_lvt l=20n nfin=24
 
-* cko, 2 then 8 fins: half of cke for one slicer
-Ncko1p cko_b clk8n vdd vdd pmos_lvt l=20n nfin=2
-Ncko1n cko_b clk8n vss vss nmos_lvt l=20n nfin=2
-Ncko2p cko cko_b vdd vdd pmos_lvt l=20n nfin=8
-Ncko2n cko cko_b vss vss nmos_lvt l=20n nfin=8
+* cko, 3 then 12 fins: half of cke for one slicer
+Ncko1p cko_b clk8n vdd vdd pmos_lvt l=20n nfin=3
+Ncko1n cko_b clk8n vss vss nmos_lvt l=20n nfin=3
+Ncko2p cko cko_b vdd vdd pmos_lvt l=20n nfin=12
+Ncko2n cko cko_b vss vss nmos_lvt l=20n nfin=12
 
 * ckd and ckdb, 3 then 12 fins: about 7 fF each of divider and demux latches
 Nckd1p ckd_b clk8p vdd vdd pmos_lvt l=20n nfin=3

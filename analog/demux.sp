@@ -1,10 +1,12 @@
 * 1:4 CMOS latch demultiplexer for one slicer
 .subckt demux in ck ckb ph0 ph1 ph2 ph3 q0 q1 q2 q3 vdd vss
 
-* The slicer bit is shifted through three flops on ck and loaded with the
-* incoming bit into the load flops while ph0 is high, so the last load in
-* each window holds four bits in order. The output flops take that word on
-* ph3 rising, a fixed 250 ps after clk2 rises, for all three demultiplexers.
+* The slicer bit is shifted through three flops on ck. A flop on ck samples
+* ph3 and enables the four load flops for two ck cycles in every 2 GHz cycle.
+* The second load holds the incoming bit and the three shifted ones in order,
+* and the output flops take that word on the next ph3 rising edge. The enable
+* is retimed in each demux because the odd demux runs on the other clock
+* edge, and ph3 changes about 30 ps after ckdb rises, between the two.
 * Data runs inverted from the input inverter to the output inverters.
 
 * input inverter, 1 fin keeps the slicer load under 0.3 fF
@@ -63,11 +65,31 @@ Nsh2_skn sh2_sf sh2_q vss vss nmos_lvt l=20n nfin=1
 Nsh2_sfn sh2_sf ckb sh2_s vss nmos_lvt l=20n nfin=1
 Nsh2_sfp sh2_sf ck sh2_s vdd pmos_lvt l=20n nfin=1
 
-* load flop 0 with its ph0 mux, 1 fin
-Nld0_xsn sh2_q ph0 ld0_d vss nmos_lvt l=20n nfin=1
-Nld0_xsp sh2_q ph2 ld0_d vdd pmos_lvt l=20n nfin=1
-Nld0_xhn ld0_q ph2 ld0_d vss nmos_lvt l=20n nfin=1
-Nld0_xhp ld0_q ph0 ld0_d vdd pmos_lvt l=20n nfin=1
+* load enable, ph3 retimed on ck, 1 fin
+Nen_mtn ph3 ckb en_m vss nmos_lvt l=20n nfin=1
+Nen_mtp ph3 ck en_m vdd pmos_lvt l=20n nfin=1
+Nen_mip en_mb en_m vdd vdd pmos_lvt l=20n nfin=1
+Nen_min en_mb en_m vss vss nmos_lvt l=20n nfin=1
+Nen_mkp en_mf en_mb vdd vdd pmos_lvt l=20n nfin=1
+Nen_mkn en_mf en_mb vss vss nmos_lvt l=20n nfin=1
+Nen_mfn en_mf ck en_m vss nmos_lvt l=20n nfin=1
+Nen_mfp en_mf ckb en_m vdd pmos_lvt l=20n nfin=1
+Nen_stn en_mb ck en_s vss nmos_lvt l=20n nfin=1
+Nen_stp en_mb ckb en_s vdd pmos_lvt l=20n nfin=1
+Nen_sip en_q en_s vdd vdd pmos_lvt l=20n nfin=1
+Nen_sin en_q en_s vss vss nmos_lvt l=20n nfin=1
+Nen_skp en_sf en_q vdd vdd pmos_lvt l=20n nfin=1
+Nen_skn en_sf en_q vss vss nmos_lvt l=20n nfin=1
+Nen_sfn en_sf ckb en_s vss nmos_lvt l=20n nfin=1
+Nen_sfp en_sf ck en_s vdd pmos_lvt l=20n nfin=1
+Nenbp en_b en_q vdd vdd pmos_lvt l=20n nfin=1
+Nenbn en_b en_q vss vss nmos_lvt l=20n nfin=1
+
+* load flop 0 with its enable mux, 1 fin
+Nld0_xsn sh2_q en_q ld0_d vss nmos_lvt l=20n nfin=1
+Nld0_xsp sh2_q en_b ld0_d vdd pmos_lvt l=20n nfin=1
+Nld0_xhn ld0_q en_b ld0_d vss nmos_lvt l=20n nfin=1
+Nld0_xhp ld0_q en_q ld0_d vdd pmos_lvt l=20n nfin=1
 Nld0_mtn ld0_d ckb ld0_m vss nmos_lvt l=20n nfin=1
 Nld0_mtp ld0_d ck ld0_m vdd pmos_lvt l=20n nfin=1
 Nld0_mip ld0_mb ld0_m vdd vdd pmos_lvt l=20n nfin=1
@@ -85,11 +107,11 @@ Nld0_skn ld0_sf ld0_q vss vss nmos_lvt l=20n nfin=1
 Nld0_sfn ld0_sf ckb ld0_s vss nmos_lvt l=20n nfin=1
 Nld0_sfp ld0_sf ck ld0_s vdd pmos_lvt l=20n nfin=1
 
-* load flop 1 with its ph0 mux, 1 fin
-Nld1_xsn sh1_q ph0 ld1_d vss nmos_lvt l=20n nfin=1
-Nld1_xsp sh1_q ph2 ld1_d vdd pmos_lvt l=20n nfin=1
-Nld1_xhn ld1_q ph2 ld1_d vss nmos_lvt l=20n nfin=1
-Nld1_xhp ld1_q ph0 ld1_d vdd pmos_lvt l=20n nfin=1
+* load flop 1 with its enable mux, 1 fin
+Nld1_xsn sh1_q en_q ld1_d vss nmos_lvt l=20n nfin=1
+Nld1_xsp sh1_q en_b ld1_d vdd pmos_lvt l=20n nfin=1
+Nld1_xhn ld1_q en_b ld1_d vss nmos_lvt l=20n nfin=1
+Nld1_xhp ld1_q en_q ld1_d vdd pmos_lvt l=20n nfin=1
 Nld1_mtn ld1_d ckb ld1_m vss nmos_lvt l=20n nfin=1
 Nld1_mtp ld1_d ck ld1_m vdd pmos_lvt l=20n nfin=1
 Nld1_mip ld1_mb ld1_m vdd vdd pmos_lvt l=20n nfin=1
@@ -107,11 +129,11 @@ Nld1_skn ld1_sf ld1_q vss vss nmos_lvt l=20n nfin=1
 Nld1_sfn ld1_sf ckb ld1_s vss nmos_lvt l=20n nfin=1
 Nld1_sfp ld1_sf ck ld1_s vdd pmos_lvt l=20n nfin=1
 
-* load flop 2 with its ph0 mux, 1 fin
-Nld2_xsn sh0_q ph0 ld2_d vss nmos_lvt l=20n nfin=1
-Nld2_xsp sh0_q ph2 ld2_d vdd pmos_lvt l=20n nfin=1
-Nld2_xhn ld2_q ph2 ld2_d vss nmos_lvt l=20n nfin=1
-Nld2_xhp ld2_q ph0 ld2_d vdd pmos_lvt l=20n nfin=1
+* load flop 2 with its enable mux, 1 fin
+Nld2_xsn sh0_q en_q ld2_d vss nmos_lvt l=20n nfin=1
+Nld2_xsp sh0_q en_b ld2_d vdd pmos_lvt l=20n nfin=1
+Nld2_xhn ld2_q en_b ld2_d vss nmos_lvt l=20n nfin=1
+Nld2_xhp ld2_q en_q ld2_d vdd pmos_lvt l=20n nfin=1
 Nld2_mtn ld2_d ckb ld2_m vss nmos_lvt l=20n nfin=1
 Nld2_mtp ld2_d ck ld2_m vdd pmos_lvt l=20n nfin=1
 Nld2_mip ld2_mb ld2_m vdd vdd pmos_lvt l=20n nfin=1
@@ -129,11 +151,11 @@ Nld2_skn ld2_sf ld2_q vss vss nmos_lvt l=20n nfin=1
 Nld2_sfn ld2_sf ckb ld2_s vss nmos_lvt l=20n nfin=1
 Nld2_sfp ld2_sf ck ld2_s vdd pmos_lvt l=20n nfin=1
 
-* load flop 3 with its ph0 mux, 1 fin
-Nld3_xsn inb ph0 ld3_d vss nmos_lvt l=20n nfin=1
-Nld3_xsp inb ph2 ld3_d vdd pmos_lvt l=20n nfin=1
-Nld3_xhn ld3_q ph2 ld3_d vss nmos_lvt l=20n nfin=1
-Nld3_xhp ld3_q ph0 ld3_d vdd pmos_lvt l=20n nfin=1
+* load flop 3 with its enable mux, 1 fin
+Nld3_xsn inb en_q ld3_d vss nmos_lvt l=20n nfin=1
+Nld3_xsp inb en_b ld3_d vdd pmos_lvt l=20n nfin=1
+Nld3_xhn ld3_q en_b ld3_d vss nmos_lvt l=20n nfin=1
+Nld3_xhp ld3_q en_q ld3_d vdd pmos_lvt l=20n nfin=1
 Nld3_mtn ld3_d ckb ld3_m vss nmos_lvt l=20n nfin=1
 Nld3_mtp ld3_d ck ld3_m vdd pmos_lvt l=20n nfin=1
 Nld3_mip ld3_mb ld3_m vdd vdd pmos_lvt l=20n nfin=1
@@ -251,6 +273,13 @@ Cw_sh2_mf sh2_mf vss {0.15f*wire_all*cscale}
 Cw_sh2_s sh2_s vss {0.15f*wire_all*cscale}
 Cw_sh2_q sh2_q vss {0.15f*wire_all*cscale}
 Cw_sh2_sf sh2_sf vss {0.15f*wire_all*cscale}
+Cw_en_m en_m vss {0.15f*wire_all*cscale}
+Cw_en_mb en_mb vss {0.15f*wire_all*cscale}
+Cw_en_mf en_mf vss {0.15f*wire_all*cscale}
+Cw_en_s en_s vss {0.15f*wire_all*cscale}
+Cw_en_q en_q vss {0.15f*wire_all*cscale}
+Cw_en_sf en_sf vss {0.15f*wire_all*cscale}
+Cw_en_b en_b vss {0.15f*wire_all*cscale}
 Cw_ld0_d ld0_d vss {0.15f*wire_all*cscale}
 Cw_ld0_m ld0_m vss {0.15f*wire_all*cscale}
 Cw_ld0_mb ld0_mb vss {0.15f*wire_all*cscale}

@@ -2,15 +2,16 @@
 .subckt divider ckd ckdb ph0 ph1 ph2 ph3 clk2 vdd vss
 
 * Both flops switch on ckdb rising, and all four states of the counter are
-* legal, so it needs no reset. The three-inverter phase buffers place every
-* phase edge about 30 ps after ckdb rises, midway between the odd and even
-* load edges of the demultiplexers. clk2 follows ph1 through four more
-* inverters, which line it up with the demux output flops on ph3 so that the
-* word changes close to 250 ps after clk2 rises over the corners.
+* legal, so it needs no reset. The demultiplexers sample ph3 on ckd and on
+* ckdb, so its edges must fall between the two. Two inverters from the latch
+* node put them about 25 ps after ckdb rises, which leaves 15 ps or more on
+* either side at the slow and fast corners. clk2 follows ph1 through five
+* inverters to match the demux output flops, so the word changes near 250 ps
+* after clk2 rises.
 
 * counter flops, 1 fin: 0.3 fF loads at 8 GHz
-Nfa_mtn ph3_b1 ckd fa_m vss nmos_lvt l=20n nfin=1
-Nfa_mtp ph3_b1 ckdb fa_m vdd pmos_lvt l=20n nfin=1
+Nfa_mtn ph1_b1 ckd fa_m vss nmos_lvt l=20n nfin=1
+Nfa_mtp ph1_b1 ckdb fa_m vdd pmos_lvt l=20n nfin=1
 Nfa_mip fa_mb fa_m vdd vdd pmos_lvt l=20n nfin=1
 Nfa_min fa_mb fa_m vss vss nmos_lvt l=20n nfin=1
 Nfa_mkp fa_mf fa_mb vdd vdd pmos_lvt l=20n nfin=1
@@ -43,41 +44,29 @@ Nfb_skn fb_sf fb_q vss vss nmos_lvt l=20n nfin=1
 Nfb_sfn fb_sf ckd fb_s vss nmos_lvt l=20n nfin=1
 Nfb_sfp fb_sf ckdb fb_s vdd pmos_lvt l=20n nfin=1
 
-* ph0 buffer, 1-1-2 fins for the demultiplexer load
-Nph0_b1p ph0_b1 fa_s vdd vdd pmos_lvt l=20n nfin=1
-Nph0_b1n ph0_b1 fa_s vss vss nmos_lvt l=20n nfin=1
-Nph0_b2p ph0_b2 ph0_b1 vdd vdd pmos_lvt l=20n nfin=1
-Nph0_b2n ph0_b2 ph0_b1 vss vss nmos_lvt l=20n nfin=1
-Nph0_b3p ph0 ph0_b2 vdd vdd pmos_lvt l=20n nfin=2
-Nph0_b3n ph0 ph0_b2 vss vss nmos_lvt l=20n nfin=2
+* ph3 and ph1, 2 then 6 fins for the 5 fF of demux flop clocks
+Nph3_b1p ph3_b1 fb_s vdd vdd pmos_lvt l=20n nfin=2
+Nph3_b1n ph3_b1 fb_s vss vss nmos_lvt l=20n nfin=2
+Nph3p ph3 ph3_b1 vdd vdd pmos_lvt l=20n nfin=6
+Nph3n ph3 ph3_b1 vss vss nmos_lvt l=20n nfin=6
+Nph1_b1p ph1_b1 fb_q vdd vdd pmos_lvt l=20n nfin=2
+Nph1_b1n ph1_b1 fb_q vss vss nmos_lvt l=20n nfin=2
+Nph1p ph1 ph1_b1 vdd vdd pmos_lvt l=20n nfin=6
+Nph1n ph1 ph1_b1 vss vss nmos_lvt l=20n nfin=6
 
-* ph2 buffer, 1-1-2 fins for the demultiplexer load
-Nph2_b1p ph2_b1 fa_q vdd vdd pmos_lvt l=20n nfin=1
-Nph2_b1n ph2_b1 fa_q vss vss nmos_lvt l=20n nfin=1
-Nph2_b2p ph2_b2 ph2_b1 vdd vdd pmos_lvt l=20n nfin=1
-Nph2_b2n ph2_b2 ph2_b1 vss vss nmos_lvt l=20n nfin=1
-Nph2_b3p ph2 ph2_b2 vdd vdd pmos_lvt l=20n nfin=2
-Nph2_b3n ph2 ph2_b2 vss vss nmos_lvt l=20n nfin=2
-
-* ph1 buffer, 1-1-4 fins for the demultiplexer load
-Nph1_b1p ph1_b1 fb_s vdd vdd pmos_lvt l=20n nfin=1
-Nph1_b1n ph1_b1 fb_s vss vss nmos_lvt l=20n nfin=1
-Nph1_b2p ph1_b2 ph1_b1 vdd vdd pmos_lvt l=20n nfin=1
-Nph1_b2n ph1_b2 ph1_b1 vss vss nmos_lvt l=20n nfin=1
-Nph1_b3p ph1 ph1_b2 vdd vdd pmos_lvt l=20n nfin=4
-Nph1_b3n ph1 ph1_b2 vss vss nmos_lvt l=20n nfin=4
-
-* ph3 buffer, 1-1-4 fins for the demultiplexer load
-Nph3_b1p ph3_b1 fb_q vdd vdd pmos_lvt l=20n nfin=1
-Nph3_b1n ph3_b1 fb_q vss vss nmos_lvt l=20n nfin=1
-Nph3_b2p ph3_b2 ph3_b1 vdd vdd pmos_lvt l=20n nfin=1
-Nph3_b2n ph3_b2 ph3_b1 vss vss nmos_lvt l=20n nfin=1
-Nph3_b3p ph3 ph3_b2 vdd vdd pmos_lvt l=20n nfin=4
-Nph3_b3n ph3 ph3_b2 vss vss nmos_lvt l=20n nfin=4
+* ph0 and ph2, 1 then 2 fins, lightly loaded
+Nph0_b1p ph0_b1 fa_q vdd vdd pmos_lvt l=20n nfin=1
+Nph0_b1n ph0_b1 fa_q vss vss nmos_lvt l=20n nfin=1
+Nph0p ph0 ph0_b1 vdd vdd pmos_lvt l=20n nfin=2
+Nph0n ph0 ph0_b1 vss vss nmos_lvt l=20n nfin=2
+Nph2_b1p ph2_b1 fa_s vdd vdd pmos_lvt l=20n nfin=1
+Nph2_b1n ph2_b1 fa_s vss vss nmos_lvt l=20n nfin=1
+Nph2p ph2 ph2_b1 vdd vdd pmos_lvt l=20n nfin=2
+Nph2n ph2 ph2_b1 vss vss nmos_lvt l=20n nfin=2
 
 * clk2 delay, 1 fin, and driver, 6 fins for 10 fF of logic clock
-Nclk2_b1p clk2_b1 ph1_b2 vdd vdd pmos_lvt l=20n nfin=1
-Nclk2_b1n clk2_b1 ph1_b2 vss vss nmos_lvt l=20n nfin=1
+Nclk2_b1p clk2_b1 ph1_b1 vdd vdd pmos_lvt l=20n nfin=1
+Nclk2_b1n clk2_b1 ph1_b1 vss vss nmos_lvt l=20n nfin=1
 Nclk2_b2p clk2_b2 clk2_b1 vdd vdd pmos_lvt l=20n nfin=1
 Nclk2_b2n clk2_b2 clk2_b1 vss vss nmos_lvt l=20n nfin=1
 Nclk2_b3p clk2_b3 clk2_b2 vdd vdd pmos_lvt l=20n nfin=1
@@ -100,18 +89,14 @@ Cw_fb_mf fb_mf vss {0.15f*wire_all*cscale}
 Cw_fb_s fb_s vss {0.15f*wire_all*cscale}
 Cw_fb_q fb_q vss {0.15f*wire_all*cscale}
 Cw_fb_sf fb_sf vss {0.15f*wire_all*cscale}
+Cw_ph3_b1 ph3_b1 vss {0.15f*wire_all*cscale}
+Cw_ph3 ph3 vss {0.15f*wire_all*cscale}
+Cw_ph1_b1 ph1_b1 vss {0.15f*wire_all*cscale}
+Cw_ph1 ph1 vss {0.15f*wire_all*cscale}
 Cw_ph0_b1 ph0_b1 vss {0.15f*wire_all*cscale}
-Cw_ph0_b2 ph0_b2 vss {0.15f*wire_all*cscale}
 Cw_ph0 ph0 vss {0.15f*wire_all*cscale}
 Cw_ph2_b1 ph2_b1 vss {0.15f*wire_all*cscale}
-Cw_ph2_b2 ph2_b2 vss {0.15f*wire_all*cscale}
 Cw_ph2 ph2 vss {0.15f*wire_all*cscale}
-Cw_ph1_b1 ph1_b1 vss {0.15f*wire_all*cscale}
-Cw_ph1_b2 ph1_b2 vss {0.15f*wire_all*cscale}
-Cw_ph1 ph1 vss {0.15f*wire_all*cscale}
-Cw_ph3_b1 ph3_b1 vss {0.15f*wire_all*cscale}
-Cw_ph3_b2 ph3_b2 vss {0.15f*wire_all*cscale}
-Cw_ph3 ph3 vss {0.15f*wire_all*cscale}
 Cw_clk2_b1 clk2_b1 vss {0.15f*wire_all*cscale}
 Cw_clk2_b2 clk2_b2 vss {0.15f*wire_all*cscale}
 Cw_clk2_b3 clk2_b3 vss {0.15f*wire_all*cscale}

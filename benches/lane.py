@@ -6,6 +6,7 @@ Run by signoff as a command bench. Every figure goes to stdout as
 'name = number'; decks, logs and raw files stay in $SIGNOFF_DIR."""
 
 import argparse
+import json
 import math
 import os
 import re
@@ -417,6 +418,12 @@ def main():
     energy = vdd * np.trapezoid(current[inside], time[inside])
     figure("energy_pj_bit", energy / COMPARE_BITS * 1e12)
     figure("supply_ma", 1e3 * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+    summary = {"start": start, "latency": latency, "eye_start": found_start, "settle_bits": SETTLE_BITS,
+               "compare_bits": COMPARE_BITS, "total_bits": total_bits, "ui": UI, "clock_rise": clock_rise,
+               "codes": values, "cursors": cursors, "tap_pulse": tap_pulse, "tap_step": tap_step,
+               "errors": comparison.errors, "lag": comparison.lag}
+    (bench.folder / "lane.json").write_text(json.dumps(summary, indent=1))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figure("cpu_s", usage.ru_utime + usage.ru_stime)

@@ -72,6 +72,12 @@ xload_p ctle_inp_p ctle_inn_p vdd_l 0 ctle_stub
 * second main TIA with its input open, for the zero-current match to the replica
 xtia0 open0 tia0_out vdd_l 0 tia
 
+* Start the TIA nodes near their trip point. From all-zero the first Newton
+* steps of this deck can reach voltages where the device model returns NaN
+* (seen at the fast corner), and gmin stepping does not recover from that.
+.nodeset v(pd)=0.35 v(tia_out)=0.35 v(rep_out)=0.35 v(pd_p)=0.35 v(tia_out_p)=0.35
++ v(rep_out_p)=0.35 v(open0)=0.35 v(tia0_out)=0.35
+
 .control
 set noaskquit
 
