@@ -2,12 +2,15 @@
 .subckt demux in ck ckb ph0 ph1 ph2 ph3 q0 q1 q2 q3 vdd vss
 
 * The slicer bit is shifted through three flops on ck. A flop on ck samples
-* ph3 and enables the four load flops for two ck cycles in every 2 GHz cycle.
-* The second load holds the incoming bit and the three shifted ones in order,
-* and the output flops take that word on the next ph3 rising edge. The enable
-* is retimed in each demux because the odd demux runs on the other clock
-* edge, and ph3 changes about 30 ps after ckdb rises, between the two.
-* Data runs inverted from the input inverter to the output inverters.
+* ph3, and its output enables the four load flops for two ck cycles in every
+* 2 GHz cycle. The second load holds the incoming bit and the three shifted
+* ones in order, and the output flops take that word on the next ph3 rising
+* edge. Data runs inverted from the input inverter to the output inverters.
+
+* The odd demux gets ck and ckb swapped, so ph3 is sampled on ckd in two of
+* the demultiplexers and on ckdb in the third. The enable is therefore retimed
+* here, and the divider places the ph3 edges between the two clocks. ph0 and
+* ph2 are not used.
 
 * input inverter, 1 fin keeps the slicer load under 0.3 fF
 Ninp inb in vdd vdd pmos_lvt l=20n nfin=1

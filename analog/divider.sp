@@ -3,11 +3,11 @@
 
 * Both flops switch on ckdb rising, and all four states of the counter are
 * legal, so it needs no reset. The demultiplexers sample ph3 on ckd and on
-* ckdb, so its edges must fall between the two. Two inverters from the latch
-* node put them about 25 ps after ckdb rises, which leaves 15 ps or more on
-* either side at the slow and fast corners. clk2 follows ph1 through five
-* inverters to match the demux output flops, so the word changes near 250 ps
-* after clk2 rises.
+* ckdb, so its edges must fall between the two clock edges. Two inverters from
+* the slave latch node put them 20 to 34 ps after ckdb rises over the corners.
+* At the slow corner they can move about 10 ps later before the even enable is
+* sampled a cycle late. clk2 follows ph1 through five inverters that track the
+* demux output flops, so the word changes close to 250 ps after clk2 rises.
 
 * counter flops, 1 fin: 0.3 fF loads at 8 GHz
 Nfa_mtn ph1_b1 ckd fa_m vss nmos_lvt l=20n nfin=1

@@ -4,7 +4,7 @@
 * Input pair and clocked tail
 * 12 fins: tail current sets the evaluation speed, and the trim currents scale with it
 Ntail tail clk vss vss nmos_lvt l=20n nfin=12
-* 14 fins: about 1 fF of gate a side, gm set for the trim and noise
+* 14 fins: under 1 fF a side at the pin, gm sets the trim gain
 Ninp xp inp tail vss nmos_lvt l=20n nfin=14
 Ninn xn inn tail vss nmos_lvt l=20n nfin=14
 
@@ -17,7 +17,7 @@ Nloadp ap an vdd vdd pmos_slvt l=20n nfin=4
 Nloadn an ap vdd vdd pmos_slvt l=20n nfin=4
 
 * Reset
-* 3 fins: x, a and b nodes back at vdd within 40 ps of the falling edge
+* 3 fins: x and a/b nodes back at vdd well inside the 62 ps low phase
 Nrstxp xp clk vdd vdd pmos_lvt l=20n nfin=3
 Nrstxn xn clk vdd vdd pmos_lvt l=20n nfin=3
 Nrstap ap clk vdd vdd pmos_lvt l=20n nfin=3
@@ -53,10 +53,11 @@ Nsgnn trim5b trim5 vss vss nmos_lvt l=20n nfin=1
 Nsgnp trim5b trim5 vdd vdd pmos_lvt l=20n nfin=1
 
 * Offset trim. Each side has a binary sink array that pulls current out of its own x
-* node during evaluation. The sign picks the side by putting nbias on that array's gates
-* and grounding the other's, so only static nodes are switched by the code. Between
-* evaluations the PMOS dump keeps the array running from vdd, so u sits high and no charge
-* is kicked into x when the steering device opens.
+* node while clk is high. The sign picks the side by putting nbias on that array's gates
+* and grounding the other's, so the code only ever switches static nodes. While clk is low
+* the PMOS dump feeds the array from vdd, so u is already high when the steering device
+* opens and no charge is kicked into x. We gave up on gating the sinks at their sources,
+* because a clocked switch there drops tens of mV at full code and the units follow it.
 
 * Trim array, positive codes sink from xp
 * 1 fin: gate select, static
@@ -65,13 +66,13 @@ Ngspp nbias trim5 gp vdd pmos_lvt l=20n nfin=1
 Ngclp gp trim5 vss vss nmos_lvt l=20n nfin=1
 * 20 fF: holds the array gate against kick from the unit drains
 Cgp gp vss {20f*cscale}
-* 12 fins: steering carries the full-code current (about 0.3 mA)
+* 12 fins: steering carries the full-code current (about 0.2 mA)
 Nstp xp clk up vss nmos_lvt l=20n nfin=12
 * 10 fins: keeps u near vdd between evaluations at full code
 Ndpp up clk vdd vdd pmos_lvt l=20n nfin=10
-* units of 1 fin and 4.5 kohm (about 7 uA at nbias); bit k is one device of 2^k fins
-* with 4.5k/2^k, so the degeneration keeps each bit within a few percent of binary
-* under a 15 mV threshold draw; switch fins follow the bit weight
+* unit of 1 fin and 4.5 kohm, about 7 uA at nbias. Bit k is one device of 2^k fins over
+* 4.5k/2^k. The degeneration takes about a third off the effect of a threshold draw,
+* and the switch fins follow the bit weight
 Ntswp0 up trim0 dp0 vss nmos_lvt l=20n nfin=1
 Ntup0 dp0 gp sp0 vss nmos_lvt l=20n nfin=1
 Rtp0 sp0 vss {4.5k*rscale}
@@ -95,13 +96,13 @@ Ngspn nbias trim5b gn vdd pmos_lvt l=20n nfin=1
 Ngcln gn trim5b vss vss nmos_lvt l=20n nfin=1
 * 20 fF: holds the array gate against kick from the unit drains
 Cgn gn vss {20f*cscale}
-* 12 fins: steering carries the full-code current (about 0.3 mA)
+* 12 fins: steering carries the full-code current (about 0.2 mA)
 Nstn xn clk un vss nmos_lvt l=20n nfin=12
 * 10 fins: keeps u near vdd between evaluations at full code
 Ndpn un clk vdd vdd pmos_lvt l=20n nfin=10
-* units of 1 fin and 4.5 kohm (about 7 uA at nbias); bit k is one device of 2^k fins
-* with 4.5k/2^k, so the degeneration keeps each bit within a few percent of binary
-* under a 15 mV threshold draw; switch fins follow the bit weight
+* unit of 1 fin and 4.5 kohm, about 7 uA at nbias. Bit k is one device of 2^k fins over
+* 4.5k/2^k. The degeneration takes about a third off the effect of a threshold draw,
+* and the switch fins follow the bit weight
 Ntswn0 un trim0 dn0 vss nmos_lvt l=20n nfin=1
 Ntun0 dn0 gn sn0 vss nmos_lvt l=20n nfin=1
 Rtn0 sn0 vss {4.5k*rscale}

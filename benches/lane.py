@@ -95,7 +95,18 @@ class Bench:
         lines += self.codes(values)
         lines += [f"cload_{port} {port} 0 5f" for port in [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]]
         lines += ["xlane " + " ".join(ports) + " lane"]
+        lines += [self.nodeset("xlane.")]
         return lines
+
+    def nodeset(self, prefix):
+        """Starting guesses near the operating point. Without them the first Newton
+        steps of the TIA can give the device model NaN, and gmin stepping does not
+        recover (seen at 60 uA OMA)."""
+        vdd = self.vdd
+        guesses = {"pd": 0.483 * vdd, f"{prefix}tia_out": 0.483 * vdd, f"{prefix}rep_in": 0.483 * vdd,
+                   f"{prefix}rep_out": 0.483 * vdd, f"{prefix}rep_filt": 0.483 * vdd,
+                   "iref": 0.40, f"{prefix}nbias": 0.40, f"{prefix}vcm": 0.44, f"{prefix}pbias": vdd - 0.44}
+        return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items())
 
     def light_pwl(self, start, bits, before):
         """Light at BEFORE until START, then the bits as NRZ with EDGE transitions."""
@@ -193,6 +204,7 @@ class Bench:
     def block(self, values, lines):
         """Sources for a block deck: supply, iref, bias block and the codes."""
         return [f"vsup vdd 0 {self.vdd}", "iref vdd iref 20u", "xbias iref nbias pbias vcm vdd 0 bias",
+                f".nodeset v(iref)=0.40 v(nbias)=0.40 v(vcm)=0.44 v(pbias)={self.vdd - 0.44:.4f}",
                 *self.codes(values), *lines]
 
     def slicer(self, common):

@@ -48,6 +48,8 @@ def read_raw(path):
     """Every plot of a binary raw file, as a list of {vector name: numpy array}."""
     data = Path(path).read_bytes()
     plots, at = [], 0
+    if b"Binary:" not in data:
+        raise SimulationError(f"{path} is no binary raw file")
     while at < len(data):
         header = {}
         names = []
@@ -71,6 +73,8 @@ def read_raw(path):
         complex_values = "complex" in header.get("Flags", "")
         width = 16 if complex_values else 8
         size = points * len(names) * width
+        if at + size > len(data):
+            raise SimulationError(f"{path} ends inside its data: {len(data) - at} of {size} bytes")
         values = np.frombuffer(data[at:at + size], dtype="<f8")
         at += size
         if complex_values:

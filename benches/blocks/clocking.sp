@@ -8,7 +8,8 @@ Vckb vdd_ckb 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vdm vdd_dm 0 {vdd}
 
-* 8 GHz clocks from a 100 ohm source, 25 ps linear ramps (15 ps 20-80%)
+* 8 GHz clocks from a 100 ohm source, 25 ps linear ramps (15 ps 20-80%). They
+* carry no jitter here, because the slicer data below follows the same edges.
 Vclkp clkp_src 0 pulse(0 {vdd} 100p 25p 25p 37.5p 125p)
 Vclkn clkn_src 0 pulse({vdd} 0 100p 25p 25p 37.5p 125p)
 Rclkp clkp_src clk8p 100

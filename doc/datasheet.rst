@@ -1,0 +1,206 @@
+ebetail datasheet
+=================
+
+ebetail is a 16 GBd NRZ optical receiver slice for a silicon photodiode at
+850 nm, on the ASAP7 predictive FinFET kit at 0.7 V (0.665 to 0.735 V, -10 to
+100 °C). It delivers 8 data bits and 4 error bits at 2 GHz. Every figure on
+this page comes from schematic simulation in ngspice (no layout exists yet),
+and names the bench and the corner that made it. The bit-by-bit model and the
+receive logic are not built yet, so no figure here comes from the model.
+
+Lane
+----
+
+The lane bench (``signoff sim signoff/ebetail.toml lane --corner typical``)
+first runs block simulations on the transistor lane at the corner: the
+operating point under mute for the path offset, the front-end pulse and noise
+with the clocks stopped, one slicer for its clock-to-q delay and offset, the
+IIR tap's pulse and step with the summer and three slicers as its load, and the
+clock delay to the slicers. From these it sets the codes, places the even
+sampling clock on the peak of the pulse, and runs the whole lane with PRBS7 at
+100 µA OMA: light at its mean, 48 bits of settling, then 254 bits compared with
+those sent, read from the 2 GHz outputs at the rising edges of clk2.
+
+LANE_TABLE
+
+Codes
+-----
+
+Until the receive logic exists, the lane bench sets the codes from its own
+block simulations, with one rule at every corner and nothing chosen for a
+corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Rule in the lane bench
+   * - path [6:0]
+     - minus the slicer-input offset under mute, over the step that a probe code
+       gives (zero while no mismatch is drawn)
+   * - trim_e, trim_o, trim_x [5:0]
+     - minus one slicer's measured offset over the nominal 4 mV LSB
+   * - thr [5:0]
+     - half the main cursor over the nominal 2.38 mV LSB
+   * - tap [6:0]
+     - least-squares fit of the tap's full-code pulse to the front-end pulse
+       from h3 to h29
+   * - tau [2:0]
+     - 3, the nominal 1.00 of 440 ps
+   * - peak [1:0]
+     - 1 at every corner
+
+Interfaces
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - pd, iref
+     - in
+     - photodiode pad; 20 µA bias reference into iref
+   * - clk8p, clk8n
+     - in
+     - 8 GHz sampling phases, even on clk8p rising, odd on clk8n rising
+   * - mute
+     - in
+     - high opens the coupling switches and shorts the CTLE inputs
+   * - path [6:0]
+     - in
+     - path offset, sign-magnitude (path6 set is negative), 1.6 mV nominal LSB
+       at the gain-stage input
+   * - trim_e, trim_o, trim_x [5:0]
+     - in
+     - slicer trims, sign-magnitude, added to the slicer input
+   * - thr [5:0]
+     - in
+     - error-slicer threshold, unsigned
+   * - tap [6:0], tau [2:0], peak [1:0]
+     - in
+     - IIR tap amplitude, its time constant 440 ps × (0.70 + 0.10 × tau), CTLE
+       peaking
+   * - d [7:0], e [3:0], clk2
+     - out
+     - d0 the oldest bit (even slicer), e[k] taken with d[2k]; each word
+       changes 250 ± 50 ps after clk2 rises
+
+Static codes in a bench come from rail-level sources through 1 kΩ. The TIA
+inverts, so its coupled output drives the CTLE's negative input and a 1 of
+light is a positive slicer input.
+
+Blocks
+------
+
+Block figures are from each block's bench (``make block BENCH=name
+CORNER=corner``), on the schematic.
+
+.. list-table:: Front end
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - TIA transimpedance at 100 MHz (Ω)
+     - 827
+     - 941
+     - 704
+   * - TIA bandwidth with the bench photodiode (GHz)
+     - 17.4
+     - 17.1
+     - 17.7
+   * - TIA input noise to 8 GHz, TIA and sink (µA rms)
+     - 0.58
+     - 0.64
+     - 0.60
+   * - TIA and replica current (mA)
+     - 3.51, 1.00
+     - 2.66, 0.76
+     - 5.30, 1.51
+   * - DC restore unity gain (kHz) and phase margin (°)
+     - 436, 78
+     - 218, 83
+     - 635, 77
+   * - DC restore settling to 1 mV, light 0 to 83.6 µA (µs)
+     - 1.45
+     - 3.33
+     - 0.95
+   * - Coupling corner (kHz) and through bandwidth (GHz)
+     - 159, 101
+     - 120, 79
+     - 220, 120
+
+.. list-table:: Equaliser, gain stage and path offset
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - CTLE DC gain
+     - 0.708
+     - 0.694
+     - 0.775
+   * - CTLE peaking at 8 GHz, codes 0 to 3 (dB)
+     - 5.8, 7.2, 8.4, 9.1
+     - 6.5, 7.6, 8.4, 8.9
+     - 3.8, 5.1, 6.5, 7.4
+   * - Gain stage gain and bandwidth (GHz)
+     - 3.49, 26.4
+     - 2.88, 26.6
+     - 3.83, 27.9
+   * - Path DAC LSB at ±1 and range (mV)
+     - 1.82, ±108
+     - 2.09, ±116
+     - 1.61, ±98
+   * - CTLE and gain stage current (mA each)
+     - 2.03
+     - 1.68
+     - 2.40
+
+.. list-table:: Summer, IIR tap and slicer
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Summer gain and bandwidth (GHz)
+     - 1.02, 69
+     - 0.97, 64
+     - 1.01, 82
+   * - Tap settled step at full code (mV)
+     - 26.5
+     - 30.2
+     - 22.8
+   * - Tap time constant at tau 0, 3, 7 (ps)
+     - 307, 442, 621
+     - 402, 582, 819
+     - 223, 320, 448
+   * - Slicer clock to q at 10 mV and 1 mV (ps)
+     - 35.7, 39.3
+     - 47.2, 52.2
+     - 28.2, 31.1
+   * - Slicer trim LSB at ±1 and range at ±31 (mV)
+     - 1.26, 97.7
+     - 1.43, 217
+     - 1.04, 52.1
+   * - Slicer threshold range at code 63 (mV)
+     - 151
+     - 178
+     - 78
+
+CLOCK_TABLE
+
+Known shortfalls
+----------------
+
+The slicer's trim and threshold DACs are far from linear and their gain moves
+about four times from slow to fast, so the trim misses its ±124 mV range at
+typical and fast. Its clock to q is 47 ps at slow against the 40 ps aim. The
+tau trim cannot reach 440 ps at slow. The gain stage gives 2.88 at slow against
+3.5. The DC restore loop reaches 635 kHz at fast. Each stands in
+signoff/pending, and the design notes give the causes.
