@@ -1,9 +1,10 @@
 * Channel bench: the bench photodiode alone
 .include benches/photodiode.sp
 
-* light step of 1 mA photocurrent, pad held at AC ground
+* light step of 1 mA photocurrent, pad held at AC ground, cathode on the supply
 vlight light 0 pwl(0 0 1p 1) ac 1
-xpd light pad photodiode
+vcathode cathode 0 {vdd}
+xpd light pad cathode photodiode
 vpad pad 0 0
 
 .control

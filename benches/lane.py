@@ -36,6 +36,8 @@ PEAK_CODE = 1
 TAP_LSB_CODES = 127
 THR_LSB = 150e-3 / 63
 PATH_PROBE_CODE = 16
+OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
 TRIM_LSB = 4e-3
 
 CODE_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6, "thr": 6, "tap": 7, "tau": 3, "peak": 2}
@@ -66,12 +68,34 @@ class Bench:
         ratio = 10 ** (EXTINCTION_DB / 10)
         self.mean = self.oma / 2 * (ratio + 1) / (ratio - 1)
         self.low, self.high = self.mean - self.oma / 2, self.mean + self.oma / 2
+        self.operating = {}
 
     # deck pieces
 
-    def deck(self, title, body):
+    def deck(self, title, body, options=""):
         return "\n".join([f"* {title}", self.header, self.cells, (ROOT / "analog/lane.sp").read_text(),
-                          (ROOT / "benches/photodiode.sp").read_text(), *self.params, body, ".end", ""])
+                          (ROOT / "benches/photodiode.sp").read_text(), *self.params, options, body, ".end", ""])
+
+    def simulate(self, title, body, name, stop=None):
+        """Run a deck, retrying its operating point with other start options.
+
+        The plain Newton start can reach a NaN in the device model, after which
+        no gmin or source stepping recovers, and which start succeeds moves with
+        the corner and the light. Only a failed operating point is retried; the
+        attempts are listed in NAME.attempts."""
+        failures = []
+        for options in OPERATING_POINT_OPTIONS:
+            try:
+                plots, _ = run(self.deck(title, body, options), self.folder, name, stop=stop)
+            except SimulationError as error:
+                text = (self.folder / f"{name}.log").read_text(errors="replace")
+                if not OPERATING_POINT_FAILED.search(text):
+                    raise
+                failures.append(f"{options or 'no option'}: {error}")
+                continue
+            (self.folder / f"{name}.attempts").write_text("\n".join([*failures, f"{options or 'no option'}: converged"]) + "\n")
+            return plots
+        raise SimulationError(f"no start option found the operating point of {name}: " + "; ".join(failures))
 
     def codes(self, values):
         lines = []
@@ -88,25 +112,34 @@ class Bench:
         ports += [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2 vdd 0"]
         clock_p, clock_n = clocks or ("dc 0", f"dc {self.vdd}")
         lines = [f"vsup vdd 0 {self.vdd}", "iref vdd iref 20u",
-                 f"vlight light 0 {light}", "xpd light pd photodiode",
+                 f"vlight light 0 {light}", f"vcathode cathode 0 {self.vdd}", "xpd light pd cathode photodiode",
                  f"vclkp clkp_src 0 {clock_p}", "rclkp clkp_src clk8p 100",
                  f"vclkn clkn_src 0 {clock_n}", "rclkn clkn_src clk8n 100",
                  f"vmute c_mute 0 {self.vdd if mute else 0}", "rmute c_mute mute 1k"]
         lines += self.codes(values)
         lines += [f"cload_{port} {port} 0 5f" for port in [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]]
         lines += ["xlane " + " ".join(ports) + " lane"]
-        lines += [self.nodeset("xlane.")]
+        lines += self.nodeset()
         return lines
 
-    def nodeset(self, prefix):
-        """Starting guesses near the operating point. Without them the first Newton
-        steps of the TIA can give the device model NaN, and gmin stepping does not
-        recover (seen at 60 uA OMA)."""
-        vdd = self.vdd
-        guesses = {"pd": 0.483 * vdd, f"{prefix}tia_out": 0.483 * vdd, f"{prefix}rep_in": 0.483 * vdd,
-                   f"{prefix}rep_out": 0.483 * vdd, f"{prefix}rep_filt": 0.483 * vdd,
-                   "iref": 0.40, f"{prefix}nbias": 0.40, f"{prefix}vcm": 0.44, f"{prefix}pbias": vdd - 0.44}
-        return ".nodeset " + " ".join(f"v({node})={value:.4f}" for node, value in guesses.items())
+    def nodeset(self):
+        """Starting guesses for the operating point. Without them the first Newton
+        steps of the TIA can give the device model NaN, and neither gmin nor
+        source stepping recovers. The first deck guesses the front-end nodes;
+        every later deck starts from the whole operating point under mute."""
+        if self.operating:
+            guesses = {name[2:-1]: value for name, value in self.operating.items()
+                       if (name.startswith("v(xlane.") or name in ("v(pd)", "v(iref)"))
+                       and "#" not in name and math.isfinite(value)}
+        else:
+            vdd = self.vdd
+            guesses = {"pd": 0.483 * vdd, "xlane.tia_out": 0.483 * vdd, "xlane.rep_in": 0.483 * vdd,
+                       "xlane.rep_out": 0.483 * vdd, "xlane.rep_filt": 0.483 * vdd,
+                       "xlane.xdcr.tia_filt": 0.483 * vdd, "xlane.xdcr.error": 0.4, "xlane.xdcr.mirror": 0.4,
+                       "xlane.xdcr.control": 0.3, "xlane.xdcr.gate": 0.3, "xlane.xdcr.tail": 0.1,
+                       "iref": 0.40, "xlane.nbias": 0.40, "xlane.vcm": 0.44, "xlane.pbias": vdd - 0.44}
+        items = [f"v({node})={value:.5f}" for node, value in guesses.items()]
+        return [".nodeset " + " ".join(items[:8])] + ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
 
     def light_pwl(self, start, bits, before):
         """Light at BEFORE until START, then the bits as NRZ with EDGE transitions."""
@@ -149,9 +182,9 @@ class Bench:
         """Slicer-input offset under mute, and the path DAC's step there."""
         found = {}
         for code in (0, PATH_PROBE_CODE):
-            plots, _ = run(self.deck("lane under mute, operating point", "\n".join(
-                self.lane({"path": code, "tau": TAU_NOMINAL, "peak": PEAK_CODE}, mute=1, light=f"dc {self.mean * 1e3}") + [".op"])),
-                self.folder, f"mute_path{code}")
+            plots = self.simulate("lane under mute, operating point", "\n".join(
+                self.lane({"path": code, "tau": TAU_NOMINAL, "peak": PEAK_CODE}, mute=1, light=f"dc {self.mean * 1e3}") + [".op"]),
+                f"mute_path{code}")
             op = plots[0]
             found[code] = float(op["v(xlane.sp)"][0] - op["v(xlane.sn)"][0])
             if code == 0:
@@ -167,10 +200,10 @@ class Bench:
         light = f"{self.light_pwl(start, [1, 0], self.low)} ac 1"
         stop = start + span
         body = self.lane(values, light=light) + [".save v(xlane.sp) v(xlane.sn)", f".tran 0.5p {stop:.6e} 0 1p"]
-        plots, _ = run(self.deck("front-end pulse", "\n".join(body)), self.folder, "pulse", stop=stop)
+        plots = self.simulate("front-end pulse", "\n".join(body), "pulse", stop=stop)
         tran = plots[-1]
         body = self.lane(values, light=light) + [".noise v(xlane.sp, xlane.sn) vlight dec 20 1meg 32g"]
-        plots, _ = run(self.deck("front-end noise", "\n".join(body)), self.folder, "noise")
+        plots = self.simulate("front-end noise", "\n".join(body), "noise")
         noise = next((p["v(onoise_total)"] for p in plots if "v(onoise_total)" in p), None)
         if noise is None:
             raise SimulationError("the noise analysis gave no onoise_total")
@@ -189,7 +222,7 @@ class Bench:
         body = self.lane(values, light=f"dc {self.mean * 1e3}",
                          clocks=(self.clock_pwl(first, stop, False), self.clock_pwl(first, stop, True))) + [
             ".save v(clkp_src) v(xlane.cke) v(xlane.cko)", f".tran 0.5p {stop:.6e} 0 1p"]
-        plots, _ = run(self.deck("clock delay", "\n".join(body)), self.folder, "clocks", stop=stop)
+        plots = self.simulate("clock delay", "\n".join(body), "clocks", stop=stop)
         tran = plots[-1]
         source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
         even = rising(tran["time"], tran["v(xlane.cke)"], self.vdd / 2)
@@ -232,7 +265,7 @@ class Bench:
             f"einn inn_src 0 in 0 -0.5", f"vcmn cmn inn_src {common}", "rinn cmn inn 150",
             f"xs inp inn cke q qb {trims} nbias vdd 0 slicer", "cq q 0 4f", "cqb qb 0 4f",
             f".tran 0.5p {stop:.6e} 0 1p"])
-        plots, _ = run(self.deck("slicer: clock to q and offset", "\n".join(lines)), self.folder, "slicer", stop=stop)
+        plots = self.simulate("slicer: clock to q and offset", "\n".join(lines), "slicer", stop=stop)
         tran = plots[-1]
         time, clock, q, volts = tran["time"], tran["v(cke)"], tran["v(q)"], tran["v(in)"]
         edges = rising(time, clock, self.vdd / 2)
@@ -277,7 +310,7 @@ class Bench:
             f"vde de_src 0 {wave(True, 0, vdd)}", "rde de_src de 100", f"vdeb deb_src 0 {wave(True, vdd, 0)}", "rdeb deb_src deb 100",
             f"vdo do_src 0 {wave(False, 0, vdd)}", "rdo do_src do 100", f"vdob dob_src 0 {wave(False, vdd, 0)}", "rdob dob_src dob 100",
             ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 1p"])
-        plots, _ = run(self.deck("IIR tap pulse and step", "\n".join(lines)), self.folder, "tap", stop=stop)
+        plots = self.simulate("IIR tap pulse and step", "\n".join(lines), "tap", stop=stop)
         tran = plots[-1]
         time, diff = tran["time"], tran["v(sp)"] - tran["v(sn)"]
         base = float(np.interp(sample, time, diff))
@@ -294,7 +327,7 @@ class Bench:
         body = self.lane(values, light=light, clocks=clocks) + [
             f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
             f".tran 0.5p {stop:.6e} 0 1p"]
-        plots, _ = run(self.deck("lane, PRBS7", "\n".join(body)), self.folder, "lane", stop=stop)
+        plots = self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop)
         return plots[-1]
 
 

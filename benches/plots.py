@@ -45,7 +45,7 @@ def main(run, out):
     start = 0.3e-9
     base = np.interp(start - 5e-12, time, diff)
     pulse = diff - base
-    keep = (time > start - 2 * ui) & (time < start + 30 * ui)
+    keep = (time > start - 2 * ui) & (time < start + 16 * ui)
     axis = (time[keep] - start) / ui
     own = photodiode_pulse(time[keep] - start, ui)
     figure, ax = plt.subplots(figsize=(6, 3.2))
@@ -53,7 +53,7 @@ def main(run, out):
     scale = pulse[keep].max() / own.max()
     ax.plot(axis, 1e3 * own * scale, "--", label="photodiode alone, scaled to the same peak")
     peak = start + summary["latency"]
-    for k in range(-1, 29):
+    for k in range(-1, 15):
         ax.axvline((peak - start) / ui + k, color="0.9", lw=0.5, zorder=0)
     ax.set_xlabel("time from the light pulse (UI)")
     ax.set_ylabel("mV")

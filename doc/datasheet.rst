@@ -21,7 +21,53 @@ sampling clock on the peak of the pulse, and runs the whole lane with PRBS7 at
 100 µA OMA: light at its mean, 48 bits of settling, then 254 bits compared with
 those sent, read from the 2 GHz outputs at the rising edges of clk2.
 
-LANE_TABLE
+.. list-table:: Lane at typical (``signoff sim signoff/ebetail.toml lane --corner typical``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Bit errors over the compared bits
+     - 0 of 254
+   * - Eye height and width at the slicer input (differential, compared bits)
+     - 167.8 mV, 0.94 UI
+   * - Energy per bit and supply current, clock buffers included
+     - 0.564 pJ, 12.9 mA
+   * - Main cursor h0 at the slicer input
+     - 186.5 mV
+   * - h-1, h1, h2, h3 over h0
+     - 0.4%, -1.9%, -5.9%, -1.4%
+   * - Noise at the slicer input, 1 MHz to 32 GHz (.noise)
+     - 5.0 mV rms
+   * - Mean slicer-input differential over the compared bits
+     - 3.4 mV
+   * - Slicer-input offset under mute, path step at the slicer input
+     - 0.01 mV, 6.35 mV a code
+   * - Slicer clock to q (one slicer behind the clock buffer, 20 mV steps)
+     - 36.7 ps
+   * - Clock delay from the clk8p source to cke, cke to cko spacing
+     - 15.6 ps, 61.8 ps
+   * - IIR tap settled step at full code, over h0
+     - 14.9%
+   * - Tap pulse g1, g2, g3, g4 over its settled step
+     - 0.013, 0.079, 0.121, 0.101
+   * - Codes: path, trims, thr, tap, tau, peak
+     - 0, 0, 39, 92, 3, 1
+   * - CPU time of the bench (block simulations and lane)
+     - 1393 s
+
+The noise is 2.5 times the 2.0 mV budget that the plan set for the slow
+corner, and it is measured at typical. The largest parts are the TIA's two
+devices and its feedback resistor (2.1, 1.8 and 1.6 mV), the coupling block's
+series switches (about 1.5 mV a side), the DC restore sink (0.9 mV) and the
+CTLE's devices and loads (about 0.9 mV each), from the .noise contributions of
+the same deck. The front-end pulse and the eye are in ``doc/plots``.
+
+.. image:: plots/pulse_typical.png
+
+.. image:: plots/eye_typical.png
+
+The pulse plot compares the slicer input with the photodiode's own response,
+computed from its two first-order terms and scaled to the same peak.
 
 Codes
 -----
@@ -193,7 +239,37 @@ CORNER=corner``), on the schematic.
      - 178
      - 78
 
-CLOCK_TABLE
+.. list-table:: Clocks and demultiplexers (clocking bench)
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - clk8p to cke delay (ps)
+     - 17.3
+     - 21.8
+     - 14.2
+   * - cke to cko spacing (ps)
+     - 62.9
+     - 63.2
+     - 62.8
+   * - Slicer clock rise, 20 to 80% (ps)
+     - 9.0
+     - 13.2
+     - 6.7
+   * - Word change after clk2 rising, least and most (ps)
+     - 248, 257
+     - 247, 261
+     - 249, 255
+   * - Demultiplexer errors over 128 data and 64 error bits
+     - 0
+     - 0
+     - 0
+   * - Clock buffer, divider, three demultiplexers (mA)
+     - 0.21, 0.04, 0.09
+     - 0.19, 0.03, 0.09
+     - 0.24, 0.04, 0.10
 
 Known shortfalls
 ----------------

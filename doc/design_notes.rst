@@ -80,6 +80,65 @@ Tau trim range at slow
    cannot hold at slow with this range. It stays open, and the logic must let
    tau rest at its end code.
 
+Slicer
+------
+
+Latch hysteresis
+   A NAND SR latch placed directly on the StrongARM's latch nodes gave ±14 mV
+   of hysteresis, because its gate load depended on the last decision.
+   Inverter buffers between the latch nodes and the output latch removed it.
+
+Late trim current
+   Steering gated by a NAND of the clock and the sign opened after the x nodes
+   had already fallen, so the trim did nothing. The steering is now gated by
+   the clock directly.
+
+Trim sink switching
+   Clock gating on the drain side kicked charge into x when the first code bit
+   switched on, and on the source side it dropped about 5 kΩ a fin. A steering
+   device with a dump that keeps the array running from vdd during reset
+   replaced both. A capacitor DAC on the x nodes and resistor DACs were tried
+   and dropped (non-monotonic at 0.52 V common mode, or too slow, or too much
+   current).
+
+Threshold switch loading
+   The threshold switches loaded xn only and gave a 24 mV systematic offset. A
+   32-fin dummy on xp balances them.
+
+Trim array gate kick
+   The unit drains kicked the array gate from 0.45 to 0.35 V. 20 fF on each
+   gate and RC isolation from nbias hold it.
+
+Slow output latch
+   A NOR SR latch gave 74 ps from clock to q. A driven output latch with a weak
+   keeper gives 36.7 ps at typical and 47 ps at slow.
+
+Trim gain over corners
+   The current-injection trim's gain moves about four times from slow to fast
+   and expands with code (1.3 mV a code near zero, 98 mV at full code at
+   typical), so the ±124 mV range is missed at typical and fast. More unit
+   current helps less and less (2.7 times the current gave 1.8 times the
+   range). A differential constant-total steering DAC or a tail-limited
+   StrongARM is the next thing to try. This stays open.
+
+Clocks and demultiplexers
+-------------------------
+
+Odd bits one place off at slow
+   The demultiplexer's load mux took ph0 and ph2 directly, and had to swing
+   back within about 14 ps of the next ckd edge after the last even load. 31
+   bits were wrong at slow. A registered enable (ph3 sampled on each
+   demultiplexer's own clock) fixed the alignment.
+
+Late ph3 at slow
+   ph3 came 54 ps after ckdb, through three inverters from the later latch
+   node and a heavy load, and 31 bits were still wrong at slow. ph3 now comes
+   from the slave latch node through two inverters.
+
+Slow clock edges
+   The cke and cko drivers gave an 18.8 ps rise at slow. They were enlarged to
+   24 and 12 fins (13.2 ps at slow).
+
 Benches and tools
 -----------------
 
@@ -98,3 +157,24 @@ Stand-in digital blocks
    once the clocks ran, and one run spent 900 s before it aborted. The
    stand-ins served the front end, the slicer and the tap benches, and the
    clocked lane was closed on the transistor blocks instead.
+
+Operating point at 60 µA OMA
+   The lane's pulse deck at 60 µA OMA stopped at its first time point with NaN
+   at iref and the TIA nodes: the device model gave NaN in the first Newton
+   steps and gmin stepping did not recover. The lane decks now carry nodesets
+   near the operating point on the TIA, replica, iref, nbias, vcm and pbias
+   nodes, and the operating point then converges at every corner at 60 and
+   100 µA.
+
+Raw file check
+   The raw reader first looked for the binary marker in the first 100 kB only.
+   The lane's operating point saves every node, so its header is longer than
+   that and a good file was refused. The reader now checks the whole file and
+   refuses a file that ends inside its data.
+
+Noise at the slicer input
+   The whole lane's .noise at typical gives 5.0 mV rms at the slicer input,
+   against the 2.0 mV that the plan budgets at slow. The TIA's devices and
+   feedback resistor, the coupling block's series switches, the DC restore
+   sink and the CTLE give most of it. It is printed by every lane run and stays
+   open for the model bench, which judges the 1e-12 opening.

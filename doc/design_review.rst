@@ -47,7 +47,8 @@ First review
        most 2.0 mV rms at the slicer input. Replica output filtered in
        dc_restore.
      - ``lane.noise_mv``, .noise of the whole transistor lane from the light
-       to the slicer input. The model bench is not built yet.
+       to the slicer input: 5.0 mV rms at typical, over the budget and listed
+       in signoff/pending. The model bench is not built yet.
    * - 4
      - The tap's own pulse is short of the tail at h1 and h2, so sign-sign LMS
        on d(n-2) sets the tap 1.5 times too high.

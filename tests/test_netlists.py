@@ -1,6 +1,9 @@
 """Rules that every block netlist in analog/ keeps."""
 
 import re
+import shutil
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -124,3 +127,10 @@ def test_lane_instantiates_leaves_only():
 def test_lane_does_not_include_leaves():
     text = (ANALOG / "lane.sp").read_text().lower()
     assert not re.search(r"^\s*\.(include|lib)\b", text, re.M)
+
+
+def test_generated_tap_netlist_is_current(tmp_path):
+    """analog/iir_tap.sp is written by analog/iir_tap.py, and must equal its output."""
+    shutil.copy(ANALOG / "iir_tap.py", tmp_path / "iir_tap.py")
+    subprocess.run([sys.executable, str(tmp_path / "iir_tap.py")], check=True)
+    assert (tmp_path / "iir_tap.sp").read_text() == (ANALOG / "iir_tap.sp").read_text()

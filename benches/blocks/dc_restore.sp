@@ -14,7 +14,7 @@ Rd2 vdd d2 250
 
 * front end as in the lane, the sink drain brought out to the bench
 .subckt front light sink_drain vdd vss nbias vcm mute
-xpd light pd photodiode
+xpd light pd vdd photodiode
 xtia pd tia_out vdd vss tia
 xrep rep_in rep_out vdd vss tia scale=0.286
 xdcr tia_out rep_out rep_filt sink_drain nbias vdd vss dc_restore

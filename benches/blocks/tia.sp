@@ -50,7 +50,7 @@ vlight light 0 pwl(
 + 8317.5p 0.0336 8370p 0.0336 8380p 0.1336 8432.5p 0.1336 8442.5p 0.0336 8495p 0.0336 8505p 0.1336
 + 8937.5p 0.1336
 + ) ac 1
-xpd light pd photodiode
+xpd light pd vdd_l photodiode
 
 * front end as in the lane
 xtia pd tia_out vdd_t 0 tia
@@ -62,7 +62,7 @@ xload ctle_inp ctle_inn vdd_l 0 ctle_stub
 * Second front end for the pulse response: one 62.5 ps bit of 50 uA on top of
 * the mean light at 1 ns.
 vlight_p light_p 0 pwl(0 0.0836 995p 0.0836 1005p 0.1336 1057.5p 0.1336 1067.5p 0.0836)
-xpd_p light_p pd_p photodiode
+xpd_p light_p pd_p vdd_l photodiode
 xtia_p pd_p tia_out_p vdd_l 0 tia
 xrep_p rep_in_p rep_out_p vdd_l 0 tia scale=0.286
 xdcr_p tia_out_p rep_out_p rep_filt_p pd_p nbias vdd_l 0 dc_restore

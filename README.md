@@ -32,7 +32,23 @@ channel bench, on the schematic (no layout exists), with every block of the
 lane on transistors. A transient proves no low error rate: it compares the bits
 it states, and ngspice's devices are silent in a transient.
 
-RESULTS_TABLE
+| Figure | Limit | Typical | Run |
+|---|---|---|---|
+| PRBS7 bit errors, 16 GBd, 100 µA OMA | 0 | 0 in 254 bits | lane, schematic |
+| Bits compared | at least 254 | 254 | lane, schematic |
+| Eye height at the slicer input, differential | 35 mV at slow | 167.8 mV | lane, schematic |
+| Eye width at the slicer input | 0.40 UI at slow | 0.94 UI | lane, schematic |
+| Energy per bit, clock buffers included | at most 1.3 pJ | 0.564 pJ (12.9 mA) | lane, schematic |
+| Main cursor h0 at the slicer input | | 186.5 mV | lane, schematic |
+| h-1, h1, h2, h3 over h0 | abs(h1) at most 5%, pre-cursor at most 10% | 0.4%, -1.9%, -5.9%, -1.4% | lane, schematic |
+| Noise at the slicer input, 1 MHz to 32 GHz | 2.0 mV rms budget at slow | 5.0 mV rms | lane (.noise), schematic |
+| Mean slicer-input differential over the compared bits | | 3.4 mV | lane, schematic |
+| Channel loss at 8 GHz (fast response) | 5.8 to 6.2 dB | 6.02 dB | channel, bench model |
+| Tail share of the pulse charge | 24 to 26% | 25.06% | channel, bench model |
+| Tail time constant | 420 to 460 ps | 439.8 ps | channel, bench model |
+
+The slow and fast corners, the 60 µA stretch point and the rows of the model,
+the offset bench, the tap bench and the logic are in `signoff/pending`.
 
 Rows not met, and parts of the specification not built yet, are listed in
 `signoff/pending`, which CI prints.
