@@ -21,46 +21,90 @@ sampling clock on the peak of the pulse, and runs the whole lane with PRBS7 at
 100 µA OMA: light at its mean, 48 bits of settling, then 254 bits compared with
 those sent, read from the 2 GHz outputs at the rising edges of clk2.
 
-.. list-table:: Lane at typical (``signoff sim signoff/ebetail.toml lane --corner typical``, schematic)
+.. list-table:: Lane (lane bench in the whole sign-off run of 2026-12-19, schematic)
    :header-rows: 1
 
    * - Figure
-     - Value
-   * - Bit errors over the compared bits
+     - typical
+     - slow
+     - fast
+   * - Bit errors over the compared bits, 100 µA OMA
      - 0 of 254
-   * - Eye height and width at the slicer input (differential, compared bits)
-     - 167.8 mV, 0.94 UI
-   * - Energy per bit and supply current, clock buffers included
-     - 0.564 pJ, 12.9 mA
+     - 0 of 254
+     - 0 of 254
+   * - Bit errors over the compared bits, 60 µA OMA
+     - 0 of 254
+     - 0 of 254
+     - 0 of 254
+   * - Eye height at the slicer input, differential
+     - 167.8 mV
+     - 149.2 mV
+     - 156.9 mV
+   * - Eye width at the slicer input
+     - 0.94 UI
+     - 0.95 UI
+     - 0.89 UI
+   * - Energy per bit, clock buffers included
+     - 0.564 pJ
+     - 0.452 pJ
+     - 0.742 pJ
+   * - Lane supply current
+     - 12.9 mA
+     - 10.9 mA
+     - 16.2 mA
    * - Main cursor h0 at the slicer input
      - 186.5 mV
+     - 158.3 mV
+     - 176.0 mV
    * - h-1, h1, h2, h3 over h0
-     - 0.4%, -1.9%, -5.9%, -1.4%
-   * - Noise at the slicer input, 1 MHz to 32 GHz (.noise)
+     - 0.4, -1.9, -5.9, -1.4%
+     - 1.3, 6.0, -5.9, -1.3%
+     - 0.2, 4.4, -3.9, -1.3%
+   * - Noise at the slicer input, 1 MHz to 32 GHz
      - 5.0 mV rms
+     - 4.7 mV rms
+     - 4.5 mV rms
    * - Mean slicer-input differential over the compared bits
      - 3.4 mV
-   * - Slicer-input offset under mute, path step at the slicer input
-     - 0.01 mV, 6.35 mV a code
-   * - Slicer clock to q (one slicer behind the clock buffer, 20 mV steps)
+     - 3.3 mV
+     - 3.5 mV
+   * - Slicer-input offset under mute
+     - 0.01 mV
+     - 0.20 mV
+     - 0.00 mV
+   * - Slicer clock to q (20 mV steps)
      - 36.7 ps
-   * - Clock delay from the clk8p source to cke, cke to cko spacing
-     - 15.6 ps, 61.8 ps
+     - 55.0 ps
+     - 25.2 ps
+   * - clk8p source to cke delay, cke to cko spacing
+     - 15.6, 61.8 ps
+     - 18.5, 62.1 ps
+     - 13.5, 61.7 ps
    * - IIR tap settled step at full code, over h0
      - 14.9%
+     - 20.1%
+     - 13.5%
    * - Tap pulse g1, g2, g3, g4 over its settled step
      - 0.013, 0.079, 0.121, 0.101
-   * - Codes: path, trims, thr, tap, tau, peak
-     - 0, 0, 39, 92, 3, 1
-   * - CPU time of the bench (block simulations and lane)
-     - 1393 s
+     - 0.000, 0.047, 0.093, 0.085
+     - 0.038, 0.119, 0.147, 0.121
+   * - Codes: tap, thr (path and trims 0, tau 3, peak 1)
+     - 92, 39
+     - 74, 33
+     - 108, 37
+   * - CPU time of the bench
+     - 1171 s
+     - 1042 s
+     - 1167 s
 
-The noise is 2.5 times the 2.0 mV budget that the plan set for the slow
-corner, and it is measured at typical. The largest parts are the TIA's two
+The noise is more than twice the 2.0 mV budget that the plan set for the slow
+corner. The largest parts are the TIA's two
 devices and its feedback resistor (2.1, 1.8 and 1.6 mV), the coupling block's
 series switches (about 1.5 mV a side), the DC restore sink (0.9 mV) and the
 CTLE's devices and loads (about 0.9 mV each), from the .noise contributions of
-the same deck. The front-end pulse and the eye are in ``doc/plots``.
+the typical deck. h1 at slow is 6.0%, over the 5% budget, with the one peaking code
+that the bench uses at every corner. The front-end pulse and the eye at
+typical are in ``doc/plots``, from ``make lane`` and ``make plots``.
 
 .. image:: plots/pulse_typical.png
 
@@ -276,7 +320,11 @@ Known shortfalls
 
 The slicer's trim and threshold DACs are far from linear and their gain moves
 about four times from slow to fast, so the trim misses its ±124 mV range at
-typical and fast. Its clock to q is 47 ps at slow against the 40 ps aim. The
-tau trim cannot reach 440 ps at slow. The gain stage gives 2.88 at slow against
-3.5. The DC restore loop reaches 635 kHz at fast. Each stands in
-signoff/pending, and the design notes give the causes.
+typical and fast. Its clock to q at slow is 47 ps in its own bench and 55 ps
+behind the clock buffer in the lane bench, against the 40 ps aim. The tau trim
+cannot reach 440 ps at slow. The gain stage gives 2.88 at slow against 3.5.
+The DC restore loop reaches 635 kHz at fast. The noise at the slicer input is
+4.5 to 5.0 mV rms against a 2.0 mV budget, and h1 at slow is 6.0% of h0. The
+main cursor is 158 to 186 mV, above the 130 mV of the plan, so the tap's full
+code is only 13.5 to 20% of it. Each stands in signoff/pending, and the design
+notes give the causes.

@@ -158,13 +158,24 @@ Stand-in digital blocks
    stand-ins served the front end, the slicer and the tap benches, and the
    clocked lane was closed on the transistor blocks instead.
 
-Operating point at 60 µA OMA
+Operating point of the lane
    The lane's pulse deck at 60 µA OMA stopped at its first time point with NaN
-   at iref and the TIA nodes: the device model gave NaN in the first Newton
-   steps and gmin stepping did not recover. The lane decks now carry nodesets
-   near the operating point on the TIA, replica, iref, nbias, vcm and pbias
-   nodes, and the operating point then converges at every corner at 60 and
-   100 µA.
+   at iref, the TIA and the DC restore: the device model gave NaN in the first
+   Newton steps and neither gmin nor source stepping recovered. Nodesets on the
+   front end fixed that deck but broke the same deck at typical, and which
+   start converged moved with the corner and the light level. The lane bench
+   now seeds its first deck with nodesets on the front end and the DC restore,
+   seeds every later deck with the whole operating point under mute, starts
+   with gmin stepping (noopiter), and retries only a failed operating point
+   with other start options, in a fixed order, logging each attempt. Over the
+   three corners at 60 and 100 µA, 24 of 25 decks converged on the first
+   option and one on the second.
+
+Channel bench supply
+   signoff refused the channel rows because the channel deck never used the
+   corner's vdd. The bench photodiode now draws its current from a cathode
+   node that the benches bias from the supply, as a real photodiode's cathode
+   is, and its junction capacitance returns there.
 
 Raw file check
    The raw reader first looked for the binary marker in the first 100 kB only.

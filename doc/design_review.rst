@@ -39,7 +39,8 @@ First review
        its pulse at the slicer input.
      - The lane bench's front-end pulse (``lane.h_pre_pct``, ``lane.h1_pct``,
        ``lane.h2_pct``) on the transistor lane with clocks stopped, at every
-       corner that the lane runs.
+       corner: h1 is -1.9% at typical, 4.4% at fast and 6.0% at slow, over the
+       budget and listed in signoff/pending.
    * - 3
      - Row 5 binds harder than row 2. Replica and sink noise were not counted.
      - serious
@@ -71,7 +72,7 @@ First review
      - One fixed-seed draw keyed by each device's hierarchical name, in the
        lane deck and the block simulations.
      - Not run yet. The lane draws no mismatch so far, and the trims are the
-       ones its own block simulation measures.
+       ones its own block simulation measures (listed in signoff/pending).
    * - 7
      - Coupling capacitors floating under mute step the CTLE inputs at release.
      - moderate
@@ -90,7 +91,8 @@ First review
      - CI was costed as one lane run.
      - moderate
      - CPU table per bench, faults aimed at short benches.
-     - ``lane.cpu_s`` and the channel bench in every CI run.
+     - ``lane.cpu_s`` in every run: 1,040 to 1,170 s a lane run and 6,750 s
+       for the six lane runs of a sign-off, which took 20 minutes on 8 cores.
 
 Second review
 -------------

@@ -27,31 +27,33 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Figures from `signoff sim signoff/ebetail.toml lane --corner typical` and the
-channel bench, on the schematic (no layout exists), with every block of the
-lane on transistors. A transient proves no low error rate: it compares the bits
-it states, and ngspice's devices are silent in a transient.
+Figures from the lane bench in the whole sign-off run of 2026-12-19
+(`signoff run signoff/ebetail.toml`, as CI runs it), on the schematic (no
+layout exists), with every block of the lane on transistors, and from the
+channel bench on the bench photodiode model. A transient proves no low error
+rate: it compares the bits it states, and ngspice's devices are silent in a
+transient.
 
-| Figure | Limit | Typical | Run |
-|---|---|---|---|
-| PRBS7 bit errors, 16 GBd, 100 µA OMA | 0 | 0 in 254 bits | lane, schematic |
-| Bits compared | at least 254 | 254 | lane, schematic |
-| Eye height at the slicer input, differential | 35 mV at slow | 167.8 mV | lane, schematic |
-| Eye width at the slicer input | 0.40 UI at slow | 0.94 UI | lane, schematic |
-| Energy per bit, clock buffers included | at most 1.3 pJ | 0.564 pJ (12.9 mA) | lane, schematic |
-| Main cursor h0 at the slicer input | | 186.5 mV | lane, schematic |
-| h-1, h1, h2, h3 over h0 | abs(h1) at most 5%, pre-cursor at most 10% | 0.4%, -1.9%, -5.9%, -1.4% | lane, schematic |
-| Noise at the slicer input, 1 MHz to 32 GHz | 2.0 mV rms budget at slow | 5.0 mV rms | lane (.noise), schematic |
-| Mean slicer-input differential over the compared bits | | 3.4 mV | lane, schematic |
-| Channel loss at 8 GHz (fast response) | 5.8 to 6.2 dB | 6.02 dB | channel, bench model |
-| Tail share of the pulse charge | 24 to 26% | 25.06% | channel, bench model |
-| Tail time constant | 420 to 460 ps | 439.8 ps | channel, bench model |
+| Figure | Limit | Typical | Slow | Fast |
+|---|---|---|---|---|
+| PRBS7 bit errors at 100 µA OMA, bits compared | 0 errors, at least 254 bits | 0 of 254 | 0 of 254 | 0 of 254 |
+| PRBS7 bit errors at 60 µA OMA (stretch) | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
+| Eye height at the slicer input, differential | 35 mV at slow | 167.8 mV | 149.2 mV | 156.9 mV |
+| Eye width at the slicer input | 0.40 UI at slow | 0.94 UI | 0.95 UI | 0.89 UI |
+| Energy per bit, clock buffers included | 1.3 pJ at typical | 0.564 pJ | 0.452 pJ | 0.742 pJ |
+| Main cursor h0 at the slicer input | | 186.5 mV | 158.3 mV | 176.0 mV |
+| h-1, h1, h2 over h0 (clocks stopped) | abs(h1) 5%, pre-cursor 10% | 0.4, -1.9, -5.9% | 1.3, 6.0, -5.9% | 0.2, 4.4, -3.9% |
+| Noise at the slicer input, 1 MHz to 32 GHz | 2.0 mV rms budget at slow | 5.0 mV | 4.7 mV | 4.5 mV |
+| Mean slicer-input differential over the compared bits | | 3.4 mV | 3.3 mV | 3.5 mV |
+| Channel loss at 8 GHz (fast response) | 5.8 to 6.2 dB | 6.02 dB | 6.02 dB | 6.02 dB |
+| Tail share of the pulse charge | 24 to 26% | 25.06% | 25.06% | 25.06% |
+| Tail time constant | 420 to 460 ps | 439.8 ps | 439.8 ps | 439.8 ps |
 
-The slow and fast corners, the 60 µA stretch point and the rows of the model,
-the offset bench, the tap bench and the logic are in `signoff/pending`.
-
-Rows not met, and parts of the specification not built yet, are listed in
-`signoff/pending`, which CI prints.
+The eye rows and the energy row are met. h1 at slow, the noise, and the rows
+of the model, the offset bench, the tap bench and the logic are open, and
+stand in `signoff/pending` with every part of the specification that is not
+built yet. The lane bench took 1,040 to 1,170 CPU seconds a run, 6,750 s for
+the six runs of a sign-off.
 
 ## Use
 
@@ -62,7 +64,7 @@ the make targets install.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane on transistors at typical, printing its figures (about 20 CPU minutes) |
+| `make lane` | the lane on transistors at typical, at 100 and 60 µA OMA, printing its figures (about 20 CPU minutes a run) |
 | `make test` | the unit tests, then `signoff run signoff/ebetail.toml` whole |
 | `make block BENCH=ctle CORNER=slow` | one block bench at one corner |
 | `make plots` | the plots in `doc/plots` from the last `make lane` |
@@ -74,7 +76,7 @@ and then runs it.
 
 | Folder | Contents |
 |---|---|
-| `analog/` | leaf blocks and the lane top level |
+| `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
 | `benches/` | photodiode model, channel bench, lane bench, block benches in `benches/blocks/`, behavioural stand-ins used while the blocks were designed |
 | `ebetail/` | PRBS generator and checker, eye measurement, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
