@@ -161,7 +161,6 @@ class Bench:
         t, rising = first_rise % (2 * UI), True
         if t > CLOCK_RAMP:
             t -= 2 * UI
-        edge = 0
         while t < stop:
             jitter = rng.normal(0.0, CLOCK_JITTER)
             centre = t + jitter
@@ -170,7 +169,6 @@ class Bench:
             points += [(start, before), (start + CLOCK_RAMP, after)]
             t += UI
             rising = not rising
-            edge += 1
         points = [p for p in points if p[0] >= 0]
         if points[0][0] > 0:
             points.insert(0, (0.0, points[0][1]))
@@ -216,7 +214,8 @@ class Bench:
         return cursors, peak_time - start, float(np.abs(noise[0]))
 
     def clock_delay(self, values):
-        """Delay from the clk8p source's mid-swing to the even slicers' clock, and its ones."""
+        """Delay from the clk8p source's mid-swing to the even slicers' clock, and the
+        spacing from that edge to the odd slicer's."""
         stop = 1.0e-9
         first = 0.2e-9
         body = self.lane(values, light=f"dc {self.mean * 1e3}",
@@ -399,9 +398,11 @@ def main():
     # tap fitted to the tail from h3 on
     gain_common = (bench.operating["v(xlane.gain_outp)"] + bench.operating["v(xlane.gain_outn)"]) / 2
     tap_pulse, tap_step = bench.tap({"tap": TAP_LSB_CODES, "tau": TAU_NOMINAL}, (gain_common, gain_common), clock_to_q)
+    if tap_step == 0:
+        raise SimulationError("the tap gave no settled step at full code")
     figure("tap_full_step_pct", 100 * abs(tap_step) / h0)
     for k in (1, 2, 3, 4):
-        figure(f"tap_g{k}", tap_pulse[k] / tap_step if tap_step else float("nan"))
+        figure(f"tap_g{k}", tap_pulse[k] / tap_step)
     tail = range(3, 30)
     weight = sum(tap_pulse[k] ** 2 for k in tail)
     if weight <= 0:
@@ -438,8 +439,8 @@ def main():
         word = [float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2 for b in range(8)]
         received += [int(bit) for bit in word]
     received = np.array(received, dtype=np.uint8)
-    window = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
-    comparison = prbs.compare(window, received, max_lag=len(received) - COMPARE_BITS)
+    compared = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
+    comparison = prbs.compare(compared, received, max_lag=len(received) - COMPARE_BITS)
     log(f"received {len(received)} bits, lag {comparison.lag}")
     figure("errors", comparison.errors)
     figure("bits", comparison.bits)
@@ -448,9 +449,8 @@ def main():
     diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
     first = start + SETTLE_BITS * UI + latency - UI
     keep = time >= first
-    span_bits = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
-    found_start = eye.latency(time[keep], diff[keep], span_bits, UI)
-    opening = eye.measure(time[keep], diff[keep], span_bits, UI, found_start)
+    found_start = eye.latency(time[keep], diff[keep], compared, UI)
+    opening = eye.measure(time[keep], diff[keep], compared, UI, found_start)
     figure("eye_height_mv", opening.height * 1e3)
     figure("eye_width_ui", opening.width)
     window_start = start + SETTLE_BITS * UI + latency - UI / 2

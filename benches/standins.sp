@@ -2,7 +2,8 @@
 
 * They carry the same ports as the transistor blocks, so the lane deck, the
 * lane bench and the comparison can be run end to end before a block exists:
-* python3 benches/lane.py --standins. Levels follow the lane budget at typical.
+* the lane bench with --standins all, or with the names of the blocks to replace.
+* Levels follow the lane budget at typical.
 
 .subckt bias iref nbias pbias vcm vdd vss
 Nref iref iref vss vss nmos_lvt l=20n nfin=2
