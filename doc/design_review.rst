@@ -91,8 +91,9 @@ First review
      - CI was costed as one lane run.
      - moderate
      - CPU table per bench, faults aimed at short benches.
-     - ``lane.cpu_s`` in every run: 1,040 to 1,170 s a lane run and 6,750 s
-       for the six lane runs of a sign-off, which took 20 minutes on 8 cores.
+     - ``lane.cpu_s`` in every run: 1,040 to 1,650 s a lane run and 6,750 to
+       9,350 s for the six lane runs of a sign-off, which took 20 to 28 minutes
+       on 8 cores.
 
 Second review
 -------------

@@ -52,8 +52,8 @@ transient.
 The eye rows and the energy row are met. h1 at slow, the noise, and the rows
 of the model, the offset bench, the tap bench and the logic are open, and
 stand in `signoff/pending` with every part of the specification that is not
-built yet. The lane bench took 1,040 to 1,170 CPU seconds a run, 6,750 s for
-the six runs of a sign-off.
+built yet. The lane bench took 1,040 to 1,650 CPU seconds a run over the
+sign-off runs of that day, 6,750 to 9,350 s for the six runs of one sign-off.
 
 ## Use
 
