@@ -4,7 +4,7 @@ CONFIG := signoff/ebetail.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: deps lane test unit signoff channel block plots clean
+.PHONY: deps lane model test unit signoff channel block plots clean logic
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -12,9 +12,13 @@ $(STAMP): requirements.txt
 
 deps: $(STAMP)
 
-# the lane on transistors at one corner, printing its figures
+# block simulations, the logic trained on the model, then the lane on transistors at one corner
 lane: $(STAMP)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the same chain up to the model's figures, without the transistor lane
+model: $(STAMP)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # unit tests, then the whole sign-off
 test: unit signoff
@@ -28,9 +32,18 @@ signoff: $(STAMP)
 channel: $(STAMP)
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
+# lint, synthesis and reset checks of the receive logic (Icarus, Verilator, Yosys)
+.PHONY: rtl
+rtl: $(STAMP)
+	$(PYTHON) -m pytest -q tests/test_rtl.py
+
 # one block bench while designing: make block BENCH=ctle CORNER=slow
 block: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# rx_logic in Icarus around the model: every case of the logic bench
+logic: $(STAMP)
+	$(PYTHON) benches/logic.py bench
 
 # figures for the documents, from the last lane run at this corner
 plots: $(STAMP)
@@ -38,3 +51,13 @@ plots: $(STAMP)
 
 clean:
 	rm -rf build
+
+# model parameter files for the tests, from the block simulations at every corner
+.PHONY: cases
+cases: $(STAMP)
+	signoff sim $(CONFIG) blocks
+	mkdir -p tests/cases
+	for corner in typical slow fast; do \
+	  $(PYTHON) -c 'import json, sys; p = json.load(open(sys.argv[1])); p["generator"] = "make cases: " + p["generator"]; open(sys.argv[2], "w").write(json.dumps(p, indent=1) + "\n")' \
+	    build/signoff/ebetail.sim.blocks/spec/blocks/$$corner/model_params.json tests/cases/model_$$corner.json || exit 1; \
+	done

@@ -19,24 +19,27 @@ Ntailn srcn cmout vss vss nmos_lvt l=20n nfin=110
 * degeneration
 * 950 ohm: DC gain 0.7
 Rdeg srcp srcn {950*rscale}
-* 80 fF: the least peaking (code 0). The codes step the capacitor through 80, 105, 135
-* and 160 fF, which moves the first post-cursor in steps of about 5% of the main cursor.
-Cdeg srcp srcn {80f*cscale}
+* 40 fF: the least peaking (code 0). The codes step the capacitor through 40, 50, 58
+* and 68 fF, which moves the first post-cursor by 2.5 to 5% of the main cursor a code. The
+* top code stops at 68 fF because more peaking turns into an h2 undershoot at slow.
+* A larger capacitor puts the zero near 2 GHz, and the long high-pass then undershoots
+* the pulse at h2.
+Cdeg srcp srcn {40f*cscale}
 
 * peaking select
 * Each switched capacitor is split into two series halves with an NMOS switch
 * between them. The switch nodes are held at vss by resistors because nothing else
 * gives them a DC level.
-* 50 fF halves: 25 fF more across the sources
-Cpk0p srcp pk0p {50f*cscale}
-Cpk0n srcn pk0n {50f*cscale}
-* 100 fins: under 75 ohm at the slow corner, beside 400 ohm for 50 fF at 8 GHz
+* 20 fF halves: 10 fF more across the sources
+Cpk0p srcp pk0p {20f*cscale}
+Cpk0n srcn pk0n {20f*cscale}
+* 100 fins: under 75 ohm at the slow corner, beside 1 kohm for 20 fF at 8 GHz
 Npk0 pk0p peak0 pk0n vss nmos_lvt l=20n nfin=100
 Rpk0p pk0p vss {20k*rscale}
 Rpk0n pk0n vss {20k*rscale}
-* 110 fF halves: 55 fF more across the sources
-Cpk1p srcp pk1p {110f*cscale}
-Cpk1n srcn pk1n {110f*cscale}
+* 36 fF halves: 18 fF more across the sources
+Cpk1p srcp pk1p {36f*cscale}
+Cpk1n srcn pk1n {36f*cscale}
 * 200 fins: twice the switch for twice the capacitor
 Npk1 pk1p peak1 pk1n vss nmos_lvt l=20n nfin=200
 Rpk1p pk1p vss {20k*rscale}

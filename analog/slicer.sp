@@ -1,12 +1,23 @@
-* StrongARM slicer with SR latch, signed offset trim and threshold DAC
+* StrongARM slicer with SR output latch, offset trim and threshold on an auxiliary input pair
 .subckt slicer inp inn clk q qb trim0 trim1 trim2 trim3 trim4 trim5 thr0 thr1 thr2 thr3 thr4 thr5 nbias vdd vss
 
+* A second input pair, a copy of the main one, sits on the same x nodes and tail and
+* sees refp - refn, which a resistor DAC sets from the trim and threshold codes. The
+* decision then falls where inp - inn + refp - refn = 0, so the trim step follows a
+* resistor ratio and vdd instead of the pair's gm. The two pairs only match at the same
+* common mode, so refp and refn take part of theirs from the slicer's own inputs.
+
 * Input pair and clocked tail
-* 12 fins: tail current sets the evaluation speed, and the trim currents scale with it
+* 12 fins: shared by both pairs, sets the evaluation speed
 Ntail tail clk vss vss nmos_lvt l=20n nfin=12
-* 14 fins: under 1 fF a side at the pin, gm sets the trim gain
+* 14 fins: under 1 fF a side at the pin
 Ninp xp inp tail vss nmos_lvt l=20n nfin=14
 Ninn xn inn tail vss nmos_lvt l=20n nfin=14
+
+* Trim pair
+* 14 fins: the main pair's size, so a code shifts the threshold by its own refp - refn
+Nrefp xp refp tail vss nmos_lvt l=20n nfin=14
+Nrefn xn refn tail vss nmos_lvt l=20n nfin=14
 
 * Cross-coupled latch
 * 6 fins slvt: regeneration starts from x near 0.35 V, so the low threshold buys speed
@@ -47,110 +58,172 @@ Nkpqp q qb vdd vdd pmos_lvt l=20n nfin=1
 Nkpbn qb q vss vss nmos_lvt l=20n nfin=1
 Nkpbp qb q vdd vdd pmos_lvt l=20n nfin=1
 
+* Reference nodes
+* Each node sees 100 uS in all. The DAC branches below sit at vdd/2 or 0.55 vdd at code
+* zero, and 53k to vdd lifts the whole to 0.65 vdd, near the input common mode. The
+* rest (29 uS) comes from inp and inn through equal resistors, which carries their
+* common mode and no differential signal, so both pairs stay at nearly the same common
+* mode over the corners.
+* 53k: pull-up, 19 uS a node
+Rpup refp vdd {53.19k*rscale}
+Rpun refn vdd {53.19k*rscale}
+* 68k: 29 uS a node, and 68k of differential load a slicer on the summer
+Rcpp inp refp {68.05k*rscale}
+Rcpn inn refp {68.05k*rscale}
+Rcnp inp refn {68.05k*rscale}
+Rcnn inn refn {68.05k*rscale}
+* 20 fF: holds the node against the clocked pair's gate charge, and with the 10k
+* node resistance still settles within 1 ns of a code change
+Chp refp vss {20f*cscale}
+Chn refn vss {20f*cscale}
+
 * Trim sign
 * 1 fin: static inverter
 Nsgnn trim5b trim5 vss vss nmos_lvt l=20n nfin=1
 Nsgnp trim5b trim5 vdd vdd pmos_lvt l=20n nfin=1
 
-* Offset trim. Each side has a binary sink array that pulls current out of its own x
-* node while clk is high. The sign picks the side by putting nbias on that array's gates
-* and grounding the other's, so the code only ever switches static nodes. While clk is low
-* the PMOS dump feeds the array from vdd, so u is already high when the steering device
-* opens and no charge is kicked into x. We gave up on gating the sinks at their sources,
-* because a clocked switch there drops tens of mV at full code and the units follow it.
+* Trim DAC. Each bit drives two resistors a node, from gates that sit high (0.55 of the
+* weight) and low (0.45) at code zero. A positive code raises refp through gp and
+* lowers refn through ngp, a negative one lowers refp through ngn and raises refn
+* through gn. The step is the same either way, bit k is 2^k x 5.1 mV on refp - refn
+* at 0.70 V, and the common mode moves by 0.05 of the step.
+* ngn = nand(bit, sign), gn its inverse; ngp = nand(bit, not sign), gp its inverse
+* bits 0 to 2: 1 fin, static gates into loads of 627k and more
+* bit 0
+Nngn0a ngn0 trim0 mgn0 vss nmos_lvt l=20n nfin=1
+Nngn0b mgn0 trim5 vss vss nmos_lvt l=20n nfin=1
+Nngn0c ngn0 trim0 vdd vdd pmos_lvt l=20n nfin=1
+Nngn0d ngn0 trim5 vdd vdd pmos_lvt l=20n nfin=1
+Ngn0n gn0 ngn0 vss vss nmos_lvt l=20n nfin=1
+Ngn0p gn0 ngn0 vdd vdd pmos_lvt l=20n nfin=1
+Nngp0a ngp0 trim0 mgp0 vss nmos_lvt l=20n nfin=1
+Nngp0b mgp0 trim5b vss vss nmos_lvt l=20n nfin=1
+Nngp0c ngp0 trim0 vdd vdd pmos_lvt l=20n nfin=1
+Nngp0d ngp0 trim5b vdd vdd pmos_lvt l=20n nfin=1
+Ngp0n gp0 ngp0 vss vss nmos_lvt l=20n nfin=1
+Ngp0p gp0 ngp0 vdd vdd pmos_lvt l=20n nfin=1
+Rtan0 ngn0 refp {2.506meg*rscale}
+Rtbp0 gp0 refp {3.063meg*rscale}
+Rtcp0 ngp0 refn {2.506meg*rscale}
+Rtdn0 gn0 refn {3.063meg*rscale}
+* bit 1
+Nngn1a ngn1 trim1 mgn1 vss nmos_lvt l=20n nfin=1
+Nngn1b mgn1 trim5 vss vss nmos_lvt l=20n nfin=1
+Nngn1c ngn1 trim1 vdd vdd pmos_lvt l=20n nfin=1
+Nngn1d ngn1 trim5 vdd vdd pmos_lvt l=20n nfin=1
+Ngn1n gn1 ngn1 vss vss nmos_lvt l=20n nfin=1
+Ngn1p gn1 ngn1 vdd vdd pmos_lvt l=20n nfin=1
+Nngp1a ngp1 trim1 mgp1 vss nmos_lvt l=20n nfin=1
+Nngp1b mgp1 trim5b vss vss nmos_lvt l=20n nfin=1
+Nngp1c ngp1 trim1 vdd vdd pmos_lvt l=20n nfin=1
+Nngp1d ngp1 trim5b vdd vdd pmos_lvt l=20n nfin=1
+Ngp1n gp1 ngp1 vss vss nmos_lvt l=20n nfin=1
+Ngp1p gp1 ngp1 vdd vdd pmos_lvt l=20n nfin=1
+Rtan1 ngn1 refp {1.253meg*rscale}
+Rtbp1 gp1 refp {1.532meg*rscale}
+Rtcp1 ngp1 refn {1.253meg*rscale}
+Rtdn1 gn1 refn {1.532meg*rscale}
+* bit 2
+Nngn2a ngn2 trim2 mgn2 vss nmos_lvt l=20n nfin=1
+Nngn2b mgn2 trim5 vss vss nmos_lvt l=20n nfin=1
+Nngn2c ngn2 trim2 vdd vdd pmos_lvt l=20n nfin=1
+Nngn2d ngn2 trim5 vdd vdd pmos_lvt l=20n nfin=1
+Ngn2n gn2 ngn2 vss vss nmos_lvt l=20n nfin=1
+Ngn2p gn2 ngn2 vdd vdd pmos_lvt l=20n nfin=1
+Nngp2a ngp2 trim2 mgp2 vss nmos_lvt l=20n nfin=1
+Nngp2b mgp2 trim5b vss vss nmos_lvt l=20n nfin=1
+Nngp2c ngp2 trim2 vdd vdd pmos_lvt l=20n nfin=1
+Nngp2d ngp2 trim5b vdd vdd pmos_lvt l=20n nfin=1
+Ngp2n gp2 ngp2 vss vss nmos_lvt l=20n nfin=1
+Ngp2p gp2 ngp2 vdd vdd pmos_lvt l=20n nfin=1
+Rtan2 ngn2 refp {626.5k*rscale}
+Rtbp2 gp2 refp {765.8k*rscale}
+Rtcp2 ngp2 refn {626.5k*rscale}
+Rtdn2 gn2 refn {765.8k*rscale}
+* bit 3: 2 fins, so the gate's resistance keeps the same share of its 313k load
+Nngn3a ngn3 trim3 mgn3 vss nmos_lvt l=20n nfin=2
+Nngn3b mgn3 trim5 vss vss nmos_lvt l=20n nfin=2
+Nngn3c ngn3 trim3 vdd vdd pmos_lvt l=20n nfin=2
+Nngn3d ngn3 trim5 vdd vdd pmos_lvt l=20n nfin=2
+Ngn3n gn3 ngn3 vss vss nmos_lvt l=20n nfin=2
+Ngn3p gn3 ngn3 vdd vdd pmos_lvt l=20n nfin=2
+Nngp3a ngp3 trim3 mgp3 vss nmos_lvt l=20n nfin=2
+Nngp3b mgp3 trim5b vss vss nmos_lvt l=20n nfin=2
+Nngp3c ngp3 trim3 vdd vdd pmos_lvt l=20n nfin=2
+Nngp3d ngp3 trim5b vdd vdd pmos_lvt l=20n nfin=2
+Ngp3n gp3 ngp3 vss vss nmos_lvt l=20n nfin=2
+Ngp3p gp3 ngp3 vdd vdd pmos_lvt l=20n nfin=2
+Rtan3 ngn3 refp {313.2k*rscale}
+Rtbp3 gp3 refp {382.9k*rscale}
+Rtcp3 ngp3 refn {313.2k*rscale}
+Rtdn3 gn3 refn {382.9k*rscale}
+* bit 4: 4 fins, likewise for 157k
+Nngn4a ngn4 trim4 mgn4 vss nmos_lvt l=20n nfin=4
+Nngn4b mgn4 trim5 vss vss nmos_lvt l=20n nfin=4
+Nngn4c ngn4 trim4 vdd vdd pmos_lvt l=20n nfin=4
+Nngn4d ngn4 trim5 vdd vdd pmos_lvt l=20n nfin=4
+Ngn4n gn4 ngn4 vss vss nmos_lvt l=20n nfin=4
+Ngn4p gn4 ngn4 vdd vdd pmos_lvt l=20n nfin=4
+Nngp4a ngp4 trim4 mgp4 vss nmos_lvt l=20n nfin=4
+Nngp4b mgp4 trim5b vss vss nmos_lvt l=20n nfin=4
+Nngp4c ngp4 trim4 vdd vdd pmos_lvt l=20n nfin=4
+Nngp4d ngp4 trim5b vdd vdd pmos_lvt l=20n nfin=4
+Ngp4n gp4 ngp4 vss vss nmos_lvt l=20n nfin=4
+Ngp4p gp4 ngp4 vdd vdd pmos_lvt l=20n nfin=4
+Rtan4 ngn4 refp {156.6k*rscale}
+Rtbp4 gp4 refp {191.4k*rscale}
+Rtcp4 ngp4 refn {156.6k*rscale}
+Rtdn4 gn4 refn {191.4k*rscale}
 
-* Trim array, positive codes sink from xp
-* 1 fin: gate select, static
-Ngsnp nbias trim5b gp vss nmos_lvt l=20n nfin=1
-Ngspp nbias trim5 gp vdd pmos_lvt l=20n nfin=1
-Ngclp gp trim5 vss vss nmos_lvt l=20n nfin=1
-* 20 fF: holds the array gate against kick from the unit drains
-Cgp gp vss {20f*cscale}
-* 12 fins: steering carries the full-code current (about 0.2 mA)
-Nstp xp clk up vss nmos_lvt l=20n nfin=12
-* 10 fins: keeps u near vdd between evaluations at full code
-Ndpp up clk vdd vdd pmos_lvt l=20n nfin=10
-* unit of 1 fin and 4.5 kohm, about 7 uA at nbias. Bit k is one device of 2^k fins over
-* 4.5k/2^k. The degeneration takes about a third off the effect of a threshold draw,
-* and the switch fins follow the bit weight
-Ntswp0 up trim0 dp0 vss nmos_lvt l=20n nfin=1
-Ntup0 dp0 gp sp0 vss nmos_lvt l=20n nfin=1
-Rtp0 sp0 vss {4.5k*rscale}
-Ntswp1 up trim1 dp1 vss nmos_lvt l=20n nfin=2
-Ntup1 dp1 gp sp1 vss nmos_lvt l=20n nfin=2
-Rtp1 sp1 vss {2.25k*rscale}
-Ntswp2 up trim2 dp2 vss nmos_lvt l=20n nfin=4
-Ntup2 dp2 gp sp2 vss nmos_lvt l=20n nfin=4
-Rtp2 sp2 vss {1.125k*rscale}
-Ntswp3 up trim3 dp3 vss nmos_lvt l=20n nfin=8
-Ntup3 dp3 gp sp3 vss nmos_lvt l=20n nfin=8
-Rtp3 sp3 vss {0.5625k*rscale}
-Ntswp4 up trim4 dp4 vss nmos_lvt l=20n nfin=16
-Ntup4 dp4 gp sp4 vss nmos_lvt l=20n nfin=16
-Rtp4 sp4 vss {0.28125k*rscale}
-
-* Trim array, negative codes sink from xn
-* 1 fin: gate select, static
-Ngsnn nbias trim5 gn vss nmos_lvt l=20n nfin=1
-Ngspn nbias trim5b gn vdd pmos_lvt l=20n nfin=1
-Ngcln gn trim5b vss vss nmos_lvt l=20n nfin=1
-* 20 fF: holds the array gate against kick from the unit drains
-Cgn gn vss {20f*cscale}
-* 12 fins: steering carries the full-code current (about 0.2 mA)
-Nstn xn clk un vss nmos_lvt l=20n nfin=12
-* 10 fins: keeps u near vdd between evaluations at full code
-Ndpn un clk vdd vdd pmos_lvt l=20n nfin=10
-* unit of 1 fin and 4.5 kohm, about 7 uA at nbias. Bit k is one device of 2^k fins over
-* 4.5k/2^k. The degeneration takes about a third off the effect of a threshold draw,
-* and the switch fins follow the bit weight
-Ntswn0 un trim0 dn0 vss nmos_lvt l=20n nfin=1
-Ntun0 dn0 gn sn0 vss nmos_lvt l=20n nfin=1
-Rtn0 sn0 vss {4.5k*rscale}
-Ntswn1 un trim1 dn1 vss nmos_lvt l=20n nfin=2
-Ntun1 dn1 gn sn1 vss nmos_lvt l=20n nfin=2
-Rtn1 sn1 vss {2.25k*rscale}
-Ntswn2 un trim2 dn2 vss nmos_lvt l=20n nfin=4
-Ntun2 dn2 gn sn2 vss nmos_lvt l=20n nfin=4
-Rtn2 sn2 vss {1.125k*rscale}
-Ntswn3 un trim3 dn3 vss nmos_lvt l=20n nfin=8
-Ntun3 dn3 gn sn3 vss nmos_lvt l=20n nfin=8
-Rtn3 sn3 vss {0.5625k*rscale}
-Ntswn4 un trim4 dn4 vss nmos_lvt l=20n nfin=16
-Ntun4 dn4 gn sn4 vss nmos_lvt l=20n nfin=16
-Rtn4 sn4 vss {0.28125k*rscale}
-
-* Threshold DAC, always sinks from xn
-* 100 kohm and 20 fF: isolates nbias from the kick of the unit drains
-Rgh nbias gh {100k*rscale}
-Cgh gh vss {20f*cscale}
-* 8 fins steering and dump, as the trim arrays
-Nsth xn clk uh vss nmos_lvt l=20n nfin=8
-Ndph uh clk vdd vdd pmos_lvt l=20n nfin=8
-* same steering on xp with a 32-fin dummy for the threshold switches, so xp and xn
-* carry the same capacitance at threshold zero
-Nsthd xp clk uhd vss nmos_lvt l=20n nfin=8
-Ndphd uhd clk vdd vdd pmos_lvt l=20n nfin=8
-Nhdum uhd vss vss vss nmos_lvt l=20n nfin=32
-* 11 kohm units. The two top bits are weighted 14.5 and 28 instead of 16 and 32 to
-* offset the latch's expansion at large injection while keeping every step positive
-Nhsw0 uh thr0 dh0 vss nmos_lvt l=20n nfin=1
-Nhu0 dh0 gh sh0 vss nmos_lvt l=20n nfin=1
-Rh0 sh0 vss {11k*rscale}
-Nhsw1 uh thr1 dh1 vss nmos_lvt l=20n nfin=1
-Nhu1 dh1 gh sh1 vss nmos_lvt l=20n nfin=2
-Rh1 sh1 vss {5.5k*rscale}
-Nhsw2 uh thr2 dh2 vss nmos_lvt l=20n nfin=2
-Nhu2 dh2 gh sh2 vss nmos_lvt l=20n nfin=4
-Rh2 sh2 vss {2.75k*rscale}
-Nhsw3 uh thr3 dh3 vss nmos_lvt l=20n nfin=4
-Nhu3 dh3 gh sh3 vss nmos_lvt l=20n nfin=8
-Rh3 sh3 vss {1.375k*rscale}
-Nhsw4 uh thr4 dh4 vss nmos_lvt l=20n nfin=8
-Nhu4 dh4 gh sh4 vss nmos_lvt l=20n nfin=16
-Rh4 sh4 vss {0.7586k*rscale}
-Nhsw5 uh thr5 dh5 vss nmos_lvt l=20n nfin=16
-Nhu5 dh5 gh sh5 vss nmos_lvt l=20n nfin=32
-Rh5 sh5 vss {0.3929k*rscale}
+* Threshold DAC. A set bit lowers refp through hb and raises refn through ht by the
+* same amount, which raises the decision threshold by 2^k x 3.1 mV at 0.70 V and
+* leaves the common mode where it is.
+* bits 0 to 3: 1 fin
+* bit 0
+Nhb0n hb0 thr0 vss vss nmos_lvt l=20n nfin=1
+Nhb0p hb0 thr0 vdd vdd pmos_lvt l=20n nfin=1
+Nht0n ht0 hb0 vss vss nmos_lvt l=20n nfin=1
+Nht0p ht0 hb0 vdd vdd pmos_lvt l=20n nfin=1
+Rhp0 hb0 refp {4.516meg*rscale}
+Rhn0 ht0 refn {4.516meg*rscale}
+* bit 1
+Nhb1n hb1 thr1 vss vss nmos_lvt l=20n nfin=1
+Nhb1p hb1 thr1 vdd vdd pmos_lvt l=20n nfin=1
+Nht1n ht1 hb1 vss vss nmos_lvt l=20n nfin=1
+Nht1p ht1 hb1 vdd vdd pmos_lvt l=20n nfin=1
+Rhp1 hb1 refp {2.258meg*rscale}
+Rhn1 ht1 refn {2.258meg*rscale}
+* bit 2
+Nhb2n hb2 thr2 vss vss nmos_lvt l=20n nfin=1
+Nhb2p hb2 thr2 vdd vdd pmos_lvt l=20n nfin=1
+Nht2n ht2 hb2 vss vss nmos_lvt l=20n nfin=1
+Nht2p ht2 hb2 vdd vdd pmos_lvt l=20n nfin=1
+Rhp2 hb2 refp {1.129meg*rscale}
+Rhn2 ht2 refn {1.129meg*rscale}
+* bit 3
+Nhb3n hb3 thr3 vss vss nmos_lvt l=20n nfin=1
+Nhb3p hb3 thr3 vdd vdd pmos_lvt l=20n nfin=1
+Nht3n ht3 hb3 vss vss nmos_lvt l=20n nfin=1
+Nht3p ht3 hb3 vdd vdd pmos_lvt l=20n nfin=1
+Rhp3 hb3 refp {564.5k*rscale}
+Rhn3 ht3 refn {564.5k*rscale}
+* bit 4: 2 fins, as for the trim
+Nhb4n hb4 thr4 vss vss nmos_lvt l=20n nfin=2
+Nhb4p hb4 thr4 vdd vdd pmos_lvt l=20n nfin=2
+Nht4n ht4 hb4 vss vss nmos_lvt l=20n nfin=2
+Nht4p ht4 hb4 vdd vdd pmos_lvt l=20n nfin=2
+Rhp4 hb4 refp {282.2k*rscale}
+Rhn4 ht4 refn {282.2k*rscale}
+* bit 5: 4 fins, as for the trim
+Nhb5n hb5 thr5 vss vss nmos_lvt l=20n nfin=4
+Nhb5p hb5 thr5 vdd vdd pmos_lvt l=20n nfin=4
+Nht5n ht5 hb5 vss vss nmos_lvt l=20n nfin=4
+Nht5p ht5 hb5 vdd vdd pmos_lvt l=20n nfin=4
+Rhp5 hb5 refp {141.1k*rscale}
+Rhn5 ht5 refn {141.1k*rscale}
+* fixed halves, to vss on refp and to vdd on refn
+Rhfp refp vss {71.68k*rscale}
+Rhfn refn vdd {71.68k*rscale}
 
 * Wire load
 Cw_tail tail vss {0.15f*wire_all*cscale}
@@ -164,44 +237,49 @@ Cw_q q vss {0.15f*wire_all*cscale}
 Cw_qb qb vss {0.15f*wire_all*cscale}
 Cw_spb spb vss {0.15f*wire_all*cscale}
 Cw_snb snb vss {0.15f*wire_all*cscale}
+Cw_refp refp vss {0.15f*wire_all*cscale}
+Cw_refn refn vss {0.15f*wire_all*cscale}
 Cw_trim5b trim5b vss {0.15f*wire_all*cscale}
-Cw_gp gp vss {0.15f*wire_all*cscale}
-Cw_up up vss {0.15f*wire_all*cscale}
-Cw_dp0 dp0 vss {0.15f*wire_all*cscale}
-Cw_sp0 sp0 vss {0.15f*wire_all*cscale}
-Cw_dp1 dp1 vss {0.15f*wire_all*cscale}
-Cw_sp1 sp1 vss {0.15f*wire_all*cscale}
-Cw_dp2 dp2 vss {0.15f*wire_all*cscale}
-Cw_sp2 sp2 vss {0.15f*wire_all*cscale}
-Cw_dp3 dp3 vss {0.15f*wire_all*cscale}
-Cw_sp3 sp3 vss {0.15f*wire_all*cscale}
-Cw_dp4 dp4 vss {0.15f*wire_all*cscale}
-Cw_sp4 sp4 vss {0.15f*wire_all*cscale}
-Cw_gn gn vss {0.15f*wire_all*cscale}
-Cw_un un vss {0.15f*wire_all*cscale}
-Cw_dn0 dn0 vss {0.15f*wire_all*cscale}
-Cw_sn0 sn0 vss {0.15f*wire_all*cscale}
-Cw_dn1 dn1 vss {0.15f*wire_all*cscale}
-Cw_sn1 sn1 vss {0.15f*wire_all*cscale}
-Cw_dn2 dn2 vss {0.15f*wire_all*cscale}
-Cw_sn2 sn2 vss {0.15f*wire_all*cscale}
-Cw_dn3 dn3 vss {0.15f*wire_all*cscale}
-Cw_sn3 sn3 vss {0.15f*wire_all*cscale}
-Cw_dn4 dn4 vss {0.15f*wire_all*cscale}
-Cw_sn4 sn4 vss {0.15f*wire_all*cscale}
-Cw_gh gh vss {0.15f*wire_all*cscale}
-Cw_uh uh vss {0.15f*wire_all*cscale}
-Cw_uhd uhd vss {0.15f*wire_all*cscale}
-Cw_dh0 dh0 vss {0.15f*wire_all*cscale}
-Cw_sh0 sh0 vss {0.15f*wire_all*cscale}
-Cw_dh1 dh1 vss {0.15f*wire_all*cscale}
-Cw_sh1 sh1 vss {0.15f*wire_all*cscale}
-Cw_dh2 dh2 vss {0.15f*wire_all*cscale}
-Cw_sh2 sh2 vss {0.15f*wire_all*cscale}
-Cw_dh3 dh3 vss {0.15f*wire_all*cscale}
-Cw_sh3 sh3 vss {0.15f*wire_all*cscale}
-Cw_dh4 dh4 vss {0.15f*wire_all*cscale}
-Cw_sh4 sh4 vss {0.15f*wire_all*cscale}
-Cw_dh5 dh5 vss {0.15f*wire_all*cscale}
-Cw_sh5 sh5 vss {0.15f*wire_all*cscale}
+Cw_ngn0 ngn0 vss {0.15f*wire_all*cscale}
+Cw_mgn0 mgn0 vss {0.15f*wire_all*cscale}
+Cw_gn0 gn0 vss {0.15f*wire_all*cscale}
+Cw_ngp0 ngp0 vss {0.15f*wire_all*cscale}
+Cw_mgp0 mgp0 vss {0.15f*wire_all*cscale}
+Cw_gp0 gp0 vss {0.15f*wire_all*cscale}
+Cw_ngn1 ngn1 vss {0.15f*wire_all*cscale}
+Cw_mgn1 mgn1 vss {0.15f*wire_all*cscale}
+Cw_gn1 gn1 vss {0.15f*wire_all*cscale}
+Cw_ngp1 ngp1 vss {0.15f*wire_all*cscale}
+Cw_mgp1 mgp1 vss {0.15f*wire_all*cscale}
+Cw_gp1 gp1 vss {0.15f*wire_all*cscale}
+Cw_ngn2 ngn2 vss {0.15f*wire_all*cscale}
+Cw_mgn2 mgn2 vss {0.15f*wire_all*cscale}
+Cw_gn2 gn2 vss {0.15f*wire_all*cscale}
+Cw_ngp2 ngp2 vss {0.15f*wire_all*cscale}
+Cw_mgp2 mgp2 vss {0.15f*wire_all*cscale}
+Cw_gp2 gp2 vss {0.15f*wire_all*cscale}
+Cw_ngn3 ngn3 vss {0.15f*wire_all*cscale}
+Cw_mgn3 mgn3 vss {0.15f*wire_all*cscale}
+Cw_gn3 gn3 vss {0.15f*wire_all*cscale}
+Cw_ngp3 ngp3 vss {0.15f*wire_all*cscale}
+Cw_mgp3 mgp3 vss {0.15f*wire_all*cscale}
+Cw_gp3 gp3 vss {0.15f*wire_all*cscale}
+Cw_ngn4 ngn4 vss {0.15f*wire_all*cscale}
+Cw_mgn4 mgn4 vss {0.15f*wire_all*cscale}
+Cw_gn4 gn4 vss {0.15f*wire_all*cscale}
+Cw_ngp4 ngp4 vss {0.15f*wire_all*cscale}
+Cw_mgp4 mgp4 vss {0.15f*wire_all*cscale}
+Cw_gp4 gp4 vss {0.15f*wire_all*cscale}
+Cw_hb0 hb0 vss {0.15f*wire_all*cscale}
+Cw_ht0 ht0 vss {0.15f*wire_all*cscale}
+Cw_hb1 hb1 vss {0.15f*wire_all*cscale}
+Cw_ht1 ht1 vss {0.15f*wire_all*cscale}
+Cw_hb2 hb2 vss {0.15f*wire_all*cscale}
+Cw_ht2 ht2 vss {0.15f*wire_all*cscale}
+Cw_hb3 hb3 vss {0.15f*wire_all*cscale}
+Cw_ht3 ht3 vss {0.15f*wire_all*cscale}
+Cw_hb4 hb4 vss {0.15f*wire_all*cscale}
+Cw_ht4 ht4 vss {0.15f*wire_all*cscale}
+Cw_hb5 hb5 vss {0.15f*wire_all*cscale}
+Cw_ht5 ht5 vss {0.15f*wire_all*cscale}
 .ends slicer

@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
-"""Lane bench: block simulations at the corner, the codes they give, then the
-whole transistor lane carrying PRBS7 from the photodiode to the 2 GHz word.
+"""Lane bench: block simulations under the mismatch draw, rx_logic trained on the
+model they feed, then the transistor lane with the codes the logic found.
 
-Run by signoff as a command bench. Every figure goes to stdout as
-'name = number'; decks, logs and raw files stay in $SIGNOFF_DIR."""
+    python3 benches/lane.py                  the whole chain (bench lane)
+    python3 benches/lane.py --stop model     up to the model's figures (bench model)
+
+Both run through signoff, and leave their decks, raw files, model parameters
+and training trace in $SIGNOFF_DIR."""
 
 import argparse
 import json
@@ -11,6 +14,7 @@ import math
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,7 +23,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import eye, prbs  # noqa: E402
+from ebetail import eye, mismatch, model, prbs, pulse  # noqa: E402
 from ebetail.ngspice import SimulationError, run  # noqa: E402
 
 UI = 62.5e-12
@@ -31,16 +35,22 @@ EDGE = 10e-12              # light edges
 CLOCK_RAMP = 25e-12        # 0 to 100 %, so 15 ps from 20 to 80 %
 CLOCK_JITTER = 1e-12       # rms, one draw an edge
 JITTER_SEED = 7
-TAU_NOMINAL = 3            # 0.70 + 0.10 * 3 = 1.00 of the 440 ps RC
-PEAK_CODE = 1
-TAP_LSB_CODES = 127
-THR_LSB = 150e-3 / 63
-PATH_PROBE_CODE = 16
+PULSE_START = 0.3e-9
+TRAIN_PATTERN = 7
+TRAIN_SEED = 1
+TAP_CODES = 128
+TAP_STRIDE = 4
 OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
-TRIM_LSB = 4e-3
 
 CODE_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6, "thr": 6, "tap": 7, "tau": 3, "peak": 2}
+LANE_PORTS = (["pd iref clk8p clk8n mute"] + [f"{name}{bit}" for name, width in CODE_WIDTHS.items() for bit in range(width)]
+              + [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2 vdd 0"])
+SLICERS = {"even": "trim_e", "odd": "trim_o", "error": "trim_x"}
+
+
+class StepFailed(RuntimeError):
+    pass
 
 
 def log(text):
@@ -48,7 +58,30 @@ def log(text):
 
 
 def figure(name, value):
+    value = float(value)
+    if not math.isfinite(value):
+        raise StepFailed(f"{name} came out as {value}")
     print(f"{name} = {value:.6g}", flush=True)
+
+
+class CpuClock:
+    """CPU seconds of this process and its finished children, a lap at a time."""
+
+    def __init__(self):
+        self.start = self.last = self.now()
+
+    @staticmethod
+    def now():
+        own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+        return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+    def lap(self):
+        now = self.now()
+        spent, self.last = now - self.last, now
+        return spent
+
+    def total(self):
+        return self.now() - self.start
 
 
 class Bench:
@@ -58,11 +91,11 @@ class Bench:
         if missing:
             raise SystemExit(f"lane bench: {', '.join(missing)} not set; run it through signoff")
         self.folder = Path(env["SIGNOFF_DIR"])
+        self.corner = env.get("SIGNOFF_CORNER", "")
         self.vdd = float(env["SIGNOFF_VDD"])
         self.oma = float(env.get("SIGNOFF_OMA_UA") or DEFAULT_OMA_UA) * 1e-6
         self.header = Path(env["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-        self.cells = swap(netlist, (ROOT / "benches/standins.sp").read_text(), standins)
+        self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
         defined = {line.split()[1].split("=")[0].lower() for line in self.header.splitlines() if line.lower().startswith(".param")}
         self.params = [f".param {name}={env.get('SIGNOFF_' + name.upper()) or 1}" for name in ("wire_all", "wire_summer") if name not in defined]
         ratio = 10 ** (EXTINCTION_DB / 10)
@@ -70,11 +103,17 @@ class Bench:
         self.low, self.high = self.mean - self.oma / 2, self.mean + self.oma / 2
         self.operating = {}
 
+        # every device of the lane gets its draw under its hierarchical name, as in the block decks
+        cells = swap(self.cells, (ROOT / "benches/standins.sp").read_text(), standins)
+        placement = mismatch.place(cells + "\n" + (ROOT / "analog/lane.sp").read_text(), "xlane " + " ".join(LANE_PORTS) + " lane")
+        self.netlist, self.instance = placement.netlist, placement.instances.strip()
+        (self.folder / "lane_draw.json").write_text(json.dumps(placement.draws, indent=0, sort_keys=True))
+
     # deck pieces
 
     def deck(self, title, body, options=""):
-        return "\n".join([f"* {title}", self.header, self.cells, (ROOT / "analog/lane.sp").read_text(),
-                          (ROOT / "benches/photodiode.sp").read_text(), *self.params, options, body, ".end", ""])
+        return "\n".join([f"* {title}", self.header, self.netlist, (ROOT / "benches/photodiode.sp").read_text(),
+                          *self.params, options, body, ".end", ""])
 
     def simulate(self, title, body, name, stop=None):
         """Run a deck, retrying its operating point with other start options.
@@ -108,8 +147,6 @@ class Bench:
 
     def lane(self, values, mute=0, light="dc 0", clocks=None):
         """The lane with its sources: supply, iref, light, clocks, codes and output loads."""
-        ports = ["pd iref clk8p clk8n mute"] + [f"{name}{bit}" for name, width in CODE_WIDTHS.items() for bit in range(width)]
-        ports += [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2 vdd 0"]
         clock_p, clock_n = clocks or ("dc 0", f"dc {self.vdd}")
         lines = [f"vsup vdd 0 {self.vdd}", "iref vdd iref 20u",
                  f"vlight light 0 {light}", f"vcathode cathode 0 {self.vdd}", "xpd light pd cathode photodiode",
@@ -118,7 +155,7 @@ class Bench:
                  f"vmute c_mute 0 {self.vdd if mute else 0}", "rmute c_mute mute 1k"]
         lines += self.codes(values)
         lines += [f"cload_{port} {port} 0 5f" for port in [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]]
-        lines += ["xlane " + " ".join(ports) + " lane"]
+        lines += [self.instance]
         lines += self.nodeset()
         return lines
 
@@ -158,60 +195,39 @@ class Bench:
         rng = np.random.default_rng(JITTER_SEED)
         low, high = (self.vdd, 0.0) if inverted else (0.0, self.vdd)
         points = [(0.0, low if first_rise > 0 else high)]
-        t, rising = first_rise % (2 * UI), True
+        t, rising_edge = first_rise % (2 * UI), True
         if t > CLOCK_RAMP:
             t -= 2 * UI
         while t < stop:
-            jitter = rng.normal(0.0, CLOCK_JITTER)
-            centre = t + jitter
+            centre = t + rng.normal(0.0, CLOCK_JITTER)
             start = max(centre - CLOCK_RAMP / 2, points[-1][0] + 1e-13)
-            before, after = (low, high) if rising else (high, low)
+            before, after = (low, high) if rising_edge else (high, low)
             points += [(start, before), (start + CLOCK_RAMP, after)]
             t += UI
-            rising = not rising
+            rising_edge = not rising_edge
         points = [p for p in points if p[0] >= 0]
         if points[0][0] > 0:
             points.insert(0, (0.0, points[0][1]))
         return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
 
-    # block simulations
+    # transistor lane decks
 
-    def path_offset(self):
-        """Slicer-input offset under mute, and the path DAC's step there."""
-        found = {}
-        for code in (0, PATH_PROBE_CODE):
-            plots = self.simulate("lane under mute, operating point", "\n".join(
-                self.lane({"path": code, "tau": TAU_NOMINAL, "peak": PEAK_CODE}, mute=1, light=f"dc {self.mean * 1e3}") + [".op"]),
-                f"mute_path{code}")
-            op = plots[0]
-            found[code] = float(op["v(xlane.sp)"][0] - op["v(xlane.sn)"][0])
-            if code == 0:
-                self.operating = {name: float(value[0]) for name, value in op.items()}
-        step = (found[PATH_PROBE_CODE] - found[0]) / PATH_PROBE_CODE
-        if abs(step) < 1e-5:
-            raise SimulationError(f"the path DAC moved the slicer input by {step * 1e3:.3g} mV a code")
-        return found[0], step
+    def mute_point(self, values):
+        """Slicer-input differential (V) of the lane under mute, light at its mean."""
+        plots = self.simulate("lane under mute, operating point", "\n".join(
+            self.lane(values, mute=1, light=f"dc {self.mean * 1e3}") + [".op"]), "mute")
+        op = plots[0]
+        self.operating = {name: float(value[0]) for name, value in op.items()}
+        return float(op["v(xlane.sp)"][0] - op["v(xlane.sn)"][0])
 
     def pulse(self, values):
-        """Pulse response at the slicer input, clocks stopped, and its noise."""
-        start, span = 0.3e-9, 48 * UI
-        light = f"{self.light_pwl(start, [1, 0], self.low)} ac 1"
-        stop = start + span
+        """Pulse response at the slicer input with the clocks stopped: cursors from
+        the peak on (V) and the peak's delay after the light pulse starts."""
+        stop = PULSE_START + 24 * UI
+        light = self.light_pwl(PULSE_START, [1, 0], self.low)
         body = self.lane(values, light=light) + [".save v(xlane.sp) v(xlane.sn)", f".tran 0.5p {stop:.6e} 0 1p"]
-        plots = self.simulate("front-end pulse", "\n".join(body), "pulse", stop=stop)
-        tran = plots[-1]
-        body = self.lane(values, light=light) + [".noise v(xlane.sp, xlane.sn) vlight dec 20 1meg 32g"]
-        plots = self.simulate("front-end noise", "\n".join(body), "noise")
-        noise = next((p["v(onoise_total)"] for p in plots if "v(onoise_total)" in p), None)
-        if noise is None:
-            raise SimulationError("the noise analysis gave no onoise_total")
-        time, diff = tran["time"], tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
-        base = float(np.interp(start - 5e-12, time, diff))
-        response = diff - base
-        late = time > start
-        peak_time = float(time[late][np.argmax(response[late])])
-        cursors = {k: float(np.interp(peak_time + k * UI, time, response)) for k in range(-2, 40)}
-        return cursors, peak_time - start, float(np.abs(noise[0]))
+        tran = self.simulate("lane pulse, clocks stopped", "\n".join(body), "pulse", stop=stop)[-1]
+        return pulse_cursors(tran["time"], tran["v(xlane.sp)"] - tran["v(xlane.sn)"], PULSE_START)
 
     def clock_delay(self, values):
         """Delay from the clk8p source's mid-swing to the even slicers' clock, and the
@@ -221,8 +237,7 @@ class Bench:
         body = self.lane(values, light=f"dc {self.mean * 1e3}",
                          clocks=(self.clock_pwl(first, stop, False), self.clock_pwl(first, stop, True))) + [
             ".save v(clkp_src) v(xlane.cke) v(xlane.cko)", f".tran 0.5p {stop:.6e} 0 1p"]
-        plots = self.simulate("clock delay", "\n".join(body), "clocks", stop=stop)
-        tran = plots[-1]
+        tran = self.simulate("clock delay", "\n".join(body), "clocks", stop=stop)[-1]
         source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
         even = rising(tran["time"], tran["v(xlane.cke)"], self.vdd / 2)
         odd = rising(tran["time"], tran["v(xlane.cko)"], self.vdd / 2)
@@ -233,92 +248,6 @@ class Bench:
         spacing = min(t for t in odd if t > late[0]) - late[0]
         return delay, spacing
 
-    def block(self, values, lines):
-        """Sources for a block deck: supply, iref, bias block and the codes."""
-        return [f"vsup vdd 0 {self.vdd}", "iref vdd iref 20u", "xbias iref nbias pbias vcm vdd 0 bias",
-                f".nodeset v(iref)=0.40 v(nbias)=0.40 v(vcm)=0.44 v(pbias)={self.vdd - 0.44:.4f}",
-                *self.codes(values), *lines]
-
-    def slicer(self, common):
-        """One slicer behind the clock buffer: clock to q, then its offset from a slow ramp."""
-        cycles_fast, cycles_ramp, ramp = 8, 64, 12e-3
-        first = 0.2e-9
-        stop = first + (cycles_fast + cycles_ramp + 1) * 2 * UI
-        points = [(0.0, 0.0)]
-        for cycle in range(cycles_fast):
-            level = 20e-3 if cycle % 2 else -20e-3
-            t = first + cycle * 2 * UI + UI
-            points += [(t, points[-1][1]), (t + EDGE, level)]
-        ramp_start = first + cycles_fast * 2 * UI + UI
-        points += [(ramp_start, points[-1][1]), (ramp_start + EDGE, -ramp),
-                   (ramp_start + cycles_ramp * 2 * UI, ramp), (stop, ramp)]
-        wave = " ".join(f"{t:.6e} {v:.6e}" for t, v in points)
-        trims = " ".join(["0"] * 12)
-        lines = self.block({}, [
-            f"vclkp clkp_src 0 {self.clock_pwl(first, stop, False)}", "rclkp clkp_src clk8p 100",
-            f"vclkn clkn_src 0 {self.clock_pwl(first, stop, True)}", "rclkn clkn_src clk8n 100",
-            "xckb clk8p clk8n cke cko ckd ckdb vdd 0 clock_buffer",
-            "cko cko 0 6f", "cckd ckd 0 20f", "cckdb ckdb 0 20f",
-            f"vin in 0 pwl({wave})",
-            f"einp inp_src 0 in 0 0.5", f"vcmp cmp inp_src {common}", "rinp cmp inp 150",
-            f"einn inn_src 0 in 0 -0.5", f"vcmn cmn inn_src {common}", "rinn cmn inn 150",
-            f"xs inp inn cke q qb {trims} nbias vdd 0 slicer", "cq q 0 4f", "cqb qb 0 4f",
-            f".tran 0.5p {stop:.6e} 0 1p"])
-        plots = self.simulate("slicer: clock to q and offset", "\n".join(lines), "slicer", stop=stop)
-        tran = plots[-1]
-        time, clock, q, volts = tran["time"], tran["v(cke)"], tran["v(q)"], tran["v(in)"]
-        edges = rising(time, clock, self.vdd / 2)
-        delays = []
-        for edge in edges[(edges > first + 2 * UI) & (edges < ramp_start)]:
-            after = (time > edge) & (time < edge + 2 * UI)
-            crossing = np.nonzero(np.abs(np.diff(np.sign(q[after] - self.vdd / 2))) > 0)[0]
-            if len(crossing):
-                delays.append(time[after][crossing[0]] - edge)
-        if len(delays) < 4:
-            raise SimulationError("the slicer did not toggle on an alternating 20 mV input")
-        decisions = [(float(np.interp(edge, time, volts)), float(np.interp(edge + 2 * UI - 5e-12, time, q)) > self.vdd / 2)
-                     for edge in edges[(edges > ramp_start + 2 * UI) & (edges < ramp_start + (cycles_ramp - 1) * 2 * UI)]]
-        ones = [level for level, bit in decisions if bit]
-        zeros = [level for level, bit in decisions if not bit]
-        if not ones or not zeros:
-            raise SimulationError("the slicer's decisions did not change over the offset ramp")
-        return float(np.mean(delays)), -(min(ones) + max(zeros)) / 2
-
-    def tap(self, values, common, switch_after):
-        """Tap at the slicer input: one even decision of 1 held 2 UI, then both
-        halves held at 1, with the summer and three idle slicers as its load."""
-        sample = 0.3e-9
-        step_at = sample + 40 * UI
-        stop = step_at + 40 * UI
-        switch = sample + switch_after
-
-        def wave(pulse, low, high):
-            points = [(0.0, low)]
-            if pulse:
-                points += [(switch, low), (switch + EDGE, high), (switch + 2 * UI, high), (switch + 2 * UI + EDGE, low)]
-            points += [(step_at + switch_after, low), (step_at + switch_after + EDGE, high)]
-            return "pwl(" + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + ")"
-
-        vdd = self.vdd
-        idle = " ".join(["0"] * 12)
-        lines = self.block(values, [
-            f"vgp gp 0 {common[0]}", f"vgn gn 0 {common[1]}",
-            "xsum gp gn sp sn nbias vdd 0 summer",
-            "xtap de deb do dob " + " ".join(f"tap{b}" for b in range(7)) + " " + " ".join(f"tau{b}" for b in range(3)) + " sp sn nbias vdd 0 iir_tap",
-            *[f"xload{n} sp sn 0 q{n} qb{n} {idle} nbias vdd 0 slicer" for n in range(3)],
-            f"vde de_src 0 {wave(True, 0, vdd)}", "rde de_src de 100", f"vdeb deb_src 0 {wave(True, vdd, 0)}", "rdeb deb_src deb 100",
-            f"vdo do_src 0 {wave(False, 0, vdd)}", "rdo do_src do 100", f"vdob dob_src 0 {wave(False, vdd, 0)}", "rdob dob_src dob 100",
-            ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 1p"])
-        plots = self.simulate("IIR tap pulse and step", "\n".join(lines), "tap", stop=stop)
-        tran = plots[-1]
-        time, diff = tran["time"], tran["v(sp)"] - tran["v(sn)"]
-        base = float(np.interp(sample, time, diff))
-        pulse = {k: float(np.interp(sample + k * UI, time, diff)) - base for k in range(0, 38)}
-        settled = float(np.interp(stop - 1e-12, time, diff)) - float(np.interp(step_at, time, diff))
-        return pulse, settled
-
-    # the lane
-
     def run_lane(self, values, clock_rise, bits, start, stop):
         light = self.light_pwl(start, bits, self.mean)
         clocks = (self.clock_pwl(clock_rise, stop, False), self.clock_pwl(clock_rise, stop, True))
@@ -326,8 +255,309 @@ class Bench:
         body = self.lane(values, light=light, clocks=clocks) + [
             f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
             f".tran 0.5p {stop:.6e} 0 1p"]
-        plots = self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop)
-        return plots[-1]
+        return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop)[-1]
+
+
+# measurements
+
+def pulse_cursors(time, diff, start, before=2, after=20):
+    """Cursors h[-before..after] (V) of a pulse that starts at START, each UI from
+    the peak, less the level just before the pulse, and the peak's delay (s)."""
+    time, diff = np.asarray(time, dtype=float), np.asarray(diff, dtype=float)
+    if time.size < 2 or time.shape != diff.shape or not np.all(np.isfinite(diff)):
+        raise StepFailed("the pulse waveform is empty or not finite")
+    if time[0] > start - 5e-12 or time[-1] <= start:
+        raise StepFailed("the pulse waveform does not span the light pulse")
+    response = diff - float(np.interp(start - 5e-12, time, diff))
+    late = time > start
+    peak_time = float(time[late][np.argmax(response[late])])
+    if response[late].max() <= 0:
+        raise StepFailed("the pulse at the slicer input has no positive peak")
+    if time[-1] < peak_time + (after - 1) * UI:
+        raise StepFailed(f"the pulse waveform ends at {time[-1]:.4g} s, short of {after - 1} UI after its peak")
+    cursors = {k: float(np.interp(peak_time + k * UI, time, response)) for k in range(-before, after)}
+    return cursors, peak_time - start
+
+
+def residuals(differential_mv, thresholds_mv):
+    """Each slicer's residual offset: the slicer-input differential under mute less
+    its decision threshold at its trim code, and the name of the worst."""
+    found = {}
+    for name, threshold in thresholds_mv.items():
+        value = float(differential_mv) - float(threshold)
+        if not math.isfinite(value):
+            raise StepFailed(f"the residual of the {name} slicer is {value}")
+        found[name] = value
+    if not found:
+        raise StepFailed("no slicer threshold to compare")
+    worst = max(found, key=lambda name: abs(found[name]))
+    return found, worst
+
+
+def wave_at(waves, t0, step, time):
+    """Value of a sampled wave (first sample at t0, spacing step) at TIME, by interpolation."""
+    waves = np.asarray(waves, dtype=float)
+    position = (time - t0) / step
+    if position < 0 or position > waves.size - 1:
+        raise StepFailed(f"{time:.4g} s lies outside the sampled wave")
+    return float(np.interp(position, np.arange(waves.size), waves))
+
+
+def peak_cursors(params):
+    """h0 and h1 (V) of each peaking code's block pulse at the model's sampling instant."""
+    pulse, ui = params["pulse"], params["ui_s"]
+    step = ui / params["oversample"]
+    found = []
+    for wave in pulse["waves"]:
+        h0 = wave_at(wave, pulse["t0_s"], step, params["sample_s"])
+        h1 = wave_at(wave, pulse["t0_s"], step, params["sample_s"] + ui)
+        if h0 <= 0:
+            raise StepFailed(f"a block pulse has no positive main cursor ({h0 * 1e3:.3g} mV)")
+        found.append((h0, h1))
+    return found
+
+
+def least_h1_code(cursors):
+    """The peaking code whose pulse has the least abs(h1/h0); the lower code on a tie."""
+    if not cursors:
+        raise StepFailed("no block pulse to choose a peaking code from")
+    ratios = [abs(h1 / h0) for h0, h1 in cursors]
+    return int(np.argmin(ratios))
+
+
+def best_code(evaluate, count=TAP_CODES, stride=TAP_STRIDE):
+    """The code in 0..count-1 with the largest score, searched every STRIDE codes
+    and then code by code around the best. Returns (code, {code: score})."""
+    scores = {}
+    for code in sorted(set(range(0, count, stride)) | {count - 1}):
+        scores[code] = float(evaluate(code))
+    centre = max(scores, key=lambda code: (scores[code], -code))
+    for code in range(max(0, centre - stride + 1), min(count, centre + stride)):
+        if code not in scores:
+            scores[code] = float(evaluate(code))
+    for code, score in scores.items():
+        if not math.isfinite(score):
+            raise StepFailed(f"tap code {code} gave a score of {score}")
+    return max(scores, key=lambda code: (scores[code], -code)), scores
+
+
+def error_pct(modelled, transistor, name):
+    """100 * abs(modelled - transistor) / abs(transistor); a zero transistor figure fails."""
+    if not (math.isfinite(modelled) and math.isfinite(transistor)):
+        raise StepFailed(f"{name}: model {modelled}, transistors {transistor}")
+    if transistor == 0:
+        raise StepFailed(f"{name}: the transistor figure is zero, so there is nothing to compare with")
+    return 100 * abs(modelled - transistor) / abs(transistor)
+
+
+# chain steps
+
+TRAINED_KEYS = ("ready", "fail", "converge_us", "codes")
+
+
+def read_training(path):
+    """Codes and convergence time from the logic bench's train output; anything
+    but a clean ready fails with the reason."""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise StepFailed(f"no readable training result in {path}: {error}") from error
+    if not isinstance(result, dict) or any(key not in result for key in TRAINED_KEYS):
+        raise StepFailed(f"{path} lacks one of {', '.join(TRAINED_KEYS)}")
+    if result["fail"] or not result["ready"]:
+        raise StepFailed(f"the logic did not reach ready on the model (fail {result['fail']}, cause {result.get('cause')})")
+    codes = result["codes"]
+    for name, width in CODE_WIDTHS.items():
+        value = codes.get(name) if isinstance(codes, dict) else None
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << width:
+            raise StepFailed(f"{path}: code {name} is {value!r}, not a {width}-bit code")
+    converge = result["converge_us"]
+    if not isinstance(converge, (int, float)) or not math.isfinite(converge) or converge <= 0:
+        raise StepFailed(f"{path}: converge_us is {converge!r}")
+    return {name: codes[name] for name in CODE_WIDTHS}, float(converge), result
+
+
+def train(params_path, out_path):
+    out_path.unlink(missing_ok=True)
+    command = [sys.executable, str(ROOT / "benches/logic.py"), "train", str(params_path), str(out_path),
+               "--pattern", str(TRAIN_PATTERN), "--seed", str(TRAIN_SEED)]
+    with open(out_path.with_suffix(".log"), "w") as output:
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise StepFailed(f"the logic bench exited {done.returncode}; see {out_path.with_suffix('.log')}")
+    return read_training(out_path)
+
+
+def load_blocks():
+    """benches/blocks.py as a module (benches/ is no package)."""
+    import importlib.util
+
+    spec = importlib.util.spec_from_file_location("ebetail_blocks_bench", ROOT / "benches" / "blocks.py")
+    if spec is None or not (ROOT / "benches" / "blocks.py").is_file():
+        raise StepFailed("benches/blocks.py is missing")
+    blocks = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(blocks)
+    return blocks
+
+
+def block_simulations():
+    """Block simulations at the corner under the draw, and the model's parameters from them."""
+    blocks = load_blocks()
+    # One block deck at a time unless EBETAIL_WORKERS asks for more, because signoff already runs
+    # every corner and row of this bench side by side.
+    blocks.WORKERS = max(1, int(os.environ.get("EBETAIL_WORKERS") or 1))
+    params = blocks.measure(blocks.Corner.from_environment(), progress=log)
+    for name, value in blocks.summary(params):
+        log(f"blocks: {name} = {value:.6g}")
+    return params
+
+
+def model_figures(params, codes, as_model_bench):
+    """The model's horizontal opening at the trained codes, with the noise and
+    jitter that it assumes. The model bench also prints the mute release and
+    checks the logic's peaking and tap codes against the model's own best."""
+    prefix = "" if as_model_bench else "model_"
+    estimate = model.horizontal_opening(params, codes)
+    noise_ua = params["noise_ua"][codes["peak"]]
+    log(f"model: {estimate.jitter}, {estimate.noise_v * 1e3:.3f} mV rms at the slicer input, "
+        f"eye centre {estimate.centre_ui:+.3f} UI from the sampling instant")
+    figure(f"{prefix}horizontal_opening_ui", estimate.width_ui)
+    figure(f"{prefix}noise_ua", noise_ua)
+    figure(f"{prefix}noise_mv", estimate.noise_v * 1e3)
+    figure(f"{prefix}rj_ps", estimate.rj_ps)
+    figure(f"{prefix}dj_ps", estimate.dj_ps)
+    found = {"horizontal_opening_ui": estimate.width_ui, "noise_ua": noise_ua, "noise_mv": estimate.noise_v * 1e3,
+             "rj_ps": estimate.rj_ps, "dj_ps": estimate.dj_ps, "opening_centre_ui": estimate.centre_ui}
+    if not as_model_bench:
+        return found
+
+    # mute release, at the CTLE input
+    release = float(params["coupling"]["release_mv"])
+    log(f"CTLE-input differential at mute release {release:.3f} mV")
+    figure("release_mv", abs(release))
+
+    # peaking: the block pulse with the least h1 against the logic's code
+    cursors = peak_cursors(params)
+    for code, (h0, h1) in enumerate(cursors):
+        figure(f"peak{code}_h1_pct", 100 * h1 / h0)
+    found["best_peak_code"] = least_h1_code(cursors)
+    figure("best_peak_code", found["best_peak_code"])
+
+    # tap: the model's best noise-free eye against the logic's code
+    bits = prbs.sequence(TRAIN_PATTERN, SETTLE_BITS + COMPARE_BITS + 8)
+
+    def height(code):
+        return model_eye(params, dict(codes, tap=code), bits)[0]
+
+    found["best_tap_code"], scores = best_code(height)
+    found["tap_sweep_mv"] = {code: 1e3 * score for code, score in sorted(scores.items())}
+    figure("best_tap_code", found["best_tap_code"])
+    figure("tap_code_distance", abs(found["best_tap_code"] - codes["tap"]))
+    return found
+
+
+def model_eye(params, codes, bits):
+    """Noise-free model eye (height V, width UI) over the COMPARE_BITS after SETTLE_BITS."""
+    result = model.eye(params, codes, bits, jitter=True, noise=False, settle=SETTLE_BITS, compare=COMPARE_BITS)
+    return result.height, result.width
+
+
+def slicer_thresholds(params, codes):
+    """Each slicer's decision threshold (mV) at its trim code and threshold code 0,
+    from the tracking runs of the block simulations on the same transistors and draw."""
+    tables = {"even": "trim_even_mv", "odd": "trim_odd_mv", "error": "trim_error_mv"}
+    return {name: float(params["dac"][tables[name]][codes[field]]) for name, field in SLICERS.items()}
+
+
+def transistor_lane(bench, params, codes):
+    vdd = bench.vdd
+    found = {}
+
+    # residual offsets under mute. The calibration runs with the tap and the
+    # threshold at 0, and a static tap would add its whole step here.
+    differential = 1e3 * bench.mute_point(dict(codes, tap=0, thr=0))
+    thresholds = slicer_thresholds(params, codes)
+    log(f"path under mute: {differential:.3f} mV on the lane, {params['dac']['path_mv'][codes['path']]:.3f} mV in the block sweep")
+    values, worst = residuals(differential, thresholds)
+    figure("mute_differential_mv", differential)
+    for name, value in values.items():
+        figure(f"residual_{name}_mv", value)
+    figure("residual_mv", abs(values[worst]))
+    found.update(mute_differential_mv=differential, thresholds_mv=thresholds, residuals_mv=values)
+
+    # pulse at the logic's codes, clocks stopped
+    cursors, latency = bench.pulse(codes)
+    h0 = cursors[0]
+    figure("h0_mv", h0 * 1e3)
+    for name, k in (("h_pre_pct", -1), ("h1_pct", 1), ("h2_pct", 2), ("h3_pct", 3)):
+        figure(name, 100 * cursors[k] / h0)
+    figure("ringing_pct", pulse.ringing_pct(cursors))
+    found.update(cursors=cursors, latency=latency, pulse_start=PULSE_START)
+
+    # even clock on the pulse's peak
+    delay, spacing = bench.clock_delay(codes)
+    figure("clock_delay_ps", delay * 1e12)
+    figure("clock_spacing_ps", spacing * 1e12)
+
+    # PRBS7 from the mean light
+    total_bits = SETTLE_BITS + COMPARE_BITS + 40
+    bits = prbs.sequence(7, total_bits)
+    start = 1.0e-9
+    stop = start + total_bits * UI
+    clock_rise = start + latency - delay
+    tran = bench.run_lane(codes, clock_rise, bits, start, stop)
+    time = tran["time"]
+    edges = rising(time, tran["v(clk2)"], vdd / 2)
+    edges = edges[edges > start]
+    received = []
+    for edge in edges:
+        received += [int(float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2) for b in range(8)]
+    received = np.array(received, dtype=np.uint8)
+    compared = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
+    if len(received) < COMPARE_BITS:
+        raise StepFailed(f"the lane gave {len(received)} bits at its outputs, fewer than the {COMPARE_BITS} to compare")
+    comparison = prbs.compare(compared, received, max_lag=len(received) - COMPARE_BITS)
+    log(f"received {len(received)} bits, lag {comparison.lag}")
+    figure("errors", comparison.errors)
+    figure("bits", comparison.bits)
+
+    # eye at the slicer input over the compared bits
+    diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
+    keep = time >= start + SETTLE_BITS * UI + latency - UI
+    eye_start = eye.latency(time[keep], diff[keep], compared, UI)
+    opening = eye.measure(time[keep], diff[keep], compared, UI, eye_start)
+    figure("eye_height_mv", opening.height * 1e3)
+    figure("eye_width_ui", opening.width)
+    window_start = start + SETTLE_BITS * UI + latency - UI / 2
+    inside = (time >= window_start) & (time <= window_start + COMPARE_BITS * UI)
+    span = time[inside][-1] - time[inside][0]
+    figure("mean_diff_mv", 1e3 * np.trapezoid(diff[inside], time[inside]) / span)
+
+    # supply energy over the compared bits
+    current = -tran["i(vsup)"]
+    charge = np.trapezoid(current[inside], time[inside])
+    figure("energy_pj_bit", vdd * charge / COMPARE_BITS * 1e12)
+    figure("supply_ma", 1e3 * charge / span)
+
+    # the model's noise-free eye on the same bits and codes
+    model_height, model_width = model_eye(params, codes, bits)
+    figure("model_eye_height_mv", model_height * 1e3)
+    figure("model_eye_width_ui", model_width)
+    figure("model_height_error_pct", error_pct(model_height, opening.height, "eye height"))
+    figure("model_width_error_pct", error_pct(model_width, opening.width, "eye width"))
+
+    found.update(start=start, eye_start=eye_start, settle_bits=SETTLE_BITS, compare_bits=COMPARE_BITS,
+                 total_bits=total_bits, clock_rise=clock_rise, errors=comparison.errors, lag=comparison.lag,
+                 eye_height_mv=opening.height * 1e3, eye_width_ui=opening.width,
+                 model_eye_height_mv=model_height * 1e3, model_eye_width_ui=model_width)
+    return found
+
+
+def rising(time, volts, level):
+    above = volts > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
 
 
 def subcircuits(text):
@@ -351,137 +581,48 @@ def swap(netlist, standins, names):
     return "\n".join([*kept.values(), *(spare[name] for name in chosen)])
 
 
-def rising(time, volts, level):
-    above = volts > level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--standins", default="", help="blocks to replace by behavioural stand-ins, comma-separated, or all")
-    args = parser.parse_args()
-    bench = Bench([name for name in args.standins.lower().split(",") if name])
-    vdd = bench.vdd
-
-    # path offset under mute
-    offset, path_step = bench.path_offset()
-    path_code = int(round(-offset / path_step))
-    path_code = max(-63, min(63, path_code))
-    log(f"slicer-input offset under mute {offset * 1e3:.3f} mV, path step {path_step * 1e3:.3f} mV a code")
-    figure("path_offset_mv", offset * 1e3)
-    figure("path_code", path_code)
-    values = {"path": sign_magnitude(path_code, 7), "tau": TAU_NOMINAL, "peak": PEAK_CODE}
-
-    # front-end pulse and noise
-    cursors, latency, noise = bench.pulse(values)
-    h0 = cursors[0]
-    if h0 <= 0:
-        raise SimulationError(f"the pulse response at the slicer input has no positive peak ({h0 * 1e3:.3g} mV)")
-    figure("h0_mv", h0 * 1e3)
-    figure("h_pre_pct", 100 * cursors[-1] / h0)
-    figure("h1_pct", 100 * cursors[1] / h0)
-    figure("h2_pct", 100 * cursors[2] / h0)
-    figure("h3_pct", 100 * cursors[3] / h0)
-    figure("noise_mv", noise * 1e3)
-
-    # slicer clock to q and offset, one instance behind the clock buffer
-    common = (bench.operating["v(xlane.sp)"] + bench.operating["v(xlane.sn)"]) / 2
-    clock_to_q, slicer_offset = bench.slicer(common)
-    trim = max(-31, min(31, int(round(-slicer_offset / TRIM_LSB))))
-    figure("slicer_offset_mv", slicer_offset * 1e3)
-    figure("clock_to_q_ps", clock_to_q * 1e12)
-    figure("trim_code", trim)
-    for name in ("trim_e", "trim_o", "trim_x"):
-        values[name] = sign_magnitude(trim, 6)
-
-    # tap fitted to the tail from h3 on
-    gain_common = (bench.operating["v(xlane.gain_outp)"] + bench.operating["v(xlane.gain_outn)"]) / 2
-    tap_pulse, tap_step = bench.tap({"tap": TAP_LSB_CODES, "tau": TAU_NOMINAL}, (gain_common, gain_common), clock_to_q)
-    if tap_step == 0:
-        raise SimulationError("the tap gave no settled step at full code")
-    figure("tap_full_step_pct", 100 * abs(tap_step) / h0)
-    for k in (1, 2, 3, 4):
-        figure(f"tap_g{k}", tap_pulse[k] / tap_step)
-    tail = range(3, 30)
-    weight = sum(tap_pulse[k] ** 2 for k in tail)
-    if weight <= 0:
-        raise SimulationError("the tap gave no pulse at full code")
-    tap_code = -TAP_LSB_CODES * sum(cursors[k] * tap_pulse[k] for k in tail) / weight
-    values["tap"] = max(0, min(TAP_LSB_CODES, int(round(tap_code))))
-
-    # error threshold at half the main cursor
-    thr_code = max(0, min(63, int(round(h0 / 2 / THR_LSB))))
-    values["thr"] = thr_code
-    figure("thr_code", thr_code)
-
-    # clock phase: the even slicer samples bit 0's peak
-    delay, spacing = bench.clock_delay(values)
-    figure("clock_delay_ps", delay * 1e12)
-    figure("clock_spacing_ps", spacing * 1e12)
-
-    # the lane
-    total_bits = SETTLE_BITS + COMPARE_BITS + 40
-    bits = prbs.sequence(7, total_bits)
-    start = 1.0e-9
-    stop = start + total_bits * UI
-    clock_rise = start + latency - delay
-    figure("tap_code", values["tap"])
-    figure("tau_code", values["tau"])
-    figure("peak_code", values["peak"])
-    tran = bench.run_lane(values, clock_rise, bits, start, stop)
-
-    time = tran["time"]
-    edges = rising(time, tran["v(clk2)"], vdd / 2)
-    edges = edges[edges > start]
-    received = []
-    for edge in edges:
-        word = [float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2 for b in range(8)]
-        received += [int(bit) for bit in word]
-    received = np.array(received, dtype=np.uint8)
-    compared = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
-    comparison = prbs.compare(compared, received, max_lag=len(received) - COMPARE_BITS)
-    log(f"received {len(received)} bits, lag {comparison.lag}")
-    figure("errors", comparison.errors)
-    figure("bits", comparison.bits)
-
-    # eye at the slicer input over the compared bits
-    diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
-    first = start + SETTLE_BITS * UI + latency - UI
-    keep = time >= first
-    found_start = eye.latency(time[keep], diff[keep], compared, UI)
-    opening = eye.measure(time[keep], diff[keep], compared, UI, found_start)
-    figure("eye_height_mv", opening.height * 1e3)
-    figure("eye_width_ui", opening.width)
-    window_start = start + SETTLE_BITS * UI + latency - UI / 2
-    window_stop = window_start + COMPARE_BITS * UI
-    inside = (time >= window_start) & (time <= window_stop)
-    figure("mean_diff_mv", 1e3 * np.trapezoid(diff[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    # supply energy over the compared bits
-    current = -tran["i(vsup)"]
-    energy = vdd * np.trapezoid(current[inside], time[inside])
-    figure("energy_pj_bit", energy / COMPARE_BITS * 1e12)
-    figure("supply_ma", 1e3 * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-    summary = {"start": start, "latency": latency, "eye_start": found_start, "settle_bits": SETTLE_BITS,
-               "compare_bits": COMPARE_BITS, "total_bits": total_bits, "ui": UI, "clock_rise": clock_rise,
-               "codes": values, "cursors": cursors, "tap_pulse": tap_pulse, "tap_step": tap_step,
-               "errors": comparison.errors, "lag": comparison.lag}
-    (bench.folder / "lane.json").write_text(json.dumps(summary, indent=1))
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime)
-
-
 def sign_magnitude(value, width):
     magnitude = min(abs(value), (1 << (width - 1)) - 1)
     return magnitude | ((1 << (width - 1)) if value < 0 else 0)
 
 
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--stop", choices=["model"], help="stop after the training and the model's figures")
+    parser.add_argument("--standins", default="", help="lane blocks to replace by behavioural stand-ins, comma-separated, or all")
+    args = parser.parse_args()
+    bench = Bench([name for name in args.standins.lower().split(",") if name])
+    clock = CpuClock()
+    as_model_bench = args.stop == "model"
+
+    # block simulations under the draw
+    params = block_simulations()
+    params_path = bench.folder / "model_params.json"
+    params_path.write_text(json.dumps(params))
+    figure("cpu_s_blocks", clock.lap())
+
+    # rx_logic around the model
+    codes, converge, _ = train(params_path, bench.folder / "train.json")
+    figure("converge_us", converge)
+    for name, value in codes.items():
+        figure(f"{name}_code", value)
+    summary = {"corner": bench.corner, "oma_ua": bench.oma * 1e6, "ui": UI, "codes": codes, "converge_us": converge}
+    summary.update(model_figures(params, codes, as_model_bench))
+    figure("cpu_s_training", clock.lap())
+    if as_model_bench:
+        (bench.folder / "model.json").write_text(json.dumps(summary, indent=1))
+        figure("cpu_s", clock.total())
+        return
+
+    summary.update(transistor_lane(bench, params, codes))
+    (bench.folder / "lane.json").write_text(json.dumps(summary, indent=1))
+    figure("cpu_s_lane", clock.lap())
+    figure("cpu_s", clock.total())
+
+
 if __name__ == "__main__":
     try:
         main()
-    except SimulationError as error:
+    except (SimulationError, StepFailed, ValueError) as error:
         print(f"lane bench failed: {error}", file=sys.stderr)
         sys.exit(1)

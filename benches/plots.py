@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
-"""Plots for the documents from one lane run folder: the front-end pulse at the
-slicer input against the photodiode's own pulse, and the eye at the slicer input.
+"""Plots for the documents from one lane or model bench run folder.
 
-usage: python3 benches/plots.py RUN_FOLDER OUT_FOLDER"""
+usage: python3 benches/plots.py RUN_FOLDER OUT_FOLDER
+
+A lane run gives the pulse and the eye at the slicer input; a lane or model run
+gives the training trace and the model's bathtub. Each file is named after the
+plot and the run's corner (pulse_typical.png, bathtub_slow.png)."""
 
 import json
 import sys
@@ -17,10 +20,18 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import prbs  # noqa: E402
+from ebetail import model, prbs  # noqa: E402
 from ebetail.ngspice import read_raw  # noqa: E402
 
 TAIL_PS, FAST_POLE_HZ, TAIL_SHARE = 440.0, 4.62e9, 0.25
+TRACE_COLUMNS = ["path", "trim_e", "trim_o", "trim_x", "thr", "tap", "tau", "peak", "mute"]
+SIGNED_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6}
+DPI = 100
+
+
+def signed(code, width):
+    magnitude = int(code) & ((1 << (width - 1)) - 1)
+    return -magnitude if int(code) >> (width - 1) & 1 else magnitude
 
 
 def photodiode_pulse(time, ui):
@@ -32,54 +43,129 @@ def photodiode_pulse(time, ui):
     return response + TAIL_SHARE * (step(time, tail_tau) - step(time - ui, tail_tau))
 
 
-def main(run, out):
-    run, out = Path(run), Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    summary = json.loads((run / "lane.json").read_text())
-    ui = summary["ui"]
+def trace_table(trace):
+    """{column: array} of the training trace, with the signed codes as signed values."""
+    rows = np.asarray(trace, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] < 2 or rows.shape[1] != len(TRACE_COLUMNS) + 1:
+        raise ValueError(f"the training trace must hold rows of time and {len(TRACE_COLUMNS)} codes")
+    if not np.all(np.isfinite(rows)) or np.any(np.diff(rows[:, 0]) < 0):
+        raise ValueError("the training trace holds a NaN or runs back in time")
+    table = {"time_us": rows[:, 0]}
+    for index, name in enumerate(TRACE_COLUMNS, start=1):
+        column = rows[:, index].astype(int)
+        if name in SIGNED_WIDTHS:
+            column = np.array([signed(code, SIGNED_WIDTHS[name]) for code in column])
+        table[name] = column
+    return table
 
-    # pulse
+
+def training_plot(run, out, corner):
+    trained = json.loads((run / "train.json").read_text())
+    table = trace_table(trained["trace"])
+    time = table["time_us"]
+    figure, axes = plt.subplots(3, 1, figsize=(6, 4.6), sharex=True)
+    groups = [("path and trims (signed code)", ["path", "trim_e", "trim_o", "trim_x"]),
+              ("threshold and tap", ["thr", "tap"]), ("tau and peaking", ["tau", "peak"])]
+    muted = table["mute"] > 0
+    for ax, (label, names) in zip(axes, groups):
+        for name in names:
+            ax.step(time, table[name], where="post", lw=1, label=name)
+        if muted.any():
+            ax.fill_between(time, 0, 1, where=muted, step="post", color="0.92", transform=ax.get_xaxis_transform(), zorder=0)
+        ax.set_ylabel(label, fontsize=7)
+        ax.legend(fontsize=6, loc="center right", ncol=2)
+        ax.tick_params(labelsize=7)
+    if trained.get("converge_us"):
+        for ax in axes:
+            ax.axvline(trained["converge_us"], color="k", lw=0.6, ls="--")
+    axes[-1].set_xlabel("model time (µs), grey while muted, dashed at ready")
+    axes[0].set_title(f"rx_logic training on the model, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / f"training_{corner}.png", dpi=DPI)
+    plt.close(figure)
+
+
+def bathtub_plot(run, out, corner):
+    params = json.loads((run / "model_params.json").read_text())
+    codes = json.loads((run / "train.json").read_text())["codes"]
+    opening = model.horizontal_opening(params, codes)
+    tub = opening.bathtub
+    figure, ax = plt.subplots(figsize=(5, 3.2))
+    floor = 1e-30
+    ax.semilogy(tub.phase_ui, np.clip(tub.ber_even, floor, None), lw=0.8, label="even slicer")
+    ax.semilogy(tub.phase_ui, np.clip(tub.ber_odd, floor, None), lw=0.8, label="odd slicer")
+    ax.axhline(opening.ber, color="k", lw=0.6, ls="--")
+    ax.set_ylim(floor, 1)
+    ax.set_xlabel("sampling phase from the trained instant (UI)")
+    ax.set_ylabel("estimated BER")
+    ax.set_title(f"Model bathtub, {corner}: {opening.width_ui:.3f} UI at {opening.ber:.0e}", fontsize=9)
+    ax.text(0.02, 0.03, f"{opening.noise_v * 1e3:.2f} mV rms noise, {opening.rj_ps:g} ps rms RJ, "
+            f"{opening.dj_ps:g} ps pp DJ", transform=ax.transAxes, fontsize=7)
+    ax.legend(fontsize=7, loc="lower right")
+    figure.tight_layout()
+    figure.savefig(out / f"bathtub_{corner}.png", dpi=DPI)
+    plt.close(figure)
+
+
+def pulse_plot(run, out, corner, summary):
+    ui = summary["ui"]
     tran = read_raw(run / "pulse.raw")[-1]
     time = tran["time"]
     diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
-    start = 0.3e-9
-    base = np.interp(start - 5e-12, time, diff)
-    pulse = diff - base
+    start = summary["pulse_start"]
+    pulse = diff - np.interp(start - 5e-12, time, diff)
     keep = (time > start - 2 * ui) & (time < start + 16 * ui)
     axis = (time[keep] - start) / ui
     own = photodiode_pulse(time[keep] - start, ui)
     figure, ax = plt.subplots(figsize=(6, 3.2))
     ax.plot(axis, 1e3 * pulse[keep], label="slicer input, lane with clocks stopped")
-    scale = pulse[keep].max() / own.max()
-    ax.plot(axis, 1e3 * own * scale, "--", label="photodiode alone, scaled to the same peak")
-    peak = start + summary["latency"]
+    ax.plot(axis, 1e3 * own * pulse[keep].max() / own.max(), "--", label="photodiode alone, scaled to the same peak")
     for k in range(-1, 15):
-        ax.axvline((peak - start) / ui + k, color="0.9", lw=0.5, zorder=0)
+        ax.axvline(summary["latency"] / ui + k, color="0.9", lw=0.5, zorder=0)
     ax.set_xlabel("time from the light pulse (UI)")
     ax.set_ylabel("mV")
-    ax.set_title("Pulse response, one UI of 100 µA OMA, typical")
+    ax.set_title(f"Pulse response, one UI of {summary['oma_ua']:.0f} µA OMA, {corner}", fontsize=9)
     ax.legend(fontsize=7)
     figure.tight_layout()
-    figure.savefig(out / "pulse_typical.png", dpi=110)
+    figure.savefig(out / f"pulse_{corner}.png", dpi=DPI)
+    plt.close(figure)
 
-    # eye over the compared bits
+
+def eye_plot(run, out, corner, summary):
+    ui = summary["ui"]
     tran = read_raw(run / "lane.raw")[-1]
     time = tran["time"]
     diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
-    bits = prbs.sequence(7, summary["total_bits"])[summary["settle_bits"]:summary["settle_bits"] + summary["compare_bits"]]
-    eye_start = summary["eye_start"]
+    first = summary["settle_bits"]
+    bits = prbs.sequence(7, summary["total_bits"])[first:first + summary["compare_bits"]]
     figure, ax = plt.subplots(figsize=(5, 3.4))
     grid = np.linspace(-0.5, 1.5, 161)
     for index, bit in enumerate(bits):
-        t = eye_start + (index + grid) * ui
+        t = summary["eye_start"] + (index + grid) * ui
         if t[0] < time[0] or t[-1] > time[-1]:
             continue
         ax.plot(grid, 1e3 * np.interp(t, time, diff), color="C0" if bit else "C3", lw=0.4, alpha=0.5)
     ax.set_xlabel("UI")
     ax.set_ylabel("slicer input, mV differential")
-    ax.set_title(f"Eye at the slicer input, {len(bits)} bits, typical")
+    ax.set_title(f"Eye at the slicer input, {len(bits)} bits, {corner}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / "eye_typical.png", dpi=110)
+    figure.savefig(out / f"eye_{corner}.png", dpi=DPI)
+    plt.close(figure)
+
+
+def main(run, out):
+    run, out = Path(run), Path(out)
+    found = [name for name in ("lane.json", "model.json") if (run / name).is_file()]
+    if not found:
+        raise SystemExit(f"{run} holds neither lane.json nor model.json: no lane or model run there")
+    summary = json.loads((run / found[0]).read_text())
+    corner = summary["corner"] or "corner"
+    out.mkdir(parents=True, exist_ok=True)
+    training_plot(run, out, corner)
+    bathtub_plot(run, out, corner)
+    if found[0] == "lane.json":
+        pulse_plot(run, out, corner, summary)
+        eye_plot(run, out, corner, summary)
 
 
 if __name__ == "__main__":

@@ -10,8 +10,36 @@ Front end
 TIA damping load
    A diode-connected inverter on the TIA output, meant to damp the bondwire
    resonance, lowered the loop gain and left a mid-band droop (r1 at 62%).
-   Extra input capacitance made the droop and h1 worse. Both were dropped, and
-   the CTLE takes the resonance's h1 instead.
+   Extra input capacitance made the droop and h1 worse. Both were dropped.
+
+Bondwire ringing at the slicer input
+   The first lane's pulse rang at close to one UI period after the main
+   cursor (h2 -5.9%, h3 -1.4% of h0, ringing about a fitted decay of -6.2% at
+   typical). The 1 nH bondwire resonates with the 150 fF junction near 13 GHz,
+   where the TIA transimpedance rose 6.7 dB at typical and 8.6 dB at fast. A
+   resistive TIA input beside the pad capacitance cannot bring the Q of that
+   third-order network below about 2.5, and the CTLE shelf, still 6 to 9 dB up
+   at 14 GHz, passed the ring to the slicer. A 50 ohm resistor between the pad
+   and the TIA gates now forms a damping RC with the gate capacitance. A 30 ohm
+   resistor left -3.2% at slow, no resistor -3.8%, and an RC snubber at the
+   pad slowed the pulse to an h1 of 12 to 22%.
+
+CTLE undershoot at h2
+   The degeneration capacitors (80 to 160 fF on 950 ohm) put the zero at 1 to
+   2 GHz, and the long high-pass differentiated the knee of the pulse into an
+   h2 of -3 to -11%. The codes now step 40, 50, 58 and 68 fF.
+
+TIA speed at slow once damped
+   The damping resistor lowers the loop bandwidth, and slow h1 stayed at 8% at
+   the useful peaking codes. The feedback resistor went from 870 to 750 ohm,
+   which costs about 14% of the transimpedance.
+
+Noise of the damping resistor
+   The damping resistor's noise sits at the TIA gate and is amplified by the
+   noise gain. It is 3.8 mV of the 5.5 mV at the slicer input at slow, peak
+   code 3, and the slicer-input noise rose by 0.5 to 0.75 mV at every corner.
+   This is not fixed. 20 fF on the CTLE or gain-stage outputs takes about
+   0.7 mV off but raises slow h1 by 3.5 to 5%.
 
 DC restore sink at zero light
    The error amplifier drove the sink gate directly, so the sink stayed at
@@ -114,12 +142,37 @@ Slow output latch
    keeper gives 36.7 ps at typical and 47 ps at slow.
 
 Trim gain over corners
-   The current-injection trim's gain moves about four times from slow to fast
-   and expands with code (1.3 mV a code near zero, 98 mV at full code at
-   typical), so the ±124 mV range is missed at typical and fast. More unit
-   current helps less and less (2.7 times the current gave 1.8 times the
-   range). A differential constant-total steering DAC or a tail-limited
-   StrongARM is the next thing to try. This stays open.
+   The current-injection trim's gain moved about four times from slow to fast
+   and expanded with code (1.3 mV a code near zero, 98 mV at full code at
+   typical), so the ±124 mV range was missed at typical and fast, and the
+   threshold DAC gave only 78 mV at code 63 at fast. More unit current helped
+   less and less (2.7 times the current gave 1.8 times the range). Trim and
+   threshold now come from a second input pair, a copy of the main pair on the
+   same x nodes and clocked tail, whose gates sit on two nodes set by resistor
+   DACs. The decision falls where the two pairs' inputs cancel, so a code moves
+   the threshold by a resistor ratio times vdd, converted by a matched pair.
+   The trim reaches ±132 to ±210 mV with steps of 3.8 to 7.6 mV, and the
+   threshold 178 to 272 mV at code 63, over the three corners. The clocked
+   steering arrays are gone, so the clock load fell from 5.3 to 1.3 fF and
+   clock to q at 10 mV is 35.5 ps at slow.
+
+Reference common mode of the trim pair
+   With the DAC nodes centred by a divider at 0.643 vdd, the trim's reach was
+   132 mV at typical but 110 mV at slow, and 72 mV with the input common mode
+   70 mV above the references, because the pair at the higher common mode takes
+   the shared tail. Half of each DAC node's conductance now comes from inp and
+   inn, so the references carry the input common mode. The reach still falls
+   with a higher input common mode (211 mV at 0.38 V and 84 mV at 0.52 V, slow),
+   so the summer's output common mode matters. This stays open.
+
+Tracking loop of the slicer bench
+   The bench finds each code's decision threshold with a bang-bang loop at its
+   boundary. Its coarse step first decayed before the new code's threshold was
+   reached, a pulse source of zero width held the coarse step on for good
+   (ngspice reads a zero width as the stop time), and the operating point was
+   singular with the integrator running. The coarse step is now tied to each
+   code change with a feed-forward of about one DAC step, every pulse has a
+   1 ps width, and the loop starts 1 ps after the operating point.
 
 Clocks and demultiplexers
 -------------------------
@@ -138,6 +191,96 @@ Late ph3 at slow
 Slow clock edges
    The cke and cko drivers gave an 18.8 ps rise at slow. They were enlarged to
    24 and 12 fins (13.2 ps at slow).
+
+Receive logic
+-------------
+
+tau on d(n-5) ran to an end code
+   With the tap amplitude at its sign-sign balance on the filtered decisions,
+   the tap's fit to the tail is centred about 6 UI after the decision. A tap
+   whose tau is too long then leaves tail before that centre and takes too
+   much after it, so e(n)·d(n-5), read before the centre, is positive feedback.
+   On the model with a 440 ps tail the lag-5 loop went from code 3 to 7. tau
+   now adapts on the error at lags 8 to 11 less 5/8 of that at lags 3 to 5
+   (lags 6 and 7 left out for PRBS7's pairing). This changed the plan's rule
+   and was read again independently (see the design review, findings 19 to 25).
+
+tau settled anywhere within two codes
+   With the tap's coarse step to the end, a block of eight tap steps near the
+   fit held about 500 tau samples, and a 480 ps tail ended on codes 3 to 6 over
+   runs. The tap's step grows during ADAPT (2^2 net samples in the first half,
+   2^3 to three quarters, 2^4 after), so the late tau decisions average more.
+
+tau decisions close to coin flips
+   With one decision every eight tap steps, a decision near the target held
+   128 to 2,048 samples, while a one-code error moves a sample's mean by about
+   1% of its spread. tau now has a phase of its own from a quarter of
+   ADAPT_TIME, uses every even position with d(n) = 1 and decides on blocks
+   of 2,048 samples, the first three on the sign and later ones only outside
+   a dead band of 1.5 standard deviations. The late lags are 8, 9, 11, 13, 15,
+   17, 18 and 19 against 3/4 of lags 3 to 5, because on PRBS7 with d(n) = 1
+   lag 10 is tied to lag 29, 12 to 14 and 16 to 31. ADAPT_TIME went from 2000
+   to 3600 cycles, so ready comes at 14.8 µs.
+
+ADAPT ended on a slow tap, not a balanced one
+   The end rule compared the mean tap code of two windows, which a tap 25%
+   below its balance passed because it moved slowly. ADAPT now ends on the
+   tap's own sum over two 512-cycle windows (within two standard deviations),
+   the threshold's means and tau holding.
+
+Unpacked array parameters in Icarus
+   Icarus 13 refuses an unpacked-array localparam, so the lag table of the tau
+   regressor is a function with a case statement.
+
+Peaking ended on a random neighbour
+   The peaking walk dithers between the two codes around h1 = 0. Each code now
+   keeps the size of its last block's sum, and the code with the smallest one
+   is applied at the end of PEAK.
+
+Tap ran to full code in Icarus
+   Icarus 13 computed $countones inside an always_ff expression wrongly, so the
+   tap's net count was wrong on nearly every word. The counts are now a loop
+   function, and the RTL test compares every loop's sums with a Python
+   reference on 2,000 random words.
+
+Divider read its own clock
+   The divider's feedback read the clk500 net, so the whole clock tree sat in
+   a data path (-1.6 ns in a pre-layout timing check). clk500 now comes from a
+   flop of its own, and the count flop is held inverted so that synthesis
+   cannot merge the two.
+
+Deep paths on clk500
+   The tau sum, the peaking choice and the end of a calibration step each took
+   a whole cycle and more. Each is now registered or pipelined.
+
+Host writes lost after reset
+   The clk500 domain leaves reset through its synchroniser, so writes in the
+   first cycles after reset release are lost. The logic bench waits 32 clk2
+   cycles and reads the ID register before its first write.
+
+Logic bench speed
+   Reading eleven handles and awaiting two triggers a clk2 cycle cost about
+   550 µs of cocotb time a cycle. A bench top with two output buses and 250 ps
+   delays on the inputs needs one read, one write and one trigger a cycle. A
+   further 12 CPU s a run went to pytest's assertion rewriting of numpy and
+   scipy under cocotb, which is turned off.
+
+Model
+-----
+
+Slow word step
+   The model's word() first took 372 µs. The pulse part is now precomputed for
+   the pattern and the tap history is one matrix product, 55 to 65 µs a word.
+
+Tap halves swapped
+   The even and odd halves of the tap were swapped whenever the count of tap
+   lags was odd. A test now fails without the fix.
+
+Bathtub
+   The first bathtub took 6 s a corner and placed its edges up to 0.008 UI off
+   a side. The ISI distribution is now folded on a grid that reaches one bin a
+   cursor past the ISI's reach and checked to sum to 1, and a binomial case
+   agrees with the closed form within 0.1%.
 
 Benches and tools
 -----------------

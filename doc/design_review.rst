@@ -4,8 +4,10 @@ Design review
 The plan was reviewed by reading, against the specification, before any block
 was designed. Each finding below gives the failing case, its severity, the fix
 that the design carries, and the project test or run that covers it. A second
-reading of the plan found four more cases in the logic and the tap, listed
-after the first table. Where a run is named, its figures are in the datasheet.
+reading of the plan found four more cases in the logic and the tap, a third
+reading of the revised plan found five more (14 to 18), and an independent
+reading of the revised tau loop found seven (19 to 25). Where a run is named,
+its figures are in the datasheet.
 
 First review
 ------------
@@ -28,7 +30,10 @@ First review
        first under mute. Every transistor is one device with one threshold
        draw.
      - The lane bench measures the slicer-input offset under mute and sets the
-       path code from it. The offset bench over 20 seeds is not built yet
+       path code from it. The model bench trains the path code on the block
+       simulations under the mismatch draw, and the logic bench has a case
+       with 150 mV added to the path offset. The offset bench over 20 seeds
+       is not built yet
        (listed in signoff/pending).
    * - 2
      - A 5 GHz TIA, 12 GHz gain stage and 6 dB of CTLE leave h1 at 18 to 47%
@@ -49,7 +54,8 @@ First review
        dc_restore.
      - ``lane.noise_mv``, .noise of the whole transistor lane from the light
        to the slicer input: 5.0 mV rms at typical, over the budget and listed
-       in signoff/pending. The model bench is not built yet.
+       in signoff/pending. The model bench prints the noise and the 1e-12
+       opening at slow (``model.horizontal_opening_ui``).
    * - 4
      - The tap's own pulse is short of the tail at h1 and h2, so sign-sign LMS
        on d(n-2) sets the tap 1.5 times too high.
@@ -57,7 +63,9 @@ First review
      - Tap amplitude adapted on e(n)·d(n-3). Row 4's figure is the tap at h2
        over h0 at the tau code nearest 440 ps.
      - The lane bench fits the tap code to the front-end tail from h3 on. The
-       logic bench and the model sweep are not built yet.
+       amplitude now adapts on the filtered decisions (finding 14), and the
+       model bench prints ``best_tap_code`` from a model sweep beside the
+       logic's code.
    * - 5
      - R and C spread together, so the tap RC is 318 to 582 ps against the
        fixed 440 ps tail.
@@ -71,8 +79,10 @@ First review
      - serious
      - One fixed-seed draw keyed by each device's hierarchical name, in the
        lane deck and the block simulations.
-     - Not run yet. The lane draws no mismatch so far, and the trims are the
-       ones its own block simulation measures (listed in signoff/pending).
+     - The lane bench (``lane.residual_mv``) and the block simulations
+       share one draw keyed by each device's hierarchical name
+       (``ebetail.mismatch``), and the lane runs with the codes that the
+       logic found on the model.
    * - 7
      - Coupling capacitors floating under mute step the CTLE inputs at release.
      - moderate
@@ -100,7 +110,7 @@ Second review
 
 These cases were found by reading the plan. Each is checked by the shortest
 means at hand, and the rule is written into the logic's description
-(doc/logic.rst) where the logic is not built yet.
+(doc/logic.rst).
 
 .. list-table::
    :header-rows: 1
@@ -119,7 +129,7 @@ means at hand, and the rule is written into the logic's description
      - tau saturates at its end codes without a failure. The range-limit
        failure stays for the path, trim, threshold and tap codes. At slow the
        iir_tap bench puts code 0 at 402 ps, so slow always ends on an end code.
-     - Logic bench with both end codes; not built yet (signoff/pending).
+     - Logic bench cases ``tau_end_0`` (typical) and ``tau_end_7`` (fast).
    * - 11
      - On PRBS7, with only d(n) = 1 samples used, d(n-7) is always the
        inverse of d(n-6), so e(n)·d(n-6) measures r6 - r7 and drives tau the
@@ -129,16 +139,16 @@ means at hand, and the rule is written into the logic's description
        d(n-6) and d(n-7) correlate at exactly -1, while d(n-5) correlates
        with every other lag from 1 to 15 within ±0.003 (computed with
        ebetail.prbs).
-     - Logic bench on PRBS7 and PRBS31; not built yet.
+     - Superseded: d(n-5) was found to run tau to an end code (findings
+       19 to 25). Logic bench tail cases on PRBS7 and PRBS31.
    * - 12
      - Nothing selects the CTLE peaking, so benches could pick the best code
        for each corner while a part keeps its reset code.
      - serious
      - The sequencer selects peak from the sign of e(n)·d(n-1) before it
-       adapts the tap. Until the logic exists, the lane bench uses one fixed
-       code (1) at every corner and chooses nothing per corner.
-     - Logic bench, and the lane at slow and fast with the logic's code; not
-       built yet.
+       adapts the tap, and applies the visited code with the least block sum.
+     - Logic bench cases ``peak_select_*``; the lane and model benches run
+       with the logic's code at every corner.
    * - 13
      - Row 4 is checked on one mismatch draw, though a binary DAC's major
        carry breaks the 0.5% step on a fair share of draws.
@@ -149,3 +159,150 @@ means at hand, and the rule is written into the logic's description
        iir_tap at typical gave a largest step of 0.36% of h0, with one seed
        non-monotonic at the top-bit carry.
      - Tap bench over 20 seeds; not built yet.
+
+Review of the revised plan
+--------------------------
+
+The Logic and Model sections of the plan were revised after the first lane.
+A further reading hunted faults in the chain from block simulations to the
+model, the logic and the codes on transistors, using the first lane's
+cursors and DAC transfers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 14
+     - The pulse had h3 at -1.4% of h0 from ringing under a positive tail of
+       1.1 to 1.7%. A tap loop on e(n)·d(n-3) alone walks to code 0 and fails,
+       though the least-squares code gives an error-free lane.
+     - serious
+     - Tap amplitude on e(n)·sgn(f(n)), f the decisions from d(n-3) on
+       through a first-order filter with the tap's pole (7/8). Code 0
+       saturates without a failure. The front end was damped (design notes,
+       Bondwire ringing), which leaves the ringing about a fitted decay within
+       ±2% of h0 at the codes the logic selects.
+     - Logic bench case ``ringing_h3``; ``lane.ringing_pct``; model bench
+       ``best_tap_code`` beside ``tap_code``.
+   * - 15
+     - The threshold DAC gave 78 mV at code 63 at fast, under the 88 mV of
+       h0/2, so every fast part would stop in FAIL.
+     - serious
+     - New trim and threshold (second input pair on resistor DACs): 178 to
+       272 mV at code 63 over the corners.
+     - slicer block bench (``thr_63_mv`` and every code); logic bench
+       bring-up at fast on the block-simulated parameters.
+   * - 16
+     - With the amplitude frozen the usual tau update is positive feedback.
+     - serious
+     - tau adapts together with the amplitude. On the model, lag 5 alone
+       still ran tau to an end code, so the regressor was changed (findings
+       19 to 25).
+     - Logic bench cases ``tail_330ps_typical``, ``tail_400ps_typical``,
+       ``tail_480ps_typical``, ``tail_400ps_fast`` and the PRBS31 tail case.
+   * - 17
+     - The model carried offsets but not the DAC transfers, so codes found on
+       nominal steps missed on transistors by 18 to 23 mV at fast.
+     - serious
+     - The model takes each DAC's code-to-millivolt table from the block
+       simulations under the shared draw.
+     - Lane bench ``residual_even_mv``, ``residual_odd_mv``,
+       ``residual_error_mv`` and ``residual_mv`` under mute before the PRBS
+       run.
+   * - 18
+     - The model had one front-end pulse and one tap shape, so peaking and tau
+       ran to end codes.
+     - serious
+     - Block simulations give the pulse at all four peaking codes and the tap
+       at all eight tau codes.
+     - Model bench ``best_peak_code`` beside ``peak_code``; logic bench
+       ``peak_select_*``.
+
+Reading of the revised tau loop
+-------------------------------
+
+On the model, tau on e(n)·d(n-5) ran to an end code, so the loop was changed
+to the sign of the error at lags 8 to 11 less 5/8 of that at lags 3 to 5. The change was read by a reviewer who had only the
+specification, the plan and the revision. The reviewer worked the cases with
+numpy scripts of a linear model and a bit-level simulation of the loops, not
+on transistors. The regressor itself has the right sign in every case tried,
+lags 6 and 7 are exact inverses on PRBS7 with d(n) = 1, and the other lags
+used are uncorrelated on both patterns. The loop that the logic now has
+(doc/logic.rst) is the fix of these findings and has not been read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 19
+     - Near its target a tau decision is close to a coin flip: one code off
+       gives about ±0.024 a sample against a spread of 2.27, and a block of
+       eight tap steps holds 128 to 2,048 samples. Over 50 seeds tau ended
+       within one code in 50% of runs at typical and 46% at slow, which costs
+       5 to 8 mV of eye.
+     - serious
+     - tau has a phase of its own from a quarter of ADAPT_TIME, on every
+       error sample with d(n) = 1, deciding on blocks of 2,048 samples: the
+       first three on the sign, then only outside a dead band of 1.5
+       standard deviations. On the model over 20 seeds of four tails, tau
+       ended within one code in 80 of 80 runs (78 before) and on its target
+       in 64 (40 before). ready moves from 11.6 to 14.8 µs.
+     - Logic bench tail cases; the review's own run (50 seeds, 3 and 5 mV
+       of noise, tau started at both ends, slow corner) is not built and is
+       listed in signoff/pending.
+   * - 20
+     - ADAPT's end rule (tap and threshold means of two 256-cycle windows
+       within 3 codes) measures how slowly the tap moves, not its balance. With
+       a 10% pre-cursor the tap ended at codes 26 to 40 and ready was still
+       asserted.
+     - moderate
+     - ADAPT ends when the tap's own sum over the last two 512-cycle
+       windows is within ±90 (two standard deviations), the threshold means
+       agree within 3 codes and tau holds.
+     - Logic bench case with a 10% pre-cursor (not built); listed in
+       signoff/pending.
+   * - 21
+     - Ringing of 0.5% of h0 at lag 9 drives tau to an end code and raises the
+       summed residual from 0.8 to 3.8% of h0.
+     - moderate
+     - Open. A regressor matched to tau's own signature over many lags.
+     - Model bench with ringing at lag 9 (not built); listed.
+   * - 22
+     - On PRBS7 the amplitude's weights are not the filter's 7/8 a UI, so the
+       fit's centre is 4.6 to 5.2 UI after the decision, not about 6.
+     - minor
+     - doc/logic.rst gives both patterns' centres. The new regressor crosses
+       zero at the matching tau on both.
+     - Logic bench tail cases on PRBS7 and PRBS31.
+   * - 23
+     - Lag 10 aliases lag 29 on PRBS7 with d(n) = 1.
+     - minor
+     - The late lags are 8, 9, 11, 13, 15, 17, 18 and 19, each with its
+       PRBS7 partner beyond lag 45 or none.
+     - tests/test_rtl.py compares the tau sum with a Python reference of
+       these lags.
+   * - 24
+     - The 5/8 weight cancels an amplitude error only near 440 ps (0.15 of
+       the early sum a unit of amplitude error at 330 ps).
+     - minor
+     - tau waits for the tap's coarse climb, so an amplitude error no longer
+       pushes it while the tap climbs. The 3/4 weight still cancels exactly
+       only near 440 ps.
+     - Logic bench tail cases at 330 and 480 ps.
+   * - 25
+     - The peaking choice has no tie-break for equal sums, so the logic and
+       the model can apply different codes.
+     - minor
+     - The comparisons are strict, so the lower code is applied on a tie,
+       and doc/logic.rst says so.
+     - tests/test_rtl.py, the tie in both visiting orders.

@@ -1,44 +1,569 @@
 Receive logic
 =============
 
-The logic (rx_logic, SystemVerilog on the 500 MHz word clock) is not built yet.
-This page holds the rules that it must follow, so that the lane benches and
-the logic agree on them from the start. It is listed in signoff/pending.
+rx_logic is the lane's digital half, written in synthesisable SystemVerilog
+(rtl/, one module a file). It takes the 2 GHz words of the demultiplexers,
+hands them to a 500 MHz word clock that it makes itself, and on that clock
+runs the bring-up: offset calibration under mute, then sign-sign LMS on the
+error slicer's decisions. A register block on a simple host port shows every
+code and lets each one be frozen or overridden, and a PRBS checker counts
+errors on the received words.
+
+Only the capture rank, its word banks and the divider run on clk2. Everything
+else runs on clk500, and every output to the lane comes straight from a flop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 70
+
+   * - Module
+     - Clock
+     - Function
+   * - rx_logic
+     - both
+     - Top level, pin register for the codes and mute
+   * - reset_sync
+     - both
+     - Asynchronous assert, synchronous release, one a domain
+   * - clock_divider
+     - clk2
+     - Two-flop Johnson counter, clk500 = clk2 / 4 at 50% duty
+   * - rx_capture
+     - clk2
+     - 12-bit capture rank and the four word banks that clk500 reads
+   * - gearbox
+     - clk500
+     - 32 data and 16 error bits a cycle
+   * - prbs
+     - clk500
+     - Self-synchronising PRBS7 and PRBS31 checker, 32-bit error counter
+   * - regs
+     - clk500
+     - Register block on the host port
+   * - sequencer
+     - clk500
+     - Bring-up states, time-outs, fail cause
+   * - offset_cal
+     - clk500
+     - Successive approximation of the path and trim codes
+   * - lms
+     - clk500
+     - Threshold, peaking, tap and tau loops
+
+Ports
+-----
+
+Bus bits are numbered from 0. Signed codes are sign-magnitude, with the top
+bit set for a negative code (path 7'h47 is -7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - Port
+     - Dir
+     - Meaning
+   * - clk2
+     - in
+     - 2 GHz word clock from the lane
+   * - rst_n
+     - in
+     - Asynchronous reset, active low
+   * - d[7:0], e[3:0]
+     - in
+     - Lane word: d0 is the oldest bit and comes from the even slicer, e[k] is
+       the error decision taken with d[2k]
+   * - clk500
+     - out
+     - clk2 divided by four
+   * - word[31:0], err_word[15:0]
+     - out
+     - Four lane words on clk500, word[0] the oldest bit, err_word[j] taken
+       with word[2j]
+   * - mute
+     - out
+     - Mute to the lane, asserted from reset until the settle state
+   * - path[6:0], trim_e[5:0], trim_o[5:0], trim_x[5:0]
+     - out
+     - Path offset and slicer trims (even, odd, error), sign-magnitude
+   * - thr[5:0], tap[6:0], tau[2:0], peak[1:0]
+     - out
+     - Error threshold, IIR tap amplitude and time constant, CTLE peaking,
+       unsigned
+   * - host_sel, host_write, host_addr[4:0], host_wdata[15:0]
+     - in
+     - Host port, sampled on the rising edge of clk500
+   * - host_rdata[15:0]
+     - out
+     - Read data, valid the cycle after a read and held until the next one
+   * - ready, fail
+     - out
+     - Sequencer status
+
+After reset every output is 0 except mute (1), peak (1) and tau (3).
 
 Capture and words
 -----------------
 
-One rank of flops captures d[7:0] and e[3:0] on the rising edge of clk2. The
-demultiplexers change each word 250 ± 50 ps after that edge, so the rank sees a
-word that has been stable for about 250 ps. d0 is the oldest bit of the word
-and comes from the even slicer, d1 from the odd slicer, and so on. e[k] is the
-error decision taken with d[2k]. A gearbox packs four words into 32 data bits
-and 16 error bits at 500 MHz.
+The demultiplexers change each word 250 ± 50 ps after the rising edge of
+clk2, so the rank, which takes every word on that edge, sees data that has
+been stable for about 250 ps. Each pin drives one flop.
+
+clk500 is the second flop of the Johnson counter, so it rises one
+clk-to-q after a clk2 edge, together with anything else launched on that
+edge. A clk500 flop that reads a bank loaded on the same edge would race it,
+so we place four banks around the clk500 edge:
+
+* banks 1, 2 and 3 copy the rank on the three clk2 edges after the clk500
+  edge,
+* bank 0 copies it on the clk500 edge itself, and bank_hold copies bank 0
+  two edges later.
+
+On the next clk500 edge bank_hold, bank 1, bank 2 and bank 3 hold four
+consecutive words, the youngest loaded one clk2 period (500 ps) earlier and
+none changing on that edge. The gearbox registers them as word and err_word.
+The flow must treat clk500 as a clock generated from clk2 at a division of
+four. The setup window from the banks to the gearbox is one clk2 period, and
+because no bank that the gearbox reads changes on the clk500 edge, the hold
+check at that edge is pessimistic by one clk2 period.
 
 Bring-up sequence
 -----------------
 
-The sequencer asserts mute, waits for the DC restore (4 µs by default), finds
-the path offset code on the pooled ones density of the three slicers, then the
-three slicer trims in parallel, releases mute and waits 0.5 µs. It then
-selects the CTLE peaking, and runs sign-sign LMS on data-filtered error
-samples: the error threshold, the tap amplitude on e(n)·d(n-3), and the tau
-trim on e(n)·d(n-5), until the codes dither. Every state has a time-out.
+The sequencer starts by itself when reset is released (the CONTROL hold bit
+resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 12 52 15 15
+
+   * - State
+     - Name
+     - What runs
+     - Default
+     - Time
+   * - 0
+     - IDLE
+     - Mute, codes at their reset values; left at once unless hold is set
+     - 1 cycle
+     -
+   * - 1
+     - DC_WAIT
+     - Mute, waiting for the DC restore
+     - DC_WAIT = 2000
+     - 4.0 µs
+   * - 2
+     - PATH_CAL
+     - Path search, 7 steps of CAL_DWELL
+     - 7 × 80
+     - 1.12 µs
+   * - 3
+     - TRIM_CAL
+     - Three trims at once, 6 steps of CAL_DWELL
+     - 6 × 80
+     - 0.96 µs
+   * - 4
+     - SETTLE
+     - Mute released, threshold loop running
+     - SETTLE = 250
+     - 0.5 µs
+   * - 5
+     - PEAK
+     - Peaking selection, threshold running
+     - PEAK_TIME = 500
+     - 1.0 µs
+   * - 6
+     - ADAPT
+     - Tap amplitude, then tau from a quarter of ADAPT_TIME, threshold running
+     - ADAPT_TIME = 3600
+     - 7.2 µs
+   * - 7
+     - READY
+     - ready asserted, threshold, tap and tau tracking if CONTROL track is set
+     -
+     -
+   * - 8
+     - FAIL
+     - fail asserted, loops stopped, cause kept in STATUS
+     -
+     -
+
+With the defaults, ready comes about 7,400 clk500 cycles (14.8 µs) after reset,
+inside the 20 µs of the specification. ADAPT ends only when ADAPT_TIME has
+passed and the loops have settled, which is checked at the end of every
+512-cycle window:
+
+* the tap balances: the sum of e(n)·sgn(f(n)) over the last two windows
+  (about 2,048 samples) lies within ±90, twice its standard deviation at
+  balance, so a tap about 10% off its balance at typical is not accepted,
+* the mean threshold codes of the last two windows agree within 3 codes,
+* tau held at its last decision (it stays set until tau next steps).
+
+A frozen or overridden tap or tau is not waited for. Otherwise ADAPT goes on
+until the time-out.
+
+Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
+(5000 by default, so a FAIL in ADAPT comes by about 17.6 µs) stops the
+sequencer in FAIL with cause 8. TIMEOUT must therefore exceed every
+programmed state time. Writing 1 to CONTROL bit 0
+restarts the sequence from DC_WAIT with every loop back at its reset code,
+and setting CONTROL hold parks it in IDLE until hold is cleared.
+
+Sign conventions
+----------------
+
+The logic and the model follow these conventions, and the loops rely on
+them. A positive differential at a slicer's input decides 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Code
+     - A larger code (more positive for the signed ones)
+   * - path
+     - moves the slicer input positive
+   * - trim_e, trim_o, trim_x
+     - moves that slicer's decision threshold negative (adds to its input),
+       so it gives more ones
+   * - thr
+     - raises the error slicer's threshold; e(n) = 1 means the input was
+       above it
+   * - peak
+     - more CTLE peaking, which lowers h1
+   * - tap
+     - subtracts more of the tail
+   * - tau
+     - makes the tap's tail longer
+
+Offset calibration
+------------------
+
+Both searches are successive approximations on the code in offset binary
+(path code + 64, trim code + 32), starting from the top bit. During each step
+of CAL_DWELL cycles the ones and zeros of the slicers are counted, leaving
+out the first 8 cycles because a new code needs about 5 cycles to come back
+through the lane, the rank and the gearbox. More ones than zeros means the
+slicer input sits above its threshold, so the trial bit is cleared; a tie
+keeps it. The code then goes to the pins in sign-magnitude, with -64 clamped
+to -63 and -32 to -31.
+
+The path search pools the even slicer (word[0, 2, ..., 30]), the odd slicer
+(word[1, 3, ..., 31]) and the error slicer (err_word, thr at 0), which is 48
+decisions a cycle. The trims then run at once, each on its own slicer's 16
+decisions a cycle, with the path code fixed. A code that ends at full scale
+(path magnitude 63, trim magnitude 31) means the offset may lie beyond the
+DAC, and the sequencer stops in FAIL (causes 1 to 4). A frozen or overridden
+code is left alone and never fails.
+
+Adaptation
+----------
+
+The loops use only even positions with d(n) = 1, where the error slicer's
+threshold sits near the level of a 1. Each adds e(n) times its own regressor
+(both as ±1) into an accumulator and moves its code by one when the
+accumulator reaches its step size, after which the accumulator starts again
+from zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 34 26 28
+
+   * - Loop
+     - Regressor, and direction for a positive sum
+     - Step
+     - At a range limit
+   * - thr
+     - 1, raise thr
+     - 2^5 net samples (LOOP_GAIN)
+     - FAIL asking above 63 (cause 5) or below 0 (cause 6, loss of signal),
+       in PEAK and ADAPT
+   * - peak
+     - d(n-1), more peaking
+     - sign of the sum over 256 samples
+     - stays at 0 or 3
+   * - tap
+     - sgn(f(n)), more tap
+     - 2^2 net samples in the first quarter of ADAPT, 2^3 to the half, 2^4
+       after that and in READY
+     - stays at 0, FAIL asking above 127 (cause 7)
+   * - tau
+     - late minus early lags (below), longer tail
+     - every 2,048 samples, on the sign for the first 3 decisions, then
+       only when the sum leaves ±3400
+     - stays at 0 or 7
+
+The threshold runs from SETTLE on, so it has found the level of a 1 before
+the peaking starts. In SETTLE it saturates instead of failing. Each of the 16
+even positions gives a sample, about 8 a cycle.
+
+The peaking walk ends dithering between the two codes around h1 = 0 (1 and
+2 on the model's example parameters at typical), so the code left at the end
+of PEAK would be a matter of chance. Each code therefore keeps the size of
+the sum of its last block, and when PEAK ends the visited code with the
+smallest one, which has the least h1, is applied. On equal sizes the lower
+code (less peaking, less noise) is taken.
+
+f(n) is the decisions from d(n-3) on through a first-order filter with the
+tap's pole, f(n) = d(n-3) + 7/8 f(n-1), so the tap code follows the gradient
+of a least-squares fit of the tap's own pulse to the tail. A filter that runs
+bit by bit would be 32 additions deep a cycle, so we keep the filter value
+only at the end of each 8-bit group and use the tap samples at positions 2,
+10, 18 and 26 of each word, which read the group ends 3 bits before them
+(about 2 samples a cycle). The group sums and the constants (7/8)^8, ^16 and
+^24 are shift-and-add, pipelined over three cycles, and the value carried
+from word to word closes in one addition, with (7/8)^32 taken as 1/64. The
+weights are in units of 1/32, so the sign of f differs from the exact filter
+only where f is within a few LSB of zero.
+
+tau adapts on the error correlated with the decisions at eight late lags,
+less 3/4 of that at 3 to 5 UI back:
+
+   sum over k in {8, 9, 11, 13, 15, 17, 18, 19} of e(n)·d(n-k)  −  3/4 · sum over k = 3..5 of e(n)·d(n-k)
+
+The tap amplitude fits the tail around its centre, about 6 UI after the
+decision on PRBS31 and 4.6 to 5.2 UI on PRBS7 (whose weights are not the
+filter's 7/8 a UI), so with the amplitude at its fit a tap that is too long leaves tail
+before that centre and takes away too much after it. The early lags alone
+(including d(n-5)) therefore push tau the wrong way and run it to an end
+code, while the late lags push it back. The 3/4 weight cancels an amplitude
+error for a tail near 440 ps (the ratio of the tap's pulse summed over the
+two groups of lags). The late lags are chosen for PRBS7, where with d(n) = 1
+some lags are tied to others: 6 and 7 are each the inverse of the other, 12
+pairs with 14, 10 with 29 and 16 with 31. Every lag used has its partner
+beyond lag 45, where the tail is negligible.
+
+The signal is small. A one-code error moves the mean of a sample by roughly
+1% of its spread, so a decision needs thousands of samples to be right most
+of the time. tau therefore waits for the tap's coarse climb (the first
+quarter of ADAPT, during which an amplitude error would also push it) and
+then decides on fixed blocks of 2,048 samples, about 256 cycles with all 16
+even positions. The first three decisions step on the sign of the sum, which
+closes a large error quickly. After that tau steps only when the sum leaves
+a dead band of ±3400, 1.5 standard deviations of a zero-mean block, and
+otherwise holds. With the defaults this gives about ten decisions before
+ADAPT_TIME. The tap keeps adapting meanwhile, at the middle step up to the
+half of ADAPT and at the fine step after, which leaves it dithering by a
+code or two.
+
+After ready, with CONTROL track set (the reset value), the threshold, tap and
+tau keep tracking at the fine step and saturate at their ends without
+failing. With track clear they hold the codes that they had at ready.
+
+Registers
+---------
+
+Registers are 16 bits wide. A write is host_sel and host_write high on a
+rising edge of clk500, and a read is host_sel high with host_write low, with
+the data on host_rdata from the next cycle. An address not in the table
+reads as 0 and ignores writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 8 10 60
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0x00
+     - ID
+     - RO
+     - 0xEB01
+     - Identifier
+   * - 0x01
+     - CONTROL
+     - RW
+     - 0x0010
+     - [0] restart (write 1, reads 0), [1] hold in IDLE, [2] checker pattern
+       (0 PRBS7, 1 PRBS31), [3] clear the error counter (write 1, reads 0),
+       [4] track after ready
+   * - 0x02
+     - STATUS
+     - RO
+     - 0x0000
+     - [3:0] state, [4] ready, [5] fail, [11:8] cause, [15:12] state in which
+       the failure occurred
+   * - 0x03
+     - FREEZE
+     - RW
+     - 0x0000
+     - Hold the code: [0] path, [1] trim_e, [2] trim_o, [3] trim_x, [4] thr,
+       [5] peak, [6] tap, [7] tau
+   * - 0x04
+     - OVERRIDE
+     - RW
+     - 0x0000
+     - Drive the code register's value: bits as FREEZE, [8] mute
+   * - 0x05
+     - PATH
+     - RW
+     - 0x0000
+     - [6:0] write: override value, read: code on the pins (sign-magnitude)
+   * - 0x06
+     - TRIM_E
+     - RW
+     - 0x0000
+     - [5:0] as PATH (sign-magnitude)
+   * - 0x07
+     - TRIM_O
+     - RW
+     - 0x0000
+     - [5:0] as PATH
+   * - 0x08
+     - TRIM_X
+     - RW
+     - 0x0000
+     - [5:0] as PATH
+   * - 0x09
+     - THR
+     - RW
+     - 0x0000
+     - [5:0] as PATH (unsigned)
+   * - 0x0A
+     - PEAK
+     - RW
+     - 0x0001
+     - [1:0] as PATH
+   * - 0x0B
+     - TAP
+     - RW
+     - 0x0000
+     - [6:0] as PATH
+   * - 0x0C
+     - TAU
+     - RW
+     - 0x0003
+     - [2:0] as PATH
+   * - 0x0D
+     - MUTE
+     - RW
+     - 0x0001
+     - [0] write: override value, read: mute pin
+   * - 0x0E
+     - DC_WAIT
+     - RW
+     - 2000
+     - DC-restore wait
+   * - 0x0F
+     - CAL_DWELL
+     - RW
+     - 80
+     - Cycles a calibration step, of which the first 8 are not counted
+   * - 0x10
+     - SETTLE
+     - RW
+     - 250
+     - Wait after mute release
+   * - 0x11
+     - PEAK_TIME
+     - RW
+     - 500
+     - Peaking selection
+   * - 0x12
+     - ADAPT_TIME
+     - RW
+     - 3600
+     - Least time in ADAPT; tau starts and the tap step grows at one quarter
+       of it, and the tap step grows again at one half
+   * - 0x13
+     - TIMEOUT
+     - RW
+     - 5000
+     - Most cycles in any one state
+   * - 0x14
+     - LOOP_GAIN
+     - RW
+     - 0x0425
+     - [3:0] threshold step 2^n, [7:4] tap step coarse (one more in the
+       second quarter of ADAPT), [11:8] tap step fine
+   * - 0x15
+     - ERR_LO
+     - RO
+     - 0x0000
+     - Error counter [15:0]; the read latches [31:16] for ERR_HI
+   * - 0x16
+     - ERR_HI
+     - RO
+     - 0x0000
+     - Error counter [31:16] as latched by the last ERR_LO read
+   * - 0x17
+     - PRBS_STATUS
+     - RO
+     - 0x0000
+     - [0] checker lock
+
+A frozen code holds its value. An overridden code is loaded from its register
+every cycle and reaches the pins one cycle later, so a loop released from an
+override continues from the value that was written. Overriding mute drives
+the MUTE value on the pin and leaves the sequencer's own mute untouched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 92
+
+   * - Cause
+     - Meaning
+   * - 0
+     - None
+   * - 1
+     - Path code at a range limit after its search
+   * - 2, 3, 4
+     - trim_e, trim_o or trim_x at a range limit after the trims
+   * - 5
+     - Threshold asked to go above 63
+   * - 6
+     - Threshold asked to go below 0 (loss of signal)
+   * - 7
+     - Tap asked to go above 127
+   * - 8
+     - Time-out
+
+PRBS checker
+------------
+
+The checker applies the generator's own rule, a[n] = a[n-6] ^ a[n-7] for
+PRBS7 (x^7 + x^6 + 1) or a[n] = a[n-28] ^ a[n-31] for PRBS31
+(x^31 + x^28 + 1), to the received bits and flags each bit that breaks it.
+It needs no seed and no alignment, and a single bit error raises three
+flags (at n, n + 6 and n + 7 for PRBS7). Lock comes after 16 clean words and
+is lost on a word with 8 or more flags. While locked the counter adds the
+flags and saturates at 2^32 - 1. To read it, read ERR_LO and then ERR_HI.
 
 Rules
 -----
 
 * A path, trim, threshold or tap code that ends at a range limit stops the
-  sequencer in FAIL, with the cause in a status register.
-* The tau code saturates at 0 and 7 without a failure. With R and C spread
-  together the RC that the tail needs lies beyond the last code at slow
-  (code 0 gives 402 ps) and next to it at fast, so a correct loop ends there.
-* tau adapts on e(n)·d(n-5), never on d(n-6). The error samples are taken only
-  where d(n) = 1, and on PRBS7 (x^7 + x^6 + 1) d(n-7) is then always the
-  inverse of d(n-6), so lag 6 would measure r6 - r7 and push the RC away from
-  the tail.
-* Peaking is selected by the sequencer from the sign of e(n)·d(n-1), before
+  sequencer in FAIL with its cause in STATUS. tau and peak saturate at their
+  end codes without a failure. With R and C spread together the RC that the
+  tail needs lies beyond the last code at slow (code 0 gives 402 ps) and
+  next to it at fast, so a correct loop can end there.
+* tau adapts on the late-minus-early error correlation above, never on
+  d(n-6) or d(n-7) and never on early lags alone. It decides on fixed blocks
+  of samples in its own phase, never on a count of tap steps.
+* ADAPT ends on the tap's balance and tau holding, never on how slowly the
+  codes move.
+* The tap amplitude adapts on e(n)·sgn(f(n)) with f from d(n-3) on, never
+  on d(n-2), which would set it 1.5 times too high.
+* Peaking is selected by the sequencer from the sign of e(n)·d(n-1) before
   the tap adapts, because the part cannot know its corner. Benches use the
   code that the logic finds, never a code chosen for the corner.
-* The logic bench runs adaptation on PRBS7 and on PRBS31, and covers both tau
-  end codes and a case where calibration cannot succeed.
+* Calibration runs under mute, with the same offsets that mission mode keeps.
+
+Checks
+------
+
+``make rtl`` runs tests/test_rtl.py. It builds the design in Icarus
+(-g2012) and Verilator (--lint-only -Wall) with no error or warning, and
+runs Yosys (read_slang, synth -top rx_logic, check -assert) with no latch and
+no logic loop. A short Icarus bench checks every output in reset, clk500 at
+a quarter of clk2, and the ID, a timing register, MUTE, STATUS and an
+undefined address. A second one feeds lms 2,000 random words and compares
+its threshold, peaking, tap and tau sums with a Python reference of the
+rules above. Garbled sources, a missing module and a latch must fail the
+same checks.
+
+The loops are checked in closed loop around the bit-by-bit model by the logic
+bench (``python3 benches/logic.py bench``). The timing of the design on ASAP7
+comes from the OpenROAD flow, which has not been run on this version.

@@ -1,6 +1,7 @@
 """The lane bench's own helpers: edge times, code words, stand-in swaps and raw files."""
 
 import importlib.util
+import json
 import struct
 from pathlib import Path
 
@@ -101,3 +102,172 @@ def test_read_raw_of_a_cut_file_fails(tmp_path):
     path.write_bytes(path.read_bytes()[:-5])
     with pytest.raises(SimulationError):
         read_raw(path)
+
+
+def test_pulse_cursors_find_the_peak_and_each_ui_after_it():
+    ui = lane.UI
+    time = np.arange(0.0, 30 * ui, ui / 50)
+    start = 2 * ui
+    shape = {0: 0.1, 1: 0.02, 2: -0.01, 3: 0.005}
+    volts = np.full(time.size, 0.3)
+    for k, value in shape.items():
+        volts += value * np.maximum(0.0, 1 - np.abs(time - (start + 1.5 * ui + k * ui)) / (ui / 2))
+    cursors, latency = lane.pulse_cursors(time, volts, start)
+    assert latency == pytest.approx(1.5 * ui, abs=ui / 50)
+    assert cursors[0] == pytest.approx(0.1, rel=1e-3)
+    assert cursors[1] == pytest.approx(0.02, rel=1e-3)
+    assert cursors[2] == pytest.approx(-0.01, rel=1e-3)
+    assert cursors[-1] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_pulse_cursors_of_a_negative_or_short_pulse_fail():
+    ui = lane.UI
+    time = np.arange(0.0, 30 * ui, ui / 50)
+    bump = np.maximum(0.0, 1 - np.abs(time - 4 * ui) / ui)
+    with pytest.raises(lane.StepFailed):
+        lane.pulse_cursors(time, -bump, 2 * ui)
+    with pytest.raises(lane.StepFailed):
+        lane.pulse_cursors(time[:400], bump[:400], 2 * ui)
+    with pytest.raises(lane.StepFailed):
+        lane.pulse_cursors(time, np.where(time > 10 * ui, np.nan, bump), 2 * ui)
+
+
+def test_residuals_subtract_each_threshold_and_pick_the_worst_magnitude():
+    values, worst = lane.residuals(5.0, {"even": 1.0, "odd": 14.0, "error": -2.0})
+    assert values == {"even": 4.0, "odd": -9.0, "error": 7.0}
+    assert worst == "odd"
+    values, worst = lane.residuals(5.0, {"even": 14.0, "odd": 1.0, "error": -2.0})
+    assert worst == "even"
+
+
+def test_residuals_without_thresholds_or_with_nan_fail():
+    with pytest.raises(lane.StepFailed):
+        lane.residuals(1.0, {})
+    with pytest.raises(lane.StepFailed):
+        lane.residuals(1.0, {"even": float("nan")})
+
+
+def example_params(h1_by_code):
+    ui, oversample = 62.5e-12, 8
+    t0 = -2 * ui
+    waves = []
+    for h1 in h1_by_code:
+        wave = np.zeros(8 * oversample)
+        wave[2 * oversample] = 0.1
+        wave[3 * oversample] = h1
+        waves.append(list(wave))
+    return {"ui_s": ui, "oversample": oversample, "sample_s": 0.0, "pulse": {"t0_s": t0, "waves": waves}}
+
+
+def test_peak_cursors_read_h0_and_h1_at_the_sampling_instant():
+    found = lane.peak_cursors(example_params([0.01, -0.004]))
+    assert found[0] == pytest.approx((0.1, 0.01))
+    assert found[1] == pytest.approx((0.1, -0.004))
+
+
+def test_least_h1_code_compares_magnitudes_in_either_order():
+    assert lane.least_h1_code(lane.peak_cursors(example_params([0.01, -0.004, 0.006, 0.02]))) == 1
+    assert lane.least_h1_code(lane.peak_cursors(example_params([0.02, 0.006, -0.004, 0.01]))) == 2
+    with pytest.raises(lane.StepFailed):
+        lane.least_h1_code([])
+
+
+def test_peak_cursors_of_a_negative_main_cursor_or_a_short_wave_fail():
+    params = example_params([0.01])
+    params["pulse"]["waves"][0][2 * 8] = -0.1
+    with pytest.raises(lane.StepFailed):
+        lane.peak_cursors(params)
+    params = example_params([0.01])
+    params["sample_s"] = 10e-9
+    with pytest.raises(lane.StepFailed):
+        lane.peak_cursors(params)
+
+
+def test_best_code_finds_a_peak_off_the_coarse_grid():
+    calls = []
+
+    def score(code):
+        calls.append(code)
+        return -abs(code - 93)
+    code, scores = lane.best_code(score, count=128, stride=4)
+    assert code == 93
+    assert len(calls) == len(set(calls)) and len(calls) < 45
+    code, _ = lane.best_code(lambda code: -abs(code - 2), count=128, stride=4)
+    assert code == 2
+
+
+def test_best_code_takes_the_lower_code_on_a_tie_and_fails_on_nan():
+    code, _ = lane.best_code(lambda code: 1.0 if code in (40, 44) else 0.0, count=128, stride=4)
+    assert code == 40
+    with pytest.raises(lane.StepFailed):
+        lane.best_code(lambda code: float("nan") if code == 8 else 0.0, count=16, stride=4)
+
+
+def test_error_pct_against_the_transistor_figure():
+    assert lane.error_pct(0.06, 0.05, "height") == pytest.approx(20.0)
+    assert lane.error_pct(0.05, 0.06, "height") == pytest.approx(100 / 6)
+    with pytest.raises(lane.StepFailed):
+        lane.error_pct(0.05, 0.0, "width")
+    with pytest.raises(lane.StepFailed):
+        lane.error_pct(float("nan"), 0.05, "height")
+
+
+TRAINED = {"ready": True, "fail": False, "cause": 0, "converge_us": 11.2,
+           "codes": {"path": 70, "trim_e": 3, "trim_o": 35, "trim_x": 0, "thr": 40, "tap": 92, "tau": 3, "peak": 1},
+           "trace": [[0.0, 0, 0, 0, 0, 0, 0, 3, 1, 1]]}
+
+
+def test_read_training_gives_the_codes_and_time(tmp_path):
+    path = tmp_path / "train.json"
+    path.write_text(json.dumps(TRAINED))
+    codes, converge, _ = lane.read_training(path)
+    assert codes == TRAINED["codes"] and converge == pytest.approx(11.2)
+
+
+@pytest.mark.parametrize("change", [
+    {"ready": False}, {"fail": True}, {"converge_us": float("nan")}, {"converge_us": 0},
+    {"codes": dict(TRAINED["codes"], tap=128)}, {"codes": dict(TRAINED["codes"], peak=None)},
+    {"codes": {k: v for k, v in TRAINED["codes"].items() if k != "thr"}}])
+def test_read_training_of_a_failed_or_garbled_result_fails(tmp_path, change):
+    path = tmp_path / "train.json"
+    path.write_text(json.dumps(dict(TRAINED, **change)))
+    with pytest.raises(lane.StepFailed):
+        lane.read_training(path)
+
+
+def test_read_training_of_a_missing_or_cut_file_fails(tmp_path):
+    with pytest.raises(lane.StepFailed):
+        lane.read_training(tmp_path / "none.json")
+    path = tmp_path / "cut.json"
+    path.write_text(json.dumps(TRAINED)[:40])
+    with pytest.raises(lane.StepFailed):
+        lane.read_training(path)
+
+
+plots_spec = importlib.util.spec_from_file_location("lane_plots", ROOT / "benches" / "plots.py")
+plots = importlib.util.module_from_spec(plots_spec)
+plots_spec.loader.exec_module(plots)
+
+
+def test_trace_table_turns_sign_magnitude_codes_into_signed_values():
+    trace = [[0.1, 64 + 5, 32 + 3, 3, 0, 10, 0, 3, 1, 1], [0.2, 5, 3, 32 + 3, 32, 11, 92, 4, 2, 0]]
+    table = plots.trace_table(trace)
+    assert list(table["path"]) == [-5, 5]
+    assert list(table["trim_e"]) == [-3, 3]
+    assert list(table["trim_o"]) == [3, -3]
+    assert list(table["tap"]) == [0, 92] and list(table["mute"]) == [1, 0]
+
+
+@pytest.mark.parametrize("trace", [[], [[0.1, 1, 2]], [[0.2] + [0] * 9, [0.1] + [0] * 9], [[0.1] + [0] * 9, [float("nan")] + [0] * 9]])
+def test_trace_table_of_a_short_or_garbled_trace_fails(trace):
+    with pytest.raises(ValueError):
+        plots.trace_table(trace)
+
+
+def test_figure_prints_name_and_value_and_refuses_nan(capsys):
+    lane.figure("errors", 0)
+    lane.figure("eye_height_mv", 61.25)
+    assert capsys.readouterr().out == "errors = 0\neye_height_mv = 61.25\n"
+    with pytest.raises(lane.StepFailed):
+        lane.figure("eye_width_ui", float("nan"))
+    assert capsys.readouterr().out == ""

@@ -1,6 +1,12 @@
-* Slicer bench: offset, trim and threshold DACs, clock to q, kickback, clock load, supply
+* Slicer bench: trim and threshold transfers, clock to q, kickback, clock load, supply
 .param wire_all=1 wire_summer=1
 .param vcm=0.45
+
+* Tracking loop timing: one code a slot of 12 clock cycles, the mean of the input
+* over the slot's last 4 cycles is the decision threshold at that code
+.param tclk=125p
+.param tslot={12*tclk}
+.param tlead=3n
 
 * Supplies, the slicer on its own source
 vdd vdd 0 {vdd}
@@ -11,7 +17,7 @@ ibias vdd nbias 20u
 Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2
 
 * Clock: 15 ps edges through the last two stages of a clock buffer, then an ammeter
-vck ck0 0 pulse(0 {vdd} 40p 15p 15p 47.5p 125p)
+vck ck0 0 pulse(0 {vdd} 40p 15p 15p 47.5p {tclk})
 Nckn1 ck1 ck0 0 0 nmos_lvt l=20n nfin=4
 Nckp1 ck1 ck0 vdd vdd pmos_lvt l=20n nfin=5
 Nckn2 ck2 ck1 0 0 nmos_lvt l=20n nfin=8
@@ -20,27 +26,46 @@ Cck1 ck1 0 {0.3f*cscale}
 Cck2 ck2 0 {1f*cscale}
 vclkm ck2 clk 0
 
-* Summer outputs, 150 ohm a side
-vip sp0 0 dc {vcm} ac 0
-vin sn0 0 dc {vcm}
-vipp sp sp0 pulse(0 0 115p 20p 20p 105p 250p)
+* Tracking loop at the bench boundary. acc integrates the decision, so the input
+* walks down while q is high and up while it is low, by dstep a cycle. The reference
+* nodes take about 3 cycles to settle after a code change. Then vff moves acc by about
+* one step of the swept DAC (set for each sweep) and the loop step is 3 times larger,
+* falling to dstep over 2 cycles, so the loop dithers around the new threshold by the
+* last 4 cycles of the slot. At the start of a run the step is 31 times larger,
+* because the code-zero offset can be 100 mV. The pulses need their 1p widths, because
+* ngspice reads a zero width as tstop. vloop holds the loop off at the operating point,
+* where the open integrator would leave acc without a DC solution.
+.param dstep=0.5m
+vgear gear 0 pulse(0 2 {tlead+3*tclk-5p} 1p {2*tclk} 1p {tslot})
+vff ff 0 pulse(0 0 {tlead+tslot+3*tclk-5p} 1p 1p 20p {tslot})
+Cacc acc 0 1p
+Racc acc 0 1e12
+vloop loop 0 pulse(0 1 0 1p 1p 1 2)
+Bacc acc 0 I = 1p*(v(loop)*({dstep}/{tclk})*(1 + v(gear) + 30*exp(-time/0.8n))*(v(q)-v(qb))/{vdd} - v(ff)*1m/21p)
+.ic v(acc)=0
+
+* Summer outputs, 150 ohm a side. The pulses carry the clock-to-q input steps.
+bip sp0 0 V = {vcm} + v(acc)/2
+bin sn0 0 V = {vcm} - v(acc)/2
+vipp sp sp0 pulse(0 0 115p 20p 20p 105p 250p) ac 0
 vinp sn sn0 pulse(0 0 115p 20p 20p 105p 250p)
 rip sp inp 150
 rin sn inn 150
 
-* Codes at rail level through 1 kohm
-vt0 c_t0 0 0
-vt1 c_t1 0 0
-vt2 c_t2 0 0
-vt3 c_t3 0 0
-vt4 c_t4 0 0
-vt5 c_t5 0 0
-vh0 c_h0 0 0
-vh1 c_h1 0 0
-vh2 c_h2 0 0
-vh3 c_h3 0 0
-vh4 c_h4 0 0
-vh5 c_h5 0 0
+* Codes at rail level through 1 kohm. In a sweep each bit is a counter stage, so
+* the code is c during slot c after tlead.
+vt0 c_t0 0 pulse(0 0 0 10p 10p 1n 2n)
+vt1 c_t1 0 pulse(0 0 0 10p 10p 1n 2n)
+vt2 c_t2 0 pulse(0 0 0 10p 10p 1n 2n)
+vt3 c_t3 0 pulse(0 0 0 10p 10p 1n 2n)
+vt4 c_t4 0 pulse(0 0 0 10p 10p 1n 2n)
+vt5 c_t5 0 pulse(0 0 0 10p 10p 1n 2n)
+vh0 c_h0 0 pulse(0 0 0 10p 10p 1n 2n)
+vh1 c_h1 0 pulse(0 0 0 10p 10p 1n 2n)
+vh2 c_h2 0 pulse(0 0 0 10p 10p 1n 2n)
+vh3 c_h3 0 pulse(0 0 0 10p 10p 1n 2n)
+vh4 c_h4 0 pulse(0 0 0 10p 10p 1n 2n)
+vh5 c_h5 0 pulse(0 0 0 10p 10p 1n 2n)
 rt0 c_t0 t0 1k
 rt1 c_t1 t1 1k
 rt2 c_t2 t2 1k
@@ -75,24 +100,35 @@ let fail = 0
 let sentinel = 1
 let vd = 0
 let half = 0
-let vcm = 0
-let npts = 0
-let i = 0
-let mag = 0
-let sgn = 0
-let hc = 0
-let cm = 0
-let lo = 0
-let hi = 0
-let step = 0
-let mid = 0
+let tclk = 125p
+let tslot = 12*tclk
+let tlead = 3n
+let navg = 4
+let ppmax = 1.75m
+let run = 0
+let nslot = 0
+let tstop = 0
 let tend = 0
-let qlast = 0
+let c = 0
+let k = 0
+let w = 0
+let t_a = 0
+let t_b = 0
+let avg = 1
+let pp = 1
+let nbad = 0
+let unsettled = 0
+let v0 = 0
+let v1 = 0
+let stepmax = 0
+let stepmin = 0
+let cm = 0
+let sgn = 0
 let j = 0
 let a = 0
 let am = 0
 let ok = 0
-let nbad = 0
+let t_c = 0
 let dq = 0
 let dqb = 0
 let tcq = 0
@@ -102,9 +138,6 @@ let tq5 = 1
 let tqb5 = 1
 let tq6 = 1
 let tqb6 = 1
-let t_a = 0
-let t_b = 0
-let t_c = 0
 let idut = 1
 let qclk = 1
 let kmax = 1
@@ -114,110 +147,304 @@ let cmin = 1
 let idmax = 1
 let cin_reset_ff = 0
 let cin_eval_ff = 0
-compose tl values 0 1 (-1) 8 (-8) 15 16 31 (-31) 0 0 0 0 0 1 (-1) 1 (-1) 31 (-31)
-compose hl values 0 0 0 0 0 0 0 0 0 1 8 31 32 63 0 0 0 0 0 0
-compose cl values 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.45 0.38 0.38 0.52 0.52 0.52 0.52
+let pos = vector(32)
+let neg = vector(32)
+let thr = vector(64)
+let cmlist = vector(2)
+let cmlist[0] = 0.38
+let cmlist[1] = 0.52
+let cmreach = vector(2)
 compose amps values 0.01 0.001
-let npts = length(tl)
-let vos = vector(npts)
 
 op
 let vd = v(vdd)
 let half = vd/2
-let vcm = v(sp)
+if vd lt 0.6
+  echo "error: operating point failed"
+  let fail = fail + 1
+end
 
-* Offset at a list of codes and input common modes, by bisection on two clock cycles.
-* Decisions are read from the last sample, so nothing here depends on a measure.
-let i = 0
-while i lt npts
-  let mag = abs(tl[i])
-  let sgn = tl[i] lt 0
-  let hc = hl[i]
-  let cm = cl[i]
-  alter vt0 dc = vd*(floor(mag/1) - 2*floor(mag/2))
-  alter vt1 dc = vd*(floor(mag/2) - 2*floor(mag/4))
-  alter vt2 dc = vd*(floor(mag/4) - 2*floor(mag/8))
-  alter vt3 dc = vd*(floor(mag/8) - 2*floor(mag/16))
-  alter vt4 dc = vd*(floor(mag/16) - 2*floor(mag/32))
-  alter vt5 dc = vd*sgn
-  alter vh0 dc = vd*(floor(hc/1) - 2*floor(hc/2))
-  alter vh1 dc = vd*(floor(hc/2) - 2*floor(hc/4))
-  alter vh2 dc = vd*(floor(hc/4) - 2*floor(hc/8))
-  alter vh3 dc = vd*(floor(hc/8) - 2*floor(hc/16))
-  alter vh4 dc = vd*(floor(hc/16) - 2*floor(hc/32))
-  alter vh5 dc = vd*(floor(hc/32) - 2*floor(hc/64))
-  let lo = -0.45
-  let hi = 0.45
-  let step = 0
-  while step lt 13
-    let mid = (lo + hi)/2
-    alter vip dc = cm + mid/2
-    alter vin dc = cm - mid/2
-    tran 1p 290p
+* Transfers by the tracking loop: run 0 sweeps the trim magnitude 0 to 31 with the
+* sign clear, run 1 the same with the sign set, run 2 the threshold 0 to 63.
+* Every slot must end with the loop dithering: a loop still walking through the whole
+* 4-cycle window shows 4 x dstep = 2 mV peak to peak, so ppmax sits just under that.
+let run = 0
+while run lt 3
+  let nslot = 32
+  if run eq 2
+    let nslot = 64
+  end
+  let tstop = tlead + nslot*tslot
+
+  * counters on the swept bits, every other code source at 0
+  let w = tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vt0[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+    alter @vh0[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vt0[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+    alter @vh0[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  let w = 2*tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vt1[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+    alter @vh1[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vt1[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+    alter @vh1[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  let w = 4*tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vt2[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+    alter @vh2[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vt2[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+    alter @vh2[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  let w = 8*tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vt3[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+    alter @vh3[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vt3[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+    alter @vh3[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  let w = 16*tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vt4[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+    alter @vh4[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vt4[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+    alter @vh4[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  let w = 32*tslot
+  let t_a = tlead + w - 5p
+  let v1 = w - 10p
+  let t_b = 2*w
+  if run lt 2
+    alter @vh5[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  else
+    alter @vh5[pulse] = [ 0 $&vd $&t_a 10p 10p $&v1 $&t_b ]
+  end
+  * feed-forward in mV, near one step of the swept DAC and in its direction
+  let t_a = tlead + tslot + 3*tclk - 5p
+  let v0 = -4.5
+  if run eq 1
+    let v0 = 4.5
+  end
+  if run eq 2
+    let v0 = 2.8
+  end
+  alter @vff[pulse] = [ 0 $&v0 $&t_a 1p 1p 20p $&tslot ]
+  if run eq 1
+    alter @vt5[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+  else
+    alter @vt5[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+  end
+
+  tran 0.5p $&tstop 0 1.5p
+  let tend = time[length(time)-1]
+  if tend lt tstop - 1p
+    echo "error: tracking run $&run stopped at $&tend s"
+    let fail = fail + 1
+  end
+
+  let c = 0
+  while c lt nslot
+    let t_b = tlead + (c + 1)*tslot
+    let t_a = t_b - navg*tclk
+    let avg = sentinel
+    let pp = sentinel
+    meas tran avg avg v(acc) from=$&t_a to=$&t_b
+    meas tran pp pp v(acc) from=$&t_a to=$&t_b
+    if (avg eq sentinel) or (pp eq sentinel)
+      let nbad = nbad + 1
+    end
+    if pp gt ppmax
+      let unsettled = unsettled + 1
+    end
+    if run eq 0
+      let pos[c] = 1000*avg
+    end
+    if run eq 1
+      let neg[c] = 1000*avg
+    end
+    if run eq 2
+      let thr[c] = 1000*avg
+    end
+    let c = c + 1
+  end
+  let run = run + 1
+end
+if nbad gt 0
+  echo "error: $&nbad tracking measures failed"
+  let fail = fail + 1
+end
+if unsettled gt 0
+  echo "error: $&unsettled code slots ended with the loop still moving"
+  let fail = fail + 1
+end
+
+* Decision thresholds in mV of inp - inn. A positive trim code is added to the input,
+* so it lowers the threshold, and a threshold code raises it. thr_mv is the shift
+* from threshold code 0.
+let c = 0
+while c lt 32
+  let v0 = pos[c]
+  let v1 = neg[c]
+  if c lt 10
+    echo "trim_mv_p0$&c = $&v0"
+    echo "trim_mv_n0$&c = $&v1"
+  else
+    echo "trim_mv_p$&c = $&v0"
+    echo "trim_mv_n$&c = $&v1"
+  end
+  let c = c + 1
+end
+let c = 0
+while c lt 64
+  let v0 = thr[c] - thr[0]
+  if c lt 10
+    echo "thr_mv_0$&c = $&v0"
+  else
+    echo "thr_mv_$&c = $&v0"
+  end
+  let c = c + 1
+end
+
+* Steps along the signed code, -31 to -0 and +0 to +31; the -0 to +0 pair is no step
+let stepmax = neg[31] - neg[30]
+let stepmin = stepmax
+let c = 1
+while c lt 32
+  let v0 = neg[c] - neg[c-1]
+  let v1 = pos[c-1] - pos[c]
+  if v0 gt stepmax
+    let stepmax = v0
+  end
+  if v1 gt stepmax
+    let stepmax = v1
+  end
+  if v0 lt stepmin
+    let stepmin = v0
+  end
+  if v1 lt stepmin
+    let stepmin = v1
+  end
+  let c = c + 1
+end
+let offset_mv = -pos[0]
+let trim_lsb_mv = (neg[1] - pos[1])/2
+let trim_range_p31_mv = pos[0] - pos[31]
+let trim_range_n31_mv = neg[31] - neg[0]
+let trim_zero_split_mv = neg[0] - pos[0]
+let trim_step_max_mv = stepmax
+let trim_step_min_mv = stepmin
+echo "offset_mv = $&offset_mv"
+echo "trim_lsb_mv = $&trim_lsb_mv"
+echo "trim_range_p31_mv = $&trim_range_p31_mv"
+echo "trim_range_n31_mv = $&trim_range_n31_mv"
+echo "trim_zero_split_mv = $&trim_zero_split_mv"
+echo "trim_step_max_mv = $&trim_step_max_mv"
+echo "trim_step_min_mv = $&trim_step_min_mv"
+
+let stepmax = thr[1] - thr[0]
+let stepmin = stepmax
+let c = 1
+while c lt 64
+  let v0 = thr[c] - thr[c-1]
+  if v0 gt stepmax
+    let stepmax = v0
+  end
+  if v0 lt stepmin
+    let stepmin = v0
+  end
+  let c = c + 1
+end
+let thr_lsb_mv = thr[1] - thr[0]
+let thr_63_mv = thr[63] - thr[0]
+let thr_step_max_mv = stepmax
+let thr_step_min_mv = stepmin
+echo "thr_lsb_mv = $&thr_lsb_mv"
+echo "thr_63_mv = $&thr_63_mv"
+echo "thr_step_max_mv = $&thr_step_max_mv"
+echo "thr_step_min_mv = $&thr_step_min_mv"
+
+* Trim reach at the ends of the input common-mode range: the loop on codes +31 and
+* -31 alone, a run each, starting from the reach at the bench common mode (vff moves
+* acc there in the first 20 ps). reset re-reads the deck, so the codes are set after it.
+let t_b = tlead + tslot
+let t_a = t_b - navg*tclk
+let w = 0
+while w lt 2
+  let cm = cmlist[w]
+  let v0 = 0
+  let v1 = 0
+  let k = 0
+  while k lt 2
+    alterparam vcm = $&cm
+    reset
+    alter @vt0[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+    alter @vt1[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+    alter @vt2[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+    alter @vt3[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+    alter @vt4[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+    let sgn = vd*k
+    alter @vt5[pulse] = [ $&sgn $&sgn 0 10p 10p 1n 2n ]
+    let sgn = pos[31]
+    if k eq 1
+      let sgn = neg[31]
+    end
+    alter @vff[pulse] = [ 0 $&sgn 1p 1p 1p 20p 1 ]
+    tran 0.5p $&t_b 0 1.5p
     let tend = time[length(time)-1]
-    if tend lt 289p
+    let avg = sentinel
+    let pp = sentinel
+    meas tran avg avg v(acc) from=$&t_a to=$&t_b
+    meas tran pp pp v(acc) from=$&t_a to=$&t_b
+    if (tend lt t_b - 1p) or (avg eq sentinel) or (pp eq sentinel) or (pp gt ppmax)
+      echo "error: trim reach at $&cm V common mode not resolved"
       let fail = fail + 1
     end
-    let qlast = v(q)[length(time)-1]
-    if qlast gt half
-      let hi = mid
+    if k eq 0
+      let v0 = 1000*avg
     else
-      let lo = mid
+      let v1 = 1000*avg
     end
-    let step = step + 1
+    let k = k + 1
   end
-  let vos[i] = -500*(lo + hi)
-  let i = i + 1
+  let cmreach[w] = (v1 - v0)/2
+  let w = w + 1
 end
+let trim_range_cm38_mv = cmreach[0]
+let trim_range_cm52_mv = cmreach[1]
+echo "trim_range_cm38_mv = $&trim_range_cm38_mv"
+echo "trim_range_cm52_mv = $&trim_range_cm52_mv"
 
-* q is high when inp - inn + offset > 0, so a trim code raises the offset and a
-* threshold code lowers it
-if fail eq 0
-  let offset_mv = vos[0]
-  let trim_lsb_mv = (vos[1] - vos[2])/2
-  let trim_p8_mv = vos[3] - vos[0]
-  let trim_n8_mv = vos[4] - vos[0]
-  let trim_step_16_mv = vos[6] - vos[5]
-  let trim_range_mv = (vos[7] - vos[8])/2
-  let thr_lsb_mv = vos[0] - vos[9]
-  let thr_8_mv = vos[0] - vos[10]
-  let thr_step_32_mv = vos[11] - vos[12]
-  let thr_range_mv = vos[0] - vos[13]
-  let trim_lsb_cm38_mv = (vos[14] - vos[15])/2
-  let trim_lsb_cm52_mv = (vos[16] - vos[17])/2
-  let trim_range_cm52_mv = (vos[18] - vos[19])/2
-  echo "offset_mv = $&offset_mv"
-  echo "trim_lsb_mv = $&trim_lsb_mv"
-  echo "trim_p8_mv = $&trim_p8_mv"
-  echo "trim_n8_mv = $&trim_n8_mv"
-  echo "trim_step_16_mv = $&trim_step_16_mv"
-  echo "trim_range_mv = $&trim_range_mv"
-  echo "thr_lsb_mv = $&thr_lsb_mv"
-  echo "thr_8_mv = $&thr_8_mv"
-  echo "thr_step_32_mv = $&thr_step_32_mv"
-  echo "thr_range_mv = $&thr_range_mv"
-  echo "trim_lsb_cm38_mv = $&trim_lsb_cm38_mv"
-  echo "trim_lsb_cm52_mv = $&trim_lsb_cm52_mv"
-  echo "trim_range_cm52_mv = $&trim_range_cm52_mv"
-else
-  echo "error: $&fail offset transients stopped early"
-end
-
-* Codes back to zero for the timing runs
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vt5 dc = 0
-alter vh0 dc = 0
-alter vh1 dc = 0
-alter vh2 dc = 0
-alter vh3 dc = 0
-alter vh4 dc = 0
-alter vh5 dc = 0
-alter vip dc = vcm
-alter vin dc = vcm
+* Back to the bench common mode with every code at 0 and the loop held still. vff
+* parks acc at the code-zero threshold in the first 20 ps, so the timing inputs below
+* swing about the threshold and not about zero.
+alterparam vcm = 0.45
+reset
+alter @vloop[pulse] = [ 0 0 0 1p 1p 1 2 ]
+alter @vgear[pulse] = [ 0 0 0 1p 1p 1n 2n ]
+let v0 = pos[0]
+alter @vff[pulse] = [ 0 $&v0 1p 1p 1p 20p 1 ]
 
 * Clock to q with the input alternating every cycle, 10 mV then 1 mV. Input edges
 * of 20 ps sit in the reset phase. The later of the two rising outputs is taken,
@@ -315,17 +542,17 @@ while j lt 2
 end
 
 * Supply current with both DACs at full code
-alter vt0 dc = vd
-alter vt1 dc = vd
-alter vt2 dc = vd
-alter vt3 dc = vd
-alter vt4 dc = vd
-alter vh0 dc = vd
-alter vh1 dc = vd
-alter vh2 dc = vd
-alter vh3 dc = vd
-alter vh4 dc = vd
-alter vh5 dc = vd
+alter @vt0[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vt1[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vt2[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vt3[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vt4[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh0[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh1[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh2[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh3[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh4[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
+alter @vh5[pulse] = [ $&vd $&vd 0 10p 10p 1n 2n ]
 tran 0.5p 800p
 let idmax = sentinel
 meas tran idmax avg i(vdut) from=550p to=800p
@@ -338,24 +565,24 @@ else
 end
 
 * Input capacitance at 1 GHz, small signal, with the clock held low and high
-alter vt0 dc = 0
-alter vt1 dc = 0
-alter vt2 dc = 0
-alter vt3 dc = 0
-alter vt4 dc = 0
-alter vh0 dc = 0
-alter vh1 dc = 0
-alter vh2 dc = 0
-alter vh3 dc = 0
-alter vh4 dc = 0
-alter vh5 dc = 0
-alter @vip[acmag] = 1
+alter @vt0[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vt1[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vt2[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vt3[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vt4[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh0[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh1[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh2[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh3[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh4[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vh5[pulse] = [ 0 0 0 10p 10p 1n 2n ]
+alter @vipp[acmag] = 1
 alter @vck[pulse] = [ 0 0 0 1p 1p 1n 2n ]
 ac lin 1 1g 1g
-let cin_reset_ff = -imag(i(vip))/(2*pi*1e9)*1e15
+let cin_reset_ff = -imag(i(vipp))/(2*pi*1e9)*1e15
 alter @vck[pulse] = [ $&vd $&vd 0 1p 1p 1n 2n ]
 ac lin 1 1g 1g
-let cin_eval_ff = -imag(i(vip))/(2*pi*1e9)*1e15
+let cin_eval_ff = -imag(i(vipp))/(2*pi*1e9)*1e15
 echo "cin_reset_ff = $&cin_reset_ff"
 echo "cin_eval_ff = $&cin_eval_ff"
 

@@ -1,0 +1,251 @@
+#!/usr/bin/env python3
+"""Logic bench: rx_logic in Icarus under cocotb, closing its loops around the bit-by-bit model."""
+
+import argparse
+import copy
+import json
+import logging
+import os
+import resource
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from cocotb_tools.runner import get_runner
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH_DIR = ROOT / "benches" / "logic"
+sys.path[:0] = [str(BENCH_DIR), str(ROOT)]
+
+import logic_cases  # noqa: E402
+
+TOP = "logic_top"
+TEST_MODULE = "rx_logic_bench"
+
+
+class BenchError(Exception):
+    """The bench cannot run: a missing tool or file, a crash or an unreadable result."""
+
+
+def work_dir():
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) / "logic" if base else ROOT / "build" / "logic"
+
+
+def sources():
+    files = sorted((ROOT / "rtl").glob("*.sv"))
+    if not files:
+        raise BenchError("no SystemVerilog sources in rtl/")
+
+    # packages first, so that every module sees them
+    return sorted(files, key=lambda path: (not path.stem.endswith("_pkg"), path.name))
+
+
+def build(folder):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} not found")
+
+    files = sources() + [BENCH_DIR / "logic_top.sv"]
+    runner = get_runner("icarus")
+    try:
+        runner.build(sources=files, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                     timescale=("1ps", "1ps"), always=True, log_file=folder / "build.log")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"Icarus could not build {TOP} ({error}); see {folder / 'build.log'}") from None
+    return runner
+
+
+def params_source(corner, notes):
+    path = ROOT / "tests" / "cases" / f"model_{corner}.json"
+    if not path.exists():
+        raise BenchError(f"{path.relative_to(ROOT)} is missing; 'make cases' writes it from block simulations")
+    notes.append(f"{corner} runs use {path.relative_to(ROOT)}")
+    return str(path)
+
+
+def simulate(built, run, params, folder, seed=1):
+    """One simulation of one run; returns its result record."""
+    test_dir = folder / run["name"]
+    test_dir.mkdir(parents=True, exist_ok=True)
+    result = test_dir / "result.json"
+    result.unlink(missing_ok=True)
+    env = {
+        "LOGIC_RUN": json.dumps(run),
+        "LOGIC_PARAMS": params,
+        "LOGIC_RESULT": str(result),
+        "LOGIC_SEED": str(seed),
+        "COCOTB_RANDOM_SEED": "1",
+        # cocotb's default hands every module imported in the simulator (numpy and scipy
+        # too) to pytest's assertion rewriting, which costs about 10 CPU s a run
+        "COCOTB_REWRITE_ASSERTION_FILES": "",
+    }
+    # each thread takes its own copy of the built runner, which keeps its state in attributes
+    runner = copy.copy(built)
+    try:
+        runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build",
+                    test_dir=test_dir, extra_env=env, results_xml="results.xml",
+                    log_file=test_dir / "sim.log")
+    except (Exception, SystemExit) as error:
+        raise BenchError(f"run {run['name']}: simulator stopped ({error}); "
+                         f"see {test_dir / 'sim.log'}") from None
+    return read_result(result, run)
+
+
+def read_result(path, run):
+    """The result record of a run, holding exactly the cases it reports."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"run {run['name']}: no readable result ({error}); "
+                         f"see {Path(path).parent / 'sim.log'}") from None
+    if not isinstance(record, dict) or record.get("run") != run["name"]:
+        raise BenchError(f"run {run['name']}: result belongs to another run")
+    cases = record.get("cases")
+    if not isinstance(cases, dict) or set(cases) != set(run["cases"]):
+        raise BenchError(f"run {run['name']}: result does not hold its cases {', '.join(run['cases'])}")
+    for name, case in cases.items():
+        if not isinstance(case, dict) or not isinstance(case.get("passed"), bool):
+            raise BenchError(f"run {run['name']}: case {name} has no verdict")
+    return record
+
+
+def as_dict(run):
+    return {"name": run.name, "kind": run.kind, "corner": run.corner, "pattern": run.pattern,
+            "changes": run.changes, "cases": list(run.cases)}
+
+
+def case_lines(runs, records, misses=None):
+    """The bench's printed lines and its failure count.
+
+    A case in MISSES (name: reason) that fails is printed as a listed miss
+    and not counted; one that passes is counted, so the list is kept exact."""
+    misses = logic_cases.LISTED_MISSES if misses is None else misses
+    lines = []
+    failures = 0
+    for run in runs:
+        cases = records[run["name"]]["cases"]
+        for name in run["cases"]:
+            case = cases[name]
+            if name in misses and not case["passed"]:
+                lines.append(f"case {name}: FAIL {case['reason']} (listed miss: {misses[name]})")
+            elif name in misses:
+                failures += 1
+                lines.append(f"case {name}: pass ({case['reason']}), but it is listed as a miss; "
+                             f"take it off the list")
+            elif case["passed"]:
+                lines.append(f"case {name}: pass ({case['reason']})")
+            else:
+                failures += 1
+                lines.append(f"case {name}: FAIL {case['reason']}")
+    return lines, failures
+
+
+def converge_lines(runs, records):
+    """converge_us at each corner, the slower of its two bring-up runs."""
+    lines = []
+    for corner in logic_cases.CORNERS:
+        times = [records[run["name"]]["figures"].get("converge_us") for run in runs
+                 if run["kind"] == "bringup" and run["corner"] == corner and not run["changes"]]
+        if not times:
+            continue
+        if any(value is None for value in times):
+            lines.append(f"converge_{corner}: not ready within {logic_cases.LIMIT_US:g} us")
+        else:
+            lines.append(f"converge_us_{corner} = {max(times):.2f}")
+    return lines
+
+
+def bench(args):
+    start = time.time()
+    folder = work_dir()
+    folder.mkdir(parents=True, exist_ok=True)
+    built = build(folder)
+    notes = []
+    sources = {corner: params_source(corner, notes) for corner in logic_cases.CORNERS}
+    runs = [as_dict(run) for run in logic_cases.bench_runs()]
+    if args.only:
+        wanted = set(args.only.split(","))
+        runs = [run for run in runs if wanted & ({run["name"]} | set(run["cases"]))]
+        unknown = wanted - {name for run in runs for name in [run["name"], *run["cases"]]}
+        if unknown:
+            raise BenchError(f"no run or case named {', '.join(sorted(unknown))}")
+
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = {run["name"]: pool.submit(simulate, built, run, sources[run["corner"]], folder)
+                   for run in runs}
+        records = {}
+        errors = []
+        for name, future in futures.items():
+            try:
+                records[name] = future.result()
+            except BenchError as error:
+                errors.append(str(error))
+
+    for note in notes:
+        print(note)
+    lines, failures = case_lines([run for run in runs if run["name"] in records], records)
+    for line in lines:
+        print(line)
+    if errors:
+        for error in errors:
+            print(f"error: {error}")
+        raise BenchError(f"{len(errors)} of {len(runs)} runs gave no result, so no failure count is given")
+
+    for line in converge_lines(runs, records):
+        print(line)
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cycles = sum(record["figures"].get("cycles", 0) for record in records.values())
+    print(f"simulated {cycles} clk2 cycles in {len(runs)} runs, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} CPU s, {time.time() - start:.0f} s")
+    print(f"failures = {failures}")
+
+
+def train(args):
+    folder = work_dir() / f"train_{Path(args.out).stem}"
+    folder.mkdir(parents=True, exist_ok=True)
+    params = Path(args.params).resolve()
+    if not params.exists():
+        raise BenchError(f"{args.params} not found")
+    built = build(folder)
+    run = {"name": "train", "kind": "train", "corner": "", "pattern": args.pattern, "changes": {},
+           "cases": []}
+    record = simulate(built, run, str(params), folder, seed=args.seed)
+    trained = record["figures"].get("train")
+    if not isinstance(trained, dict):
+        raise BenchError("train run wrote no codes")
+    Path(args.out).write_text(json.dumps(trained, indent=1) + "\n")
+    state = "ready" if trained["ready"] else "FAIL" if trained["fail"] else "not ready"
+    converge = trained["converge_us"]
+    print(f"train {args.params}: {state} (cause {trained['cause']}), "
+          f"converge {'-' if converge is None else f'{converge:.2f} us'}, codes {trained['codes']}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+    every = commands.add_parser("bench", help="every case, then 'failures = N'")
+    every.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
+    every.add_argument("--only", help="comma-separated runs or cases, while designing")
+    one = commands.add_parser("train", help="bring-up on one parameter file")
+    one.add_argument("params")
+    one.add_argument("out")
+    one.add_argument("--pattern", type=int, choices=(7, 31), default=7)
+    one.add_argument("--seed", type=int, default=1)
+    args = parser.parse_args()
+
+    logging.getLogger("cocotb").setLevel(logging.WARNING)
+    try:
+        if args.command == "bench":
+            bench(args)
+        else:
+            train(args)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,323 @@
+"""Cases of the logic bench, the parameter changes they make and the checks on their results."""
+
+import copy
+import math
+from dataclasses import dataclass, field
+
+CORNERS = ("typical", "slow", "fast")
+CLK2_PS = 500
+LIMIT_US = 20.0
+LIMIT_CYCLES = int(LIMIT_US * 1e6 / CLK2_PS)
+
+# error-free window after ready, in 500 MHz words of 32 bits, and the shorter one over
+# which the tail cases take the code held most often
+CHECK_WORDS = 1000
+SETTLE_WORDS = 500
+
+# Cases that fail for a known reason outside the logic. Each stays in the bench and in
+# signoff/pending until the reason is mended.
+LISTED_MISSES = {
+    "tau_end_7": "on the block-simulated fast corner a tail beyond tau code 7 needs a tap code above "
+                 "127, so the sequencer rightly stops in FAIL with the tap at full code; the tap's "
+                 "full scale is short at fast",
+}
+
+# injected errors, spaced wider than the PRBS31 register so that no two meet in the checker
+INJECTED_ERRORS = 12
+INJECT_SPACING_CYCLES = 16
+
+# tail level of the tap range case, as the least-squares tap code that it needs
+TAP_DEMAND = 180
+TAP_FULL_CODE = 127
+FIT_FIRST_LAG = 3
+FIT_LAGS = 40
+
+# trace of the codes for train, one row every 0.1 us, and the run on after ready
+TRACE_CYCLES = 200
+TRAIN_SETTLE_CYCLES = 1000
+
+CODE_NAMES = ("path", "trim_e", "trim_o", "trim_x", "thr", "tap", "tau", "peak")
+
+# the bench top's output buses, LSB first (logic_top.sv)
+STATUS_FIELDS = (("path", 7), ("trim_e", 6), ("trim_o", 6), ("trim_x", 6), ("thr", 6), ("tap", 7),
+                 ("tau", 3), ("peak", 2), ("mute", 1), ("fail", 1), ("ready", 1), ("clk500", 1))
+DATA_FIELDS = (("word", 32), ("err_word", 16), ("host_rdata", 16))
+
+
+class CaseFailure(Exception):
+    """A check of the design failed; the bench reports it and goes on."""
+
+
+@dataclass(frozen=True)
+class Run:
+    """One simulation: a parameter file, its changes, and the case lines it reports."""
+
+    name: str
+    kind: str
+    corner: str = "typical"
+    pattern: int = 7
+    changes: dict = field(default_factory=dict)
+    cases: tuple = ()
+
+
+def bench_runs():
+    runs = []
+
+    # bring-up on each corner and pattern
+    for corner in CORNERS:
+        for pattern in (7, 31):
+            cases = [f"bringup_{corner}_prbs{pattern}"]
+            if pattern == 7:
+                cases.append(f"peak_select_{corner}")
+            if corner == "typical":
+                cases.append(f"prbs{pattern}_error_count")
+            runs.append(Run(f"bringup_{corner}_prbs{pattern}", "bringup", corner, pattern,
+                            cases=tuple(cases)))
+
+    # offsets, failures and the tap
+    runs.append(Run("path_offset_150mv", "bringup", changes={"path_offset_mv": 150.0},
+                    cases=("path_offset_150mv",)))
+    runs.append(Run("trim_out_of_range", "expected_fail",
+                    changes={"trim_odd_beyond": True,
+                             "expect": {"cause": "trim_o_range", "state": "trim_cal"}},
+                    cases=("trim_out_of_range",)))
+    runs.append(Run("timeout_dc_wait", "expected_fail",
+                    changes={"registers": {"timeout": 1000},
+                             "expect": {"cause": "timeout", "state": "dc_wait"}},
+                    cases=("timeout_dc_wait",)))
+    runs.append(Run("timeout_adapt", "expected_fail",
+                    changes={"registers": {"adapt_time": 3000, "timeout": 2500},
+                             "expect": {"cause": "timeout", "state": "adapt"}},
+                    cases=("timeout_adapt",)))
+    runs.append(Run("ringing_h3", "bringup", changes={"h3_ratio": -0.014}, cases=("ringing_h3",)))
+
+    # tails against the tau trim
+    for tail_ps, corner, pattern in ((330, "typical", 7), (400, "typical", 7), (480, "typical", 7),
+                                     (400, "fast", 7), (400, "typical", 31)):
+        name = f"tail_{tail_ps}ps_{corner}" + ("_prbs31" if pattern == 31 else "")
+        runs.append(Run(name, "tail", corner, pattern, changes={"tail_s": tail_ps * 1e-12},
+                        cases=(name,)))
+
+    # Code 7 is the end that fast parts meet. At typical a tail beyond it needs more than
+    # the tap's full code, which is the next case.
+    runs.append(Run("tau_end_0", "tail", "typical", changes={"tail_end": 0}, cases=("tau_end_0",)))
+    runs.append(Run("tau_end_7", "tail", "fast", changes={"tail_end": 7}, cases=("tau_end_7",)))
+    runs.append(Run("tap_beyond_range", "expected_fail",
+                    changes={"tap_demand": TAP_DEMAND,
+                             "expect": {"cause": "tap_high", "state": "adapt"}},
+                    cases=("tap_beyond_range",)))
+
+    runs.append(Run("reset_xz", "reset", cases=("reset_xz",)))
+    return runs
+
+
+# parameter changes
+
+def sample_index(params, cursor):
+    """Index in a pulse wave of the sampling instant of cursor (0 the main cursor)."""
+    step = params["ui_s"] / params["oversample"]
+    index = round((params["sample_s"] - params["pulse"]["t0_s"]) / step) + cursor * params["oversample"]
+    length = len(params["pulse"]["waves"][0])
+    if not 0 <= index < length:
+        raise ValueError(f"cursor {cursor} lies outside the pulse wave ({index} of {length})")
+    return index
+
+
+def cursor(params, peak, k):
+    return params["pulse"]["waves"][peak][sample_index(params, k)]
+
+
+def best_peak(params):
+    """Peaking code whose pulse has the least abs(h1), and h1/h0 of each code."""
+    ratios = [cursor(params, peak, 1) / cursor(params, peak, 0)
+              for peak in range(len(params["pulse"]["waves"]))]
+    best = min(range(len(ratios)), key=lambda peak: abs(ratios[peak]))
+    return best, ratios
+
+
+def nearest_tau(params, tail_s):
+    """tau code whose fitted time constant lies nearest tail_s."""
+    table = params["tap"]["tau_s"]
+    return min(range(len(table)), key=lambda code: abs(table[code] - tail_s))
+
+
+def with_path_offset(params, offset_mv):
+    changed = copy.deepcopy(params)
+    changed["dac"]["path_mv"] = [value + offset_mv for value in params["dac"]["path_mv"]]
+    return changed
+
+
+def with_odd_trim_beyond(params, margin_mv=100.0):
+    """Raise the odd slicer's threshold at every trim code above the whole path DAC reach."""
+    changed = copy.deepcopy(params)
+    path = params["dac"]["path_mv"]
+    trim = params["dac"]["trim_odd_mv"]
+    shift = max(path) - min(trim) + margin_mv
+    changed["dac"]["trim_odd_mv"] = [value + shift for value in trim]
+    return changed
+
+
+def with_tail(params, tail_s, start_cursor=2):
+    """Replace every pulse from cursor start_cursor on by an exponential of time constant tail_s."""
+    changed = copy.deepcopy(params)
+    step = params["ui_s"] / params["oversample"]
+    start = sample_index(params, start_cursor)
+    for wave in changed["pulse"]["waves"]:
+        level = wave[start]
+        for i in range(start, len(wave)):
+            wave[i] = level * math.exp(-(i - start) * step / tail_s)
+    return changed
+
+
+def with_ringing(params, h3_ratio, decay_ui=1.5):
+    """Add a damped ringing from h2 on that brings h3 to h3_ratio of h0 in every pulse.
+
+    The ringing is A sin(pi (t - t2) / 2 UI) exp(-(t - t2) / decay), zero at h2 and h4,
+    A exp(-1 / decay) at h3 and -A exp(-3 / decay) at h5.
+    """
+    changed = copy.deepcopy(params)
+    oversample = params["oversample"]
+    start = sample_index(params, 2)
+    for peak, wave in enumerate(changed["pulse"]["waves"]):
+        h0 = cursor(params, peak, 0)
+        h3 = cursor(params, peak, 3)
+        amplitude = (h3_ratio * h0 - h3) / math.exp(-1.0 / decay_ui)
+        for i in range(start, len(wave)):
+            phase = (i - start) / oversample
+            wave[i] += amplitude * math.sin(math.pi * phase / 2) * math.exp(-phase / decay_ui)
+    return changed
+
+
+def tap_cursor(params, tau, lag):
+    """Full-code tap wave at lag UI after the sampling instant of its decision."""
+    step = params["ui_s"] / params["oversample"]
+    wave = params["tap"]["waves"][tau]
+    index = round((lag * params["ui_s"] - params["tap"]["t0_s"]) / step)
+    if not 0 <= index < len(wave):
+        raise ValueError(f"lag {lag} lies outside the tap wave ({index} of {len(wave)})")
+    return wave[index]
+
+
+def least_squares_tap(params, peak, tau):
+    """Tap code whose wave best cancels the pulse from lag 3 on, in least squares.
+
+    The tap wave is negative for a decision of 1, so the fit is of the pulse to minus the
+    wave. The code is continuous and may lie beyond full code. The fit stops at FIT_LAGS
+    lags or where the shorter wave ends.
+    """
+    step = params["ui_s"] / params["oversample"]
+    pulse_end = ((len(params["pulse"]["waves"][peak]) - 1) * step + params["pulse"]["t0_s"]
+                 - params["sample_s"])
+    tap_end = (len(params["tap"]["waves"][tau]) - 1) * step + params["tap"]["t0_s"]
+    last = min(FIT_FIRST_LAG + FIT_LAGS, int(min(pulse_end, tap_end) / params["ui_s"]))
+    if last <= FIT_FIRST_LAG:
+        raise ValueError("the pulse or tap wave ends before lag 3")
+    lags = range(FIT_FIRST_LAG, last)
+    pulse = [cursor(params, peak, lag) for lag in lags]
+    tap = [-tap_cursor(params, tau, lag) for lag in lags]
+    norm = sum(value * value for value in tap)
+    if norm <= 0:
+        raise ValueError(f"tap wave at tau code {tau} is empty")
+    return TAP_FULL_CODE * sum(p * t for p, t in zip(pulse, tap)) / norm
+
+
+def with_tap_demand(params, code, tail_s=440e-12, peak=1):
+    """An exponential tail from h2 whose least-squares tap code, at the tau code nearest it, is code."""
+    tau = nearest_tau(params, tail_s)
+    shaped = with_tail(params, tail_s)
+    scale = code / least_squares_tap(shaped, peak, tau)
+    changed = copy.deepcopy(params)
+    start = sample_index(params, 2)
+    for wave, new in zip(changed["pulse"]["waves"], shaped["pulse"]["waves"]):
+        for i in range(start, len(wave)):
+            wave[i] = scale * new[i]
+    return changed
+
+
+def apply_changes(params, changes):
+    changed = params
+    if "path_offset_mv" in changes:
+        changed = with_path_offset(changed, changes["path_offset_mv"])
+    if changes.get("trim_odd_beyond"):
+        changed = with_odd_trim_beyond(changed)
+    if "h3_ratio" in changes:
+        changed = with_ringing(changed, changes["h3_ratio"])
+    if "tail_s" in changes:
+        changed = with_tail(changed, changes["tail_s"])
+    if "tap_demand" in changes:
+        changed = with_tap_demand(changed, changes["tap_demand"])
+    if "tail_end" in changes:
+        table = params["tap"]["tau_s"]
+        tail = 0.8 * min(table) if changes["tail_end"] == 0 else 1.25 * max(table)
+        changed = with_tail(changed, tail)
+    return changed
+
+
+# checks
+
+def signed_code(raw, width):
+    """Sign-magnitude pin code (top bit set = negative) as an int."""
+    magnitude = raw & ((1 << (width - 1)) - 1)
+    return -magnitude if raw >> (width - 1) & 1 else magnitude
+
+
+def settled_code(samples):
+    """The code held most often over samples, the lower on a tie."""
+    if not samples:
+        raise ValueError("no samples of the code")
+    counts = {}
+    for value in samples:
+        counts[value] = counts.get(value, 0) + 1
+    return min(counts, key=lambda value: (-counts[value], value))
+
+
+def field_offset(fields, name):
+    offset = 0
+    for field_name, width in fields:
+        if field_name == name:
+            return offset
+        offset += width
+    raise KeyError(name)
+
+
+def split_bus(text, fields):
+    """A bus's binary string (MSB first) as one string a field."""
+    width = sum(width for _, width in fields)
+    if len(text) != width:
+        raise ValueError(f"bus reads {len(text)} bits, its fields hold {width}")
+    values = {}
+    end = len(text)
+    for name, field_width in fields:
+        values[name] = text[end - field_width:end]
+        end -= field_width
+    return values
+
+
+def unknown_bits(values):
+    """Names and bit indices of x or z bits; values maps a port to its binary string, MSB first."""
+    found = []
+    for name, text in values.items():
+        if not text:
+            raise ValueError(f"no value read for {name}")
+        width = len(text)
+        for position, char in enumerate(text):
+            if char in "xXzZuUwW-":
+                found.append((name, width - 1 - position))
+            elif char not in "01":
+                raise ValueError(f"unexpected character {char!r} in {name} = {text}")
+    return found
+
+
+def recurrence_errors(bits, order):
+    """Bits of a received PRBS that break its recurrence a[n] = a[n - tap] ^ a[n - order].
+
+    A single flipped bit breaks it three times (at n, n + tap and n + order), as in a
+    self-synchronising checker.
+    """
+    taps = {7: 6, 31: 28}
+    if order not in taps:
+        raise ValueError(f"order must be 7 or 31, got {order}")
+    if len(bits) <= order:
+        raise ValueError(f"{len(bits)} bits are too few for PRBS{order}")
+    tap = taps[order]
+    return sum(bits[n] ^ bits[n - tap] ^ bits[n - order] for n in range(order, len(bits)))

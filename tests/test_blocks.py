@@ -1,0 +1,214 @@
+"""Helpers of the block-simulation bench: fits, code orders, tracking results and deck pieces."""
+
+import importlib.util
+import os
+import stat
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
+blocks = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(blocks)
+
+from ebetail.ngspice import SimulationError  # noqa: E402
+
+UI = blocks.UI
+CELLS = ["tia", "dc_restore", "couple", "ctle", "path_dac", "gain", "summer", "iir_tap", "slicer",
+         "clock_buffer", "divider", "demux", "bias"]
+HEADER = "* typical\n.param vdd=0.7\n.param rscale=1\n.param cscale=1\n"
+
+
+@pytest.fixture
+def corner(tmp_path):
+    netlist = "\n".join((ROOT / f"analog/{cell}.sp").read_text() for cell in CELLS)
+    return blocks.Corner(HEADER, netlist, tmp_path, 0.7)
+
+
+def test_fit_decay_finds_a_known_time_constant():
+    time = np.linspace(0, 2e-9, 50)
+    assert blocks.fit_decay(time, 3e-3 * np.exp(-time / 440e-12)) == pytest.approx(440e-12, rel=1e-6)
+    assert blocks.fit_decay(time, 3e-3 * np.exp(-time / 220e-12)) == pytest.approx(220e-12, rel=1e-6)
+
+
+def test_fit_decay_refuses_growth_and_empty_input():
+    time = np.linspace(0, 1e-9, 20)
+    with pytest.raises(SimulationError):
+        blocks.fit_decay(time, np.exp(time / 1e-9))
+    with pytest.raises(SimulationError):
+        blocks.fit_decay(time, -np.ones_like(time))
+
+
+def test_tail_tau_skips_the_first_cursors_and_keeps_the_sign_out():
+    k = np.arange(39)
+    cursor = -2e-3 * np.exp(-k * UI / 400e-12)
+    cursor[:3] = [0.0, -5e-3, -9e-3]
+    assert blocks.tail_tau(cursor) == pytest.approx(400e-12, rel=1e-6)
+
+
+def test_settling_gives_step_time_constant_and_final_value():
+    time = np.linspace(0, 6e-6, 3001)
+    diff = 0.002 + 0.07 * np.exp(-time / 0.5e-6)
+    step, tau, final = blocks.settling(time, diff)
+    assert step == pytest.approx(0.07, rel=1e-3)
+    assert tau == pytest.approx(0.5e-6, rel=1e-3)
+    assert final == pytest.approx(0.002, abs=1e-5)
+    step, tau, final = blocks.settling(time, 0.002 - 0.07 * np.exp(-time / 0.25e-6))
+    assert step == pytest.approx(-0.07, rel=1e-3)
+    assert tau == pytest.approx(0.25e-6, rel=1e-3)
+
+
+def test_settling_refuses_a_flat_or_unsettled_waveform():
+    time = np.linspace(0, 6e-6, 301)
+    with pytest.raises(SimulationError):
+        blocks.settling(time, np.full_like(time, 0.01))
+    with pytest.raises(SimulationError):
+        blocks.settling(time, 0.07 * np.exp(-time / 20e-6) + 0.07 * (time > 5.5e-6))
+
+
+def test_low_corner_of_a_first_order_high_pass():
+    frequency = np.logspace(3, 9, 241)
+    for corner_hz in (160e3, 40e3):
+        response = np.abs(1j * frequency / corner_hz / (1 + 1j * frequency / corner_hz))
+        assert blocks.low_corner(frequency, response, 1e8) == pytest.approx(corner_hz, rel=0.01)
+    with pytest.raises(SimulationError):
+        blocks.low_corner(frequency, np.ones_like(frequency), 1e8)
+
+
+def test_crossings_by_direction():
+    time = np.arange(6.0)
+    volts = np.array([0.0, 1.0, 0.0, 0.5, 2.0, 0.0])
+    assert blocks.crossings(time, volts, 0.7) == pytest.approx([0.7, 3.0 + 0.2 / 1.5])
+    assert blocks.crossings(time, volts, 0.7, rising=False) == pytest.approx([1.3, 4.0 + 1.3 / 2])
+
+
+def test_sign_magnitude_both_ways():
+    assert blocks.sign_magnitude(-5, 7) == 69
+    assert blocks.sign_magnitude(5, 7) == 5
+    assert [blocks.signed(code, 6) for code in (0, 5, 32, 37, 63)] == [0, 5, 0, -5, -31]
+
+
+def test_nulling_code_picks_the_smallest_magnitude():
+    assert blocks.nulling_code([5.0, -0.4, 0.3, 2.0]) == 2
+    assert blocks.nulling_code([0.3, -0.2]) == 1
+
+
+def test_slicer_codes_visit_every_code_once_in_signed_order():
+    codes = blocks.slicer_codes()
+    assert sorted(codes) == list(range(64))
+    values = [blocks.signed(code, 6) for code in codes]
+    assert values[0] == 31 and values[-1] == -31
+    assert all(a - b in (0, 1) for a, b in zip(values, values[1:]))
+
+
+def test_track_schedule_lengths_and_steps():
+    first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
+    cycles, segments = blocks.track_schedule(2 * UI, 0.0, [1, 0, 32, 33], first, normal, sign)
+    assert [(code, end - begin) for code, begin, end in segments] == [(1, 10), (0, 4), (32, 7), (33, 4)]
+    assert len(cycles) == 29
+    assert cycles[0] == (1, 0.0) and cycles[1] == (1, 40e-3) and cycles[2][1] == pytest.approx(20e-3)
+    assert cycles[11] == (0, 0.0) and cycles[12] == (0, 6e-3) and cycles[17] == (32, 8e-3)
+    assert all(cycles[begin - 1][1] == 0.0 for _, begin, _ in segments)
+
+
+def test_settled_takes_the_input_after_the_last_move_of_each_code():
+    moved = np.array([0.010, 0.004, 0.006, 0.005, 0.0052, 0.020, 0.016, 0.018, 0.017])
+    decided = np.array([True, False, True, False, True, False, True, False, True])
+    table = blocks.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
+    assert table == [(3, pytest.approx(0.0052)), (4, pytest.approx(0.017))]
+
+
+def test_settled_fails_when_a_code_is_out_of_reach():
+    moved = np.linspace(0, 0.05, 9)
+    decided = np.array([True] * 5 + [False, True, False, True])
+    with pytest.raises(SimulationError, match=r"did not settle .* codes \[3\]"):
+        blocks.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
+    with pytest.raises(SimulationError, match="too few cycles"):
+        blocks.settled(moved, decided, [(3, 0, 12)], "test")
+
+
+def test_block_deck_keys_the_draw_by_lane_name(corner):
+    netlist, instances = corner.blocks(["xsum", "xsle"], rename={"xsle": {"de": "q_e", "sp": "inp_e"}})
+    lines = instances.splitlines()
+    assert lines[0].split()[-1] == "summer__xlane_xsum"
+    slicer = lines[1].split()
+    assert slicer[:6] == ["xsle", "inp_e", "sn", "cke", "q_e", "deb"]
+    assert "vss" not in slicer and "0" in slicer
+    from ebetail import mismatch
+    value = mismatch.draw("xlane.xsle.ninp")
+    assert f"delvtrand={value:.6e}" in netlist
+
+
+def test_codes_drive_each_bit_at_rail_level(corner):
+    lines = corner.codes({"path": 64 + 5, "tau": 3})
+    assert "vc_path0 c_path0 0 0.7" in lines and "vc_path1 c_path1 0 0" in lines
+    assert "vc_path6 c_path6 0 0.7" in lines and "vc_tau1 c_tau1 0 0.7" in lines
+    swept = corner.codes({}, swept=("path",))
+    assert not any(line.startswith("vc_path") for line in swept)
+    assert "rc_path3 c_path3 path3 1k" in swept
+
+
+def test_summary_reads_the_main_cursor_at_the_sampling_instant():
+    params = synthetic_params()
+    rows = dict(blocks.summary(params))
+    assert rows["h0_mv"] == pytest.approx(120.0)
+    assert rows["h1_pct_peak1"] == pytest.approx(100 * 6 / 120)
+    assert rows["h1_pct_peak0"] == pytest.approx(100 * 12 / 100)
+    assert rows["path_step_mv"] == pytest.approx(1.5)
+    assert rows["trim_even_reach_mv"] == pytest.approx(-100.0)
+
+
+def synthetic_params():
+    step = blocks.OVERSAMPLE
+    sample = 3 * step
+    waves = []
+    for main, post in ((0.100, 0.012), (0.120, 0.006), (0.125, 0.0), (0.128, -0.004)):
+        wave = [0.0] * (48 * step)
+        wave[sample], wave[sample + step] = main, post
+        waves.append(wave)
+    trim = [-50.0 + 0 * c for c in range(64)]
+    trim[31], trim[63] = -50.0, 50.0
+    return {"ui_s": UI, "oversample": step, "sample_s": 3 * UI, "pulse": {"waves": waves},
+            "noise_v": [1e-3] * 4, "noise_ua": [1.0] * 4,
+            "tap": {"bits_even_v": [-0.1e-3 * 2 ** b for b in range(7)], "tau_s": [400e-12] * 8},
+            "dac": {"path_mv": [10.0 + 1.5 * c for c in range(128)], "trim_even_mv": trim, "trim_odd_mv": trim,
+                    "trim_error_mv": trim, "thr_mv": [2.4 * c for c in range(64)]},
+            "extra": {"path_code": 3}, "dc_restore": {"tau_s": 0.4e-6, "start_mv": 70.0},
+            "coupling": {"corner_hz": 160e3, "release_mv": 0.5}, "chain_gain": 2.4, "clock_to_q_s": 25e-12}
+
+
+def fake_ngspice(folder, script):
+    path = folder / "ngspice"
+    path.write_text("#!/bin/sh\n" + script)
+    path.chmod(path.stat().st_mode | stat.S_IEXEC)
+    return {"PATH": f"{folder}:{os.environ['PATH']}"}
+
+
+def test_a_run_that_writes_no_raw_file_fails(corner, tmp_path, monkeypatch):
+    for name, value in fake_ngspice(tmp_path, "echo done\n").items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SimulationError, match="no raw file"):
+        corner.run_once("empty", "* empty\n.end\n", None, None)
+
+
+def test_a_run_that_prints_an_error_fails_even_with_exit_zero(corner, tmp_path, monkeypatch):
+    for name, value in fake_ngspice(tmp_path, "echo 'Error: unknown subckt: x1'\n").items():
+        monkeypatch.setenv(name, value)
+    with pytest.raises(SimulationError, match="printed .Error"):
+        corner.run_once("bad", "* bad\n.end\n", None, None)
+
+
+def test_missing_environment_stops_the_bench(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        blocks.Corner.from_environment()
+
+
+def test_track_schedule_gives_a_repeated_code_the_long_search():
+    first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
+    cycles, segments = blocks.track_schedule(2 * UI, 0.0, [1, 2, 1], first, normal, sign)
+    assert [end - begin for _, begin, end in segments] == [10, 4, 10]
+    assert cycles[17] == (1, 40e-3)

@@ -1,0 +1,295 @@
+"""Helpers of the logic bench: parameter changes, the x/z scan, the PRBS recurrence and its results."""
+
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "logic")]
+
+import logic  # noqa: E402
+import logic_cases  # noqa: E402
+from ebetail import prbs  # noqa: E402
+
+UI = 62.5e-12
+OVERSAMPLE = 8
+
+
+def params_with_cursors(cursors_by_peak, tau_s=(300e-12, 350e-12, 400e-12, 450e-12)):
+    """A parameter dict whose pulses hold the given cursors at the sampling instants, 0 elsewhere.
+
+    The tap wave at each tau code is -exp(-lag UI / tau) from lag 1, sampled from one UI
+    before the decision's sampling instant.
+    """
+    waves = []
+    for cursors in cursors_by_peak:
+        wave = [0.0] * (60 * OVERSAMPLE)
+        for k, value in enumerate(cursors):
+            wave[(4 + k) * OVERSAMPLE] = value
+        waves.append(wave)
+    step = UI / OVERSAMPLE
+    taps = [[-math.exp(-(i * step - UI) / tau) if i * step >= 2 * UI else 0.0
+             for i in range(60 * OVERSAMPLE)] for tau in tau_s]
+    return {
+        "ui_s": UI, "oversample": OVERSAMPLE, "sample_s": 4 * UI,
+        "pulse": {"t0_s": 0.0, "waves": waves},
+        "tap": {"tau_s": list(tau_s), "t0_s": -UI, "waves": taps},
+        "dac": {"path_mv": [-300.0, 0.0, 250.0], "trim_odd_mv": [-120.0, 5.0, 110.0]},
+    }
+
+
+# sampling instants and cursors
+
+def test_cursor_reads_the_sampling_instants():
+    params = params_with_cursors([[0.2, 0.01, 0.005, 0.003]])
+    assert [logic_cases.cursor(params, 0, k) for k in range(4)] == [0.2, 0.01, 0.005, 0.003]
+
+
+def test_cursor_outside_the_wave_fails():
+    params = params_with_cursors([[0.2]])
+    with pytest.raises(ValueError):
+        logic_cases.cursor(params, 0, 70)
+
+
+def test_best_peak_is_the_least_abs_h1_in_both_orders():
+    cursors = [[0.2, 0.016], [0.2, -0.004], [0.2, 0.006], [0.2, -0.012]]
+    best, ratios = logic_cases.best_peak(params_with_cursors(cursors))
+    assert best == 1
+    assert ratios == pytest.approx([0.08, -0.02, 0.03, -0.06])
+    best, _ = logic_cases.best_peak(params_with_cursors(cursors[::-1]))
+    assert best == 2
+
+
+def test_nearest_tau_in_both_orders():
+    table = (300e-12, 350e-12, 400e-12, 450e-12)
+    assert logic_cases.nearest_tau(params_with_cursors([[0.2]], table), 330e-12) == 1
+    assert logic_cases.nearest_tau(params_with_cursors([[0.2]], table[::-1]), 330e-12) == 2
+    assert logic_cases.nearest_tau(params_with_cursors([[0.2]], table), 900e-12) == 3
+
+
+# parameter changes
+
+def test_tail_follows_its_time_constant_from_h2():
+    params = params_with_cursors([[0.2, 0.01, 0.008, 0.006]])
+    changed = logic_cases.with_tail(params, 400e-12)
+    h = [logic_cases.cursor(changed, 0, k) for k in range(6)]
+    assert h[:3] == [0.2, 0.01, 0.008]
+    assert h[3] / h[2] == pytest.approx(math.exp(-UI / 400e-12))
+    assert h[5] / h[2] == pytest.approx(math.exp(-3 * UI / 400e-12))
+    assert logic_cases.cursor(params, 0, 4) == 0.0
+
+
+def test_ringing_sets_h3_and_spares_h2_and_h4():
+    params = params_with_cursors([[0.2, 0.01, 0.008, 0.003, 0.002, 0.001]])
+    changed = logic_cases.with_ringing(params, -0.014)
+    assert logic_cases.cursor(changed, 0, 3) == pytest.approx(-0.014 * 0.2)
+    assert logic_cases.cursor(changed, 0, 2) == pytest.approx(0.008)
+    assert logic_cases.cursor(changed, 0, 4) == pytest.approx(0.002)
+    assert logic_cases.cursor(changed, 0, 5) > 0.001
+
+
+def test_ringing_reaches_its_h3_from_either_side():
+    for h3 in (-0.005, 0.004):
+        params = params_with_cursors([[0.2, 0.01, 0.008, h3]])
+        changed = logic_cases.with_ringing(params, -0.014)
+        assert logic_cases.cursor(changed, 0, 3) == pytest.approx(-0.014 * 0.2)
+
+
+def test_path_offset_adds_to_every_code_and_leaves_the_original():
+    params = params_with_cursors([[0.2]])
+    changed = logic_cases.with_path_offset(params, 150.0)
+    assert changed["dac"]["path_mv"] == [-150.0, 150.0, 400.0]
+    assert params["dac"]["path_mv"] == [-300.0, 0.0, 250.0]
+
+
+def test_odd_trim_is_moved_beyond_the_path_reach():
+    params = params_with_cursors([[0.2]])
+    changed = logic_cases.with_odd_trim_beyond(params)
+    assert min(changed["dac"]["trim_odd_mv"]) == pytest.approx(max(params["dac"]["path_mv"]) + 100.0)
+    steps = np.diff(changed["dac"]["trim_odd_mv"])
+    assert steps == pytest.approx(np.diff(params["dac"]["trim_odd_mv"]))
+
+
+def test_least_squares_tap_finds_a_matching_tail():
+    table = (300e-12, 350e-12, 400e-12, 450e-12)
+    tail = [0.5 * math.exp(-lag * UI / 400e-12) for lag in range(1, 44)]
+    params = params_with_cursors([[0.2, 0.01] + tail[1:]], table)
+    assert logic_cases.least_squares_tap(params, 0, 2) == pytest.approx(0.5 * 127, rel=1e-3)
+    # a shorter tap leaves less at the later lags, so it needs more code
+    assert logic_cases.least_squares_tap(params, 0, 0) > 0.5 * 127
+    assert logic_cases.least_squares_tap(params, 0, 3) < 0.5 * 127
+
+
+def test_tap_demand_scales_the_tail_to_the_code():
+    params = params_with_cursors([[0.2, 0.01, 0.008, 0.006]])
+    changed = logic_cases.with_tap_demand(params, 180, tail_s=400e-12, peak=0)
+    assert logic_cases.least_squares_tap(changed, 0, 2) == pytest.approx(180)
+    assert logic_cases.cursor(changed, 0, 1) == 0.01
+    assert logic_cases.cursor(changed, 0, 3) / logic_cases.cursor(changed, 0, 2) == \
+        pytest.approx(math.exp(-UI / 400e-12))
+
+
+# codes
+
+def test_signed_code_reads_sign_magnitude():
+    assert logic_cases.signed_code(0b1000011, 7) == -3
+    assert logic_cases.signed_code(0b0000011, 7) == 3
+    assert logic_cases.signed_code(0b111111, 6) == -31
+    assert logic_cases.signed_code(0b100000, 6) == 0
+
+
+def test_settled_code_is_the_most_held_in_both_orders():
+    assert logic_cases.settled_code([3, 3, 2, 3, 4]) == 3
+    assert logic_cases.settled_code([1, 2]) == 1
+    assert logic_cases.settled_code([2, 1]) == 1
+    with pytest.raises(ValueError):
+        logic_cases.settled_code([])
+
+
+# x and z scan
+
+def test_unknown_bits_names_each_bit():
+    found = logic_cases.unknown_bits({"word": "0X10", "ready": "1", "tau": "z01"})
+    assert found == [("word", 2), ("tau", 2)]
+    assert logic_cases.unknown_bits({"word": "0110", "fail": "0"}) == []
+
+
+def test_unknown_bits_refuses_garbled_or_missing_values():
+    with pytest.raises(ValueError):
+        logic_cases.unknown_bits({"word": "01?0"})
+    with pytest.raises(ValueError):
+        logic_cases.unknown_bits({"word": ""})
+
+
+# PRBS recurrence
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_recurrence_counts_three_breaks_a_flip(order):
+    bits = prbs.sequence(order, 2000).tolist()
+    assert logic_cases.recurrence_errors(bits, order) == 0
+    bits[500] ^= 1
+    assert logic_cases.recurrence_errors(bits, order) == 3
+    bits[1200] ^= 1
+    assert logic_cases.recurrence_errors(bits, order) == 6
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_recurrence_catches_reversed_bit_order(order):
+    bits = prbs.sequence(order, 2000).tolist()
+    words = [bits[i:i + 32] for i in range(0, len(bits), 32)]
+    swapped = [bit for word in words for bit in word[::-1]]
+    assert logic_cases.recurrence_errors(swapped, order) > 100
+
+
+def test_recurrence_refuses_bad_input():
+    with pytest.raises(ValueError):
+        logic_cases.recurrence_errors([1, 0, 1], 7)
+    with pytest.raises(ValueError):
+        logic_cases.recurrence_errors([1] * 100, 9)
+
+
+# results
+
+RUN = {"name": "bringup_typical_prbs7", "kind": "bringup", "corner": "typical", "pattern": 7,
+       "changes": {}, "cases": ["bringup_typical_prbs7", "peak_select_typical"]}
+
+
+def write_record(path, **change):
+    record = {"run": RUN["name"], "figures": {"converge_us": 11.5},
+              "cases": {"bringup_typical_prbs7": {"passed": True, "reason": "ready"},
+                        "peak_select_typical": {"passed": False, "reason": "peak 3, least abs(h1) at 1"}}}
+    record.update(change)
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_result_is_read_and_counted(tmp_path):
+    record = logic.read_result(write_record(tmp_path / "result.json"), RUN)
+    lines, failures = logic.case_lines([RUN], {RUN["name"]: record})
+    assert failures == 1
+    assert lines == ["case bringup_typical_prbs7: pass (ready)",
+                     "case peak_select_typical: FAIL peak 3, least abs(h1) at 1"]
+
+
+@pytest.mark.parametrize("change", [
+    {"run": "reset_xz"},
+    {"cases": {"bringup_typical_prbs7": {"passed": True, "reason": ""}}},
+    {"cases": {"bringup_typical_prbs7": {"passed": "yes"}, "peak_select_typical": {"passed": True}}},
+])
+def test_result_with_wrong_contents_fails(tmp_path, change):
+    with pytest.raises(logic.BenchError):
+        logic.read_result(write_record(tmp_path / "result.json", **change), RUN)
+
+
+def test_missing_or_garbled_result_fails(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.read_result(tmp_path / "absent.json", RUN)
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"run": "bringup_typical_prbs7", "cases": {')
+    with pytest.raises(logic.BenchError):
+        logic.read_result(garbled, RUN)
+
+
+def test_converge_takes_the_slower_pattern_in_both_orders():
+    runs = [dict(RUN, name="a", pattern=7), dict(RUN, name="b", pattern=31)]
+    for first, second in ((9.5, 11.25), (11.25, 9.5)):
+        records = {"a": {"figures": {"converge_us": first}}, "b": {"figures": {"converge_us": second}}}
+        assert logic.converge_lines(runs, records) == ["converge_us_typical = 11.25"]
+    records = {"a": {"figures": {"converge_us": 9.5}}, "b": {"figures": {}}}
+    assert logic.converge_lines(runs, records) == ["converge_typical: not ready within 20 us"]
+
+
+def test_every_case_name_is_reported_once():
+    names = [name for run in logic_cases.bench_runs() for name in run.cases]
+    assert len(names) == len(set(names))
+    runs = [run.name for run in logic_cases.bench_runs()]
+    assert len(runs) == len(set(runs))
+
+
+# bench top
+
+def test_split_bus_reads_each_field():
+    fields = (("low", 2), ("mid", 3), ("high", 1))
+    assert logic_cases.split_bus("1xz010", fields) == {"high": "1", "mid": "xz0", "low": "10"}
+    assert logic_cases.field_offset(fields, "high") == 5
+    with pytest.raises(ValueError):
+        logic_cases.split_bus("10101", fields)
+    with pytest.raises(KeyError):
+        logic_cases.field_offset(fields, "none")
+
+
+def bus_fields(text, bus):
+    """Field names of a bus in logic_top.sv, LSB first."""
+    match = re.search(rf"wire \[(\d+):0\] {bus} = \{{([^}}]*)\}};", text)
+    assert match, f"{bus} not found"
+    return int(match.group(1)) + 1, [name.strip() for name in match.group(2).split(",")][::-1]
+
+
+def test_bench_top_buses_match_the_field_tables():
+    text = (ROOT / "benches" / "logic" / "logic_top.sv").read_text()
+    for bus, fields in (("status_bus", logic_cases.STATUS_FIELDS), ("data_bus", logic_cases.DATA_FIELDS)):
+        width, names = bus_fields(text, bus)
+        assert names == [name for name, _ in fields]
+        assert width == sum(field_width for _, field_width in fields)
+
+
+def test_every_output_of_the_bench_top_is_scanned():
+    text = (ROOT / "benches" / "logic" / "logic_top.sv").read_text()
+    outputs = text.split("// outputs", 1)[1].split("always", 1)[0]
+    declared = set(re.findall(r"(\w+)\s*[,;]", outputs))
+    scanned = {name for name, _ in logic_cases.STATUS_FIELDS + logic_cases.DATA_FIELDS}
+    assert declared == scanned
+
+
+def test_listed_miss_that_fails_is_not_counted_and_one_that_passes_is():
+    run = {"name": "r", "cases": ["a", "b"]}
+    failed = {"r": {"cases": {"a": {"passed": False, "reason": "x"}, "b": {"passed": True, "reason": "y"}}}}
+    lines, failures = logic.case_lines([run], failed, misses={"a": "known"})
+    assert failures == 0 and "listed miss: known" in lines[0]
+    lines, failures = logic.case_lines([run], failed, misses={"b": "known"})
+    assert failures == 2 and "take it off the list" in lines[1]

@@ -1,0 +1,401 @@
+"""rx_logic builds cleanly in Icarus, Verilator and Yosys, and its reset state and registers read as documented."""
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = sorted((ROOT / "rtl").glob("*.sv"))
+TOP = "rx_logic"
+LATCH_CELLS = "t:$dlatch t:$adlatch t:$dlatchsr t:$sr t:$_DLATCH_* t:$_DLATCHSR_* t:$_SR_*"
+
+
+def tool(name):
+    path = shutil.which(name)
+    assert path, f"{name} is not installed"
+    return path
+
+
+def run(command, cwd):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=600)
+    return result.returncode, result.stdout + result.stderr
+
+
+def icarus(files, folder, top=TOP):
+    code, log = run([tool("iverilog"), "-g2012", "-s", top, "-o", str(folder / "sim.vvp"),
+                     *map(str, files)], folder)
+    # Icarus says "sorry" where it simulates a construct only in part
+    return code == 0 and not re.search(r"error|sorry", log, re.IGNORECASE), log
+
+
+def verilator(files, folder, top=TOP):
+    code, log = run([tool("verilator"), "--lint-only", "-Wall", "--top-module", top,
+                     *map(str, files)], folder)
+    return code == 0, log
+
+
+def yosys(files, folder, top=TOP):
+    # read_slang turns a latch in always_comb into a combinational loop, which check finds
+    script = (f"read_slang {' '.join(map(str, files))} --top {top}; synth -top {top}; "
+              f"select -assert-none {LATCH_CELLS}; check -assert")
+    code, log = run([tool("yosys"), "-p", script], folder)
+    return code == 0 and "Latch inferred" not in log and "End of script" in log, log
+
+
+def test_sources_present():
+    names = {path.stem for path in RTL}
+    assert {"rx_logic", "rx_capture", "clock_divider", "gearbox", "prbs", "regs", "sequencer",
+            "offset_cal", "lms", "reset_sync"} <= names
+
+
+# the three tools on the design
+
+def test_icarus_builds(tmp_path):
+    ok, log = icarus(RTL, tmp_path)
+    assert ok, log
+
+
+def test_verilator_lint_is_clean(tmp_path):
+    ok, log = verilator(RTL, tmp_path)
+    assert ok, log
+
+
+def test_yosys_synthesis_has_no_latch(tmp_path):
+    ok, log = yosys(RTL, tmp_path)
+    assert ok, log[-3000:]
+    flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFF\w*$", log, re.M))
+    assert flops > 500, "synthesis kept too few flops for the design"
+
+
+# the checks must catch a broken design
+
+LATCH = """
+module rx_logic (input logic enable, input logic value, output logic held);
+    always_comb
+        if (enable)
+            held = value;
+endmodule
+"""
+
+
+def test_checks_fail_on_a_garbled_source(tmp_path):
+    broken = tmp_path / "lms.sv"
+    broken.write_text((ROOT / "rtl" / "lms.sv").read_text().replace("endmodule", "endmodul"))
+    files = [path for path in RTL if path.name != "lms.sv"] + [broken]
+    assert not icarus(files, tmp_path)[0]
+    assert not verilator(files, tmp_path)[0]
+    assert not yosys(files, tmp_path)[0]
+
+
+def test_checks_fail_on_a_missing_module(tmp_path):
+    files = [path for path in RTL if path.name != "sequencer.sv"]
+    assert not icarus(files, tmp_path)[0]
+    assert not verilator(files, tmp_path)[0]
+
+
+def test_yosys_check_finds_a_latch(tmp_path):
+    source = tmp_path / "latch.sv"
+    source.write_text(LATCH)
+    assert not yosys([source], tmp_path)[0]
+
+
+# reset state and registers, in Icarus
+
+BENCH = """
+`timescale 1ps/1ps
+module reset_bench;
+    logic clk2 = 0, rst_n;
+    logic [7:0] d = 0;
+    logic [3:0] e = 0;
+    logic host_sel = 0, host_write = 0;
+    logic [4:0] host_addr = 0;
+    logic [15:0] host_wdata = 0;
+    logic clk500, mute, ready, fail;
+    logic [31:0] word;
+    logic [15:0] err_word, host_rdata;
+    logic [6:0] path, tap;
+    logic [5:0] trim_e, trim_o, trim_x, thr;
+    logic [2:0] tau;
+    logic [1:0] peak;
+    int rises = 0;
+
+    rx_logic dut (.*);
+
+    always #250 clk2 = ~clk2;
+    always @(posedge clk500) rises++;
+
+    task automatic access(input logic write, input logic [4:0] address, input logic [15:0] value);
+        @(negedge clk500);
+        host_sel = 1; host_write = write; host_addr = address; host_wdata = value;
+        @(negedge clk500);
+        host_sel = 0;
+        if (!write)
+            $display("read %02h %04h", address, host_rdata);
+    endtask
+
+    initial begin
+        #1 rst_n = 0;
+        #100;
+        $display("reset %b %h %h %b %h %h %h %h %h %h %h %h %b %b %h",
+                 clk500, word, err_word, mute, path, trim_e, trim_o, trim_x, thr, tap, tau, peak,
+                 ready, fail, host_rdata);
+        #5000 rst_n = 1;
+        #20000;
+        $display("rises %0d", rises);
+        access(0, 5'h00, 0);
+        access(0, 5'h0E, 0);
+        access(1, 5'h0E, 16'd1234);
+        access(0, 5'h0E, 0);
+        access(1, 5'h1F, 16'hFFFF);
+        access(0, 5'h1F, 0);
+        access(0, 5'h14, 0);
+        access(0, 5'h0D, 0);
+        access(0, 5'h02, 0);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.fixture(scope="module")
+def reset_log(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("reset")
+    bench = folder / "reset_bench.sv"
+    bench.write_text(BENCH)
+    ok, log = icarus(RTL + [bench], folder, top="reset_bench")
+    assert ok, log
+    code, log = run([tool("vvp"), "-n", str(folder / "sim.vvp")], folder)
+    assert code == 0, log
+    return log
+
+
+def value(log, pattern):
+    match = re.search(pattern, log, re.M)
+    assert match, f"no line matching {pattern!r} in:\n{log}"
+    return match.group(1)
+
+
+def test_outputs_known_in_reset(reset_log):
+    line = value(reset_log, r"^reset (.*)$")
+    assert not re.search(r"[xz]", line, re.IGNORECASE), line
+
+    # clk500 low, words zero, mute on, peak 1 and tau 3, the rest zero
+    assert line.split() == ["0", "00000000", "0000", "1", "00", "00", "00", "00", "00", "00",
+                            "3", "1", "0", "0", "0000"]
+
+
+def test_clk500_is_clk2_over_four(reset_log):
+    # 20 ns after release at 2 GHz, less the two synchroniser cycles and the first half period
+    assert 9 <= int(value(reset_log, r"^rises (\d+)$")) <= 10
+
+
+def test_registers_read_as_mapped(reset_log):
+    reads = re.findall(r"^read (\w\w) (\w{4})$", reset_log, re.M)
+    assert reads == [("00", "eb01"), ("0e", "07d0"), ("0e", "04d2"), ("1f", "0000"),
+                     ("14", "0425"), ("0d", "0001"), ("02", "0001")]
+
+
+# the LMS regressors against a reference on random words, in Icarus
+
+LMS_BENCH = """
+`timescale 1ps/1ps
+module lms_bench;
+    logic clk = 0, rst_n;
+    logic [31:0] word = 0;
+    logic [15:0] err_word = 0;
+    logic [5:0] thr;
+    logic [1:0] peak;
+    logic [6:0] tap;
+    logic [2:0] tau;
+    logic thr_over_range, thr_under_range, tap_over_range, settled;
+    logic [63:0] state = 64'h0123_4567_89AB_CDEF;
+
+    lms dut (.clk, .rst_n, .clear(1'b0), .word, .err_word, .thr_run(1'b0), .thr_limit_fails(1'b0),
+             .peak_run(1'b0), .tap_run(1'b0), .tap_limit_fails(1'b0), .tau_run(1'b0), .gear(2'd0),
+             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .hold(4'd0),
+             .load(4'd0), .thr_value(6'd0), .peak_value(2'd0), .tap_value(7'd0), .tau_value(3'd0),
+             .thr, .peak, .tap, .tau, .thr_over_range, .thr_under_range, .tap_over_range, .settled);
+
+    always #1000 clk = ~clk;
+
+    initial begin
+        #1 rst_n = 0;
+        #10 rst_n = 1;
+        repeat (2000) begin
+            @(negedge clk);
+            $display("cycle %h %h %0d %0d %0d %0d", word, err_word, dut.thr_net, dut.peak_net,
+                     dut.tap_net, dut.tau_net);
+            state = state ^ (state << 13);
+            state = state ^ (state >> 7);
+            state = state ^ (state << 17);
+            word = state[31:0];
+            err_word = state[47:32];
+        end
+        $finish;
+    end
+endmodule
+"""
+
+
+def lms_reference(words, errors):
+    """Per word: thr, peak, tap and tau sums as the design defines them, from exact arithmetic."""
+    bits = [word >> i & 1 for word in words for i in range(32)]
+    signs = [2 * bit - 1 for bit in bits]
+    error = [error >> i & 1 for error in errors for i in range(16)]
+    filtered, carried = [], 0.0
+    for sign in signs:
+        carried = sign + 7 / 8 * carried
+        filtered.append(carried)
+
+    def agree(n, lag):
+        return 1 if error[n // 2] == bits[n - lag] else -1
+
+    rows = []
+    for w in range(1, len(words)):
+        even = [32 * w + p for p in range(0, 32, 2) if bits[32 * w + p]]
+        thr = sum(1 if error[n // 2] else -1 for n in even)
+        peak = sum(agree(n, 1) for n in even)
+        late = sum(agree(n, lag) for n in even for lag in (8, 9, 11, 13, 15, 17, 18, 19))
+        early = sum(agree(n, lag) for n in even for lag in (3, 4, 5))
+        tap_positions = [32 * w + p for p in (2, 10, 18, 26) if bits[32 * w + p]]
+        tap = [(1 if error[n // 2] else -1) * (1 if filtered[n - 3] >= 0 else -1) for n in tap_positions]
+        near_zero = any(abs(filtered[n - 3]) < 0.1 for n in tap_positions)
+        rows.append((thr, peak, sum(tap), 16 * late - 12 * early, near_zero))
+    return rows
+
+
+def parse_cycles(log):
+    rows = []
+    for line in log.splitlines():
+        if line.startswith("cycle "):
+            fields = line.split()
+            if len(fields) != 7:
+                raise ValueError(f"garbled line {line!r}")
+            rows.append((int(fields[1], 16), int(fields[2], 16), *map(int, fields[3:])))
+    if not rows:
+        raise ValueError("no cycle lines in the simulation log")
+    return rows
+
+
+def test_parse_cycles_refuses_garbled_logs():
+    with pytest.raises(ValueError):
+        parse_cycles("nothing here\n")
+    with pytest.raises(ValueError):
+        parse_cycles("cycle 0000ffff 00ff 1 2\n")
+    with pytest.raises(ValueError):
+        parse_cycles("cycle 0000ffff 00ff 1 2 x 4\n")
+
+
+@pytest.fixture(scope="module")
+def lms_rows(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lms")
+    bench = folder / "lms_bench.sv"
+    bench.write_text(LMS_BENCH)
+    ok, log = icarus([ROOT / "rtl" / "lms.sv", bench], folder, top="lms_bench")
+    assert ok, log
+    code, log = run([tool("vvp"), "-n", str(folder / "sim.vvp")], folder)
+    assert code == 0, log
+    return parse_cycles(log)
+
+
+def test_lms_regressors_match_reference(lms_rows):
+    words = [row[0] for row in lms_rows]
+    errors = [row[1] for row in lms_rows]
+    expected = lms_reference(words, errors)
+
+    # the design shows a word's thr and peak sums one cycle after the word, tau and tap three
+    thr = [row[2] for row in lms_rows[2:]]
+    peak = [row[3] for row in lms_rows[2:]]
+    tau = [row[5] for row in lms_rows[4:]]
+    tap = [row[4] for row in lms_rows[4:]]
+    assert thr == [row[0] for row in expected[:len(thr)]]
+    assert peak == [row[1] for row in expected[:len(peak)]]
+    assert tau == [row[3] for row in expected[:len(tau)]]
+
+    # the filter keeps 1/32 steps, so only samples with f near zero may differ
+    misses = [i for i, value in enumerate(tap[100:], 100)
+              if value != expected[i][2] and not expected[i][4]]
+    assert len(misses) <= len(tap) // 100, misses[:10]
+
+
+# peaking tie-break: two codes with block sums of equal size and opposite sign
+
+PEAK_BENCH = """
+`timescale 1ps/1ps
+module peak_bench;
+    logic clk = 0, rst_n = 0, peak_run = 0;
+    logic [3:0] load = 0;
+    logic [1:0] start_code;
+    logic [31:0] word = 0;
+    logic [15:0] err_word = 0;
+    logic [5:0] thr;
+    logic [1:0] peak;
+    logic [6:0] tap;
+    logic [2:0] tau;
+    logic thr_over_range, thr_under_range, tap_over_range, settled;
+
+    lms dut (.clk, .rst_n, .clear(1'b0), .word, .err_word, .thr_run(1'b0), .thr_limit_fails(1'b0),
+             .peak_run, .tap_run(1'b0), .tap_limit_fails(1'b0), .tau_run(1'b0), .gear(2'd0),
+             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .hold(4'd0),
+             .load, .thr_value(6'd0), .peak_value(start_code), .tap_value(7'd0), .tau_value(3'd0),
+             .thr, .peak, .tap, .tau, .thr_over_range, .thr_under_range, .tap_over_range, .settled);
+
+    always #1000 clk = ~clk;
+
+    // one 256-sample block of all-ones words, error all above or all below,
+    // then words with no sample until the pipeline is empty
+    task automatic block(input logic above);
+        repeat (16) begin
+            @(negedge clk);
+            word = '1;
+            err_word = above ? '1 : '0;
+        end
+        repeat (8) begin
+            @(negedge clk);
+            word = '0;
+            err_word = '0;
+        end
+    endtask
+
+    initial begin
+        if (!$value$plusargs("start=%d", start_code))
+            $fatal(1, "no +start");
+        #10 rst_n = 1;
+        @(negedge clk) load = 4'b0010;
+        @(negedge clk) load = 4'b0000;
+        @(negedge clk) peak_run = 1;
+        block(start_code == 2'd1);
+        $display("visited %0d then %0d", start_code, peak);
+        block(start_code != 2'd1);
+        $display("scores %0d %0d %0d %0d last %0d", dut.peak_score[0], dut.peak_score[1],
+                 dut.peak_score[2], dut.peak_score[3], peak);
+        @(negedge clk) peak_run = 0;
+        repeat (4) @(negedge clk);
+        $display("applied %0d", peak);
+        $finish;
+    end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("start, other", [(1, 2), (2, 1)])
+def test_peak_tie_takes_the_lower_code(tmp_path, start, other):
+    bench = tmp_path / "peak_bench.sv"
+    bench.write_text(PEAK_BENCH)
+    ok, log = icarus([ROOT / "rtl" / "lms.sv", bench], tmp_path, top="peak_bench")
+    assert ok, log
+    code, log = run([tool("vvp"), "-n", str(tmp_path / "sim.vvp"), f"+start={start}"], tmp_path)
+    assert code == 0, log
+    visited = re.search(r"visited (\d+) then (\d+)", log)
+    scores = re.search(r"scores (\d+) (\d+) (\d+) (\d+) last (\d+)", log)
+    applied = re.search(r"applied (\d+)", log)
+    assert visited and scores and applied, log
+
+    # the walk visits both codes, leaves equal sizes and ends where it started
+    assert (int(visited[1]), int(visited[2])) == (start, other)
+    values = [int(value) for value in scores.groups()]
+    assert values[1] == values[2] < 1023 and int(scores[5]) == start
+    assert int(applied[1]) == 1
