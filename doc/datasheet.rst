@@ -3,142 +3,204 @@ ebetail datasheet
 
 ebetail is a 16 GBd NRZ optical receiver slice for a silicon photodiode at
 850 nm, on the ASAP7 predictive FinFET kit at 0.7 V (0.665 to 0.735 V, -10 to
-100 °C). It delivers 8 data bits and 4 error bits at 2 GHz. Every figure on
-this page comes from schematic simulation in ngspice (no layout exists yet),
-and names the bench and the corner that made it. The bit-by-bit model and the
-receive logic are not built yet, so no figure here comes from the model.
+100 °C). The lane delivers 8 data bits and 4 error bits at 2 GHz, and the
+receive logic (rx_logic) carries them on to 32-bit words at 500 MHz, trains
+the lane's codes and checks PRBS7 and PRBS31. Figures come from schematic
+simulation in ngspice (no layout exists yet) or from the bit-by-bit model, and
+each table says which and names the bench and the run that made it.
 
 Lane
 ----
 
 The lane bench (``signoff sim signoff/ebetail.toml lane --corner typical``)
-first runs block simulations on the transistor lane at the corner: the
-operating point under mute for the path offset, the front-end pulse and noise
-with the clocks stopped, one slicer for its clock-to-q delay and offset, the
-IIR tap's pulse and step with the summer and three slicers as its load, and the
-clock delay to the slicers. From these it sets the codes, places the even
-sampling clock on the peak of the pulse, and runs the whole lane with PRBS7 at
-100 µA OMA: light at its mean, 48 bits of settling, then 254 bits compared with
-those sent, read from the 2 GHz outputs at the rising edges of clk2.
+runs one chain at its corner. It first runs the block simulations
+(benches/blocks.py) under one fixed-seed mismatch draw, a delvtrand of 15 mV
+sigma for every transistor keyed by its hierarchical name: the front-end pulse
+and noise at all four peaking codes, the IIR tap at all eight tau codes and
+each of its bits, the path DAC under mute over all 128 codes, each slicer's
+decision threshold at all 64 trim codes and the error slicer's at all 64
+threshold codes, the DC restore and the mute release. These give the model's
+parameter file. rx_logic then trains in Icarus around the model until ready,
+and the transistor lane runs under the same draw with exactly the logic's
+codes: first under mute for each slicer's residual offset, then the pulse with
+the clocks stopped, and then PRBS7 at 100 µA OMA from the mean light, 48 bits
+of settling and 254 bits compared at the 2 GHz outputs. The model's eye on the
+same bits with the same codes, noise off and clock jitter on, is compared with
+the transistor eye by the same measurement. The model bench is the same chain
+without the transistor lane. Figures marked model come from the model; the
+others from the schematic.
 
-.. list-table:: Lane (lane bench in the whole sign-off run of 2026-12-19, schematic)
+.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-20)
    :header-rows: 1
 
    * - Figure
+     - Limit
      - typical
      - slow
      - fast
-   * - Bit errors over the compared bits, 100 µA OMA
+   * - PRBS7 bit errors at 100 µA OMA, bits compared
+     - 0 errors, at least 254 bits
      - 0 of 254
      - 0 of 254
      - 0 of 254
-   * - Bit errors over the compared bits, 60 µA OMA
+   * - PRBS7 bit errors at 60 µA OMA (stretch)
+     - 0
      - 0 of 254
      - 0 of 254
      - 0 of 254
    * - Eye height at the slicer input, differential
-     - 167.8 mV
-     - 149.2 mV
-     - 156.9 mV
+     - 35 mV at slow
+     - 97.2 mV
+     - 83.6 mV
+     - 100.7 mV
    * - Eye width at the slicer input
-     - 0.94 UI
+     - 0.40 UI at slow
+     - 0.97 UI
      - 0.95 UI
-     - 0.89 UI
+     - 0.95 UI
    * - Energy per bit, clock buffers included
-     - 0.564 pJ
-     - 0.452 pJ
-     - 0.742 pJ
-   * - Lane supply current
-     - 12.9 mA
-     - 10.9 mA
-     - 16.2 mA
-   * - Main cursor h0 at the slicer input
-     - 186.5 mV
-     - 158.3 mV
-     - 176.0 mV
-   * - h-1, h1, h2, h3 over h0
-     - 0.4, -1.9, -5.9, -1.4%
-     - 1.3, 6.0, -5.9, -1.3%
-     - 0.2, 4.4, -3.9, -1.3%
-   * - Noise at the slicer input, 1 MHz to 32 GHz
-     - 5.0 mV rms
-     - 4.7 mV rms
-     - 4.5 mV rms
-   * - Mean slicer-input differential over the compared bits
-     - 3.4 mV
-     - 3.3 mV
-     - 3.5 mV
-   * - Slicer-input offset under mute
-     - 0.01 mV
-     - 0.20 mV
-     - 0.00 mV
-   * - Slicer clock to q (20 mV steps)
-     - 36.7 ps
-     - 55.0 ps
-     - 25.2 ps
-   * - clk8p source to cke delay, cke to cko spacing
-     - 15.6, 61.8 ps
-     - 18.5, 62.1 ps
-     - 13.5, 61.7 ps
-   * - IIR tap settled step at full code, over h0
-     - 14.9%
-     - 20.1%
-     - 13.5%
-   * - Tap pulse g1, g2, g3, g4 over its settled step
-     - 0.013, 0.079, 0.121, 0.101
-     - 0.000, 0.047, 0.093, 0.085
-     - 0.038, 0.119, 0.147, 0.121
-   * - Codes: tap, thr (path and trims 0, tau 3, peak 1)
-     - 92, 39
-     - 74, 33
-     - 108, 37
-   * - CPU time of the bench
-     - 1171 s
-     - 1042 s
-     - 1167 s
+     - 1.3 pJ at typical
+     - 0.529 pJ
+     - 0.427 pJ
+     - 0.696 pJ
+   * - Model eye height and width on the same bits
+     - 
+     - 93.2 mV, 0.98 UI
+     - 82.2 mV, 0.95 UI
+     - 95.0 mV, 0.95 UI
+   * - Model against transistors, height and width
+     - 20% each
+     - 4.1%, 1.6%
+     - 1.7%, 0.0%
+     - 5.8%, 0.0%
+   * - Worst slicer offset under mute with the logic's codes
+     - 12 mV (finding 17)
+     - 5.2 mV
+     - 5.2 mV
+     - 4.5 mV
+   * - Main cursor h0 at the slicer input (clocks stopped)
+     - 
+     - 90.5 mV
+     - 79.6 mV
+     - 98.1 mV
+   * - h-1, h1, h2 over h0
+     - abs(h1) 5%, pre-cursor 10%
+     - 1.1, -0.8, 0.9%
+     - 2.0, -1.3, -2.2%
+     - 1.6, 4.3, 6.4%
+   * - Ringing about a fitted decay, h2 to h12, over h0
+     - ±2% aim
+     - -4.8%
+     - -3.3%
+     - 0.2%
+   * - Converged (DC restore wait, calibration, adaptation), model with the logic
+     - 20 µs
+     - 15.8 µs
+     - 14.8 µs
+     - 16.8 µs
+   * - Horizontal opening at an estimated 1e-12, model
+     - 0.08 UI at slow
+     - 0.338 UI
+     - 0.243 UI
+     - 0.348 UI
+   * - Noise at the slicer input and input-referred, from block simulations
+     - 2.0 mV budget at slow
+     - 4.95 mV, 5.06 µA
+     - 4.60 mV, 5.48 µA
+     - 5.02 mV, 5.22 µA
+   * - Codes: path, trim_e, trim_o, trim_x (signed)
+     - 
+     - -35, +0, -7, +8
+     - -25, +0, -7, +7
+     - -39, +1, -5, +11
+   * - Codes: thr, tap, tau, peak
+     - 
+     - 12, 96, 3, 1
+     - 9, 73, 3, 2
+     - 15, 112, 4, 3
+   * - Model's best-eye tap code and least-h1 peaking code
+     - within 2 codes of the logic's
+     - 107, 1
+     - 69, 2
+     - 127, 3
+   * - CTLE-input differential at mute release
+     - 2 mV (finding 7)
+     - 0.064 mV
+     - 0.002 mV
+     - 0.126 mV
+   * - CPU of a lane run: blocks, training, lane
+     - 
+     - 1614, 34, 2600 s
+     - 1392, 31, 3411 s
+     - 1918, 36, 2665 s
+   * - Channel loss at 8 GHz, tail share, tail time constant
+     - 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps
+     - 6.02 dB, 25.06%, 439.8 ps
+     - 6.02 dB, 25.06%, 439.8 ps
+     - 6.02 dB, 25.06%, 439.8 ps
 
-The noise is more than twice the 2.0 mV budget that the plan set for the slow
-corner. The largest parts are the TIA's two
-devices and its feedback resistor (2.1, 1.8 and 1.6 mV), the coupling block's
-series switches (about 1.5 mV a side), the DC restore sink (0.9 mV) and the
-CTLE's devices and loads (about 0.9 mV each), from the .noise contributions of
-the typical deck. h1 at slow is 6.0%, over the 5% budget, with the one peaking code
-that the bench uses at every corner. The front-end pulse and the eye at
-typical are in ``doc/plots``, from ``make lane`` and ``make plots``.
+Under the draw the lane's slicer-input differential sits 16 to 37 mV off zero
+under mute with the logic's path code, and each slicer's trim takes up the
+rest, so the residual offset stays within 5.2 mV while the eye is centred off
+zero (27 mV at typical). The pulse and eye at typical come from the lane bench
+of the same run, and the training trace and the model's bathtub at slow from
+its model bench (``benches/plots.py`` on each run folder).
 
 .. image:: plots/pulse_typical.png
 
 .. image:: plots/eye_typical.png
 
-The pulse plot compares the slicer input with the photodiode's own response,
-computed from its two first-order terms and scaled to the same peak.
+.. image:: plots/training_slow.png
 
-Codes
------
+.. image:: plots/bathtub_slow.png
 
-Until the receive logic exists, the lane bench sets the codes from its own
-block simulations, with one rule at every corner and nothing chosen for a
-corner.
+Receive logic
+-------------
 
-.. list-table::
+rx_logic is described in full, with its ports, registers and loops, in the
+receive logic page (doc/logic.rst). After reset it asserts mute, waits 4 µs
+for the DC restore, searches the path code and then the three trims on the
+slicers' ones density, releases mute, selects the peaking and adapts the
+threshold, the tap amplitude and tau by sign-sign LMS. ready comes 14.8 to
+16.8 µs after reset with the default timing registers.
+
+.. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
    :header-rows: 1
 
-   * - Code
-     - Rule in the lane bench
-   * - path [6:0]
-     - minus the slicer-input offset under mute, over the step that a probe code
-       gives (zero while no mismatch is drawn)
-   * - trim_e, trim_o, trim_x [5:0]
-     - minus one slicer's measured offset over the nominal 4 mV LSB
-   * - thr [5:0]
-     - half the main cursor over the nominal 2.38 mV LSB
-   * - tap [6:0]
-     - least-squares fit of the tap's full-code pulse to the front-end pulse
-       from h3 to h29
-   * - tau [2:0]
-     - 3, the nominal 1.00 of 440 ps
-   * - peak [1:0]
-     - 1 at every corner
+   * - Case
+     - typical
+     - slow
+     - fast
+   * - Bring-up to ready, PRBS7 (µs)
+     - 15.80
+     - 14.80
+     - 16.82
+   * - Bring-up to ready, PRBS31 (µs)
+     - 14.80
+     - 15.09
+     - 15.60
+   * - Errors over 32,000 bits after ready, PRBS7 and PRBS31
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - Codes after PRBS7 bring-up: path, trim_e, trim_o, trim_x (signed)
+     - -35, 0, -7, +8
+     - -25, 0, -7, +7
+     - -39, +1, -5, +11
+   * - Codes after PRBS7 bring-up: thr, tap, tau, peak
+     - 12, 95, 3, 1
+     - 9, 75, 3, 2
+     - 15, 114, 3, 3
+
+Every other case of the bench passes (a 150 mV path offset, a trim beyond
+its range ending in FAIL, two time-outs, ringing at h3, tails of 330, 400 and
+480 ps at typical and 400 ps at fast within one tau code, tau resting on code
+0, a tap beyond its range ending in FAIL, exact error counts and the reset
+test), except ``tau_end_7``, a listed miss: on the fast parameter file a tail
+beyond tau code 7 needs a tap code above 127, so the sequencer stops in FAIL
+with the tap at full code. The figures are from ``python3 benches/logic.py
+bench`` on the committed RTL and parameter files, run by hand on 2026-12-20
+(412 CPU s); the sign-off run repeats it.
 
 Interfaces
 ----------
@@ -185,7 +247,12 @@ Blocks
 ------
 
 Block figures are from each block's bench (``make block BENCH=name
-CORNER=corner``), on the schematic.
+CORNER=corner``), on the schematic, without a mismatch draw. The TIA and CTLE
+rows are from ``signoff sim signoff/ebetail.toml tia`` and ``ctle`` after the
+damping change of 2026-12-20, and the slicer rows from the slicer bench after
+its new trim (typical through signoff, slow and fast from the same deck run
+by hand). The other rows are from the first lane's block benches, whose
+blocks have not changed since.
 
 .. list-table:: Front end
    :header-rows: 1
@@ -195,17 +262,17 @@ CORNER=corner``), on the schematic.
      - slow
      - fast
    * - TIA transimpedance at 100 MHz (Ω)
-     - 827
-     - 941
-     - 704
-   * - TIA bandwidth with the bench photodiode (GHz)
-     - 17.4
-     - 17.1
-     - 17.7
+     - 712
+     - 809
+     - 606
+   * - TIA bandwidth with the bench photodiode (GHz), peaking (dB)
+     - 16.9, 0.9
+     - 16.7, 0.0
+     - 17.2, 3.1
    * - TIA input noise to 8 GHz, TIA and sink (µA rms)
-     - 0.58
-     - 0.64
-     - 0.60
+     - 0.88
+     - 1.06
+     - 0.81
    * - TIA and replica current (mA)
      - 3.51, 1.00
      - 2.66, 0.76
@@ -231,13 +298,13 @@ CORNER=corner``), on the schematic.
      - slow
      - fast
    * - CTLE DC gain
-     - 0.708
-     - 0.694
-     - 0.775
+     - 0.702
+     - 0.688
+     - 0.771
    * - CTLE peaking at 8 GHz, codes 0 to 3 (dB)
-     - 5.8, 7.2, 8.4, 9.1
-     - 6.5, 7.6, 8.4, 8.9
-     - 3.8, 5.1, 6.5, 7.4
+     - 2.4, 3.4, 4.1, 4.9
+     - 3.3, 4.3, 5.0, 5.7
+     - 1.1, 1.7, 2.2, 2.9
    * - Gain stage gain and bandwidth (GHz)
      - 3.49, 26.4
      - 2.88, 26.6
@@ -271,17 +338,25 @@ CORNER=corner``), on the schematic.
      - 402, 582, 819
      - 223, 320, 448
    * - Slicer clock to q at 10 mV and 1 mV (ps)
-     - 35.7, 39.3
-     - 47.2, 52.2
-     - 28.2, 31.1
-   * - Slicer trim LSB at ±1 and range at ±31 (mV)
-     - 1.26, 97.7
-     - 1.43, 217
-     - 1.04, 52.1
-   * - Slicer threshold range at code 63 (mV)
-     - 151
-     - 178
-     - 78
+     - 25.3, 32.3
+     - 35.5, 44.9
+     - 19.1, 22.2
+   * - Slicer trim reach at +31 and -31 (mV)
+     - 167.0, 166.9
+     - 132.6, 132.2
+     - 209.9, 209.4
+   * - Slicer trim step, largest and smallest (mV)
+     - 5.77, 4.91
+     - 4.77, 3.79
+     - 7.62, 5.73
+   * - Slicer threshold at code 63, largest step (mV)
+     - 222.3, 3.73
+     - 178.4, 3.11
+     - 271.8, 4.77
+   * - Slicer supply current at code 0 (mA)
+     - 0.073
+     - 0.067
+     - 0.083
 
 .. list-table:: Clocks and demultiplexers (clocking bench)
    :header-rows: 1
@@ -318,13 +393,16 @@ CORNER=corner``), on the schematic.
 Known shortfalls
 ----------------
 
-The slicer's trim and threshold DACs are far from linear and their gain moves
-about four times from slow to fast, so the trim misses its ±124 mV range at
-typical and fast. Its clock to q at slow is 47 ps in its own bench and 55 ps
-behind the clock buffer in the lane bench, against the 40 ps aim. The tau trim
-cannot reach 440 ps at slow. The gain stage gives 2.88 at slow against 3.5.
-The DC restore loop reaches 635 kHz at fast. The noise at the slicer input is
-4.5 to 5.0 mV rms against a 2.0 mV budget, and h1 at slow is 6.0% of h0. The
-main cursor is 158 to 186 mV, above the 130 mV of the plan, so the tap's full
-code is only 13.5 to 20% of it. Each stands in signoff/pending, and the design
-notes give the causes.
+The noise at the slicer input is 4.2 to 5.8 mV rms over the corners and
+peaking codes, against the 2.0 mV that the plan budgets at slow, and the TIA's
+damping resistor adds 0.5 to 0.75 mV of it. The main cursor at the slicer
+input fell to 84 to 98 mV in the block simulations under the mismatch draw.
+The damped TIA gives 606 Ω at fast, under the plan's 700 Ω. At fast h1 stays
+positive at every peaking code (2.5% of h0 at code 3), and the tap's full
+code is short there: bring-up settles at tap 114 of 127, and a tail beyond
+tau code 7 needs more than full code, so that logic-bench case is a listed
+miss. The slicer trim's reach falls with the input common mode (211 mV at
+0.38 V and 84 mV at 0.52 V, slow). The tau trim cannot reach 440 ps at slow
+(403 ps at code 0). The gain stage gives 2.88 at slow against 3.5. The DC
+restore loop reaches 635 kHz at fast. Each stands in signoff/pending, and the
+design notes give the causes.

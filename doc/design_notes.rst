@@ -330,5 +330,66 @@ Noise at the slicer input
    The whole lane's .noise at typical gives 5.0 mV rms at the slicer input,
    against the 2.0 mV that the plan budgets at slow. The TIA's devices and
    feedback resistor, the coupling block's series switches, the DC restore
-   sink and the CTLE give most of it. It is printed by every lane run and stays
-   open for the model bench, which judges the 1e-12 opening.
+   sink and the CTLE give most of it. After the TIA damping change the block
+   simulations under the mismatch draw give 4.6 to 5.0 mV at the logic's
+   peaking codes. The model bench's 1e-12 opening at slow is 0.243 UI with
+   that noise, so the row holds, but the budget does not. This stays open.
+
+Model bench: tap code at typical
+   In the sign-off run the logic settled the tap at 96 at typical, where the
+   model's best-eye sweep gives 107, and at 73 at slow against 69. The plan
+   wants the two within two codes. The tap's sign-sign balance on the
+   filtered decisions is not the best eye when the pulse has a negative
+   ringing lobe about its decay (-4.8% of h0 at typical). This stays open.
+
+Tap range at fast
+   On the block-simulated fast corner the tap's full code is only a little
+   above what the tail needs: bring-up settles at 112 to 114 of 127, and the
+   logic-bench case that rests tau on code 7 with a longer tail asks for
+   more than full code and stops in FAIL, which is the logic's rule. The case
+   stays in the bench as a listed miss until the tap's full scale is raised.
+
+Operating points in a control loop
+   The path DAC's transfer was first taken as 128 operating points in one
+   control loop, and each needed gmin stepping (about 10 s a point), and a .dc
+   sweep needed gmin or source stepping at nearly every code. The block
+   simulations now step the codes through one slow transient and read each
+   settled value at the end of its dwell.
+
+Slicers in the DC decks
+   The slicers' latches made the DC decks hard to converge and add nothing at
+   DC, where their inputs are gates. The DC decks leave the slicers and the
+   clock buffer out.
+
+A node named like a control block
+   A deck whose text held ".control" anywhere was run without a raw file, and
+   the node v(xdcr.control) in a .nodeset matched. ngspice then ran nothing.
+   Every deck is now run with -r.
+
+Time step at the bias reference
+   Transients with a largest step of 4 to 5 ps, or a 1 ps print step, stopped
+   with "timestep too small" at xbias.dref. Every transient uses a 0.5 ps
+   print step, and a run that stops this way is retried with half its largest
+   step, twice at most, each retry listed in the parameter file.
+
+Tracking loop of the block simulations
+   The slicer tables first had plateaus (code 2 reading as code 1), and slow
+   failed at codes -21 to -31, because the first decision after a code change
+   still saw the old code and the loop could travel only 13 mV where a carry
+   moves the threshold by up to 28 mV. Each code now starts with one cycle
+   that does not move the input, then halves a 20 mV step each cycle. One
+   deck for all four loops was too slow, so each slicer has its own deck
+   behind its own copy of the clock buffer, under the same draw.
+
+Path DAC far from linear
+   Under the mismatch draw the path DAC moves the slicer input 2.06 mV a code
+   near zero and -318 mV at code -63. A code set from one probed step is
+   wrong, so the model takes the whole table and the logic searches on it.
+
+Cost of the lane transient
+   The PRBS7 lane deck costs about 100 CPU s a simulated ns on a lightly
+   loaded machine and about 170 on a loaded one (1,530 BSIM-CMG devices), so
+   a lane run with its block simulations takes about an hour of CPU, against
+   the 560 s of the plan. The mismatch draw is not the cause. This stays
+   open.
+

@@ -306,3 +306,87 @@ used are uncorrelated on both patterns. The loop that the logic now has
      - The comparisons are strict, so the lower code is applied on a tie,
        and doc/logic.rst says so.
      - tests/test_rtl.py, the tie in both visiting orders.
+
+Reading of the second tau loop
+------------------------------
+
+The fix of findings 19 to 25 (tau's own phase, blocks of 2,048 samples, a dead
+band, the new lags and the balance test at the end of ADAPT) was read again by
+a reviewer who had only the specification, the plan and the logic's own
+description of its loops. The reviewer worked the cases with a numpy model of
+the loops on a linear pulse, over 20 to 40 fixed seeds, not on transistors.
+The lag pairings, the regressor's sign for tails of 330 to 582 ps at every
+corner, the tap regressor's centre (5.0 UI on PRBS7, 6.2 UI on PRBS31), the
+sign-only decisions and the time budget were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 26
+     - The first end check of ADAPT is at 4,096 cycles and the time-out at
+       5,000, so a part gets two checks. A tau dithering between two codes
+       by dead-band steps clears "tau held" at both, and 2 of 40 good parts
+       at typical time out (8 of 40 at 85 mV and 5 mV of noise).
+     - serious
+     - Open. tau counted as settled when its last two steps cancel, and at
+       least four checks before the time-out.
+     - Logic bench over 40 seeds with no time-out (not built); listed in
+       signoff/pending.
+   * - 27
+     - A tail outside the trim range (330 ps at slow, 582 ps at fast) asks to
+       step beyond the end code at every block; whether that clears "tau
+       held" was not stated.
+     - serious
+     - A request beyond code 0 or 7 counts as a hold (doc/logic.rst now says
+       so).
+     - Logic bench case ``tau_end_0``; ``tau_end_7`` is a listed miss for
+       the tap's range at fast.
+   * - 28
+     - A 10% pre-cursor splits the level of a 1, the threshold settles in the
+       gap, and the sign-sign gradients vanish: the tap stops at 51 to 55
+       against a fit of 92 and ready is still asserted.
+     - serious
+     - Open. Filter the error samples on d(n+1) = 1 as well, with a lag set
+       chosen for that filter, or hold the pre-cursor to about 1.5 noise
+       sigma (the block pulses give 1 to 4%).
+     - Logic bench case with a 10% pre-cursor (not built); listed.
+   * - 29
+     - With a weak signal (85 mV, 5 mV of noise, a 1.5% tail) the tap's
+       climb is not over by a quarter of ADAPT, so tau's first decisions see
+       an amplitude 35% low and tau ends off its match in 18 of 40 runs.
+     - moderate
+     - Open. Start tau after the tap's first reversal, and a narrower band
+       or longer blocks later.
+     - Logic bench at 85 mV and 5 mV over seeds (not built); listed.
+   * - 30
+     - Ringing of +0.5% at lag 9 moves tau's zero crossing from code 3 to
+       4.9, and the ±2% that the plan allows runs tau to code 7.
+     - moderate
+     - Open, with finding 21. The lane's ringing is printed
+       (``lane.ringing_pct``).
+     - Listed in signoff/pending.
+   * - 31
+     - With the level of a 1 at 150 mV and the threshold DAC at its 150 mV
+       minimum, the dithering threshold asks for code 64 and fails.
+     - moderate
+     - The threshold DAC now reaches 178 to 272 mV, and the level of a 1 in
+       the block-simulated files is 42 to 49 mV (codes 9 to 15).
+     - Slicer block bench; logic bench bring-up at every corner.
+   * - 32
+     - ADAPT_TIME of 3,600 is not a multiple of 512, so ready comes at up to
+       16.8 µs, not 14.8 µs.
+     - minor
+     - doc/logic.rst and the datasheet give 14.8 to 16.8 µs.
+     - Logic bench ``converge_us`` at every corner.
+   * - 33
+     - The unit of the tau sum beside its ±3400 band was not given.
+     - minor
+     - doc/logic.rst gives the weights (16 a late lag, 12 an early lag).
+     - tests/test_rtl.py, the tau sum against a Python reference.
+

@@ -188,7 +188,7 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      -
      -
 
-With the defaults, ready comes about 7,400 clk500 cycles (14.8 µs) after reset,
+With the defaults, ready comes 7,400 to 8,400 clk500 cycles (14.8 to 16.8 µs) after reset,
 inside the 20 µs of the specification. ADAPT ends only when ADAPT_TIME has
 passed and the loops have settled, which is checked at the end of every
 512-cycle window:
@@ -197,7 +197,9 @@ passed and the loops have settled, which is checked at the end of every
   (about 2,048 samples) lies within ±90, twice its standard deviation at
   balance, so a tap about 10% off its balance at typical is not accepted,
 * the mean threshold codes of the last two windows agree within 3 codes,
-* tau held at its last decision (it stays set until tau next steps).
+* tau held at its last decision (it stays set until tau next steps). A
+  request beyond code 0 or 7 counts as a hold, so a tail beyond the trim
+  rests on its end code.
 
 A frozen or overridden tap or tau is not waited for. Otherwise ADAPT goes on
 until the time-out.
@@ -340,7 +342,9 @@ quarter of ADAPT, during which an amplitude error would also push it) and
 then decides on fixed blocks of 2,048 samples, about 256 cycles with all 16
 even positions. The first three decisions step on the sign of the sum, which
 closes a large error quickly. After that tau steps only when the sum leaves
-a dead band of ±3400, 1.5 standard deviations of a zero-mean block, and
+a dead band of ±3400 (in the units of the sum above with a late lag
+counting 16 and an early lag 12), 1.5 standard deviations of a zero-mean
+block, and
 otherwise holds. With the defaults this gives about ten decisions before
 ADAPT_TIME. The tap keeps adapting meanwhile, at the middle step up to the
 half of ADAPT and at the fine step after, which leaves it dithering by a

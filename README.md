@@ -17,7 +17,7 @@ second post-cursor on.
                 +- sink |            |                              +-- SLICER even --+
         TIA replica ----+---||-+-o/o-+                              +-- SLICER odd  --+-- DEMUX 1:4 x3 -- d[7:0], e[3:0]
                                                                     +-- SLICER err  --+   at 2 GHz, clk2
- clk8p/clk8n -- CLOCK BUFFERS -- slicers, demux, DIVIDER -- clk2 --> receive logic (not built yet)
+ clk8p/clk8n -- CLOCK BUFFERS -- slicers, demux, DIVIDER -- clk2 --> rx_logic: capture, gearbox, calibration, LMS
 ```
 
 Every block of the data path is a hand-written SPICE subcircuit in `analog/`,
@@ -27,46 +27,65 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Figures from the lane bench in the whole sign-off run of 2026-12-19
-(`signoff run signoff/ebetail.toml`, as CI runs it), on the schematic (no
-layout exists), with every block of the lane on transistors, and from the
-channel bench on the bench photodiode model. A transient proves no low error
-rate: it compares the bits it states, and ngspice's devices are silent in a
-transient.
+Figures from the whole sign-off run of 2026-12-20 (`signoff run
+signoff/ebetail.toml`, as CI runs it), on the schematic (no layout exists).
+The lane bench runs the chain at each corner: block simulations under one
+fixed-seed mismatch draw (15 mV sigma a transistor, keyed by its hierarchical
+name), rx_logic in Icarus trained on the bit-by-bit model built from them, then
+the transistor lane under the same draw with exactly the logic's codes. Rows
+marked model come from the model bench (the same chain without the transistor
+lane). A transient proves no low error rate: it compares the bits it states,
+and ngspice's devices are silent in a transient. The 1e-12 opening is a model
+estimate with the stated noise, 1 ps rms random and 3 ps peak-to-peak
+deterministic jitter.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | PRBS7 bit errors at 100 µA OMA, bits compared | 0 errors, at least 254 bits | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 bit errors at 60 µA OMA (stretch) | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
-| Eye height at the slicer input, differential | 35 mV at slow | 167.8 mV | 149.2 mV | 156.9 mV |
-| Eye width at the slicer input | 0.40 UI at slow | 0.94 UI | 0.95 UI | 0.89 UI |
-| Energy per bit, clock buffers included | 1.3 pJ at typical | 0.564 pJ | 0.452 pJ | 0.742 pJ |
-| Main cursor h0 at the slicer input | | 186.5 mV | 158.3 mV | 176.0 mV |
-| h-1, h1, h2 over h0 (clocks stopped) | abs(h1) 5%, pre-cursor 10% | 0.4, -1.9, -5.9% | 1.3, 6.0, -5.9% | 0.2, 4.4, -3.9% |
-| Noise at the slicer input, 1 MHz to 32 GHz | 2.0 mV rms budget at slow | 5.0 mV | 4.7 mV | 4.5 mV |
-| Mean slicer-input differential over the compared bits | | 3.4 mV | 3.3 mV | 3.5 mV |
-| Channel loss at 8 GHz (fast response) | 5.8 to 6.2 dB | 6.02 dB | 6.02 dB | 6.02 dB |
-| Tail share of the pulse charge | 24 to 26% | 25.06% | 25.06% | 25.06% |
-| Tail time constant | 420 to 460 ps | 439.8 ps | 439.8 ps | 439.8 ps |
+| Eye height at the slicer input, differential | 35 mV at slow | 97.2 mV | 83.6 mV | 100.7 mV |
+| Eye width at the slicer input | 0.40 UI at slow | 0.97 UI | 0.95 UI | 0.95 UI |
+| Energy per bit, clock buffers included | 1.3 pJ at typical | 0.529 pJ | 0.427 pJ | 0.696 pJ |
+| Model eye height and width on the same bits |  | 93.2 mV, 0.98 UI | 82.2 mV, 0.95 UI | 95.0 mV, 0.95 UI |
+| Model against transistors, height and width | 20% each | 4.1%, 1.6% | 1.7%, 0.0% | 5.8%, 0.0% |
+| Worst slicer offset under mute with the logic's codes | 12 mV (finding 17) | 5.2 mV | 5.2 mV | 4.5 mV |
+| Main cursor h0 at the slicer input (clocks stopped) |  | 90.5 mV | 79.6 mV | 98.1 mV |
+| h-1, h1, h2 over h0 | abs(h1) 5%, pre-cursor 10% | 1.1, -0.8, 0.9% | 2.0, -1.3, -2.2% | 1.6, 4.3, 6.4% |
+| Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | -4.8% | -3.3% | 0.2% |
+| Converged (DC restore wait, calibration, adaptation), model with the logic | 20 µs | 15.8 µs | 14.8 µs | 16.8 µs |
+| Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.338 UI | 0.243 UI | 0.348 UI |
+| Noise at the slicer input and input-referred, from block simulations | 2.0 mV budget at slow | 4.95 mV, 5.06 µA | 4.60 mV, 5.48 µA | 5.02 mV, 5.22 µA |
+| Codes: path, trim_e, trim_o, trim_x (signed) |  | -35, +0, -7, +8 | -25, +0, -7, +7 | -39, +1, -5, +11 |
+| Codes: thr, tap, tau, peak |  | 12, 96, 3, 1 | 9, 73, 3, 2 | 15, 112, 4, 3 |
+| Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 107, 1 | 69, 2 | 127, 3 |
+| CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
+| CPU of a lane run: blocks, training, lane |  | 1614, 34, 2600 s | 1392, 31, 3411 s | 1918, 36, 2665 s |
+| Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
-The eye rows and the energy row are met. h1 at slow, the noise, and the rows
-of the model, the offset bench, the tap bench and the logic are open, and
-stand in `signoff/pending` with every part of the specification that is not
-built yet. The lane bench took 1,040 to 1,650 CPU seconds a run over the
-sign-off runs of that day, 6,750 to 9,350 s for the six runs of one sign-off.
+The logic bench (rx_logic in Icarus under cocotb, around the model on the
+block-simulated parameter files of each corner) reports no failure, with one
+listed miss (a tail beyond tau code 7 at fast needs more than the tap's full
+code). Rows still open stand in `signoff/pending` with their reasons, together
+with every part of the specification not built yet (the offset, tap, wire-load
+and flow benches, three faults) and the review findings not yet mended.
 
 ## Use
 
 The project needs the `signoff` command (the sign-off of this project; only a
 last line of `SIGNOFF PASS` is signed off), ngspice with OSDI, the ASAP7 kit
-under `$PDK_ROOT`, and Python 3 with the packages in `requirements.txt`, which
-the make targets install.
+under `$PDK_ROOT`, Icarus Verilog, Verilator and Yosys, and Python 3 with the
+packages in `requirements.txt` (numpy, scipy, cocotb, pytest, matplotlib),
+which the make targets install.
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane on transistors at typical, at 100 and 60 µA OMA, printing its figures (about 20 CPU minutes a run) |
+| `make lane` | the whole chain at one corner (`CORNER=typical`): block simulations under the mismatch draw, rx_logic trained on the model, then the transistor lane with the logic's codes, at 100 and 60 µA OMA (about an hour of CPU a run) |
+| `make model` | the same chain up to the model's figures, without the transistor lane |
+| `make logic` | the logic bench: rx_logic in Icarus under cocotb, around the model, every case and the reset test |
+| `make rtl` | Icarus, Verilator lint and Yosys synthesis of rx_logic, and its loop sums against a Python reference |
+| `make cases` | the model's parameter files in `tests/cases/` from the block simulations at every corner |
 | `make test` | the unit tests, then `signoff run signoff/ebetail.toml` whole |
-| `make block BENCH=ctle CORNER=slow` | one block bench at one corner |
+| `make block BENCH=slicer CORNER=slow` | one block bench at one corner |
 | `make plots` | the plots in `doc/plots` from the last `make lane` |
 
 The test command is `make test`. CI runs `.ci/run`, which installs what it uses
@@ -77,8 +96,9 @@ and then runs it.
 | Folder | Contents |
 |---|---|
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
-| `benches/` | photodiode model, channel bench, lane bench, block benches in `benches/blocks/`, behavioural stand-ins used while the blocks were designed |
-| `ebetail/` | PRBS generator and checker, eye measurement, ngspice runner |
+| `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS checker, registers, sequencer, offset calibration, LMS |
+| `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, the block simulations for the model (`blocks.py`), the lane and model chain (`lane.py`), the logic bench (`logic.py`, `logic/`), behavioural stand-ins |
+| `ebetail/` | PRBS generator and checker, eye measurement, pulse cursors and ringing, mismatch draw, the bit-by-bit model, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
-| `doc/` | datasheet, design review, design notes, logic rules, plots |
-| `tests/` | unit tests |
+| `doc/` | datasheet, design review, design notes, receive logic, plots |
+| `tests/` | unit tests, the model's parameter files (`tests/cases/`), fault patches (`tests/faults/`) |
