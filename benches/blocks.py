@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import mismatch  # noqa: E402
-from ebetail.ngspice import ERROR, SimulationError, read_raw  # noqa: E402
+from ebetail.ngspice import ERROR, SimulationError, read_raw, slot, workers  # noqa: E402
 
 FORMAT = "ebetail-model-1"
 GENERATOR = "benches/blocks.py (signoff sim signoff/ebetail.toml blocks)"
@@ -232,7 +232,7 @@ class Corner:
         deck.write_text(text)
         raw.unlink(missing_ok=True)
         command = ["ngspice", "-b", "-r", str(raw), str(deck)]
-        with open(log_path, "w") as out:
+        with open(log_path, "w") as out, slot():
             process = subprocess.Popen(command, cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
             _, status, usage = os.wait4(process.pid, 0)
             process.returncode = os.waitstatus_to_exitcode(status)
@@ -761,9 +761,7 @@ def summary(params):
 
 def main():
     global WORKERS
-    # signoff runs the three corners side by side, so a bench run takes one ngspice at a time
-    # unless EBETAIL_WORKERS asks for more
-    WORKERS = max(1, int(os.environ.get("EBETAIL_WORKERS") or 1))
+    WORKERS = workers()
     corner = Corner.from_environment()
     params = measure(corner)
     (corner.folder / "model_params.json").write_text(json.dumps(params, indent=1))

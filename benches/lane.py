@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import eye, mismatch, model, prbs, pulse  # noqa: E402
-from ebetail.ngspice import SimulationError, run  # noqa: E402
+from ebetail.ngspice import SimulationError, run, workers  # noqa: E402
 
 UI = 62.5e-12
 EXTINCTION_DB = 6.0
@@ -404,9 +404,7 @@ def load_blocks():
 def block_simulations():
     """Block simulations at the corner under the draw, and the model's parameters from them."""
     blocks = load_blocks()
-    # One block deck at a time unless EBETAIL_WORKERS asks for more, because signoff already runs
-    # every corner and row of this bench side by side.
-    blocks.WORKERS = max(1, int(os.environ.get("EBETAIL_WORKERS") or 1))
+    blocks.WORKERS = workers()
     params = blocks.measure(blocks.Corner.from_environment(), progress=log)
     for name, value in blocks.summary(params):
         log(f"blocks: {name} = {value:.6g}")

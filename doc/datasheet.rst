@@ -390,6 +390,35 @@ blocks have not changed since.
      - 0.19, 0.03, 0.09
      - 0.24, 0.04, 0.10
 
+Faults
+------
+
+Each fault is a patch that the sign-off run applies to a copy of the
+project. It must turn a passing row into a failing one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Slip
+     - Caught by
+     - Figure with the fault
+   * - ``prbs31_tap``
+     - The PRBS31 checker predicts with x^27 in place of x^28
+     - Logic bench, ``logic.failures``
+     - logic.failures above 0 (sign-off run of 2026-12-20)
+   * - ``tia_feedback_half``
+     - The TIA's feedback resistor is 375 Ω in place of 750 Ω
+     - Model bench, horizontal opening at slow
+     - 0 UI against 0.243 UI, still ready at 14.8 µs with tap 27 and thr 4
+
+The ``tia_feedback_half`` figures come from the model bench at slow on a
+patched copy (``signoff sim signoff/ebetail.toml model --corner slow``, run
+on 2026-12-20), on the model fed by schematic block simulations. The halved
+transimpedance leaves 3.9 mV rms of noise at the slicer input against an eye
+that the logic trains to about half its height, so the estimate at 1e-12 has
+no opening left. The tap and layout faults are not built yet.
+
 Known shortfalls
 ----------------
 

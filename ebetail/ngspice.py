@@ -1,8 +1,12 @@
 """Running ngspice in batch and reading its binary raw files."""
 
+import contextlib
+import fcntl
 import os
 import re
 import subprocess
+import tempfile
+import time
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +20,48 @@ class SimulationError(RuntimeError):
     pass
 
 
+SLOT_FOLDER = Path(tempfile.gettempdir()) / f"ebetail-slots-{os.getuid()}"
+SLOT_POLL_S = 0.2
+
+
+def cores():
+    return len(os.sched_getaffinity(0))
+
+
+@contextlib.contextmanager
+def slot(count=None, folder=None):
+    """Hold one of COUNT machine-wide slots (one a core by default) while ngspice runs.
+
+    signoff runs every corner and bench side by side, and each may run several decks
+    at once, so the slots keep the ngspice processes of all of them to the core count.
+    A slot is an flock on a file, so a process that dies frees its slot."""
+    count = count or cores()
+    folder = Path(folder or SLOT_FOLDER)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(SLOT_POLL_S)
+
+
+def workers():
+    """Decks a bench may start at once: EBETAIL_WORKERS, or one a core, since the
+    slots bound the machine's load."""
+    asked = os.environ.get("EBETAIL_WORKERS")
+    return max(1, int(asked)) if asked else cores()
+
+
 def run(deck_text, folder, name, stop=None):
     """Write NAME.sp in FOLDER, run it, and return the vectors of NAME.raw.
 
@@ -26,7 +72,7 @@ def run(deck_text, folder, name, stop=None):
     deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck.write_text(deck_text)
     raw.unlink(missing_ok=True)
-    with open(log, "w") as out:
+    with open(log, "w") as out, slot():
         done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, env=os.environ.copy())
     text = log.read_text(errors="replace")

@@ -67,7 +67,10 @@ block-simulated parameter files of each corner) reports no failure, with one
 listed miss (a tail beyond tau code 7 at fast needs more than the tap's full
 code). Rows still open stand in `signoff/pending` with their reasons, together
 with every part of the specification not built yet (the offset, tap, wire-load
-and flow benches, three faults) and the review findings not yet mended.
+and flow benches, the tap and layout faults) and the review findings not yet mended.
+The two faults built so far, a PRBS31 tap slip in the logic and a halved TIA
+feedback resistor, are caught by the logic bench and by the model's
+horizontal opening at slow (datasheet, Faults).
 
 ## Use
 
