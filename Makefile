@@ -4,7 +4,7 @@ CONFIG := signoff/ebetail.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: deps lane model test unit signoff channel block plots clean logic
+.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -44,6 +44,12 @@ block: $(STAMP)
 # rx_logic in Icarus around the model: every case of the logic bench
 logic: $(STAMP)
 	$(PYTHON) benches/logic.py bench
+
+# rx_logic trained on PRBS31 on each corner's parameter file, then BITS of PRBS31 on the
+# model with its noise and jitter, every decision compared
+BITS ?= 1e8
+prbs31-long: $(STAMP)
+	$(PYTHON) benches/prbs31_long.py --bits $(BITS)
 
 # figures for the documents, from the last lane run at this corner
 plots: $(STAMP)

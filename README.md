@@ -87,6 +87,7 @@ which the make targets install.
 | `make logic` | the logic bench: rx_logic in Icarus under cocotb, around the model, every case and the reset test |
 | `make rtl` | Icarus, Verilator lint and Yosys synthesis of rx_logic, and its loop sums against a Python reference |
 | `make cases` | the model's parameter files in `tests/cases/` from the block simulations at every corner |
+| `make prbs31-long` | rx_logic trained on PRBS31 on each parameter file, then 1e8 bits of PRBS31 on the model with noise and jitter (`BITS=` to change) |
 | `make test` | the unit tests, then `signoff run signoff/ebetail.toml` whole |
 | `make block BENCH=slicer CORNER=slow` | one block bench at one corner |
 | `make plots` | the plots in `doc/plots` from the last `make lane` |
