@@ -390,6 +390,56 @@ blocks have not changed since.
      - 0.19, 0.03, 0.09
      - 0.24, 0.04, 0.10
 
+Long PRBS31 run on the model
+----------------------------
+
+``make prbs31-long`` trains rx_logic on PRBS31 on each corner's parameter
+file and then runs 1e8 bits of PRBS31 through the model with its noise and
+clock jitter on, comparing every decision with the bit sent. The table is
+from that target, run on 2026-12-20 on the committed parameter files (model
+fed by schematic block simulations under the mismatch draw, seed 1).
+
+.. list-table::
+   :header-rows: 1
+
+   * -
+     - typical
+     - slow
+     - fast
+   * - Errors in 1e8 bits
+     - 0
+     - 0
+     - 0
+   * - Bit error ratio below, at 95% confidence
+     - 3e-8
+     - 3e-8
+     - 3e-8
+   * - Noise at the slicer input (mV rms), jitter (ps rms random, ps peak-to-peak deterministic)
+     - 5.14, 1, 3
+     - 4.60, 1, 3
+     - 5.02, 1, 3
+   * - Codes after PRBS31 bring-up: path, trim_e, trim_o, trim_x (pin codes)
+     - 99, 0, 39, 8
+     - 89, 0, 39, 7
+     - 103, 1, 37, 11
+   * - Codes after PRBS31 bring-up: thr, tap, tau, peak
+     - 12, 92, 2, 2
+     - 9, 71, 2, 2
+     - 16, 109, 4, 3
+   * - Ready after reset (µs)
+     - 14.80
+     - 15.09
+     - 15.60
+   * - CPU (s)
+     - 944
+     - 983
+     - 960
+
+On PRBS31 the logic picks peaking code 2 at typical where PRBS7 gives 1, and
+tau code 2 where PRBS7 gives 3. The two peaking codes are close in h1 (1.9%
+and -2.7% of h0 in the typical block pulses), so the sign-sign loop can settle
+on either.
+
 Faults
 ------
 

@@ -54,6 +54,7 @@ deterministic jitter.
 | Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | -4.8% | -3.3% | 0.2% |
 | Converged (DC restore wait, calibration, adaptation), model with the logic | 20 µs | 15.8 µs | 14.8 µs | 16.8 µs |
 | Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.338 UI | 0.243 UI | 0.348 UI |
+| PRBS31 errors in 1e8 bits with noise and jitter, model (`make prbs31-long`, run of 2026-12-20) |  | 0 | 0 | 0 |
 | Noise at the slicer input and input-referred, from block simulations | 2.0 mV budget at slow | 4.95 mV, 5.06 µA | 4.60 mV, 5.48 µA | 5.02 mV, 5.22 µA |
 | Codes: path, trim_e, trim_o, trim_x (signed) |  | -35, +0, -7, +8 | -25, +0, -7, +7 | -39, +1, -5, +11 |
 | Codes: thr, tap, tau, peak |  | 12, 96, 3, 1 | 9, 73, 3, 2 | 15, 112, 4, 3 |
