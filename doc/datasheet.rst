@@ -130,9 +130,9 @@ others from the schematic.
      - 0.126 mV
    * - CPU of a lane run: blocks, training, lane
      - 
-     - 1614, 34, 2600 s
-     - 1392, 31, 3411 s
-     - 1918, 36, 2665 s
+     - 1553, 33, 2340 s
+     - 1350, 29, 3059 s
+     - 1857, 37, 2448 s
    * - Channel loss at 8 GHz, tail share, tail time constant
      - 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps
      - 6.02 dB, 25.06%, 439.8 ps
@@ -456,18 +456,20 @@ project. It must turn a passing row into a failing one.
    * - ``prbs31_tap``
      - The PRBS31 checker predicts with x^27 in place of x^28
      - Logic bench, ``logic.failures``
-     - logic.failures above 0 (sign-off run of 2026-12-20)
+     - logic.failures = 5
    * - ``tia_feedback_half``
      - The TIA's feedback resistor is 375 Ω in place of 750 Ω
      - Model bench, horizontal opening at slow
-     - 0 UI against 0.243 UI, still ready at 14.8 µs with tap 27 and thr 4
+     - 0 UI against 0.243 UI, ready at 14.8 µs with tap 27
 
-The ``tia_feedback_half`` figures come from the model bench at slow on a
-patched copy (``signoff sim signoff/ebetail.toml model --corner slow``, run
-on 2026-12-20), on the model fed by schematic block simulations. The halved
-transimpedance leaves 3.9 mV rms of noise at the slicer input against an eye
-that the logic trains to about half its height, so the estimate at 1e-12 has
-no opening left. The tap and layout faults are not built yet.
+Both figures are from the faults of the sign-off run of 2026-12-20, in
+which the two reruns took 477 s together. The ``tia_feedback_half`` figures
+come from the model bench at slow on the patched copy, on the model fed by
+schematic block simulations (thr 4 and tap 27, against 9 and 73 without the
+fault). With the transimpedance halved, 3.9 mV rms of noise stays at the
+slicer input while the signal falls to about half (the threshold code the
+logic trains to drops from 9 to 4), so the estimate at 1e-12 has no opening
+left. The tap and layout faults are not built yet.
 
 Known shortfalls
 ----------------
