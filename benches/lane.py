@@ -378,10 +378,10 @@ def read_training(path):
     return {name: codes[name] for name in CODE_WIDTHS}, float(converge), result
 
 
-def train(params_path, out_path):
+def train(params_path, out_path, pattern=TRAIN_PATTERN, seed=TRAIN_SEED):
     out_path.unlink(missing_ok=True)
     command = [sys.executable, str(ROOT / "benches/logic.py"), "train", str(params_path), str(out_path),
-               "--pattern", str(TRAIN_PATTERN), "--seed", str(TRAIN_SEED)]
+               "--pattern", str(pattern), "--seed", str(seed)]
     with open(out_path.with_suffix(".log"), "w") as output:
         done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
     if done.returncode != 0:

@@ -13,7 +13,6 @@ import importlib.util
 import json
 import math
 import resource
-import subprocess
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -36,7 +35,7 @@ class RunFailed(RuntimeError):
 
 
 def load_lane_bench():
-    """benches/lane.py as a module, for its reading of a training result."""
+    """benches/lane.py as a module, for its training step."""
     spec = importlib.util.spec_from_file_location("ebetail_lane_bench", ROOT / "benches" / "lane.py")
     lane = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(lane)
@@ -45,17 +44,10 @@ def load_lane_bench():
 
 def train(params_path, folder, seed):
     """The logic's codes on the parameter file, trained on PRBS31."""
-    out = folder / "train.json"
-    out.unlink(missing_ok=True)
-    command = [sys.executable, str(ROOT / "benches/logic.py"), "train", str(params_path), str(out),
-               "--pattern", "31", "--seed", str(seed)]
-    with open(folder / "train.log", "w") as output:
-        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
-    if done.returncode != 0:
-        raise RunFailed(f"the logic bench exited {done.returncode}; see {folder / 'train.log'}")
+    lane = load_lane_bench()
     try:
-        codes, converge, _ = load_lane_bench().read_training(out)
-    except RuntimeError as error:
+        codes, converge, _ = lane.train(params_path, folder / "train.json", pattern=31, seed=seed)
+    except lane.StepFailed as error:
         raise RunFailed(str(error)) from None
     return codes, converge
 
@@ -99,7 +91,7 @@ def count_errors(params, codes, bits, seed, noise=True):
 def run_corner(corner, params_path, bits, seed, folder):
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
-    params = model.load(json.loads(Path(params_path).read_text()))
+    params = model.load(params_path)
     codes, converge = train(params_path, folder, seed)
     errors, counted = count_errors(params, codes, bits, seed)
     result = {"corner": corner, "params": str(params_path), "pattern": 31, "seed": seed,
