@@ -130,9 +130,9 @@ others from the schematic.
      - 0.126 mV
    * - CPU of a lane run: blocks, training, lane
      - 
-     - 1553, 33, 2340 s
-     - 1350, 29, 3059 s
-     - 1857, 37, 2448 s
+     - 1429, 31, 1998 s
+     - 1233, 28, 2648 s
+     - 1749, 30, 2004 s
    * - Channel loss at 8 GHz, tail share, tail time constant
      - 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps
      - 6.02 dB, 25.06%, 439.8 ps
@@ -463,7 +463,7 @@ project. It must turn a passing row into a failing one.
      - 0 UI against 0.243 UI, ready at 14.8 µs with tap 27
 
 Both figures are from the faults of the sign-off run of 2026-12-20, in
-which the two reruns took 477 s together. The ``tia_feedback_half`` figures
+which the two reruns took 476 s together. The ``tia_feedback_half`` figures
 come from the model bench at slow on the patched copy, on the model fed by
 schematic block simulations (thr 4 and tap 27, against 9 and 73 without the
 fault). With the transimpedance halved, 3.9 mV rms of noise stays at the

@@ -60,7 +60,7 @@ deterministic jitter.
 | Codes: thr, tap, tau, peak |  | 12, 96, 3, 1 | 9, 73, 3, 2 | 15, 112, 4, 3 |
 | Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 107, 1 | 69, 2 | 127, 3 |
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
-| CPU of a lane run: blocks, training, lane |  | 1553, 33, 2340 s | 1350, 29, 3059 s | 1857, 37, 2448 s |
+| CPU of a lane run: blocks, training, lane |  | 1429, 31, 1998 s | 1233, 28, 2648 s | 1749, 30, 2004 s |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
