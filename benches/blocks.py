@@ -129,17 +129,21 @@ class Corner:
         self.retries = []
 
     @classmethod
-    def from_environment(cls):
+    def from_environment(cls, folder=None, wire=None):
+        """The corner that signoff sets; FOLDER and WIRE ({'wire_all': x, 'wire_summer': y})
+        override the run folder and the wire loads."""
         env = os.environ
+        wire = wire or {}
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(name)]
         if missing:
             raise SystemExit(f"blocks bench: {', '.join(missing)} not set; run it through signoff")
         info = {"corner": env.get("SIGNOFF_CORNER", ""), "process": env.get("SIGNOFF_PROCESS", ""),
                 "vdd": float(env["SIGNOFF_VDD"]), "temp": float(env.get("SIGNOFF_TEMP") or "nan"),
                 "rscale": float(env.get("SIGNOFF_RSCALE") or 1), "cscale": float(env.get("SIGNOFF_CSCALE") or 1)}
-        return cls(Path(env["SIGNOFF_HEADER"]).read_text(), Path(env["SIGNOFF_NETLIST"]).read_text(), env["SIGNOFF_DIR"],
-                   env["SIGNOFF_VDD"], env.get("SIGNOFF_OMA_UA") or DEFAULT_OMA_UA, env.get("SIGNOFF_WIRE_ALL") or 1,
-                   env.get("SIGNOFF_WIRE_SUMMER") or 1, info=info)
+        return cls(Path(env["SIGNOFF_HEADER"]).read_text(), Path(env["SIGNOFF_NETLIST"]).read_text(),
+                   folder or env["SIGNOFF_DIR"], env["SIGNOFF_VDD"], env.get("SIGNOFF_OMA_UA") or DEFAULT_OMA_UA,
+                   wire.get("wire_all") or env.get("SIGNOFF_WIRE_ALL") or 1,
+                   wire.get("wire_summer") or env.get("SIGNOFF_WIRE_SUMMER") or 1, info=info)
 
     # deck pieces
 
@@ -339,15 +343,22 @@ def nulling_code(path_mv):
     return int(np.argmin(np.abs(np.asarray(path_mv))))
 
 
+def pulse_wave(corner, values, start, length, step, name, title, options=""):
+    """Slicer-input differential (time, V) for one UI of high light inside low light,
+    clocks still, over LENGTH seconds from START."""
+    stop = start + length
+    body = [*corner.supply(), *corner.mute(0), *corner.light(corner.light_pulse(start)), *corner.still_clocks(), *LOADS,
+            *corner.codes(values), *corner.front_nodeset(),
+            ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 {step:.3e}"]
+    plots = corner.run(name, corner.deck(title, FRONT, body, options=options), stop=stop)
+    tran = plots[-1]
+    return tran["time"], tran["v(sp)"] - tran["v(sn)"]
+
+
 def pulse(corner, values, peak, start=0.3e-9):
     """Slicer-input response to one UI of high light inside low light, clocks still."""
-    stop = start + PULSE_UI * UI
-    body = [*corner.supply(), *corner.mute(0), *corner.light(corner.light_pulse(start)), *corner.still_clocks(), *LOADS,
-            *corner.codes({**values, "peak": peak}), *corner.front_nodeset(),
-            ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 {PULSE_STEP:.3e}"]
-    plots = corner.run(f"pulse{peak}", corner.deck(f"front-end pulse, peak code {peak}", FRONT, body), stop=stop)
-    tran = plots[-1]
-    time, diff = tran["time"], tran["v(sp)"] - tran["v(sn)"]
+    time, diff = pulse_wave(corner, {**values, "peak": peak}, start, PULSE_UI * UI, PULSE_STEP,
+                            f"pulse{peak}", f"front-end pulse, peak code {peak}")
     base = float(np.interp(start - 2e-12, time, diff))
     grid = np.arange(PULSE_UI * OVERSAMPLE) * UI / OVERSAMPLE
     return np.interp(start + grid, time, diff) - base

@@ -41,6 +41,10 @@ TRAIN_SEED = 1
 TAP_CODES = 128
 TAP_STRIDE = 4
 OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
+# KLU gives the same waveforms as the default sparse solver (within 2 uV at the slicer
+# input over 4 ns of the typical lane) and takes 15 to 70% less time. It breaks .noise,
+# and no lane deck runs one.
+SOLVER = ".option klu"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
 
 CODE_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6, "thr": 6, "tap": 7, "tau": 3, "peak": 2}
@@ -85,19 +89,24 @@ class CpuClock:
 
 
 class Bench:
-    def __init__(self, standins):
+    def __init__(self, standins, folder=None, wire=None):
+        """The lane at the corner that signoff sets, in FOLDER (default $SIGNOFF_DIR), with
+        the wire loads of WIRE ({'wire_all': x, 'wire_summer': y}) or of the environment."""
         env = os.environ
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(name)]
         if missing:
             raise SystemExit(f"lane bench: {', '.join(missing)} not set; run it through signoff")
-        self.folder = Path(env["SIGNOFF_DIR"])
+        self.folder = Path(folder or env["SIGNOFF_DIR"])
+        self.folder.mkdir(parents=True, exist_ok=True)
         self.corner = env.get("SIGNOFF_CORNER", "")
         self.vdd = float(env["SIGNOFF_VDD"])
         self.oma = float(env.get("SIGNOFF_OMA_UA") or DEFAULT_OMA_UA) * 1e-6
         self.header = Path(env["SIGNOFF_HEADER"]).read_text()
         self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
         defined = {line.split()[1].split("=")[0].lower() for line in self.header.splitlines() if line.lower().startswith(".param")}
-        self.params = [f".param {name}={env.get('SIGNOFF_' + name.upper()) or 1}" for name in ("wire_all", "wire_summer") if name not in defined]
+        self.wire = {name: float((wire or {}).get(name) or env.get("SIGNOFF_" + name.upper()) or 1)
+                     for name in ("wire_all", "wire_summer")}
+        self.params = [f".param {name}={value:g}" for name, value in self.wire.items() if name not in defined]
         ratio = 10 ** (EXTINCTION_DB / 10)
         self.mean = self.oma / 2 * (ratio + 1) / (ratio - 1)
         self.low, self.high = self.mean - self.oma / 2, self.mean + self.oma / 2
@@ -106,6 +115,7 @@ class Bench:
         # every device of the lane gets its draw under its hierarchical name, as in the block decks
         cells = swap(self.cells, (ROOT / "benches/standins.sp").read_text(), standins)
         placement = mismatch.place(cells + "\n" + (ROOT / "analog/lane.sp").read_text(), "xlane " + " ".join(LANE_PORTS) + " lane")
+        self.swapped = cells
         self.netlist, self.instance = placement.netlist, placement.instances.strip()
         (self.folder / "lane_draw.json").write_text(json.dumps(placement.draws, indent=0, sort_keys=True))
 
@@ -113,9 +123,9 @@ class Bench:
 
     def deck(self, title, body, options=""):
         return "\n".join([f"* {title}", self.header, self.netlist, (ROOT / "benches/photodiode.sp").read_text(),
-                          *self.params, options, body, ".end", ""])
+                          *self.params, SOLVER, options, body, ".end", ""])
 
-    def simulate(self, title, body, name, stop=None):
+    def simulate(self, title, body, name, stop=None, first=False):
         """Run a deck, retrying its operating point with other start options.
 
         The plain Newton start can reach a NaN in the device model, after which
@@ -125,7 +135,7 @@ class Bench:
         failures = []
         for options in OPERATING_POINT_OPTIONS:
             try:
-                plots, _ = run(self.deck(title, body, options), self.folder, name, stop=stop)
+                plots, _ = run(self.deck(title, body, options), self.folder, name, stop=stop, first=first)
             except SimulationError as error:
                 text = (self.folder / f"{name}.log").read_text(errors="replace")
                 if not OPERATING_POINT_FAILED.search(text):
@@ -220,27 +230,69 @@ class Bench:
         self.operating = {name: float(value[0]) for name, value in op.items()}
         return float(op["v(xlane.sp)"][0] - op["v(xlane.sn)"][0])
 
+    def block_corner(self):
+        """The block decks' view of the same corner, cells, draw, light and wire loads."""
+        blocks = load_blocks()
+        corner = blocks.Corner(self.header, self.swapped, self.folder, self.vdd, self.oma * 1e6,
+                               self.wire["wire_all"], self.wire["wire_summer"])
+        return blocks, corner
+
+    def block_nodeset(self, corner, names):
+        """Starting guesses for a block deck of the lane instances NAMES: the operating
+        point under mute, on the deck's names. Without them the latches of the divider
+        and demultiplexers sent the operating point into source stepping."""
+        nets = {token for name in names for token in corner.lane[name].split()[1:] if "=" not in token}
+        guesses = {}
+        for key, value in self.operating.items():
+            if not (key.startswith("v(xlane.") and key.endswith(")")) or "#" in key or not math.isfinite(value):
+                continue
+            node = key[len("v(xlane."):-1]
+            if node in nets or node.split(".")[0] in names:
+                guesses[node] = value
+        if not guesses:
+            raise StepFailed("no operating point under mute to start the block deck from")
+        items = [f"v({node})={value:.5f}" for node, value in sorted(guesses.items())]
+        return [".nodeset " + " ".join(items[:8])] + ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
+
     def pulse(self, values):
         """Pulse response at the slicer input with the clocks stopped: cursors from
-        the peak on (V) and the peak's delay after the light pulse starts."""
-        stop = PULSE_START + 24 * UI
-        light = self.light_pwl(PULSE_START, [1, 0], self.low)
-        body = self.lane(values, light=light) + [".save v(xlane.sp) v(xlane.sn)", f".tran 0.5p {stop:.6e} 0 1p"]
-        tran = self.simulate("lane pulse, clocks stopped", "\n".join(body), "pulse", stop=stop)[-1]
-        return pulse_cursors(tran["time"], tran["v(xlane.sp)"] - tran["v(xlane.sn)"], PULSE_START)
+        the peak on (V) and the peak's delay after the light pulse starts.
+
+        With the clocks stopped the divider and demultiplexers only load the slicer
+        outputs and clock nets, so the deck holds the front end, tap and slicers with
+        those loads, as the block pulses do; the whole lane took 15 times as long."""
+        blocks, corner = self.block_corner()
+        time, diff = blocks.pulse_wave(corner, values, PULSE_START, 24 * UI, 1e-12, "pulse",
+                                       "front-end pulse at the trained codes, clocks stopped", options=SOLVER)
+        return pulse_cursors(time, diff, PULSE_START)
 
     def clock_delay(self, values):
         """Delay from the clk8p source's mid-swing to the even slicers' clock, and the
-        spacing from that edge to the odd slicer's."""
+        spacing from that edge to the odd slicer's.
+
+        The deck holds the clock buffer with every block that it drives (slicers,
+        divider, demultiplexers) and the tap's decision buffers as 2 fF, and holds the
+        slicer inputs at their levels under mute; the front end does not load a clock."""
         stop = 1.0e-9
         first = 0.2e-9
-        body = self.lane(values, light=f"dc {self.mean * 1e3}",
-                         clocks=(self.clock_pwl(first, stop, False), self.clock_pwl(first, stop, True))) + [
-            ".save v(clkp_src) v(xlane.cke) v(xlane.cko)", f".tran 0.5p {stop:.6e} 0 1p"]
-        tran = self.simulate("clock delay", "\n".join(body), "clocks", stop=stop)[-1]
+        blocks, corner = self.block_corner()
+        levels = {node: self.operating.get(f"v(xlane.{node})") for node in ("sp", "sn")}
+        if any(value is None or not math.isfinite(value) for value in levels.values()):
+            raise StepFailed("the clock deck needs the slicer-input levels of the operating point under mute")
+        ports = [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]
+        body = [*corner.supply(),
+                f"vclkp clkp_src 0 {self.clock_pwl(first, stop, False)}", "rclkp clkp_src clk8p 100",
+                f"vclkn clkn_src 0 {self.clock_pwl(first, stop, True)}", "rclkn clkn_src clk8n 100",
+                *(f"v{node}_src {node}_src 0 {level:.5f}" for node, level in levels.items()),
+                "rsp sp_src sp 100", "rsn sn_src sn 100", *blocks.STATIC_LOADS,
+                *corner.codes(values), *(f"cload_{port} {port} 0 5f" for port in ports),
+                ".save v(clkp_src) v(cke) v(cko)", f".tran 0.5p {stop:.6e} 0 1p"]
+        names = ["xbias", "xckb", "xsle", "xslo", "xslx", "xdiv", "xdme", "xdmo", "xdmx"]
+        body += self.block_nodeset(corner, names)
+        tran = corner.run("clocks", corner.deck("clock delay to the slicers", names, body, options=SOLVER), stop=stop)[-1]
         source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
-        even = rising(tran["time"], tran["v(xlane.cke)"], self.vdd / 2)
-        odd = rising(tran["time"], tran["v(xlane.cko)"], self.vdd / 2)
+        even = rising(tran["time"], tran["v(cke)"], self.vdd / 2)
+        odd = rising(tran["time"], tran["v(cko)"], self.vdd / 2)
         late = [t for t in even if t > 0.6e-9]
         if not late or not len(source) or not len(odd):
             raise SimulationError("the clock run shows no rising edge at the slicers")
@@ -255,7 +307,7 @@ class Bench:
         body = self.lane(values, light=light, clocks=clocks) + [
             f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
             f".tran 0.5p {stop:.6e} 0 1p"]
-        return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop)[-1]
+        return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop, first=True)[-1]
 
 
 # measurements
@@ -401,13 +453,13 @@ def load_blocks():
     return blocks
 
 
-def block_simulations():
+def block_simulations(folder=None, wire=None, progress=log):
     """Block simulations at the corner under the draw, and the model's parameters from them."""
     blocks = load_blocks()
     blocks.WORKERS = workers()
-    params = blocks.measure(blocks.Corner.from_environment(), progress=log)
+    params = blocks.measure(blocks.Corner.from_environment(folder, wire), progress=progress)
     for name, value in blocks.summary(params):
-        log(f"blocks: {name} = {value:.6g}")
+        progress(f"blocks: {name} = {value:.6g}")
     return params
 
 
@@ -455,9 +507,9 @@ def model_figures(params, codes, as_model_bench):
     return found
 
 
-def model_eye(params, codes, bits):
-    """Noise-free model eye (height V, width UI) over the COMPARE_BITS after SETTLE_BITS."""
-    result = model.eye(params, codes, bits, jitter=True, noise=False, settle=SETTLE_BITS, compare=COMPARE_BITS)
+def model_eye(params, codes, bits, compare=COMPARE_BITS):
+    """Noise-free model eye (height V, width UI) over the COMPARE bits after SETTLE_BITS."""
+    result = model.eye(params, codes, bits, jitter=True, noise=False, settle=SETTLE_BITS, compare=compare)
     return result.height, result.width
 
 
@@ -468,7 +520,9 @@ def slicer_thresholds(params, codes):
     return {name: float(params["dac"][tables[name]][codes[field]]) for name, field in SLICERS.items()}
 
 
-def transistor_lane(bench, params, codes):
+def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BITS):
+    """The trained codes on the transistor lane: residuals under mute, the pulse, the
+    clock placement and the PRBS7 deck, each figure printed through FIGURE(name, value)."""
     vdd = bench.vdd
     found = {}
 
@@ -499,7 +553,7 @@ def transistor_lane(bench, params, codes):
     figure("clock_spacing_ps", spacing * 1e12)
 
     # PRBS7 from the mean light
-    total_bits = SETTLE_BITS + COMPARE_BITS + 40
+    total_bits = SETTLE_BITS + compare_bits + 40
     bits = prbs.sequence(7, total_bits)
     start = 1.0e-9
     stop = start + total_bits * UI
@@ -512,10 +566,10 @@ def transistor_lane(bench, params, codes):
     for edge in edges:
         received += [int(float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2) for b in range(8)]
     received = np.array(received, dtype=np.uint8)
-    compared = bits[SETTLE_BITS:SETTLE_BITS + COMPARE_BITS]
-    if len(received) < COMPARE_BITS:
-        raise StepFailed(f"the lane gave {len(received)} bits at its outputs, fewer than the {COMPARE_BITS} to compare")
-    comparison = prbs.compare(compared, received, max_lag=len(received) - COMPARE_BITS)
+    compared = bits[SETTLE_BITS:SETTLE_BITS + compare_bits]
+    if len(received) < compare_bits:
+        raise StepFailed(f"the lane gave {len(received)} bits at its outputs, fewer than the {compare_bits} to compare")
+    comparison = prbs.compare(compared, received, max_lag=len(received) - compare_bits)
     log(f"received {len(received)} bits, lag {comparison.lag}")
     figure("errors", comparison.errors)
     figure("bits", comparison.bits)
@@ -528,24 +582,24 @@ def transistor_lane(bench, params, codes):
     figure("eye_height_mv", opening.height * 1e3)
     figure("eye_width_ui", opening.width)
     window_start = start + SETTLE_BITS * UI + latency - UI / 2
-    inside = (time >= window_start) & (time <= window_start + COMPARE_BITS * UI)
+    inside = (time >= window_start) & (time <= window_start + compare_bits * UI)
     span = time[inside][-1] - time[inside][0]
     figure("mean_diff_mv", 1e3 * np.trapezoid(diff[inside], time[inside]) / span)
 
     # supply energy over the compared bits
     current = -tran["i(vsup)"]
     charge = np.trapezoid(current[inside], time[inside])
-    figure("energy_pj_bit", vdd * charge / COMPARE_BITS * 1e12)
+    figure("energy_pj_bit", vdd * charge / compare_bits * 1e12)
     figure("supply_ma", 1e3 * charge / span)
 
     # the model's noise-free eye on the same bits and codes
-    model_height, model_width = model_eye(params, codes, bits)
+    model_height, model_width = model_eye(params, codes, bits, compare_bits)
     figure("model_eye_height_mv", model_height * 1e3)
     figure("model_eye_width_ui", model_width)
     figure("model_height_error_pct", error_pct(model_height, opening.height, "eye height"))
     figure("model_width_error_pct", error_pct(model_width, opening.width, "eye width"))
 
-    found.update(start=start, eye_start=eye_start, settle_bits=SETTLE_BITS, compare_bits=COMPARE_BITS,
+    found.update(start=start, eye_start=eye_start, settle_bits=SETTLE_BITS, compare_bits=compare_bits,
                  total_bits=total_bits, clock_rise=clock_rise, errors=comparison.errors, lag=comparison.lag,
                  eye_height_mv=opening.height * 1e3, eye_width_ui=opening.width,
                  model_eye_height_mv=model_height * 1e3, model_eye_width_ui=model_width)

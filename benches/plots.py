@@ -4,7 +4,8 @@
 usage: python3 benches/plots.py RUN_FOLDER OUT_FOLDER
 
 A lane run gives the pulse and the eye at the slicer input; a lane or model run
-gives the training trace and the model's bathtub. Each file is named after the
+gives the training trace and the model's bathtub; a wire-load run gives its three
+eyes side by side. Each file is named after the
 plot and the run's corner (pulse_typical.png, bathtub_slow.png)."""
 
 import json
@@ -131,14 +132,14 @@ def pulse_plot(run, out, corner, summary):
     plt.close(figure)
 
 
-def eye_plot(run, out, corner, summary):
+def draw_eye(ax, run, summary):
+    """The slicer-input eye of a lane run over its compared bits; returns the bit count."""
     ui = summary["ui"]
     tran = read_raw(run / "lane.raw")[-1]
     time = tran["time"]
     diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
     first = summary["settle_bits"]
     bits = prbs.sequence(7, summary["total_bits"])[first:first + summary["compare_bits"]]
-    figure, ax = plt.subplots(figsize=(5, 3.4))
     grid = np.linspace(-0.5, 1.5, 161)
     for index, bit in enumerate(bits):
         t = summary["eye_start"] + (index + grid) * ui
@@ -146,15 +147,44 @@ def eye_plot(run, out, corner, summary):
             continue
         ax.plot(grid, 1e3 * np.interp(t, time, diff), color="C0" if bit else "C3", lw=0.4, alpha=0.5)
     ax.set_xlabel("UI")
+    return len(bits)
+
+
+def eye_plot(run, out, corner, summary):
+    figure, ax = plt.subplots(figsize=(5, 3.4))
+    count = draw_eye(ax, run, summary)
     ax.set_ylabel("slicer input, mV differential")
-    ax.set_title(f"Eye at the slicer input, {len(bits)} bits, {corner}", fontsize=9)
+    ax.set_title(f"Eye at the slicer input, {count} bits, {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / f"eye_{corner}.png", dpi=DPI)
     plt.close(figure)
 
 
+WIRE_LOADINGS = {"nominal": "nominal wire loads", "summer": "summer and tap loads x2", "all": "every load x2"}
+
+
+def wireload_plot(run, out):
+    """The three eyes of a wire-load run side by side, on one scale."""
+    figure, axes = plt.subplots(1, len(WIRE_LOADINGS), figsize=(9, 3.2), sharey=True)
+    corner = "corner"
+    for ax, (name, label) in zip(axes, WIRE_LOADINGS.items()):
+        summary = json.loads((run / name / "lane.json").read_text())
+        corner = summary["corner"] or corner
+        draw_eye(ax, run / name, summary)
+        ax.set_title(f"{label}: {summary['eye_height_mv']:.1f} mV, {summary['eye_width_ui']:.3f} UI", fontsize=8)
+    axes[0].set_ylabel("slicer input, mV differential")
+    figure.suptitle(f"Eyes at the slicer input with wire loads doubled, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out / f"wireload_{corner}.png", dpi=DPI)
+    plt.close(figure)
+
+
 def main(run, out):
     run, out = Path(run), Path(out)
+    if all((run / name / "lane.json").is_file() for name in WIRE_LOADINGS):
+        out.mkdir(parents=True, exist_ok=True)
+        wireload_plot(run, out)
+        return
     found = [name for name in ("lane.json", "model.json") if (run / name).is_file()]
     if not found:
         raise SystemExit(f"{run} holds neither lane.json nor model.json: no lane or model run there")

@@ -6,6 +6,7 @@ import os
 import re
 import subprocess
 import tempfile
+import threading
 import time
 from pathlib import Path
 
@@ -29,30 +30,64 @@ def cores():
 
 
 @contextlib.contextmanager
-def slot(count=None, folder=None):
+def slot(count=None, folder=None, first=False):
     """Hold one of COUNT machine-wide slots (one a core by default) while ngspice runs.
 
     signoff runs every corner and bench side by side, and each may run several decks
     at once, so the slots keep the ngspice processes of all of them to the core count.
-    A slot is an flock on a file, so a process that dies frees its slot."""
+    A slot is an flock on a file, so a process that dies frees its slot. A deck that
+    asks to go FIRST (the long lane transients, which set the length of the whole run)
+    takes the next free slot before any other deck that is waiting."""
     count = count or cores()
     folder = Path(folder or SLOT_FOLDER)
     folder.mkdir(parents=True, exist_ok=True)
-    while True:
-        for index in range(count):
-            handle = open(folder / f"slot{index}", "a")
-            try:
-                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            except BlockingIOError:
-                handle.close()
+    queue = folder / "first"
+    queue.mkdir(exist_ok=True)
+    ticket = None
+    if first:
+        ticket = queue / f"{os.getpid()}-{threading.get_ident()}"
+        ticket.touch()
+    try:
+        while True:
+            if ticket is None and waiting_first(queue):
+                time.sleep(SLOT_POLL_S)
                 continue
-            try:
-                yield index
-            finally:
-                fcntl.flock(handle, fcntl.LOCK_UN)
-                handle.close()
-            return
-        time.sleep(SLOT_POLL_S)
+            for index in range(count):
+                handle = open(folder / f"slot{index}", "a")
+                try:
+                    fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    handle.close()
+                    continue
+                if ticket is not None:
+                    ticket.unlink(missing_ok=True)
+                    ticket = None
+                try:
+                    yield index
+                finally:
+                    fcntl.flock(handle, fcntl.LOCK_UN)
+                    handle.close()
+                return
+            time.sleep(SLOT_POLL_S)
+    finally:
+        if ticket is not None:
+            ticket.unlink(missing_ok=True)
+
+
+def waiting_first(queue):
+    """Whether a live process waits for a slot with a deck that goes first. Tickets of
+    processes that are gone are removed, so a killed run blocks nobody."""
+    for ticket in queue.iterdir():
+        try:
+            pid = int(ticket.name.split("-")[0])
+            os.kill(pid, 0)
+        except (ValueError, ProcessLookupError):
+            ticket.unlink(missing_ok=True)
+            continue
+        except PermissionError:
+            pass
+        return True
+    return False
 
 
 def workers():
@@ -62,17 +97,17 @@ def workers():
     return max(1, int(asked)) if asked else cores()
 
 
-def run(deck_text, folder, name, stop=None):
+def run(deck_text, folder, name, stop=None, first=False):
     """Write NAME.sp in FOLDER, run it, and return the vectors of NAME.raw.
 
     A run that prints an error, leaves no raw file, or stops short of STOP
     (seconds, for a transient) raises SimulationError, because ngspice can
-    abort and still exit 0."""
+    abort and still exit 0. FIRST puts the deck ahead of others waiting for a slot."""
     folder = Path(folder)
     deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck.write_text(deck_text)
     raw.unlink(missing_ok=True)
-    with open(log, "w") as out, slot():
+    with open(log, "w") as out, slot(first=first):
         done = subprocess.run(["ngspice", "-b", "-r", str(raw), str(deck)], cwd=folder, stdout=out,
                               stderr=subprocess.STDOUT, env=os.environ.copy())
     text = log.read_text(errors="replace")

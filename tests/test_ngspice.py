@@ -58,3 +58,36 @@ def test_workers(monkeypatch):
     monkeypatch.setenv("EBETAIL_WORKERS", "many")
     with pytest.raises(ValueError):
         ngspice.workers()
+
+
+def test_first_deck_takes_the_next_slot(tmp_path, monkeypatch):
+    monkeypatch.setattr(ngspice, "SLOT_POLL_S", 0.01)
+    order, lock = [], threading.Lock()
+
+    def job(name, first):
+        with ngspice.slot(1, tmp_path, first=first):
+            with lock:
+                order.append(name)
+
+    with ngspice.slot(1, tmp_path):
+        plain = threading.Thread(target=job, args=("plain", False))
+        plain.start()
+        time.sleep(0.05)
+        urgent = threading.Thread(target=job, args=("first", True))
+        urgent.start()
+        while not list((tmp_path / "first").iterdir()):
+            time.sleep(0.01)
+    plain.join()
+    urgent.join()
+    assert order == ["first", "plain"]
+    assert not list((tmp_path / "first").iterdir())
+
+
+def test_ticket_of_a_dead_process_blocks_nobody(tmp_path):
+    queue = tmp_path / "first"
+    queue.mkdir()
+    (queue / "999999999-1").touch()
+    assert not ngspice.waiting_first(queue)
+    assert not (queue / "999999999-1").exists()
+    with ngspice.slot(1, tmp_path) as index:
+        assert index == 0
