@@ -196,11 +196,12 @@ def bench(args):
 
     for line in converge_lines(runs, records):
         print(line)
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
     cycles = sum(record["figures"].get("cycles", 0) for record in records.values())
-    print(f"simulated {cycles} clk2 cycles in {len(runs)} runs, "
-          f"{usage.ru_utime + usage.ru_stime:.0f} CPU s, {time.time() - start:.0f} s")
+    print(f"simulated {cycles} clk2 cycles in {len(runs)} runs in {time.time() - start:.0f} s")
     print(f"failures = {failures}")
+    print(f"cpu_s = {cpu:.1f}")
 
 
 def train(args):
