@@ -41,9 +41,14 @@ TRAIN_SEED = 1
 TAP_CODES = 128
 TAP_STRIDE = 4
 OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
+# Largest step of the PRBS7 deck, then the one it falls back to on 'timestep too small'.
+# At typical, 2 ps gave the eye of 1 ps within 0.04 mV and one 1/64 UI step of the
+# width, with 0 errors, in 37% less CPU; 5 ps stopped on a clock edge.
+LANE_STEPS = (2e-12, 1e-12)
+TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
 # KLU gives the same waveforms as the default sparse solver (within 2 uV at the slicer
-# input over 4 ns of the typical lane) and takes 15 to 70% less time. It breaks .noise,
-# and no lane deck runs one.
+# input over the typical PRBS7 deck) in 8 to 13% less CPU there and half the CPU on the
+# operating point under mute. It breaks .noise, and no lane deck runs one.
 SOLVER = ".option klu"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
 
@@ -301,13 +306,21 @@ class Bench:
         return delay, spacing
 
     def run_lane(self, values, clock_rise, bits, start, stop):
+        """The PRBS7 deck; returns its transient and the largest step it ran with."""
         light = self.light_pwl(start, bits, self.mean)
         clocks = (self.clock_pwl(clock_rise, stop, False), self.clock_pwl(clock_rise, stop, True))
         saved = " ".join(f"v({port})" for port in [f"d{b}" for b in range(8)] + [f"e{b}" for b in range(4)] + ["clk2"])
-        body = self.lane(values, light=light, clocks=clocks) + [
-            f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
-            f".tran 0.5p {stop:.6e} 0 1p"]
-        return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop, first=True)[-1]
+        for step in LANE_STEPS:
+            body = self.lane(values, light=light, clocks=clocks) + [
+                f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
+                f".tran 0.5p {stop:.6e} 0 {step:.0e}"]
+            try:
+                return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop, first=True)[-1], step
+            except SimulationError as error:
+                text = (self.folder / "lane.log").read_text(errors="replace")
+                if step == LANE_STEPS[-1] or not TIMESTEP_FAILED.search(text):
+                    raise
+                log(f"lane deck: {error}; again with a largest step of {LANE_STEPS[-1] * 1e12:g} ps")
 
 
 # measurements
@@ -558,7 +571,8 @@ def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BI
     start = 1.0e-9
     stop = start + total_bits * UI
     clock_rise = start + latency - delay
-    tran = bench.run_lane(codes, clock_rise, bits, start, stop)
+    tran, step = bench.run_lane(codes, clock_rise, bits, start, stop)
+    figure("deck_step_ps", step * 1e12)
     time = tran["time"]
     edges = rising(time, tran["v(clk2)"], vdd / 2)
     edges = edges[edges > start]
@@ -602,7 +616,7 @@ def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BI
     found.update(start=start, eye_start=eye_start, settle_bits=SETTLE_BITS, compare_bits=compare_bits,
                  total_bits=total_bits, clock_rise=clock_rise, errors=comparison.errors, lag=comparison.lag,
                  eye_height_mv=opening.height * 1e3, eye_width_ui=opening.width,
-                 model_eye_height_mv=model_height * 1e3, model_eye_width_ui=model_width)
+                 model_eye_height_mv=model_height * 1e3, model_eye_width_ui=model_width, deck_step_ps=step * 1e12)
     return found
 
 
