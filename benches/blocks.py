@@ -343,12 +343,13 @@ def nulling_code(path_mv):
     return int(np.argmin(np.abs(np.asarray(path_mv))))
 
 
-def pulse_wave(corner, values, start, length, step, name, title, options=""):
+def pulse_wave(corner, values, start, length, step, name, title, options="", nodeset=None):
     """Slicer-input differential (time, V) for one UI of high light inside low light,
-    clocks still, over LENGTH seconds from START."""
+    clocks still, over LENGTH seconds from START. NODESET replaces the front end's
+    starting guesses."""
     stop = start + length
     body = [*corner.supply(), *corner.mute(0), *corner.light(corner.light_pulse(start)), *corner.still_clocks(), *LOADS,
-            *corner.codes(values), *corner.front_nodeset(),
+            *corner.codes(values), *(nodeset or corner.front_nodeset()),
             ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 {step:.3e}"]
     plots = corner.run(name, corner.deck(title, FRONT, body, options=options), stop=stop)
     tran = plots[-1]

@@ -249,9 +249,14 @@ class Bench:
         nets = {token for name in names for token in corner.lane[name].split()[1:] if "=" not in token}
         guesses = {}
         for key, value in self.operating.items():
-            if not (key.startswith("v(xlane.") and key.endswith(")")) or "#" in key or not math.isfinite(value):
+            if not key.endswith(")") or "#" in key or not math.isfinite(value):
                 continue
-            node = key[len("v(xlane."):-1]
+            if key.startswith("v(xlane."):
+                node = key[len("v(xlane."):-1]
+            elif key in ("v(pd)", "v(iref)"):
+                node = key[2:-1]
+            else:
+                continue
             if node in nets or node.split(".")[0] in names:
                 guesses[node] = value
         if not guesses:
@@ -265,10 +270,18 @@ class Bench:
 
         With the clocks stopped the divider and demultiplexers only load the slicer
         outputs and clock nets, so the deck holds the front end, tap and slicers with
-        those loads, as the block pulses do; the whole lane took 15 times as long."""
+        those loads, as the block pulses do; the whole lane took 3 to 9 times as long.
+        With the clocks stopped the slicer latches keep the states that the operating
+        point gives them, and the tap at its trained code adds its step for each half
+        that holds a 1, so h0 moves with the chain's compression (1.8% at slow). The
+        deck starts from the operating point under mute; forcing the latch outputs
+        alone made them flip back after the start, which put the tap's settling into
+        the cursors."""
         blocks, corner = self.block_corner()
+        nodeset = self.block_nodeset(corner, blocks.FRONT)
         time, diff = blocks.pulse_wave(corner, values, PULSE_START, 24 * UI, 1e-12, "pulse",
-                                       "front-end pulse at the trained codes, clocks stopped", options=SOLVER)
+                                       "front-end pulse at the trained codes, clocks stopped", options=SOLVER,
+                                       nodeset=nodeset)
         return pulse_cursors(time, diff, PULSE_START)
 
     def clock_delay(self, values):
