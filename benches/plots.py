@@ -175,7 +175,7 @@ def wireload_plot(run, out):
     axes[0].set_ylabel("slicer input, mV differential")
     figure.suptitle(f"Eyes at the slicer input with wire loads doubled, {corner}", fontsize=9)
     figure.tight_layout()
-    figure.savefig(out / f"wireload_{corner}.png", dpi=DPI)
+    figure.savefig(out / f"wireload_{corner}.png", dpi=80)
     plt.close(figure)
 
 

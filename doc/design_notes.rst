@@ -393,3 +393,30 @@ Cost of the lane transient
    the 560 s of the plan. The mismatch draw is not the cause. This stays
    open.
 
+
+Cheaper lane decks
+   The lane bench ran its clocks-stopped pulse and its clock-delay deck on the
+   whole lane (148 and 138 CPU s at typical, 549 and 130 at slow). The pulse
+   now runs on the blocks that shape it (front end, tap and slicers, with the
+   slicer outputs and clock nets loaded as in the block pulses), 43 CPU s at
+   typical with h0 within 0.01 mV and the latency unchanged. The clock deck
+   holds the clock buffer and every block it drives, 70 CPU s with the delay
+   within 0.001 ps. Its operating point first went into gmin and source
+   stepping on the divider and demultiplexer latches; it now starts from the
+   operating point under mute. KLU gives the PRBS7 deck the same waveforms
+   (within 2 µV) in 8 to 13% less CPU, and a 2 ps largest step (from 1 ps)
+   took 37% less CPU at typical with the eye within 0.04 mV and one 1/64 UI
+   step of the width. Steps of 5 and 6 ps stopped with "timestep too small"
+   on a clock edge, in the lane and in the slicer tracking deck, so a deck
+   that stops this way is run again at 1 ps.
+
+Latch states with the clocks stopped
+   At slow the block-level pulse gave h0 of 78.2 mV where the whole lane gave
+   79.6 mV, with every later cursor within 0.04 mV. With the clocks stopped
+   the slicer latches hold whatever states the operating point gives them,
+   and the two decks settled with the tap's static step on different halves,
+   18 mV apart at the slicer input, where the chain compresses. Holding the
+   latch outputs at opposite decisions by .ic did not fix the state: the
+   latches flipped back just after the start, and the tap's settling went into
+   h1 to h3 (h1 -3.2% against -1.3%). The deck keeps the operating point's
+   states, and h0 at slow reads 1.8% lower than before.
