@@ -312,15 +312,16 @@ STATIC_LOADS = ["cde de 0 2f", "cdeb deb 0 2f", "cdo do 0 2f", "cdob dob 0 2f"]
 LOADS = ["cde de 0 2f", "cdeb deb 0 2f", "cdo do 0 2f", "cdob dob 0 2f", "cex ex 0 2f", "cexb exb 0 2f"]
 
 
-def path_transfer(corner):
-    """Slicer-input differential under mute at every path code, with the rest of the op."""
+def path_transfer(corner, codes=range(128)):
+    """Slicer-input differential under mute at each of CODES (raw pin codes, every code
+    unless given), with the rest of the op at the first and the slicer common mode at each."""
     vdd = corner.vdd
     tia = 0.483 * vdd
     body = [*corner.supply(), *corner.mute(vdd),
             f"vtia tia_out 0 {tia:.4f}", f"vrep rep_filt 0 {tia:.4f}",
             f"vde de 0 0", f"vdeb deb 0 {vdd}", "vdo do 0 0", f"vdob dob 0 {vdd}",
             *corner.codes({"tau": 3, "peak": SAMPLE_PEAK_CODE}, swept=("path",))]
-    columns = {f"c_path{bit}": [vdd if (code >> bit) & 1 else 0 for code in range(128)] for bit in range(7)}
+    columns = {f"c_path{bit}": [vdd if (code >> bit) & 1 else 0 for code in codes] for bit in range(7)}
     saved = ["v(sp)", "v(sn)", "v(gain_outp)", "v(gain_outn)", "v(ctle_outp)", "v(ctle_outn)"]
     # A .dc sweep of this deck needed gmin or source stepping at nearly every point
     # (minutes a corner), so the codes step through one slow transient instead.
@@ -331,6 +332,7 @@ def path_transfer(corner):
     common = {"slicer": float(first["v(sp)"][0] + first["v(sn)"][0]) / 2,
               "gain": float(first["v(gain_outp)"][0] + first["v(gain_outn)"][0]) / 2}
     common["drift_mv"] = drift * 1e3
+    common["slicer_each"] = [float(p["v(sp)"][0] + p["v(sn)"][0]) / 2 for p in plots]
     return diff, common
 
 
@@ -465,22 +467,29 @@ def slicer_codes(width=6):
 SLICER_PARTS = {"e": ("xsle", "cke", 0.0), "o": ("xslo", "cko", UI), "x": ("xslx", "cke", 0.0), "h": ("xslx", "cke", 0.0)}
 
 
-def thresholds(corner, common, part):
+def thresholds(corner, common, part, codes=None, clock_to_q=True):
     """Decision threshold of one slicer from a bang-bang tracking loop at the bench boundary:
     part 'e', 'o' or 'x' against the slicer's trim code (with its clock to q), part 'h' the
     error slicer against its threshold code. The slicer sits behind its own clock buffer,
-    whose other clock pins are replaced by 6 fF each."""
+    whose other clock pins are replaced by 6 fF each.
+
+    CODES, if given, replaces the full code list; the run then gives {code: threshold}
+    for those codes (a repeated code keeps its last value) and no repeat. clock_to_q=False
+    leaves out the clock-to-q cycles and gives no clock to q."""
     vdd = corner.vdd
     period = 2 * UI
     first_edge = 0.2e-9
-    if part == "h":
+    if codes is not None:
+        cycles, segments = track_schedule(period, first_edge, list(codes))
+    elif part == "h":
         cycles, segments = track_schedule(period, first_edge, list(range(64)))
     else:
         cycles, segments = track_schedule(period, first_edge, slicer_codes() + [0])
+    delay_cycles = CLOCK_TO_Q_CYCLES if clock_to_q else 0
     loops = {part: SLICER_PARTS[part]}
     names = ["xbias", "xckb", SLICER_PARTS[part][0]]
     loads = ["cckoload cko 0 12f"] if part == "o" else ["cckeload cke 0 6f", "cckoload cko 0 6f"]
-    total = len(cycles) + CLOCK_TO_Q_CYCLES + 2
+    total = len(cycles) + delay_cycles + 2
     stop = first_edge + total * period
 
     def clock(inverted):
@@ -521,7 +530,7 @@ def thresholds(corner, common, part):
 
         # alternating drive about the last threshold, for clock to q
         drive = [(0.0, 0.0)]
-        for k in range(CLOCK_TO_Q_CYCLES):
+        for k in range(delay_cycles):
             edge = first_edge + delay + (len(cycles) + k) * period
             level = CLOCK_TO_Q_DRIVE if k % 2 == 0 else -CLOCK_TO_Q_DRIVE
             drive += [(edge - 40e-12, drive[-1][1]), (edge - 30e-12, level)]
@@ -547,15 +556,20 @@ def thresholds(corner, common, part):
     for key, (instance, clock_net, delay) in loops.items():
         edges = crossings(time, tran[f"v({clock_net})"], vdd / 2)
         edges = edges[edges > first_edge + delay - period / 2]
-        if len(edges) < len(cycles) + CLOCK_TO_Q_CYCLES:
+        if len(edges) < len(cycles) + delay_cycles:
             raise SimulationError(f"slicer run: {len(edges)} clock edges at {instance}, {len(cycles)} wanted")
         nominal = first_edge + delay + np.arange(len(cycles)) * period
         moved = np.interp(nominal + window[1] + 3e-12, time, tran[f"v(track_{key})"])
         decided = np.interp(edges + period - 10e-12, time, tran[f"v(q_{key})"] - tran[f"v(qb_{key})"]) > 0
         table = settled(moved, decided, segments, f"{instance} ({key})")
-        found[key] = dict(table[:64])
-        if len(table) > 64:
-            repeat[key] = table[64][1] - found[key][table[64][0]]
+        if codes is not None:
+            found[key] = dict(table)
+        else:
+            found[key] = dict(table[:64])
+            if len(table) > 64:
+                repeat[key] = table[64][1] - found[key][table[64][0]]
+        if not clock_to_q:
+            continue
 
         q = tran[f"v(q_{key})"] - tran[f"v(qb_{key})"]
         delays = []

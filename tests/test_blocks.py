@@ -212,3 +212,29 @@ def test_track_schedule_gives_a_repeated_code_the_long_search():
     cycles, segments = blocks.track_schedule(2 * UI, 0.0, [1, 2, 1], first, normal, sign)
     assert [end - begin for _, begin, end in segments] == [10, 4, 10]
     assert cycles[17] == (1, 40e-3)
+
+
+def tracking_stop(corner, monkeypatch, **options):
+    """Stop time of the tracking deck that thresholds() writes, the run itself refused."""
+    decks = []
+
+    def refuse(name, text, stop=None, plots=None):
+        decks.append(stop)
+        raise SimulationError("not run")
+
+    monkeypatch.setattr(corner, "run", refuse)
+    with pytest.raises(SimulationError, match="not run"):
+        blocks.thresholds(corner, 0.45, "e", **options)
+    return decks[0]
+
+
+def test_thresholds_on_a_code_list_without_clock_to_q(corner, monkeypatch):
+    period, first_edge = 2 * UI, 0.2e-9
+    full, _ = blocks.track_schedule(period, first_edge, blocks.slicer_codes() + [0])
+    assert tracking_stop(corner, monkeypatch) == pytest.approx(
+        first_edge + (len(full) + blocks.CLOCK_TO_Q_CYCLES + 2) * period)
+    short, _ = blocks.track_schedule(period, first_edge, [0])
+    assert tracking_stop(corner, monkeypatch, codes=[0], clock_to_q=False) == pytest.approx(
+        first_edge + (len(short) + 2) * period)
+    assert tracking_stop(corner, monkeypatch, codes=[0]) == pytest.approx(
+        first_edge + (len(short) + blocks.CLOCK_TO_Q_CYCLES + 2) * period)

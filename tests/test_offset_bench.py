@@ -1,0 +1,307 @@
+"""Offset bench: model tables, residuals and worst cases, the logic's result and failed seeds."""
+
+import importlib.util
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "logic")]
+
+spec = importlib.util.spec_from_file_location("offset_bench", ROOT / "benches" / "offset.py")
+offset = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(offset)
+
+import offset_search  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+SEEDS = (101, 102, 103)
+
+
+def trim_code(value):
+    return offset.raw(value, 6)
+
+
+def path_code(value):
+    return offset.raw(value, 7)
+
+
+# residuals and worst cases
+
+def test_residual_is_differential_less_threshold():
+    found = offset.residuals(12.5, {"e": 10.0, "o": 15.0, "x": -2.5})
+    assert found == pytest.approx({"e": 2.5, "o": -2.5, "x": 15.0})
+
+
+def test_residual_refuses_nan_or_a_missing_slicer():
+    with pytest.raises(offset.OffsetError):
+        offset.residuals(math.nan, {"e": 1.0, "o": 1.0, "x": 1.0})
+    with pytest.raises(offset.OffsetError):
+        offset.residuals(1.0, {"e": 1.0, "o": math.inf, "x": 1.0})
+    with pytest.raises(offset.OffsetError):
+        offset.residuals(1.0, {"e": 1.0, "o": 1.0})
+
+
+def small(seed):
+    return {"e": 1.0, "o": -2.0, "x": 0.5}
+
+
+@pytest.mark.parametrize("first, second", [(-9.0, 7.0), (7.0, -9.0)])
+def test_worst_takes_the_largest_magnitude_in_both_orders(first, second):
+    table = {seed: small(seed) for seed in SEEDS}
+    table[101]["o"] = first
+    table[103]["x"] = second
+    value, seed, key = offset.worst(table, SEEDS)
+    assert value == 9.0
+    assert (seed, key) == ((101, "o") if first == -9.0 else (103, "x"))
+
+
+def test_worst_refuses_a_missing_seed_or_nan():
+    table = {seed: small(seed) for seed in SEEDS}
+    del table[102]
+    with pytest.raises(offset.OffsetError, match="102"):
+        offset.worst(table, SEEDS)
+    table = {seed: small(seed) for seed in SEEDS}
+    table[102]["e"] = math.nan
+    with pytest.raises(offset.OffsetError, match="102"):
+        offset.worst(table, SEEDS)
+    table = {seed: small(seed) for seed in SEEDS}
+    del table[103]["x"]
+    with pytest.raises(offset.OffsetError, match="103"):
+        offset.worst(table, SEEDS)
+
+
+# model tables
+
+def linear_shape(step=-6.0):
+    return [step * offset.signed(code, 6) for code in range(64)]
+
+
+def test_path_table_interpolates_between_measured_signed_codes():
+    points = {path_code(v): 2.0 * v + 10.0 for v in (-63, -8, 0, 8, 63)}
+    table = offset.path_table(points)
+    assert table[path_code(4)] == pytest.approx(18.0)
+    assert table[path_code(-4)] == pytest.approx(2.0)
+    assert table[path_code(8)] == pytest.approx(26.0)
+    assert table[path_code(-40)] == pytest.approx(-70.0)
+
+
+def test_path_table_refuses_codes_outside_or_nan():
+    with pytest.raises(offset.OffsetError):
+        offset.path_table({path_code(v): v for v in (-8, 0, 8)})
+    with pytest.raises(offset.OffsetError):
+        offset.path_table({path_code(-63): 1.0, 0: math.nan, path_code(63): 1.0})
+
+
+def test_trim_table_follows_the_shape_from_code_zero():
+    table = offset.trim_table({0: 20.0}, linear_shape())
+    assert table[trim_code(5)] == pytest.approx(-10.0)
+    assert table[trim_code(-5)] == pytest.approx(50.0)
+
+
+def test_trim_table_keeps_measured_points_and_scales_the_departure():
+    shape = linear_shape()
+    table = offset.trim_table({0: 0.0, trim_code(10): -66.0}, shape)
+    assert table[trim_code(10)] == -66.0
+    assert table[trim_code(5)] == pytest.approx(-33.0)
+    assert table[trim_code(20)] == pytest.approx(-132.0)
+    assert table[trim_code(-10)] == pytest.approx(60.0)
+
+
+def test_trim_table_needs_code_zero():
+    with pytest.raises(offset.OffsetError):
+        offset.trim_table({trim_code(3): 1.0}, linear_shape())
+
+
+def test_shape_is_taken_against_code_zero():
+    reference = {code: 40.0 - 7.0 * offset.signed(code, 6) for code in range(64)}
+    shape = offset.trim_shape(reference)
+    assert shape[trim_code(31)] == pytest.approx(-217.0)
+    assert shape[trim_code(-2)] == pytest.approx(14.0)
+    del reference[7]
+    with pytest.raises(offset.OffsetError):
+        offset.trim_shape(reference)
+
+
+def test_local_half_step_uses_the_signed_neighbours():
+    table = [0.0] * 64
+    for value in range(-31, 32):
+        table[trim_code(value)] = -5.0 * value if value < 0 else -15.0 * value
+    assert offset.local_half_step(table, 0) == pytest.approx(5.0)
+    assert offset.local_half_step(table, trim_code(-4)) == pytest.approx(2.5)
+    assert offset.local_half_step(table, trim_code(31)) == pytest.approx(7.5)
+    assert offset.local_half_step(table, trim_code(-31)) == pytest.approx(2.5)
+
+
+# the model that answers the search
+
+def muted_lane(differential, thresholds):
+    lane = offset_search.MutedLane([differential] * 128, {key: [value] * 64 for key, value in thresholds.items()})
+    return lane
+
+
+def test_slicer_decides_one_above_its_threshold():
+    lane = muted_lane(10.0, {"e": 5.0, "o": 15.0, "x": 10.0})
+    assert lane.decisions() == (True, False, False)
+    assert lane.word() == (0x55, 0x0)
+    lane = muted_lane(10.0, {"e": 15.0, "o": 5.0, "x": 9.0})
+    assert lane.word() == (0xAA, 0xF)
+
+
+def test_model_reads_the_tables_at_the_pin_codes():
+    path = [0.0] * 128
+    path[path_code(-3)] = 30.0
+    trims = {key: [100.0] * 64 for key in "eox"}
+    trims["o"][trim_code(-2)] = 20.0
+    lane = offset_search.MutedLane(path, trims)
+    lane.set_codes(path=path_code(-3), trim_o=trim_code(-2))
+    assert lane.decisions() == (False, True, False)
+    lane.set_codes(trim_o=trim_code(2))
+    assert lane.decisions() == (False, False, False)
+
+
+def test_model_refuses_a_threshold_code_and_gives_zeros_after_mute():
+    lane = muted_lane(10.0, {"e": 5.0, "o": 5.0, "x": 5.0})
+    lane.set_codes(thr=3)
+    with pytest.raises(offset_search.ModelError):
+        lane.word()
+    lane.set_codes(thr=0, mute=0)
+    assert lane.word() == (0, 0)
+
+
+@pytest.mark.parametrize("path, trims", [([0.0] * 127, {k: [0.0] * 64 for k in "eox"}),
+                                         ([0.0] * 128, {"e": [0.0] * 64, "o": [0.0] * 64}),
+                                         ([math.nan] * 128, {k: [0.0] * 64 for k in "eox"})])
+def test_model_refuses_short_missing_or_nan_tables(path, trims):
+    with pytest.raises(offset_search.ModelError):
+        offset_search.MutedLane(path, trims)
+
+
+# the logic's result
+
+def outcome(**changes):
+    record = {"ended": True, "fail": False, "cause": "none", "state": "settle", "cycles": 4301,
+              "codes": {"path": path_code(-5), "trim_e": trim_code(3), "trim_o": 0, "trim_x": trim_code(-7), "mute": 0}}
+    record.update(changes)
+    return record
+
+
+def write_result(folder, seeds):
+    path = folder / "result.json"
+    path.write_text(json.dumps({"seeds": {str(seed): value for seed, value in seeds.items()}}))
+    return path
+
+
+def test_result_is_read_for_every_seed(tmp_path):
+    shutil.copy(CASES / "offset_result.json", tmp_path / "result.json")
+    found = offset.read_search(tmp_path / "result.json", SEEDS)
+    assert set(found) == set(SEEDS)
+    assert found[101]["codes"]["trim_x"] == trim_code(-7)
+    assert found[103]["cause"] == "trim_o_range"
+
+
+@pytest.mark.parametrize("change", [
+    {"codes": {"path": 5, "trim_e": 0, "trim_o": 0, "mute": 0}},
+    {"codes": {"path": 128, "trim_e": 0, "trim_o": 0, "trim_x": 0, "mute": 0}},
+    {"codes": {"path": "5", "trim_e": 0, "trim_o": 0, "trim_x": 0, "mute": 0}},
+    {"fail": "no"},
+    {"ended": None},
+])
+def test_garbled_outcome_fails(tmp_path, change):
+    path = write_result(tmp_path, {seed: outcome(**change) if seed == 102 else outcome() for seed in SEEDS})
+    with pytest.raises(offset.OffsetError, match="102"):
+        offset.read_search(path, SEEDS)
+
+
+def test_missing_seed_error_or_file_fails(tmp_path):
+    path = write_result(tmp_path, {101: outcome(), 103: outcome()})
+    with pytest.raises(offset.OffsetError, match="102"):
+        offset.read_search(path, SEEDS)
+    path = write_result(tmp_path, {101: outcome(), 102: {"error": "unknown code output"}, 103: outcome()})
+    with pytest.raises(offset.OffsetError, match="unknown code output"):
+        offset.read_search(path, SEEDS)
+    (tmp_path / "broken.json").write_text('{"seeds": {"101": ')
+    with pytest.raises(offset.OffsetError):
+        offset.read_search(tmp_path / "broken.json", SEEDS)
+    with pytest.raises(offset.OffsetError):
+        offset.read_search(tmp_path / "absent.json", SEEDS)
+
+
+# failed seeds
+
+def test_failed_seeds_are_named_by_cause():
+    assert offset.failed(outcome()) is None
+    assert "path_range" in offset.failed(outcome(fail=True, cause="path_range"))
+    assert "no end" in offset.failed(outcome(ended=False, state="trim_cal"))
+    limit = outcome()
+    limit["codes"]["trim_o"] = trim_code(-31)
+    assert "trim_o" in offset.failed(limit)
+    limit = outcome()
+    limit["codes"]["path"] = path_code(63)
+    assert "path" in offset.failed(limit)
+
+
+def seed_with(number, outcome_record, differential, thresholds, common=0.4):
+    seed = offset.Seed(None, number)
+    codes = outcome_record["codes"]
+    seed.outcome = outcome_record
+    seed.path = {0: differential + 50.0}
+    seed.common = common
+    seed.settled = {codes["path"]: (differential, common + 0.02)}
+    for key, value in thresholds.items():
+        seed.trims[key] = [(0, common, 0.0), (codes[f"trim_{key}"], common, value + 100.0),
+                           (codes[f"trim_{key}"], common + 0.02, value)]
+    seed.rounds = 1
+    return seed
+
+
+def test_thresholds_are_taken_at_the_chosen_path_codes_common_mode():
+    seed = seed_with(101, outcome(), 5.0, {"e": 4.0, "o": 6.0, "x": 5.5})
+    differential, thresholds = seed.chosen()
+    assert differential == 5.0
+    assert thresholds == {"e": 4.0, "o": 6.0, "x": 5.5}
+    assert seed.threshold("e", 0, 0.4 + offset.COMMON_MATCH / 2) == 0.0
+    assert seed.threshold("e", 0, 0.4 + 2 * offset.COMMON_MATCH) is None
+    seed.trims["o"] = seed.trims["o"][:2]
+    with pytest.raises(offset.OffsetError, match="odd"):
+        seed.trimmed_offsets()
+
+
+def test_a_failed_seed_is_counted_and_its_residual_enters_the_worst():
+    good = outcome()
+    bad = outcome(fail=True, cause="trim_o_range")
+    bad["codes"]["trim_o"] = trim_code(-31)
+    seeds = {101: seed_with(101, good, 5.0, {"e": 4.0, "o": 6.0, "x": 5.5}),
+             102: seed_with(102, bad, 5.0, {"e": 4.0, "o": -40.0, "x": 5.5}),
+             103: seed_with(103, good, -3.0, {"e": -2.0, "o": -4.0, "x": -3.0})}
+    records = [seeds[number].record() for number in SEEDS]
+    assert [record["seed"] for record in records if record["failed"]] == [102]
+    value, seed, key = offset.worst({number: seeds[number].trimmed_offsets() for number in SEEDS}, SEEDS)
+    assert (value, seed, key) == (45.0, 102, "o")
+    assert "calibration failed" in seeds[102].line()
+    assert records[0]["raw_mv"]["even"] == pytest.approx(55.0)
+
+
+def test_model_miss_is_more_than_half_the_local_step():
+    shape = linear_shape()
+    seed = offset.Seed(None, 101)
+    seed.path = {path_code(v): 2.0 * v for v in (-63, -8, 0, 8, 63)}
+    seed.common = 0.4
+    for key in "eox":
+        seed.trims[key] = [(0, 0.4, 1.0)]
+    seed.tables(shape)
+    record = outcome()
+    record["codes"].update(path=path_code(-8), trim_e=trim_code(2), trim_o=trim_code(2), trim_x=trim_code(2))
+    seed.outcome = record
+    # measured steps near +2: even 5.5 mV, odd 8.5 mV, error 6 mV
+    seed.settled = {path_code(-8): (-16.0 + 2.0, 0.41)}
+    seed.trims["e"].append((trim_code(2), 0.41, -11.0 + 1.0))
+    seed.trims["o"].append((trim_code(2), 0.41, -11.0 - 5.0))
+    seed.trims["x"].append((trim_code(2), 0.41, -11.0))
+    assert seed.model_misses(shape) == ["trim_o +2 by -5.00 mV"]
+    seed.settled = {path_code(-8): (-16.0 - 3.0, 0.41)}
+    assert seed.model_misses(shape)[0] == "path -8 by -3.00 mV"
