@@ -479,7 +479,7 @@ def slicer_codes(width=6):
 SLICER_PARTS = {"e": ("xsle", "cke", 0.0), "o": ("xslo", "cko", UI), "x": ("xslx", "cke", 0.0), "h": ("xslx", "cke", 0.0)}
 
 
-def thresholds(corner, common, part, codes=None, clock_to_q=True, near=None):
+def thresholds(corner, common, part, codes=None, clock_to_q=True):
     """Decision threshold of one slicer from a bang-bang tracking loop at the bench boundary:
     part 'e', 'o' or 'x' against the slicer's trim code (with its clock to q), part 'h' the
     error slicer against its threshold code. The slicer sits behind its own clock buffer,
@@ -487,15 +487,12 @@ def thresholds(corner, common, part, codes=None, clock_to_q=True, near=None):
 
     CODES, if given, replaces the full code list; the run then gives {code: threshold}
     for those codes (a repeated code keeps its last value) and no repeat. clock_to_q=False
-    leaves out the clock-to-q cycles and gives no clock to q. NEAR (V), with CODES, starts
-    the loop there with the short search of a code change (about 40 mV of reach) in place
-    of the long first search; a threshold out of that reach fails as any unsettled run."""
+    leaves out the clock-to-q cycles and gives no clock to q."""
     vdd = corner.vdd
     period = 2 * UI
     first_edge = 0.2e-9
     if codes is not None:
-        cycles, segments = track_schedule(period, first_edge, list(codes),
-                                          first=TRACK_CODE if near is not None else TRACK_FIRST)
+        cycles, segments = track_schedule(period, first_edge, list(codes))
     elif part == "h":
         cycles, segments = track_schedule(period, first_edge, list(range(64)))
     else:
@@ -561,7 +558,7 @@ def thresholds(corner, common, part, codes=None, clock_to_q=True, near=None):
         for bit in range(6):
             body += [f"vc_{coded}{bit} c_{coded}{bit} 0 {pwl(code_points[bit])}",
                      f"rc_{coded}{bit} c_{coded}{bit} {coded}{bit} 1k", f"vc_{idle}{bit} {idle}{bit} 0 0"]
-    body += [".ic " + " ".join(f"v(track_{key})={0.0 if near is None else near:.6g}" for key in loops),
+    body += [".ic " + " ".join(f"v(track_{key})=0" for key in loops),
              ".save " + " ".join(f"v(track_{key}) v(q_{key}) v(qb_{key})" for key in loops) + " v(cke) v(cko)",
              f".tran 0.5p {stop:.6e} 0 {SLICER_STEP:.3e}"]
     plots = corner.run(f"slicer_{part}", corner.deck(f"slicer threshold by tracking, {part}", names, body, rename), stop=stop)

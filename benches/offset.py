@@ -308,20 +308,8 @@ class Seed:
         self.common = self.path_common[nulling]
         return common["drift_mv"]
 
-    def measure_threshold(self, stage, key, codes, common, near_mv=None):
-        """Thresholds at CODES in one run; a run started at NEAR_MV (the model's value) that
-        does not settle is run again with the long first search."""
-        found = None
-        if near_mv is not None:
-            try:
-                found = blocks.thresholds(self.corner(stage), common, key, codes=codes, clock_to_q=False,
-                                          near=near_mv * 1e-3)[0][key]
-            except SimulationError as error:
-                if "did not settle" not in str(error):
-                    raise
-                log(f"seed {self.number}: {error}; measured again from zero")
-        if found is None:
-            found = blocks.thresholds(self.corner(stage), common, key, codes=codes, clock_to_q=False)[0][key]
+    def measure_threshold(self, stage, key, codes, common):
+        found = blocks.thresholds(self.corner(stage), common, key, codes=codes, clock_to_q=False)[0][key]
         for code in codes:
             if code not in found:
                 raise OffsetError(f"seed {self.number}: no threshold of the {SLICERS[key]} slicer at code {code}")
@@ -356,8 +344,7 @@ class Seed:
         needed = [key for key in SLICERS if self.threshold(key, codes[f"trim_{key}"], common) is None]
         if needed:
             with ThreadPoolExecutor(len(needed)) as pool:
-                futures = [pool.submit(self.measure_threshold, stage, key, [codes[f"trim_{key}"]], common,
-                                       self.model["trim_mv"][key][codes[f"trim_{key}"]])
+                futures = [pool.submit(self.measure_threshold, stage, key, [codes[f"trim_{key}"]], common)
                            for key in needed]
                 for future in futures:
                     future.result()
