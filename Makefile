@@ -20,8 +20,15 @@ lane: $(STAMP)
 model: $(STAMP)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-# unit tests, then the whole sign-off
-test: unit signoff
+# the unit tests beside the whole sign-off, which takes most of the time; the unit
+# tests' log is printed after the sign-off's, and either failing fails the target
+test: $(STAMP)
+	@mkdir -p build
+	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
+	signoff run $(CONFIG); signoff_status=$$?; \
+	wait $$unit; unit_status=$$?; \
+	echo; echo "Unit tests (build/unit.log):"; cat build/unit.log; \
+	test $$signoff_status -eq 0 && test $$unit_status -eq 0
 
 unit: $(STAMP)
 	$(PYTHON) -m pytest -q tests
