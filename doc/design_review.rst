@@ -32,9 +32,10 @@ First review
      - The lane bench measures the slicer-input offset under mute and sets the
        path code from it. The model bench trains the path code on the block
        simulations under the mismatch draw, and the logic bench has a case
-       with 150 mV added to the path offset. The offset bench over 20 seeds
-       is not built yet
-       (listed in signoff/pending).
+       with 150 mV added to the path offset. The offset bench runs the
+       logic's calibration over 20 further seeds at every corner
+       (``offset.trimmed_mv``); its worst residual misses 12 mV (datasheet,
+       Offset, and signoff/pending).
    * - 2
      - A 5 GHz TIA, 12 GHz gain stage and 6 dB of CTLE leave h1 at 18 to 47%
        of h0.
@@ -71,9 +72,10 @@ First review
        fixed 440 ps tail.
      - serious
      - 3-bit tau trim from 0.70 to 1.40 of nominal.
-     - iir_tap block bench (``tau_ps_code0``, ``tau_ps_code3``,
-       ``tau_ps_code7``). At slow the nearest code is 8.6% short; see the
-       design notes.
+     - Tap bench at every corner (``tap.tail_ps``, ``tap.tau0_ps`` to
+       ``tap.tau7_ps``, ``tap.cover_pct``): the effective tail at the slicer
+       input is shorter than 440 ps, and the nearest tau code covers it
+       within the plan's ±7% (datasheet, IIR tap).
    * - 6
      - Trims found on the model's mismatch draw applied to a lane without it.
      - serious
@@ -158,7 +160,9 @@ means at hand, and the rule is written into the logic's description
        the fix if the 20 seeds show a miss. A 10-seed check of the current
        iir_tap at typical gave a largest step of 0.36% of h0, with one seed
        non-monotonic at the top-bit carry.
-     - Tap bench over 20 seeds; not built yet.
+     - Tap bench over seeds 101 to 120 at every corner (``tap.carry_pct``,
+       the worst carry step of either half alone): under 0.5% of h0, so the
+       binary DAC stays (datasheet, IIR tap).
 
 Review of the revised plan
 --------------------------

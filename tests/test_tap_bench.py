@@ -1,0 +1,287 @@
+"""Figure arithmetic and choices of the tap bench."""
+
+import importlib.util
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("tap_bench", ROOT / "benches" / "tap.py")
+tap = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tap)
+
+UI = tap.UI
+LSB = -0.2e-3
+H0 = 0.1
+
+
+def linear_steps():
+    return LSB * np.arange(tap.TAP_CODES)
+
+
+# range, zero and step
+
+def test_code_figures_of_a_linear_tap():
+    found = tap.code_figures(linear_steps(), H0)
+    assert found["range_pct"] == pytest.approx(100 * 127 * 0.2e-3 / H0)
+    assert found["zero_pct"] == pytest.approx(0.0)
+    assert found["step_pct"] == pytest.approx(0.2)
+
+
+def test_code_figures_find_the_worst_step_in_either_order():
+    steps = linear_steps()
+    steps[64:] += 2 * LSB
+    steps[32:] += LSB
+    found = tap.code_figures(steps, H0)
+    assert found["step_pct"] == pytest.approx(0.6) and found["worst_code"] == 63
+    steps = linear_steps()
+    steps[32:] += 2 * LSB
+    steps[64:] += LSB
+    found = tap.code_figures(steps, H0)
+    assert found["step_pct"] == pytest.approx(0.6) and found["worst_code"] == 31
+
+
+def test_code_figures_take_a_step_back_by_its_magnitude():
+    steps = linear_steps()
+    steps[64:] -= 3 * LSB
+    assert tap.code_figures(steps, H0)["step_pct"] == pytest.approx(0.4)
+
+
+def test_code_figures_keep_the_sign_of_the_tap_and_the_zero_magnitude():
+    steps = linear_steps() + 0.1e-3
+    found = tap.code_figures(steps, H0)
+    assert found["zero_pct"] == pytest.approx(0.1)
+    assert found["range_pct"] == pytest.approx(100 * (127 * 0.2e-3 - 0.1e-3) / H0)
+    assert tap.code_figures(-linear_steps(), H0)["range_pct"] == pytest.approx(-25.4)
+    assert tap.code_figures(-linear_steps() - 0.1e-3, H0)["zero_pct"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("steps", [linear_steps()[:127], np.append(linear_steps()[:127], np.nan), np.zeros((2, 64))])
+def test_code_figures_of_a_short_or_nan_table_fail(steps):
+    with pytest.raises(tap.BenchFailed):
+        tap.code_figures(steps, H0)
+
+
+@pytest.mark.parametrize("h0", [0.0, -0.1, float("nan")])
+def test_code_figures_without_a_positive_h0_fail(h0):
+    with pytest.raises(tap.BenchFailed):
+        tap.code_figures(linear_steps(), h0)
+
+
+# choices
+
+def test_least_h1_code_compares_magnitudes_in_either_order():
+    assert tap.least_h1_code([0.1, 0.1, 0.1], [0.02, -0.01, 0.015]) == 1
+    assert tap.least_h1_code([0.1, 0.1, 0.1], [-0.01, 0.02, 0.015]) == 0
+    assert tap.least_h1_code([0.05, 0.2], [0.002, 0.006]) == 1
+    assert tap.least_h1_code([0.2, 0.05], [0.006, 0.002]) == 0
+
+
+def test_least_h1_code_takes_the_lower_code_on_a_tie():
+    assert tap.least_h1_code([0.1, 0.1], [0.01, -0.01]) == 0
+
+
+@pytest.mark.parametrize("main, first", [([], []), ([0.1], [0.01, 0.02]), ([0.1, 0.0], [0.01, 0.0]),
+                                         ([0.1, float("nan")], [0.01, 0.01])])
+def test_least_h1_code_of_missing_or_garbled_cursors_fails(main, first):
+    with pytest.raises(tap.BenchFailed):
+        tap.least_h1_code(main, first)
+
+
+def test_nearest_code_in_either_order():
+    taus = [308e-12, 355e-12, 401e-12, 446e-12, 491e-12]
+    assert tap.nearest_code(taus) == 3
+    assert tap.nearest_code(taus[::-1]) == 1
+    assert tap.nearest_code([420e-12, 470e-12, 520e-12]) == 0
+    assert tap.nearest_code([520e-12, 470e-12, 420e-12]) == 2
+
+
+@pytest.mark.parametrize("taus", [[], [400e-12, float("nan")]])
+def test_nearest_code_of_missing_or_nan_taus_fails(taus):
+    with pytest.raises(tap.BenchFailed):
+        tap.nearest_code(taus)
+
+
+def test_cover_gives_the_distance_to_the_nearest_code_as_a_share_of_the_tail():
+    taus = [308e-12, 355e-12, 401e-12, 446e-12]
+    distance, code = tap.cover(375e-12, taus)
+    assert code == 1 and distance == pytest.approx(100 * 20 / 375)
+    distance, code = tap.cover(430e-12, taus[::-1])
+    assert code == 0 and distance == pytest.approx(100 * 16 / 430)
+
+
+# cursors and the tail
+
+def pulse_wave(tail_tau, oversample=8, count=48, ringing=0.0):
+    time = np.arange(count * oversample) * UI / oversample
+    peak = 2 * UI
+    fast = np.exp(-((time - peak) / (0.6 * UI)) ** 2)
+    tail = 0.03 * np.exp(-(time - peak) / tail_tau) * (time >= peak)
+    ring = ringing * np.sin(2 * np.pi * (time - peak) / (2.5 * UI)) * np.exp(-(time - peak) / (1.2 * UI)) * (time >= peak)
+    return H0 * (fast + tail + ring)
+
+
+def test_cursors_start_at_the_peak_one_ui_apart():
+    wave = pulse_wave(440e-12)
+    found = tap.cursors(wave, 8, 10)
+    assert found[0] == pytest.approx(wave.max())
+    assert found[5] == pytest.approx(wave[16 + 40])
+
+
+@pytest.mark.parametrize("wave", [-pulse_wave(440e-12), pulse_wave(440e-12)[:100], np.array([]),
+                                  np.append(pulse_wave(440e-12), np.nan)])
+def test_cursors_of_a_negative_short_or_garbled_pulse_fail(wave):
+    with pytest.raises(tap.BenchFailed):
+        tap.cursors(wave, 8, 40)
+
+
+@pytest.mark.parametrize("tail_tau", [440e-12, 220e-12])
+def test_fit_tail_recovers_the_tail_past_the_fast_part(tail_tau):
+    values = tap.cursors(pulse_wave(tail_tau), 8, 44)
+    assert tap.fit_tail(values) == pytest.approx(tail_tau, rel=1e-3)
+
+
+def test_fit_tail_from_h4_sees_little_of_ringing_that_dies_in_a_ui():
+    values = tap.cursors(pulse_wave(440e-12, ringing=0.05), 8, 44)
+    assert tap.fit_tail(values) == pytest.approx(440e-12, rel=0.05)
+    assert tap.fit_tail(values, first=2) != pytest.approx(440e-12, rel=0.05)
+
+
+def test_fit_tail_follows_a_tail_that_dips_below_zero():
+    k = np.arange(44)
+    values = 0.002 * np.exp(-k * UI / 370e-12) + 2e-6 * (-1.0) ** k
+    values[0] = H0
+    assert tap.fit_tail(values) == pytest.approx(370e-12, rel=0.01)
+    assert np.any(values[4:] < 0)
+
+
+@pytest.mark.parametrize("values", [np.r_[H0, -0.002 * np.exp(-np.arange(40) * UI / 400e-12)], np.full(44, 1e-3),
+                                    np.r_[H0, 0.01, 0.005, 0.003, 0.002, 0.001], np.r_[H0, np.full(30, np.nan)]])
+def test_fit_tail_of_a_negative_flat_short_or_nan_tail_fails(values):
+    with pytest.raises(tap.BenchFailed):
+        tap.fit_tail(values)
+
+
+# carries
+
+def test_worst_carry_in_either_order():
+    table = {101: {"even": {63: -0.1e-3}, "odd": {63: -0.3e-3}}, 102: {"even": {63: 0.2e-3}, "odd": {63: -0.1e-3}}}
+    assert tap.worst_carry(table, H0) == (pytest.approx(0.3), 101, "odd", 63)
+    table = {101: {"even": {63: -0.3e-3}, "odd": {63: -0.1e-3}}, 102: {"even": {63: 0.1e-3}, "odd": {63: 0.35e-3}}}
+    assert tap.worst_carry(table, H0) == (pytest.approx(0.35), 102, "odd", 63)
+
+
+@pytest.mark.parametrize("table", [{}, {101: {"even": {63: float("nan")}, "odd": {63: 0.0}}}])
+def test_worst_carry_of_no_seed_or_a_nan_step_fails(table):
+    with pytest.raises(tap.BenchFailed):
+        tap.worst_carry(table, H0)
+
+
+def test_worst_carry_of_a_missing_half_fails():
+    with pytest.raises(tap.BenchFailed):
+        tap.worst_carry({101: {"even": {63: 0.0}}}, H0)
+
+
+# staircase results
+
+def test_gray_order_visits_every_code_once_a_bit_at_a_time():
+    order = tap.gray(128)
+    assert sorted(order) == list(range(128))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
+
+
+def test_code_steps_put_the_gray_order_back_in_code_order(monkeypatch):
+    order = tap.gray(128)
+    codes = np.array(order, dtype=float)
+
+    def staircase(corner, name, title, common, tau, copies, visited, dwell):
+        assert visited == order and set(copies) == {"zero", "one"}
+        return {"zero": 0.01 + 0 * codes, "one": 0.01 + LSB * codes}, {"zero": 0 * codes, "one": LSB * codes + 1e-6}
+
+    monkeypatch.setattr(tap, "copies_staircase", staircase)
+    steps, drift = tap.code_steps(None, 0.45, 3, 4e-9)
+    assert steps == pytest.approx(linear_steps())
+    assert drift == pytest.approx(np.full(128, -1e-6))
+
+
+def test_window_mean_of_a_ramp_and_of_step_to_step_ringing():
+    time = np.linspace(0, 1e-9, 101)
+    assert tap.window_mean(time, 2 * time / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(1.0)
+    ringing = 0.01 + 1e-5 * (-1.0) ** np.arange(101)
+    assert tap.window_mean(time, ringing, 0.1e-9, 0.9e-9) == pytest.approx(0.01, abs=1e-7)
+
+
+def test_dwell_levels_take_the_last_tenth_of_each_dwell_and_one_a_fifth_earlier():
+    dwell = 1e-9
+    time = np.linspace(0, 3 * dwell, 3001)
+    k = np.minimum((time // dwell).astype(int), 2)
+    settle = np.exp(-(time - k * dwell) / 0.1e-9)
+    values = 1e-3 * k - 1e-4 * settle
+    late, early = tap.dwell_levels(time, values, dwell, 3)
+    assert late == pytest.approx([0.0, 1e-3, 2e-3], abs=1e-8)
+    mean = {start: np.exp(-start) - np.exp(-start - 1) for start in (7, 9)}
+    assert early - late == pytest.approx(-1e-4 * (mean[7] - mean[9]) * np.ones(3), rel=1e-3)
+
+
+@pytest.mark.parametrize("cut, garble", [(2000, False), (None, True)])
+def test_dwell_levels_of_a_short_or_nan_staircase_fail(cut, garble):
+    time = np.linspace(0, 3e-9, 3001)
+    values = np.zeros_like(time)
+    if garble:
+        values[1500] = np.nan
+    with pytest.raises(tap.BenchFailed):
+        tap.dwell_levels(time[:cut], values[:cut], 1e-9, 3)
+
+
+# clock to q
+
+def decision_run(delay, signs, vdd=0.7):
+    time = np.arange(0, tap.CLOCK_FIRST_EDGE + (len(signs) + 1) * 2 * UI, 0.5e-12)
+    clock = np.zeros_like(time)
+    q = np.full_like(time, -0.7 * signs[0])
+    for k, sign in enumerate(signs):
+        edge = tap.CLOCK_FIRST_EDGE + 10e-12 + k * 2 * UI
+        clock = np.where((time >= edge - 5e-12) & (time < edge + UI), vdd, clock)
+        q = np.where(time >= edge + delay, 0.7 * sign, q)
+    return time, clock, q
+
+
+def test_delays_give_the_mean_clock_to_q():
+    signs = [1 if k % 2 == 0 else -1 for k in range(tap.CLOCK_CYCLES)]
+    for delay in (20e-12, 40e-12):
+        time, clock, q = decision_run(delay, signs)
+        assert tap.delays(time, clock, q, 0.7, signs) == pytest.approx(delay + 5e-12, abs=0.6e-12)
+
+
+def test_delays_fail_when_the_slicer_does_not_follow():
+    signs = [1 if k % 2 == 0 else -1 for k in range(tap.CLOCK_CYCLES)]
+    time, clock, q = decision_run(20e-12, [1] * tap.CLOCK_CYCLES)
+    with pytest.raises(tap.BenchFailed):
+        tap.delays(time, clock, q, 0.7, signs)
+    with pytest.raises(tap.BenchFailed):
+        tap.delays(time[:200], clock[:200], q[:200], 0.7, signs)
+
+
+# the bench itself
+
+def bench(env):
+    clean = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, str(ROOT / "benches/tap.py")], cwd=ROOT, env={**clean, **env},
+                          capture_output=True, text=True, timeout=60)
+
+
+def test_the_bench_stops_without_its_environment():
+    done = bench({})
+    assert done.returncode != 0 and " = " not in done.stdout
+
+
+def test_the_bench_stops_on_a_missing_header(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    done = bench({"SIGNOFF_HEADER": str(tmp_path / "missing.spice"), "SIGNOFF_NETLIST": str(netlist),
+                  "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
+    assert done.returncode == 1 and "tap bench failed" in done.stderr and " = " not in done.stdout

@@ -102,7 +102,7 @@ and then runs it.
 |---|---|
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
 | `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS checker, registers, sequencer, offset calibration, LMS |
-| `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, the block simulations for the model (`blocks.py`), the lane and model chain (`lane.py`), the logic bench (`logic.py`, `logic/`), behavioural stand-ins |
+| `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, the block simulations for the model (`blocks.py`), the lane and model chain (`lane.py`), the wire-load, offset and tap benches (`wireload.py`, `offset.py`, `tap.py`), the logic bench and the offset search (`logic.py`, `logic/`), behavioural stand-ins |
 | `ebetail/` | PRBS generator and checker, eye measurement, pulse cursors and ringing, mismatch draw, the bit-by-bit model, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, receive logic, plots |
