@@ -21,11 +21,15 @@ model: $(STAMP)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # the unit tests beside the whole sign-off, which takes most of the time; the unit
-# tests' log is printed after the sign-off's, and either failing fails the target
+# tests' log is printed after the sign-off's, and either failing fails the target.
+# -j 24 starts every bench run at once, so the long wire-load run need not wait for
+# a free runner; the benches' ngspice slots still hold the machine to one simulation
+# a core.
+SIGNOFF_JOBS ?= 24
 test: $(STAMP)
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	signoff run $(CONFIG); signoff_status=$$?; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); signoff_status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo; echo "Unit tests (build/unit.log):"; cat build/unit.log; \
 	test $$signoff_status -eq 0 && test $$unit_status -eq 0

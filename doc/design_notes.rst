@@ -420,3 +420,36 @@ Latch states with the clocks stopped
    latches flipped back just after the start, and the tap's settling went into
    h1 to h3 (h1 -3.2% against -1.3%). The deck keeps the operating point's
    states, and h0 at slow reads 1.8% lower than before.
+
+Offset bench
+------------
+
+One trim shape for every slicer
+   The offset bench first modelled every slicer's trim with the code-to-mV
+   shape of one slicer (seed 101, even). On 19 or 20 of the 20 seeds at each
+   corner the codes that the logic chose then missed the model by more than
+   half a step (the error slicer of seed 105 at code +31 by -177 mV at slow).
+   The trim pair and the input pair match only at one common mode, while the
+   summer's output common mode spreads from 0.32 to 0.57 V over the corners
+   and seeds. The bench now measures each chosen code on transistors, puts
+   the point into the model and searches again, three searches at most. No
+   seed needed more. The spread itself is the design's, and it keeps the
+   worst residual over 12 mV (doc/attempts/offset_trimmed.rst).
+
+Slicer thresholds at the wrong common mode
+   The first version tracked every slicer at the common mode of path code 0,
+   as the block simulations do. Under the path offset the differential there
+   can be 300 mV from zero, and the common mode moves by up to 55 mV over the
+   path codes (0.36 to 0.415 V for seed 110 at typical). The first runs now
+   track at the common mode of the path code nearest a zero differential, and
+   each check at that of the chosen code. The block simulations still use
+   path code 0's, which stands in signoff/pending.
+
+Tracking repeatability
+   One trim code measured in different code sequences of one tracking run gave
+   values up to 3 mV apart (seed 110's even slicer at typical: code +1 read
+   -21.45 mV alone and -18.43 mV after code 0). Every threshold that enters a
+   residual is therefore measured in a run of its own from 0 V. Starting the
+   check runs at the model's value with the short search, to save CPU, moved
+   the typical worst residual from 12.8 to 28.5 mV and failed four seeds at a
+   trim limit, so the checks keep the long first search.
