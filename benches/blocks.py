@@ -564,7 +564,7 @@ def thresholds(corner, common, part, codes=None, clock_to_q=True):
     plots = corner.run(f"slicer_{part}", corner.deck(f"slicer threshold by tracking, {part}", names, body, rename), stop=stop)
     tran = plots[-1]
     time = tran["time"]
-    found, clock_to_q, repeat = {}, {}, {}
+    found, delays_q, repeat = {}, {}, {}
     for key, (instance, clock_net, delay) in loops.items():
         edges = crossings(time, tran[f"v({clock_net})"], vdd / 2)
         edges = edges[edges > first_edge + delay - period / 2]
@@ -592,8 +592,8 @@ def thresholds(corner, common, part, codes=None, clock_to_q=True):
                 delays.append(float(time[after][changes[0]] - edge))
         if len(delays) < CLOCK_TO_Q_CYCLES // 2:
             raise SimulationError(f"slicer run: {instance} ({key}) did not follow a {CLOCK_TO_Q_DRIVE * 1e3:.0f} mV alternating input")
-        clock_to_q[key] = float(np.mean(delays))
-    return found, clock_to_q, repeat
+        delays_q[key] = float(np.mean(delays))
+    return found, delays_q, repeat
 
 
 def dc_restore(corner):
