@@ -23,14 +23,16 @@ threshold codes, the DC restore and the mute release. These give the model's
 parameter file. rx_logic then trains in Icarus around the model until ready,
 and the transistor lane runs under the same draw with exactly the logic's
 codes: first under mute for each slicer's residual offset, then the pulse with
-the clocks stopped, and then PRBS7 at 100 µA OMA from the mean light, 48 bits
-of settling and 254 bits compared at the 2 GHz outputs. The model's eye on the
+the clocks stopped (on the front end, tap and slicers, whose other loads stay
+still without clocks), the clock delay (on the clock buffer and every block it
+drives), and then PRBS7 at 100 µA OMA from the mean light, 48 bits of settling
+and 254 bits compared at the 2 GHz outputs. The model's eye on the
 same bits with the same codes, noise off and clock jitter on, is compared with
 the transistor eye by the same measurement. The model bench is the same chain
 without the transistor lane. Figures marked model come from the model; the
 others from the schematic.
 
-.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-20)
+.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-20 on commit 0035ad8)
    :header-rows: 1
 
    * - Figure
@@ -139,6 +141,15 @@ others from the schematic.
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
 
+That run put the pulse and the clock delay on the whole lane and the PRBS7 deck
+at a 1 ps largest step. With the block-level pulse and clock decks and a 2 ps
+step, the lane at slow (``signoff sim``, commit abb5209) gave 0 errors in 254
+bits at 100 and at 60 µA, an eye of 83.6 mV and 0.953 UI (47.7 mV and 0.969 UI
+at 60 µA), the same clock delay, and h0 of 78.2 mV against 79.6 mV: with the
+clocks stopped the latches hold the states of the operating point, and the two
+decks settled with the tap's static step on different halves (design notes).
+That run took 2,561 CPU s against 3,909 s.
+
 Under the draw the lane's slicer-input differential sits 16 to 37 mV off zero
 under mute with the logic's path code, and each slicer's trim takes up the
 rest, so the residual offset stays within 5.2 mV while the eye is centred off
@@ -153,6 +164,205 @@ its model bench (``benches/plots.py`` on each run folder).
 .. image:: plots/training_slow.png
 
 .. image:: plots/bathtub_slow.png
+
+Offset
+------
+
+The offset bench (``signoff sim signoff/ebetail.toml offset --corner typical``)
+draws 20 further mismatch seeds (101 to 120), each with its own delvtrand of
+15 mV sigma for every transistor, and measures on transistors, under mute, the
+path's slicer-input differential over 33 path codes (every fourth signed code
+and both ends) and each slicer's decision threshold at trim code 0. The trim's
+code-to-mV shape comes from one full 64-code tracking run (seed 101, even
+slicer). rx_logic then runs its calibration in Icarus against a table model of
+each seed's muted lane. The differential at the chosen path code and each
+slicer's threshold at its chosen trim code are measured on transistors, each
+threshold in a run of its own, and where the model missed a measured value by
+more than half a step the point goes into the model and the search runs again
+(three searches at most). The residual is the measured differential less the
+measured threshold, at the common mode of the chosen path code. A seed whose
+calibration fails is counted, and its residual enters the worst.
+
+.. list-table:: Offset bench over seeds 101 to 120 (schematic, signoff sim runs of 2026-12-20 on commit 591be0e)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+   * - Worst offset after trim, over 3 slicers and 20 seeds
+     - 12 mV
+     - 12.82 mV (seed 110, even)
+     - 12.80 mV (seed 110, odd)
+     - 69.31 mV (seed 107, error)
+   * - Worst after trim, even, odd and error slicer
+     -
+     - 12.82, 8.78, 9.04 mV
+     - 10.74, 12.80, 7.71 mV
+     - 10.20, 52.41, 69.31 mV
+   * - Residuals within 0-2, 2-4, 4-6, 6-8, 8-10, 10-12, over 12 mV
+     -
+     - 14, 20, 12, 7, 6, 0, 1
+     - 24, 17, 4, 7, 2, 5, 1
+     - 19, 24, 6, 3, 2, 2, 4
+   * - Seeds whose calibration failed
+     -
+     - none
+     - none
+     - 107, 120 (path code at its limit)
+   * - Worst offset before trim (path code 0, trim code 0)
+     - printed
+     - 419.0 mV
+     - 349.1 mV
+     - 417.2 mV
+   * - Samples
+     - 20
+     - 20
+     - 20
+     - 20
+   * - CPU
+     -
+     - 2,162 s
+     - 1,866 s
+     - 3,472 s
+
+All residuals come out negative: the search keeps a trial bit on a tie or on
+more zeros, so it ends on the code just below the crossing and can leave a
+whole trim step, which reaches 12 to 14 mV where the slicer-input common mode
+sits low. At fast the path DAC's range is short on two seeds, whose untrimmed
+residuals enter the worst. doc/attempts/offset_trimmed.rst holds the analysis
+and the candidate fixes, and the row stands in signoff/pending.
+
+IIR tap
+-------
+
+The tap bench (``signoff sim signoff/ebetail.toml tap --corner typical``)
+works on the shared draw (seed 1). h0 is the main cursor of the front-end
+pulse at the slicer input, at the path code that nulls the slicer input under
+mute and at the peaking code whose pulse has the least abs(h1)/h0 (the code a
+trained part settles near). The tap's settled step at each of the 128 codes is
+the slicer-input differential with both halves steered to 1 less that with
+both steered to 0, at the tau code nearest 440 ps, from one slow staircase.
+The row's figures are that settled step as a share of h0, as the block
+budget states the tap (20% of h0 at full code at typical). The plan's Budgets
+text names the tap at h2 instead, which is 0.18 of the settled step; that
+figure is printed beside it and stands in signoff/pending. The carry row takes
+each half alone (the other steered to 0) over seeds 101 to 120, at the major
+carry (codes 63 and 64).
+
+.. list-table:: Tap bench (schematic; typical and fast from the sign-off run on commit dea5e9f, slow from signoff sim of the same bench, 2026-12-20)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow
+     - fast
+   * - Main cursor h0 and the peaking code it is taken at
+     -
+     - 97.8 mV, code 1
+     - 87.9 mV, code 2
+     - 100.7 mV, code 3
+   * - Settled step at full code over h0
+     - 12% at least
+     - 27.8%
+     - 37.0%
+     - 22.7%
+   * - Settled step at code 0 over h0, magnitude
+     - 0.25% at most
+     - 0.00004%
+     - 0.00003%
+     - 0.00006%
+   * - Largest step between adjacent codes over h0
+     - 0.5% at most
+     - 0.33%
+     - 0.39%
+     - 0.28%
+   * - Worst major-carry step of one half over seeds 101 to 120, over h0
+     - 0.5% (design review 13)
+     - 0.34%
+     - 0.38%
+     - 0.31%
+   * - Tap at h2 at full code over h0
+     - 12% if read as the plan's figure
+     - 2.4%
+     - 2.5%
+     - 2.1%
+   * - Tap time constant at tau codes 0, 3 and 7 (ps), and the code nearest 440 ps
+     -
+     - 309, 446, 625; 3
+     - 403, 585, 820; 1
+     - 223, 322, 451; 7
+   * - Effective tail at the slicer input, and its distance to the nearest code
+     - ±7% (design review 5)
+     - 373 ps, 5.0%
+     - 425 ps, 5.0%
+     - 338 ps, 4.7%
+   * - CPU
+     -
+     - 631 s
+     - 620 s (890 s with the machine shared)
+     - 629 s
+
+The effective tail is a decay fitted to the front-end pulse from h4 on, where
+the fast part of the photodiode's response has died away. It is shorter than
+the bench photodiode's 440 ps at typical and fast and close to it at slow, and
+the nearest tau code lies within 5% of it at every corner. The tap's code pins
+and weights are checked by the fault ``tap_code_reversed`` (Faults).
+
+Wire loads
+----------
+
+The wire-load bench (``signoff sim signoff/ebetail.toml wireload --corner
+slow``) runs the lane three times side by side at slow: with the nominal wire
+loads (0.15 fF on every net), with the summer and IIR tap loads doubled, and
+with every load doubled. Each loading gets its own block simulations and its
+own training on the model, because a part trains itself with its parasitics in
+place, and then its own transistor lane deck with those codes. Each deck
+compares one whole PRBS7 period (127 bits) after the 48 settling bits: the
+transient has no noise, so a second period repeats the first and adds no
+pattern. A loss is the nominal figure less the loaded one.
+
+.. list-table:: Wire-load bench at slow (schematic, signoff sim run of 2026-12-20 on commit ec02898, PRBS7 decks at a 1 ps largest step)
+   :header-rows: 1
+
+   * - Figure
+     - nominal
+     - summer and tap x2
+     - every load x2
+   * - PRBS7 errors, bits compared
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - Eye height and width at the slicer input
+     - 83.70 mV, 0.953 UI
+     - 83.71 mV, 0.953 UI
+     - 83.24 mV, 0.953 UI
+   * - Loss of eye width and height against nominal
+     -
+     - 0 UI, -0.01 mV
+     - 0 UI, 0.46 mV
+   * - Main cursor h0, h1 over h0
+     - 78.2 mV, -1.30%
+     - 78.2 mV, -1.25%
+     - 78.0 mV, -1.35%
+   * - Codes: tap, tau, peak, and ready after reset
+     - 73, 3, 2; 14.8 µs
+     - 69, 2, 2; 14.8 µs
+     - 74, 2, 2; 14.8 µs
+   * - Energy per bit
+     - 0.427 pJ
+     - 0.427 pJ
+     - 0.430 pJ
+
+The specification's stretch limit is a loss of 0.05 UI of eye width with
+every load doubled, and the run loses none within the eye measurement's 1/64 UI
+step. The whole bench took 7,401 CPU s, most of it the three sets of block
+simulations. The plot is from ``python3 benches/plots.py`` on that run's
+folder.
+
+.. image:: plots/wireload_slow.png
 
 Receive logic
 -------------
@@ -461,6 +671,10 @@ project. It must turn a passing row into a failing one.
      - The TIA's feedback resistor is 375 Ω in place of 750 Ω
      - Model bench, horizontal opening at slow
      - 0 UI against 0.243 UI, ready at 14.8 µs with tap 27
+   * - ``tap_code_reversed``
+     - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
+     - Tap bench, ``tap.step_pct``
+     - 27.3% against 0.33% at typical (signoff sim on the patched copy)
 
 Both figures are from the faults of the sign-off run of 2026-12-20, in
 which the two reruns took 476 s together. The ``tia_feedback_half`` figures
@@ -469,7 +683,66 @@ schematic block simulations (thr 4 and tap 27, against 9 and 73 without the
 fault). With the transimpedance halved, 3.9 mV rms of noise stays at the
 slicer input while the signal falls to about half (the threshold code the
 logic trains to drops from 9 to 4), so the estimate at 1e-12 has no opening
-left. The tap and layout faults are not built yet.
+left. The ``tap_code_reversed`` figure comes from the tap bench at typical on
+a patched copy of the project, run by ``signoff sim`` on 2026-12-20: every
+code then takes the current of its bit-reversed code, so codes 63 and 64 carry
+those of 126 and 1. The layout fault is not built yet.
+
+CPU
+---
+
+Every bench prints ``cpu_s``, the CPU seconds of its process and its children.
+ngspice runs one thread a simulation, and all benches share one slot a core,
+so a whole sign-off takes at least its CPU seconds over the core count. The
+long lane transients take the next free slot before other waiting decks.
+
+.. list-table:: CPU seconds a run (schematic, runs of 2026-12-20 named in each section)
+   :header-rows: 1
+
+   * - Bench
+     - Runs in a sign-off
+     - typical
+     - slow
+     - fast
+   * - lane, 100 µA (60 µA alike)
+     - 6
+     - 3,458
+     - 2,561 (3,909 with the whole-lane pulse and clock decks at 1 ps)
+     - 3,783
+   * - model (the lane's block simulations and training)
+     - 3
+     - 1,460
+     - 1,261
+     - 1,779
+   * - wireload
+     - 1 (slow)
+     -
+     - 7,401 (PRBS7 decks at 1 ps)
+     -
+   * - offset
+     - 3
+     - 2,162
+     - 1,866
+     - 3,472
+   * - tap
+     - 3
+     - 631
+     - 620
+     - 629
+   * - logic
+     - 1
+     - 531
+     -
+     -
+
+The typical and fast lane figures are from the sign-off run on commit 0035ad8,
+before the cheaper pulse, clock and PRBS7 decks, which took 34% off the slow
+run. The faults add a model run at slow (about 1,200 s), three tap runs and a
+logic run. The whole comes to about 38,000 CPU s, 80 minutes on 8 cores at
+best, against the 40 minutes aimed at and the plan's 10,600 s
+(signoff/pending, ``cpu_budget``). The block simulations, which the lane, model
+and wire-load benches each repeat at their corner because benches share no
+results, and the offset bench's slicer tracking runs are the largest parts.
 
 Known shortfalls
 ----------------

@@ -453,3 +453,25 @@ Tracking repeatability
    check runs at the model's value with the short search, to save CPU, moved
    the typical worst residual from 12.8 to 28.5 mV and failed four seeds at a
    trim limit, so the checks keep the long first search.
+
+Tap bench
+---------
+
+Tap pulses at 4 ps
+   At the block simulations' 4 ps largest step, six of the eight typical tap
+   pulses stopped with "timestep too small" and ran again at 2 ps, so the tap
+   bench starts them at 2 ps.
+
+Carries over the seeds
+   Running the 15/16 and 31/32 carries beside the major one nearly doubled the
+   CPU of each seed's deck (9.7 against 5.2 s at typical), so the 20-seed run
+   takes the major carry (63 to 64) of each half alone.
+
+Shadowed argument in the slicer tracking
+   The tracking run gained an argument, clock_to_q, to leave out the
+   clock-to-q cycles for the offset bench, and the dictionary of results kept
+   the same name. With the default the empty dictionary read as false, no
+   clock to q was measured, and every lane, model and wire-load run of a
+   sign-off run (commit dea5e9f) stopped with a KeyError in its block
+   simulations. The result now has a name of its own, and a unit test runs the
+   tracking analysis on a synthetic decision with a known 25 ps delay.

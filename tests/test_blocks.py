@@ -238,3 +238,25 @@ def test_thresholds_on_a_code_list_without_clock_to_q(corner, monkeypatch):
         first_edge + (len(short) + 2) * period)
     assert tracking_stop(corner, monkeypatch, codes=[0]) == pytest.approx(
         first_edge + (len(short) + blocks.CLOCK_TO_Q_CYCLES + 2) * period)
+
+
+def fake_tracking(corner, monkeypatch, delay_s=25e-12):
+    """Stand in for ngspice in a tracking run: a clock rising on the nominal edges, a
+    decision that changes sign DELAY_S after every edge, and a still loop input."""
+    def run(name, text, stop=None, plots=None):
+        time = np.arange(0.0, stop + 1e-12, 1e-12)
+        clock = 0.35 * (1 + np.sin(2 * np.pi * (time - 0.2e-9) / (2 * UI)))
+        cycle = np.floor((time - 0.2e-9 - delay_s) / (2 * UI))
+        q = np.where(cycle % 2 == 0, 0.7, 0.0)
+        return [{"time": time, "v(cke)": clock, "v(cko)": clock, "v(track_e)": np.full_like(time, 0.01),
+                 "v(q_e)": q, "v(qb_e)": 0.7 - q}]
+    monkeypatch.setattr(corner, "run", run)
+
+
+def test_thresholds_give_the_clock_to_q_by_default(corner, monkeypatch):
+    fake_tracking(corner, monkeypatch)
+    found, delays, _ = blocks.thresholds(corner, 0.4, "e", codes=[0])
+    assert found["e"][0] == pytest.approx(0.01)
+    assert delays["e"] == pytest.approx(25e-12, abs=1.5e-12)
+    found, delays, _ = blocks.thresholds(corner, 0.4, "e", codes=[0], clock_to_q=False)
+    assert delays == {}

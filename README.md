@@ -27,8 +27,18 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Figures from the whole sign-off run of 2026-12-20 (`signoff run
-signoff/ebetail.toml`, as CI runs it), on the schematic (no layout exists).
+The lane, model and logic rows are from the whole sign-off run of 2026-12-20
+on commit 0035ad8 (`signoff run signoff/ebetail.toml`, as CI runs it), on the
+schematic (no layout exists). The offset, tap and wire-load rows are from
+`signoff sim` runs of each bench on 2026-12-20, also on the schematic: the
+offset bench at every corner on commit 591be0e, the tap bench at typical and
+fast from a whole sign-off run on commit dea5e9f that was stopped after those
+runs had ended, and at slow from the same bench file, and the wire-load bench
+at slow on commit ec02898. Since the sign-off run the lane's
+pulse and clock decks run on the blocks they need and the PRBS7 deck at a 2 ps
+largest step; the lane at slow run that way (`signoff sim`, commit abb5209)
+gave 0 errors in 254 bits, an eye of 83.6 mV and 0.953 UI, h0 of 78.2 mV and
+2,561 CPU s (1,131 s of block simulations, 27 s of training, 1,403 s of lane).
 The lane bench runs the chain at each corner: block simulations under one
 fixed-seed mismatch draw (15 mV sigma a transistor, keyed by its hierarchical
 name), rx_logic in Icarus trained on the bit-by-bit model built from them, then
@@ -48,7 +58,13 @@ deterministic jitter.
 | Energy per bit, clock buffers included | 1.3 pJ at typical | 0.529 pJ | 0.427 pJ | 0.696 pJ |
 | Model eye height and width on the same bits |  | 93.2 mV, 0.98 UI | 82.2 mV, 0.95 UI | 95.0 mV, 0.95 UI |
 | Model against transistors, height and width | 20% each | 4.1%, 1.6% | 1.7%, 0.0% | 5.8%, 0.0% |
-| Worst slicer offset under mute with the logic's codes | 12 mV (finding 17) | 5.2 mV | 5.2 mV | 4.5 mV |
+| Worst slicer offset under mute with the logic's codes, shared draw | 12 mV (finding 17) | 5.2 mV | 5.2 mV | 4.5 mV |
+| Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.8 mV | 12.8 mV | 69.3 mV (2 seeds fail at the path limit; 10.2 mV without them) |
+| Worst slicer offset before trim over 20 seeds (printed) |  | 419 mV | 349 mV | 417 mV |
+| IIR tap settled step at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 27.8, 0.00004, 0.33% | 37.0, 0.00003, 0.39% | 22.7, 0.00006, 0.28% |
+| Worst major-carry step of one tap half over 20 seeds, over h0 | 0.5% (finding 13) | 0.34% | 0.38% | 0.31% |
+| Effective tail at the slicer input, nearest tau code's distance | ±7% (finding 5) | 373 ps, 5.0% | 425 ps, 5.0% | 338 ps, 4.7% |
+| Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench) | 0.05 UI with every load doubled (stretch) |  | 0 UI and -0.01 mV; 0 UI and 0.46 mV |  |
 | Main cursor h0 at the slicer input (clocks stopped) |  | 90.5 mV | 79.6 mV | 98.1 mV |
 | h-1, h1, h2 over h0 | abs(h1) 5%, pre-cursor 10% | 1.1, -0.8, 0.9% | 2.0, -1.3, -2.2% | 1.6, 4.3, 6.4% |
 | Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | -4.8% | -3.3% | 0.2% |
@@ -67,11 +83,15 @@ The logic bench (rx_logic in Icarus under cocotb, around the model on the
 block-simulated parameter files of each corner) reports no failure, with one
 listed miss (a tail beyond tau code 7 at fast needs more than the tap's full
 code). Rows still open stand in `signoff/pending` with their reasons, together
-with every part of the specification not built yet (the offset, tap, wire-load
-and flow benches, the tap and layout faults) and the review findings not yet mended.
-The two faults built so far, a PRBS31 tap slip in the logic and a halved TIA
-feedback resistor, are caught by the logic bench and by the model's
-horizontal opening at slow (datasheet, Faults).
+with every part of the specification not built yet (the flow bench and the
+layout fault) and the review findings not yet mended. The worst slicer offset
+after trim over the 20 seeds of the offset bench misses its 12 mV at every
+corner; doc/attempts/offset_trimmed.rst holds the analysis and the first
+attempt.
+The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
+feedback resistor and the tap's code pins listed MSB first, are caught by the
+logic bench, by the model's horizontal opening at slow and by the tap bench's
+step between codes (datasheet, Faults).
 
 ## Use
 
