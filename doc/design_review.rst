@@ -103,9 +103,9 @@ First review
      - CI was costed as one lane run.
      - moderate
      - CPU table per bench, faults aimed at short benches.
-     - ``lane.cpu_s`` in every run: 1,040 to 1,650 s a lane run and 6,750 to
-       9,350 s for the six lane runs of a sign-off, which took 20 to 28 minutes
-       on 8 cores.
+     - ``cpu_s`` in every bench (datasheet, CPU): 2,561 s a lane run at slow,
+       7,401 s for the wire-load bench and 1,866 to 3,472 s an offset run, about
+       38,000 s a sign-off, over the budget and listed in signoff/pending.
 
 Second review
 -------------
