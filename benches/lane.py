@@ -268,15 +268,15 @@ class Bench:
         """Pulse response at the slicer input with the clocks stopped: cursors from
         the peak on (V) and the peak's delay after the light pulse starts.
 
-        With the clocks stopped the divider and demultiplexers only load the slicer
-        outputs and clock nets, so the deck holds the front end, tap and slicers with
-        those loads, as the block pulses do; the whole lane took 3 to 9 times as long.
-        With the clocks stopped the slicer latches keep the states that the operating
-        point gives them, and the tap at its trained code adds its step for each half
-        that holds a 1, so h0 moves with the chain's compression (1.8% at slow). The
-        deck starts from the operating point under mute; forcing the latch outputs
-        alone made them flip back after the start, which put the tap's settling into
-        the cursors."""
+        While the clocks are stopped the divider and demultiplexers only load the
+        slicer outputs and clock nets, so the deck holds the front end, tap and
+        slicers with those loads, as the block pulses do; the whole lane took 3 to 9
+        times as long. The slicer latches keep the states that the operating point
+        gives them, and the tap at its trained code adds its step for each half that
+        holds a 1, so h0 moves with the chain's compression (1.8% at slow). Holding
+        the latch outputs alone by .ic made them flip back after the start and put
+        the tap's settling into the cursors, so the deck starts from the operating
+        point under mute."""
         blocks, corner = self.block_corner()
         nodeset = self.block_nodeset(corner, blocks.FRONT)
         time, diff = blocks.pulse_wave(corner, values, PULSE_START, 24 * UI, 1e-12, "pulse",
