@@ -109,9 +109,9 @@ which the make targets install.
 | `make rtl` | Icarus, Verilator lint and Yosys synthesis of rx_logic, and its loop sums against a Python reference |
 | `make cases` | the model's parameter files in `tests/cases/` from the block simulations at every corner |
 | `make prbs31-long` | rx_logic trained on PRBS31 on each parameter file, then 1e8 bits of PRBS31 on the model with noise and jitter (`BITS=` to change) |
-| `make test` | the unit tests, then `signoff run signoff/ebetail.toml` whole |
-| `make block BENCH=slicer CORNER=slow` | one block bench at one corner |
-| `make plots` | the plots in `doc/plots` from the last `make lane` |
+| `make test` | the unit tests beside `signoff run signoff/ebetail.toml -j 24`, whole |
+| `make block BENCH=slicer CORNER=slow` | one bench at one corner: a block bench, or `offset`, `tap` or `wireload` (slow) |
+| `make plots` | the plots in `doc/plots` from the last `make lane`; `python3 benches/plots.py RUN_FOLDER doc/plots` on a wire-load run folder draws its three eyes |
 
 The test command is `make test`. CI runs `.ci/run`, which installs what it uses
 and then runs it.
