@@ -35,9 +35,9 @@ CLOCK_FIRST_EDGE = 0.2e-9
 CLOCK_RAMP = 25e-12
 SLICER_STEP = 3e-12
 TAP_BLOCKS = ["xbias", "xsum", "xtap"]
-# Each staircase code holds for 12 time constants of the tap's RC at its tau code.
-# Against 16, the largest change of a step between adjacent codes was 3.4 uV at typical.
-DWELL_TAUS = 12
+# Each staircase code holds for 16 time constants of the tap's RC at its tau code. At 12 a
+# slow run still moved by 0.022% of h0 over the last fifth of a dwell, over the limit below.
+DWELL_TAUS = 16
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
