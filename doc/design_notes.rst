@@ -462,6 +462,12 @@ Tap pulses at 4 ps
    pulses stopped with "timestep too small" and ran again at 2 ps, so the tap
    bench starts them at 2 ps.
 
+Tap staircase settling
+   Each code of the tap's staircase held for 12 time constants of its RC. In a
+   whole sign-off run at slow a step still moved by 0.022% of h0 over the last
+   fifth of its dwell, over the bench's 0.02% guard, and the bench stopped. The
+   dwell is now 16 time constants.
+
 Carries over the seeds
    Running the 15/16 and 31/32 carries beside the major one nearly doubled the
    CPU of each seed's deck (9.7 against 5.2 s at typical), so the 20-seed run
