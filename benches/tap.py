@@ -23,11 +23,16 @@ UI = 62.5e-12
 TAP_CODES = 128
 TARGET_TAU = 440e-12
 NOMINAL_TAU_CODE = 3
+# The tail fit starts at h4. At h3 the CTLE's undershoot (peak codes 2 and 3) or the
+# fast part (peak code 0 at fast) still sits 0.2 to 0.9% of h0 off the fitted decay,
+# and from h4 on every peaking code stays within 0.1% of it at every corner. A start at
+# h5 or h6 gives a tail 2 to 5% shorter, as the tail at the slicer input is not one
+# exponential.
 TAIL_FIRST = 4
 TAIL_BOUNDS = (20e-12, 5e-9)
 CARRY_SEEDS = range(101, 121)
-# The 15/16 and 31/32 carries nearly doubled the CPU time of a seed's deck (9.7 s against
-# 5.2 s at typical), so only the major carry is run.
+# With the 15/16 and 31/32 carries, seed 101's sweep at typical took 22 CPU s against
+# 6.7 s for the major carry alone, so only the major carry is run.
 CARRIES = (63,)
 HALVES = ("even", "odd")
 CLOCK_CYCLES = 10
@@ -35,15 +40,9 @@ CLOCK_FIRST_EDGE = 0.2e-9
 CLOCK_RAMP = 25e-12
 SLICER_STEP = 3e-12
 TAP_BLOCKS = ["xbias", "xsum", "xtap"]
-# Each staircase code holds for 16 time constants of the tap's RC at its tau code. At 12 a
-# slow run still moved by 0.022% of h0 over the last fifth of a dwell, over the limit below.
-DWELL_TAUS = 16
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
-# A step that still moves by more than this share of h0 (%) over the last fifth of its
-# dwell fails the bench.
-SETTLE_PCT = 0.02
 
 
 class BenchFailed(RuntimeError):
@@ -176,25 +175,20 @@ def worst_carry(table, h0):
     return worst
 
 
-def window_mean(time, values, start, stop):
-    """Time average of VALUES between START and STOP, by the trapezoid rule."""
-    inside = (time > start) & (time < stop)
-    span = np.r_[start, time[inside], stop]
-    level = np.r_[np.interp(start, time, values), values[inside], np.interp(stop, time, values)]
-    return float(np.sum((level[1:] + level[:-1]) * np.diff(span)) / 2 / (stop - start))
-
-
-def dwell_levels(time, values, dwell, count):
-    """Mean of VALUES over the last tenth of each of COUNT dwells, and over the tenth that
-    ends a fifth of a dwell earlier."""
-    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
-    if time.shape != values.shape or not np.all(np.isfinite(values)):
-        raise BenchFailed("the staircase waveform is garbled or not finite")
-    if time.size < 2 or time[-1] < count * dwell * (1 - 1e-6):
-        raise BenchFailed(f"the staircase ends at {time[-1] if time.size else 0:.4g} s, short of {count} dwells")
-    late = [window_mean(time, values, (k + 0.9) * dwell, (k + 1) * dwell - 1e-12) for k in range(count)]
-    early = [window_mean(time, values, (k + 0.7) * dwell, (k + 0.8) * dwell) for k in range(count)]
-    return np.array(late), np.array(early)
+def differentials(points, count, label):
+    """sp - sn of copy LABEL at each point of a sweep."""
+    if len(points) != count:
+        raise BenchFailed(f"{count} points wanted, {len(points)} found")
+    plus, minus = f"v(sp_{label})", f"v(sn_{label})"
+    found = []
+    for index, point in enumerate(points):
+        if plus not in point or minus not in point:
+            raise BenchFailed(f"point {index} lacks {plus} or {minus}")
+        value = float(point[plus][0] - point[minus][0])
+        if not math.isfinite(value):
+            raise BenchFailed(f"point {index} of {label} gives {value}")
+        found.append(value)
+    return np.array(found)
 
 
 # simulations
@@ -203,23 +197,18 @@ def gray(count):
     return [code ^ (code >> 1) for code in range(count)]
 
 
-def copies_staircase(corner, name, title, common, tau, copies, codes, dwell):
-    """sp - sn of the tap on its summer at each tap code of CODES, taken in that order
-    from one slow transient, for each copy of COPIES {label: (even decision, odd
-    decision)}. Returns {label: levels (V)} and {label: the same a fifth of a dwell
-    earlier}.
+def copies_sweep(corner, name, title, common, tau, copies, codes):
+    """sp - sn of the tap on its summer at each tap code of CODES, from DC operating
+    points in one sweep in that order, for each copy of COPIES {label: (even decision,
+    odd decision)}. Returns {label: levels (V)}.
 
-    A .dc sweep of this deck needed gmin stepping at every point (about 1.4 s each, as
-    each code change flips the code buffers rail to rail), and 256 points did not finish
-    in 30 minutes. A transient crosses those flips in a few time steps, so the codes step
-    through one staircase instead. Every copy is the same summer and tap under the same
-    draw, with its decisions held, so no decision ever switches.
-
-    Trapezoidal integration leaves 10 to 40 uV of step-to-step ringing on the long late
-    time steps of a dwell, so each level is a mean over a tenth of a dwell. Gear and
-    damped trapezoidal integration (xmu below 0.5) stopped the fast corner's deck with
-    'timestep too small' at the bias block's dref node. The operating point always
-    needed gmin stepping, so noopiter skips the 100 Newton iterations that fail before it."""
+    Every copy is the same summer and tap under the same draw with its decisions held,
+    so the sweep changes only the code. A sweep that also flipped the decisions needed
+    gmin stepping at every point, and its 256 points did not finish in 30 minutes.
+    Transient staircases were faster but missed the operating points by 10 to 45 uV
+    (trapezoidal integration kept the code buffers' outputs ringing by about 10 mV).
+    The operating point of this deck always needed gmin stepping, so noopiter skips
+    the 100 Newton iterations that fail before it."""
     vdd = corner.vdd
     body = [*corner.supply(), f"vgp gain_outp 0 {common:.5f}", f"vgn gain_outn 0 {common:.5f}",
             *corner.codes({"tau": tau}, swept=("tap",)), ".option noopiter"]
@@ -233,54 +222,32 @@ def copies_staircase(corner, name, title, common, tau, copies, codes, dwell):
             rename = {"xsum": {"sp": nets["sp"], "sn": nets["sn"]}, "xtap": nets}
         else:
             extra += [(f"xsum_{label}", "xsum", {"sp": nets["sp"], "sn": nets["sn"]}), (f"xtap_{label}", "xtap", nets)]
-
-    # code bits, each edge 20 ps long at the start of a dwell
-    for bit in range(7):
-        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
-        points = [(0.0, levels[0])]
-        for k in range(1, len(codes)):
-            if levels[k] != levels[k - 1]:
-                points += [(k * dwell, levels[k - 1]), (k * dwell + 20e-12, levels[k])]
-        body.append(f"vc_tap{bit} c_tap{bit} 0 {blocks.pwl(points)}")
-    stop = len(codes) * dwell
-    body += [".save " + " ".join(saved), f".tran 10p {stop:.6e} 0 {dwell / 10:.6e}"]
-    tran = corner.run(name, corner.deck(title, TAP_BLOCKS, body, rename, extra), stop=stop)[-1]
-
-    found, before = {}, {}
-    for label in copies:
-        plus, minus = f"v(sp_{label})", f"v(sn_{label})"
-        if plus not in tran or minus not in tran:
-            raise BenchFailed(f"{name}: the run saved no {plus} or {minus}")
-        found[label], before[label] = dwell_levels(tran["time"], tran[plus] - tran[minus], dwell, len(codes))
-    return found, before
+    columns = {f"c_tap{bit}": [vdd if (code >> bit) & 1 else 0.0 for code in codes] for bit in range(7)}
+    points = corner.sweep(name, title, TAP_BLOCKS, body, columns, saved, rename, extra)
+    return {label: differentials(points, len(codes), label) for label in copies}
 
 
-def code_steps(corner, common, tau, dwell):
-    """Settled step (V) of every tap code, both halves steered to 1 against both at 0,
-    and its drift over the last fifth of a dwell. Codes go in Gray order, so each
-    point changes one bit."""
+def code_steps(corner, common, tau):
+    """Settled step (V) of every tap code, both halves steered to 1 against both at 0.
+    Codes go in Gray order, so each point changes one bit."""
     order = gray(TAP_CODES)
-    levels, before = copies_staircase(corner, "tapcodes", f"IIR tap, settled step of every code, tau code {tau}",
-                                      common, tau, {"zero": (0, 0), "one": (1, 1)}, order, dwell)
-    steps, drift = np.empty(TAP_CODES), np.empty(TAP_CODES)
+    levels = copies_sweep(corner, "tapcodes", f"IIR tap, settled step of every code, tau code {tau}",
+                          common, tau, {"zero": (0, 0), "one": (1, 1)}, order)
+    steps = np.empty(TAP_CODES)
     steps[order] = levels["one"] - levels["zero"]
-    drift[order] = steps[order] - (before["one"] - before["zero"])
-    return steps, drift
+    return steps
 
 
-def carry_steps(corner, common, tau, dwell):
-    """{half: {carry: step(carry + 1) - step(carry)}} of each half alone, the other at 0,
-    and the largest drift of a step over the last fifth of a dwell."""
+def carry_steps(corner, common, tau):
+    """{half: {carry: step(carry + 1) - step(carry)}} of each half alone, the other at 0."""
     codes = [code for carry in CARRIES for code in (carry, carry + 1)]
-    levels, before = copies_staircase(corner, f"tapcarry_s{corner.seed}", f"IIR tap carries, seed {corner.seed}",
-                                      common, tau, {"zero": (0, 0), "even": (1, 0), "odd": (0, 1)}, codes, dwell)
-    found, drift = {}, 0.0
+    levels = copies_sweep(corner, f"tapcarry_s{corner.seed}", f"IIR tap carries, seed {corner.seed}",
+                          common, tau, {"zero": (0, 0), "even": (1, 0), "odd": (0, 1)}, codes)
+    found = {}
     for half in HALVES:
         step = dict(zip(codes, levels[half] - levels["zero"]))
-        early = levels[half] - levels["zero"] - (before[half] - before["zero"])
-        drift = max(drift, float(np.max(np.abs(early))))
         found[half] = {carry: step[carry + 1] - step[carry] for carry in CARRIES}
-    return found, drift
+    return found
 
 
 def clock_pwl(vdd, inverted, edges):
@@ -365,7 +332,7 @@ def main():
         pulse_jobs = [pool.submit(blocks.pulse, corner, values, peak) for peak in range(blocks.PEAK_CODES)]
         tap_jobs = [pool.submit(blocks.tap_pulse, corner, tau, common["gain"]) for tau in range(blocks.TAU_CODES)]
 
-        # tau code nearest the bench tail
+        # tau code nearest the bench photodiode's 440 ps tail
         taus, taps = [], []
         for job in tap_jobs:
             switch, time, response = job.result()
@@ -373,9 +340,8 @@ def main():
             tap_cursor = np.array([np.interp(switch + k * UI, time, response) for k in range(blocks.TAP_UI - 1)])
             taus.append(blocks.tail_tau(tap_cursor))
         tau_code = nearest_code(taus)
-        dwell = DWELL_TAUS * taus[tau_code]
-        steps_job = pool.submit(code_steps, corner, common["gain"], tau_code, dwell)
-        carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code, dwell)
+        steps_job = pool.submit(code_steps, corner, common["gain"], tau_code)
+        carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code)
                       for seed in CARRY_SEEDS}
 
         # h0 at the least-h1 peaking code
@@ -385,36 +351,31 @@ def main():
         first_cursors = [float(c[1]) for c in pulse_cursors]
         peak_code = least_h1_code(main_cursors, first_cursors)
         h0 = main_cursors[peak_code]
+        # clock to q at +-h0/2 differential, the slicer's input at the centre of the eye
         c2q_job = pool.submit(clock_to_q, corner, common["slicer"], h0 / 2)
 
-        steps, drift = steps_job.result()
-        carries, carry_drift = {}, 0.0
-        for seed, job in carry_jobs.items():
-            carries[seed], seed_drift = job.result()
-            carry_drift = max(carry_drift, seed_drift)
+        steps = steps_job.result()
+        carries = {seed: job.result() for seed, job in carry_jobs.items()}
         c2q = c2q_job.result()
 
     figure("h0_mv", h0 * 1e3)
     figure("peak_code", peak_code)
-    for peak, (main, first) in enumerate(zip(main_cursors, first_cursors)):
-        figure(f"h0_mv_peak{peak}", main * 1e3)
-        figure(f"h1_pct_peak{peak}", 100 * first / main)
+    for peak, (cursor0, cursor1) in enumerate(zip(main_cursors, first_cursors)):
+        figure(f"h0_mv_peak{peak}", cursor0 * 1e3)
+        figure(f"h1_pct_peak{peak}", 100 * cursor1 / cursor0)
     figure("path_code", path_code)
 
     for code, tau in enumerate(taus):
         figure(f"tau{code}_ps", tau * 1e12)
     figure("tau_code", tau_code)
 
-    settled_pct = 100 * max(float(np.max(np.abs(drift))), carry_drift) / h0
-    log(f"largest drift of a step over the last fifth of a dwell: {settled_pct:.2g}% of h0")
-    if settled_pct > SETTLE_PCT:
-        raise BenchFailed(f"a tap step still moved by {settled_pct:.2g}% of h0 over the last fifth of its dwell")
     found = code_figures(steps, h0)
     for name in ("range_pct", "zero_pct", "step_pct"):
         figure(name, found[name])
     log(f"largest step between codes {found['worst_code']} and {found['worst_code'] + 1}")
 
-    # tap at h2, full code, from the sampling instant of the decision
+    # tap at h2 from the sampling instant of the decision; the tap pulse is one even
+    # decision at full code, the pulse that a single 1 gives in the lane
     switch, time, response = taps[tau_code]
     h2 = float(np.interp(switch - c2q + 2 * UI, time, response))
     figure("clock_to_q_ps", c2q * 1e12)
@@ -432,7 +393,7 @@ def main():
 
     report.update({"path_code": path_code, "common": common, "h0_v": h0, "peak_code": peak_code,
                    "pulse_cursors_v": [list(map(float, c)) for c in pulse_cursors], "taus_s": taus, "tau_code": tau_code,
-                   "steps_v": list(map(float, steps)), "drift_v": list(map(float, drift)), "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
+                   "steps_v": list(map(float, steps)), "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
                    "carries_v": {str(s): v for s, v in carries.items()}, "cpu_s": dict(corner.cpu),
                    "retries": list(corner.retries)})
     (folder / "tap.json").write_text(json.dumps(report, indent=1))

@@ -243,7 +243,8 @@ pulse at the slicer input, at the path code that nulls the slicer input under
 mute and at the peaking code whose pulse has the least abs(h1)/h0 (the code a
 trained part settles near). The tap's settled step at each of the 128 codes is
 the slicer-input differential with both halves steered to 1 less that with
-both steered to 0, at the tau code nearest 440 ps, from one slow staircase.
+both steered to 0, at the tau code nearest 440 ps, from DC operating points
+of two copies of the summer and tap under the same draw, codes in Gray order.
 The row's figures are that settled step as a share of h0, as the block
 budget states the tap (20% of h0 at full code at typical). The plan's Budgets
 text names the tap at h2 instead, which is 0.18 of the settled step; that
@@ -251,7 +252,7 @@ figure is printed beside it and stands in signoff/pending. The carry row takes
 each half alone (the other steered to 0) over seeds 101 to 120, at the major
 carry (codes 63 and 64).
 
-.. list-table:: Tap bench (schematic; typical and fast from the sign-off run on commit dea5e9f, slow from signoff sim of the same bench, 2026-12-20)
+.. list-table:: Tap bench (schematic; signoff sim at each corner on 2026-12-20, the bench as committed)
    :header-rows: 1
 
    * - Figure
@@ -266,9 +267,9 @@ carry (codes 63 and 64).
      - 100.7 mV, code 3
    * - Settled step at full code over h0
      - 12% at least
-     - 27.8%
-     - 37.0%
-     - 22.7%
+     - 27.80%
+     - 36.96%
+     - 22.66%
    * - Settled step at code 0 over h0, magnitude
      - 0.25% at most
      - 0.00004%
@@ -276,14 +277,14 @@ carry (codes 63 and 64).
      - 0.00006%
    * - Largest step between adjacent codes over h0
      - 0.5% at most
-     - 0.33%
+     - 0.32%
      - 0.39%
      - 0.28%
    * - Worst major-carry step of one half over seeds 101 to 120, over h0
      - 0.5% (design review 13)
-     - 0.34%
+     - 0.33%
      - 0.38%
-     - 0.31%
+     - 0.30%
    * - Tap at h2 at full code over h0
      - 12% if read as the plan's figure
      - 2.4%
@@ -301,9 +302,9 @@ carry (codes 63 and 64).
      - 338 ps, 4.7%
    * - CPU
      -
-     - 631 s
-     - 620 s (890 s with the machine shared)
-     - 629 s
+     - 837 s
+     - 890 s
+     - 910 s
 
 The effective tail is a decay fitted to the front-end pulse from h4 on, where
 the fast part of the photodiode's response has died away. It is shorter than
@@ -674,7 +675,7 @@ project. It must turn a passing row into a failing one.
    * - ``tap_code_reversed``
      - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
      - Tap bench, ``tap.step_pct``
-     - 27.3% against 0.33% at typical (signoff sim on the patched copy)
+     - 27.35% against 0.32% at typical (signoff sim on the patched copy)
 
 Both figures are from the faults of the sign-off run of 2026-12-20, in
 which the two reruns took 476 s together. The ``tia_feedback_half`` figures
@@ -726,9 +727,9 @@ long lane transients take the next free slot before other waiting decks.
      - 3,472
    * - tap
      - 3
-     - 631
-     - 620
-     - 629
+     - 837
+     - 890
+     - 910
    * - logic
      - 1
      - 531

@@ -462,11 +462,16 @@ Tap pulses at 4 ps
    pulses stopped with "timestep too small" and ran again at 2 ps, so the tap
    bench starts them at 2 ps.
 
-Tap staircase settling
-   Each code of the tap's staircase held for 12 time constants of its RC. In a
-   whole sign-off run at slow a step still moved by 0.022% of h0 over the last
-   fifth of its dwell, over the bench's 0.02% guard, and the bench stopped. The
-   dwell is now 16 time constants.
+Tap steps from a staircase
+   The first tap bench stepped the codes through one slow transient. It missed
+   the operating points by 10 to 45 µV, because the code buffers' outputs kept
+   ringing, and in a whole sign-off run at slow a step still moved by 0.022% of
+   h0 over the last fifth of its dwell, over the bench's guard, so the bench
+   stopped. A DC sweep of one copy that also flipped the decisions needed gmin
+   stepping at every point and did not finish in 30 minutes. The steps now come
+   from DC operating points of two copies of the summer and tap under the same
+   draw, one with both decisions at 0 and one at 1, with only the code moving,
+   in Gray order (about 2 s a point).
 
 Carries over the seeds
    Running the 15/16 and 31/32 carries beside the major one nearly doubled the

@@ -198,43 +198,40 @@ def test_code_steps_put_the_gray_order_back_in_code_order(monkeypatch):
     order = tap.gray(128)
     codes = np.array(order, dtype=float)
 
-    def staircase(corner, name, title, common, tau, copies, visited, dwell):
-        assert visited == order and set(copies) == {"zero", "one"}
-        return {"zero": 0.01 + 0 * codes, "one": 0.01 + LSB * codes}, {"zero": 0 * codes, "one": LSB * codes + 1e-6}
+    def sweep(corner, name, title, common, tau, copies, visited):
+        assert visited == order and copies == {"zero": (0, 0), "one": (1, 1)}
+        return {"zero": 0.01 + 0 * codes, "one": 0.01 + LSB * codes}
 
-    monkeypatch.setattr(tap, "copies_staircase", staircase)
-    steps, drift = tap.code_steps(None, 0.45, 3, 4e-9)
-    assert steps == pytest.approx(linear_steps())
-    assert drift == pytest.approx(np.full(128, -1e-6))
+    monkeypatch.setattr(tap, "copies_sweep", sweep)
+    assert tap.code_steps(None, 0.45, 3) == pytest.approx(linear_steps())
 
 
-def test_window_mean_of_a_ramp_and_of_step_to_step_ringing():
-    time = np.linspace(0, 1e-9, 101)
-    assert tap.window_mean(time, 2 * time / 1e-9, 0.25e-9, 0.75e-9) == pytest.approx(1.0)
-    ringing = 0.01 + 1e-5 * (-1.0) ** np.arange(101)
-    assert tap.window_mean(time, ringing, 0.1e-9, 0.9e-9) == pytest.approx(0.01, abs=1e-7)
+def test_carry_steps_take_each_half_against_the_zero_copy(monkeypatch):
+    class Seeded:
+        seed = 101
+
+    def sweep(corner, name, title, common, tau, copies, visited):
+        assert visited == [63, 64] and copies["even"] == (1, 0) and copies["odd"] == (0, 1)
+        return {"zero": np.array([0.010, 0.011]), "even": np.array([0.004, 0.0048]), "odd": np.array([0.004, 0.0053])}
+
+    monkeypatch.setattr(tap, "copies_sweep", sweep)
+    found = tap.carry_steps(Seeded(), 0.45, 3)
+    assert found["even"][63] == pytest.approx(-0.2e-3) and found["odd"][63] == pytest.approx(0.3e-3)
 
 
-def test_dwell_levels_take_the_last_tenth_of_each_dwell_and_one_a_fifth_earlier():
-    dwell = 1e-9
-    time = np.linspace(0, 3 * dwell, 3001)
-    k = np.minimum((time // dwell).astype(int), 2)
-    settle = np.exp(-(time - k * dwell) / 0.1e-9)
-    values = 1e-3 * k - 1e-4 * settle
-    late, early = tap.dwell_levels(time, values, dwell, 3)
-    assert late == pytest.approx([0.0, 1e-3, 2e-3], abs=1e-8)
-    mean = {start: np.exp(-start) - np.exp(-start - 1) for start in (7, 9)}
-    assert early - late == pytest.approx(-1e-4 * (mean[7] - mean[9]) * np.ones(3), rel=1e-3)
+def test_differentials_read_one_copy():
+    points = [{"v(sp_one)": np.array([0.50]), "v(sn_one)": np.array([0.45]), "v(sp_zero)": np.array([0.4]),
+               "v(sn_zero)": np.array([0.4])}] * 3
+    assert tap.differentials(points, 3, "one") == pytest.approx([0.05] * 3)
+    assert tap.differentials(points, 3, "zero") == pytest.approx([0.0] * 3)
 
 
-@pytest.mark.parametrize("cut, garble", [(2000, False), (None, True)])
-def test_dwell_levels_of_a_short_or_nan_staircase_fail(cut, garble):
-    time = np.linspace(0, 3e-9, 3001)
-    values = np.zeros_like(time)
-    if garble:
-        values[1500] = np.nan
+@pytest.mark.parametrize("points, count", [([{"v(sp_one)": np.array([0.5])}], 1),
+                                           ([{"v(sp_one)": np.array([0.5]), "v(sn_one)": np.array([0.4])}], 2),
+                                           ([{"v(sp_one)": np.array([np.nan]), "v(sn_one)": np.array([0.4])}], 1)])
+def test_differentials_of_missing_short_or_nan_points_fail(points, count):
     with pytest.raises(tap.BenchFailed):
-        tap.dwell_levels(time[:cut], values[:cut], 1e-9, 3)
+        tap.differentials(points, count, "one")
 
 
 # clock to q

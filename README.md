@@ -31,10 +31,8 @@ The lane, model and logic rows are from the whole sign-off run of 2026-12-20
 on commit 0035ad8 (`signoff run signoff/ebetail.toml`, as CI runs it), on the
 schematic (no layout exists). The offset, tap and wire-load rows are from
 `signoff sim` runs of each bench on 2026-12-20, also on the schematic: the
-offset bench at every corner on commit 591be0e, the tap bench at typical and
-fast from a whole sign-off run on commit dea5e9f that was stopped after those
-runs had ended, and at slow from the same bench file, and the wire-load bench
-at slow on commit ec02898. Since the sign-off run the lane's
+offset bench at every corner on commit 591be0e, the tap bench at every corner as
+committed, and the wire-load bench at slow on commit ec02898. Since the sign-off run the lane's
 pulse and clock decks run on the blocks they need and the PRBS7 deck at a 2 ps
 largest step; the lane at slow run that way (`signoff sim`, commit abb5209)
 gave 0 errors in 254 bits, an eye of 83.6 mV and 0.953 UI, h0 of 78.2 mV and
@@ -61,8 +59,8 @@ deterministic jitter.
 | Worst slicer offset under mute with the logic's codes, shared draw | 12 mV (finding 17) | 5.2 mV | 5.2 mV | 4.5 mV |
 | Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.8 mV | 12.8 mV | 69.3 mV (2 seeds fail at the path limit; 10.2 mV without them) |
 | Worst slicer offset before trim over 20 seeds (printed) |  | 419 mV | 349 mV | 417 mV |
-| IIR tap settled step at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 27.8, 0.00004, 0.33% | 37.0, 0.00003, 0.39% | 22.7, 0.00006, 0.28% |
-| Worst major-carry step of one tap half over 20 seeds, over h0 | 0.5% (finding 13) | 0.34% | 0.38% | 0.31% |
+| IIR tap settled step at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 27.8, 0.00004, 0.32% | 37.0, 0.00003, 0.39% | 22.7, 0.00006, 0.28% |
+| Worst major-carry step of one tap half over 20 seeds, over h0 | 0.5% (finding 13) | 0.33% | 0.38% | 0.30% |
 | Effective tail at the slicer input, nearest tau code's distance | ±7% (finding 5) | 373 ps, 5.0% | 425 ps, 5.0% | 338 ps, 4.7% |
 | Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench) | 0.05 UI with every load doubled (stretch) |  | 0 UI and -0.01 mV; 0 UI and 0.46 mV |  |
 | Main cursor h0 at the slicer input (clocks stopped) |  | 90.5 mV | 79.6 mV | 98.1 mV |
