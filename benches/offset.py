@@ -6,10 +6,8 @@ Run by signoff as a command bench. Decks, raw files, the logic's runs and offset
 $SIGNOFF_DIR."""
 
 import copy
-import importlib.util
 import json
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -17,9 +15,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "logic")]
+sys.path.insert(0, str(ROOT))
 
-from ebetail import mismatch  # noqa: E402
+from ebetail import blocks, mismatch, training  # noqa: E402
+from ebetail.bench import BenchFailed, cpu_seconds, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
 SEEDS = tuple(range(101, 121))
@@ -47,31 +46,8 @@ SEARCH_MODULE = "offset_search"
 SEARCH_KEYS = ("ended", "fail", "cause", "state", "codes")
 
 
-class OffsetError(RuntimeError):
+class OffsetError(BenchFailed):
     """A measurement or the logic's result cannot be used."""
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    value = float(value)
-    if not math.isfinite(value):
-        raise OffsetError(f"{name} came out as {value}")
-    print(f"{name} = {value:.6g}", flush=True)
-
-
-def load_module(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    if spec is None or not path.is_file():
-        raise OffsetError(f"{path.relative_to(ROOT)} is missing")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-blocks = load_module("ebetail_blocks_bench", ROOT / "benches" / "blocks.py")
 
 
 def signed(code, width):
@@ -235,10 +211,9 @@ class Logic:
 
     def __init__(self, folder):
         self.folder = folder
-        self.bench = load_module("ebetail_logic_bench", ROOT / "benches" / "logic.py")
         try:
-            self.built = self.bench.build(folder)
-        except self.bench.BenchError as error:
+            self.built = training.build(folder)
+        except training.BenchError as error:
             raise OffsetError(str(error)) from None
 
     def search(self, name, tables):
@@ -434,11 +409,6 @@ def run_jobs(pool, jobs):
     futures = [pool.submit(function, *arguments) for function, arguments in jobs]
     for future in futures:
         future.result()
-
-
-def cpu_seconds():
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def main():

@@ -9,7 +9,6 @@ with the bit sent.
 Parameter files are tests/cases/model_CORNER.json unless --params names one."""
 
 import argparse
-import importlib.util
 import json
 import math
 import resource
@@ -22,7 +21,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import model  # noqa: E402
+from ebetail import chain, model  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
 SETTLE_BITS = 4096         # after the codes are applied, before the count starts
@@ -34,20 +33,11 @@ class RunFailed(RuntimeError):
     pass
 
 
-def load_lane_bench():
-    """benches/lane.py as a module, for its training step."""
-    spec = importlib.util.spec_from_file_location("ebetail_lane_bench", ROOT / "benches" / "lane.py")
-    lane = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(lane)
-    return lane
-
-
 def train(params_path, folder, seed):
     """The logic's codes on the parameter file, trained on PRBS31."""
-    lane = load_lane_bench()
     try:
-        codes, converge, _ = lane.train(params_path, folder / "train.json", pattern=31, seed=seed)
-    except lane.StepFailed as error:
+        codes, converge, _ = chain.train(params_path, folder / "train.json", pattern=31, seed=seed)
+    except chain.StepFailed as error:
         raise RunFailed(str(error)) from None
     return codes, converge
 

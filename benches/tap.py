@@ -2,10 +2,8 @@
 """Tap bench: h0 at the slicer input and the IIR tap's settled step at every code, on transistors under the mismatch draw."""
 
 import copy
-import importlib.util
 import json
 import math
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,7 +14,8 @@ from scipy.optimize import minimize_scalar
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import mismatch  # noqa: E402
+from ebetail import blocks, mismatch  # noqa: E402
+from ebetail.bench import BenchFailed, cpu_seconds, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
 UI = 62.5e-12
@@ -43,34 +42,6 @@ TAP_BLOCKS = ["xbias", "xsum", "xtap"]
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
-
-
-class BenchFailed(RuntimeError):
-    pass
-
-
-def load_blocks():
-    path = ROOT / "benches" / "blocks.py"
-    if not path.is_file():
-        raise BenchFailed(f"{path} is missing")
-    spec = importlib.util.spec_from_file_location("ebetail_blocks_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-blocks = load_blocks()
-
-
-def log(text):
-    print(text, file=sys.stderr, flush=True)
-
-
-def figure(name, value):
-    value = float(value)
-    if not math.isfinite(value):
-        raise BenchFailed(f"{name} came out as {value}")
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # figure arithmetic
@@ -317,7 +288,6 @@ def with_seed(corner, seed):
 
 def main():
     corner = blocks.Corner.from_environment()
-    blocks.TAP_STEP = TAP_PULSE_STEP
     count = workers()
     folder = corner.folder
     report = {"corner": corner.info}
@@ -330,7 +300,7 @@ def main():
 
     with ThreadPoolExecutor(count) as pool:
         pulse_jobs = [pool.submit(blocks.pulse, corner, values, peak) for peak in range(blocks.PEAK_CODES)]
-        tap_jobs = [pool.submit(blocks.tap_pulse, corner, tau, common["gain"]) for tau in range(blocks.TAU_CODES)]
+        tap_jobs = [pool.submit(blocks.tap_pulse, corner, tau, common["gain"], step=TAP_PULSE_STEP) for tau in range(blocks.TAU_CODES)]
 
         # tau code nearest the bench photodiode's 440 ps tail
         taus, taps = [], []
@@ -399,8 +369,7 @@ def main():
     (folder / "tap.json").write_text(json.dumps(report, indent=1))
     for name, seconds in sorted(corner.cpu.items()):
         log(f"cpu {name}: {seconds:.1f} s")
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime)
+    figure("cpu_s", cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -13,9 +13,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
 
-import lane  # noqa: E402
+from ebetail import chain  # noqa: E402
+from ebetail.bench import CpuClock  # noqa: E402
 
 # wire_summer multiplies the summer and tap nets on top of wire_all
 LOADINGS = {
@@ -34,7 +35,7 @@ _print_lock = threading.Lock()
 
 def log(text):
     with _print_lock:
-        lane.log(text)
+        chain.log(text)
 
 
 def losses(found):
@@ -42,13 +43,13 @@ def losses(found):
     so a loss is positive."""
     missing = [name for name in LOADINGS if name not in found]
     if missing:
-        raise lane.StepFailed(f"no lane result for the loading {', '.join(missing)}")
+        raise chain.StepFailed(f"no lane result for the loading {', '.join(missing)}")
     values = {}
     for name, result in found.items():
         for key in ("eye_width_ui", "eye_height_mv"):
             value = result.get(key)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise lane.StepFailed(f"{name}: {key} is {value!r}")
+                raise chain.StepFailed(f"{name}: {key} is {value!r}")
         values[name] = (float(result["eye_width_ui"]), float(result["eye_height_mv"]))
     width, height = values["nominal"]
     return {f"{name}_{kind}": width - values[name][0] if kind == "width_loss_ui" else height - values[name][1]
@@ -59,15 +60,15 @@ def one_loading(name, wire):
     """Block simulations, training and the transistor lane at one loading."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
-    bench = lane.Bench([], folder, wire)
+    bench = chain.Bench([], folder, wire)
 
     def note(text):
         log(f"{name}: {text}")
 
-    params = lane.block_simulations(folder, wire, progress=note)
+    params = chain.block_simulations(folder, wire, progress=note)
     params_path = folder / "model_params.json"
     params_path.write_text(json.dumps(params))
-    codes, converge, _ = lane.train(params_path, folder / "train.json")
+    codes, converge, _ = chain.train(params_path, folder / "train.json")
     note(f"ready after {converge:.2f} us with codes {codes}")
 
     printed = {}
@@ -75,36 +76,36 @@ def one_loading(name, wire):
     def keep(key, value):
         value = float(value)
         if not math.isfinite(value):
-            raise lane.StepFailed(f"{name}: {key} came out as {value}")
+            raise chain.StepFailed(f"{name}: {key} came out as {value}")
         printed[key] = value
         note(f"{key} = {value:.6g}")
 
-    found = lane.transistor_lane(bench, params, codes, figure=keep, compare_bits=COMPARE_BITS)
-    summary = {"corner": bench.corner, "loading": name, **wire, "oma_ua": bench.oma * 1e6, "ui": lane.UI,
+    found = chain.transistor_lane(bench, params, codes, figure=keep, compare_bits=COMPARE_BITS)
+    summary = {"corner": bench.corner, "loading": name, **wire, "oma_ua": bench.oma * 1e6, "ui": chain.UI,
                "codes": codes, "converge_us": converge, **found}
-    (folder / "lane.json").write_text(json.dumps(summary, indent=1))
+    (folder / "chain.json").write_text(json.dumps(summary, indent=1))
     return {**printed, "converge_us": converge, "codes": codes}
 
 
 def main():
-    clock = lane.CpuClock()
+    clock = CpuClock()
     with ThreadPoolExecutor(len(LOADINGS)) as pool:
         jobs = {name: pool.submit(one_loading, name, wire) for name, wire in LOADINGS.items()}
         found = {name: job.result() for name, job in jobs.items()}
 
     for name, result in found.items():
         for key in SHOWN:
-            lane.figure(f"{name}_{key}", result[key])
-        lane.figure(f"{name}_tap_code", result["codes"]["tap"])
-        lane.figure(f"{name}_converge_us", result["converge_us"])
+            chain.figure(f"{name}_{key}", result[key])
+        chain.figure(f"{name}_tap_code", result["codes"]["tap"])
+        chain.figure(f"{name}_converge_us", result["converge_us"])
     for key, value in losses(found).items():
-        lane.figure(key, value)
-    lane.figure("cpu_s", clock.total())
+        chain.figure(key, value)
+    chain.figure("cpu_s", clock.total())
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (lane.SimulationError, lane.StepFailed, ValueError) as error:
+    except (chain.SimulationError, chain.StepFailed, ValueError) as error:
         print(f"wire-load bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,5 @@
 """Helpers of the block-simulation bench: fits, code orders, tracking results and deck pieces."""
 
-import importlib.util
 import os
 import stat
 from pathlib import Path
@@ -8,12 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("blocks_bench", ROOT / "benches" / "blocks.py")
-blocks = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(blocks)
+from ebetail import blocks, tracking
+from ebetail.ngspice import SimulationError
 
-from ebetail.ngspice import SimulationError  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 UI = blocks.UI
 CELLS = ["tia", "dc_restore", "couple", "ctle", "path_dac", "gain", "summer", "iir_tap", "slicer",
@@ -96,7 +93,7 @@ def test_nulling_code_picks_the_smallest_magnitude():
 
 
 def test_slicer_codes_visit_every_code_once_in_signed_order():
-    codes = blocks.slicer_codes()
+    codes = tracking.slicer_codes()
     assert sorted(codes) == list(range(64))
     values = [blocks.signed(code, 6) for code in codes]
     assert values[0] == 31 and values[-1] == -31
@@ -105,7 +102,7 @@ def test_slicer_codes_visit_every_code_once_in_signed_order():
 
 def test_track_schedule_lengths_and_steps():
     first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
-    cycles, segments = blocks.track_schedule(2 * UI, 0.0, [1, 0, 32, 33], first, normal, sign)
+    cycles, segments = tracking.track_schedule(2 * UI, 0.0, [1, 0, 32, 33], first, normal, sign)
     assert [(code, end - begin) for code, begin, end in segments] == [(1, 10), (0, 4), (32, 7), (33, 4)]
     assert len(cycles) == 29
     assert cycles[0] == (1, 0.0) and cycles[1] == (1, 40e-3) and cycles[2][1] == pytest.approx(20e-3)
@@ -116,7 +113,7 @@ def test_track_schedule_lengths_and_steps():
 def test_settled_takes_the_input_after_the_last_move_of_each_code():
     moved = np.array([0.010, 0.004, 0.006, 0.005, 0.0052, 0.020, 0.016, 0.018, 0.017])
     decided = np.array([True, False, True, False, True, False, True, False, True])
-    table = blocks.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
+    table = tracking.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
     assert table == [(3, pytest.approx(0.0052)), (4, pytest.approx(0.017))]
 
 
@@ -124,9 +121,9 @@ def test_settled_fails_when_a_code_is_out_of_reach():
     moved = np.linspace(0, 0.05, 9)
     decided = np.array([True] * 5 + [False, True, False, True])
     with pytest.raises(SimulationError, match=r"did not settle .* codes \[3\]"):
-        blocks.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
+        tracking.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
     with pytest.raises(SimulationError, match="too few cycles"):
-        blocks.settled(moved, decided, [(3, 0, 12)], "test")
+        tracking.settled(moved, decided, [(3, 0, 12)], "test")
 
 
 def test_block_deck_keys_the_draw_by_lane_name(corner):
@@ -209,7 +206,7 @@ def test_missing_environment_stops_the_bench(monkeypatch):
 
 def test_track_schedule_gives_a_repeated_code_the_long_search():
     first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
-    cycles, segments = blocks.track_schedule(2 * UI, 0.0, [1, 2, 1], first, normal, sign)
+    cycles, segments = tracking.track_schedule(2 * UI, 0.0, [1, 2, 1], first, normal, sign)
     assert [end - begin for _, begin, end in segments] == [10, 4, 10]
     assert cycles[17] == (1, 40e-3)
 
@@ -224,20 +221,20 @@ def tracking_stop(corner, monkeypatch, **options):
 
     monkeypatch.setattr(corner, "run", refuse)
     with pytest.raises(SimulationError, match="not run"):
-        blocks.thresholds(corner, 0.45, "e", **options)
+        tracking.thresholds(corner, 0.45, "e", **options)
     return decks[0]
 
 
 def test_thresholds_on_a_code_list_without_clock_to_q(corner, monkeypatch):
     period, first_edge = 2 * UI, 0.2e-9
-    full, _ = blocks.track_schedule(period, first_edge, blocks.slicer_codes() + [0])
+    full, _ = tracking.track_schedule(period, first_edge, tracking.slicer_codes() + [0])
     assert tracking_stop(corner, monkeypatch) == pytest.approx(
-        first_edge + (len(full) + blocks.CLOCK_TO_Q_CYCLES + 2) * period)
-    short, _ = blocks.track_schedule(period, first_edge, [0])
+        first_edge + (len(full) + tracking.CLOCK_TO_Q_CYCLES + 2) * period)
+    short, _ = tracking.track_schedule(period, first_edge, [0])
     assert tracking_stop(corner, monkeypatch, codes=[0], clock_to_q=False) == pytest.approx(
         first_edge + (len(short) + 2) * period)
     assert tracking_stop(corner, monkeypatch, codes=[0]) == pytest.approx(
-        first_edge + (len(short) + blocks.CLOCK_TO_Q_CYCLES + 2) * period)
+        first_edge + (len(short) + tracking.CLOCK_TO_Q_CYCLES + 2) * period)
 
 
 def fake_tracking(corner, monkeypatch, delay_s=25e-12):
@@ -255,8 +252,8 @@ def fake_tracking(corner, monkeypatch, delay_s=25e-12):
 
 def test_thresholds_give_the_clock_to_q_by_default(corner, monkeypatch):
     fake_tracking(corner, monkeypatch)
-    found, delays, _ = blocks.thresholds(corner, 0.4, "e", codes=[0])
+    found, delays, _ = tracking.thresholds(corner, 0.4, "e", codes=[0])
     assert found["e"][0] == pytest.approx(0.01)
     assert delays["e"] == pytest.approx(25e-12, abs=1.5e-12)
-    found, delays, _ = blocks.thresholds(corner, 0.4, "e", codes=[0], clock_to_q=False)
+    found, delays, _ = tracking.thresholds(corner, 0.4, "e", codes=[0], clock_to_q=False)
     assert delays == {}

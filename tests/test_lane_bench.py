@@ -1,4 +1,4 @@
-"""The lane bench's own helpers: edge times, code words, stand-in swaps and raw files."""
+"""The lane chain's own helpers: edge times, code words, stand-in swaps and raw files."""
 
 import importlib.util
 import json
@@ -8,12 +8,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-lane = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lane)
+from ebetail import chain as lane
+from ebetail.ngspice import SimulationError, read_raw
 
-from ebetail.ngspice import SimulationError, read_raw  # noqa: E402
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def test_rising_finds_each_upward_crossing_by_interpolation():

@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "logic"
 
 import logic  # noqa: E402
 import logic_cases  # noqa: E402
-from ebetail import prbs  # noqa: E402
+from ebetail import prbs, training  # noqa: E402
 
 UI = 62.5e-12
 OVERSAMPLE = 8
@@ -209,7 +209,7 @@ def write_record(path, **change):
 
 
 def test_result_is_read_and_counted(tmp_path):
-    record = logic.read_result(write_record(tmp_path / "result.json"), RUN)
+    record = training.read_result(write_record(tmp_path / "result.json"), RUN)
     lines, failures = logic.case_lines([RUN], {RUN["name"]: record})
     assert failures == 1
     assert lines == ["case bringup_typical_prbs7: pass (ready)",
@@ -222,17 +222,17 @@ def test_result_is_read_and_counted(tmp_path):
     {"cases": {"bringup_typical_prbs7": {"passed": "yes"}, "peak_select_typical": {"passed": True}}},
 ])
 def test_result_with_wrong_contents_fails(tmp_path, change):
-    with pytest.raises(logic.BenchError):
-        logic.read_result(write_record(tmp_path / "result.json", **change), RUN)
+    with pytest.raises(training.BenchError):
+        training.read_result(write_record(tmp_path / "result.json", **change), RUN)
 
 
 def test_missing_or_garbled_result_fails(tmp_path):
-    with pytest.raises(logic.BenchError):
-        logic.read_result(tmp_path / "absent.json", RUN)
+    with pytest.raises(training.BenchError):
+        training.read_result(tmp_path / "absent.json", RUN)
     garbled = tmp_path / "garbled.json"
     garbled.write_text('{"run": "bringup_typical_prbs7", "cases": {')
-    with pytest.raises(logic.BenchError):
-        logic.read_result(garbled, RUN)
+    with pytest.raises(training.BenchError):
+        training.read_result(garbled, RUN)
 
 
 def test_converge_takes_the_slower_pattern_in_both_orders():

@@ -37,7 +37,7 @@ def test_a_wider_loaded_eye_gives_a_negative_loss():
 def test_a_missing_loading_fails():
     found = results((0.95, 83.7), (0.95, 83.7), (0.95, 83.2))
     del found["all"]
-    with pytest.raises(wireload.lane.StepFailed, match="all"):
+    with pytest.raises(wireload.chain.StepFailed, match="all"):
         wireload.losses(found)
 
 
@@ -45,5 +45,5 @@ def test_a_missing_loading_fails():
 def test_a_garbled_eye_fails(bad):
     found = results((0.95, 83.7), (0.95, 83.7), (0.95, 83.2))
     found["summer"]["eye_width_ui"] = bad
-    with pytest.raises(wireload.lane.StepFailed, match="summer"):
+    with pytest.raises(wireload.chain.StepFailed, match="summer"):
         wireload.losses(found)

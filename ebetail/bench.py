@@ -1,0 +1,42 @@
+"""Printing figures and counting CPU in the command benches."""
+
+import math
+import resource
+import sys
+
+
+class BenchFailed(RuntimeError):
+    """A bench step gave nothing that can be judged."""
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def figure(name, value):
+    """Print NAME = VALUE for signoff; a value that is not finite fails the bench."""
+    value = float(value)
+    if not math.isfinite(value):
+        raise BenchFailed(f"{name} came out as {value}")
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_seconds():
+    """CPU seconds of this process and its finished children."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+class CpuClock:
+    """CPU seconds of this process and its finished children, a lap at a time."""
+
+    def __init__(self):
+        self.start = self.last = cpu_seconds()
+
+    def lap(self):
+        now = cpu_seconds()
+        spent, self.last = now - self.last, now
+        return spent
+
+    def total(self):
+        return cpu_seconds() - self.start

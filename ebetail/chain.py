@@ -1,0 +1,620 @@
+"""The chain of the lane and model benches: block simulations under the mismatch draw,
+rx_logic trained on the model they feed, and the transistor lane with the codes the
+logic found."""
+
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ebetail import blocks, eye, mismatch, model, prbs, pulse
+from ebetail.bench import BenchFailed, log
+from ebetail.bench import figure as print_figure
+from ebetail.ngspice import SimulationError, run, workers
+
+ROOT = Path(__file__).resolve().parent.parent
+
+UI = 62.5e-12
+EXTINCTION_DB = 6.0
+SETTLE_BITS = 48
+COMPARE_BITS = 254
+DEFAULT_OMA_UA = 100.0
+EDGE = 10e-12              # light edges
+CLOCK_RAMP = 25e-12        # 0 to 100 %, so 15 ps from 20 to 80 %
+CLOCK_JITTER = 1e-12       # rms, one draw an edge
+JITTER_SEED = 7
+PULSE_START = 0.3e-9
+TRAIN_PATTERN = 7
+TRAIN_SEED = 1
+TAP_CODES = 128
+TAP_STRIDE = 4
+OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
+# Largest step of the PRBS7 deck, then the one it falls back to on 'timestep too small'.
+# At typical, 2 ps gave the eye of 1 ps within 0.04 mV and one 1/64 UI step of the
+# width, with 0 errors, in 37% less CPU; 5 ps stopped on a clock edge.
+LANE_STEPS = (2e-12, 1e-12)
+TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
+# KLU gives the same waveforms as the default sparse solver (within 2 uV at the slicer
+# input over the typical PRBS7 deck) in 8 to 13% less CPU there and half the CPU on the
+# operating point under mute. It breaks .noise, and no lane deck runs one.
+SOLVER = ".option klu"
+OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
+
+CODE_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6, "thr": 6, "tap": 7, "tau": 3, "peak": 2}
+LANE_PORTS = (["pd iref clk8p clk8n mute"] + [f"{name}{bit}" for name, width in CODE_WIDTHS.items() for bit in range(width)]
+              + [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2 vdd 0"])
+SLICERS = {"even": "trim_e", "odd": "trim_o", "error": "trim_x"}
+
+
+class StepFailed(BenchFailed):
+    pass
+
+
+def figure(name, value):
+    try:
+        print_figure(name, value)
+    except BenchFailed as error:
+        raise StepFailed(str(error)) from None
+
+
+class Bench:
+    def __init__(self, standins, folder=None, wire=None):
+        """The lane at the corner that signoff sets, in FOLDER (default $SIGNOFF_DIR), with
+        the wire loads of WIRE ({'wire_all': x, 'wire_summer': y}) or of the environment."""
+        env = os.environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not env.get(name)]
+        if missing:
+            raise SystemExit(f"lane bench: {', '.join(missing)} not set; run it through signoff")
+        self.folder = Path(folder or env["SIGNOFF_DIR"])
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.corner = env.get("SIGNOFF_CORNER", "")
+        self.vdd = float(env["SIGNOFF_VDD"])
+        self.oma = float(env.get("SIGNOFF_OMA_UA") or DEFAULT_OMA_UA) * 1e-6
+        self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+        self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+        defined = {line.split()[1].split("=")[0].lower() for line in self.header.splitlines() if line.lower().startswith(".param")}
+        self.wire = {name: float((wire or {}).get(name) or env.get("SIGNOFF_" + name.upper()) or 1)
+                     for name in ("wire_all", "wire_summer")}
+        self.params = [f".param {name}={value:g}" for name, value in self.wire.items() if name not in defined]
+        ratio = 10 ** (EXTINCTION_DB / 10)
+        self.mean = self.oma / 2 * (ratio + 1) / (ratio - 1)
+        self.low, self.high = self.mean - self.oma / 2, self.mean + self.oma / 2
+        self.operating = {}
+
+        # every device of the lane gets its draw under its hierarchical name, as in the block decks
+        cells = swap(self.cells, (ROOT / "benches/standins.sp").read_text(), standins)
+        placement = mismatch.place(cells + "\n" + (ROOT / "analog/lane.sp").read_text(), "xlane " + " ".join(LANE_PORTS) + " lane")
+        self.swapped = cells
+        self.netlist, self.instance = placement.netlist, placement.instances.strip()
+        (self.folder / "lane_draw.json").write_text(json.dumps(placement.draws, indent=0, sort_keys=True))
+
+    # deck pieces
+
+    def deck(self, title, body, options=""):
+        return "\n".join([f"* {title}", self.header, self.netlist, (ROOT / "benches/photodiode.sp").read_text(),
+                          *self.params, SOLVER, options, body, ".end", ""])
+
+    def simulate(self, title, body, name, stop=None, first=False):
+        """Run a deck, retrying its operating point with other start options.
+
+        The plain Newton start can reach a NaN in the device model, after which
+        no gmin or source stepping recovers, and which start succeeds moves with
+        the corner and the light. Only a failed operating point is retried; the
+        attempts are listed in NAME.attempts."""
+        failures = []
+        for options in OPERATING_POINT_OPTIONS:
+            try:
+                plots, _ = run(self.deck(title, body, options), self.folder, name, stop=stop, first=first)
+            except SimulationError as error:
+                text = (self.folder / f"{name}.log").read_text(errors="replace")
+                if not OPERATING_POINT_FAILED.search(text):
+                    raise
+                failures.append(f"{options or 'no option'}: {error}")
+                continue
+            (self.folder / f"{name}.attempts").write_text("\n".join([*failures, f"{options or 'no option'}: converged"]) + "\n")
+            return plots
+        raise SimulationError(f"no start option found the operating point of {name}: " + "; ".join(failures))
+
+    def codes(self, values):
+        lines = []
+        for name, width in CODE_WIDTHS.items():
+            value = values.get(name, 0)
+            for bit in range(width):
+                level = self.vdd if (value >> bit) & 1 else 0
+                lines += [f"vc_{name}{bit} c_{name}{bit} 0 {level}", f"rc_{name}{bit} c_{name}{bit} {name}{bit} 1k"]
+        return lines
+
+    def lane(self, values, mute=0, light="dc 0", clocks=None):
+        """The lane with its sources: supply, iref, light, clocks, codes and output loads."""
+        clock_p, clock_n = clocks or ("dc 0", f"dc {self.vdd}")
+        lines = [f"vsup vdd 0 {self.vdd}", "iref vdd iref 20u",
+                 f"vlight light 0 {light}", f"vcathode cathode 0 {self.vdd}", "xpd light pd cathode photodiode",
+                 f"vclkp clkp_src 0 {clock_p}", "rclkp clkp_src clk8p 100",
+                 f"vclkn clkn_src 0 {clock_n}", "rclkn clkn_src clk8n 100",
+                 f"vmute c_mute 0 {self.vdd if mute else 0}", "rmute c_mute mute 1k"]
+        lines += self.codes(values)
+        lines += [f"cload_{port} {port} 0 5f" for port in [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]]
+        lines += [self.instance]
+        lines += self.nodeset()
+        return lines
+
+    def nodeset(self):
+        """Starting guesses for the operating point. Without them the first Newton
+        steps of the TIA can give the device model NaN, and neither gmin nor
+        source stepping recovers. The first deck guesses the front-end nodes;
+        every later deck starts from the whole operating point under mute."""
+        if self.operating:
+            guesses = {name[2:-1]: value for name, value in self.operating.items()
+                       if (name.startswith("v(xlane.") or name in ("v(pd)", "v(iref)"))
+                       and "#" not in name and math.isfinite(value)}
+        else:
+            vdd = self.vdd
+            guesses = {"pd": 0.483 * vdd, "xlane.tia_out": 0.483 * vdd, "xlane.rep_in": 0.483 * vdd,
+                       "xlane.rep_out": 0.483 * vdd, "xlane.rep_filt": 0.483 * vdd,
+                       "xlane.xdcr.tia_filt": 0.483 * vdd, "xlane.xdcr.error": 0.4, "xlane.xdcr.mirror": 0.4,
+                       "xlane.xdcr.control": 0.3, "xlane.xdcr.gate": 0.3, "xlane.xdcr.tail": 0.1,
+                       "iref": 0.40, "xlane.nbias": 0.40, "xlane.vcm": 0.44, "xlane.pbias": vdd - 0.44}
+        items = [f"v({node})={value:.5f}" for node, value in guesses.items()]
+        return [".nodeset " + " ".join(items[:8])] + ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
+
+    def light_pwl(self, start, bits, before):
+        """Light at BEFORE until START, then the bits as NRZ with EDGE transitions."""
+        points = [(0.0, before)]
+        level = before
+        for index, bit in enumerate(bits):
+            value = self.high if bit else self.low
+            t = start + index * UI
+            if value != level:
+                points += [(t, level), (t + EDGE, value)]
+                level = value
+        return "pwl(" + " ".join(f"{t:.6e} {v * 1e3:.6e}" for t, v in points) + ")"
+
+    def clock_pwl(self, first_rise, stop, inverted):
+        """8 GHz rail-to-rail clock with one seeded jitter draw an edge."""
+        rng = np.random.default_rng(JITTER_SEED)
+        low, high = (self.vdd, 0.0) if inverted else (0.0, self.vdd)
+        points = [(0.0, low if first_rise > 0 else high)]
+        t, rising_edge = first_rise % (2 * UI), True
+        if t > CLOCK_RAMP:
+            t -= 2 * UI
+        while t < stop:
+            centre = t + rng.normal(0.0, CLOCK_JITTER)
+            start = max(centre - CLOCK_RAMP / 2, points[-1][0] + 1e-13)
+            before, after = (low, high) if rising_edge else (high, low)
+            points += [(start, before), (start + CLOCK_RAMP, after)]
+            t += UI
+            rising_edge = not rising_edge
+        points = [p for p in points if p[0] >= 0]
+        if points[0][0] > 0:
+            points.insert(0, (0.0, points[0][1]))
+        return "pwl(" + " ".join(f"{t:.6e} {v:.4g}" for t, v in points) + ")"
+
+    # transistor lane decks
+
+    def mute_point(self, values):
+        """Slicer-input differential (V) of the lane under mute, light at its mean."""
+        plots = self.simulate("lane under mute, operating point", "\n".join(
+            self.lane(values, mute=1, light=f"dc {self.mean * 1e3}") + [".op"]), "mute")
+        op = plots[0]
+        self.operating = {name: float(value[0]) for name, value in op.items()}
+        return float(op["v(xlane.sp)"][0] - op["v(xlane.sn)"][0])
+
+    def block_corner(self):
+        """The block decks' view of the same corner, cells, draw, light and wire loads."""
+        corner = blocks.Corner(self.header, self.swapped, self.folder, self.vdd, self.oma * 1e6,
+                               self.wire["wire_all"], self.wire["wire_summer"])
+        return blocks, corner
+
+    def block_nodeset(self, corner, names):
+        """Starting guesses for a block deck of the lane instances NAMES: the operating
+        point under mute, on the deck's names. Without them the latches of the divider
+        and demultiplexers sent the operating point into source stepping."""
+        nets = {token for name in names for token in corner.lane[name].split()[1:] if "=" not in token}
+        guesses = {}
+        for key, value in self.operating.items():
+            if not key.endswith(")") or "#" in key or not math.isfinite(value):
+                continue
+            if key.startswith("v(xlane."):
+                node = key[len("v(xlane."):-1]
+            elif key in ("v(pd)", "v(iref)"):
+                node = key[2:-1]
+            else:
+                continue
+            if node in nets or node.split(".")[0] in names:
+                guesses[node] = value
+        if not guesses:
+            raise StepFailed("no operating point under mute to start the block deck from")
+        items = [f"v({node})={value:.5f}" for node, value in sorted(guesses.items())]
+        return [".nodeset " + " ".join(items[:8])] + ["+ " + " ".join(items[i:i + 8]) for i in range(8, len(items), 8)]
+
+    def pulse(self, values):
+        """Pulse response at the slicer input with the clocks stopped: cursors from
+        the peak on (V) and the peak's delay after the light pulse starts.
+
+        While the clocks are stopped the divider and demultiplexers only load the
+        slicer outputs and clock nets, so the deck holds the front end, tap and
+        slicers with those loads, as the block pulses do; the whole lane took 3 to 9
+        times as long. The slicer latches keep the states that the operating point
+        gives them, and the tap at its trained code adds its step for each half that
+        holds a 1, so h0 moves with the chain's compression (1.8% at slow). Holding
+        the latch outputs alone by .ic made them flip back after the start and put
+        the tap's settling into the cursors, so the deck starts from the operating
+        point under mute."""
+        blocks, corner = self.block_corner()
+        nodeset = self.block_nodeset(corner, blocks.FRONT)
+        time, diff = blocks.pulse_wave(corner, values, PULSE_START, 24 * UI, 1e-12, "pulse",
+                                       "front-end pulse at the trained codes, clocks stopped", options=SOLVER,
+                                       nodeset=nodeset)
+        return pulse_cursors(time, diff, PULSE_START)
+
+    def clock_delay(self, values):
+        """Delay from the clk8p source's mid-swing to the even slicers' clock, and the
+        spacing from that edge to the odd slicer's.
+
+        The deck holds the clock buffer with every block that it drives (slicers,
+        divider, demultiplexers) and the tap's decision buffers as 2 fF, and holds the
+        slicer inputs at their levels under mute; the front end does not load a clock."""
+        stop = 1.0e-9
+        first = 0.2e-9
+        blocks, corner = self.block_corner()
+        levels = {node: self.operating.get(f"v(xlane.{node})") for node in ("sp", "sn")}
+        if any(value is None or not math.isfinite(value) for value in levels.values()):
+            raise StepFailed("the clock deck needs the slicer-input levels of the operating point under mute")
+        ports = [f"d{bit}" for bit in range(8)] + [f"e{bit}" for bit in range(4)] + ["clk2"]
+        body = [*corner.supply(),
+                f"vclkp clkp_src 0 {self.clock_pwl(first, stop, False)}", "rclkp clkp_src clk8p 100",
+                f"vclkn clkn_src 0 {self.clock_pwl(first, stop, True)}", "rclkn clkn_src clk8n 100",
+                *(f"v{node}_src {node}_src 0 {level:.5f}" for node, level in levels.items()),
+                "rsp sp_src sp 100", "rsn sn_src sn 100", *blocks.STATIC_LOADS,
+                *corner.codes(values), *(f"cload_{port} {port} 0 5f" for port in ports),
+                ".save v(clkp_src) v(cke) v(cko)", f".tran 0.5p {stop:.6e} 0 1p"]
+        names = ["xbias", "xckb", "xsle", "xslo", "xslx", "xdiv", "xdme", "xdmo", "xdmx"]
+        body += self.block_nodeset(corner, names)
+        tran = corner.run("clocks", corner.deck("clock delay to the slicers", names, body, options=SOLVER), stop=stop)[-1]
+        source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
+        even = rising(tran["time"], tran["v(cke)"], self.vdd / 2)
+        odd = rising(tran["time"], tran["v(cko)"], self.vdd / 2)
+        late = [t for t in even if t > 0.6e-9]
+        if not late or not len(source) or not len(odd):
+            raise SimulationError("the clock run shows no rising edge at the slicers")
+        delay = min(late[0] - s for s in source if s < late[0])
+        spacing = min(t for t in odd if t > late[0]) - late[0]
+        return delay, spacing
+
+    def run_lane(self, values, clock_rise, bits, start, stop):
+        """The PRBS7 deck; returns its transient and the largest step it ran with."""
+        light = self.light_pwl(start, bits, self.mean)
+        clocks = (self.clock_pwl(clock_rise, stop, False), self.clock_pwl(clock_rise, stop, True))
+        saved = " ".join(f"v({port})" for port in [f"d{b}" for b in range(8)] + [f"e{b}" for b in range(4)] + ["clk2"])
+        for step in LANE_STEPS:
+            body = self.lane(values, light=light, clocks=clocks) + [
+                f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
+                f".tran 0.5p {stop:.6e} 0 {step:.0e}"]
+            try:
+                return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop, first=True)[-1], step
+            except SimulationError as error:
+                text = (self.folder / "lane.log").read_text(errors="replace")
+                if step == LANE_STEPS[-1] or not TIMESTEP_FAILED.search(text):
+                    raise
+                log(f"lane deck: {error}; again with a largest step of {LANE_STEPS[-1] * 1e12:g} ps")
+
+
+# measurements
+
+def pulse_cursors(time, diff, start, before=2, after=20):
+    """Cursors h[-before..after] (V) of a pulse that starts at START, each UI from
+    the peak, less the level just before the pulse, and the peak's delay (s)."""
+    time, diff = np.asarray(time, dtype=float), np.asarray(diff, dtype=float)
+    if time.size < 2 or time.shape != diff.shape or not np.all(np.isfinite(diff)):
+        raise StepFailed("the pulse waveform is empty or not finite")
+    if time[0] > start - 5e-12 or time[-1] <= start:
+        raise StepFailed("the pulse waveform does not span the light pulse")
+    response = diff - float(np.interp(start - 5e-12, time, diff))
+    late = time > start
+    peak_time = float(time[late][np.argmax(response[late])])
+    if response[late].max() <= 0:
+        raise StepFailed("the pulse at the slicer input has no positive peak")
+    if time[-1] < peak_time + (after - 1) * UI:
+        raise StepFailed(f"the pulse waveform ends at {time[-1]:.4g} s, short of {after - 1} UI after its peak")
+    cursors = {k: float(np.interp(peak_time + k * UI, time, response)) for k in range(-before, after)}
+    return cursors, peak_time - start
+
+
+def residuals(differential_mv, thresholds_mv):
+    """Each slicer's residual offset: the slicer-input differential under mute less
+    its decision threshold at its trim code, and the name of the worst."""
+    found = {}
+    for name, threshold in thresholds_mv.items():
+        value = float(differential_mv) - float(threshold)
+        if not math.isfinite(value):
+            raise StepFailed(f"the residual of the {name} slicer is {value}")
+        found[name] = value
+    if not found:
+        raise StepFailed("no slicer threshold to compare")
+    worst = max(found, key=lambda name: abs(found[name]))
+    return found, worst
+
+
+def wave_at(waves, t0, step, time):
+    """Value of a sampled wave (first sample at t0, spacing step) at TIME, by interpolation."""
+    waves = np.asarray(waves, dtype=float)
+    position = (time - t0) / step
+    if position < 0 or position > waves.size - 1:
+        raise StepFailed(f"{time:.4g} s lies outside the sampled wave")
+    return float(np.interp(position, np.arange(waves.size), waves))
+
+
+def peak_cursors(params):
+    """h0 and h1 (V) of each peaking code's block pulse at the model's sampling instant."""
+    pulse, ui = params["pulse"], params["ui_s"]
+    step = ui / params["oversample"]
+    found = []
+    for wave in pulse["waves"]:
+        h0 = wave_at(wave, pulse["t0_s"], step, params["sample_s"])
+        h1 = wave_at(wave, pulse["t0_s"], step, params["sample_s"] + ui)
+        if h0 <= 0:
+            raise StepFailed(f"a block pulse has no positive main cursor ({h0 * 1e3:.3g} mV)")
+        found.append((h0, h1))
+    return found
+
+
+def least_h1_code(cursors):
+    """The peaking code whose pulse has the least abs(h1/h0); the lower code on a tie."""
+    if not cursors:
+        raise StepFailed("no block pulse to choose a peaking code from")
+    ratios = [abs(h1 / h0) for h0, h1 in cursors]
+    return int(np.argmin(ratios))
+
+
+def best_code(evaluate, count=TAP_CODES, stride=TAP_STRIDE):
+    """The code in 0..count-1 with the largest score, searched every STRIDE codes
+    and then code by code around the best. Returns (code, {code: score})."""
+    scores = {}
+    for code in sorted(set(range(0, count, stride)) | {count - 1}):
+        scores[code] = float(evaluate(code))
+    centre = max(scores, key=lambda code: (scores[code], -code))
+    for code in range(max(0, centre - stride + 1), min(count, centre + stride)):
+        if code not in scores:
+            scores[code] = float(evaluate(code))
+    for code, score in scores.items():
+        if not math.isfinite(score):
+            raise StepFailed(f"tap code {code} gave a score of {score}")
+    return max(scores, key=lambda code: (scores[code], -code)), scores
+
+
+def error_pct(modelled, transistor, name):
+    """100 * abs(modelled - transistor) / abs(transistor); a zero transistor figure fails."""
+    if not (math.isfinite(modelled) and math.isfinite(transistor)):
+        raise StepFailed(f"{name}: model {modelled}, transistors {transistor}")
+    if transistor == 0:
+        raise StepFailed(f"{name}: the transistor figure is zero, so there is nothing to compare with")
+    return 100 * abs(modelled - transistor) / abs(transistor)
+
+
+# chain steps
+
+TRAINED_KEYS = ("ready", "fail", "converge_us", "codes")
+
+
+def read_training(path):
+    """Codes and convergence time from the logic bench's train output; anything
+    but a clean ready fails with the reason."""
+    path = Path(path)
+    try:
+        result = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise StepFailed(f"no readable training result in {path}: {error}") from error
+    if not isinstance(result, dict) or any(key not in result for key in TRAINED_KEYS):
+        raise StepFailed(f"{path} lacks one of {', '.join(TRAINED_KEYS)}")
+    if result["fail"] or not result["ready"]:
+        raise StepFailed(f"the logic did not reach ready on the model (fail {result['fail']}, cause {result.get('cause')})")
+    codes = result["codes"]
+    for name, width in CODE_WIDTHS.items():
+        value = codes.get(name) if isinstance(codes, dict) else None
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << width:
+            raise StepFailed(f"{path}: code {name} is {value!r}, not a {width}-bit code")
+    converge = result["converge_us"]
+    if not isinstance(converge, (int, float)) or not math.isfinite(converge) or converge <= 0:
+        raise StepFailed(f"{path}: converge_us is {converge!r}")
+    return {name: codes[name] for name in CODE_WIDTHS}, float(converge), result
+
+
+def train(params_path, out_path, pattern=TRAIN_PATTERN, seed=TRAIN_SEED):
+    out_path.unlink(missing_ok=True)
+    command = [sys.executable, "-m", "ebetail.training", str(params_path), str(out_path),
+               "--pattern", str(pattern), "--seed", str(seed)]
+    with open(out_path.with_suffix(".log"), "w") as output:
+        done = subprocess.run(command, cwd=ROOT, stdout=output, stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        raise StepFailed(f"the logic bench exited {done.returncode}; see {out_path.with_suffix('.log')}")
+    return read_training(out_path)
+
+
+def block_simulations(folder=None, wire=None, progress=log):
+    """Block simulations at the corner under the draw, and the model's parameters from them."""
+    params = blocks.measure(blocks.Corner.from_environment(folder, wire), progress=progress, workers_count=workers())
+    for name, value in blocks.summary(params):
+        progress(f"blocks: {name} = {value:.6g}")
+    return params
+
+
+def model_figures(params, codes, as_model_bench):
+    """The model's horizontal opening at the trained codes, with the noise and
+    jitter that it assumes. The model bench also prints the mute release and
+    checks the logic's peaking and tap codes against the model's own best."""
+    prefix = "" if as_model_bench else "model_"
+    estimate = model.horizontal_opening(params, codes)
+    noise_ua = params["noise_ua"][codes["peak"]]
+    log(f"model: {estimate.jitter}, {estimate.noise_v * 1e3:.3f} mV rms at the slicer input, "
+        f"eye centre {estimate.centre_ui:+.3f} UI from the sampling instant")
+    figure(f"{prefix}horizontal_opening_ui", estimate.width_ui)
+    figure(f"{prefix}noise_ua", noise_ua)
+    figure(f"{prefix}noise_mv", estimate.noise_v * 1e3)
+    figure(f"{prefix}rj_ps", estimate.rj_ps)
+    figure(f"{prefix}dj_ps", estimate.dj_ps)
+    found = {"horizontal_opening_ui": estimate.width_ui, "noise_ua": noise_ua, "noise_mv": estimate.noise_v * 1e3,
+             "rj_ps": estimate.rj_ps, "dj_ps": estimate.dj_ps, "opening_centre_ui": estimate.centre_ui}
+    if not as_model_bench:
+        return found
+
+    # mute release, at the CTLE input
+    release = float(params["coupling"]["release_mv"])
+    log(f"CTLE-input differential at mute release {release:.3f} mV")
+    figure("release_mv", abs(release))
+
+    # peaking: the block pulse with the least h1 against the logic's code
+    cursors = peak_cursors(params)
+    for code, (h0, h1) in enumerate(cursors):
+        figure(f"peak{code}_h1_pct", 100 * h1 / h0)
+    found["best_peak_code"] = least_h1_code(cursors)
+    figure("best_peak_code", found["best_peak_code"])
+
+    # tap: the model's best noise-free eye against the logic's code
+    bits = prbs.sequence(TRAIN_PATTERN, SETTLE_BITS + COMPARE_BITS + 8)
+
+    def height(code):
+        return model_eye(params, dict(codes, tap=code), bits)[0]
+
+    found["best_tap_code"], scores = best_code(height)
+    found["tap_sweep_mv"] = {code: 1e3 * score for code, score in sorted(scores.items())}
+    figure("best_tap_code", found["best_tap_code"])
+    figure("tap_code_distance", abs(found["best_tap_code"] - codes["tap"]))
+    return found
+
+
+def model_eye(params, codes, bits, compare=COMPARE_BITS):
+    """Noise-free model eye (height V, width UI) over the COMPARE bits after SETTLE_BITS."""
+    result = model.eye(params, codes, bits, jitter=True, noise=False, settle=SETTLE_BITS, compare=compare)
+    return result.height, result.width
+
+
+def slicer_thresholds(params, codes):
+    """Each slicer's decision threshold (mV) at its trim code and threshold code 0,
+    from the tracking runs of the block simulations on the same transistors and draw."""
+    tables = {"even": "trim_even_mv", "odd": "trim_odd_mv", "error": "trim_error_mv"}
+    return {name: float(params["dac"][tables[name]][codes[field]]) for name, field in SLICERS.items()}
+
+
+def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BITS):
+    """The trained codes on the transistor lane: residuals under mute, the pulse, the
+    clock placement and the PRBS7 deck, each figure printed through FIGURE(name, value)."""
+    vdd = bench.vdd
+    found = {}
+
+    # residual offsets under mute. The calibration runs with the tap and the
+    # threshold at 0, and a static tap would add its whole step here.
+    differential = 1e3 * bench.mute_point(dict(codes, tap=0, thr=0))
+    thresholds = slicer_thresholds(params, codes)
+    log(f"path under mute: {differential:.3f} mV on the lane, {params['dac']['path_mv'][codes['path']]:.3f} mV in the block sweep")
+    values, worst = residuals(differential, thresholds)
+    figure("mute_differential_mv", differential)
+    for name, value in values.items():
+        figure(f"residual_{name}_mv", value)
+    figure("residual_mv", abs(values[worst]))
+    found.update(mute_differential_mv=differential, thresholds_mv=thresholds, residuals_mv=values)
+
+    # pulse at the logic's codes, clocks stopped
+    cursors, latency = bench.pulse(codes)
+    h0 = cursors[0]
+    figure("h0_mv", h0 * 1e3)
+    for name, k in (("h_pre_pct", -1), ("h1_pct", 1), ("h2_pct", 2), ("h3_pct", 3)):
+        figure(name, 100 * cursors[k] / h0)
+    figure("ringing_pct", pulse.ringing_pct(cursors))
+    found.update(cursors=cursors, latency=latency, pulse_start=PULSE_START)
+
+    # even clock on the pulse's peak
+    delay, spacing = bench.clock_delay(codes)
+    figure("clock_delay_ps", delay * 1e12)
+    figure("clock_spacing_ps", spacing * 1e12)
+
+    # PRBS7 from the mean light
+    total_bits = SETTLE_BITS + compare_bits + 40
+    bits = prbs.sequence(7, total_bits)
+    start = 1.0e-9
+    stop = start + total_bits * UI
+    clock_rise = start + latency - delay
+    tran, step = bench.run_lane(codes, clock_rise, bits, start, stop)
+    figure("deck_step_ps", step * 1e12)
+    time = tran["time"]
+    edges = rising(time, tran["v(clk2)"], vdd / 2)
+    edges = edges[edges > start]
+    received = []
+    for edge in edges:
+        received += [int(float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2) for b in range(8)]
+    received = np.array(received, dtype=np.uint8)
+    compared = bits[SETTLE_BITS:SETTLE_BITS + compare_bits]
+    if len(received) < compare_bits:
+        raise StepFailed(f"the lane gave {len(received)} bits at its outputs, fewer than the {compare_bits} to compare")
+    comparison = prbs.compare(compared, received, max_lag=len(received) - compare_bits)
+    log(f"received {len(received)} bits, lag {comparison.lag}")
+    figure("errors", comparison.errors)
+    figure("bits", comparison.bits)
+
+    # eye at the slicer input over the compared bits
+    diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
+    keep = time >= start + SETTLE_BITS * UI + latency - UI
+    eye_start = eye.latency(time[keep], diff[keep], compared, UI)
+    opening = eye.measure(time[keep], diff[keep], compared, UI, eye_start)
+    figure("eye_height_mv", opening.height * 1e3)
+    figure("eye_width_ui", opening.width)
+    window_start = start + SETTLE_BITS * UI + latency - UI / 2
+    inside = (time >= window_start) & (time <= window_start + compare_bits * UI)
+    span = time[inside][-1] - time[inside][0]
+    figure("mean_diff_mv", 1e3 * np.trapezoid(diff[inside], time[inside]) / span)
+
+    # supply energy over the compared bits
+    current = -tran["i(vsup)"]
+    charge = np.trapezoid(current[inside], time[inside])
+    figure("energy_pj_bit", vdd * charge / compare_bits * 1e12)
+    figure("supply_ma", 1e3 * charge / span)
+
+    # the model's noise-free eye on the same bits and codes
+    model_height, model_width = model_eye(params, codes, bits, compare_bits)
+    figure("model_eye_height_mv", model_height * 1e3)
+    figure("model_eye_width_ui", model_width)
+    figure("model_height_error_pct", error_pct(model_height, opening.height, "eye height"))
+    figure("model_width_error_pct", error_pct(model_width, opening.width, "eye width"))
+
+    found.update(start=start, eye_start=eye_start, settle_bits=SETTLE_BITS, compare_bits=compare_bits,
+                 total_bits=total_bits, clock_rise=clock_rise, errors=comparison.errors, lag=comparison.lag,
+                 eye_height_mv=opening.height * 1e3, eye_width_ui=opening.width,
+                 model_eye_height_mv=model_height * 1e3, model_eye_width_ui=model_width, deck_step_ps=step * 1e12)
+    return found
+
+
+def rising(time, volts, level):
+    above = volts > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return time[index] + (level - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
+
+
+def subcircuits(text):
+    """{name: text} of each .subckt ... .ends block."""
+    found = {}
+    for match in re.finditer(r"(?ims)^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text):
+        found[match[1].lower()] = match[0]
+    return found
+
+
+def swap(netlist, standins, names):
+    """The netlist with the named blocks replaced by their stand-ins ('all' for every one)."""
+    if not names:
+        return netlist
+    spare = subcircuits(standins)
+    chosen = list(spare) if names == ["all"] else names
+    unknown = [name for name in chosen if name not in spare]
+    if unknown:
+        raise SystemExit(f"lane bench: no stand-in for {', '.join(unknown)}")
+    kept = {name: body for name, body in subcircuits(netlist).items() if name not in chosen}
+    return "\n".join([*kept.values(), *(spare[name] for name in chosen)])
+
+
+def sign_magnitude(value, width):
+    magnitude = min(abs(value), (1 << (width - 1)) - 1)
+    return magnitude | ((1 << (width - 1)) if value < 0 else 0)
+
