@@ -10,7 +10,7 @@ from ebetail.bench import log
 from ebetail.corner import (EDGE, OVERSAMPLE, UI, Corner, crossings, fit_decay, pwl, sign_magnitude,  # noqa: F401
                             signed)
 from ebetail.ngspice import SimulationError, workers
-from ebetail.tracking import SLICER_PARTS, slicer_codes, thresholds  # noqa: F401
+from ebetail.tracking import SLICER_PARTS, slicer_codes, slicer_tables, thresholds  # noqa: F401
 
 FORMAT = "ebetail-model-1"
 GENERATOR = "benches/blocks.py (signoff sim signoff/ebetail.toml blocks)"
@@ -252,7 +252,7 @@ def measure(corner, progress=log, workers_count=None):
         path_mv = path_diff * 1e3
         code = nulling_code(path_mv)
         values = {"path": code, "tau": 3, "tap": 0}
-        slicer_jobs = {part: pool.submit(thresholds, corner, common["slicer"], part) for part in SLICER_PARTS}
+        slicer_job = pool.submit(slicer_tables, corner, common["slicer"])
         pulse_jobs = [pool.submit(pulse, corner, values, peak) for peak in range(PEAK_CODES)]
         noise_jobs = [pool.submit(noise, corner, values, peak) for peak in range(PEAK_CODES)]
         tap_jobs = [pool.submit(tap_pulse, corner, tau, common["gain"]) for tau in range(TAU_CODES)]
@@ -263,10 +263,7 @@ def measure(corner, progress=log, workers_count=None):
         noises = [job.result() for job in noise_jobs]
         taps = [job.result() for job in tap_jobs]
         even, odd, full = bits_job.result()
-        found, clock_to_q, repeat = {}, {}, {}
-        for job in slicer_jobs.values():
-            for collected, part in zip((found, clock_to_q, repeat), job.result()):
-                collected.update(part)
+        slicers = slicer_job.result()
         dcr_step, dcr_tau, dcr_final = dcr_job.result()
         release_mv, release_peak = release_job.result()
         corner_hz, chain_gain = coupling_job.result()
@@ -283,7 +280,7 @@ def measure(corner, progress=log, workers_count=None):
 
     # tap waves from the sampling instant of the switching decision
     tap_grid = np.arange(TAP_UI * OVERSAMPLE - OVERSAMPLE) * UI / OVERSAMPLE
-    c2q = clock_to_q["e"]
+    c2q = slicers.clock_to_q["e"]
     waves, taus = [], []
     for switch, time, response in taps:
         wave = np.interp(switch - c2q + tap_grid, time, response, left=0.0)
@@ -291,8 +288,12 @@ def measure(corner, progress=log, workers_count=None):
         cursor = np.array([np.interp(switch - c2q + k * UI, time, response) for k in range(TAP_UI - 1)])
         taus.append(tail_tau(cursor))
 
+    # slicer tables
+    found = slicers.found
     trims = {key: [found[key][c] * 1e3 for c in range(64)] for key in ("e", "o", "x")}
     thr = [(found["h"][c] - found["h"][0]) * 1e3 for c in range(64)]
+    fit_mv = {part: max(abs(value) for value in residuals.values()) * 1e3 for part, residuals in slicers.residuals.items()}
+    progress("slicer fits, largest anchor residual: " + ", ".join(f"{part} {value:.3f} mV" for part, value in fit_mv.items()))
     params = {
         "format": FORMAT, "generator": GENERATOR, **corner.info, "seed": corner.seed,
         "ui_s": UI, "oversample": OVERSAMPLE, "oma_ua": oma_ua,
@@ -310,9 +311,12 @@ def measure(corner, progress=log, workers_count=None):
         "clock_to_q_s": c2q,
         "extra": {"path_code": code, "slicer_common_v": common["slicer"], "gain_common_v": common["gain"],
                   "tap_full_even_v": full["even"], "tap_full_odd_v": full["odd"],
-                  "clock_to_q_odd_s": clock_to_q["o"], "clock_to_q_error_s": clock_to_q["x"],
+                  "clock_to_q_odd_s": slicers.clock_to_q["o"], "clock_to_q_error_s": slicers.clock_to_q["x"],
                   "release_peak_mv": release_peak * 1e3, "dc_restore_final_mv": dcr_final * 1e3,
-                  "trim_repeat_mv": max(abs(v) for v in repeat.values()) * 1e3, "wall_s": clock.time() - started,
+                  "trim_repeat_mv": max(abs(v) for v in slicers.repeat.values()) * 1e3, "slicer_fit_mv": fit_mv,
+                  "slicer_anchor_residual_mv": {part: {code: value * 1e3 for code, value in residuals.items()}
+                                                for part, residuals in slicers.residuals.items()},
+                  "slicer_reference_drift_mv": slicers.drift * 1e3, "wall_s": clock.time() - started,
                   "retries": list(corner.retries),
                   "cpu_s": dict(corner.cpu)},
     }

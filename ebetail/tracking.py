@@ -1,54 +1,89 @@
-"""Slicer decision thresholds from a bang-bang tracking loop at the bench boundary."""
+"""Slicer decision thresholds from a bang-bang tracking loop at the bench boundary, and
+the slicer tables from a few tracked codes on the settled reference nodes."""
 
 from concurrent.futures import ThreadPoolExecutor
+from typing import NamedTuple
 
 import numpy as np
 
-from ebetail.corner import UI, EDGE, SLICER_PINS, crossings, pwl
+from ebetail.corner import UI, EDGE, SLICER_PINS, crossings, pwl, sign_magnitude
 from ebetail.ngspice import SimulationError
 
-# tracking loop for the slicer thresholds
-TRACK_FIRST = (24, 60e-3, 0.8)     # cycles, first step, step ratio: reaches 300 mV from the start
-TRACK_CODE = (7, 20e-3, 0.5)       # successive approximation over 40 mV about the last threshold, to 0.3 mV
-TRACK_SIGN = (12, 20e-3, 0.6)      # after a sign change, while the array gate settles
+# searches: waiting cycles, moving cycles, first step, step ratio, least step. Every ratio
+# is at least 0.7, above the 0.64 a cycle at which the reference nodes settle at slow, so
+# a search keeps up with a threshold that still moves after its code changed. With
+# r + r^2 > 1 a search that has crossed the threshold cannot then decide three times one
+# way, which settled() takes as a miss. The least step is four times the 0.05 mV by which
+# late decisions of a typical run contradicted each other.
+TRACK_FIRST = (1, 30, 60e-3, 0.8, 0.2e-3)    # reaches 300 mV from the start
+TRACK_CODE = (1, 13, 5e-3, 0.7, 0.2e-3)      # 17 mV about the last threshold
+TRACK_WIDE = (1, 20, 20e-3, 0.75, 0.2e-3)    # 80 mV, after a sign change or between anchors
+# A code is applied once the last move of the code before is done, 115 ps after that
+# cycle's edge, so the first decision on it comes 135 ps later.
+CODE_CHANGE = 115e-12
+# Largest tracking step. At 3 ps every fast slicer deck stopped with 'timestep too small'
+# and ran again at 1.5 ps.
+SLICER_STEPS = {"fast": 1.5e-12}
 SLICER_STEP = 3e-12
 CLOCK_TO_Q_CYCLES = 8
 CLOCK_TO_Q_DRIVE = 20e-3
 CLOCK_RAMP = 25e-12
+FIRST_EDGE = 0.2e-9
+# The loop moves the input only between 65 and 110 ps after each nominal edge. The
+# clock buffer and a flipping decision take about 60 ps, and a window opening at 50 ps
+# lost a third of the first step after each code change.
+MOVE_WINDOW = (65e-12, 110e-12)
+READ_AFTER = 113e-12
 
 
-def track_schedule(period, first_edge, codes, first=TRACK_FIRST, normal=TRACK_CODE, after_sign=TRACK_SIGN, width=6):
-    """Cycle plan of a tracking run: for each clock cycle its code and the step that
-    the loop may take after that cycle's decision; and each code's cycles. The first
-    code and a repeated one get the long search."""
-    cycles, segments = [], []
+class Plan(NamedTuple):
+    """cycles: (code, move after that cycle's decision) a clock cycle; segments: (code,
+    first and last + 1 moving cycle) a code; edges: nominal decision edges (s); changes:
+    (time, code) as each code is applied, the first at 0."""
+    cycles: list
+    segments: list
+    edges: np.ndarray
+    changes: list
+
+
+def track_schedule(period, first_edge, codes, first=TRACK_FIRST, normal=TRACK_CODE, after_sign=TRACK_WIDE, width=6,
+                   change_delay=CODE_CHANGE):
+    """Plan of a tracking run over CODES. The first code and a repeated one get the FIRST
+    search, a change of sign bit AFTER_SIGN and any other code NORMAL. Each code after
+    the first is applied CHANGE_DELAY after the edge of the cycle before its waiting
+    cycles."""
+    cycles, segments, changes = [], [], []
     previous = None
     for index, code in enumerate(codes):
-        count, step, ratio = first if code in codes[:index] or index == 0 else (
-            after_sign if previous is not None and (code >> (width - 1)) != (previous >> (width - 1)) else normal)
-        # The first decision after a code change can still see the old code, and a full
-        # first step in the wrong direction left the search short of the new threshold, so
-        # each code starts with one cycle that does not move the input.
-        cycles.append((code, 0.0))
+        if index == 0 or code in codes[:index]:
+            search = first
+        elif (code >> (width - 1)) != (previous >> (width - 1)):
+            search = after_sign
+        else:
+            search = normal
+        wait, count, step, ratio, least = search
+        changes.append((first_edge + (len(cycles) - 1) * period + change_delay if index else 0.0, code))
+        cycles += [(code, 0.0)] * wait
         begin = len(cycles)
-        for k in range(count):
-            cycles.append((code, step * ratio ** k))
+        cycles += [(code, max(least, step * ratio ** k)) for k in range(count)]
         segments.append((code, begin, len(cycles)))
         previous = code
-    return cycles, segments
+    edges = first_edge + np.arange(len(cycles)) * period
+    return Plan(cycles, segments, edges, changes)
 
 
 def settled(moved, decided, segments, label):
-    """(code, threshold) of each segment of a tracking run: the input after the last move
-    of the segment, whose decisions must include both signs (else the threshold was out
-    of the loop's reach)."""
+    """(code, threshold) of each segment of a tracking run: the middle of its last move,
+    between the input at its last decision and after it. The last three decisions must
+    include both signs, else the search had not closed on the threshold."""
     table, misses = [], []
     for code, begin, end in segments:
-        if end - begin < 2 or end > len(moved):
+        if end - begin < 3 or end > len(moved) or end > len(decided):
             raise SimulationError(f"slicer run: {label} has too few cycles at code {code}")
-        if decided[begin:end].all() or not decided[begin:end].any():
+        last = decided[end - 3:end]
+        if last.all() or not last.any():
             misses.append(code)
-        table.append((code, float(moved[end - 1])))
+        table.append((code, float(moved[end - 2] + moved[end - 1]) / 2))
     if misses:
         raise SimulationError(f"slicer run: {label} did not settle about its threshold at codes {misses}")
     return table
@@ -63,122 +98,118 @@ def slicer_codes(width=6):
 SLICER_PARTS = {"e": ("xsle", "cke", 0.0), "o": ("xslo", "cko", UI), "x": ("xslx", "cke", 0.0), "h": ("xslx", "cke", 0.0)}
 
 
-def thresholds(corner, common, part, codes=None, clock_to_q=True):
-    """Decision threshold of one slicer from a bang-bang tracking loop at the bench boundary:
-    part 'e', 'o' or 'x' against the slicer's trim code (with its clock to q), part 'h' the
-    error slicer against its threshold code. The slicer sits behind its own clock buffer,
-    whose other clock pins are replaced by 6 fF each.
-
-    CODES, if given, replaces the full code list; the run then gives {code: threshold}
-    for those codes (a repeated code keeps its last value) and no repeat. clock_to_q=False
-    leaves out the clock-to-q cycles and gives no clock to q."""
+def track(corner, common, part, codes, clock_to_q=True, normal=TRACK_CODE):
+    """One tracking run of a slicer over CODES (raw): part 'e', 'o' or 'x' against its
+    trim code, part 'h' the error slicer against its threshold code. The slicer sits
+    behind its own clock buffer, whose other clock pins are replaced by 6 fF each.
+    NORMAL is the search of a code that follows a code of the same sign.
+    Returns the (code, V) table in run order and the clock to q (s), or None."""
     vdd = corner.vdd
     period = 2 * UI
-    first_edge = 0.2e-9
-    if codes is not None:
-        cycles, segments = track_schedule(period, first_edge, list(codes))
-    elif part == "h":
-        cycles, segments = track_schedule(period, first_edge, list(range(64)))
-    else:
-        cycles, segments = track_schedule(period, first_edge, slicer_codes() + [0])
+    instance, clock_net, delay = SLICER_PARTS[part]
+    plan = track_schedule(period, FIRST_EDGE + delay, list(codes), normal=normal)
     delay_cycles = CLOCK_TO_Q_CYCLES if clock_to_q else 0
-    loops = {part: SLICER_PARTS[part]}
-    names = ["xbias", "xckb", SLICER_PARTS[part][0]]
+    names = ["xbias", "xckb", instance]
     loads = ["cckoload cko 0 12f"] if part == "o" else ["cckeload cke 0 6f", "cckoload cko 0 6f"]
-    total = len(cycles) + delay_cycles + 2
-    stop = first_edge + total * period
+    total = len(plan.cycles) + delay_cycles + 2
+    stop = FIRST_EDGE + total * period
+    step = SLICER_STEPS.get(corner.info.get("corner"), SLICER_STEP)
 
     def clock(inverted):
         low, high = (vdd, 0.0) if inverted else (0.0, vdd)
         points = [(0.0, low)]
         for k in range(2 * total + 2):
-            t = first_edge + k * UI - CLOCK_RAMP / 2
+            t = FIRST_EDGE + k * UI - CLOCK_RAMP / 2
             before, after = (low, high) if k % 2 == 0 else (high, low)
             points += [(t, before), (t + CLOCK_RAMP, after)]
         return pwl(points)
 
-    rename = {}
+    q, qb, trim = SLICER_PINS[instance]
+    nets = {"sp": "inp", "sn": "inn", q: "q", qb: "qb"}
+    for bit in range(6):
+        nets[f"{trim}{bit}"] = f"trim{bit}"
+        nets[f"thr{bit}"] = f"thr{bit}"
+
+    # move rate: a step spread over each cycle's window, signed by the decision
+    rate = [(0.0, 0.0)]
+    for edge, (_, move) in zip(plan.edges, plan.cycles):
+        open_at, close_at = edge + MOVE_WINDOW[0], edge + MOVE_WINDOW[1]
+        level = move / (close_at - open_at - 5e-12) * 1e-9
+        rate += [(open_at, 0.0), (open_at + 5e-12, level), (close_at - 5e-12, level), (close_at, 0.0)]
+
+    # code bits
+    first_code = plan.changes[0][1]
+    code_points = {bit: [(0.0, vdd if (first_code >> bit) & 1 else 0.0)] for bit in range(6)}
+    for when, code in plan.changes[1:]:
+        for bit in range(6):
+            value = vdd if (code >> bit) & 1 else 0.0
+            if code_points[bit][-1][1] != value:
+                code_points[bit] += [(when, code_points[bit][-1][1]), (when + EDGE, value)]
+
+    # alternating drive about the last threshold, for clock to q
+    drive = [(0.0, 0.0)]
+    for k in range(delay_cycles):
+        edge = FIRST_EDGE + delay + (len(plan.cycles) + k) * period
+        level = CLOCK_TO_Q_DRIVE if k % 2 == 0 else -CLOCK_TO_Q_DRIVE
+        drive += [(edge - 40e-12, drive[-1][1]), (edge - 30e-12, level)]
+
+    coded, idle = ("thr", "trim") if part == "h" else ("trim", "thr")
     body = [*corner.supply(), f"vclkp clkp_src 0 {clock(False)}", "rclkp clkp_src clk8p 100",
-            f"vclkn clkn_src 0 {clock(True)}", "rclkn clkn_src clk8n 100", "cckd ckd 0 20f", "cckdb ckdb 0 20f", *loads]
-    # The loop moves the input only between 65 and 110 ps after each nominal edge. The
-    # clock buffer and a flipping decision take about 60 ps, and a window opening at 50 ps
-    # lost a third of the first step after each code change.
-    window = (65e-12, 110e-12)
-    for key, (instance, clock_net, delay) in loops.items():
-        q, qb, trim = SLICER_PINS[instance]
-        nets = {"sp": f"inp_{key}", "sn": f"inn_{key}", q: f"q_{key}", qb: f"qb_{key}"}
-        for bit in range(6):
-            nets[f"{trim}{bit}"] = f"trim_{key}{bit}"
-            nets[f"thr{bit}"] = f"thr_{key}{bit}"
-        rename[instance] = nets
-        rate = [(0.0, 0.0)]
-        code_points = {bit: [(0.0, 0.0)] for bit in range(6)}
-        for k, (code, step) in enumerate(cycles):
-            edge = first_edge + delay + k * period
-            open_at, close_at = edge + window[0], edge + window[1]
-            level = step / (close_at - open_at - 5e-12) * 1e-9
-            rate += [(open_at, 0.0), (open_at + 5e-12, level), (close_at - 5e-12, level), (close_at, 0.0)]
-            change = edge + 115e-12
-            for bit in range(6):
-                value = vdd if (code >> bit) & 1 else 0.0
-                if code_points[bit][-1][1] != value:
-                    code_points[bit] += [(change, code_points[bit][-1][1]), (change + EDGE, value)]
-
-        # alternating drive about the last threshold, for clock to q
-        drive = [(0.0, 0.0)]
-        for k in range(delay_cycles):
-            edge = first_edge + delay + (len(cycles) + k) * period
-            level = CLOCK_TO_Q_DRIVE if k % 2 == 0 else -CLOCK_TO_Q_DRIVE
-            drive += [(edge - 40e-12, drive[-1][1]), (edge - 30e-12, level)]
-
-        coded, idle = (f"thr_{key}", f"trim_{key}") if part == "h" else (f"trim_{key}", f"thr_{key}")
-        body += [f"vrate_{key} rate_{key} 0 {pwl(rate)}", f"vdrive_{key} drive_{key} 0 {pwl(drive)}",
-                 f"ctrack_{key} track_{key} 0 1p", f"rtrack_{key} track_{key} 0 1e12",
-                 f"btrack_{key} 0 track_{key} i = -1e-3 * v(rate_{key}) * (v(q_{key}) - v(qb_{key})) / {vdd}",
-                 f"bp_{key} srcp_{key} 0 v = {common:.5f} + 0.5 * (v(track_{key}) + v(drive_{key}))",
-                 f"bn_{key} srcn_{key} 0 v = {common:.5f} - 0.5 * (v(track_{key}) + v(drive_{key}))",
-                 f"rp_{key} srcp_{key} inp_{key} 150", f"rn_{key} srcn_{key} inn_{key} 150",
-                 f"cq_{key} q_{key} 0 4f", f"cqb_{key} qb_{key} 0 4f"]
-        for bit in range(6):
-            body += [f"vc_{coded}{bit} c_{coded}{bit} 0 {pwl(code_points[bit])}",
-                     f"rc_{coded}{bit} c_{coded}{bit} {coded}{bit} 1k", f"vc_{idle}{bit} {idle}{bit} 0 0"]
-    body += [".ic " + " ".join(f"v(track_{key})=0" for key in loops),
-             ".save " + " ".join(f"v(track_{key}) v(q_{key}) v(qb_{key})" for key in loops) + " v(cke) v(cko)",
-             f".tran 0.5p {stop:.6e} 0 {SLICER_STEP:.3e}"]
-    plots = corner.run(f"slicer_{part}", corner.deck(f"slicer threshold by tracking, {part}", names, body, rename), stop=stop)
-    tran = plots[-1]
+            f"vclkn clkn_src 0 {clock(True)}", "rclkn clkn_src clk8n 100", "cckd ckd 0 20f", "cckdb ckdb 0 20f", *loads,
+            f"vrate rate 0 {pwl(rate)}", f"vdrive drive 0 {pwl(drive)}",
+            "ctrack track 0 1p", "rtrack track 0 1e12",
+            f"btrack 0 track i = -1e-3 * v(rate) * (v(q) - v(qb)) / {vdd}",
+            f"bp srcp 0 v = {common:.5f} + 0.5 * (v(track) + v(drive))",
+            f"bn srcn 0 v = {common:.5f} - 0.5 * (v(track) + v(drive))",
+            "rp srcp inp 150", "rn srcn inn 150", "cq q 0 4f", "cqb qb 0 4f"]
+    for bit in range(6):
+        body += [f"vc_{coded}{bit} c_{coded}{bit} 0 {pwl(code_points[bit])}",
+                 f"rc_{coded}{bit} c_{coded}{bit} {coded}{bit} 1k", f"vc_{idle}{bit} {idle}{bit} 0 0"]
+    body += [".ic v(track)=0", f".save v(track) v(q) v(qb) v({clock_net})",
+             f".tran 0.5p {stop:.6e} 0 {step:.3e}"]
+    label = f"{instance} ({part})"
+    deck = corner.deck(f"slicer threshold by tracking, {part}", names, body, {instance: nets})
+    tran = corner.run(f"slicer_{part}", deck, stop=stop)[-1]
     time = tran["time"]
-    found, delays_q, repeat = {}, {}, {}
-    for key, (instance, clock_net, delay) in loops.items():
-        edges = crossings(time, tran[f"v({clock_net})"], vdd / 2)
-        edges = edges[edges > first_edge + delay - period / 2]
-        if len(edges) < len(cycles) + delay_cycles:
-            raise SimulationError(f"slicer run: {len(edges)} clock edges at {instance}, {len(cycles)} wanted")
-        nominal = first_edge + delay + np.arange(len(cycles)) * period
-        moved = np.interp(nominal + window[1] + 3e-12, time, tran[f"v(track_{key})"])
-        decided = np.interp(edges + period - 10e-12, time, tran[f"v(q_{key})"] - tran[f"v(qb_{key})"]) > 0
-        table = settled(moved, decided, segments, f"{instance} ({key})")
-        if codes is not None:
-            found[key] = dict(table)
-        else:
-            found[key] = dict(table[:64])
-            if len(table) > 64:
-                repeat[key] = table[64][1] - found[key][table[64][0]]
-        if not clock_to_q:
-            continue
+    edges = crossings(time, tran[f"v({clock_net})"], vdd / 2)
+    edges = edges[edges > FIRST_EDGE + delay - period / 2]
+    if len(edges) < len(plan.cycles) + delay_cycles:
+        raise SimulationError(f"slicer run: {len(edges)} clock edges at {instance}, {len(plan.cycles)} wanted")
+    moved = np.interp(plan.edges + READ_AFTER, time, tran["v(track)"])
+    decision = tran["v(q)"] - tran["v(qb)"]
+    decided = np.interp(edges[:len(plan.cycles)] + period - 10e-12, time, decision) > 0
+    table = settled(moved, decided, plan.segments, label)
+    if not clock_to_q:
+        return table, None
 
-        q = tran[f"v(q_{key})"] - tran[f"v(qb_{key})"]
-        delays = []
-        for edge in edges[len(cycles) + 1:len(cycles) + CLOCK_TO_Q_CYCLES]:
-            after = (time > edge) & (time < edge + period)
-            changes = np.nonzero(np.diff(np.sign(q[after])) != 0)[0]
-            if len(changes):
-                delays.append(float(time[after][changes[0]] - edge))
-        if len(delays) < CLOCK_TO_Q_CYCLES // 2:
-            raise SimulationError(f"slicer run: {instance} ({key}) did not follow a {CLOCK_TO_Q_DRIVE * 1e3:.0f} mV alternating input")
-        delays_q[key] = float(np.mean(delays))
-    return found, delays_q, repeat
+    delays = []
+    for edge in edges[len(plan.cycles) + 1:len(plan.cycles) + CLOCK_TO_Q_CYCLES]:
+        after = (time > edge) & (time < edge + period)
+        changes = np.nonzero(np.diff(np.sign(decision[after])) != 0)[0]
+        if len(changes):
+            delays.append(float(time[after][changes[0]] - edge))
+    if len(delays) < CLOCK_TO_Q_CYCLES // 2:
+        raise SimulationError(f"slicer run: {label} did not follow a {CLOCK_TO_Q_DRIVE * 1e3:.0f} mV alternating input")
+    return table, float(np.mean(delays))
 
+
+def thresholds(corner, common, part, codes=None, clock_to_q=True):
+    """Decision threshold of one slicer at every code by tracking: {part: {code: V}},
+    {part: clock to q (s)} and {part: V} by which the first code, tracked again at the
+    end, moved (trims only). CODES, if given, replaces the full code list; the run then
+    gives the threshold of those codes (a repeated code keeps its last value) and no
+    repeat. clock_to_q=False leaves out the clock-to-q cycles and gives no clock to q."""
+    if codes is None:
+        order = list(range(64)) if part == "h" else slicer_codes() + [0]
+    else:
+        order = list(codes)
+    table, delay = track(corner, common, part, order, clock_to_q)
+    found, repeat = dict(table), {}
+    if codes is None:
+        found = dict(table[:64])
+        if part != "h":
+            repeat[part] = table[-1][1] - found[0]
+    return {part: found}, ({part: delay} if clock_to_q else {}), repeat
 
 
 REFERENCE_SLICERS = {"e": ("xsle", "trim_e"), "o": ("xslo", "trim_o"), "x": ("xslx", "trim_x")}
@@ -229,3 +260,85 @@ def reference_transfer(corner, common, name="references"):
         if len(values) != 64 or not all(np.isfinite(values)):
             raise SimulationError(f"{name}: the {key} references are not 64 finite values")
     return found, drift
+
+
+# Anchors of signed trim codes. Codes 27 and -27 keep the end anchors from fixing the fit
+# on their own, so a bad one still shows in its residual.
+TRIM_ANCHORS = (31, 27, 20, 12, 5, 0, -5, -12, -20, -27, -31)
+THRESHOLD_ANCHORS = (0, 8, 16, 32, 48, 63)
+FIT_LIMIT = 0.5e-3
+
+
+class SlicerTables(NamedTuple):
+    """found: {part: threshold (V) at each raw code}; clock_to_q: {'e', 'o', 'x': s};
+    repeat: {trim part: V by which code 0 moved when tracked again after the walk};
+    residuals: {part: {anchor code: tracked less fitted V}}; drift: the references'
+    largest change over the last fifth of a dwell (V)."""
+    found: dict
+    clock_to_q: dict
+    repeat: dict
+    residuals: dict
+    drift: float
+
+
+def anchor_codes(part):
+    """Raw codes of a part's tracking run: the anchors, and for a trim code 0 again."""
+    if part == "h":
+        return list(THRESHOLD_ANCHORS)
+    return [sign_magnitude(value, 6) for value in TRIM_ANCHORS] + [0]
+
+
+def fit_terms(part, references):
+    """Terms of the fit of the threshold against refp - refn. The threshold code gets a
+    quadratic. The trim DAC drives each sign through its own gates, and a single cubic
+    across zero missed a typical full run by 1.3 mV, so a trim gets a cubic on each side
+    of zero, the two meeting there."""
+    x = np.asarray(references, dtype=float) / 0.1
+    if part == "h":
+        return np.column_stack([np.ones_like(x), x, x ** 2])
+    size = np.abs(x)
+    return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, size, x * size, size ** 3])
+
+
+def fit_table(part, references, anchors, label):
+    """Threshold (V) at each of the 64 codes from the fit of the tracked ANCHORS ({raw
+    code: V}) against the settled REFERENCES (refp - refn at each raw code), and each
+    anchor's residual (V). An anchor more than FIT_LIMIT off the fit fails."""
+    references = np.asarray(references, dtype=float)
+    if references.shape != (64,) or not np.all(np.isfinite(references)):
+        raise SimulationError(f"{label}: the references are not 64 finite values")
+    codes = sorted(anchors)
+    values = np.array([anchors[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)) or any(code not in range(64) for code in codes):
+        raise SimulationError(f"{label}: an anchor is not a finite threshold at a code from 0 to 63")
+    terms = fit_terms(part, references)
+    if len(codes) <= terms.shape[1]:
+        raise SimulationError(f"{label}: {len(codes)} anchors cannot check a fit of {terms.shape[1]} terms")
+    coefficients = np.linalg.lstsq(terms[codes], values, rcond=None)[0]
+    table = terms @ coefficients
+    residuals = {code: float(value - table[code]) for code, value in zip(codes, values)}
+    off = {code: round(value * 1e3, 3) for code, value in residuals.items() if abs(value) > FIT_LIMIT}
+    if off:
+        raise SimulationError(f"{label}: anchors sit more than {FIT_LIMIT * 1e3:g} mV off the fit against "
+                              f"refp - refn (code: mV) {off}")
+    return [float(value) for value in table], residuals
+
+
+def slicer_tables(corner, common):
+    """Each part's threshold at every raw code, fitted against the settled reference
+    nodes on a few tracked anchors, with the clock to q and the repeat of the trims."""
+    with ThreadPoolExecutor(1 + len(SLICER_PARTS)) as pool:
+        reference_job = pool.submit(reference_transfer, corner, common)
+        jobs = {part: pool.submit(track, corner, common, part, anchor_codes(part), part != "h", TRACK_WIDE)
+                for part in SLICER_PARTS}
+        runs = {part: job.result() for part, job in jobs.items()}
+        references, drift = reference_job.result()
+    found, delays, repeat, residuals = {}, {}, {}, {}
+    for part, (table, delay) in runs.items():
+        count = len(THRESHOLD_ANCHORS if part == "h" else TRIM_ANCHORS)
+        anchors = dict(table[:count])
+        found[part], residuals[part] = fit_table(part, references[part], anchors, f"slicer {part}")
+        if part != "h":
+            delays[part] = delay
+            repeat[part] = table[-1][1] - anchors[0]
+    return SlicerTables(found, delays, repeat, residuals, drift)

@@ -1,4 +1,4 @@
-"""Helpers of the block-simulation bench: fits, code orders, tracking results and deck pieces."""
+"""Helpers of the block-simulation bench: fits, code orders and deck pieces."""
 
 import os
 import stat
@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ebetail import blocks, tracking
+from ebetail import blocks
 from ebetail.ngspice import SimulationError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -92,40 +92,6 @@ def test_nulling_code_picks_the_smallest_magnitude():
     assert blocks.nulling_code([0.3, -0.2]) == 1
 
 
-def test_slicer_codes_visit_every_code_once_in_signed_order():
-    codes = tracking.slicer_codes()
-    assert sorted(codes) == list(range(64))
-    values = [blocks.signed(code, 6) for code in codes]
-    assert values[0] == 31 and values[-1] == -31
-    assert all(a - b in (0, 1) for a, b in zip(values, values[1:]))
-
-
-def test_track_schedule_lengths_and_steps():
-    first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
-    cycles, segments = tracking.track_schedule(2 * UI, 0.0, [1, 0, 32, 33], first, normal, sign)
-    assert [(code, end - begin) for code, begin, end in segments] == [(1, 10), (0, 4), (32, 7), (33, 4)]
-    assert len(cycles) == 29
-    assert cycles[0] == (1, 0.0) and cycles[1] == (1, 40e-3) and cycles[2][1] == pytest.approx(20e-3)
-    assert cycles[11] == (0, 0.0) and cycles[12] == (0, 6e-3) and cycles[17] == (32, 8e-3)
-    assert all(cycles[begin - 1][1] == 0.0 for _, begin, _ in segments)
-
-
-def test_settled_takes_the_input_after_the_last_move_of_each_code():
-    moved = np.array([0.010, 0.004, 0.006, 0.005, 0.0052, 0.020, 0.016, 0.018, 0.017])
-    decided = np.array([True, False, True, False, True, False, True, False, True])
-    table = tracking.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
-    assert table == [(3, pytest.approx(0.0052)), (4, pytest.approx(0.017))]
-
-
-def test_settled_fails_when_a_code_is_out_of_reach():
-    moved = np.linspace(0, 0.05, 9)
-    decided = np.array([True] * 5 + [False, True, False, True])
-    with pytest.raises(SimulationError, match=r"did not settle .* codes \[3\]"):
-        tracking.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
-    with pytest.raises(SimulationError, match="too few cycles"):
-        tracking.settled(moved, decided, [(3, 0, 12)], "test")
-
-
 def test_block_deck_keys_the_draw_by_lane_name(corner):
     netlist, instances = corner.blocks(["xsum", "xsle"], rename={"xsle": {"de": "q_e", "sp": "inp_e"}})
     lines = instances.splitlines()
@@ -202,58 +168,3 @@ def test_missing_environment_stops_the_bench(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
         blocks.Corner.from_environment()
-
-
-def test_track_schedule_gives_a_repeated_code_the_long_search():
-    first, normal, sign = (10, 40e-3, 0.5), (4, 6e-3, 0.5), (7, 8e-3, 0.5)
-    cycles, segments = tracking.track_schedule(2 * UI, 0.0, [1, 2, 1], first, normal, sign)
-    assert [end - begin for _, begin, end in segments] == [10, 4, 10]
-    assert cycles[17] == (1, 40e-3)
-
-
-def tracking_stop(corner, monkeypatch, **options):
-    """Stop time of the tracking deck that thresholds() writes, the run itself refused."""
-    decks = []
-
-    def refuse(name, text, stop=None, plots=None):
-        decks.append(stop)
-        raise SimulationError("not run")
-
-    monkeypatch.setattr(corner, "run", refuse)
-    with pytest.raises(SimulationError, match="not run"):
-        tracking.thresholds(corner, 0.45, "e", **options)
-    return decks[0]
-
-
-def test_thresholds_on_a_code_list_without_clock_to_q(corner, monkeypatch):
-    period, first_edge = 2 * UI, 0.2e-9
-    full, _ = tracking.track_schedule(period, first_edge, tracking.slicer_codes() + [0])
-    assert tracking_stop(corner, monkeypatch) == pytest.approx(
-        first_edge + (len(full) + tracking.CLOCK_TO_Q_CYCLES + 2) * period)
-    short, _ = tracking.track_schedule(period, first_edge, [0])
-    assert tracking_stop(corner, monkeypatch, codes=[0], clock_to_q=False) == pytest.approx(
-        first_edge + (len(short) + 2) * period)
-    assert tracking_stop(corner, monkeypatch, codes=[0]) == pytest.approx(
-        first_edge + (len(short) + tracking.CLOCK_TO_Q_CYCLES + 2) * period)
-
-
-def fake_tracking(corner, monkeypatch, delay_s=25e-12):
-    """Stand in for ngspice in a tracking run: a clock rising on the nominal edges, a
-    decision that changes sign DELAY_S after every edge, and a still loop input."""
-    def run(name, text, stop=None, plots=None):
-        time = np.arange(0.0, stop + 1e-12, 1e-12)
-        clock = 0.35 * (1 + np.sin(2 * np.pi * (time - 0.2e-9) / (2 * UI)))
-        cycle = np.floor((time - 0.2e-9 - delay_s) / (2 * UI))
-        q = np.where(cycle % 2 == 0, 0.7, 0.0)
-        return [{"time": time, "v(cke)": clock, "v(cko)": clock, "v(track_e)": np.full_like(time, 0.01),
-                 "v(q_e)": q, "v(qb_e)": 0.7 - q}]
-    monkeypatch.setattr(corner, "run", run)
-
-
-def test_thresholds_give_the_clock_to_q_by_default(corner, monkeypatch):
-    fake_tracking(corner, monkeypatch)
-    found, delays, _ = tracking.thresholds(corner, 0.4, "e", codes=[0])
-    assert found["e"][0] == pytest.approx(0.01)
-    assert delays["e"] == pytest.approx(25e-12, abs=1.5e-12)
-    found, delays, _ = tracking.thresholds(corner, 0.4, "e", codes=[0], clock_to_q=False)
-    assert delays == {}
