@@ -2,7 +2,8 @@
 """Wire-load bench: the lane at the corner with its nominal wire loads, with the summer
 and IIR tap loads doubled, and with every load doubled. Each loading gets its own block
 simulations and training on the model, since a part trains itself with its parasitics
-in place, and then its own transistor lane deck; the three run side by side."""
+in place, and then its own transistor lane deck; the three run side by side. Block decks
+that hold no net whose load differs between two loadings run once for both."""
 
 import json
 import math
@@ -15,7 +16,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import chain  # noqa: E402
+from ebetail import blocks, chain  # noqa: E402
 from ebetail.bench import CpuClock  # noqa: E402
 
 # wire_summer multiplies the summer and tap nets on top of wire_all
@@ -56,7 +57,7 @@ def losses(found):
             for name in ("summer", "all") for kind in ("width_loss_ui", "height_loss_mv")}
 
 
-def one_loading(name, wire):
+def one_loading(name, wire, shared):
     """Block simulations, training and the transistor lane at one loading."""
     folder = Path(os.environ["SIGNOFF_DIR"]) / name
     folder.mkdir(parents=True, exist_ok=True)
@@ -65,7 +66,7 @@ def one_loading(name, wire):
     def note(text):
         log(f"{name}: {text}")
 
-    params = chain.block_simulations(folder, wire, progress=note)
+    params = chain.block_simulations(folder, wire, progress=note, shared=shared)
     params_path = folder / "model_params.json"
     params_path.write_text(json.dumps(params))
     codes, converge, _ = chain.train(params_path, folder / "train.json")
@@ -89,8 +90,9 @@ def one_loading(name, wire):
 
 def main():
     clock = CpuClock()
+    shared = blocks.SharedDecks()
     with ThreadPoolExecutor(len(LOADINGS)) as pool:
-        jobs = {name: pool.submit(one_loading, name, wire) for name, wire in LOADINGS.items()}
+        jobs = {name: pool.submit(one_loading, name, wire, shared) for name, wire in LOADINGS.items()}
         found = {name: job.result() for name, job in jobs.items()}
 
     for name, result in found.items():

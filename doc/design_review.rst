@@ -394,3 +394,145 @@ sign-only decisions and the time budget were found sound.
      - doc/logic.rst gives the weights (16 a late lag, 12 an early lag).
      - tests/test_rtl.py, the tau sum against a Python reference.
 
+
+Review of the landed design
+---------------------------
+
+Three readings of the landed netlists, benches, logic and model each hunted
+one kind of fault: the circuits as drawn (operating-point, AC and transient
+runs of single blocks without the draw), the benches and their cost, and the
+logic and model at limits and mode changes (the logic run around the model on
+altered parameter files). Their findings continue the plan's numbering at 34.
+A finding marked open is listed in signoff/pending under the key given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 34
+     - Row 4 was judged on the tap's settled step (27.8, 37.0 and 22.7% of
+       h0), while the plan's figure is the tap's cursor h2 for one decision,
+       2.4, 2.5 and 2.1% at full code. The tap is about five times short of
+       12%, and the logic settles at 112 to 114 of 127 at fast.
+     - serious
+     - Open: a larger transconductor or DAC with the summer's common mode
+       rebalanced, and the tap rows on the h2 figure.
+     - Tap bench ``h2_range_pct`` beside the settled-step rows; pending
+       ``tap_h2_figure`` and ``tap_full_scale_fast``.
+   * - 35
+     - The summer has no common-mode loop, so its output sits at 0.38 V at
+       slow, 0.50 V at fast and 0.35 V at a crossing, while the trim pair
+       compares against nodes near 0.65 vdd. The trim step spreads to three
+       times nominal and one step exceeds 12 mV.
+     - serious
+     - Open: a common-mode loop on the summer, or a trim network about the
+       input's own common mode.
+     - Offset bench; pending ``summer_common_mode`` and
+       ``offset_trimmed``.
+   * - 36
+     - The CTLE's tail mismatch puts about 50 mV sigma at the gain input,
+       which the path DAC's ±98 mV covers to about 2 sigma at fast: 2 of 20
+       seeds end at the path limit.
+     - serious
+     - Open: a path DAC of about ±200 mV whose unit current tracks the load
+       resistor.
+     - Offset bench ``failed_seeds``; pending ``path_range_fast``.
+   * - 37
+     - The offset search ends on the code below the crossing and can leave a
+       whole step.
+     - serious
+     - Open: a last step that keeps the nearer of codes c and c+1.
+     - Pending ``offset_nearest_code``.
+   * - 38
+     - Slicer tracking applied each code a clock cycle after its idle cycle,
+       so the first move was decided on reference nodes 10 to 15% settled,
+       and a halving search could not recover a wrong first move. The
+       threshold table at typical read one LSB low at seven codes.
+     - serious
+     - FIX38
+     - TEST38
+   * - 39
+     - The lane's residual offsets under mute took their thresholds from
+       block tables tracked at path code 0's common mode, up to 55 mV from
+       the lane's.
+     - serious
+     - FIX39
+     - TEST39
+   * - 40
+     - With no light rx_logic reaches READY with thr 0 and no cause: noise
+       alone fires the error slicer on about 90% of the samples.
+     - serious
+     - Open: a threshold floor at the end of PEAK and ADAPT (loss of signal)
+       and a sticky status bit in READY.
+     - Pending ``logic_loss_of_signal``.
+   * - 41
+     - ready marks the adaptation timer, not convergence: at fast the tap is
+       111 at ready and 122 to 126 from 22 µs, and tau steps after ready at
+       slow.
+     - serious
+     - Open: ready on every loop held within its final band, converge_us
+       from the trace of the codes, tau frozen after ready.
+     - Pending ``logic_ready_convergence`` and ``tap_code_best_eye``.
+   * - 42
+     - A tap at code 0 blocks ready: a negative tail ends in FAIL by
+       time-out.
+     - moderate
+     - Open: a lower request at code 0 counts as balanced.
+     - Pending ``logic_tap_zero``.
+   * - 43
+     - The slow 1e-12 opening of 0.243 UI falls to 0.08 UI with 14% more
+       noise, and the noise deck holds no StrongARM and no tap at its trained
+       code.
+     - serious
+     - Open: noise at the trained codes with the slicer's input-referred
+       noise, and the noise factor and worst-residual opening printed.
+     - Pending ``opening_margin`` and ``noise_budget``.
+   * - 44
+     - The CTLE peaks at 20 to 28 GHz, its zero moves ±28% with the
+       passives, and at fast no peaking code brings h1 under 2.5%.
+     - serious
+     - Open: zero and poles placed for 8 GHz and an output pole near 12 to
+       14 GHz.
+     - Pending ``ctle_band`` and ``front_end_h1_fast``.
+   * - 45
+     - h0 is 138.5 mV without the draw and 90.5 mV under the lane's draw: the
+       CTLE and gain stage set their load drop with 4-fin reference pairs.
+       The gain stage gives 2.88 at slow.
+     - serious
+     - Open: a drop reference that one device's offset moves little, and a
+       gain of 3.5 at slow.
+     - Pending ``gain_mismatch`` and ``gain_stage_slow``.
+   * - 46
+     - rx_logic has PRBS checkers but no generators, counts three for each
+       bit error and locks on an all-zero stream.
+     - serious
+     - Open: generators under register control, a checker seeded from the
+       stream that counts each error once.
+     - Pending ``prbs_generators``.
+   * - 47
+     - The logic bench has no case for several causes, restart, hold,
+       freeze, override, mute override, a pattern switch or a second
+       bring-up, and peak_select accepts ±1 code.
+     - serious
+     - Open: a case for each and an exact peak check.
+     - Pending ``logic_bench_cases``.
+   * - 48
+     - The whole sign-off took 98 minutes of CI's 120 on 8 cores, about
+       46,000 CPU s with its faults. Block simulations ran 13 times and
+       slicer tracking was 60% of them, and decks known to fail at their
+       first step were rerun every time.
+     - serious
+     - FIX48
+     - TEST48
+   * - 49
+     - clk500 comes from a flop on clk2, so unless the flow declares it as a
+       generated clock the whole 500 MHz domain is untimed.
+     - serious
+     - Open with the flow: a clock generated by the divider flop (divide by
+       4) and the count of unconstrained endpoints as a flow figure.
+     - Pending ``flow``.

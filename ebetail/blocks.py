@@ -2,7 +2,8 @@
 
 import math
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+import threading
+from concurrent.futures import Future, ThreadPoolExecutor
 
 import numpy as np
 
@@ -241,18 +242,47 @@ def tail_tau(cursor, first=3, floor=0.03):
     return fit_decay(keep * UI, cursor[keep])
 
 
-def measure(corner, progress=log, workers_count=None):
+class SharedDecks:
+    """Results of decks that several loadings in one bench run would simulate alike, each
+    computed once by the first loading that asks and waited for by the others."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.futures = {}
+
+    def result(self, key, function, *arguments):
+        with self.lock:
+            future = self.futures.get(key)
+            owner = future is None
+            if owner:
+                future = self.futures[key] = Future()
+        if owner:
+            try:
+                future.set_result(function(*arguments))
+            except BaseException as error:
+                future.set_exception(error)
+        return future.result()
+
+
+def measure(corner, progress=log, workers_count=None, shared=None):
     """Every block simulation of the corner; returns the model's parameter dictionary."""
     started = clock.time()
     with ThreadPoolExecutor(workers_count or workers()) as pool:
         path_job = pool.submit(path_transfer, corner)
-        dcr_job = pool.submit(dc_restore, corner)
+        # The DC restore and slicer decks hold no summer or tap net, so loadings that
+        # differ only there can share them.
+        def once(name, function, *arguments):
+            if shared is None:
+                return function(*arguments)
+            return shared.result((name, corner.wire["wire_all"]), function, *arguments)
+
+        dcr_job = pool.submit(once, "dcrestore", dc_restore, corner)
         path_diff, common = path_job.result()
         progress(f"path sweep done, slicer common mode {common['slicer']:.4f} V")
         path_mv = path_diff * 1e3
         code = nulling_code(path_mv)
         values = {"path": code, "tau": 3, "tap": 0}
-        slicer_job = pool.submit(slicer_tables, corner, common["slicer"])
+        slicer_job = pool.submit(once, "slicers", slicer_tables, corner, common["slicer"])
         pulse_jobs = [pool.submit(pulse, corner, values, peak) for peak in range(PEAK_CODES)]
         noise_jobs = [pool.submit(noise, corner, values, peak) for peak in range(PEAK_CODES)]
         tap_jobs = [pool.submit(tap_pulse, corner, tau, common["gain"]) for tau in range(TAU_CODES)]

@@ -435,9 +435,11 @@ def train(params_path, out_path, pattern=TRAIN_PATTERN, seed=TRAIN_SEED):
     return read_training(out_path)
 
 
-def block_simulations(folder=None, wire=None, progress=log):
-    """Block simulations at the corner under the draw, and the model's parameters from them."""
-    params = blocks.measure(blocks.Corner.from_environment(folder, wire), progress=progress, workers_count=workers())
+def block_simulations(folder=None, wire=None, progress=log, shared=None):
+    """Block simulations at the corner under the draw, and the model's parameters from them.
+    SHARED (blocks.SharedDecks) lets loadings of one bench run share the decks they hold alike."""
+    params = blocks.measure(blocks.Corner.from_environment(folder, wire), progress=progress, workers_count=workers(),
+                            shared=shared)
     for name, value in blocks.summary(params):
         progress(f"blocks: {name} = {value:.6g}")
     return params

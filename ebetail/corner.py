@@ -79,6 +79,9 @@ class Corner:
         defined = {line.split()[1].split("=")[0].lower() for line in header.splitlines() if line.lower().startswith(".param")}
         self.params = [f".param {name}={value}" for name, value in (("wire_all", wire_all), ("wire_summer", wire_summer))
                        if name not in defined]
+        self.wire = {name: next((line.split("=", 1)[1].strip() for line in header.splitlines()
+                                 if line.lower().replace(" ", "").startswith(f".param{name}=")), str(float(value)))
+                     for name, value in (("wire_all", wire_all), ("wire_summer", wire_summer))}
         ratio = 10 ** (EXTINCTION_DB / 10)
         self.mean = self.oma / 2 * (ratio + 1) / (ratio - 1)
         self.low, self.high = self.mean - self.oma / 2, self.mean + self.oma / 2

@@ -168,3 +168,46 @@ def test_missing_environment_stops_the_bench(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
         blocks.Corner.from_environment()
+
+
+def test_shared_decks_run_each_key_once_for_every_caller():
+    import threading
+
+    shared = blocks.SharedDecks()
+    calls = []
+    gate = threading.Event()
+
+    def deck(value):
+        calls.append(value)
+        gate.wait(5)
+        return value * 2
+
+    results = []
+    threads = [threading.Thread(target=lambda: results.append(shared.result(("slicers", "1.0"), deck, 21)))
+               for _ in range(3)]
+    for thread in threads:
+        thread.start()
+    gate.set()
+    for thread in threads:
+        thread.join()
+    assert results == [42, 42, 42] and calls == [21]
+    assert shared.result(("slicers", "2.0"), deck, 5) == 10 and calls == [21, 5]
+
+
+def test_shared_decks_hand_a_failure_to_every_caller():
+    shared = blocks.SharedDecks()
+
+    def broken():
+        raise SimulationError("deck failed")
+
+    for _ in range(2):
+        with pytest.raises(SimulationError, match="deck failed"):
+            shared.result(("dcrestore", "1.0"), broken)
+
+
+def test_corner_wire_loads_come_from_the_header_where_it_sets_them(tmp_path):
+    plain = blocks.Corner("* typical\n.param vdd=0.7\n", "", tmp_path, 0.7, wire_all=2.0)
+    assert plain.wire == {"wire_all": "2.0", "wire_summer": "1.0"}
+    assert ".param wire_all=2.0" in plain.params
+    fixed = blocks.Corner("* typical\n.param wire_all = 3\n", "", tmp_path, 0.7, wire_all=2.0)
+    assert fixed.wire["wire_all"] == "3" and not any("wire_all" in line for line in fixed.params)
