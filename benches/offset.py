@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import blocks, mismatch, training  # noqa: E402
+from ebetail import blocks, mismatch, tracking, training  # noqa: E402
 from ebetail.bench import BenchFailed, cpu_seconds, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
@@ -31,9 +31,15 @@ PATH_LIMIT, TRIM_LIMIT = 63, 31
 # chooses is then measured in a run of its own.
 PATH_SIGNED = sorted(set(range(-60, 61, 4)) | {-PATH_LIMIT, PATH_LIMIT})
 
-# the trim's code-to-mV shape, from one full tracking run a corner
-SHAPE_SEED = 101
-SHAPE_PART = "e"
+# Each slicer's weight of refp - refn against its input pair spans 0.6 to 2.7 over the
+# seeds at typical, so the start run tracks trim code +2 after code 0 to measure it. +2
+# moves the threshold by under 28 mV at typical, inside the short search's reach after a
+# code change. That search read up to 26% short of a run of its own, so the probe enters
+# the model and never a residual.
+PROBE = 2
+
+# settled path runs that may move the predicted path code before the trims are predicted
+PATH_TRIES = 4
 
 # searches a seed may take, the first and two more after a model miss
 ROUNDS = 3
@@ -84,44 +90,93 @@ def path_table(points):
     return table
 
 
-def trim_shape(reference):
-    """Threshold change (mV) against trim code 0 at every raw trim code, from one full run."""
-    missing = [code for code in range(1 << TRIM_WIDTH) if code not in reference]
-    if missing:
-        raise OffsetError(f"the trim shape lacks codes {missing}")
-    return [float(reference[code] - reference[0]) for code in range(1 << TRIM_WIDTH)]
+def reference_steps(references):
+    """{slicer: change of refp - refn (mV) from trim code 0 at each raw code} from
+    reference_transfer's {part: [V by raw code]}. A positive code must raise refp - refn
+    and a negative one lower it."""
+    steps = {}
+    for key in SLICERS:
+        values = references.get(key) if isinstance(references, dict) else None
+        if not isinstance(values, (list, tuple)) or len(values) != 1 << TRIM_WIDTH:
+            raise OffsetError(f"the {SLICERS[key]} slicer's reference nodes are not {1 << TRIM_WIDTH} values")
+        if not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+            raise OffsetError(f"the {SLICERS[key]} slicer's reference nodes hold {values!r}")
+        change = [float(values[code] - values[0]) * 1e3 for code in range(1 << TRIM_WIDTH)]
+        wrong = [signed(code, TRIM_WIDTH) for code in range(1, 1 << TRIM_WIDTH)
+                 if code != 1 << (TRIM_WIDTH - 1) and not change[code] * signed(code, TRIM_WIDTH) > 0]
+        if wrong:
+            raise OffsetError(f"the {SLICERS[key]} slicer's refp - refn moves the wrong way at trim codes {wrong}")
+        steps[key] = change
+    return steps
 
 
-def trim_table(measured, shape):
-    """One slicer's threshold (mV) at all 64 raw trim codes. Measured codes keep their value.
-    Others take the threshold at code 0 plus the shape, corrected by the measured points'
-    departure from it, linear in the signed code between them and proportional beyond."""
+def trim_table(measured, steps):
+    """One slicer's threshold (mV) at all 64 raw trim codes from measured {raw code: mV} and
+    STEPS, the change of refp - refn (mV) from code 0 at each raw code. The threshold falls
+    by the weight times that change. Each measured code gives the weight there, codes
+    between take it linear in the signed code and codes beyond the nearest. With code 0
+    alone the weight is 1. Measured codes keep their value."""
     if 0 not in measured:
         raise OffsetError("the slicer has no threshold at trim code 0")
-    zero = measured[0]
-    departure = {0: 0.0}
     for code, value in measured.items():
         if not math.isfinite(value):
             raise OffsetError(f"trim code {code} measured {value} mV")
+    zero = measured[0]
+    weights = {}
+    for code, value in measured.items():
         level = signed(code, TRIM_WIDTH)
-        if level:
-            departure[level] = value - zero - shape[code]
-    known = sorted(departure)
-    errors = [departure[v] for v in known]
+        if not level:
+            continue
+        weight = (zero - value) / steps[code]
+        if not weight > 0:
+            raise OffsetError(f"trim code {level:+d} moves the threshold by {value - zero:+.2f} mV, "
+                              f"against {steps[code]:+.2f} mV of refp - refn")
+        weights[level] = weight
+    known = sorted(weights) or [0]
+    gains = [weights[level] for level in known] if weights else [1.0]
     table = []
     for code in range(1 << TRIM_WIDTH):
         if code in measured:
             table.append(float(measured[code]))
             continue
-        level = signed(code, TRIM_WIDTH)
-        if level > known[-1]:
-            error = errors[-1] * level / known[-1] if known[-1] > 0 else 0.0
-        elif level < known[0]:
-            error = errors[0] * level / known[0] if known[0] < 0 else 0.0
-        else:
-            error = float(np.interp(level, known, errors))
-        table.append(float(zero + shape[code] + error))
+        weight = float(np.interp(signed(code, TRIM_WIDTH), known, gains))
+        table.append(float(zero - weight * steps[code]))
     return table
+
+
+# the logic's search, step by step on the model
+
+def offset_pins(offset, width):
+    """Sign-magnitude pins of an offset-binary code; offset 0 clamps to the most negative."""
+    half = 1 << (width - 1)
+    if offset >= half:
+        return offset - half
+    return (1 << width) - 1 if offset == 0 else half | (half - offset)
+
+
+def successive_approximation(width, ones):
+    """Pin code where the search ends: from the middle, the trial bit is dropped when
+    ONES(pins) holds (more ones than zeros) and kept otherwise."""
+    offset = 1 << (width - 1)
+    for bit in range(width - 1, -1, -1):
+        if ones(offset_pins(offset, width)):
+            offset &= ~(1 << bit)
+        if bit:
+            offset |= 1 << (bit - 1)
+    return offset_pins(offset, width)
+
+
+def predicted_codes(model):
+    """The codes that rx_logic's calibration ends on for a table model: the path on the
+    majority of the three slicers at trim code 0, then each trim on its own slicer. A
+    slicer decides 1 when the differential is above its threshold."""
+    path, trims = model["path_mv"], model["trim_mv"]
+    chosen = successive_approximation(PATH_WIDTH, lambda code: sum(path[code] > trims[key][0] for key in SLICERS) >= 2)
+    level = path[chosen]
+    codes = {"path": chosen}
+    for key in SLICERS:
+        codes[f"trim_{key}"] = successive_approximation(TRIM_WIDTH, lambda code, key=key: level > trims[key][code])
+    return codes
 
 
 # residuals and worst cases
@@ -249,8 +304,8 @@ class Seed:
 
     The slicer thresholds depend on the slicer-input common mode, which moves with the
     path code, so every threshold is kept with the common mode it was measured at. The
-    first runs take the common mode of the path code nearest a zero differential; the
-    checks take that of the code the search chose."""
+    start runs take the common mode of the path code nearest a zero differential; the
+    predicted codes and the checks take that of the path code in question."""
 
     def __init__(self, base, seed):
         self.number = seed
@@ -258,13 +313,16 @@ class Seed:
         self.path = {}          # raw path code: mV, staircase
         self.path_common = {}   # raw path code: V, staircase
         self.settled = {}       # raw path code: (mV, common mode V), a run of its own
-        self.trims = {key: [] for key in SLICERS}   # (raw trim code, common mode V, mV) in run order
+        self.trims = {key: [] for key in SLICERS}   # (raw trim code, common mode V, mV), each the first code of its run
+        self.probes = {key: {} for key in SLICERS}  # raw trim code: mV, for the model only
         self.common = None
+        self.predicted = None
         self.outcome = None
         self.rounds = 0
         self.misses = []
         self.history = []
         self.model = None
+        self.cpu = {}
 
     def corner(self, stage):
         corner = copy.copy(self.base)
@@ -272,7 +330,11 @@ class Seed:
         corner.folder = self.base.folder / f"seed{self.number}" / stage
         corner.folder.mkdir(parents=True, exist_ok=True)
         corner.cpu, corner.retries = {}, []
+        self.cpu.setdefault(stage, []).append(corner.cpu)
         return corner
+
+    def cpu_by_stage(self):
+        return {stage: sum(sum(run.values()) for run in runs) for stage, runs in self.cpu.items()}
 
     def measure_path(self):
         codes = sorted(raw(value, PATH_WIDTH) for value in PATH_SIGNED)
@@ -283,12 +345,31 @@ class Seed:
         self.common = self.path_common[nulling]
         return common["drift_mv"]
 
-    def measure_threshold(self, stage, key, codes, common):
-        found = blocks.thresholds(self.corner(stage), common, key, codes=codes, clock_to_q=False)[0][key]
-        for code in codes:
+    def measure_start(self, key):
+        """Track one slicer at trim code 0 and then at the probe code, at the start's common
+        mode. If the probe does not settle, code 0 runs alone and the model takes a weight of 1."""
+        probe = raw(PROBE, TRIM_WIDTH)
+        try:
+            found = blocks.thresholds(self.corner("start"), self.common, key, codes=[0, probe], clock_to_q=False)[0][key]
+        except SimulationError as error:
+            log(f"seed {self.number}: {SLICERS[key]} slicer at trim codes 0 and {PROBE:+d}: {error}; code 0 again alone")
+            self.measure_threshold("start_alone", key, 0, self.common)
+            return
+        for code in (0, probe):
             if code not in found:
                 raise OffsetError(f"seed {self.number}: no threshold of the {SLICERS[key]} slicer at code {code}")
-            self.trims[key].append((code, common, float(found[code]) * 1e3))
+        self.trims[key].append((0, self.common, float(found[0]) * 1e3))
+        self.probes[key][probe] = float(found[probe]) * 1e3
+
+    def measure_threshold(self, stage, key, code, common):
+        found = blocks.thresholds(self.corner(stage), common, key, codes=[code], clock_to_q=False)[0][key]
+        if code not in found:
+            raise OffsetError(f"seed {self.number}: no threshold of the {SLICERS[key]} slicer at code {code}")
+        self.trims[key].append((code, common, float(found[code]) * 1e3))
+
+    def settle(self, stage, code):
+        diff, common = blocks.path_transfer(self.corner(stage), [code])
+        self.settled[code] = (float(diff[0]) * 1e3, common["slicer"])
 
     def threshold(self, key, code, common):
         """The last threshold measured at CODE within COMMON_MATCH of COMMON, or None."""
@@ -297,14 +378,44 @@ class Seed:
         return found[-1] if found else None
 
     def points(self, key):
-        """{code: mV} of a slicer for its model, the last run at each code."""
-        return {code: value for code, _, value in self.trims[key]}
+        """{code: mV} of a slicer for its model: the probe, then the last run at each code."""
+        return {**self.probes[key], **{code: value for code, _, value in self.trims[key]}}
 
-    def tables(self, shape):
+    def tables(self, steps):
         path = {**self.path, **{code: value for code, (value, _) in self.settled.items()}}
         self.model = {"path_mv": path_table(path),
-                      "trim_mv": {key: trim_table(self.points(key), shape) for key in SLICERS}}
+                      "trim_mv": {key: trim_table(self.points(key), steps[key]) for key in SLICERS}}
         return self.model
+
+    def measure_slicers(self, stage, codes, common):
+        """Track each slicer at its trim code in CODES at COMMON, where no run has yet;
+        returns the number of runs."""
+        needed = [key for key in SLICERS if self.threshold(key, codes[f"trim_{key}"], common) is None]
+        if needed:
+            with ThreadPoolExecutor(len(needed)) as pool:
+                futures = [pool.submit(self.measure_threshold, stage, key, codes[f"trim_{key}"], common)
+                           for key in needed]
+                for future in futures:
+                    future.result()
+        return len(needed)
+
+    def predict(self, steps):
+        """Measure the codes that the search is expected to choose before it runs: the path
+        code, settled, until the model's choice holds, then each slicer at its trim code and
+        that path code's common mode. Returns the number of runs."""
+        runs = 0
+        for _ in range(PATH_TRIES):
+            codes = predicted_codes(self.tables(steps))
+            if codes["path"] in self.settled:
+                break
+            self.settle("path", codes["path"])
+            runs += 1
+        codes = predicted_codes(self.tables(steps))
+        if codes["path"] not in self.settled:
+            self.settle("path", codes["path"])
+            runs += 1
+        self.predicted = codes
+        return runs + self.measure_slicers("predicted", codes, self.settled[codes["path"]][1])
 
     def check(self, stage):
         """Measure the differential at the chosen path code, then each slicer at its chosen
@@ -312,18 +423,9 @@ class Seed:
         codes = self.outcome["codes"]
         runs = 0
         if codes["path"] not in self.settled:
-            diff, common = blocks.path_transfer(self.corner(stage), [codes["path"]])
-            self.settled[codes["path"]] = (float(diff[0]) * 1e3, common["slicer"])
+            self.settle(stage, codes["path"])
             runs += 1
-        common = self.settled[codes["path"]][1]
-        needed = [key for key in SLICERS if self.threshold(key, codes[f"trim_{key}"], common) is None]
-        if needed:
-            with ThreadPoolExecutor(len(needed)) as pool:
-                futures = [pool.submit(self.measure_threshold, stage, key, [codes[f"trim_{key}"]], common)
-                           for key in needed]
-                for future in futures:
-                    future.result()
-        return runs + len(needed)
+        return runs + self.measure_slicers(stage, codes, self.settled[codes["path"]][1])
 
     def chosen(self):
         """(differential, {slicer: threshold}) in mV at the chosen codes, all measured."""
@@ -331,13 +433,13 @@ class Seed:
         differential, common = self.settled[codes["path"]]
         return differential, {key: self.threshold(key, codes[f"trim_{key}"], common) for key in SLICERS}
 
-    def model_misses(self, shape):
+    def model_misses(self, steps):
         """Measured values at the chosen codes that the model missed by more than half a
         trim step there (the slicer's own step in its updated table; for the path, the
         least of the three)."""
         codes = self.outcome["codes"]
         differential, thresholds = self.chosen()
-        updated = {key: trim_table(self.points(key), shape) for key in SLICERS}
+        updated = {key: trim_table(self.points(key), steps[key]) for key in SLICERS}
         halves = {key: local_half_step(updated[key], codes[f"trim_{key}"]) for key in SLICERS}
         misses = []
         error = differential - self.model["path_mv"][codes["path"]]
@@ -371,9 +473,16 @@ class Seed:
                 raise OffsetError(f"seed {self.number}: the {SLICERS[key]} slicer was not measured at its code")
         return residuals(differential, thresholds)
 
+    def held(self):
+        """Whether the search chose exactly the predicted codes."""
+        return self.predicted is not None and all(self.predicted[name] == self.outcome["codes"][name]
+                                                  for name in ("path", *(f"trim_{key}" for key in SLICERS)))
+
     def record(self):
         codes = self.outcome["codes"]
         differential, thresholds = self.chosen()
+        probe = raw(PROBE, TRIM_WIDTH)
+        predicted = self.predicted or {}
         return {
             "seed": self.number,
             "path_code": signed(codes["path"], PATH_WIDTH),
@@ -386,10 +495,15 @@ class Seed:
             "path_code0_mv": self.path[0],
             "start_common_mode_v": self.common,
             "thresholds_code0_mv": {SLICERS[key]: self.start_threshold(key) for key in SLICERS},
+            "probe_mv": {SLICERS[key]: self.probes[key].get(probe) for key in SLICERS},
+            "predicted_path_code": signed(predicted["path"], PATH_WIDTH) if predicted else None,
+            "predicted_trim_codes": {SLICERS[key]: signed(predicted[f"trim_{key}"], TRIM_WIDTH)
+                                     for key in SLICERS} if predicted else None,
             "failed": failed(self.outcome),
             "cause": self.outcome["cause"],
             "searches": self.history,
             "model_misses": self.misses,
+            "cpu_s": self.cpu_by_stage(),
         }
 
     def line(self):
@@ -411,37 +525,54 @@ def run_jobs(pool, jobs):
         future.result()
 
 
+def references(seed):
+    """refp - refn steps of every slicer from one seed's reference nodes at its start common
+    mode. They are resistor ratios, and seeds 101 and 105 and common modes 70 mV apart
+    differed by under 0.03 mV at any code at typical, so one seed serves the corner."""
+    found, drift = tracking.reference_transfer(seed.corner("references"), seed.common)
+    log(f"reference nodes of seed {seed.number} at {seed.common:.4f} V: largest drift over the last fifth "
+        f"of a step {drift * 1e3:.4f} mV")
+    return reference_steps(found)
+
+
 def main():
     base = blocks.Corner.from_environment()
     seeds = {number: Seed(base, number) for number in SEEDS}
+    before = cpu_seconds()
     logic = Logic(base.folder / "logic")
+    logic_cpu = cpu_seconds() - before
 
     with ThreadPoolExecutor(workers()) as pool:
-        # path staircase, then each slicer at trim code 0 and one slicer at every code
+        # path staircase, then each slicer at trim code 0 and the probe, and the reference nodes
         drifts = dict(zip(SEEDS, pool.map(lambda seed: seed.measure_path(), seeds.values())))
         log(f"path staircases: largest drift over the last fifth of a step {max(drifts.values()):.3f} mV")
-        jobs = []
-        for number, seed in seeds.items():
-            for key in SLICERS:
-                codes = blocks.slicer_codes() if (number, key) == (SHAPE_SEED, SHAPE_PART) else [0]
-                jobs.append((seed.measure_threshold, ("start", key, codes, seed.common)))
-        run_jobs(pool, jobs)
-        shape = trim_shape(seeds[SHAPE_SEED].points(SHAPE_PART))
-        log(f"trim shape from seed {SHAPE_SEED}, {SLICERS[SHAPE_PART]} slicer: {shape[raw(-TRIM_LIMIT, TRIM_WIDTH)]:+.1f} "
-            f"to {shape[raw(TRIM_LIMIT, TRIM_WIDTH)]:+.1f} mV")
+        reference_job = pool.submit(references, seeds[SEEDS[0]])
+        run_jobs(pool, [(seed.measure_start, (key,)) for seed in seeds.values() for key in SLICERS])
+        steps = reference_job.result()
+        log("refp - refn at trim codes -31 and +31: " + ", ".join(
+            f"{SLICERS[key]} {steps[key][raw(-TRIM_LIMIT, TRIM_WIDTH)]:+.1f} and {steps[key][raw(TRIM_LIMIT, TRIM_WIDTH)]:+.1f} mV"
+            for key in SLICERS))
 
-        # search, measure at the chosen codes, search again where the model missed
+        # the codes the search should choose, measured before it runs
+        runs = sum(pool.map(lambda seed: seed.predict(steps), seeds.values()))
+        log(f"predicted codes: {runs} runs")
+
+        # search, measure what it chose beyond the prediction, search again where the model missed
         pending = list(SEEDS)
         for round_number in range(1, ROUNDS + 1):
-            tables = {number: seeds[number].tables(shape) for number in pending}
+            tables = {number: seeds[number].tables(steps) for number in pending}
+            before = cpu_seconds()
             outcomes = logic.search(f"search{round_number}", tables)
+            logic_cpu += cpu_seconds() - before
             for number in pending:
                 seeds[number].outcome = outcomes[number]
                 seeds[number].rounds = round_number
+            if round_number == 1:
+                log(f"search 1 chose the predicted codes on {sum(seeds[n].held() for n in SEEDS)} of {len(SEEDS)} seeds")
             runs = sum(pool.map(lambda number: seeds[number].check(f"check{round_number}"), pending))
             missed = []
             for number in pending:
-                seeds[number].misses = seeds[number].model_misses(shape)
+                seeds[number].misses = seeds[number].model_misses(steps)
                 if seeds[number].misses:
                     missed.append(number)
             log(f"search {round_number}: {len(pending)} seeds, {runs} check runs, model missed on {len(missed)}")
@@ -461,11 +592,19 @@ def main():
     log(f"worst raw offset {raw_worst[0]:.2f} mV (seed {raw_worst[1]}, {SLICERS[raw_worst[2]]} slicer), "
         f"worst residual {trimmed_worst[0]:.2f} mV (seed {trimmed_worst[1]}, {SLICERS[trimmed_worst[2]]} slicer)")
 
+    stages = {}
+    for seed in seeds.values():
+        for stage, value in seed.cpu_by_stage().items():
+            stages[stage] = stages.get(stage, 0.0) + value
+    stages["logic"] = logic_cpu
+    log("CPU by stage: " + ", ".join(f"{stage} {value:.0f} s" for stage, value in stages.items()))
+
     cpu = cpu_seconds()
-    summary = {"corner": base.info, "seeds": list(SEEDS), "shape_seed": SHAPE_SEED, "shape_slicer": SLICERS[SHAPE_PART],
-               "trim_shape_mv": shape, "path_codes_measured": PATH_SIGNED,
+    summary = {"corner": base.info, "seeds": list(SEEDS), "path_codes_measured": PATH_SIGNED, "trim_probe_code": PROBE,
+               "reference_seed": SEEDS[0], "reference_common_mode_v": seeds[SEEDS[0]].common,
+               "reference_steps_mv": {SLICERS[key]: steps[key] for key in SLICERS},
                "raw_mv": raw_worst[0], "trimmed_mv": trimmed_worst[0], "failed_seeds": failures, "cpu_s": cpu,
-               "table": records}
+               "cpu_by_stage_s": stages, "table": records}
     (base.folder / "offset.json").write_text(json.dumps(summary, indent=1))
     figure("raw_mv", raw_worst[0])
     figure("trimmed_mv", trimmed_worst[0])

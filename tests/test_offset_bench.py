@@ -77,7 +77,7 @@ def test_worst_refuses_a_missing_seed_or_nan():
 
 # model tables
 
-def linear_shape(step=-6.0):
+def linear_steps(step=5.0):
     return [step * offset.signed(code, 6) for code in range(64)]
 
 
@@ -97,34 +97,77 @@ def test_path_table_refuses_codes_outside_or_nan():
         offset.path_table({path_code(-63): 1.0, 0: math.nan, path_code(63): 1.0})
 
 
-def test_trim_table_follows_the_shape_from_code_zero():
-    table = offset.trim_table({0: 20.0}, linear_shape())
-    assert table[trim_code(5)] == pytest.approx(-10.0)
-    assert table[trim_code(-5)] == pytest.approx(50.0)
+def references(step=5.1e-3, zero=-0.8e-3):
+    return {key: [zero + step * offset.signed(code, 6) for code in range(64)] for key in "eoxh"}
 
 
-def test_trim_table_keeps_measured_points_and_scales_the_departure():
-    shape = linear_shape()
-    table = offset.trim_table({0: 0.0, trim_code(10): -66.0}, shape)
-    assert table[trim_code(10)] == -66.0
-    assert table[trim_code(5)] == pytest.approx(-33.0)
-    assert table[trim_code(20)] == pytest.approx(-132.0)
-    assert table[trim_code(-10)] == pytest.approx(60.0)
+def test_reference_steps_are_millivolts_from_code_zero():
+    steps = offset.reference_steps(references())
+    assert set(steps) == {"e", "o", "x"}
+    assert steps["o"][0] == 0.0
+    assert steps["o"][trim_code(3)] == pytest.approx(15.3)
+    assert steps["x"][trim_code(-31)] == pytest.approx(-158.1)
 
 
-def test_trim_table_needs_code_zero():
+@pytest.mark.parametrize("garble", ["sign", "short", "nan", "missing", "flat"])
+def test_reference_steps_refuse_a_wrong_sign_or_a_garbled_table(garble):
+    found = references()
+    if garble == "sign":
+        found["e"] = [-value for value in found["e"]]
+    elif garble == "short":
+        found["o"] = found["o"][:63]
+    elif garble == "nan":
+        found["x"][trim_code(-7)] = math.nan
+    elif garble == "missing":
+        del found["o"]
+    else:
+        found["x"][trim_code(12)] = found["x"][0]
     with pytest.raises(offset.OffsetError):
-        offset.trim_table({trim_code(3): 1.0}, linear_shape())
+        offset.reference_steps(found)
 
 
-def test_shape_is_taken_against_code_zero():
-    reference = {code: 40.0 - 7.0 * offset.signed(code, 6) for code in range(64)}
-    shape = offset.trim_shape(reference)
-    assert shape[trim_code(31)] == pytest.approx(-217.0)
-    assert shape[trim_code(-2)] == pytest.approx(14.0)
-    del reference[7]
+def test_trim_table_with_code_zero_alone_follows_the_references_one_for_one():
+    table = offset.trim_table({0: 20.0}, linear_steps())
+    assert table[0] == 20.0
+    assert table[trim_code(5)] == pytest.approx(-5.0)
+    assert table[trim_code(-5)] == pytest.approx(45.0)
+
+
+def test_trim_table_takes_the_weight_from_a_measured_code():
+    # +2 moves the threshold by -20 mV against 10 mV of refp - refn: weight 2
+    table = offset.trim_table({0: 0.0, trim_code(2): -20.0}, linear_steps())
+    assert table[trim_code(2)] == -20.0
+    assert table[trim_code(10)] == pytest.approx(-100.0)
+    assert table[trim_code(-6)] == pytest.approx(60.0)
+    half = offset.trim_table({0: 0.0, trim_code(2): -5.0}, linear_steps())
+    assert half[trim_code(10)] == pytest.approx(-25.0)
+
+
+def test_trim_table_follows_the_shape_of_the_references():
+    steps = [value + (0.5 if offset.signed(code, 6) % 2 else 0.0) * (1 if code < 32 else -1)
+             for code, value in enumerate(linear_steps())]
+    table = offset.trim_table({0: 0.0, trim_code(2): -15.0}, steps)
+    assert table[trim_code(3)] == pytest.approx(-1.5 * 15.5)
+    assert table[trim_code(4)] == pytest.approx(-30.0)
+    assert table[trim_code(-3)] == pytest.approx(1.5 * 15.5)
+
+
+def test_trim_table_interpolates_the_weight_and_holds_it_beyond():
+    measured = {0: 0.0, trim_code(2): -10.0, trim_code(-10): 100.0}
+    table = offset.trim_table(measured, linear_steps())
+    assert table[trim_code(-4)] == pytest.approx(1.5 * 20.0)
+    assert table[trim_code(8)] == pytest.approx(-40.0)
+    assert table[trim_code(-20)] == pytest.approx(200.0)
+    assert table[trim_code(-10)] == 100.0
+
+
+def test_trim_table_refuses_no_code_zero_nan_or_a_trim_that_moves_the_wrong_way():
     with pytest.raises(offset.OffsetError):
-        offset.trim_shape(reference)
+        offset.trim_table({trim_code(3): 1.0}, linear_steps())
+    with pytest.raises(offset.OffsetError):
+        offset.trim_table({0: 1.0, trim_code(2): math.nan}, linear_steps())
+    with pytest.raises(offset.OffsetError, match="[+]2"):
+        offset.trim_table({0: 0.0, trim_code(2): 10.0}, linear_steps())
 
 
 def test_local_half_step_uses_the_signed_neighbours():
@@ -135,6 +178,108 @@ def test_local_half_step_uses_the_signed_neighbours():
     assert offset.local_half_step(table, trim_code(-4)) == pytest.approx(2.5)
     assert offset.local_half_step(table, trim_code(31)) == pytest.approx(7.5)
     assert offset.local_half_step(table, trim_code(-31)) == pytest.approx(2.5)
+
+
+# the search on the model, step by step
+
+def test_offset_binary_maps_to_sign_magnitude_pins():
+    assert offset.offset_pins(64, 7) == 0
+    assert offset.offset_pins(65, 7) == 1
+    assert offset.offset_pins(63, 7) == path_code(-1)
+    assert offset.offset_pins(0, 7) == path_code(-63)
+    assert offset.offset_pins(1, 6) == trim_code(-31)
+
+
+@pytest.mark.parametrize("differential, ends", [(12.0, -3), (-12.0, 2), (10.0, -2), (200.0, -31)])
+def test_search_ends_just_below_the_crossing(differential, ends):
+    thresholds = linear_steps(-5.0)
+    found = offset.successive_approximation(6, lambda code: differential > thresholds[code])
+    assert found == trim_code(ends)
+
+
+def test_path_follows_the_majority_then_each_trim_its_own_slicer():
+    path = [2.0 * offset.signed(code, 7) for code in range(128)]
+    trims = {"e": [10.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "o": [-20.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "x": [30.0 - 10.0 * offset.signed(c, 6) for c in range(64)]}
+    codes = offset.predicted_codes({"path_mv": path, "trim_mv": trims})
+    assert codes == {"path": path_code(5), "trim_e": 0, "trim_o": trim_code(-6), "trim_x": trim_code(2)}
+
+
+def test_search_gives_the_codes_that_rx_logic_chose_on_stored_tables():
+    stored = json.loads((CASES / "offset_search_typical.json").read_text())["seeds"]
+    for seed, case in stored.items():
+        assert offset.predicted_codes(case) == case["codes"], seed
+
+
+# predicted codes on a synthetic seed
+
+class Synthetic(offset.Seed):
+    """A seed whose transistor runs are replaced by a known lane."""
+
+    def __init__(self, differential, thresholds, weights):
+        super().__init__(None, 101)
+        self.truth = (differential, thresholds, weights)
+        self.runs = []
+        self.path = {path_code(v): differential(v) - (4.0 if v == 8 else 0.0) for v in range(-56, 57, 8)}
+        self.path.update({path_code(-63): differential(-63), path_code(63): differential(63)})
+        self.common = 0.40
+        for key, value in thresholds.items():
+            self.trims[key].append((0, self.common, value))
+            self.probes[key][trim_code(2)] = value - weights[key] * 10.0
+
+    def settle(self, stage, code):
+        self.runs.append(("path", offset.signed(code, 7)))
+        self.settled[code] = (self.truth[0](offset.signed(code, 7)), 0.40 + 1e-4 * offset.signed(code, 7))
+
+    def measure_threshold(self, stage, key, code, common):
+        self.runs.append((key, offset.signed(code, 6)))
+        value = self.truth[1][key] - self.truth[2][key] * 5.0 * offset.signed(code, 6)
+        self.trims[key].append((code, common, value))
+
+
+def test_prediction_settles_the_path_and_measures_each_trim_at_its_common_mode():
+    seed = Synthetic(lambda v: 3.0 * v, {"e": 25.0, "o": -30.0, "x": 60.0}, {"e": 1.0, "o": 1.0, "x": 2.0})
+    runs = seed.predict({key: linear_steps() for key in "eox"})
+    # the staircase reads 4 mV low at +8, so +9 is settled first and then +8
+    assert seed.runs[:2] == [("path", 9), ("path", 8)]
+    assert sorted(seed.runs[2:]) == [("o", -11), ("x", 3)]
+    assert runs == 4
+    assert seed.predicted == {"path": path_code(8), "trim_e": 0, "trim_o": trim_code(-11), "trim_x": trim_code(3)}
+    common = seed.settled[path_code(8)][1]
+    assert seed.threshold("o", trim_code(-11), common) == pytest.approx(25.0)
+    assert seed.threshold("x", trim_code(3), common) == pytest.approx(30.0)
+    assert seed.threshold("e", 0, common) == 25.0
+
+
+def test_start_run_falls_back_to_code_zero_alone(monkeypatch):
+    calls = []
+
+    def thresholds(corner, common, key, codes, clock_to_q):
+        calls.append(list(codes))
+        if len(codes) > 1:
+            raise offset.SimulationError("did not settle about its threshold at codes [2]")
+        return {key: {0: 0.012}}, {}, {}
+
+    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
+    seed = offset.Seed(None, 101)
+    seed.corner = lambda stage: None
+    seed.common = 0.4
+    seed.measure_start("o")
+    assert calls == [[0, trim_code(2)], [0]]
+    assert seed.threshold("o", 0, 0.4) == pytest.approx(12.0)
+    assert seed.probes["o"] == {}
+
+
+def test_probe_enters_the_model_but_never_a_residual(monkeypatch):
+    monkeypatch.setattr(offset.blocks, "thresholds",
+                        lambda corner, common, key, codes, clock_to_q: ({key: {0: 0.010, trim_code(2): -0.010}}, {}, {}))
+    seed = offset.Seed(None, 101)
+    seed.corner = lambda stage: None
+    seed.common = 0.4
+    seed.measure_start("e")
+    assert seed.points("e") == {0: pytest.approx(10.0), trim_code(2): pytest.approx(-10.0)}
+    assert seed.threshold("e", trim_code(2), 0.4) is None
 
 
 # the model that answers the search
@@ -287,13 +432,13 @@ def test_a_failed_seed_is_counted_and_its_residual_enters_the_worst():
 
 
 def test_model_miss_is_more_than_half_the_local_step():
-    shape = linear_shape()
+    steps = {key: linear_steps(6.0) for key in "eox"}
     seed = offset.Seed(None, 101)
     seed.path = {path_code(v): 2.0 * v for v in (-63, -8, 0, 8, 63)}
     seed.common = 0.4
     for key in "eox":
         seed.trims[key] = [(0, 0.4, 1.0)]
-    seed.tables(shape)
+    seed.tables(steps)
     record = outcome()
     record["codes"].update(path=path_code(-8), trim_e=trim_code(2), trim_o=trim_code(2), trim_x=trim_code(2))
     seed.outcome = record
@@ -302,6 +447,6 @@ def test_model_miss_is_more_than_half_the_local_step():
     seed.trims["e"].append((trim_code(2), 0.41, -11.0 + 1.0))
     seed.trims["o"].append((trim_code(2), 0.41, -11.0 - 5.0))
     seed.trims["x"].append((trim_code(2), 0.41, -11.0))
-    assert seed.model_misses(shape) == ["trim_o +2 by -5.00 mV"]
+    assert seed.model_misses(steps) == ["trim_o +2 by -5.00 mV"]
     seed.settled = {path_code(-8): (-16.0 - 3.0, 0.41)}
-    assert seed.model_misses(shape)[0] == "path -8 by -3.00 mV"
+    assert seed.model_misses(steps)[0] == "path -8 by -3.00 mV"
