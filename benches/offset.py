@@ -38,8 +38,10 @@ PATH_SIGNED = sorted(set(range(-60, 61, 4)) | {-PATH_LIMIT, PATH_LIMIT})
 # the model and never a residual.
 PROBE = 2
 
-# settled path runs that may move the predicted path code before the trims are predicted
+# settled path runs that may move the predicted path code before the trims are predicted,
+# and rounds of predicted trim codes measured before the search
 PATH_TRIES = 4
+TRIM_TRIES = 3
 
 # searches a seed may take, the first and two more after a model miss
 ROUNDS = 3
@@ -378,8 +380,12 @@ class Seed:
         return found[-1] if found else None
 
     def points(self, key):
-        """{code: mV} of a slicer for its model: the probe, then the last run at each code."""
-        return {**self.probes[key], **{code: value for code, _, value in self.trims[key]}}
+        """{code: mV} of a slicer for its model: the last run at each code, and the probe
+        while no run has measured a code other than 0."""
+        found = {code: value for code, _, value in self.trims[key]}
+        if any(signed(code, TRIM_WIDTH) for code in found):
+            return found
+        return {**self.probes[key], **found}
 
     def tables(self, steps):
         path = {**self.path, **{code: value for code, (value, _) in self.settled.items()}}
@@ -402,20 +408,30 @@ class Seed:
     def predict(self, steps):
         """Measure the codes that the search is expected to choose before it runs: the path
         code, settled, until the model's choice holds, then each slicer at its trim code and
-        that path code's common mode. Returns the number of runs."""
+        that path code's common mode, until the model with those points chooses them again.
+        Returns the number of runs."""
         runs = 0
         for _ in range(PATH_TRIES):
             codes = predicted_codes(self.tables(steps))
             if codes["path"] in self.settled:
                 break
-            self.settle("path", codes["path"])
+            self.settle(f"path{signed(codes['path'], PATH_WIDTH):+d}", codes["path"])
             runs += 1
-        codes = predicted_codes(self.tables(steps))
-        if codes["path"] not in self.settled:
-            self.settle("path", codes["path"])
-            runs += 1
-        self.predicted = codes
-        return runs + self.measure_slicers("predicted", codes, self.settled[codes["path"]][1])
+        for attempt in range(1, TRIM_TRIES + 1):
+            codes = predicted_codes(self.tables(steps))
+            if codes["path"] not in self.settled:
+                self.settle(f"path{signed(codes['path'], PATH_WIDTH):+d}", codes["path"])
+                runs += 1
+            self.predicted = codes
+            measured = self.measure_slicers(f"predicted{attempt}", codes, self.settled[codes["path"]][1])
+            if not measured:
+                break
+            runs += measured
+        return runs
+
+    def stable(self, steps):
+        """Whether the model chooses the predicted codes again now they are measured."""
+        return self.predicted is not None and predicted_codes(self.tables(steps)) == self.predicted
 
     def check(self, stage):
         """Measure the differential at the chosen path code, then each slicer at its chosen
@@ -555,7 +571,8 @@ def main():
 
         # the codes the search should choose, measured before it runs
         runs = sum(pool.map(lambda seed: seed.predict(steps), seeds.values()))
-        log(f"predicted codes: {runs} runs")
+        log(f"predicted codes: {runs} runs, measured and chosen again on "
+            f"{sum(seed.stable(steps) for seed in seeds.values())} of {len(SEEDS)} seeds")
 
         # search, measure what it chose beyond the prediction, search again where the model missed
         pending = list(SEEDS)
@@ -595,7 +612,8 @@ def main():
     stages = {}
     for seed in seeds.values():
         for stage, value in seed.cpu_by_stage().items():
-            stages[stage] = stages.get(stage, 0.0) + value
+            kind = stage.rstrip("0123456789").rstrip("+-")
+            stages[kind] = stages.get(kind, 0.0) + value
     stages["logic"] = logic_cpu
     log("CPU by stage: " + ", ".join(f"{stage} {value:.0f} s" for stage, value in stages.items()))
 

@@ -250,6 +250,18 @@ def test_prediction_settles_the_path_and_measures_each_trim_at_its_common_mode()
     assert seed.threshold("o", trim_code(-11), common) == pytest.approx(25.0)
     assert seed.threshold("x", trim_code(3), common) == pytest.approx(30.0)
     assert seed.threshold("e", 0, common) == 25.0
+    assert seed.stable({key: linear_steps() for key in "eox"})
+
+
+def test_prediction_measures_again_where_the_probe_misled_the_model():
+    # the probe reads the odd slicer's weight as 1, against 1.25 on transistors
+    seed = Synthetic(lambda v: 3.0 * v, {"e": 25.0, "o": -30.0, "x": 60.0}, {"e": 1.0, "o": 1.25, "x": 2.0})
+    seed.probes["o"][trim_code(2)] = -40.0
+    steps = {key: linear_steps() for key in "eox"}
+    seed.predict(steps)
+    assert [run for run in seed.runs if run[0] == "o"] == [("o", -11), ("o", -9)]
+    assert seed.predicted["trim_o"] == trim_code(-9)
+    assert seed.stable(steps)
 
 
 def test_start_run_falls_back_to_code_zero_alone(monkeypatch):
@@ -280,6 +292,8 @@ def test_probe_enters_the_model_but_never_a_residual(monkeypatch):
     seed.measure_start("e")
     assert seed.points("e") == {0: pytest.approx(10.0), trim_code(2): pytest.approx(-10.0)}
     assert seed.threshold("e", trim_code(2), 0.4) is None
+    seed.trims["e"].append((trim_code(-6), 0.41, 40.0))
+    assert seed.points("e") == {0: pytest.approx(10.0), trim_code(-6): 40.0}
 
 
 # the model that answers the search
