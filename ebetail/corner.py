@@ -237,23 +237,26 @@ class Corner:
             raise SimulationError(f"{name}: the sweep stopped short of {count} points; see {name}.log")
         return [{key: values[i:i + 1] for key, values in sweep.items()} for i in range(count)]
 
-    def staircase(self, name, title, names, body, columns, saved, dwell, rename=None, extra=()):
+    def staircase(self, name, title, names, body, columns, saved, dwell, rename=None, extra=(), skew=None, step=None):
         """Settled levels from one slow transient, point i with node N held at columns[N][i]
-        for DWELL. Returns one {vector: [value]} a point, taken at the end of its dwell,
-        and the same a fifth of a dwell earlier, to check the settling."""
+        for DWELL, its change delayed by SKEW[N] seconds where given, at a largest step of
+        STEP (a tenth of a dwell unless given). Returns one
+        {vector: [value]} a point, taken at the end of its dwell, and the same a fifth of
+        a dwell earlier, to check the settling."""
         count = len(next(iter(columns.values())))
         sources = []
         for node, values in columns.items():
             if len(values) != count:
                 raise ValueError(f"column {node} has {len(values)} points, not {count}")
             points = [(0.0, values[0])]
+            delay = (skew or {}).get(node, 0.0)
             for i in range(1, count):
                 if values[i] != values[i - 1]:
-                    points += [(i * dwell, values[i - 1]), (i * dwell + 20e-12, values[i])]
+                    points += [(i * dwell + delay, values[i - 1]), (i * dwell + delay + 20e-12, values[i])]
             sources.append(f"v_{node} {node} 0 {pwl(points)}")
         stop = count * dwell
         text = self.deck(title, names, [*body, *sources, ".save " + " ".join(saved),
-                                         f".tran 10p {stop:.6e} 0 {dwell / 10:.6e}"], rename, extra)
+                                         f".tran 10p {stop:.6e} 0 {step or dwell / 10:.6e}"], rename, extra)
         tran = self.run(name, text, stop=stop)[-1]
         ends = (np.arange(count) + 1) * dwell - 1e-12
         checks = ends - dwell / 5

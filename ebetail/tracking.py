@@ -213,12 +213,17 @@ def thresholds(corner, common, part, codes=None, clock_to_q=True):
 
 
 REFERENCE_SLICERS = {"e": ("xsle", "trim_e"), "o": ("xslo", "trim_o"), "x": ("xslx", "trim_x")}
-# The reference nodes settle with about 10 kohm and 20 fF, 0.2 ns, and neighbouring codes
-# differ by about 5 mV, so 1.2 ns leaves under 0.02 mV. A .dc sweep of the same deck
+# The reference nodes settle with about 10 kohm and 20 fF, 0.2 ns (0.26 ns at slow), and
+# neighbouring codes differ by about 5 mV, so 1.5 ns leaves well under 0.05 mV. A .dc sweep of the same deck
 # needed gmin stepping at every point and cost 1.6 s a code. With the clocks low each
 # slicer's tail node floats and stopped the transient, so every node gets 10 Gohm to
 # ground, which moves the references by about 5 uV.
-REFERENCE_DWELL = 1.2e-9
+REFERENCE_DWELL = 1.5e-9
+# Bits that switch together stopped the transient at fast (timestep too small in a DAC
+# gate's stack node at 24 to 23), so each bit changes 10 ps after the one below it.
+BIT_SKEW = 10e-12
+# At 120 ps the threshold walk at fast stopped in the same way and ran again at 60 ps.
+REFERENCE_STEP = 60e-12
 
 
 def reference_transfer(corner, common, name="references"):
@@ -240,8 +245,9 @@ def reference_transfer(corner, common, name="references"):
                 *corner.codes({}, swept=tuple(walks[label]))]
         columns = {f"c_{code}{bit}": [vdd if (value >> bit) & 1 else 0.0 for value in order]
                    for code, order in walks[label].items() for bit in range(6)}
+        skew = {f"c_{code}{bit}": bit * BIT_SKEW for code in walks[label] for bit in range(6)}
         return corner.staircase(f"{name}_{label}", f"slicer reference nodes, every {label} code", ["xbias", *rename],
-                                body, columns, saved, REFERENCE_DWELL, rename)
+                                body, columns, saved, REFERENCE_DWELL, rename, skew=skew, step=REFERENCE_STEP)
 
     def difference(point, instance):
         return float(point[f"v({instance}.refp)"][0] - point[f"v({instance}.refn)"][0])
@@ -265,7 +271,7 @@ def reference_transfer(corner, common, name="references"):
 # Anchors of signed trim codes. Codes 27 and -27 keep the end anchors from fixing the fit
 # on their own, so a bad one still shows in its residual.
 TRIM_ANCHORS = (31, 27, 20, 12, 5, 0, -5, -12, -20, -27, -31)
-THRESHOLD_ANCHORS = (0, 8, 16, 32, 48, 63)
+THRESHOLD_ANCHORS = (0, 4, 8, 12, 16, 24, 32, 40, 48, 56, 63)
 FIT_LIMIT = 0.5e-3
 
 
@@ -290,12 +296,13 @@ def anchor_codes(part):
 
 def fit_terms(part, references):
     """Terms of the fit of the threshold against refp - refn. The threshold code gets a
-    quadratic. The trim DAC drives each sign through its own gates, and a single cubic
+    quartic: at slow its pair works near weak inversion, where a quadratic left anchors
+    1 mV off and a cubic 0.54 mV. The trim DAC drives each sign through its own gates, and a single cubic
     across zero missed a typical full run by 1.3 mV, so a trim gets a cubic on each side
     of zero, the two meeting there."""
     x = np.asarray(references, dtype=float) / 0.1
     if part == "h":
-        return np.column_stack([np.ones_like(x), x, x ** 2])
+        return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, x ** 4])
     size = np.abs(x)
     return np.column_stack([np.ones_like(x), x, x ** 2, x ** 3, size, x * size, size ** 3])
 
