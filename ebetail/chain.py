@@ -8,6 +8,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +24,13 @@ UI = 62.5e-12
 EXTINCTION_DB = 6.0
 SETTLE_BITS = 48
 COMPARE_BITS = 254
+# Mean light before the PRBS, and bits sent after the last compared one. At typical the
+# oldest bit of a word reaches its clk2 edge 17.5 UI after its light (1.5 UI to the
+# slicer, 16 UI through the demultiplexers), so 24 trailing bits leave 7.5 UI for slower
+# corners in the worst word alignment. The clocks, divider and tap settle inside the
+# 48 settling bits whatever the lead.
+LEAD_BITS = 4
+TRAIL_BITS = 24
 DEFAULT_OMA_UA = 100.0
 EDGE = 10e-12              # light edges
 CLOCK_RAMP = 25e-12        # 0 to 100 %, so 15 ps from 20 to 80 %
@@ -34,16 +42,37 @@ TRAIN_SEED = 1
 TAP_CODES = 128
 TAP_STRIDE = 4
 OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
-# Largest step of the PRBS7 deck, then the one it falls back to on 'timestep too small'.
-# At typical, 2 ps gave the eye of 1 ps within 0.04 mV and one 1/64 UI step of the
-# width, with 0 errors, in 37% less CPU; 5 ps stopped on a clock edge.
-LANE_STEPS = (2e-12, 1e-12)
+# Largest steps of the PRBS7 deck, each the fallback of the one before on 'timestep too
+# small'. At typical 3 ps gave the eye of 2 ps within 0.03 mV and the same width, with
+# 0 errors, in 21% less CPU, and 2 ps the eye of 1 ps within 0.04 mV and 1/64 UI in 37%
+# less. 5 ps stopped on a clock edge.
+LANE_STEPS = (3e-12, 2e-12, 1e-12)
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
 # KLU gives the same waveforms as the default sparse solver (within 2 uV at the slicer
 # input over the typical PRBS7 deck) in 8 to 13% less CPU there and half the CPU on the
 # operating point under mute. It breaks .noise, and no lane deck runs one.
 SOLVER = ".option klu"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
+
+# Slicer tracking in the lane under mute. The loop moves sp - sn only in a window after
+# the tracked slicer's decision, so each step has settled by the next sample. The
+# search starts at 20 mV and shrinks by 0.65 a cycle, which reaches 57 mV, and the last
+# cycles dither at 0.2 mV about the threshold.
+TRACK_FIRST_EDGE = 0.1e-9
+TRACK_MUTE_CYCLES = 6
+TRACK_READ = 3
+TRACK_SEARCH = (11, 20e-3, 0.65)   # cycles, first step, ratio
+TRACK_DITHER = (6, 0.2e-3)         # cycles, step
+TRACK_AVERAGE = 4
+TRACK_WINDOW = (65e-12, 110e-12)
+TRACK_ORDER = ("even", "odd", "error")
+TRACK_PHASE = {"even": 0.0, "odd": UI, "error": 0.0}
+TRACK_PINS = {"even": ("cke", "de", "deb"), "odd": ("cko", "do", "dob"), "error": ("cke", "ex", "exb")}
+# Into the two 185 ohm summer loads, 1 V on the integrator moves sp - sn by about 0.9 V.
+INJECTION_OHMS = 400
+# The StrongARM's decision needs a fine step. At typical the thresholds at a 3, 2 and 1 ps
+# largest step lay up to 9.0, 2.3 and 0.4 mV from those at 0.5 ps.
+TRACK_STEP = 1e-12
 
 CODE_WIDTHS = {"path": 7, "trim_e": 6, "trim_o": 6, "trim_x": 6, "thr": 6, "tap": 7, "tau": 3, "peak": 2}
 LANE_PORTS = (["pd iref clk8p clk8n mute"] + [f"{name}{bit}" for name, width in CODE_WIDTHS.items() for bit in range(width)]
@@ -174,8 +203,8 @@ class Bench:
                 level = value
         return "pwl(" + " ".join(f"{t:.6e} {v * 1e3:.6e}" for t, v in points) + ")"
 
-    def clock_pwl(self, first_rise, stop, inverted):
-        """8 GHz rail-to-rail clock with one seeded jitter draw an edge."""
+    def clock_pwl(self, first_rise, stop, inverted, jitter=CLOCK_JITTER):
+        """8 GHz rail-to-rail clock with one seeded jitter draw (JITTER rms) an edge."""
         rng = np.random.default_rng(JITTER_SEED)
         low, high = (self.vdd, 0.0) if inverted else (0.0, self.vdd)
         points = [(0.0, low if first_rise > 0 else high)]
@@ -183,7 +212,7 @@ class Bench:
         if t > CLOCK_RAMP:
             t -= 2 * UI
         while t < stop:
-            centre = t + rng.normal(0.0, CLOCK_JITTER)
+            centre = t + rng.normal(0.0, jitter)
             start = max(centre - CLOCK_RAMP / 2, points[-1][0] + 1e-13)
             before, after = (low, high) if rising_edge else (high, low)
             points += [(start, before), (start + CLOCK_RAMP, after)]
@@ -286,12 +315,54 @@ class Bench:
         spacing = min(t for t in odd if t > late[0]) - late[0]
         return delay, spacing
 
+    def track_slicers(self, values):
+        """Each slicer's threshold and the differential under mute, both in mV at sp - sn
+        and read at that slicer's sampling instants, from the lane's static chain and
+        slicers under mute with the clocks running.
+
+        A bench current into sp and out of sn, integrated on the tracked slicer's
+        decisions, walks the input to one slicer's threshold after another. The front end
+        only reaches the muted CTLE through the coupling capacitors, so its outputs are
+        held at their levels under mute."""
+        blocks, corner = self.block_corner()
+        held = {node: self.operating.get(f"v(xlane.{node})") for node in ("tia_out", "rep_filt")}
+        if any(value is None or not math.isfinite(value) for value in held.values()):
+            raise StepFailed("the tracking deck needs the front-end levels of the operating point under mute")
+        cycles, segments = track_plan()
+        stop = TRACK_FIRST_EDGE + (len(cycles) + 1) * 2 * UI
+        rates = {name: [(0.0, 0.0)] for name in TRACK_ORDER}
+        for index, (name, step) in enumerate(cycles):
+            if name is None:
+                continue
+            edge = TRACK_FIRST_EDGE + index * 2 * UI + TRACK_PHASE[name]
+            opens, closes = edge + TRACK_WINDOW[0], edge + TRACK_WINDOW[1]
+            level = step / (closes - opens - 5e-12) * 1e-9
+            rates[name] += [(opens, 0.0), (opens + 5e-12, level), (closes - 5e-12, level), (closes, 0.0)]
+        vdd = self.vdd
+        drive = " + ".join(f"v(rate_{name}) * (v({pins[1]}) - v({pins[2]}))" for name, pins in TRACK_PINS.items())
+        body = [*corner.supply(), *corner.mute(vdd), *(f"v{node} {node} 0 {level:.5f}" for node, level in held.items()),
+                f"vclkp clkp_src 0 {self.clock_pwl(TRACK_FIRST_EDGE, stop, False, jitter=0.0)}", "rclkp clkp_src clk8p 100",
+                f"vclkn clkn_src 0 {self.clock_pwl(TRACK_FIRST_EDGE, stop, True, jitter=0.0)}", "rclkn clkn_src clk8n 100",
+                "cckd ckd 0 20f", "cckdb ckdb 0 20f", *blocks.LOADS, *corner.codes(values),
+                *(f"vrate_{name} rate_{name} 0 {blocks.pwl(points)}" for name, points in rates.items()),
+                "ctrack track 0 1p", "rtrack track 0 1e12",
+                f"btrack 0 track i = -1e-3 * ({drive}) / {vdd}",
+                f"binjp 0 sp i = v(track) / {INJECTION_OHMS}", f"binjn sn 0 i = v(track) / {INJECTION_OHMS}",
+                ".ic v(track)=0",
+                ".save v(sp) v(sn) v(cke) v(cko) v(de) v(deb) v(do) v(dob) v(ex) v(exb) v(track)",
+                f".tran 0.5p {stop:.6e} 0 {TRACK_STEP:.3e}"]
+        body += self.block_nodeset(corner, blocks.BACK)
+        tran = corner.run("track", corner.deck("slicer thresholds in the lane under mute", blocks.BACK, body,
+                                               options=SOLVER), stop=stop)[-1]
+        log(f"tracking deck: {corner.cpu.get('track', 0.0):.0f} CPU s")
+        return read_tracking(tran, vdd, TRACK_FIRST_EDGE, cycles, segments)
+
     def run_lane(self, values, clock_rise, bits, start, stop):
         """The PRBS7 deck; returns its transient and the largest step it ran with."""
         light = self.light_pwl(start, bits, self.mean)
         clocks = (self.clock_pwl(clock_rise, stop, False), self.clock_pwl(clock_rise, stop, True))
         saved = " ".join(f"v({port})" for port in [f"d{b}" for b in range(8)] + [f"e{b}" for b in range(4)] + ["clk2"])
-        for step in LANE_STEPS:
+        for attempt, step in enumerate(LANE_STEPS):
             body = self.lane(values, light=light, clocks=clocks) + [
                 f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
                 f".tran 0.5p {stop:.6e} 0 {step:.0e}"]
@@ -301,7 +372,7 @@ class Bench:
                 text = (self.folder / "lane.log").read_text(errors="replace")
                 if step == LANE_STEPS[-1] or not TIMESTEP_FAILED.search(text):
                     raise
-                log(f"lane deck: {error}; again with a largest step of {LANE_STEPS[-1] * 1e12:g} ps")
+                log(f"lane deck: {error}; again with a largest step of {LANE_STEPS[attempt + 1] * 1e12:g} ps")
 
 
 # measurements
@@ -326,11 +397,17 @@ def pulse_cursors(time, diff, start, before=2, after=20):
 
 
 def residuals(differential_mv, thresholds_mv):
-    """Each slicer's residual offset: the slicer-input differential under mute less
-    its decision threshold at its trim code, and the name of the worst."""
+    """Each slicer's residual offset: the slicer-input differential under mute (one
+    value, or {slicer: mV}) less its decision threshold, and the name of the worst."""
     found = {}
     for name, threshold in thresholds_mv.items():
-        value = float(differential_mv) - float(threshold)
+        if isinstance(differential_mv, dict):
+            if name not in differential_mv:
+                raise StepFailed(f"no differential under mute for the {name} slicer")
+            level = differential_mv[name]
+        else:
+            level = differential_mv
+        value = float(level) - float(threshold)
         if not math.isfinite(value):
             raise StepFailed(f"the residual of the {name} slicer is {value}")
         found[name] = value
@@ -338,6 +415,97 @@ def residuals(differential_mv, thresholds_mv):
         raise StepFailed("no slicer threshold to compare")
     worst = max(found, key=lambda name: abs(found[name]))
     return found, worst
+
+
+def prbs_plan(compare_bits=COMPARE_BITS):
+    """(start of the bits s, bits sent, stop s) of the PRBS7 deck."""
+    if not isinstance(compare_bits, int) or isinstance(compare_bits, bool) or compare_bits < prbs.MIN_OVERLAP:
+        raise StepFailed(f"{compare_bits!r} bits to compare is no bit count")
+    total = SETTLE_BITS + compare_bits + TRAIL_BITS
+    start = LEAD_BITS * UI
+    return start, total, start + total * UI
+
+
+def received_bits(tran, start, vdd):
+    """d0 to d7 at each rising clk2 edge after START, d0 first, as one bit stream."""
+    missing = [name for name in ["time", "v(clk2)", *(f"v(d{bit})" for bit in range(8))] if name not in tran]
+    if missing:
+        raise StepFailed(f"the lane run lacks {', '.join(missing)}")
+    time = tran["time"]
+    edges = rising(time, tran["v(clk2)"], vdd / 2)
+    edges = edges[edges > start]
+    received = []
+    for edge in edges:
+        received += [int(float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2) for b in range(8)]
+    return np.array(received, dtype=np.uint8)
+
+
+def track_plan(order=TRACK_ORDER, mute=TRACK_MUTE_CYCLES, search=TRACK_SEARCH, dither=TRACK_DITHER):
+    """Clock cycles of the tracking deck as (slicer or None, step after that cycle's
+    decision), and {segment: (first cycle, end)}: first 'mute' with no injection, then
+    one segment a slicer in ORDER."""
+    cycles = [(None, 0.0)] * mute
+    segments = {"mute": (0, mute)}
+    count, first, ratio = search
+    for name in order:
+        begin = len(cycles)
+        cycles += [(name, first * ratio ** k) for k in range(count)]
+        cycles += [(name, dither[1])] * dither[0]
+        segments[name] = (begin, len(cycles))
+    return cycles, segments
+
+
+def sampling_instants(edges, first_edge, phase, cycles):
+    """The rising clock edge of each cycle at a slicer whose clock follows the source
+    edge at FIRST_EDGE + PHASE + 2 UI a cycle; one edge a cycle, or StepFailed."""
+    found = []
+    for index in range(cycles):
+        nominal = first_edge + index * 2 * UI + phase
+        near = edges[(edges > nominal - 20e-12) & (edges < nominal + UI - 5e-12)]
+        if len(near) != 1:
+            raise StepFailed(f"{len(near)} slicer clock edges in tracking cycle {index}, not one")
+        found.append(float(near[0]))
+    return np.array(found)
+
+
+def read_tracking(tran, vdd, first_edge, cycles, segments, read=TRACK_READ, average=TRACK_AVERAGE):
+    """({slicer: mV under mute with no injection}, {slicer: threshold mV}) from a tracking
+    run, both sp - sn at the slicer's own sampling instants. A segment whose last
+    AVERAGE decisions share a sign, or whose last three do, has not found its slicer's
+    threshold and fails."""
+    needed = ["time", "v(sp)", "v(sn)", *(f"v({pin})" for pins in TRACK_PINS.values() for pin in pins)]
+    missing = [name for name in needed if name not in tran]
+    if missing:
+        raise StepFailed(f"the tracking run lacks {', '.join(missing)}")
+    time = np.asarray(tran["time"], dtype=float)
+    diff = np.asarray(tran["v(sp)"], dtype=float) - np.asarray(tran["v(sn)"], dtype=float)
+    if time.size < 2 or not np.all(np.isfinite(diff)) or np.any(np.diff(time) <= 0):
+        raise StepFailed("the tracking run's waveforms are empty, not finite or out of order")
+    end = first_edge + len(cycles) * 2 * UI
+    if time[-1] < end:
+        raise StepFailed(f"the tracking run ends at {time[-1]:.4g} s, short of {end:.4g} s")
+    begin, stop = segments["mute"]
+    if stop - begin < read:
+        raise StepFailed("the tracking plan reads fewer mute cycles than it needs")
+    under_mute, thresholds = {}, {}
+    for name, (clock, q, qb) in TRACK_PINS.items():
+        if name not in segments:
+            raise StepFailed(f"the tracking plan has no segment for the {name} slicer")
+        edges = rising(time, np.asarray(tran[f"v({clock})"], dtype=float), vdd / 2)
+        instants = sampling_instants(edges, first_edge, TRACK_PHASE[name], len(cycles))
+        sampled = np.interp(instants, time, diff) * 1e3
+        under_mute[name] = float(np.mean(sampled[stop - read:stop]))
+        first, last = segments[name]
+        if last - first < average:
+            raise StepFailed(f"the {name} slicer's segment is shorter than its average")
+        window = first_edge + np.arange(first, last) * 2 * UI + TRACK_PHASE[name] + np.mean(TRACK_WINDOW)
+        decided = np.interp(window, time, np.asarray(tran[f"v({q})"], dtype=float)
+                            - np.asarray(tran[f"v({qb})"], dtype=float)) > 0
+        if decided[-average:].all() or not decided[-average:].any() or len(set(decided[-3:])) == 1:
+            raise StepFailed(f"the {name} slicer did not settle about its threshold "
+                             f"(last decisions {''.join(str(int(d)) for d in decided[-average:])})")
+        thresholds[name] = float(np.mean(sampled[last - average:last]))
+    return under_mute, thresholds
 
 
 def wave_at(waves, t0, step, time):
@@ -505,21 +673,41 @@ def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BI
     clock placement and the PRBS7 deck, each figure printed through FIGURE(name, value)."""
     vdd = bench.vdd
     found = {}
+    start, total_bits, stop = prbs_plan(compare_bits)
 
-    # residual offsets under mute. The calibration runs with the tap and the
-    # threshold at 0, and a static tap would add its whole step here.
-    differential = 1e3 * bench.mute_point(dict(codes, tap=0, thr=0))
-    thresholds = slicer_thresholds(params, codes)
+    # operating point under mute. The calibration runs with the tap and the threshold
+    # at 0, and a static tap would add its whole step here.
+    muted = dict(codes, tap=0, thr=0)
+    differential = 1e3 * bench.mute_point(muted)
     log(f"path under mute: {differential:.3f} mV on the lane, {params['dac']['path_mv'][codes['path']]:.3f} mV in the block sweep")
-    values, worst = residuals(differential, thresholds)
     figure("mute_differential_mv", differential)
+
+    # slicers tracked in the lane, the pulse and the clock placement, side by side
+    with ThreadPoolExecutor(3) as pool:
+        tracking = pool.submit(bench.track_slicers, muted)
+        pulse_job = pool.submit(bench.pulse, codes)
+        clock_job = pool.submit(bench.clock_delay, codes)
+        under_mute, thresholds = tracking.result()
+        cursors, latency = pulse_job.result()
+        delay, spacing = clock_job.result()
+
+    # residual offsets under mute, tracked in the lane and from the block tables
+    values, worst = residuals(under_mute, thresholds)
+    for name in SLICERS:
+        figure(f"mute_sampled_{name}_mv", under_mute[name])
+        figure(f"threshold_{name}_mv", thresholds[name])
     for name, value in values.items():
         figure(f"residual_{name}_mv", value)
     figure("residual_mv", abs(values[worst]))
-    found.update(mute_differential_mv=differential, thresholds_mv=thresholds, residuals_mv=values)
+    tables = slicer_thresholds(params, codes)
+    table_values, table_worst = residuals(differential, tables)
+    for name, value in table_values.items():
+        figure(f"table_residual_{name}_mv", value)
+    figure("table_residual_mv", abs(table_values[table_worst]))
+    found.update(mute_differential_mv=differential, mute_sampled_mv=under_mute, thresholds_mv=thresholds,
+                 residuals_mv=values, table_thresholds_mv=tables, table_residuals_mv=table_values)
 
     # pulse at the logic's codes, clocks stopped
-    cursors, latency = bench.pulse(codes)
     h0 = cursors[0]
     figure("h0_mv", h0 * 1e3)
     for name, k in (("h_pre_pct", -1), ("h1_pct", 1), ("h2_pct", 2), ("h3_pct", 3)):
@@ -528,25 +716,16 @@ def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BI
     found.update(cursors=cursors, latency=latency, pulse_start=PULSE_START)
 
     # even clock on the pulse's peak
-    delay, spacing = bench.clock_delay(codes)
     figure("clock_delay_ps", delay * 1e12)
     figure("clock_spacing_ps", spacing * 1e12)
 
     # PRBS7 from the mean light
-    total_bits = SETTLE_BITS + compare_bits + 40
     bits = prbs.sequence(7, total_bits)
-    start = 1.0e-9
-    stop = start + total_bits * UI
     clock_rise = start + latency - delay
     tran, step = bench.run_lane(codes, clock_rise, bits, start, stop)
     figure("deck_step_ps", step * 1e12)
     time = tran["time"]
-    edges = rising(time, tran["v(clk2)"], vdd / 2)
-    edges = edges[edges > start]
-    received = []
-    for edge in edges:
-        received += [int(float(np.interp(edge, time, tran[f"v(d{b})"])) > vdd / 2) for b in range(8)]
-    received = np.array(received, dtype=np.uint8)
+    received = received_bits(tran, start, vdd)
     compared = bits[SETTLE_BITS:SETTLE_BITS + compare_bits]
     if len(received) < compare_bits:
         raise StepFailed(f"the lane gave {len(received)} bits at its outputs, fewer than the {compare_bits} to compare")

@@ -269,3 +269,186 @@ def test_figure_prints_name_and_value_and_refuses_nan(capsys):
     with pytest.raises(lane.StepFailed):
         lane.figure("eye_width_ui", float("nan"))
     assert capsys.readouterr().out == ""
+
+
+def test_residuals_take_each_slicer_its_own_differential():
+    values, worst = lane.residuals({"even": 27.0, "odd": 27.5, "error": 27.0}, {"even": 31.0, "odd": 20.0, "error": 40.0})
+    assert values == pytest.approx({"even": -4.0, "odd": 7.5, "error": -13.0})
+    assert worst == "error"
+    with pytest.raises(lane.StepFailed):
+        lane.residuals({"even": 27.0}, {"even": 31.0, "odd": 20.0})
+
+
+# slicer tracking in the lane under mute
+
+def fake_tracking(thresholds_mv, mute_mv, vdd=0.7, gain=1.0, clock_delay=13e-12, common=0.45):
+    """The vectors of a tracking run from ideal slicers with the given thresholds: each
+    decides on sp - sn at its own clock edge, 20 ps later, and the loop moves sp - sn by
+    GAIN times its step after the tracked slicer's decision."""
+    ui = lane.UI
+    cycles, _ = lane.track_plan()
+    first = lane.TRACK_FIRST_EDGE
+    time = np.arange(0.0, first + (len(cycles) + 1) * 2 * ui, 0.5e-12)
+    level = np.full(time.size, mute_mv * 1e-3)
+    decided = {name: np.zeros(time.size) for name in lane.TRACK_PINS}
+    for index, (tracked, step) in enumerate(cycles):
+        edge = first + index * 2 * ui
+        for name in lane.TRACK_PINS:
+            sample = edge + lane.TRACK_PHASE[name] + clock_delay
+            one = np.interp(sample, time, level) > thresholds_mv[name] * 1e-3
+            decided[name][time >= sample + 20e-12] = vdd if one else 0.0
+            if name == tracked:
+                move = edge + lane.TRACK_PHASE[name] + np.mean(lane.TRACK_WINDOW)
+                now = float(np.interp(move, time, level))
+                level[time >= move] = now - gain * step * (1 if one else -1)
+    phase = (time - first - clock_delay) % (2 * ui)
+    tran = {"time": time, "v(sp)": common + level / 2, "v(sn)": common - level / 2,
+            "v(cke)": np.where(phase < ui, vdd, 0.0), "v(cko)": np.where(phase >= ui, vdd, 0.0)}
+    for name, (_, q, qb) in lane.TRACK_PINS.items():
+        tran[f"v({q})"], tran[f"v({qb})"] = decided[name], vdd - decided[name]
+    return tran
+
+
+def read_fake(tran, vdd=0.7):
+    cycles, segments = lane.track_plan()
+    return lane.read_tracking(tran, vdd, lane.TRACK_FIRST_EDGE, cycles, segments)
+
+
+def test_track_plan_mutes_then_searches_each_slicer_in_turn():
+    cycles, segments = lane.track_plan()
+    assert list(segments) == ["mute", *lane.TRACK_ORDER]
+    assert segments["mute"] == (0, lane.TRACK_MUTE_CYCLES)
+    assert all(step == 0 and name is None for name, step in cycles[:lane.TRACK_MUTE_CYCLES])
+    for name in lane.TRACK_ORDER:
+        begin, end = segments[name]
+        steps = [step for _, step in cycles[begin:end]]
+        assert {who for who, _ in cycles[begin:end]} == {name}
+        assert steps[0] == pytest.approx(20e-3) and steps[-1] == pytest.approx(0.2e-3)
+        assert all(a >= b for a, b in zip(steps, steps[1:]))
+        assert sum(steps) > 50e-3
+    assert segments["error"][1] == len(cycles)
+
+
+def test_read_tracking_finds_each_threshold_and_the_differential_under_mute():
+    thresholds = {"even": 31.0, "odd": 20.0, "error": 40.0}
+    under_mute, found = read_fake(fake_tracking(thresholds, 27.0))
+    assert under_mute == pytest.approx({"even": 27.0, "odd": 27.0, "error": 27.0}, abs=1e-6)
+    assert found == pytest.approx(thresholds, abs=0.15)
+    values, worst = lane.residuals(under_mute, found)
+    assert values == pytest.approx({"even": -4.0, "odd": 7.0, "error": -13.0}, abs=0.15)
+    assert worst == "error"
+
+
+def test_read_tracking_keeps_each_slicer_apart_in_either_order():
+    _, found = read_fake(fake_tracking({"even": 20.0, "odd": 31.0, "error": 24.0}, 27.0))
+    assert found == pytest.approx({"even": 20.0, "odd": 31.0, "error": 24.0}, abs=0.15)
+    _, found = read_fake(fake_tracking({"even": 24.0, "odd": 20.0, "error": 31.0}, 27.0))
+    assert found == pytest.approx({"even": 24.0, "odd": 20.0, "error": 31.0}, abs=0.15)
+
+
+def test_read_tracking_of_negative_thresholds_and_half_the_loop_gain():
+    thresholds = {"even": -12.0, "odd": -3.0, "error": 5.0}
+    under_mute, found = read_fake(fake_tracking(thresholds, -8.0, gain=0.5))
+    assert under_mute["odd"] == pytest.approx(-8.0, abs=1e-6)
+    assert found == pytest.approx(thresholds, abs=0.15)
+
+
+@pytest.mark.parametrize("thresholds", [{"even": 31.0, "odd": 120.0, "error": 40.0},
+                                        {"even": -60.0, "odd": 20.0, "error": 40.0}])
+def test_read_tracking_of_a_threshold_out_of_reach_fails(thresholds):
+    with pytest.raises(lane.StepFailed, match="did not settle"):
+        read_fake(fake_tracking(thresholds, 27.0))
+
+
+def test_read_tracking_of_a_loop_that_runs_the_wrong_way_fails():
+    with pytest.raises(lane.StepFailed, match="did not settle"):
+        read_fake(fake_tracking({"even": 31.0, "odd": 20.0, "error": 40.0}, 27.0, gain=-1.0))
+
+
+@pytest.mark.parametrize("spoil", ["missing", "nan", "short", "clock"])
+def test_read_tracking_of_a_missing_or_garbled_run_fails(spoil):
+    tran = fake_tracking({"even": 31.0, "odd": 20.0, "error": 40.0}, 27.0)
+    if spoil == "missing":
+        del tran["v(cko)"]
+    elif spoil == "nan":
+        tran["v(sp)"][5000] = np.nan
+    elif spoil == "short":
+        tran = {name: values[:len(values) // 2] for name, values in tran.items()}
+    else:
+        tran["v(cke)"] = np.zeros_like(tran["v(cke)"])
+    with pytest.raises(lane.StepFailed):
+        read_fake(tran)
+
+
+# PRBS7 bit plan
+
+def demultiplexed(bits, start, stop, oldest_ui, alignment_ui, vdd=0.7):
+    """Vectors of an ideal lane whose 2 GHz word holds bits i..i+7, d0 oldest, and
+    reaches its clk2 edge OLDEST_UI after the light of bit i starts; edges fall at
+    ALIGNMENT_UI plus whole words after START. Bits outside the sent ones read 1."""
+    ui = lane.UI
+    step = ui / 4
+    time = np.arange(0.0, stop + step / 2, step)
+    clk2 = np.zeros(time.size)
+    outputs = np.ones((8, time.size)) * vdd
+    for edge_ui in np.arange(alignment_ui - 8 * 8, (stop - start) / ui + 8, 8):
+        edge = start + edge_ui * ui
+        clk2[(time >= edge) & (time < edge + 4 * ui)] = vdd
+        oldest = int(round(edge_ui - oldest_ui))
+        held = (time >= edge - 4 * ui) & (time < edge + 4 * ui)
+        for bit in range(8):
+            index = oldest + bit
+            outputs[bit, held] = vdd * (bits[index] if 0 <= index < len(bits) else 1)
+    tran = {"time": time, "v(clk2)": clk2}
+    tran.update({f"v(d{bit})": outputs[bit] for bit in range(8)})
+    return tran
+
+
+@pytest.mark.parametrize("compare_bits", [254, 127])
+@pytest.mark.parametrize("alignment", range(8))
+def test_prbs_plan_delivers_every_compared_bit_in_any_word_alignment(compare_bits, alignment):
+    start, total, stop = lane.prbs_plan(compare_bits)
+    assert start == pytest.approx(lane.LEAD_BITS * lane.UI) and total == 48 + compare_bits + lane.TRAIL_BITS
+    assert stop == pytest.approx(start + total * lane.UI)
+    bits = lane.prbs.sequence(7, total)
+    compared = bits[lane.SETTLE_BITS:lane.SETTLE_BITS + compare_bits]
+    # 17.5 UI at typical, and 7 UI later for a slower corner
+    for oldest in (17.5, 24.5):
+        tran = demultiplexed(bits, start, stop, oldest, alignment + 0.5)
+        received = lane.received_bits(tran, start, 0.7)
+        found = lane.prbs.compare(compared, received, max_lag=len(received) - compare_bits)
+        assert found.errors == 0 and found.bits == compare_bits
+
+
+def test_a_trail_too_short_for_the_latency_loses_compared_bits():
+    start, total, stop = lane.prbs_plan(254)
+    bits = lane.prbs.sequence(7, total)
+    compared = bits[lane.SETTLE_BITS:lane.SETTLE_BITS + 254]
+    tran = demultiplexed(bits, start, stop, lane.TRAIL_BITS + 9.5, 0.5)
+    received = lane.received_bits(tran, start, 0.7)
+    found = lane.prbs.compare(compared, received, max_lag=max(0, len(received) - 254))
+    assert found.bits < 254 or found.errors > 0
+
+
+def test_received_bits_reads_d0_first_at_each_rising_clk2_edge():
+    start, total, stop = lane.prbs_plan(127)
+    bits = lane.prbs.sequence(7, total)
+    tran = demultiplexed(bits, start, stop, 17.5, 3.5)
+    received = lane.received_bits(tran, start, 0.7)
+    assert len(received) % 8 == 0
+    # the first edge after the start is 3.5 UI in and holds bits -14 to -7
+    assert list(received[14:22]) == list(bits[0:8])
+
+
+@pytest.mark.parametrize("compare_bits", [0, 7, 2.5, True, None, "254"])
+def test_prbs_plan_of_a_garbled_bit_count_fails(compare_bits):
+    with pytest.raises(lane.StepFailed):
+        lane.prbs_plan(compare_bits)
+
+
+def test_received_bits_of_a_run_without_an_output_fails():
+    start, total, stop = lane.prbs_plan(127)
+    tran = demultiplexed(lane.prbs.sequence(7, total), start, stop, 17.5, 3.5)
+    del tran["v(d5)"]
+    with pytest.raises(lane.StepFailed):
+        lane.received_bits(tran, start, 0.7)
