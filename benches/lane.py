@@ -16,8 +16,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ebetail.bench import CpuClock  # noqa: E402
-from ebetail.chain import (UI, Bench, SimulationError, StepFailed, block_simulations, figure,  # noqa: E402
-                           model_figures, train, transistor_lane)
+from ebetail.chain import (DEFAULT_OMA_UA, UI, Bench, SimulationError, StepFailed, block_simulations,  # noqa: E402
+                           figure, log, model_figures, train, transistor_lane)
 
 
 def main():
@@ -48,7 +48,13 @@ def main():
         figure("cpu_s", clock.total())
         return
 
-    summary.update(transistor_lane(bench, params, codes))
+    # Calibration runs under mute, where the light does not reach the slicers, so the
+    # slicers are tracked in the lane at the default light only.
+    track = abs(bench.oma * 1e6 - DEFAULT_OMA_UA) < 1e-6
+    if not track:
+        log(f"slicers not tracked in the lane at {bench.oma * 1e6:g} uA: their residuals under mute are the "
+            f"{DEFAULT_OMA_UA:g} uA run's; the block tables' residuals are printed")
+    summary.update(transistor_lane(bench, params, codes, track_residuals=track))
     (bench.folder / "lane.json").write_text(json.dumps(summary, indent=1))
     figure("cpu_s_lane", clock.lap())
     figure("cpu_s", clock.total())

@@ -81,7 +81,8 @@ def one_loading(name, wire, shared):
         printed[key] = value
         note(f"{key} = {value:.6g}")
 
-    found = chain.transistor_lane(bench, params, codes, figure=keep, compare_bits=COMPARE_BITS)
+    # the loadings are compared on their eyes; residuals under mute are the lane bench's
+    found = chain.transistor_lane(bench, params, codes, figure=keep, compare_bits=COMPARE_BITS, track_residuals=False)
     summary = {"corner": bench.corner, "loading": name, **wire, "oma_ua": bench.oma * 1e6, "ui": chain.UI,
                "codes": codes, "converge_us": converge, **found}
     (folder / "chain.json").write_text(json.dumps(summary, indent=1))

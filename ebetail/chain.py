@@ -670,9 +670,11 @@ def slicer_thresholds(params, codes):
     return {name: float(params["dac"][tables[name]][codes[field]]) for name, field in SLICERS.items()}
 
 
-def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BITS):
+def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BITS, track_residuals=True):
     """The trained codes on the transistor lane: residuals under mute, the pulse, the
-    clock placement and the PRBS7 deck, each figure printed through FIGURE(name, value)."""
+    clock placement and the PRBS7 deck, each figure printed through FIGURE(name, value).
+    Without TRACK_RESIDUALS the slicers are not tracked in the lane, and the residuals
+    come from the block tables alone."""
     vdd = bench.vdd
     found = {}
     start, total_bits, stop = prbs_plan(compare_bits)
@@ -686,28 +688,29 @@ def transistor_lane(bench, params, codes, figure=figure, compare_bits=COMPARE_BI
 
     # slicers tracked in the lane, the pulse and the clock placement, side by side
     with ThreadPoolExecutor(3) as pool:
-        tracking = pool.submit(bench.track_slicers, muted)
+        tracking = pool.submit(bench.track_slicers, muted) if track_residuals else None
         pulse_job = pool.submit(bench.pulse, codes)
         clock_job = pool.submit(bench.clock_delay, codes)
-        under_mute, thresholds = tracking.result()
         cursors, latency = pulse_job.result()
         delay, spacing = clock_job.result()
 
     # residual offsets under mute, tracked in the lane and from the block tables
-    values, worst = residuals(under_mute, thresholds)
-    for name in SLICERS:
-        figure(f"mute_sampled_{name}_mv", under_mute[name])
-        figure(f"threshold_{name}_mv", thresholds[name])
-    for name, value in values.items():
-        figure(f"residual_{name}_mv", value)
-    figure("residual_mv", abs(values[worst]))
+    if tracking is not None:
+        under_mute, thresholds = tracking.result()
+        values, worst = residuals(under_mute, thresholds)
+        for name in SLICERS:
+            figure(f"mute_sampled_{name}_mv", under_mute[name])
+            figure(f"threshold_{name}_mv", thresholds[name])
+        for name, value in values.items():
+            figure(f"residual_{name}_mv", value)
+        figure("residual_mv", abs(values[worst]))
+        found.update(mute_sampled_mv=under_mute, thresholds_mv=thresholds, residuals_mv=values)
     tables = slicer_thresholds(params, codes)
     table_values, table_worst = residuals(differential, tables)
     for name, value in table_values.items():
         figure(f"table_residual_{name}_mv", value)
     figure("table_residual_mv", abs(table_values[table_worst]))
-    found.update(mute_differential_mv=differential, mute_sampled_mv=under_mute, thresholds_mv=thresholds,
-                 residuals_mv=values, table_thresholds_mv=tables, table_residuals_mv=table_values)
+    found.update(mute_differential_mv=differential, table_thresholds_mv=tables, table_residuals_mv=table_values)
 
     # pulse at the logic's codes, clocks stopped
     h0 = cursors[0]
