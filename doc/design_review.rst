@@ -454,15 +454,29 @@ A finding marked open is listed in signoff/pending under the key given.
        and a halving search could not recover a wrong first move. The
        threshold table at typical read one LSB low at seven codes.
      - serious
-     - FIX38
-     - TEST38
+     - Each code is applied at the start of its waiting cycle, so the first
+       decision on it comes 135 ps later. Search steps fall by 0.7 to 0.8 a
+       decision, and a segment whose last three decisions share a sign
+       fails. The tables now come from settled reference nodes fitted on
+       tracked anchor codes (finding 48), within 0.31 mV of a full tracked
+       run at every code at typical.
+     - tests/test_tracking.py: a synthetic slicer whose threshold lags its
+       code by a 200 ps first-order lag ends a whole LSB off on the old
+       schedule and within the loop's resolution on the new one. The model's
+       parameter files in tests/cases were remade by ``make cases``.
    * - 39
      - The lane's residual offsets under mute took their thresholds from
        block tables tracked at path code 0's common mode, up to 55 mV from
        the lane's.
      - serious
-     - FIX39
-     - TEST39
+     - Each slicer is tracked in the lane's own instances under the shared
+       draw, under mute at the trained codes, by a bench current into the
+       slicer input, at a 1 ps step. A 3 ps step put a threshold up to 9 mV
+       off, so the block tables' 3 ps tracking is listed open
+       (``slicer_tracking_step``).
+     - Lane bench ``residual_mv`` with ``threshold_*_mv`` and
+       ``mute_sampled_*_mv``; the table-based figures stand beside them as
+       ``table_residual_*_mv``.
    * - 40
      - With no light rx_logic reaches READY with thr 0 and no cause: noise
        alone fires the error slicer on about 90% of the samples.
@@ -527,8 +541,15 @@ A finding marked open is listed in signoff/pending under the key given.
        slicer tracking was 60% of them, and decks known to fail at their
        first step were rerun every time.
      - serious
-     - FIX48
-     - TEST48
+     - Slicer tables from a settled staircase of the reference nodes and a
+       few tracked anchors, the PRBS7 deck from a 3 ps largest step with a
+       shorter lead and trail, decks started at the step known to work at
+       their corner, the wire-load bench sharing the decks that hold no net
+       whose load differs and tracking no residuals, the offset bench
+       measuring its predicted codes before one search, the logic bench on
+       four jobs.
+     - CPU table in the datasheet (CPU) from one whole sign-off run on a
+       clean clone; ``cpu_budget`` in signoff/pending while it is over.
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.

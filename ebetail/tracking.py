@@ -110,7 +110,9 @@ def track(corner, common, part, codes, clock_to_q=True, normal=TRACK_CODE):
     plan = track_schedule(period, FIRST_EDGE + delay, list(codes), normal=normal)
     delay_cycles = CLOCK_TO_Q_CYCLES if clock_to_q else 0
     names = ["xbias", "xckb", instance]
-    loads = ["cckoload cko 0 12f"] if part == "o" else ["cckeload cke 0 6f", "cckoload cko 0 6f"]
+    # 6 fF for each slicer clock pin the deck leaves out: cke drives the even and error
+    # slicers, cko the odd one
+    loads = ["cckeload cke 0 12f"] if part == "o" else ["cckeload cke 0 6f", "cckoload cko 0 6f"]
     total = len(plan.cycles) + delay_cycles + 2
     stop = FIRST_EDGE + total * period
     step = SLICER_STEPS.get(corner.info.get("corner"), SLICER_STEP)
