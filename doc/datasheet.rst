@@ -14,19 +14,27 @@ Lane
 
 The lane bench (``signoff sim signoff/ebetail.toml lane --corner typical``)
 runs one chain at its corner. It first runs the block simulations
-(benches/blocks.py) under one fixed-seed mismatch draw, a delvtrand of 15 mV
+(ebetail/blocks.py) under one fixed-seed mismatch draw, a delvtrand of 15 mV
 sigma for every transistor keyed by its hierarchical name: the front-end pulse
 and noise at all four peaking codes, the IIR tap at all eight tau codes and
 each of its bits, the path DAC under mute over all 128 codes, each slicer's
 decision threshold at all 64 trim codes and the error slicer's at all 64
-threshold codes, the DC restore and the mute release. These give the model's
+threshold codes, the DC restore and the mute release. The slicer tables come
+from a settled staircase of each slicer's reference nodes (refp - refn) over
+every code, fitted on thresholds tracked at a few anchor codes (eleven trim
+codes and eleven threshold codes a slicer); the fit must hold every anchor
+within 0.5 mV. These give the model's
 parameter file. rx_logic then trains in Icarus around the model until ready,
 and the transistor lane runs under the same draw with exactly the logic's
-codes: first under mute for each slicer's residual offset, then the pulse with
-the clocks stopped (on the front end, tap and slicers, whose other loads stay
-still without clocks), the clock delay (on the clock buffer and every block it
-drives), and then PRBS7 at 100 µA OMA from the mean light, 48 bits of settling
-and 254 bits compared at the 2 GHz outputs. The model's eye on the
+codes: first under mute, where each slicer is tracked in the lane's own
+instances at the trained codes by a bench current into the slicer input (at
+100 µA only, since the light does not reach the slicers under mute), then
+the pulse with the clocks stopped (on the front end, tap and slicers, whose
+other loads stay still without clocks), the clock delay (on the clock buffer
+and every block it drives), and then PRBS7 at 100 µA OMA from the mean light:
+4 bits of lead, 48 bits of settling, 254 bits compared at the 2 GHz outputs
+and 24 bits of trail, at a 3 ps largest step (2 ps and then 1 ps if a step
+fails). The model's eye on the
 same bits with the same codes, noise off and clock jitter on, is compared with
 the transistor eye by the same measurement. The model bench is the same chain
 without the transistor lane. Figures marked model come from the model; the
@@ -172,16 +180,21 @@ The offset bench (``signoff sim signoff/ebetail.toml offset --corner typical``)
 draws 20 further mismatch seeds (101 to 120), each with its own delvtrand of
 15 mV sigma for every transistor, and measures on transistors, under mute, the
 path's slicer-input differential over 33 path codes (every fourth signed code
-and both ends) and each slicer's decision threshold at trim code 0. The trim's
-code-to-mV shape comes from one full 64-code tracking run (seed 101, even
-slicer). rx_logic then runs its calibration in Icarus against a table model of
-each seed's muted lane. The differential at the chosen path code and each
-slicer's threshold at its chosen trim code are measured on transistors, each
-threshold in a run of its own, and where the model missed a measured value by
-more than half a step the point goes into the model and the search runs again
-(three searches at most). The residual is the measured differential less the
-measured threshold, at the common mode of the chosen path code. A seed whose
-calibration fails is counted, and its residual enters the worst.
+and both ends) and each slicer's decision threshold at trim codes 0 and +2,
+which give the slicer's own weight of refp - refn against its input pair. The
+change of refp - refn with the trim code comes from one settled staircase of
+the three slicers' reference nodes a corner (seed 101), since it differs by
+under 0.03 mV between seeds and common modes. A copy of rx_logic's search in
+Python predicts each seed's codes on that model, and the predicted path code
+and trim codes are measured on transistors, each in a run of its own, until
+the model chooses the same codes again. rx_logic then runs its calibration
+in Icarus once against each seed's table model. The differential at the
+chosen path code and each slicer's threshold at its chosen trim code are
+measured on transistors, and where the model still missed a measured value
+by more than half a step the point goes into the model and the search runs
+again (three searches at most). The residual is the measured differential
+less the measured threshold, at the common mode of the chosen path code. A
+seed whose calibration fails is counted, and its residual enters the worst.
 
 .. list-table:: Offset bench over seeds 101 to 120 (schematic, signoff sim runs of 2026-12-20 on commit 591be0e)
    :header-rows: 1

@@ -454,6 +454,34 @@ Tracking repeatability
    the typical worst residual from 12.8 to 28.5 mV and failed four seeds at a
    trim limit, so the checks keep the long first search.
 
+Weight of the trim pair
+   Each seed's trim was to be modelled as its threshold at code 0 moved one
+   for one by refp - refn, as the slicer's design equation has it. Against
+   the baseline's single-code runs that weight spans 0.58 to 2.7 over the
+   seeds and slicers at typical, and differs by a factor of two between two
+   slicers of one seed (seed 118), so such a table misses by -40% to +170%.
+   Each slicer's start run now tracks code 0 and then +2, and the table takes
+   the slicer's own weight from them.
+
+Probe after a code change
+   Tracked after a code change, the +2 probe read 1 to 26% short of a run of
+   its own (seed 102's error slicer at +3: -35.07 against -42.39 mV). It
+   therefore enters the model only, and the predicted codes are measured in
+   runs of their own until the model chooses them again (15 of 58 runs at
+   typical needed a second).
+
+Reference walk per seed
+   A staircase of the reference nodes for every seed cost 36 to 46 CPU s a
+   seed for tables that differ by under 0.03 mV between seeds and between
+   common modes 70 mV apart. One walk a corner (seed 101) serves every seed.
+
+Miss test within half a step
+   The old test of a model miss accepted codes that rx_logic would not choose
+   on transistors: on seeds 104, 106 and 116 the measured threshold sat
+   below the differential, so the logic would have dropped that bit. The
+   bench now measures predicted codes until the model chooses the same codes
+   again, and the residuals there grow in size but stay under the worst.
+
 Tap bench
 ---------
 
@@ -477,6 +505,60 @@ Carries over the seeds
    Running the 15/16 and 31/32 carries beside the major one nearly doubled the
    CPU of each seed's deck (9.7 against 5.2 s at typical), so the 20-seed run
    takes the major carry (63 to 64) of each half alone.
+
+Sign-off cost
+-------------
+
+Reference nodes from a DC sweep
+   The slicer tables were to come from a .dc sweep of the reference nodes at
+   every code. Every point needed dynamic gmin stepping, 1.6 CPU s a code (205
+   s for the 128 codes at typical), and more Newton iterations or the output
+   latches held by sources made it slower. A settled transient staircase of
+   the same deck takes 49 s and agrees with the sweep within 0.02 mV.
+
+Floating tail and switching bits in the staircase
+   With the clocks low each slicer's tail node floats, and the staircase
+   stopped with "timestep too small" at the tail, so every node gets 10 Gohm
+   to ground (about 5 µV on the references). A jump of every trim bit at once
+   stopped it again, so the threshold code walks in a deck of its own. At
+   fast the trim walk stopped where four bits switch together (24 to 23) in a
+   gate's stack node, at every step down to 30 ps and with Gear integration
+   too. Each bit now changes 10 ps after the one below it, and the walks run
+   at a 60 ps largest step, at which the fast threshold walk needed no retry.
+
+Fits of the slicer tables
+   Offset and gain against refp - refn missed a full tracked table by 7 mV at
+   typical, and one cubic across zero by 1.3 mV, because each trim sign has
+   gates of its own. The trims are fitted by a cubic on each sign, the two
+   meeting at zero. The threshold code's quadratic left anchors 1 mV off at
+   slow, where the pair works near weak inversion (a cubic 0.54 mV), so it is
+   fitted by a quartic on eleven anchors. Anchors at ±31 beside ±24 had a
+   leverage of 0.98, where a bad end anchor cannot show in its residual, so
+   the next anchors sit at ±27.
+
+Tracking decisions that disagree
+   The first full tracked run with the fixed schedule (step ratio 0.65, least
+   step 0.08 mV) failed the three-signs rule at 11 trim codes, with late
+   decisions contradicting each other by up to 0.045 mV. The searches now end
+   on a least step of 0.2 mV and read the threshold as the middle of the last
+   move. With a 280 ps lag, as the references have at slow, a ratio of 0.65
+   ended on a threshold still moving, so the ratios are 0.7 to 0.8.
+
+Odd slicer's clock load
+   The odd slicer's tracking deck put the 12 fF of the two slicers it leaves
+   out on cko, its own clock, while in the lane cko drives the odd slicer
+   alone and cke the other two. The odd clock edge was slower than in the
+   lane and the odd threshold about 6 mV off at typical. The load now sits on
+   cke.
+
+Step of the tracking decks
+   In the lane's own tracking deck at typical a 3 ps largest step put the odd
+   threshold at 23.1 mV against 32.1 mV at 0.5 ps (2 ps: 29.9, 1 ps: 31.8),
+   and reltol of 1e-4 changed nothing: the StrongARM's decision is limited by
+   the time step. The lane deck tracks at 1 ps. The block and offset tracking
+   decks still run at 3 ps (1.5 ps at fast), where the block deck's
+   thresholds at typical move by up to 4.5 mV at 0.5 ps, and this stands in
+   signoff/pending.
 
 Shadowed argument in the slicer tracking
    The tracking run gained an argument, clock_to_q, to leave out the
