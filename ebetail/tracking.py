@@ -224,7 +224,9 @@ REFERENCE_DWELL = 1.5e-9
 # Bits that switch together stopped the transient at fast (timestep too small in a DAC
 # gate's stack node at 24 to 23), so each bit changes 10 ps after the one below it.
 BIT_SKEW = 10e-12
-# At 120 ps the threshold walk at fast stopped in the same way and ran again at 60 ps.
+# At 120 ps the threshold walk at fast stopped in the same way and ran again at 60 ps,
+# and with a 1.5 ns dwell the fast trim walk needed 30 ps.
+REFERENCE_STEPS = {"fast": 30e-12}
 REFERENCE_STEP = 60e-12
 
 
@@ -249,7 +251,8 @@ def reference_transfer(corner, common, name="references"):
                    for code, order in walks[label].items() for bit in range(6)}
         skew = {f"c_{code}{bit}": bit * BIT_SKEW for code in walks[label] for bit in range(6)}
         return corner.staircase(f"{name}_{label}", f"slicer reference nodes, every {label} code", ["xbias", *rename],
-                                body, columns, saved, REFERENCE_DWELL, rename, skew=skew, step=REFERENCE_STEP)
+                                body, columns, saved, REFERENCE_DWELL, rename, skew=skew,
+                                step=REFERENCE_STEPS.get(corner.info.get("corner"), REFERENCE_STEP))
 
     def difference(point, instance):
         return float(point[f"v({instance}.refp)"][0] - point[f"v({instance}.refn)"][0])
