@@ -42,6 +42,15 @@ TAP_BLOCKS = ["xbias", "xsum", "xtap"]
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
+# The sweep starts far enough under the slowest pole (about 200 MHz, tau code 7 at slow)
+# that its first point stands for DC within 0.003%.
+POLE_SWEEP = "dec 20 1meg 10g"
+POLE_PHASE_DEG = (35.0, 55.0)
+POLE_FLAT = 10
+CODES_PER_DECK = 8
+# On 8 to 32 copies the sparse solver took 2 to 15 s a code for the operating point and
+# KLU 0.6 s, with the same levels within 1 nV.
+SOLVER = ".option klu"
 
 
 # figure arithmetic
@@ -146,46 +155,106 @@ def worst_carry(table, h0):
     return worst
 
 
-def differentials(points, count, label):
-    """sp - sn of copy LABEL at each point of a sweep."""
-    if len(points) != count:
-        raise BenchFailed(f"{count} points wanted, {len(points)} found")
-    plus, minus = f"v(sp_{label})", f"v(sn_{label})"
-    found = []
-    for index, point in enumerate(points):
+def dominant_pole(frequency, transfer):
+    """Time constant (s) of the pole that sets TRANSFER's roll-off, where its magnitude
+    falls 3 dB under that at the lowest frequency. The two points about the crossing
+    each give sqrt(1/m^2 - 1)/w, and a phase there far from 45 degrees means the
+    roll-off is no single dominant pole."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 8:
+        raise BenchFailed(f"{frequency.size} frequencies and {transfer.size} transfer values, at least 8 of each wanted")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))):
+        raise BenchFailed("the transfer or its frequencies are not finite")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise BenchFailed("the frequencies are not positive and rising")
+    if transfer[0] == 0:
+        raise BenchFailed("the transfer is zero at the lowest frequency")
+    relative = transfer / transfer[0]
+    magnitude = np.abs(relative)
+    below = np.nonzero(magnitude < 2 ** -0.5)[0]
+    if not below.size:
+        raise BenchFailed(f"the transfer stays within 3 dB up to {frequency[-1]:.3g} Hz")
+    k = int(below[0])
+    if frequency[k] < POLE_FLAT * frequency[0]:
+        raise BenchFailed(f"the transfer is 3 dB down by {frequency[k]:.3g} Hz, too near the sweep's start")
+    pair = slice(k - 1, k + 1)
+    omega = 2 * np.pi * frequency[pair]
+    taus = np.sqrt(1 / magnitude[pair] ** 2 - 1) / omega
+    share = (np.log(magnitude[k - 1]) - np.log(2 ** -0.5)) / (np.log(magnitude[k - 1]) - np.log(magnitude[k]))
+    tau = float(taus[0] + share * (taus[1] - taus[0]))
+    corner_hz = 1 / (2 * np.pi * tau)
+    phase = -np.degrees(np.interp(np.log(corner_hz), np.log(frequency[pair]), np.unwrap(np.angle(relative[pair]))))
+    low, high = POLE_PHASE_DEG
+    if not low <= phase <= high:
+        raise BenchFailed(f"the phase at the -3 dB point is {phase:.1f} degrees, not one dominant pole")
+    return tau
+
+
+def levels(point, labels):
+    """sp - sn of each copy of LABELS in one operating point."""
+    found = {}
+    for label in labels:
+        plus, minus = f"v(sp_{label})", f"v(sn_{label})"
         if plus not in point or minus not in point:
-            raise BenchFailed(f"point {index} lacks {plus} or {minus}")
-        value = float(point[plus][0] - point[minus][0])
+            raise BenchFailed(f"the operating point lacks {plus} or {minus}")
+        value = float(np.real(point[plus][0] - point[minus][0]))
         if not math.isfinite(value):
-            raise BenchFailed(f"point {index} of {label} gives {value}")
-        found.append(value)
-    return np.array(found)
+            raise BenchFailed(f"copy {label} gives {value}")
+        found[label] = value
+    return found
 
 
 # simulations
 
-def gray(count):
-    return [code ^ (code >> 1) for code in range(count)]
+def tap_pole(corner, tau, common):
+    """Time constant of the tap's RC at a tau code, from its dominant pole.
+
+    Both decisions steer the full code into one side of the RC and an AC part on the
+    reference current moves every DAC unit, so the steering stays switched as in use.
+    We read the RC nodes against nbias, because at sp - sn the same drive reaches the
+    summer and transconductor tails, a path about as large as the tap's with no RC."""
+    vdd = corner.vdd
+    supply = corner.supply()
+    references = [index for index, line in enumerate(supply) if line.split()[:1] == ["iref"]]
+    if len(references) != 1:
+        raise BenchFailed(f"the supply lines hold {len(references)} reference sources, not one to drive")
+    supply[references[0]] += " ac 1u"
+    body = [*supply, f"vgp gain_outp 0 {common:.5f}", f"vgn gain_outn 0 {common:.5f}",
+            f"vde de_src 0 {vdd}", "rde de_src de 100", "vdeb deb_src 0 0", "rdeb deb_src deb 100",
+            f"vdo do_src 0 {vdd}", "rdo do_src do 100", "vdob dob_src 0 0", "rdob dob_src dob 100",
+            *corner.codes({"tap": blocks.TAP_FULL, "tau": tau}), SOLVER,
+            ".save v(nbias) v(xtap.ra) v(xtap.rb)", f".ac {POLE_SWEEP}"]
+    plots = corner.run(f"pole{tau}", corner.deck(f"IIR tap pole, tau code {tau}", TAP_BLOCKS, body))
+    sweep = plots[-1]
+    missing = [name for name in ("frequency", "v(nbias)", "v(xtap.ra)", "v(xtap.rb)") if name not in sweep]
+    if missing:
+        raise BenchFailed(f"pole{tau}: the AC sweep lacks {', '.join(missing)}")
+    transfer = (sweep["v(xtap.ra)"] - sweep["v(xtap.rb)"]) / sweep["v(nbias)"]
+    return dominant_pole(np.real(sweep["frequency"]), transfer)
 
 
-def copies_sweep(corner, name, title, common, tau, copies, codes):
-    """sp - sn of the tap on its summer at each tap code of CODES, from DC operating
-    points in one sweep in that order, for each copy of COPIES {label: (even decision,
-    odd decision)}. Returns {label: levels (V)}.
+def settled_levels(corner, name, title, common, tau, copies, solver=SOLVER):
+    """sp - sn of the tap on its summer for each copy {label: (tap code, even decision,
+    odd decision)}, all under the same draw, from one DC operating point.
 
-    Every copy is the same summer and tap under the same draw with its decisions held,
-    so the sweep changes only the code. A sweep that also flipped the decisions needed
-    gmin stepping at every point, and its 256 points did not finish in 30 minutes.
-    Transient staircases were faster but missed the operating points by 10 to 45 uV
-    (trapezoidal integration kept the code buffers' outputs ringing by about 10 mV).
-    The operating point of this deck always needed gmin stepping, so noopiter skips
-    the 100 Newton iterations that fail before it."""
+    A .dc sweep of the codes needed gmin stepping at every point (about 2 s a point on
+    two copies), because Newton did not follow a code buffer through its trip even in
+    1 mV steps. Transient staircases missed the operating points by 10 to 45 uV, and
+    still by 18 to 26 uV with Gear integration. A deck that fails with KLU runs again
+    a code at a time with the default solver."""
     vdd = corner.vdd
     body = [*corner.supply(), f"vgp gain_outp 0 {common:.5f}", f"vgn gain_outn 0 {common:.5f}",
-            *corner.codes({"tau": tau}, swept=("tap",)), ".option noopiter"]
+            *(line for line in corner.codes({"tau": tau}) if not line.startswith(("vc_tap", "rc_tap"))),
+            ".option noopiter", solver]
     rename, extra, saved = {}, [], []
-    for index, (label, (even, odd)) in enumerate(copies.items()):
+    for code in sorted({code for code, _, _ in copies.values()}):
+        for bit in range(7):
+            level = vdd if (code >> bit) & 1 else 0.0
+            body += [f"vc_tap{bit}_{code} c_tap{bit}_{code} 0 {level}", f"rc_tap{bit}_{code} c_tap{bit}_{code} tap{bit}_{code} 1k"]
+    for index, (label, (code, even, odd)) in enumerate(copies.items()):
         nets = {pin: f"{pin}_{label}" for pin in ("sp", "sn", "de", "deb", "do", "dob")}
+        nets.update({f"tap{bit}": f"tap{bit}_{code}" for bit in range(7)})
         for pin, level in (("de", even), ("deb", 1 - even), ("do", odd), ("dob", 1 - odd)):
             body += [f"v{pin}_{label} {pin}_src_{label} 0 {vdd * level}", f"r{pin}_{label} {pin}_src_{label} {nets[pin]} 100"]
         saved += [f"v({nets['sp']})", f"v({nets['sn']})"]
@@ -193,32 +262,63 @@ def copies_sweep(corner, name, title, common, tau, copies, codes):
             rename = {"xsum": {"sp": nets["sp"], "sn": nets["sn"]}, "xtap": nets}
         else:
             extra += [(f"xsum_{label}", "xsum", {"sp": nets["sp"], "sn": nets["sn"]}), (f"xtap_{label}", "xtap", nets)]
-    columns = {f"c_tap{bit}": [vdd if (code >> bit) & 1 else 0.0 for code in codes] for bit in range(7)}
-    points = corner.sweep(name, title, TAP_BLOCKS, body, columns, saved, rename, extra)
-    return {label: differentials(points, len(codes), label) for label in copies}
+    text = corner.deck(title, TAP_BLOCKS, [*body, ".save " + " ".join(saved), ".op"], rename, extra)
+    try:
+        plots = corner.run(name, text)
+    except SimulationError as error:
+        codes = sorted({code for code, _, _ in copies.values()})
+        if solver != SOLVER or len(codes) < 2:
+            raise
+        corner.retries.append(f"{name}: {error}; again a code at a time with the default solver")
+        found = {}
+        for code in codes:
+            alone = {label: entry for label, entry in copies.items() if entry[0] == code}
+            found.update(settled_levels(corner, f"{name}_c{code}", f"{title}, code {code}", common, tau, alone, solver=""))
+        return found
+    return levels(plots[-1], copies)
 
 
-def code_steps(corner, common, tau):
-    """Settled step (V) of every tap code, both halves steered to 1 against both at 0.
-    Codes go in Gray order, so each point changes one bit."""
-    order = gray(TAP_CODES)
-    levels = copies_sweep(corner, "tapcodes", f"IIR tap, settled step of every code, tau code {tau}",
-                          common, tau, {"zero": (0, 0), "one": (1, 1)}, order)
-    steps = np.empty(TAP_CODES)
-    steps[order] = levels["one"] - levels["zero"]
-    return steps
+def code_groups(count=TAP_CODES, size=CODES_PER_DECK):
+    return [list(range(start, min(start + size, count))) for start in range(0, count, size)]
+
+
+def code_steps(corner, common, tau, codes):
+    """{code: settled step (V)} of each of CODES, both halves steered to 1 against both at 0."""
+    copies = {}
+    for code in codes:
+        copies[f"zero{code}"] = (code, 0, 0)
+        copies[f"one{code}"] = (code, 1, 1)
+    found = settled_levels(corner, f"tapcodes{codes[0]}", f"IIR tap, settled step of codes {codes[0]} to {codes[-1]}, "
+                           f"tau code {tau}", common, tau, copies)
+    return {code: found[f"one{code}"] - found[f"zero{code}"] for code in codes}
+
+
+def step_table(parts):
+    """The step of every code, in code order, from {code: step} parts."""
+    table = {}
+    for part in parts:
+        for code, step in part.items():
+            if code in table:
+                raise BenchFailed(f"code {code} was measured twice")
+            table[code] = step
+    if sorted(table) != list(range(TAP_CODES)):
+        raise BenchFailed(f"{len(table)} codes measured, not the {TAP_CODES} codes 0 to {TAP_CODES - 1}")
+    return np.array([table[code] for code in range(TAP_CODES)])
 
 
 def carry_steps(corner, common, tau):
     """{half: {carry: step(carry + 1) - step(carry)}} of each half alone, the other at 0."""
     codes = [code for carry in CARRIES for code in (carry, carry + 1)]
-    levels = copies_sweep(corner, f"tapcarry_s{corner.seed}", f"IIR tap carries, seed {corner.seed}",
-                          common, tau, {"zero": (0, 0), "even": (1, 0), "odd": (0, 1)}, codes)
-    found = {}
+    copies = {}
+    for code in codes:
+        for state, (even, odd) in (("zero", (0, 0)), ("even", (1, 0)), ("odd", (0, 1))):
+            copies[f"{state}{code}"] = (code, even, odd)
+    found = settled_levels(corner, f"tapcarry_s{corner.seed}", f"IIR tap carries, seed {corner.seed}", common, tau, copies)
+    steps = {}
     for half in HALVES:
-        step = dict(zip(codes, levels[half] - levels["zero"]))
-        found[half] = {carry: step[carry + 1] - step[carry] for carry in CARRIES}
-    return found
+        step = {code: found[f"{half}{code}"] - found[f"zero{code}"] for code in codes}
+        steps[half] = {carry: step[carry + 1] - step[carry] for carry in CARRIES}
+    return steps
 
 
 def clock_pwl(vdd, inverted, edges):
@@ -300,17 +400,13 @@ def main():
 
     with ThreadPoolExecutor(count) as pool:
         pulse_jobs = [pool.submit(blocks.pulse, corner, values, peak) for peak in range(blocks.PEAK_CODES)]
-        tap_jobs = [pool.submit(blocks.tap_pulse, corner, tau, common["gain"], step=TAP_PULSE_STEP) for tau in range(blocks.TAU_CODES)]
+        pole_jobs = [pool.submit(tap_pole, corner, tau, common["gain"]) for tau in range(blocks.TAU_CODES)]
 
         # tau code nearest the bench photodiode's 440 ps tail
-        taus, taps = [], []
-        for job in tap_jobs:
-            switch, time, response = job.result()
-            taps.append((switch, time, response))
-            tap_cursor = np.array([np.interp(switch + k * UI, time, response) for k in range(blocks.TAP_UI - 1)])
-            taus.append(blocks.tail_tau(tap_cursor))
+        taus = [job.result() for job in pole_jobs]
         tau_code = nearest_code(taus)
-        steps_job = pool.submit(code_steps, corner, common["gain"], tau_code)
+        tap_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP)
+        step_jobs = [pool.submit(code_steps, corner, common["gain"], tau_code, group) for group in code_groups()]
         carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code)
                       for seed in CARRY_SEEDS}
 
@@ -324,7 +420,8 @@ def main():
         # clock to q at +-h0/2 differential, the slicer's input at the centre of the eye
         c2q_job = pool.submit(clock_to_q, corner, common["slicer"], h0 / 2)
 
-        steps = steps_job.result()
+        switch, time, response = tap_job.result()
+        steps = step_table(job.result() for job in step_jobs)
         carries = {seed: job.result() for seed, job in carry_jobs.items()}
         c2q = c2q_job.result()
 
@@ -338,6 +435,10 @@ def main():
     for code, tau in enumerate(taus):
         figure(f"tau{code}_ps", tau * 1e12)
     figure("tau_code", tau_code)
+    tap_cursor = np.array([np.interp(switch + k * UI, time, response) for k in range(blocks.TAP_UI - 1)])
+    pulse_tau = blocks.tail_tau(tap_cursor)
+    figure("tau_pulse_ps", pulse_tau * 1e12)
+    log(f"tau code {tau_code}: pulse tail {100 * (pulse_tau / taus[tau_code] - 1):+.2f}% off the pole")
 
     found = code_figures(steps, h0)
     for name in ("range_pct", "zero_pct", "step_pct"):
@@ -346,7 +447,6 @@ def main():
 
     # tap at h2 from the sampling instant of the decision; the tap pulse is one even
     # decision at full code, the pulse that a single 1 gives in the lane
-    switch, time, response = taps[tau_code]
     h2 = float(np.interp(switch - c2q + 2 * UI, time, response))
     figure("clock_to_q_ps", c2q * 1e12)
     figure("h2_range_pct", -100 * h2 / h0)
@@ -363,6 +463,7 @@ def main():
 
     report.update({"path_code": path_code, "common": common, "h0_v": h0, "peak_code": peak_code,
                    "pulse_cursors_v": [list(map(float, c)) for c in pulse_cursors], "taus_s": taus, "tau_code": tau_code,
+                   "tau_pulse_s": pulse_tau,
                    "steps_v": list(map(float, steps)), "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
                    "carries_v": {str(s): v for s, v in carries.items()}, "cpu_s": dict(corner.cpu),
                    "retries": list(corner.retries)})

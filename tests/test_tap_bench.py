@@ -186,52 +186,195 @@ def test_worst_carry_of_a_missing_half_fails():
         tap.worst_carry({101: {"even": {63: 0.0}}}, H0)
 
 
-# staircase results
+# the tap's pole
 
-def test_gray_order_visits_every_code_once_a_bit_at_a_time():
-    order = tap.gray(128)
-    assert sorted(order) == list(range(128))
-    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(order, order[1:]))
-
-
-def test_code_steps_put_the_gray_order_back_in_code_order(monkeypatch):
-    order = tap.gray(128)
-    codes = np.array(order, dtype=float)
-
-    def sweep(corner, name, title, common, tau, copies, visited):
-        assert visited == order and copies == {"zero": (0, 0), "one": (1, 1)}
-        return {"zero": 0.01 + 0 * codes, "one": 0.01 + LSB * codes}
-
-    monkeypatch.setattr(tap, "copies_sweep", sweep)
-    assert tap.code_steps(None, 0.45, 3) == pytest.approx(linear_steps())
+def rc_transfer(tau, gain=-0.75, extra_tau=0.0, frequency=None):
+    frequency = np.logspace(6, 10, 81) if frequency is None else frequency
+    s = 2j * np.pi * frequency
+    return frequency, gain / ((1 + s * tau) * (1 + s * extra_tau))
 
 
-def test_carry_steps_take_each_half_against_the_zero_copy(monkeypatch):
-    class Seeded:
-        seed = 101
-
-    def sweep(corner, name, title, common, tau, copies, visited):
-        assert visited == [63, 64] and copies["even"] == (1, 0) and copies["odd"] == (0, 1)
-        return {"zero": np.array([0.010, 0.011]), "even": np.array([0.004, 0.0048]), "odd": np.array([0.004, 0.0053])}
-
-    monkeypatch.setattr(tap, "copies_sweep", sweep)
-    found = tap.carry_steps(Seeded(), 0.45, 3)
-    assert found["even"][63] == pytest.approx(-0.2e-3) and found["odd"][63] == pytest.approx(0.3e-3)
+@pytest.mark.parametrize("tau", [308e-12, 440e-12, 625e-12])
+def test_dominant_pole_of_an_rc(tau):
+    frequency, transfer = rc_transfer(tau)
+    assert tap.dominant_pole(frequency, transfer) == pytest.approx(tau, rel=1e-4)
 
 
-def test_differentials_read_one_copy():
-    points = [{"v(sp_one)": np.array([0.50]), "v(sn_one)": np.array([0.45]), "v(sp_zero)": np.array([0.4]),
-               "v(sn_zero)": np.array([0.4])}] * 3
-    assert tap.differentials(points, 3, "one") == pytest.approx([0.05] * 3)
-    assert tap.differentials(points, 3, "zero") == pytest.approx([0.0] * 3)
+def test_dominant_pole_tells_a_doubled_rc_and_ignores_the_sign():
+    frequency, transfer = rc_transfer(440e-12)
+    assert tap.dominant_pole(*rc_transfer(880e-12)) == pytest.approx(880e-12, rel=1e-4)
+    assert tap.dominant_pole(frequency, -transfer) == pytest.approx(440e-12, rel=1e-4)
+    assert tap.dominant_pole(frequency[::2], transfer[::2]) == pytest.approx(440e-12, rel=1e-4)
 
 
-@pytest.mark.parametrize("points, count", [([{"v(sp_one)": np.array([0.5])}], 1),
-                                           ([{"v(sp_one)": np.array([0.5]), "v(sn_one)": np.array([0.4])}], 2),
-                                           ([{"v(sp_one)": np.array([np.nan]), "v(sn_one)": np.array([0.4])}], 1)])
-def test_differentials_of_missing_short_or_nan_points_fail(points, count):
+def test_dominant_pole_sees_little_of_a_fast_second_pole():
+    assert tap.dominant_pole(*rc_transfer(440e-12, extra_tau=20e-12)) == pytest.approx(440e-12, rel=0.005)
+
+
+@pytest.mark.parametrize("extra_tau, flat", [(300e-12, 0.0), (150e-12, 0.0), (0.0, 0.5)])
+def test_dominant_pole_of_no_single_pole_fails(extra_tau, flat):
+    frequency, transfer = rc_transfer(440e-12, gain=1.0, extra_tau=extra_tau)
     with pytest.raises(tap.BenchFailed):
-        tap.differentials(points, count, "one")
+        tap.dominant_pole(frequency, transfer + flat)
+
+
+def garbled_transfers():
+    frequency, transfer = rc_transfer(440e-12)
+    nan = transfer.copy()
+    nan[40] = np.nan
+    return [(frequency[:5], transfer[:5]), (frequency, transfer[:-1]), (frequency, nan), (frequency[::-1], transfer),
+            (frequency, np.zeros_like(transfer)), (frequency[:30], transfer[:30]), (frequency[50:], transfer[50:]),
+            (np.array([]), np.array([]))]
+
+
+@pytest.mark.parametrize("frequency, transfer", garbled_transfers())
+def test_dominant_pole_of_a_short_garbled_or_clipped_sweep_fails(frequency, transfer):
+    with pytest.raises(tap.BenchFailed):
+        tap.dominant_pole(frequency, transfer)
+
+
+class FakeCorner:
+    """Deck pieces as text and a run that answers from the deck's sources."""
+
+    vdd = 0.7
+    seed = 101
+
+    def __init__(self, answer):
+        self.answer, self.decks, self.retries = answer, [], []
+
+    def supply(self):
+        return ["vsup vdd 0 0.7", "iref vdd iref 20u", ".nodeset v(nbias)=0.4"]
+
+    def codes(self, values, swept=()):
+        lines = []
+        for name, width in (("tap", 7), ("tau", 3)):
+            for bit in range(width):
+                lines += [f"vc_{name}{bit} c_{name}{bit} 0 {0.7 if (values.get(name, 0) >> bit) & 1 else 0}",
+                          f"rc_{name}{bit} c_{name}{bit} {name}{bit} 1k"]
+        return lines
+
+    def deck(self, title, names, body, rename=None, extra=()):
+        return {"title": title, "body": body, "rename": rename or {}, "extra": list(extra)}
+
+    def run(self, name, deck):
+        self.decks.append((name, deck))
+        return [self.answer(name, deck)]
+
+
+def test_tap_pole_drives_the_reference_and_reads_the_rc():
+    def answer(name, deck):
+        frequency, transfer = rc_transfer(445e-12)
+        nbias = 0.02 / (1 + 2j * np.pi * frequency * 2e-9)
+        return {"frequency": frequency.astype(complex), "v(nbias)": nbias, "v(xtap.ra)": 0.5 * transfer * nbias,
+                "v(xtap.rb)": -0.5 * transfer * nbias}
+
+    corner = FakeCorner(answer)
+    assert tap.tap_pole(corner, 3, 0.445) == pytest.approx(445e-12, rel=1e-4)
+    name, deck = corner.decks[0]
+    body = deck["body"]
+    assert name == "pole3" and "iref vdd iref 20u ac 1u" in body
+    assert {"vde de_src 0 0.7", "vdo do_src 0 0.7", "vdeb deb_src 0 0", "vdob dob_src 0 0"} <= set(body)
+    assert {f"vc_tap{bit} c_tap{bit} 0 0.7" for bit in range(7)} <= set(body)
+    assert {"vc_tau0 c_tau0 0 0.7", "vc_tau1 c_tau1 0 0.7", "vc_tau2 c_tau2 0 0"} <= set(body)
+
+
+def test_tap_pole_without_the_rc_nodes_or_a_reference_fails():
+    corner = FakeCorner(lambda name, deck: {"frequency": np.logspace(6, 10, 81), "v(nbias)": np.ones(81)})
+    with pytest.raises(tap.BenchFailed):
+        tap.tap_pole(corner, 3, 0.445)
+    corner.supply = lambda: ["vsup vdd 0 0.7"]
+    with pytest.raises(tap.BenchFailed):
+        tap.tap_pole(corner, 3, 0.445)
+
+
+# settled steps
+
+LEVEL_LSB = 0.2e-3
+
+
+def copy_sources(deck):
+    """{label: (code, even, odd)} of each copy, read back from the deck's sources."""
+    level = {line.split()[1]: float(line.split()[3]) for line in deck["body"]
+             if line.startswith("v") and len(line.split()) == 4}
+    taps = [deck["rename"]["xtap"], *(nets for _, lane, nets in deck["extra"] if lane == "xtap")]
+    found = {}
+    for nets in taps:
+        label = nets["sp"].removeprefix("sp_")
+        code = sum(1 << bit for bit in range(7) if level["c_" + nets[f"tap{bit}"]] > 0.35)
+        found[label] = (code, round(level[f"de_src_{label}"] / 0.7), round(level[f"do_src_{label}"] / 0.7))
+    return found
+
+
+def level_answer(bad_name=None):
+    """sp - sn of each copy: a decision of 1 lowers it by the code's LSBs, each half alone."""
+    def answer(name, deck):
+        if name == bad_name:
+            raise tap.SimulationError("no start option found the operating point")
+        point = {}
+        for label, (code, even, odd) in copy_sources(deck).items():
+            point[f"v(sp_{label})"] = np.array([0.45 + 0.01 - LEVEL_LSB * code * (even + 1.5 * odd)])
+            point[f"v(sn_{label})"] = np.array([0.45])
+        return point
+    return answer
+
+
+def test_code_steps_take_one_against_zero_at_each_code():
+    corner = FakeCorner(level_answer())
+    found = tap.code_steps(corner, 0.445, 3, [8, 9, 10])
+    assert found == pytest.approx({code: -2.5 * LEVEL_LSB * code for code in (8, 9, 10)})
+    assert copy_sources(corner.decks[0][1]) == {f"{state}{code}": (code, level, level)
+                                                for code in (8, 9, 10) for state, level in (("zero", 0), ("one", 1))}
+
+
+def test_a_failed_deck_runs_again_a_code_at_a_time():
+    corner = FakeCorner(level_answer(bad_name="tapcodes8"))
+    found = tap.code_steps(corner, 0.445, 3, [8, 9])
+    assert found == pytest.approx({8: -2.5 * LEVEL_LSB * 8, 9: -2.5 * LEVEL_LSB * 9})
+    assert [name for name, _ in corner.decks] == ["tapcodes8", "tapcodes8_c8", "tapcodes8_c9"]
+    assert tap.SOLVER in corner.decks[0][1]["body"] and tap.SOLVER not in corner.decks[1][1]["body"]
+    assert len(corner.retries) == 1
+
+
+def test_a_single_code_that_fails_stops_the_bench():
+    corner = FakeCorner(level_answer(bad_name="tapcodes8"))
+    with pytest.raises(tap.SimulationError):
+        tap.code_steps(corner, 0.445, 3, [8])
+
+
+def test_code_groups_cover_every_code_once():
+    groups = tap.code_groups()
+    assert sorted(code for group in groups for code in group) == list(range(tap.TAP_CODES))
+    assert all(len(group) <= tap.CODES_PER_DECK for group in groups)
+
+
+def test_step_table_puts_the_parts_in_code_order():
+    parts = [{code: 1e-4 * code for code in group} for group in tap.code_groups()[::-1]]
+    assert tap.step_table(parts) == pytest.approx(1e-4 * np.arange(tap.TAP_CODES))
+
+
+@pytest.mark.parametrize("parts", [[{code: 0.0 for code in range(127)}], [{code: 0.0 for code in range(128)}, {5: 0.0}]])
+def test_step_table_of_a_missing_or_twice_measured_code_fails(parts):
+    with pytest.raises(tap.BenchFailed):
+        tap.step_table(parts)
+
+
+def test_carry_steps_take_each_half_against_the_zero_copy():
+    corner = FakeCorner(level_answer())
+    found = tap.carry_steps(corner, 0.445, 3)
+    assert found["even"][63] == pytest.approx(-LEVEL_LSB) and found["odd"][63] == pytest.approx(-1.5 * LEVEL_LSB)
+    assert corner.decks[0][0] == "tapcarry_s101"
+
+
+def test_levels_read_each_copy():
+    point = {"v(sp_one)": np.array([0.50]), "v(sn_one)": np.array([0.45]), "v(sp_zero)": np.array([0.4]),
+             "v(sn_zero)": np.array([0.4])}
+    assert tap.levels(point, ["one", "zero"]) == pytest.approx({"one": 0.05, "zero": 0.0})
+
+
+@pytest.mark.parametrize("point", [{"v(sp_one)": np.array([0.5])}, {"v(sp_one)": np.array([np.nan]), "v(sn_one)": np.array([0.4])}])
+def test_levels_of_a_missing_or_nan_copy_fail(point):
+    with pytest.raises(tap.BenchFailed):
+        tap.levels(point, ["one"])
 
 
 # clock to q
