@@ -42,8 +42,8 @@ TAP_BLOCKS = ["xbias", "xsum", "xtap"]
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
-# The sweep starts far enough under the slowest pole (about 200 MHz, tau code 7 at slow)
-# that its first point stands for DC within 0.003%.
+# The sweep starts 200 times under the slowest pole that the RC spread allows (tau code 7
+# at slow, about 200 MHz), so its first point stands for DC within 0.003%.
 POLE_SWEEP = "dec 20 1meg 10g"
 POLE_PHASE_DEG = (35.0, 55.0)
 POLE_FLAT = 10
@@ -238,8 +238,8 @@ def settled_levels(corner, name, title, common, tau, copies, solver=SOLVER):
     """sp - sn of the tap on its summer for each copy {label: (tap code, even decision,
     odd decision)}, all under the same draw, from one DC operating point.
 
-    A .dc sweep of the codes needed gmin stepping at every point (about 2 s a point on
-    two copies), because Newton did not follow a code buffer through its trip even in
+    A .dc sweep of the codes needed gmin stepping at every point (1.6 s a point on two
+    copies), because Newton did not follow a code buffer through its trip even in
     1 mV steps. Transient staircases missed the operating points by 10 to 45 uV, and
     still by 18 to 26 uV with Gear integration. A deck that fails with KLU runs again
     a code at a time with the default solver."""
