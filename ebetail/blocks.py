@@ -282,11 +282,7 @@ def measure(corner, progress=log, workers_count=None, shared=None):
         path_mv = path_diff * 1e3
         code = nulling_code(path_mv)
         values = {"path": code, "tau": 3, "tap": 0}
-        # Calibration nulls the slicer input, so the slicers are tracked at the common mode
-        # of the nulling path code; path code 0's sits up to 55 mV away under the draw.
-        track_common = common["slicer_each"][code]
-        progress(f"slicers tracked at {track_common:.4f} V, the common mode of path code {code}")
-        slicer_job = pool.submit(once, "slicers", slicer_tables, corner, track_common)
+        slicer_job = pool.submit(once, "slicers", slicer_tables, corner, common["slicer"])
         pulse_jobs = [pool.submit(pulse, corner, values, peak) for peak in range(PEAK_CODES)]
         noise_jobs = [pool.submit(noise, corner, values, peak) for peak in range(PEAK_CODES)]
         tap_jobs = [pool.submit(tap_pulse, corner, tau, common["gain"]) for tau in range(TAU_CODES)]
@@ -343,8 +339,7 @@ def measure(corner, progress=log, workers_count=None, shared=None):
         "coupling": {"corner_hz": corner_hz, "release_mv": release_mv * 1e3},
         "chain_gain": chain_gain,
         "clock_to_q_s": c2q,
-        "extra": {"path_code": code, "slicer_common_v": common["slicer"], "slicer_track_common_v": track_common,
-                  "gain_common_v": common["gain"],
+        "extra": {"path_code": code, "slicer_common_v": common["slicer"], "gain_common_v": common["gain"],
                   "tap_full_even_v": full["even"], "tap_full_odd_v": full["odd"],
                   "clock_to_q_odd_s": slicers.clock_to_q["o"], "clock_to_q_error_s": slicers.clock_to_q["x"],
                   "release_peak_mv": release_peak * 1e3, "dc_restore_final_mv": dcr_final * 1e3,
