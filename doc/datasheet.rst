@@ -710,53 +710,46 @@ ngspice runs one thread a simulation, and all benches share one slot a core,
 so a whole sign-off takes at least its CPU seconds over the core count. The
 long lane transients take the next free slot before other waiting decks.
 
-.. list-table:: CPU seconds a run (schematic, runs of 2026-12-20 named in each section)
+Each change that made the sign-off cheaper was run at typical before and
+after (``signoff sim`` on the schematic, on 2026-12-21; the before runs are
+of commit 794653d). Where a figure moved, the table says by how much and why.
+
+.. list-table:: Changes to the benches, typical corner
    :header-rows: 1
 
-   * - Bench
-     - Runs in a sign-off
-     - typical
-     - slow
-     - fast
-   * - lane, 100 µA (60 µA alike)
-     - 6
-     - 3,458
-     - 2,561 (3,909 with the whole-lane pulse and clock decks at 1 ps)
-     - 3,783
-   * - model (the lane's block simulations and training)
-     - 3
-     - 1,460
-     - 1,261
-     - 1,779
-   * - wireload
-     - 1 (slow)
-     -
-     - 7,401 (PRBS7 decks at 1 ps)
-     -
-   * - offset
-     - 3
-     - 2,162
-     - 1,866
-     - 3,472
-   * - tap
-     - 3
-     - 837
-     - 890
-     - 910
-   * - logic
-     - 1
-     - 531
-     -
-     -
+   * - Change
+     - Before
+     - After
+   * - Slicer tables from a settled staircase of the reference nodes and a
+       fit on tracked anchor codes, tracking with each code applied at the
+       start of its waiting cycle (blocks bench, ``make cases``)
+     - slicer decks 596 of 1,089 CPU s; trim offsets even, odd and error
+       31.35, -6.70 and 79.28 mV; threshold at code 63 235.27 mV
+     - slicer decks 313 of 835 CPU s; 31.65, -17.86 and 79.84 mV; 235.57 mV.
+       Before the odd slicer's clock load was corrected (design notes) the
+       tables agreed with a full tracked run of every code within 0.31 mV,
+       where the old tables were up to 4.55 mV off it. The odd offset moved
+       by 11 mV with that correction
+   * - Lane: slicers tracked in the lane's own instances, PRBS7 deck with 4
+       bits of lead and 24 of trail at a 3 ps largest step
+     - 0 errors in 254 bits, eye 97.12 mV and 0.984 UI, worst residual 5.22
+       mV (block tables), PRBS7 deck 1,014 CPU s, lane run 2,274 s
+     - 0 errors in 254 bits, eye 97.32 mV and 0.984 UI, worst residual 6.05
+       mV tracked in the lane (5.22 mV from the block tables), PRBS7 deck 745
+       s, lane run 2,101 s. On one deck with the same codes 3 ps gave 97.18
+       mV against 97.16 mV at 2 ps, the same width and 0 errors, in 21% less
+       CPU
+   * - Offset bench: each slicer's weight from codes 0 and +2, the
+       references' change from one staircase a corner, predicted codes
+       measured before one search
+     - worst after trim 12.82 mV, before trim 418.97 mV, 20 samples, no
+       calibration failed, three searches, 1,817 CPU s
+     - 12.54 mV, 418.97 mV, 20 samples, none failed, one search, 1,632 CPU s
+   * - Tap pulses of the block simulations started at 2 ps at typical
+     - six of eight ran first at 4 ps and again at 2 ps
+     - no rerun; time constants within 0.01 ps
 
-The typical and fast lane figures are from the sign-off run on commit 0035ad8,
-before the cheaper pulse, clock and PRBS7 decks, which took 34% off the slow
-run. The faults add a model run at slow (about 1,200 s), three tap runs and a
-logic run. The whole comes to about 38,000 CPU s, 80 minutes on 8 cores at
-best, against the 40 minutes aimed at and the plan's 10,600 s
-(signoff/pending, ``cpu_budget``). The block simulations, which the lane, model
-and wire-load benches each repeat at their corner because benches share no
-results, and the offset bench's slicer tracking runs are the largest parts.
+SIGNOFF_TABLE
 
 Known shortfalls
 ----------------
