@@ -501,6 +501,25 @@ Tap steps from a staircase
    draw, one with both decisions at 0 and one at 1, with only the code moving,
    in Gray order (about 2 s a point).
 
+Tap time constants from a pole
+   The tap's pole was first read at sp - sn with an AC drive on the decision
+   pins. The steering pair is linear only within about 2 mV, and there the
+   balanced pair loads the RC (430 against 446 ps at code 3) while the
+   decision buffers, biased at their trip, add a pole near 1.1 GHz. With an
+   AC part on iref instead, sp - sn also carries a flat path through the
+   summer and transconductor tails, about half the DC transfer, which put the
+   pole at 313 to 369 ps at code 0. The bench drives iref with both decisions
+   at 1 and reads the RC's own nodes against nbias. The poles sit within
+   0.24% of the transient fits.
+
+Settled steps without gmin stepping
+   Finer sweeps (a quarter and a tenth of a code a point) still needed gmin
+   stepping wherever a code buffer crosses its trip, and cost more. KLU on the
+   .dc sweep stopped at point 54 on a singular matrix, and Gear staircases
+   missed the operating points by up to 26 µV. The settled steps now come from
+   plain operating points, eight codes a deck as sixteen copies, with KLU, and
+   a deck that fails reruns one code at a time with the default solver.
+
 Carries over the seeds
    Running the 15/16 and 31/32 carries beside the major one nearly doubled the
    CPU of each seed's deck (9.7 against 5.2 s at typical), so the 20-seed run
