@@ -254,10 +254,14 @@ The tap bench (``signoff sim signoff/ebetail.toml tap --corner typical``)
 works on the shared draw (seed 1). h0 is the main cursor of the front-end
 pulse at the slicer input, at the path code that nulls the slicer input under
 mute and at the peaking code whose pulse has the least abs(h1)/h0 (the code a
-trained part settles near). The tap's settled step at each of the 128 codes is
-the slicer-input differential with both halves steered to 1 less that with
-both steered to 0, at the tau code nearest 440 ps, from DC operating points
-of two copies of the summer and tap under the same draw, codes in Gray order.
+trained part settles near). The tap's time constant at each tau code is its
+RC's pole, from an AC run of the summer and tap with a small-signal part on
+iref and both decisions at 1, read across the RC's own nodes; one transient
+tap pulse at the code nearest 440 ps gives the tap at h2 and its fitted tail
+(``tau_pulse_ps``). The tap's settled step at each of the 128 codes is the
+slicer-input differential with both halves steered to 1 less that with both
+steered to 0, at that tau code, from DC operating points of copies of the
+summer and tap under the same draw, eight codes a deck.
 The row's figures are that settled step as a share of h0, as the block
 budget states the tap (20% of h0 at full code at typical). The plan's Budgets
 text names the tap at h2 instead, which is 0.18 of the settled step; that
