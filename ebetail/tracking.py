@@ -250,9 +250,18 @@ def reference_transfer(corner, common, name="references"):
         columns = {f"c_{code}{bit}": [vdd if (value >> bit) & 1 else 0.0 for value in order]
                    for code, order in walks[label].items() for bit in range(6)}
         skew = {f"c_{code}{bit}": bit * BIT_SKEW for code in walks[label] for bit in range(6)}
-        return corner.staircase(f"{name}_{label}", f"slicer reference nodes, every {label} code", ["xbias", *rename],
-                                body, columns, saved, REFERENCE_DWELL, rename, skew=skew,
-                                step=REFERENCE_STEPS.get(corner.info.get("corner"), REFERENCE_STEP))
+        title = f"slicer reference nodes, every {label} code"
+        try:
+            return corner.staircase(f"{name}_{label}", title, ["xbias", *rename], body, columns, saved,
+                                    REFERENCE_DWELL, rename, skew=skew,
+                                    step=REFERENCE_STEPS.get(corner.info.get("corner"), REFERENCE_STEP))
+        except SimulationError as error:
+            # Some draws stop the walk at one code change at every step (seed 101's trim walk
+            # at fast, in a DAC gate's stack node). The DC operating points of the same deck
+            # need gmin stepping at every code, about 1.6 s each, but do not stop.
+            corner.retries.append(f"{name}_{label}: {error}; DC operating points instead")
+            points = corner.sweep(f"{name}_{label}_dc", title, ["xbias", *rename], body, columns, saved, rename)
+            return points, points
 
     def difference(point, instance):
         return float(point[f"v({instance}.refp)"][0] - point[f"v({instance}.refn)"][0])
