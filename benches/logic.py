@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT)]
 
 import logic_cases  # noqa: E402
-from ebetail.training import BenchError, build, simulate, train, work_dir  # noqa: E402
+from ebetail.training import BenchError, build, simulate, work_dir  # noqa: E402
 
 
 def params_source(corner, notes):
@@ -123,19 +123,11 @@ def main():
     every = commands.add_parser("bench", help="every case, then 'failures = N'")
     every.add_argument("--jobs", type=int, default=min(4, os.cpu_count() or 1))
     every.add_argument("--only", help="comma-separated runs or cases, while designing")
-    one = commands.add_parser("train", help="bring-up on one parameter file")
-    one.add_argument("params")
-    one.add_argument("out")
-    one.add_argument("--pattern", type=int, choices=(7, 31), default=7)
-    one.add_argument("--seed", type=int, default=1)
     args = parser.parse_args()
 
     logging.getLogger("cocotb").setLevel(logging.WARNING)
     try:
-        if args.command == "bench":
-            bench(args)
-        else:
-            train(args)
+        bench(args)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         sys.exit(2)

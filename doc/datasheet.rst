@@ -753,7 +753,64 @@ of commit 794653d). Where a figure moved, the table says by how much and why.
      - six of eight ran first at 4 ps and again at 2 ps
      - no rerun; time constants within 0.01 ps
 
-SIGNOFF_TABLE
+.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit 9d4b30e (.ci/run on a clean clone, 8 cores, schematic)
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+   * - lane, 100 µA (blocks, training, lane)
+     - 2,342 (914, 27, 1,400)
+     - 2,094 (779, 26, 1,289)
+     - 2,774 (1,040, 32, 1,701)
+   * - lane, 60 µA
+     - 1,912
+     - 1,802
+     - 2,309
+   * - model
+     - 914
+     - 837
+     - 1,041
+   * - wireload
+     -
+     - 4,383
+     -
+   * - offset
+     - 2,468
+     - 2,700
+     - OFFSET_FAST_CPU
+   * - tap
+     - 400
+     - 424
+     - 471
+   * - logic
+     - 482
+     -
+     -
+   * - faults: ``tap_code_reversed`` (tap bench at each corner), ``tia_feedback_half`` (model at slow), ``prbs31_tap`` (logic)
+     - 375, 540 (logic)
+     - 370, 843 (model)
+     - 444
+
+The spec rows took 3,760 s of wall time and the faults 360 s, 69 minutes in
+all, with the unit tests beside them. The benches sum to 27,351 CPU s without
+the offset bench at fast, which stopped in that run (below), and the faults to
+2,573 s. With the offset bench at fast (OFFSET_FAST_CPU s in its own run after
+the repair) the whole comes to about TOTAL_CPU CPU s, against 46,002 s and 118
+minutes for the run that the review of the landed design timed, and against
+the plan's 25,000 s and 60 minutes, which it misses (signoff/pending,
+``cpu_budget``). The block simulations still run 13 times (about 11,500 s),
+the PRBS7 decks nine times (about 7,000 s), and the offset bench's 60 start
+runs and its checks track with a long first search; those are the largest
+parts left.
+
+In that run the offset bench at fast stopped: seed 101's staircase of the
+reference nodes stopped with "timestep too small" at one code change at every
+step down to 7.5 ps. The walk now falls back to DC operating points of the
+same deck, which gave the same references (165.7 mV at trim code 31, within
+0.01 mV of the block simulations' walk at fast), and the offset bench at fast
+was run again on its own (``signoff sim``, commit OFFSET_COMMIT).
 
 Known shortfalls
 ----------------
