@@ -779,7 +779,7 @@ of commit 794653d). Where a figure moved, the table says by how much and why.
    * - offset
      - 2,468
      - 2,700
-     - OFFSET_FAST_CPU
+     - 2,796
    * - tap
      - 400
      - 424
@@ -796,8 +796,8 @@ of commit 794653d). Where a figure moved, the table says by how much and why.
 The spec rows took 3,760 s of wall time and the faults 360 s, 69 minutes in
 all, with the unit tests beside them. The benches sum to 27,351 CPU s without
 the offset bench at fast, which stopped in that run (below), and the faults to
-2,573 s. With the offset bench at fast (OFFSET_FAST_CPU s in its own run after
-the repair) the whole comes to about TOTAL_CPU CPU s, against 46,002 s and 118
+2,573 s. With the offset bench at fast (2,796 s in its own run after
+the repair) the whole comes to about 32,700 CPU s, against 46,002 s and 118
 minutes for the run that the review of the landed design timed, and against
 the plan's 25,000 s and 60 minutes, which it misses (signoff/pending,
 ``cpu_budget``). The block simulations still run 13 times (about 11,500 s),
@@ -810,7 +810,7 @@ reference nodes stopped with "timestep too small" at one code change at every
 step down to 7.5 ps. The walk now falls back to DC operating points of the
 same deck, which gave the same references (165.7 mV at trim code 31, within
 0.01 mV of the block simulations' walk at fast), and the offset bench at fast
-was run again on its own (``signoff sim``, commit OFFSET_COMMIT).
+was run again on its own (``signoff sim``, commit 1e3ccd1).
 
 Known shortfalls
 ----------------

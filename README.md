@@ -50,8 +50,8 @@ deterministic jitter.
 | Model eye height and width on the same bits |  | 93.7 mV, 0.98 UI | 82.2 mV, 0.95 UI | 95.1 mV, 0.95 UI |
 | Model against transistors, height and width | 20% each | 3.7%, 0.0% | 1.6%, 0.0% | 5.0%, 0.0% |
 | Worst slicer offset under mute with the logic's codes, shared draw, each slicer tracked in the lane (from the block tables beside it) | 12 mV (finding 17) | 15.0 mV, odd slicer (5.6 mV) | 7.8 mV (4.1 mV) | 3.7 mV (3.9 mV) |
-| Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.5 mV | 10.5 mV | OFFSET_FAST |
-| Worst slicer offset before trim over 20 seeds (printed) |  | 419 mV | 349 mV | RAW_FAST |
+| Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.5 mV | 10.5 mV | 69.1 mV (2 seeds fail at the path limit; 8.7 mV without them; the bench's own run on commit 1e3ccd1) |
+| Worst slicer offset before trim over 20 seeds (printed) |  | 419 mV | 349 mV | 417 mV |
 | IIR tap settled step at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 27.8, 0.00004, 0.32% | 37.0, 0.00003, 0.39% | 22.7, 0.00006, 0.28% |
 | Worst major-carry step of one tap half over 20 seeds, over h0 | 0.5% (finding 13) | 0.33% | 0.38% | 0.30% |
 | Effective tail at the slicer input, nearest tau code's distance (tau codes from the tap's pole) | ±7% (finding 5) | 373 ps, 5.1% | 425 ps, 6.7% | 338 ps, 4.6% |
@@ -76,8 +76,8 @@ listed miss (a tail beyond tau code 7 at fast needs more than the tap's full
 code). Rows still open stand in `signoff/pending` with their reasons, together
 with every part of the specification not built yet (the flow bench and the
 layout fault) and the review findings not yet mended. The worst slicer offset
-after trim over the 20 seeds of the offset bench misses its 12 mV at every
-corner; doc/attempts/offset_trimmed.rst holds the analysis and the first
+after trim over the 20 seeds of the offset bench misses its 12 mV at typical
+and fast and meets it at slow; doc/attempts/offset_trimmed.rst holds the analysis and the first
 attempt.
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
