@@ -45,7 +45,7 @@ deterministic jitter.
 | PRBS7 bit errors at 100 µA OMA, bits compared | 0 errors, at least 254 bits | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 bit errors at 60 µA OMA (stretch) | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
 | Eye height at the slicer input, differential | 35 mV at slow | 97.3 mV | 83.5 mV | 100.2 mV |
-| Eye width at the slicer input | 0.40 UI at slow | 0.97 UI | 0.95 UI | 0.95 UI |
+| Eye width at the slicer input | 0.40 UI at slow | 0.98 UI | 0.95 UI | 0.95 UI |
 | Energy per bit, clock buffers included | 1.3 pJ at typical | 0.529 pJ | 0.427 pJ | 0.695 pJ |
 | Model eye height and width on the same bits |  | 93.7 mV, 0.98 UI | 82.2 mV, 0.95 UI | 95.1 mV, 0.95 UI |
 | Model against transistors, height and width | 20% each | 3.7%, 0.0% | 1.6%, 0.0% | 5.0%, 0.0% |
@@ -77,8 +77,10 @@ code). Rows still open stand in `signoff/pending` with their reasons, together
 with every part of the specification not built yet (the flow bench and the
 layout fault) and the review findings not yet mended. The worst slicer offset
 after trim over the 20 seeds of the offset bench misses its 12 mV at typical
-and fast and meets it at slow; doc/attempts/offset_trimmed.rst holds the analysis and the first
-attempt.
+and fast and meets it at slow; doc/attempts/offset_trimmed.rst holds the
+analysis and the first attempt. The whole sign-off now costs about 32,700 CPU
+s and 69 minutes on 8 cores, over the plan's 25,000 s and 60 minutes
+(datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
