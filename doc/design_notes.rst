@@ -545,6 +545,26 @@ Floating tail and switching bits in the staircase
    too. Each bit now changes 10 ps after the one below it, and the walks run
    at a 60 ps largest step, at which the fast threshold walk needed no retry.
 
+Reference walk that stops at every step
+   In the whole sign-off run of 2026-12-21 the offset bench at fast stopped:
+   seed 101's trim walk hit "timestep too small" at the change from code 16
+   to 15, in a DAC gate's stack node and then at a slicer's tail, at every
+   step down to 7.5 ps, with 1 Gohm and 100 Mohm shunts, and with 200 ps bit
+   edges (which stopped it at the first change instead). A walk that stops now
+   falls back to DC operating points of the same deck, which need gmin
+   stepping at every code (106 CPU s for the trim walk at fast) and gave
+   references within 0.01 mV of the block simulations' walk.
+
+Tracking at the nulling code's common mode
+   The block simulations track the slicers at the common mode of path code
+   0, up to 55 mV from where calibration leaves the slicer input. Tracking at
+   the nulling path code's common mode was tried: the slow trim fit then left
+   an anchor 0.43 mV off its fit (0.49 mV with every wire load doubled)
+   against the 0.5 mV check, and on the typical parameter file it gave the
+   logic bench's tail_480ps_typical case timed out in ADAPT with tau
+   dithering (design review 26). The change was not kept and stands in
+   signoff/pending.
+
 Fits of the slicer tables
    Offset and gain against refp - refn missed a full tracked table by 7 mV at
    typical, and one cubic across zero by 1.3 mV, because each trim sign has
