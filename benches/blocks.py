@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ebetail import blocks, mismatch  # noqa: E402
-from ebetail.bench import figure, log  # noqa: E402
+from ebetail.bench import cpu_figures, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError  # noqa: E402
 
 
@@ -22,7 +22,7 @@ def main():
     for name, seconds in sorted(corner.cpu.items()):
         log(f"cpu {name}: {seconds:.1f} s")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    figure("cpu_s", usage.ru_utime + usage.ru_stime)
+    cpu_figures(usage.ru_utime + usage.ru_stime)
 
 
 if __name__ == "__main__":

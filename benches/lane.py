@@ -15,7 +15,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from ebetail.bench import CpuClock  # noqa: E402
+from ebetail.bench import CpuClock, cpu_figures  # noqa: E402
 from ebetail.chain import (DEFAULT_OMA_UA, UI, Bench, SimulationError, StepFailed, block_simulations,  # noqa: E402
                            figure, log, model_figures, train, transistor_lane)
 
@@ -45,7 +45,7 @@ def main():
     figure("cpu_s_training", clock.lap())
     if as_model_bench:
         (bench.folder / "model.json").write_text(json.dumps(summary, indent=1))
-        figure("cpu_s", clock.total())
+        cpu_figures(clock.total())
         return
 
     # Calibration runs under mute, where the light does not reach the slicers, so the
@@ -57,7 +57,7 @@ def main():
     summary.update(transistor_lane(bench, params, codes, track_residuals=track))
     (bench.folder / "lane.json").write_text(json.dumps(summary, indent=1))
     figure("cpu_s_lane", clock.lap())
-    figure("cpu_s", clock.total())
+    cpu_figures(clock.total())
 
 
 if __name__ == "__main__":

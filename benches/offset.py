@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import blocks, mismatch, tracking, training  # noqa: E402
-from ebetail.bench import BenchFailed, cpu_seconds, figure, log  # noqa: E402
+from ebetail.bench import BenchFailed, cpu_figures, cpu_seconds, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
 SEEDS = tuple(range(101, 121))
@@ -349,10 +349,20 @@ class Seed:
 
     def measure_start(self, key):
         """Track one slicer at trim code 0 and then at the probe code, at the start's common
-        mode. If the probe does not settle, code 0 runs alone and the model takes a weight of 1."""
+        mode. If the probe does not settle, code 0 stands from the same run and the model
+        takes a weight of 1; if code 0 does not, it runs again alone."""
         probe = raw(PROBE, TRIM_WIDTH)
         try:
             found = blocks.thresholds(self.corner("start"), self.common, key, codes=[0, probe], clock_to_q=False)[0][key]
+        except tracking.Unsettled as error:
+            if 0 in error.misses:
+                log(f"seed {self.number}: {SLICERS[key]} slicer at trim codes 0 and {PROBE:+d}: {error}; code 0 again alone")
+                self.measure_threshold("start_alone", key, 0, self.common)
+                return
+            # code 0 had settled before the probe was applied, so it stands
+            log(f"seed {self.number}: {SLICERS[key]} slicer at trim code {PROBE:+d}: {error}; code 0 kept from the same run")
+            self.trims[key].append((0, self.common, float(dict(error.table)[0]) * 1e3))
+            return
         except SimulationError as error:
             log(f"seed {self.number}: {SLICERS[key]} slicer at trim codes 0 and {PROBE:+d}: {error}; code 0 again alone")
             self.measure_threshold("start_alone", key, 0, self.common)
@@ -628,7 +638,7 @@ def main():
     figure("trimmed_mv", trimmed_worst[0])
     figure("samples", len(records))
     figure("failed_seeds", len(failures))
-    figure("cpu_s", cpu)
+    cpu_figures(cpu)
 
 
 if __name__ == "__main__":

@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import blocks, mismatch  # noqa: E402
-from ebetail.bench import BenchFailed, cpu_seconds, figure, log  # noqa: E402
+from ebetail.bench import BenchFailed, cpu_figures, cpu_seconds, figure, log  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
 UI = 62.5e-12
@@ -470,7 +470,7 @@ def main():
     (folder / "tap.json").write_text(json.dumps(report, indent=1))
     for name, seconds in sorted(corner.cpu.items()):
         log(f"cpu {name}: {seconds:.1f} s")
-    figure("cpu_s", cpu_seconds())
+    cpu_figures(cpu_seconds())
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import blocks, chain  # noqa: E402
-from ebetail.bench import CpuClock  # noqa: E402
+from ebetail.bench import CpuClock, cpu_figures  # noqa: E402
 
 # wire_summer multiplies the summer and tap nets on top of wire_all
 LOADINGS = {
@@ -103,7 +103,7 @@ def main():
         chain.figure(f"{name}_converge_us", result["converge_us"])
     for key, value in losses(found).items():
         chain.figure(key, value)
-    chain.figure("cpu_s", clock.total())
+    cpu_figures(clock.total())
 
 
 if __name__ == "__main__":

@@ -4,6 +4,8 @@ import math
 import resource
 import sys
 
+from ebetail.ngspice import cache_hits
+
 
 class BenchFailed(RuntimeError):
     """A bench step gave nothing that can be judged."""
@@ -40,3 +42,12 @@ class CpuClock:
 
     def total(self):
         return cpu_seconds() - self.start
+
+
+def cpu_figures(seconds):
+    """Print the bench's CPU seconds, and how many decks it read from the deck cache with
+    the CPU seconds those took where they ran."""
+    figure("cpu_s", seconds)
+    count, spent = cache_hits()
+    figure("cached_decks", count)
+    figure("cached_cpu_s", spent)

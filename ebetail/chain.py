@@ -16,7 +16,7 @@ import numpy as np
 from ebetail import blocks, eye, mismatch, model, prbs, pulse
 from ebetail.bench import BenchFailed, log
 from ebetail.bench import figure as print_figure
-from ebetail.ngspice import SimulationError, run, workers
+from ebetail.ngspice import SimulationError, run_started, workers
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -47,6 +47,9 @@ OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12
 # 0 errors, in 21% less CPU, and 2 ps the eye of 1 ps within 0.04 mV and 1/64 UI in 37%
 # less. 5 ps stopped on a clock edge.
 LANE_STEPS = (3e-12, 2e-12, 1e-12)
+# At fast the 3 ps deck stopped with 'timestep too small' at both light levels in the
+# whole sign-off run of 9d4b30e, so fast starts at 2 ps.
+LANE_STEPS_BY_CORNER = {"fast": (2e-12, 1e-12)}
 TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
 # KLU gives the same waveforms as the default sparse solver (within 2 uV at the slicer
 # input over the typical PRBS7 deck) in 8 to 13% less CPU there and half the CPU on the
@@ -124,9 +127,9 @@ class Bench:
 
     # deck pieces
 
-    def deck(self, title, body, options=""):
+    def deck(self, title, body):
         return "\n".join([f"* {title}", self.header, self.netlist, (ROOT / "benches/photodiode.sp").read_text(),
-                          *self.params, SOLVER, options, body, ".end", ""])
+                          *self.params, SOLVER, body, ".end", ""])
 
     def simulate(self, title, body, name, stop=None, first=False):
         """Run a deck, retrying its operating point with other start options.
@@ -135,19 +138,8 @@ class Bench:
         no gmin or source stepping recovers, and which start succeeds moves with
         the corner and the light. Only a failed operating point is retried; the
         attempts are listed in NAME.attempts."""
-        failures = []
-        for options in OPERATING_POINT_OPTIONS:
-            try:
-                plots, _ = run(self.deck(title, body, options), self.folder, name, stop=stop, first=first)
-            except SimulationError as error:
-                text = (self.folder / f"{name}.log").read_text(errors="replace")
-                if not OPERATING_POINT_FAILED.search(text):
-                    raise
-                failures.append(f"{options or 'no option'}: {error}")
-                continue
-            (self.folder / f"{name}.attempts").write_text("\n".join([*failures, f"{options or 'no option'}: converged"]) + "\n")
-            return plots
-        raise SimulationError(f"no start option found the operating point of {name}: " + "; ".join(failures))
+        return run_started(self.deck(title, body), self.folder, name, OPERATING_POINT_OPTIONS, OPERATING_POINT_FAILED,
+                           stop=stop, first=first)[0]
 
     def codes(self, values):
         lines = []
@@ -362,7 +354,8 @@ class Bench:
         light = self.light_pwl(start, bits, self.mean)
         clocks = (self.clock_pwl(clock_rise, stop, False), self.clock_pwl(clock_rise, stop, True))
         saved = " ".join(f"v({port})" for port in [f"d{b}" for b in range(8)] + [f"e{b}" for b in range(4)] + ["clk2"])
-        for attempt, step in enumerate(LANE_STEPS):
+        steps = LANE_STEPS_BY_CORNER.get(self.corner, LANE_STEPS)
+        for attempt, step in enumerate(steps):
             body = self.lane(values, light=light, clocks=clocks) + [
                 f".save {saved} v(xlane.sp) v(xlane.sn) v(xlane.cke) i(vsup)",
                 f".tran 0.5p {stop:.6e} 0 {step:.0e}"]
@@ -370,9 +363,9 @@ class Bench:
                 return self.simulate("lane, PRBS7", "\n".join(body), "lane", stop=stop, first=True)[-1], step
             except SimulationError as error:
                 text = (self.folder / "lane.log").read_text(errors="replace")
-                if step == LANE_STEPS[-1] or not TIMESTEP_FAILED.search(text):
+                if step == steps[-1] or not TIMESTEP_FAILED.search(text):
                     raise
-                log(f"lane deck: {error}; again with a largest step of {LANE_STEPS[attempt + 1] * 1e12:g} ps")
+                log(f"lane deck: {error}; again with a largest step of {steps[attempt + 1] * 1e12:g} ps")
 
 
 # measurements

@@ -2,13 +2,12 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from ebetail import mismatch
-from ebetail.ngspice import ERROR, SimulationError, read_raw, slot
+from ebetail.ngspice import SimulationError, run, run_started
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -77,7 +76,7 @@ class Corner:
         self.photodiode = (ROOT / "benches/photodiode.sp").read_text()
         self.lane = lane_lines((ROOT / "analog/lane.sp").read_text())
         defined = {line.split()[1].split("=")[0].lower() for line in header.splitlines() if line.lower().startswith(".param")}
-        self.params = [f".param {name}={value}" for name, value in (("wire_all", wire_all), ("wire_summer", wire_summer))
+        self.params = [f".param {name}={float(value):g}" for name, value in (("wire_all", wire_all), ("wire_summer", wire_summer))
                        if name not in defined]
         self.wire = {name: next((line.split("=", 1)[1].strip() for line in header.splitlines()
                                  if line.lower().replace(" ", "").startswith(f".param{name}=")), str(float(value)))
@@ -177,44 +176,11 @@ class Corner:
                 text = text.replace(tran[0], f".tran {tran[1]} {tran[2]} {tran[3]} {step:.3e}")
 
     def run_started(self, name, text, stop=None, plots=None):
-        failures = []
-        for options in OPERATING_POINT_OPTIONS:
-            deck_text = text.replace("\n.end\n", f"\n{options}\n.end\n") if options else text
-            try:
-                result = self.run_once(name, deck_text, stop, plots)
-            except SimulationError as error:
-                log_text = (self.folder / f"{name}.log").read_text(errors="replace")
-                if not OPERATING_POINT_FAILED.search(log_text):
-                    raise
-                failures.append(f"{options or 'no option'}: {error}")
-                continue
-            (self.folder / f"{name}.attempts").write_text("\n".join([*failures, f"{options or 'no option'}: converged"]) + "\n")
-            return result
-        raise SimulationError(f"no start option found the operating point of {name}: " + "; ".join(failures))
+        return run_started(text, self.folder, name, OPERATING_POINT_OPTIONS, OPERATING_POINT_FAILED, stop=stop,
+                           plots=plots, cpu=self.cpu)[0]
 
     def run_once(self, name, text, stop, plots):
-        deck, raw, log_path = self.folder / f"{name}.sp", self.folder / f"{name}.raw", self.folder / f"{name}.log"
-        deck.write_text(text)
-        raw.unlink(missing_ok=True)
-        command = ["ngspice", "-b", "-r", str(raw), str(deck)]
-        with open(log_path, "w") as out, slot():
-            process = subprocess.Popen(command, cwd=self.folder, stdout=out, stderr=subprocess.STDOUT)
-            _, status, usage = os.wait4(process.pid, 0)
-            process.returncode = os.waitstatus_to_exitcode(status)
-        self.cpu[name] = self.cpu.get(name, 0.0) + usage.ru_utime + usage.ru_stime
-        log_text = log_path.read_text(errors="replace")
-        if process.returncode != 0:
-            raise SimulationError(f"ngspice exited {process.returncode} on {deck}; see {log_path}")
-        if found := ERROR.search(log_text):
-            raise SimulationError(f"ngspice printed '{found[0].strip()}' on {deck}; see {log_path}")
-        if not raw.is_file():
-            raise SimulationError(f"ngspice wrote no raw file for {deck}; see {log_path}")
-        result = read_raw(raw)
-        if plots is not None and len(result) != plots:
-            raise SimulationError(f"{raw} holds {len(result)} plots, not {plots}; see {log_path}")
-        if stop is not None and result[-1]["time"][-1] < stop * (1 - 1e-6):
-            raise SimulationError(f"{deck} stopped at {result[-1]['time'][-1]:.4g} s of {stop:.4g} s; see {log_path}")
-        return result
+        return run(text, self.folder, name, stop=stop, plots=plots, cpu=self.cpu)[0]
 
     def sweep(self, name, title, names, body, columns, saved, rename=None, extra=()):
         """DC operating points in one run, point i with node N held at columns[N][i].

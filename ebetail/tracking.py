@@ -36,6 +36,16 @@ MOVE_WINDOW = (65e-12, 110e-12)
 READ_AFTER = 113e-12
 
 
+class Unsettled(SimulationError):
+    """A tracking run with segments that did not close on their thresholds. TABLE holds
+    every segment's (code, V) and MISSES the codes that did not settle; the others stand,
+    since a segment is decided before the next code is applied."""
+
+    def __init__(self, message, table, misses):
+        super().__init__(message)
+        self.table, self.misses = table, misses
+
+
 class Plan(NamedTuple):
     """cycles: (code, move after that cycle's decision) a clock cycle; segments: (code,
     first and last + 1 moving cycle) a code; edges: nominal decision edges (s); changes:
@@ -85,7 +95,7 @@ def settled(moved, decided, segments, label):
             misses.append(code)
         table.append((code, float(moved[end - 2] + moved[end - 1]) / 2))
     if misses:
-        raise SimulationError(f"slicer run: {label} did not settle about its threshold at codes {misses}")
+        raise Unsettled(f"slicer run: {label} did not settle about its threshold at codes {misses}", table, misses)
     return table
 
 

@@ -208,6 +208,6 @@ def test_shared_decks_hand_a_failure_to_every_caller():
 def test_corner_wire_loads_come_from_the_header_where_it_sets_them(tmp_path):
     plain = blocks.Corner("* typical\n.param vdd=0.7\n", "", tmp_path, 0.7, wire_all=2.0)
     assert plain.wire == {"wire_all": "2.0", "wire_summer": "1.0"}
-    assert ".param wire_all=2.0" in plain.params
+    assert ".param wire_all=2" in plain.params
     fixed = blocks.Corner("* typical\n.param wire_all = 3\n", "", tmp_path, 0.7, wire_all=2.0)
     assert fixed.wire["wire_all"] == "3" and not any("wire_all" in line for line in fixed.params)

@@ -283,6 +283,43 @@ def test_start_run_falls_back_to_code_zero_alone(monkeypatch):
     assert seed.probes["o"] == {}
 
 
+def test_start_run_keeps_code_zero_when_only_the_probe_missed(monkeypatch):
+    calls = []
+
+    def thresholds(corner, common, key, codes, clock_to_q):
+        calls.append(list(codes))
+        raise offset.tracking.Unsettled("did not settle about its threshold at codes [2]",
+                                        [(0, 0.012), (trim_code(2), -0.005)], [trim_code(2)])
+
+    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
+    seed = offset.Seed(None, 101)
+    seed.corner = lambda stage: None
+    seed.common = 0.4
+    seed.measure_start("o")
+    assert calls == [[0, trim_code(2)]]
+    assert seed.threshold("o", 0, 0.4) == pytest.approx(12.0)
+    assert seed.probes["o"] == {}
+
+
+def test_start_run_where_code_zero_missed_runs_it_again_alone(monkeypatch):
+    calls = []
+
+    def thresholds(corner, common, key, codes, clock_to_q):
+        calls.append(list(codes))
+        if len(codes) > 1:
+            raise offset.tracking.Unsettled("did not settle about its threshold at codes [0]",
+                                            [(0, 0.3), (trim_code(2), 0.29)], [0])
+        return {key: {0: 0.012}}, {}, {}
+
+    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
+    seed = offset.Seed(None, 101)
+    seed.corner = lambda stage: None
+    seed.common = 0.4
+    seed.measure_start("x")
+    assert calls == [[0, trim_code(2)], [0]]
+    assert seed.threshold("x", 0, 0.4) == pytest.approx(12.0)
+
+
 def test_probe_enters_the_model_but_never_a_residual(monkeypatch):
     monkeypatch.setattr(offset.blocks, "thresholds",
                         lambda corner, common, key, codes, clock_to_q: ({key: {0: 0.010, trim_code(2): -0.010}}, {}, {}))

@@ -152,8 +152,10 @@ def test_settled_takes_the_middle_of_the_last_move_of_each_code():
 def test_settled_fails_when_the_last_three_decisions_share_a_sign(sign):
     moved = np.linspace(0, 0.05, 9)
     decided = np.array([True, False, True, False, True, False, sign, sign, sign])
-    with pytest.raises(SimulationError, match=r"did not settle .* codes \[4\]"):
+    with pytest.raises(tracking.Unsettled, match=r"did not settle .* codes \[4\]") as failed:
         tracking.settled(moved, decided, [(3, 0, 5), (4, 5, 9)], "test")
+    assert failed.value.misses == [4]
+    assert failed.value.table[0] == (3, pytest.approx((moved[3] + moved[4]) / 2))
 
 
 def test_settled_passes_one_wrong_decision_before_the_last_three():
