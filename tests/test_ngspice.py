@@ -104,15 +104,14 @@ def raw_file(path, values):
     path.write_bytes(header.encode() + data.tobytes())
 
 
-@pytest.fixture
-def fake(tmp_path, monkeypatch):
-    """An ngspice on PATH that counts its runs, copies a prepared raw file to -r and
-    waits a little, so that two runs can overlap."""
+def fake_ngspice(tmp_path, monkeypatch, action):
+    """An ngspice on PATH that counts its runs and then runs the shell lines ACTION;
+    returns the run count as a function."""
     tools = tmp_path / "tools"
     tools.mkdir()
     raw_file(tools / "prepared.raw", [0.1, 0.2, 0.3])
     script = tools / "ngspice"
-    script.write_text(f"#!/bin/sh\necho run >> {tools}/count\nsleep 0.3\ncp {tools}/prepared.raw \"$3\"\necho done\n")
+    script.write_text(f"#!/bin/sh\necho run >> {tools}/count\n" + action.format(tools=tools))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
     monkeypatch.setattr(ngspice, "HITS", [])
@@ -121,6 +120,13 @@ def fake(tmp_path, monkeypatch):
         count = tools / "count"
         return len(count.read_text().splitlines()) if count.is_file() else 0
     return runs
+
+
+@pytest.fixture
+def fake(tmp_path, monkeypatch):
+    """One that copies a prepared raw file to -r after a little wait, so that two runs
+    can overlap."""
+    return fake_ngspice(tmp_path, monkeypatch, 'sleep 0.3\ncp {tools}/prepared.raw "$3"\necho done\n')
 
 
 def test_a_deck_run_before_is_read_from_the_cache(tmp_path, fake):
@@ -165,27 +171,19 @@ def test_two_runs_of_one_deck_at_once_run_it_once(tmp_path, fake):
 
 
 def test_a_run_killed_by_a_signal_is_not_kept(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\necho run >> {tools}/count\nkill -9 $$\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    runs = fake_ngspice(tmp_path, monkeypatch, "kill -9 $$\n")
     for name in ("a", "b"):
         with pytest.raises(ngspice.SimulationError, match="exited -9"):
             ngspice.run("* killed\n.end\n", tmp_path, name)
-    assert len((tools / "count").read_text().splitlines()) == 2
+    assert runs() == 2
 
 
 def test_a_failed_run_is_kept_with_its_log(tmp_path, monkeypatch):
-    tools = tmp_path / "tools"
-    tools.mkdir()
-    (tools / "ngspice").write_text(f"#!/bin/sh\necho run >> {tools}/count\necho 'Error: timestep too small'\n")
-    (tools / "ngspice").chmod(0o755)
-    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    runs = fake_ngspice(tmp_path, monkeypatch, "echo 'Error: timestep too small'\n")
     for name in ("a", "b"):
         with pytest.raises(ngspice.SimulationError, match="printed .Error"):
             ngspice.run("* failing\n.end\n", tmp_path, name)
-    assert len((tools / "count").read_text().splitlines()) == 1
+    assert runs() == 1
     assert "timestep too small" in (tmp_path / "b.log").read_text()
 
 

@@ -264,6 +264,15 @@ def test_prediction_measures_again_where_the_probe_misled_the_model():
     assert seed.stable(steps)
 
 
+def start_seed(monkeypatch, thresholds):
+    """A seed at a 0.4 V common mode whose tracking runs answer through THRESHOLDS."""
+    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
+    seed = offset.Seed(None, 101)
+    seed.corner = lambda stage: None
+    seed.common = 0.4
+    return seed
+
+
 def test_start_run_falls_back_to_code_zero_alone(monkeypatch):
     calls = []
 
@@ -273,10 +282,7 @@ def test_start_run_falls_back_to_code_zero_alone(monkeypatch):
             raise offset.SimulationError("did not settle about its threshold at codes [2]")
         return {key: {0: 0.012}}, {}, {}
 
-    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
-    seed = offset.Seed(None, 101)
-    seed.corner = lambda stage: None
-    seed.common = 0.4
+    seed = start_seed(monkeypatch, thresholds)
     seed.measure_start("o")
     assert calls == [[0, trim_code(2)], [0]]
     assert seed.threshold("o", 0, 0.4) == pytest.approx(12.0)
@@ -291,10 +297,7 @@ def test_start_run_keeps_code_zero_when_only_the_probe_missed(monkeypatch):
         raise offset.tracking.Unsettled("did not settle about its threshold at codes [2]",
                                         [(0, 0.012), (trim_code(2), -0.005)], [trim_code(2)])
 
-    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
-    seed = offset.Seed(None, 101)
-    seed.corner = lambda stage: None
-    seed.common = 0.4
+    seed = start_seed(monkeypatch, thresholds)
     seed.measure_start("o")
     assert calls == [[0, trim_code(2)]]
     assert seed.threshold("o", 0, 0.4) == pytest.approx(12.0)
@@ -311,21 +314,15 @@ def test_start_run_where_code_zero_missed_runs_it_again_alone(monkeypatch):
                                             [(0, 0.3), (trim_code(2), 0.29)], [0])
         return {key: {0: 0.012}}, {}, {}
 
-    monkeypatch.setattr(offset.blocks, "thresholds", thresholds)
-    seed = offset.Seed(None, 101)
-    seed.corner = lambda stage: None
-    seed.common = 0.4
+    seed = start_seed(monkeypatch, thresholds)
     seed.measure_start("x")
     assert calls == [[0, trim_code(2)], [0]]
     assert seed.threshold("x", 0, 0.4) == pytest.approx(12.0)
 
 
 def test_probe_enters_the_model_but_never_a_residual(monkeypatch):
-    monkeypatch.setattr(offset.blocks, "thresholds",
-                        lambda corner, common, key, codes, clock_to_q: ({key: {0: 0.010, trim_code(2): -0.010}}, {}, {}))
-    seed = offset.Seed(None, 101)
-    seed.corner = lambda stage: None
-    seed.common = 0.4
+    seed = start_seed(monkeypatch,
+                      lambda corner, common, key, codes, clock_to_q: ({key: {0: 0.010, trim_code(2): -0.010}}, {}, {}))
     seed.measure_start("e")
     assert seed.points("e") == {0: pytest.approx(10.0), trim_code(2): pytest.approx(-10.0)}
     assert seed.threshold("e", trim_code(2), 0.4) is None
