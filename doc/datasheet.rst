@@ -714,9 +714,23 @@ ngspice runs one thread a simulation, and all benches share one slot a core,
 so a whole sign-off takes at least its CPU seconds over the core count. The
 long lane transients take the next free slot before other waiting decks.
 
+Finished decks are kept in ``build/decks``, keyed by a digest of the deck
+without its title, comments and parameters that nothing names, of the files it
+includes, of the start-up file that loads the device models and of the ngspice
+binary. A bench that reaches a deck already run reads its log and raw file
+back, and one that reaches a deck another bench is running waits for it. The
+lane, model and tap benches of a corner and the nominal wire loading at slow
+then share their block decks, and the 60 µA runs share every block deck that
+holds no light (path, slicers, tap). Each bench also prints ``cached_decks``
+and ``cached_cpu_s``, the decks it read and the CPU they took where they ran,
+so the ``cpu_s`` of all benches add up to the sign-off's CPU. A run that
+ngspice did not finish on its own (a signal) is not kept, and the faults run
+in copies that start with no kept decks.
+
 Each change that made the sign-off cheaper was run at typical before and
 after (``signoff sim`` on the schematic, on 2026-12-21; the before runs are
-of commit 794653d). Where a figure moved, the table says by how much and why.
+of commit 794653d unless a row names another). Where a figure moved, the table
+says by how much and why.
 
 .. list-table:: Changes to the benches, typical corner
    :header-rows: 1
@@ -752,65 +766,86 @@ of commit 794653d). Where a figure moved, the table says by how much and why.
    * - Tap pulses of the block simulations started at 2 ps at typical
      - six of eight ran first at 4 ps and again at 2 ps
      - no rerun; time constants within 0.01 ps
+   * - Deck cache: a deck that ran before in the same build with the same
+       effective text (no title, comments or unused parameters), included
+       files and ngspice is read back instead of run (commit 9a8e4fb)
+     - lane at 100 µA 2,342 CPU s with its own block simulations (914 s),
+       model 914 s, 60 µA block simulations 930 s, in the whole run of
+       9d4b30e
+     - lane at 100 µA after the model bench: 1,347 s, with 27 decks read
+       (855 s where they ran); same figures (0 errors in 254 bits, eye 97.32
+       mV and 0.984 UI, residual 14.99 mV). Model at 60 µA after the model
+       at 100 µA: block simulations 156 s with 17 decks read (605 s); its
+       parameter file equals the one made without the cache in every pulse,
+       table and code
+   * - Offset bench: code 0 kept from the start run when only its probe at
+       +2 did not settle
+     - 18 start runs at typical ran code 0 again alone, 203 CPU s
+     - no rerun; in all 18 the code-0 threshold of the start run equals that
+       of the rerun to the last digit (raw files of the whole run of 9d4b30e)
+   * - Lane at fast started at a 2 ps largest step
+     - the 3 ps PRBS7 deck stopped with 'timestep too small' at both light
+       levels and ran again at 2 ps
+     - the same 2 ps deck without the failed attempt
 
-.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit 9d4b30e (.ci/run on a clean clone, 8 cores, schematic)
+.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit 6c5eb0e (.ci/run on a clean clone, 8 cores, schematic); in parentheses the decks read from the deck cache and the CPU they took where they ran
    :header-rows: 1
 
    * - Bench
      - typical
      - slow
      - fast
-   * - lane, 100 µA (blocks, training, lane)
-     - 2,342 (914, 27, 1,400)
-     - 2,094 (779, 26, 1,289)
-     - 2,774 (1,040, 32, 1,701)
+   * - lane, 100 µA: all (blocks, training, lane)
+     - 1,694 (355, 32, 1,306); 15 decks, 343 s
+     - 1,603 (504, 28, 1,071); 12 decks, 306 s
+     - 1,468 (125, 22, 1,322); 18 decks, 806 s
    * - lane, 60 µA
-     - 1,912
-     - 1,802
-     - 2,309
+     - 1,275; 8 decks, 344 s
+     - 1,080; 17 decks, 509 s
+     - 1,727; 11 decks, 288 s
    * - model
-     - 914
-     - 837
-     - 1,041
+     - 50; 25 decks, 678 s
+     - 79; 23 decks, 615 s
+     - 278; 18 decks, 673 s
    * - wireload
      -
-     - 4,383
+     - 3,098; 25 decks, 682 s
      -
    * - offset
-     - 2,468
-     - 2,700
-     - 2,796
+     - 2,075
+     - 2,142
+     - 2,946
    * - tap
-     - 400
-     - 424
-     - 471
+     - 308; 2 decks, 54 s
+     - 287; 3 decks, 87 s
+     - 350; 2 decks, 85 s
    * - logic
-     - 482
+     - 516
      -
      -
    * - faults: ``tap_code_reversed`` (tap bench at each corner), ``tia_feedback_half`` (model at slow), ``prbs31_tap`` (logic)
-     - 375, 540 (logic)
-     - 370, 843 (model)
-     - 444
+     - 400, 518 (logic)
+     - 383, 832 (model)
+     - 480
 
-The spec rows took 3,760 s of wall time and the faults 360 s, 69 minutes in
-all, with the unit tests beside them. The benches sum to 27,351 CPU s without
-the offset bench at fast, which stopped in that run (below), and the faults to
-2,573 s. With the offset bench at fast (2,796 s in its own run after
-the repair) the whole comes to about 32,700 CPU s, against 46,002 s and 118
-minutes for the run that the review of the landed design timed, and against
-the plan's 25,000 s and 60 minutes, which it misses (signoff/pending,
-``cpu_budget``). The block simulations still run 13 times (about 11,500 s),
-the PRBS7 decks nine times (about 7,000 s), and the offset bench's 60 start
-runs and its checks track with a long first search; those are the largest
-parts left.
+The benches sum to 20,976 CPU s and the faults to 2,613 s, 23,589 s in all,
+within the plan's 25,000 s; the decks read from the cache would have cost
+5,471 s more. The spec rows took 2,743 s of wall time and the faults 402 s,
+and the whole ``.ci/run`` 52.5 minutes with the unit tests beside the
+sign-off, within the plan's 60. The figures are those of the run of 9d4b30e
+to the last digit, the offset bench at fast included (69.10 mV, the same as
+its own run after the repair of its reference walk). Which bench of a corner
+runs a shared deck and which reads it depends on which reaches it first, so
+the split between the lane and model benches moves from run to run, while
+their sum does not. Against the run of 9d4b30e (about 32,700 CPU s and 69
+minutes) the lane runs at 100 µA and the model benches together fell by
+4,800 s, the 60 µA lanes by 1,900 s, the wire-load bench by 1,300 s, the
+offset benches by 800 s and the tap benches by 350 s.
 
-In that run the offset bench at fast stopped: seed 101's staircase of the
-reference nodes stopped with "timestep too small" at one code change at every
-step down to 7.5 ps. The walk now falls back to DC operating points of the
-same deck, which gave the same references (165.7 mV at trim code 31, within
-0.01 mV of the block simulations' walk at fast), and the offset bench at fast
-was run again on its own (``signoff sim``, commit 1e3ccd1).
+The offset bench is now the largest part (7,163 s for three corners): its 20
+seeds each track every slicer at codes 0 and +2 and again at the predicted
+codes, and those decks are its own. The fault runs read no kept deck, because
+each runs in a copy of the project whose build holds none.
 
 Known shortfalls
 ----------------

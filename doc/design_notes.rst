@@ -607,3 +607,25 @@ Shadowed argument in the slicer tracking
    sign-off run (commit dea5e9f) stopped with a KeyError in its block
    simulations. The result now has a name of its own, and a unit test runs the
    tracking analysis on a synthetic decision with a known 25 ps delay.
+
+Light level in the sign-off header
+   The first lane run with the deck cache at 60 µA read no deck from the run
+   at 100 µA, although its path, slicer and tap decks hold no light. signoff
+   writes the light level into each header, as a comment and as a parameter
+   that no netlist names, so the deck texts differed. The cache key now
+   leaves out the title, comment lines and a lone parameter that nothing in
+   the deck or its included files names, and the model bench at 60 µA then
+   read 17 decks and gave the same parameter file as without the cache.
+
+A 4 ps PRBS7 deck
+   The typical PRBS7 deck at a 4 ps largest step stopped 29 ps into the run
+   with 'timestep too small' on the bias block's iref node, as 5 ps had
+   stopped on a clock edge. The decks stay at 3 ps.
+
+Start runs of the offset bench run twice
+   When the probe at trim code +2 could not settle within the 17 mV that its
+   search reaches, the offset bench threw the whole start run away and
+   tracked code 0 again alone, in 18 of 60 start runs at typical. Code 0 is
+   decided before the probe's code is applied, and in all 18 the rerun gave
+   the same threshold to the last digit. A run whose only miss is the probe
+   now keeps code 0.

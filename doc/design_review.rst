@@ -547,9 +547,14 @@ A finding marked open is listed in signoff/pending under the key given.
        their corner, the wire-load bench sharing the decks that hold no net
        whose load differs and tracking no residuals, the offset bench
        measuring its predicted codes before one search, the logic bench on
-       four jobs.
-     - CPU table in the datasheet (CPU) from one whole sign-off run on a
-       clean clone; ``cpu_budget`` in signoff/pending while it is over.
+       four jobs. A deck cache in the build, keyed by each deck's effective
+       text, its included files and ngspice, so that a block deck common to
+       the lane, model, tap and wire-load runs of a corner runs once a
+       sign-off, and the offset bench keeping code 0 of a start run whose
+       probe alone did not settle.
+     - Met: 23,589 CPU s with the faults and 52.5 minutes of ``.ci/run`` on
+       a clean clone (whole sign-off run of 2026-12-21 on commit 6c5eb0e,
+       CPU table in the datasheet).
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.

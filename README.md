@@ -27,7 +27,7 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Every row is from the whole sign-off run of 2026-12-21 on commit 9d4b30e
+Every row is from the whole sign-off run of 2026-12-21 on commit 6c5eb0e
 (`.ci/run` on a clean clone, which runs `signoff run signoff/ebetail.toml`), on
 the schematic (no layout exists), unless the row names another run.
 The lane bench runs the chain at each corner: block simulations under one
@@ -50,7 +50,7 @@ deterministic jitter.
 | Model eye height and width on the same bits |  | 93.7 mV, 0.98 UI | 82.2 mV, 0.95 UI | 95.1 mV, 0.95 UI |
 | Model against transistors, height and width | 20% each | 3.7%, 0.0% | 1.6%, 0.0% | 5.0%, 0.0% |
 | Worst slicer offset under mute with the logic's codes, shared draw, each slicer tracked in the lane (from the block tables beside it) | 12 mV (finding 17) | 15.0 mV, odd slicer (5.6 mV) | 7.8 mV (4.1 mV) | 3.7 mV (3.9 mV) |
-| Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.5 mV | 10.5 mV | 69.1 mV (2 seeds fail at the path limit; 8.7 mV without them; the bench's own run on commit 1e3ccd1) |
+| Worst slicer offset after trim over 20 further seeds (offset bench, unmet) | 12 mV | 12.5 mV | 10.5 mV | 69.1 mV (2 seeds fail at the path limit; 8.7 mV without them) |
 | Worst slicer offset before trim over 20 seeds (printed) |  | 419 mV | 349 mV | 417 mV |
 | IIR tap settled step at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 27.8, 0.00004, 0.32% | 37.0, 0.00003, 0.39% | 22.7, 0.00006, 0.28% |
 | Worst major-carry step of one tap half over 20 seeds, over h0 | 0.5% (finding 13) | 0.33% | 0.38% | 0.30% |
@@ -67,7 +67,7 @@ deterministic jitter.
 | Codes: thr, tap, tau, peak |  | 12, 96, 2, 1 | 9, 70, 2, 2 | 16, 109, 3, 3 |
 | Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 99, 1 | 70, 2 | 127, 3 |
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
-| CPU of a lane run at 100 µA: blocks, training, lane |  | 914, 27, 1,400 s | 779, 26, 1,289 s | 1,040, 32, 1,701 s |
+| CPU of a lane run at 100 µA: blocks, training, lane (block decks that the model or tap bench ran first are read from the deck cache) |  | 355, 32, 1,306 s | 504, 28, 1,071 s | 125, 22, 1,322 s |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
@@ -78,9 +78,10 @@ with every part of the specification not built yet (the flow bench and the
 layout fault) and the review findings not yet mended. The worst slicer offset
 after trim over the 20 seeds of the offset bench misses its 12 mV at typical
 and fast and meets it at slow; doc/attempts/offset_trimmed.rst holds the
-analysis and the first attempt. The whole sign-off now costs about 32,700 CPU
-s and 69 minutes on 8 cores, over the plan's 25,000 s and 60 minutes
-(datasheet, CPU).
+analysis and the first attempt. The whole sign-off with its faults cost 23,589
+CPU s, and `.ci/run` 52.5 minutes on 8 cores, within the plan's 25,000 s and
+60 minutes: benches share the block decks they have in common through a deck
+cache in the build (datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
@@ -109,6 +110,12 @@ which the make targets install.
 The test command is `make test`. CI runs `.ci/run`, which installs what it uses
 and then runs it.
 
+Finished ngspice decks are kept in `build/decks`, so a bench that reaches a deck
+that another bench has run at the same corner reads it back (`make clean`
+empties it). `EBETAIL_DECK_CACHE=off` runs every deck, and
+`EBETAIL_DECK_CACHE=DIR` keeps them elsewhere. `EBETAIL_WORKERS` sets how many
+decks a bench starts at once (one a core by default).
+
 ## Layout of the project
 
 | Folder | Contents |
@@ -116,7 +123,7 @@ and then runs it.
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
 | `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS checker, registers, sequencer, offset calibration, LMS |
 | `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, and thin command benches: block simulations (`blocks.py`), lane and model (`lane.py`), wire loads, offset and tap (`wireload.py`, `offset.py`, `tap.py`), the logic bench and its cocotb testbench (`logic.py`, `logic/`), the long PRBS31 run and plots; behavioural stand-ins |
-| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner |
+| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner and deck cache |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, receive logic, plots |
 | `tests/` | unit tests, the model's parameter files (`tests/cases/`), fault patches (`tests/faults/`) |
