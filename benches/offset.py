@@ -354,16 +354,12 @@ class Seed:
         probe = raw(PROBE, TRIM_WIDTH)
         try:
             found = blocks.thresholds(self.corner("start"), self.common, key, codes=[0, probe], clock_to_q=False)[0][key]
-        except tracking.Unsettled as error:
-            if 0 in error.misses:
-                log(f"seed {self.number}: {SLICERS[key]} slicer at trim codes 0 and {PROBE:+d}: {error}; code 0 again alone")
-                self.measure_threshold("start_alone", key, 0, self.common)
-                return
-            # code 0 had settled before the probe was applied, so it stands
-            log(f"seed {self.number}: {SLICERS[key]} slicer at trim code {PROBE:+d}: {error}; code 0 kept from the same run")
-            self.trims[key].append((0, self.common, float(dict(error.table)[0]) * 1e3))
-            return
         except SimulationError as error:
+            if isinstance(error, tracking.Unsettled) and 0 not in error.misses:
+                # code 0 is decided before the probe's code is applied, so it stands
+                log(f"seed {self.number}: {SLICERS[key]} slicer at trim code {PROBE:+d}: {error}; code 0 kept from the same run")
+                self.trims[key].append((0, self.common, float(dict(error.table)[0]) * 1e3))
+                return
             log(f"seed {self.number}: {SLICERS[key]} slicer at trim codes 0 and {PROBE:+d}: {error}; code 0 again alone")
             self.measure_threshold("start_alone", key, 0, self.common)
             return

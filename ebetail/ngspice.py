@@ -212,8 +212,8 @@ def launch(deck, raw, log, first):
 def execute(deck_text, folder, name, first=False):
     """Write NAME.sp in FOLDER and run it, leaving NAME.log and NAME.raw beside it.
 
-    A deck that ran before with the same text, included files and ngspice is not run
-    again: its log and raw file come from the deck cache, so benches that simulate the
+    A deck that ran before with the same effective text, included files and ngspice is
+    not run again: its log and raw file come from the deck cache, so benches that simulate the
     same block at the same corner share one run. A run of a deck that another bench
     has started waits for it to end. An exit by a signal is not kept."""
     folder = Path(folder)
