@@ -842,6 +842,14 @@ minutes) the lane runs at 100 µA and the model benches together fell by
 4,800 s, the 60 µA lanes by 1,900 s, the wire-load bench by 1,300 s, the
 offset benches by 800 s and the tap benches by 350 s.
 
+A second whole run, on commit 44ddc60 (the same benches, with the unit tests
+on their own ngspice slots), gave the same figures in 22,283 CPU s of benches
+and 2,379 s of faults, 24,662 s in all, and ``.ci/run`` took 53.7 minutes
+(spec rows 2,885 s and faults 327 s of wall). Between the two runs the offset
+benches, whose decks are all their own, took 2 to 3% more CPU for the same
+decks, and the bench that ran a shared deck first often differed, so the sum
+moved by 1,073 s. The margin to 25,000 s was 1.4% in that run.
+
 The offset bench is now the largest part (7,163 s for three corners): its 20
 seeds each track every slicer at codes 0 and +2 and again at the predicted
 codes, and those decks are its own. The fault runs read no kept deck, because

@@ -554,7 +554,8 @@ A finding marked open is listed in signoff/pending under the key given.
        probe alone did not settle.
      - Met: 23,589 CPU s with the faults and 52.5 minutes of ``.ci/run`` on
        a clean clone (whole sign-off run of 2026-12-21 on commit 6c5eb0e,
-       CPU table in the datasheet).
+       CPU table in the datasheet), and 24,662 s and 53.7 minutes in a
+       second run on commit 44ddc60.
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.

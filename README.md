@@ -80,8 +80,9 @@ after trim over the 20 seeds of the offset bench misses its 12 mV at typical
 and fast and meets it at slow; doc/attempts/offset_trimmed.rst holds the
 analysis and the first attempt. The whole sign-off with its faults cost 23,589
 CPU s, and `.ci/run` 52.5 minutes on 8 cores, within the plan's 25,000 s and
-60 minutes: benches share the block decks they have in common through a deck
-cache in the build (datasheet, CPU).
+60 minutes (24,662 s and 53.7 minutes in a second run on commit 44ddc60):
+benches share the block decks they have in common through a deck cache in the
+build (datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
