@@ -560,8 +560,8 @@ Tracking at the nulling code's common mode
    0, up to 55 mV from where calibration leaves the slicer input. Tracking at
    the nulling path code's common mode was tried: the slow trim fit then left
    an anchor 0.43 mV off its fit (0.49 mV with every wire load doubled)
-   against the 0.5 mV check, and on the typical parameter file it gave the
-   logic bench's tail_480ps_typical case timed out in ADAPT with tau
+   against the 0.5 mV check, and on the typical parameter file the logic
+   bench's tail_480ps_typical case timed out in ADAPT with tau
    dithering (design review 26). The change was not kept and stands in
    signoff/pending.
 
@@ -629,3 +629,10 @@ Start runs of the offset bench run twice
    decided before the probe's code is applied, and in all 18 the rerun gave
    the same threshold to the last digit. A run whose only miss is the probe
    now keeps code 0.
+
+Unit tests behind the sign-off's decks
+   In the first whole run with the deck cache the unit tests took 17 minutes
+   beside the sign-off. The tests that run a stand-in ngspice took the
+   machine-wide ngspice slots, so each waited for a bench's deck to end. The
+   unit tests now keep their own slots and deck cache, and took 74 s in the
+   next whole run.

@@ -115,7 +115,6 @@ class Outcome(NamedTuple):
     returncode: int
     log: str
     cpu_s: float
-    cached: bool
 
 
 def cache_folder():
@@ -127,36 +126,34 @@ def cache_folder():
     return Path(asked) if asked else ROOT / "build" / "decks"
 
 
-def file_digest(path):
+def stamp(path):
+    """(path, modification time, size) of a file, so that what is read from it can be
+    kept until it changes, or None where there is no such file."""
     try:
         stat = os.stat(path)
     except OSError:
-        return "missing"
-    return _digest(str(path), stat.st_mtime_ns, stat.st_size)
+        return None
+    return str(path), stat.st_mtime_ns, stat.st_size
 
 
 @functools.lru_cache(maxsize=256)
-def _digest(path, mtime_ns, size):
-    try:
-        return hashlib.sha256(Path(path).read_bytes()).hexdigest()
-    except OSError:
-        return "missing"
+def _digest(stamped):
+    return hashlib.sha256(Path(stamped[0]).read_bytes()).hexdigest()
 
 
 @functools.lru_cache(maxsize=64)
-def _words(path, mtime_ns, size):
-    try:
-        return frozenset(WORD.findall(Path(path).read_text(errors="replace").lower()))
-    except OSError:
-        return frozenset()
+def _words(stamped):
+    return frozenset(WORD.findall(Path(stamped[0]).read_text(errors="replace").lower()))
+
+
+def file_digest(path):
+    stamped = stamp(path)
+    return _digest(stamped) if stamped else "missing"
 
 
 def file_words(path):
-    try:
-        stat = os.stat(path)
-    except OSError:
-        return frozenset()
-    return _words(str(path), stat.st_mtime_ns, stat.st_size)
+    stamped = stamp(path)
+    return _words(stamped) if stamped else frozenset()
 
 
 def effective_text(deck_text, included):
@@ -196,7 +193,7 @@ def deck_key(deck_text, folder):
         for model in OSDI.findall(text):
             digest.update(f"\0{model}\0{file_digest(model)}".encode())
     binary = shutil.which("ngspice") or "missing"
-    digest.update(f"\0{binary}\0{file_digest(binary) if binary != 'missing' else ''}".encode())
+    digest.update(f"\0{binary}\0{file_digest(binary)}".encode())
     return digest.hexdigest()
 
 
@@ -223,7 +220,7 @@ def execute(deck_text, folder, name, first=False):
     store = cache_folder()
     if store is None:
         returncode, cpu = launch(deck, raw, log, first)
-        return Outcome(returncode, log.read_text(errors="replace"), cpu, False)
+        return Outcome(returncode, log.read_text(errors="replace"), cpu)
 
     store.mkdir(parents=True, exist_ok=True)
     key = deck_key(deck_text, folder)
@@ -237,7 +234,7 @@ def execute(deck_text, folder, name, first=False):
                 shutil.copyfile(entry / "raw", raw)
             with _hits_lock:
                 HITS.append((name, float(kept["cpu_s"])))
-            return Outcome(int(kept["returncode"]), log.read_text(errors="replace"), 0.0, True)
+            return Outcome(int(kept["returncode"]), log.read_text(errors="replace"), 0.0)
 
         returncode, cpu = launch(deck, raw, log, first)
         if returncode >= 0:
@@ -249,7 +246,7 @@ def execute(deck_text, folder, name, first=False):
                 shutil.copyfile(raw, staging / "raw")
             (staging / "outcome.json").write_text(json.dumps({"returncode": returncode, "cpu_s": cpu, "deck": name}))
             os.rename(staging, entry)
-        return Outcome(returncode, log.read_text(errors="replace"), cpu, False)
+        return Outcome(returncode, log.read_text(errors="replace"), cpu)
 
 
 def cache_hits():
