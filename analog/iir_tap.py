@@ -5,7 +5,7 @@ usage: python3 analog/iir_tap.py  (rewrites the netlist; edit this file, not the
 
 from pathlib import Path
 
-RRC, RTOP, C0, RGD, RUNIT = 189, 126, 2.328, 1900, "41k"
+RRC, RTOP, C0, RGD, RUNIT = 189, 126, 2.328, 180, "41k"
 W = "{0.15f*wire_all*wire_summer*cscale}"
 L = []
 a = L.append
@@ -86,12 +86,15 @@ for i, fins in ((0, 62), (1, 124), (2, 248)):
         net(f"x{side}{i}")
 a("")
 a("* transconductor into the summer loads")
-a("* 24 fins: 5 uA a fin; 12-fin tails: 120 uA a side from nbias")
-a("Ngp outn ra sgp vss nmos_lvt l=20n nfin=24")
-a("Ngn outp rb sgn vss nmos_lvt l=20n nfin=24")
-a("Ngtp sgp nbias vss vss nmos_lvt l=20n nfin=12")
-a("Ngtn sgn nbias vss vss nmos_lvt l=20n nfin=12")
-a("* Degeneration between split tails keeps the RC swing of +-110 mV in the linear range.")
+a("* 140 fins: 5 uA a fin; 70-fin tails: 0.7 mA a side from nbias")
+a("* Full code must reach 12% of h0 at h2 for one decision, so the transconductor turns")
+a("* the RC's +-113 mV into about +-80 mV at the summer, and the tails stay well above the")
+a("* 0.25 mA that the degeneration passes at the slow corner's full swing.")
+a("Ngp outn ra sgp vss nmos_lvt l=20n nfin=140")
+a("Ngn outp rb sgn vss nmos_lvt l=20n nfin=140")
+a("Ngtp sgp nbias vss vss nmos_lvt l=20n nfin=70")
+a("Ngtn sgn nbias vss vss nmos_lvt l=20n nfin=70")
+a("* Degeneration between split tails sets the gain against 2/gm and keeps it linear.")
 a(f"Rgd sgp sgn {{{RGD}*rscale}}")
 net("sgp", "sgn", "outp", "outn")
 a("")

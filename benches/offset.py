@@ -46,6 +46,10 @@ TRIM_TRIES = 3
 # searches a seed may take, the first and two more after a model miss
 ROUNDS = 3
 
+# The plan's trim LSB at the slicer input. The worst step over the seeds is judged
+# against 1.5 times it.
+NOMINAL_TRIM_STEP_MV = 4.0
+
 # thresholds measured within this of a common mode count as measured at it (V)
 COMMON_MATCH = 1e-3
 
@@ -477,6 +481,13 @@ class Seed:
                              "misses": misses})
         return misses
 
+    def trim_steps(self, steps):
+        """{slicer: trim step (mV) at its chosen code}, the mean of the steps to its signed
+        neighbours in the slicer's table, whose weights come from the measured codes."""
+        codes = self.outcome["codes"]
+        return {key: 2 * local_half_step(trim_table(self.points(key), steps[key]), codes[f"trim_{key}"])
+                for key in SLICERS}
+
     def raw_offsets(self):
         """Offsets before any trim: the differential at path code 0 less each threshold at
         trim code 0, measured at the start's common mode."""
@@ -612,8 +623,10 @@ def main():
         log(f"calibration failed on seeds {', '.join(map(str, failures))}")
     raw_worst = worst({number: seeds[number].raw_offsets() for number in SEEDS})
     trimmed_worst = worst({number: seeds[number].trimmed_offsets() for number in SEEDS})
+    step_worst = worst({number: seeds[number].trim_steps(steps) for number in SEEDS})
     log(f"worst raw offset {raw_worst[0]:.2f} mV (seed {raw_worst[1]}, {SLICERS[raw_worst[2]]} slicer), "
-        f"worst residual {trimmed_worst[0]:.2f} mV (seed {trimmed_worst[1]}, {SLICERS[trimmed_worst[2]]} slicer)")
+        f"worst residual {trimmed_worst[0]:.2f} mV (seed {trimmed_worst[1]}, {SLICERS[trimmed_worst[2]]} slicer), "
+        f"largest trim step {step_worst[0]:.2f} mV (seed {step_worst[1]}, {SLICERS[step_worst[2]]} slicer)")
 
     stages = {}
     for seed in seeds.values():
@@ -627,12 +640,16 @@ def main():
     summary = {"corner": base.info, "seeds": list(SEEDS), "path_codes_measured": PATH_SIGNED, "trim_probe_code": PROBE,
                "reference_seed": SEEDS[0], "reference_common_mode_v": seeds[SEEDS[0]].common,
                "reference_steps_mv": {SLICERS[key]: steps[key] for key in SLICERS},
-               "raw_mv": raw_worst[0], "trimmed_mv": trimmed_worst[0], "failed_seeds": failures, "cpu_s": cpu,
+               "raw_mv": raw_worst[0], "trimmed_mv": trimmed_worst[0], "trim_step_mv": step_worst[0],
+               "trim_steps_mv": {str(number): seeds[number].trim_steps(steps) for number in SEEDS},
+               "failed_seeds": failures, "cpu_s": cpu,
                "cpu_by_stage_s": stages, "table": records}
     (base.folder / "offset.json").write_text(json.dumps(summary, indent=1))
     figure("raw_mv", raw_worst[0])
     figure("trimmed_mv", trimmed_worst[0])
     figure("samples", len(records))
+    figure("trim_step_mv", step_worst[0])
+    figure("trim_step_ratio", step_worst[0] / NOMINAL_TRIM_STEP_MV)
     figure("failed_seeds", len(failures))
     cpu_figures(cpu)
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tap bench: h0 at the slicer input and the IIR tap's settled step at every code, on transistors under the mismatch draw."""
+"""Tap bench: h0 at the slicer input and the IIR tap's cursor h2 at every code, on transistors under the mismatch draw."""
 
 import copy
 import json
@@ -89,19 +89,44 @@ def nearest_code(taus, target=TARGET_TAU):
     return int(np.argmin(np.abs(taus - target)))
 
 
-def code_figures(steps, h0):
-    """range, zero and step figures (% of h0) from the settled step of every code. The
-    steps are signed as the tap makes them: a decision of 1 lowers sp - sn, so the
-    range counts the step negated and a tap of the wrong sign gives a negative range."""
+def code_figures(steps, h0, scale=1.0):
+    """range, zero and step figures (% of h0) from the settled step of every code of one
+    half, each times SCALE, the ratio of the half's h2 for one decision to its settled
+    step. The steps are signed as the tap makes them: a decision of 1 lowers sp - sn, so
+    the range counts the step negated and a tap of the wrong sign gives a negative range."""
     steps = np.asarray(steps, dtype=float)
     if steps.shape != (TAP_CODES,) or not np.all(np.isfinite(steps)):
         raise BenchFailed(f"the step table holds {steps.size} values, not {TAP_CODES} finite ones")
     if not (math.isfinite(h0) and h0 > 0):
         raise BenchFailed(f"h0 is {h0}")
-    jumps = np.abs(np.diff(steps))
+    if not (math.isfinite(scale) and scale > 0):
+        raise BenchFailed(f"the ratio of h2 to the settled step is {scale}")
+    cursor = scale * steps
+    jumps = np.abs(np.diff(cursor))
     worst = int(np.argmax(jumps))
-    return {"range_pct": -100 * steps[-1] / h0, "zero_pct": 100 * abs(steps[0]) / h0,
+    return {"range_pct": -100 * cursor[-1] / h0, "zero_pct": 100 * abs(cursor[0]) / h0,
             "step_pct": 100 * jumps[worst] / h0, "worst_code": worst}
+
+
+def h2_figures(tables, h2, h0):
+    """Row 4's figures on the cursor h2 of one decision of one half, from {half: settled
+    step of every code} and H2, the even half's h2 at full code. A half's h2 at a code is
+    its settled step there times the even half's h2 over its settled step at full code,
+    because the RC and the transconductor give both halves the same pulse shape. range
+    is the lesser half's, zero and step the worse half's."""
+    full = float(tables["even"][-1])
+    if not (math.isfinite(full) and full < 0):
+        raise BenchFailed(f"the even half's settled step at full code is {full * 1e3:.4g} mV, not negative")
+    if not (math.isfinite(h2) and h2 < 0):
+        raise BenchFailed(f"the even half's h2 at full code is {h2 * 1e3:.4g} mV, not negative")
+    scale = h2 / full
+    found = {half: code_figures(tables[half], h0, scale) for half in HALVES}
+    lesser = min(HALVES, key=lambda half: found[half]["range_pct"])
+    zero = max(HALVES, key=lambda half: found[half]["zero_pct"])
+    step = max(HALVES, key=lambda half: found[half]["step_pct"])
+    return {"range_pct": found[lesser]["range_pct"], "zero_pct": found[zero]["zero_pct"],
+            "step_pct": found[step]["step_pct"], "worst_code": found[step]["worst_code"],
+            "worst_half": step, "scale": scale}
 
 
 def fit_tail(values, first=TAIL_FIRST, ui=UI):
@@ -283,27 +308,33 @@ def code_groups(count=TAP_CODES, size=CODES_PER_DECK):
 
 
 def code_steps(corner, common, tau, codes):
-    """{code: settled step (V)} of each of CODES, both halves steered to 1 against both at 0."""
+    """{half: {code: settled step (V)}} of each of CODES, one half steered to 1 and the
+    other held at 0, against both at 0."""
     copies = {}
     for code in codes:
         copies[f"zero{code}"] = (code, 0, 0)
-        copies[f"one{code}"] = (code, 1, 1)
+        copies[f"even{code}"] = (code, 1, 0)
+        copies[f"odd{code}"] = (code, 0, 1)
     found = settled_levels(corner, f"tapcodes{codes[0]}", f"IIR tap, settled step of codes {codes[0]} to {codes[-1]}, "
                            f"tau code {tau}", common, tau, copies)
-    return {code: found[f"one{code}"] - found[f"zero{code}"] for code in codes}
+    return {half: {code: found[f"{half}{code}"] - found[f"zero{code}"] for code in codes} for half in HALVES}
 
 
 def step_table(parts):
-    """The step of every code, in code order, from {code: step} parts."""
-    table = {}
+    """{half: the step of every code in code order} from {half: {code: step}} parts."""
+    tables = {half: {} for half in HALVES}
     for part in parts:
-        for code, step in part.items():
-            if code in table:
-                raise BenchFailed(f"code {code} was measured twice")
-            table[code] = step
-    if sorted(table) != list(range(TAP_CODES)):
-        raise BenchFailed(f"{len(table)} codes measured, not the {TAP_CODES} codes 0 to {TAP_CODES - 1}")
-    return np.array([table[code] for code in range(TAP_CODES)])
+        for half in HALVES:
+            if half not in part:
+                raise BenchFailed(f"a part of the step table has no {half} half")
+            for code, step in part[half].items():
+                if code in tables[half]:
+                    raise BenchFailed(f"code {code} of the {half} half was measured twice")
+                tables[half][code] = step
+    for half, table in tables.items():
+        if sorted(table) != list(range(TAP_CODES)):
+            raise BenchFailed(f"{len(table)} codes of the {half} half measured, not the {TAP_CODES} codes 0 to {TAP_CODES - 1}")
+    return {half: np.array([table[code] for code in range(TAP_CODES)]) for half, table in tables.items()}
 
 
 def carry_steps(corner, common, tau):
@@ -440,16 +471,21 @@ def main():
     figure("tau_pulse_ps", pulse_tau * 1e12)
     log(f"tau code {tau_code}: pulse tail {100 * (pulse_tau / taus[tau_code] - 1):+.2f}% off the pole")
 
-    found = code_figures(steps, h0)
-    for name in ("range_pct", "zero_pct", "step_pct"):
-        figure(name, found[name])
-    log(f"largest step between codes {found['worst_code']} and {found['worst_code'] + 1}")
-
-    # tap at h2 from the sampling instant of the decision; the tap pulse is one even
-    # decision at full code, the pulse that a single 1 gives in the lane
+    # Row 4 is judged on the tap's h2 for one decision of one half, read from the
+    # sampling instant of the decision on the pulse that a single even 1 gives at full
+    # code. The settled step of both halves, the sum of all the tap's cursors, is
+    # printed beside it under other names.
     h2 = float(np.interp(switch - c2q + 2 * UI, time, response))
     figure("clock_to_q_ps", c2q * 1e12)
-    figure("h2_range_pct", -100 * h2 / h0)
+    found = h2_figures(steps, h2, h0)
+    for name in ("range_pct", "zero_pct", "step_pct"):
+        figure(name, found[name])
+    log(f"largest h2 step in the {found['worst_half']} half, between codes {found['worst_code']} and "
+        f"{found['worst_code'] + 1}; h2 is {found['scale']:.4f} of the settled step")
+    settled = code_figures(steps["even"] + steps["odd"], h0)
+    for name in ("range_pct", "zero_pct", "step_pct"):
+        figure(f"settled_{name}", settled[name])
+    figure("h1_pct_full", -100 * float(np.interp(switch - c2q + UI, time, response)) / h0)
 
     tail = fit_tail(pulse_cursors[peak_code])
     distance, cover_code = cover(tail, taus)
@@ -457,14 +493,14 @@ def main():
     figure("cover_pct", distance)
     log(f"tail nearest tau code {cover_code}")
 
-    share, seed, half, carry = worst_carry(carries, h0)
+    share, seed, half, carry = worst_carry(carries, h0 / found["scale"])
     figure("carry_pct", share)
     log(f"worst carry: seed {seed}, {half} half, codes {carry} to {carry + 1}")
 
     report.update({"path_code": path_code, "common": common, "h0_v": h0, "peak_code": peak_code,
                    "pulse_cursors_v": [list(map(float, c)) for c in pulse_cursors], "taus_s": taus, "tau_code": tau_code,
                    "tau_pulse_s": pulse_tau,
-                   "steps_v": list(map(float, steps)), "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
+                   "steps_v": {half: list(map(float, table)) for half, table in steps.items()}, "h2_scale": found["scale"], "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
                    "carries_v": {str(s): v for s, v in carries.items()}, "cpu_s": dict(corner.cpu),
                    "retries": list(corner.retries)})
     (folder / "tap.json").write_text(json.dumps(report, indent=1))

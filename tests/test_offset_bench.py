@@ -498,3 +498,19 @@ def test_model_miss_is_more_than_half_the_local_step():
     assert seed.model_misses(steps) == ["trim_o +2 by -5.00 mV"]
     seed.settled = {path_code(-8): (-16.0 - 3.0, 0.41)}
     assert seed.model_misses(steps)[0] == "path -8 by -3.00 mV"
+
+
+def test_trim_step_is_the_weighted_step_at_the_chosen_code():
+    steps = {key: linear_steps(6.0) for key in "eox"}
+    seed = offset.Seed(None, 101)
+    record = outcome()
+    record["codes"].update(trim_e=trim_code(2), trim_o=trim_code(2), trim_x=trim_code(0))
+    seed.outcome = record
+    seed.trims = {"e": [(0, 0.4, 1.0), (trim_code(2), 0.4, 1.0 - 2 * 6.0)],
+                  "o": [(0, 0.4, 1.0), (trim_code(2), 0.4, 1.0 - 2 * 9.0)],
+                  "x": [(0, 0.4, 1.0)]}
+    found = seed.trim_steps(steps)
+    assert found["e"] == pytest.approx(6.0)
+    assert found["o"] == pytest.approx(9.0)
+    assert found["x"] == pytest.approx(6.0)
+    assert offset.worst({101: found}, (101,))[:2] == (pytest.approx(9.0), 101)

@@ -74,6 +74,38 @@ def test_code_figures_without_a_positive_h0_fail(h0):
 
 # choices
 
+def test_h2_figures_scale_each_half_by_the_even_pulse():
+    tables = {"even": linear_steps(), "odd": 1.1 * linear_steps()}
+    h2 = 0.15 * tables["even"][-1]
+    found = tap.h2_figures(tables, h2, H0)
+    assert found["scale"] == pytest.approx(0.15)
+    assert found["range_pct"] == pytest.approx(0.15 * 100 * 127 * 0.2e-3 / H0)
+    assert found["step_pct"] == pytest.approx(0.15 * 1.1 * 100 * 0.2e-3 / H0)
+    assert found["worst_half"] == "odd"
+
+
+def test_h2_figures_take_the_lesser_range_in_either_order():
+    for weak in ("even", "odd"):
+        tables = {"even": linear_steps(), "odd": linear_steps()}
+        tables[weak] = 0.9 * linear_steps()
+        found = tap.h2_figures(tables, 0.15 * tables["even"][-1], H0)
+        assert found["range_pct"] == pytest.approx(0.9 * 0.15 * 100 * 127 * 0.2e-3 / H0)
+
+
+def test_h2_figures_take_the_worse_zero():
+    tables = {"even": linear_steps(), "odd": linear_steps() + 0.1e-3}
+    found = tap.h2_figures(tables, 0.15 * tables["even"][-1], H0)
+    assert found["zero_pct"] == pytest.approx(0.15 * 100 * 0.1e-3 / H0)
+
+
+@pytest.mark.parametrize("h2, full", [(0.0, -25e-3), (1e-3, -25e-3), (float("nan"), -25e-3), (-3e-3, 0.0), (-3e-3, 25e-3)])
+def test_h2_figures_of_a_wrong_signed_or_garbled_pulse_fail(h2, full):
+    tables = {"even": linear_steps(), "odd": linear_steps()}
+    tables["even"][-1] = full
+    with pytest.raises(tap.BenchFailed):
+        tap.h2_figures(tables, h2, H0)
+
+
 def test_least_h1_code_compares_magnitudes_in_either_order():
     assert tap.least_h1_code([0.1, 0.1, 0.1], [0.02, -0.01, 0.015]) == 1
     assert tap.least_h1_code([0.1, 0.1, 0.1], [-0.01, 0.02, 0.015]) == 0
@@ -318,18 +350,19 @@ def level_answer(bad_name=None):
     return answer
 
 
-def test_code_steps_take_one_against_zero_at_each_code():
+def test_code_steps_take_each_half_against_zero_at_each_code():
     corner = FakeCorner(level_answer())
     found = tap.code_steps(corner, 0.445, 3, [8, 9, 10])
-    assert found == pytest.approx({code: -2.5 * LEVEL_LSB * code for code in (8, 9, 10)})
-    assert copy_sources(corner.decks[0][1]) == {f"{state}{code}": (code, level, level)
-                                                for code in (8, 9, 10) for state, level in (("zero", 0), ("one", 1))}
+    assert found["even"] == pytest.approx({code: -LEVEL_LSB * code for code in (8, 9, 10)})
+    assert found["odd"] == pytest.approx({code: -1.5 * LEVEL_LSB * code for code in (8, 9, 10)})
+    assert copy_sources(corner.decks[0][1]) == {f"{state}{code}": (code, even, odd) for code in (8, 9, 10)
+                                                for state, even, odd in (("zero", 0, 0), ("even", 1, 0), ("odd", 0, 1))}
 
 
 def test_a_failed_deck_runs_again_a_code_at_a_time():
     corner = FakeCorner(level_answer(bad_name="tapcodes8"))
     found = tap.code_steps(corner, 0.445, 3, [8, 9])
-    assert found == pytest.approx({8: -2.5 * LEVEL_LSB * 8, 9: -2.5 * LEVEL_LSB * 9})
+    assert found["even"] == pytest.approx({8: -LEVEL_LSB * 8, 9: -LEVEL_LSB * 9})
     assert [name for name, _ in corner.decks] == ["tapcodes8", "tapcodes8_c8", "tapcodes8_c9"]
     assert tap.SOLVER in corner.decks[0][1]["body"] and tap.SOLVER not in corner.decks[1][1]["body"]
     assert len(corner.retries) == 1
@@ -347,12 +380,22 @@ def test_code_groups_cover_every_code_once():
     assert all(len(group) <= tap.CODES_PER_DECK for group in groups)
 
 
+def halves(part, odd=None):
+    return {"even": part, "odd": part if odd is None else odd}
+
+
 def test_step_table_puts_the_parts_in_code_order():
-    parts = [{code: 1e-4 * code for code in group} for group in tap.code_groups()[::-1]]
-    assert tap.step_table(parts) == pytest.approx(1e-4 * np.arange(tap.TAP_CODES))
+    parts = [halves({code: 1e-4 * code for code in group}, {code: 2e-4 * code for code in group})
+             for group in tap.code_groups()[::-1]]
+    tables = tap.step_table(parts)
+    assert tables["even"] == pytest.approx(1e-4 * np.arange(tap.TAP_CODES))
+    assert tables["odd"] == pytest.approx(2e-4 * np.arange(tap.TAP_CODES))
 
 
-@pytest.mark.parametrize("parts", [[{code: 0.0 for code in range(127)}], [{code: 0.0 for code in range(128)}, {5: 0.0}]])
+@pytest.mark.parametrize("parts", [[halves({code: 0.0 for code in range(127)})],
+                                   [halves({code: 0.0 for code in range(128)}), halves({5: 0.0})],
+                                   [halves({code: 0.0 for code in range(128)}, {code: 0.0 for code in range(127)})],
+                                   [{"even": {code: 0.0 for code in range(128)}}]])
 def test_step_table_of_a_missing_or_twice_measured_code_fails(parts):
     with pytest.raises(tap.BenchFailed):
         tap.step_table(parts)
