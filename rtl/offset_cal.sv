@@ -3,9 +3,12 @@
 // Each search is a successive approximation on the code in offset binary,
 // one bit a step, and each step counts ones against zeros over the dwell.
 // More ones than zeros means the slicer input sits above the decision
-// threshold, so the trial bit is dropped. The path search pools the even,
-// odd and error slicers (48 decisions a cycle), and each trim uses its own
-// slicer's 16 decisions a cycle. Codes leave the module in sign-magnitude.
+// threshold, so the trial bit is dropped. After the last bit one more step
+// measures the other of the two codes around the crossing (c and c + 1), and
+// the code whose count lies nearer zero is kept, c on a tie or at the top.
+// The path search pools the even, odd and error slicers (48 decisions a
+// cycle), and each trim uses its own slicer's 16 decisions a cycle. Codes
+// leave the module in sign-magnitude.
 module offset_cal (
     input  logic        clk,
     input  logic        rst_n,
@@ -47,6 +50,7 @@ module offset_cal (
     logic [5:0]  trim_code [1:3];
     logic        busy;
     logic        trims;
+    logic        nearest;
     logic [2:0]  bit_index;
     logic [15:0] cycle;
 
@@ -54,6 +58,8 @@ module offset_cal (
     logic signed [6:0]  delta [1:3];
     logic signed [23:0] sum_path;
     logic signed [21:0] sum [1:3];
+    logic signed [23:0] last_path;
+    logic signed [21:0] last [1:3];
 
     // offset binary to sign-magnitude, the most negative code clamped
     function automatic logic [6:0] path_pins(input logic [6:0] code);
@@ -128,16 +134,19 @@ module offset_cal (
     assign step_end  = busy && cycle >= last_cycle;
     assign last_step = (bit_index == '0);
 
+    // bit steps, then the nearest-code step
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy      <= 1'b0;
             trims     <= 1'b0;
+            nearest   <= 1'b0;
             bit_index <= '0;
             cycle     <= '0;
             done      <= 1'b0;
         end else if (clear) begin
             busy      <= 1'b0;
             trims     <= 1'b0;
+            nearest   <= 1'b0;
             bit_index <= '0;
             cycle     <= '0;
             done      <= 1'b0;
@@ -147,13 +156,17 @@ module offset_cal (
             if (start_path || start_trim) begin
                 busy      <= 1'b1;
                 trims     <= start_trim;
+                nearest   <= 1'b0;
                 bit_index <= start_trim ? 3'd5 : 3'd6;
                 cycle     <= '0;
             end else if (step_end) begin
                 cycle <= '0;
-                if (last_step) begin
-                    busy <= 1'b0;
-                    done <= 1'b1;
+                if (nearest) begin
+                    busy    <= 1'b0;
+                    nearest <= 1'b0;
+                    done    <= 1'b1;
+                end else if (last_step) begin
+                    nearest <= 1'b1;
                 end else begin
                     bit_index <= bit_index - 1'b1;
                 end
@@ -193,6 +206,72 @@ module offset_cal (
     assign path_bit = 7'(1) << bit_index;
     assign trim_bit = 6'(1) << bit_index;
 
+    // The last bit step measured c + 1 if it dropped the bit and c if it kept
+    // it, so the nearest-code step measures the other one. At the top there is
+    // no c + 1 and c is measured again.
+    function automatic logic [6:0] path_other(input logic [6:0] code, input logic signed [23:0] count);
+        if (count > 0)
+            return code & ~7'd1;
+        else if (&code)
+            return code;
+        else
+            return code + 7'd1;
+    endfunction
+
+    function automatic logic [5:0] trim_other(input logic [5:0] code, input logic signed [21:0] count);
+        if (count > 0)
+            return code & ~6'd1;
+        else if (&code)
+            return code;
+        else
+            return code + 6'd1;
+    endfunction
+
+    // At the end of the nearest-code step the code is c if the last bit step
+    // measured c + 1 (earlier count above zero), and c + 1 otherwise, or c at
+    // the top. c + 1 is kept only if its count is strictly nearer zero.
+    function automatic logic [6:0] path_nearer(input logic [6:0] code, input logic signed [23:0] count,
+                                               input logic signed [23:0] earlier);
+        logic [23:0] now_size, earlier_size;
+        now_size     = count < 0 ? 24'(-count) : 24'(count);
+        earlier_size = earlier < 0 ? 24'(-earlier) : 24'(earlier);
+        if (earlier > 0)
+            return earlier_size < now_size ? code + 7'd1 : code;
+        else if (&code || now_size < earlier_size)
+            return code;
+        else
+            return code - 7'd1;
+    endfunction
+
+    function automatic logic [5:0] trim_nearer(input logic [5:0] code, input logic signed [21:0] count,
+                                               input logic signed [21:0] earlier);
+        logic [21:0] now_size, earlier_size;
+        now_size     = count < 0 ? 22'(-count) : 22'(count);
+        earlier_size = earlier < 0 ? 22'(-earlier) : 22'(earlier);
+        if (earlier > 0)
+            return earlier_size < now_size ? code + 6'd1 : code;
+        else if (&code || now_size < earlier_size)
+            return code;
+        else
+            return code - 6'd1;
+    endfunction
+
+    // counts of the last bit step
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            last_path   <= '0;
+            last[EVEN]  <= '0;
+            last[ODD]   <= '0;
+            last[ERROR] <= '0;
+        end else if (step_end && last_step && !nearest) begin
+            if (!trims)
+                last_path <= sum_path;
+            else
+                for (int s = EVEN; s <= ERROR; s++)
+                    last[s] <= sum[s];
+        end
+    end
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             path_code    <= 7'd64;
@@ -208,8 +287,10 @@ module offset_cal (
                 if (start_path)
                     path_code <= 7'd64;
                 else if (step_end && !trims) begin
-                    if (last_step)
-                        path_code <= sum_path > 0 ? path_code & ~path_bit : path_code;
+                    if (nearest)
+                        path_code <= path_nearer(path_code, sum_path, last_path);
+                    else if (last_step)
+                        path_code <= path_other(path_code, sum_path);
                     else
                         path_code <= (sum_path > 0 ? path_code & ~path_bit : path_code) | (path_bit >> 1);
                 end
@@ -224,8 +305,10 @@ module offset_cal (
                     if (start_trim)
                         trim_code[s] <= 6'd32;
                     else if (step_end && trims) begin
-                        if (last_step)
-                            trim_code[s] <= sum[s] > 0 ? trim_code[s] & ~trim_bit : trim_code[s];
+                        if (nearest)
+                            trim_code[s] <= trim_nearer(trim_code[s], sum[s], last[s]);
+                        else if (last_step)
+                            trim_code[s] <= trim_other(trim_code[s], sum[s]);
                         else
                             trim_code[s] <= (sum[s] > 0 ? trim_code[s] & ~trim_bit : trim_code[s]) | (trim_bit >> 1);
                     end

@@ -399,3 +399,159 @@ def test_peak_tie_takes_the_lower_code(tmp_path, start, other):
     values = [int(value) for value in scores.groups()]
     assert values[1] == values[2] < 1023 and int(scores[5]) == start
     assert int(applied[1]) == 1
+
+
+# offset search: the nearer of the last two codes
+
+OFFSET_BENCH = """
+`timescale 1ps/1ps
+module offset_bench;
+    logic clk = 0, rst_n = 0, start_path = 0, start_trim = 0;
+    logic [31:0] word;
+    logic [15:0] err_word;
+    logic [6:0] path;
+    logic [5:0] trim_e, trim_o, trim_x;
+    logic done, path_at_limit;
+    logic [2:0] trim_at_limit;
+    int crossing [4], low [4], high [4];
+    int cycles, dones;
+
+    offset_cal dut (.clk, .rst_n, .clear(1'b0), .word, .err_word, .start_path, .start_trim,
+                    .dwell(16'd24), .hold(4'd0), .load(4'd0), .path_value(7'd0), .trim_e_value(6'd0),
+                    .trim_o_value(6'd0), .trim_x_value(6'd0), .path, .trim_e, .trim_o, .trim_x, .done,
+                    .path_at_limit, .trim_at_limit);
+
+    always #1000 clk = ~clk;
+
+    function automatic int signed_pins(input logic [6:0] pins, input int width);
+        int magnitude = int'(pins) & ((1 << (width - 1)) - 1);
+        return pins[width - 1] ? -magnitude : magnitude;
+    endfunction
+
+    // ones of 16 decisions a cycle: none below the crossing code c, LOW at c,
+    // HIGH at c + 1 and all above
+    function automatic int ones(input int index, input int code);
+        if (code < crossing[index])
+            return 0;
+        else if (code == crossing[index])
+            return low[index];
+        else if (code == crossing[index] + 1)
+            return high[index];
+        return 16;
+    endfunction
+
+    function automatic logic [15:0] first(input int count);
+        return 16'((32'd1 << count) - 1);
+    endfunction
+
+    always_comb begin
+        logic [15:0] even, odd, error;
+        if (dut.trims) begin
+            even  = first(ones(1, signed_pins({1'b0, trim_e}, 6)));
+            odd   = first(ones(2, signed_pins({1'b0, trim_o}, 6)));
+            error = first(ones(3, signed_pins({1'b0, trim_x}, 6)));
+        end else begin
+            even  = first(ones(0, signed_pins(path, 7)));
+            odd   = even;
+            error = even;
+        end
+        for (int i = 0; i < 16; i++) begin
+            word[2 * i]     = even[i];
+            word[2 * i + 1] = odd[i];
+        end
+        err_word = error;
+    end
+
+    always @(posedge clk) if (done) dones++;
+
+    task automatic search(input logic trims);
+        @(negedge clk);
+        start_path = !trims;
+        start_trim = trims;
+        @(negedge clk);
+        start_path = 0;
+        start_trim = 0;
+        cycles = 1;
+        while (!done) begin
+            @(negedge clk);
+            cycles++;
+        end
+    endtask
+
+    initial begin
+        string text;
+        int c, at_c, above_c;
+        for (int i = 0; i < 4; i++) begin
+            if (!$value$plusargs($sformatf("s%0d=%%s", i), text) || $sscanf(text, "%d,%d,%d", c, at_c, above_c) != 3)
+                $fatal(1, "no +s%0d=c,low,high", i);
+            crossing[i] = c;
+            low[i] = at_c;
+            high[i] = above_c;
+        end
+        #10 rst_n = 1;
+        search(0);
+        $display("path %0d limit %0d cycles %0d", signed_pins(path, 7), path_at_limit, cycles);
+        search(1);
+        $display("trims %0d %0d %0d limits %b cycles %0d", signed_pins({1'b0, trim_e}, 6),
+                 signed_pins({1'b0, trim_o}, 6), signed_pins({1'b0, trim_x}, 6), trim_at_limit, cycles);
+        repeat (40) @(negedge clk);
+        $display("dones %0d", dones);
+        $finish;
+    end
+endmodule
+"""
+
+OFFSET_DWELL = 24
+
+
+@pytest.fixture(scope="module")
+def offset_build(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("offset")
+    bench = folder / "offset_bench.sv"
+    bench.write_text(OFFSET_BENCH)
+    ok, log = icarus([ROOT / "rtl" / "offset_cal.sv", bench], folder, top="offset_bench")
+    assert ok, log
+    return folder
+
+
+def offset_search(folder, searches):
+    """Path and trim codes where offset_cal ends; searches holds (c, ones at c, ones at c + 1)
+    for the path and the even, odd and error slicers."""
+    plusargs = [f"+s{i}={c},{low},{high}" for i, (c, low, high) in enumerate(searches)]
+    code, log = run([tool("vvp"), "-n", str(folder / "sim.vvp"), *plusargs], folder)
+    assert code == 0, log
+    path = re.search(r"^path (-?\d+) limit (\d) cycles (\d+)$", log, re.M)
+    trims = re.search(r"^trims (-?\d+) (-?\d+) (-?\d+) limits (\d+) cycles (\d+)$", log, re.M)
+    dones = re.search(r"^dones (\d+)$", log, re.M)
+    assert path and trims and dones, log
+    return {"path": int(path[1]), "trims": tuple(int(value) for value in trims.groups()[:3]),
+            "path_limit": path[2] == "1", "trim_limits": trims[4], "path_cycles": int(path[3]),
+            "trim_cycles": int(trims[5]), "dones": int(dones[1])}
+
+
+# Ones of 16 decisions at c and c + 1: 3 and 10 leave c + 1 nearer, 7 and 14 leave c
+# nearer, and 6 and 10 are a tie.
+@pytest.mark.parametrize("searches, path, trims", [
+    ([(5, 3, 10), (-3, 3, 10), (7, 7, 14), (0, 6, 10)], 6, (-2, 7, 0)),
+    ([(-4, 7, 14), (3, 6, 10), (-10, 3, 10), (12, 7, 14)], -4, (3, -9, 12)),
+    ([(-20, 6, 10), (-1, 7, 14), (20, 6, 10), (-8, 3, 10)], -20, (-1, 20, -7)),
+])
+def test_offset_search_keeps_the_nearer_of_its_last_two_codes(offset_build, searches, path, trims):
+    found = offset_search(offset_build, searches)
+    assert found["path"] == path
+    assert found["trims"] == trims
+    assert not found["path_limit"] and found["trim_limits"] == "000"
+
+
+def test_offset_search_keeps_the_top_code(offset_build):
+    found = offset_search(offset_build, [(63, 7, 16), (31, 7, 16), (31, 8, 16), (30, 3, 10)])
+    assert found["path"] == 63 and found["path_limit"]
+    assert found["trims"] == (31, 31, 31)
+    assert found["trim_limits"] == "111"
+
+
+def test_offset_search_takes_one_step_more_than_its_bits(offset_build):
+    found = offset_search(offset_build, [(5, 3, 10), (-3, 3, 10), (7, 7, 14), (0, 6, 10)])
+    assert found["path_cycles"] == 8 * OFFSET_DWELL + 1
+    assert found["trim_cycles"] == 7 * OFFSET_DWELL + 1
+    assert found["dones"] == 2
