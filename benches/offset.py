@@ -49,6 +49,9 @@ ROUNDS = 3
 # thresholds measured within this of a common mode count as measured at it (V)
 COMMON_MATCH = 1e-3
 
+# rms noise at the slicer input of the table model that the logic's search runs on (mV)
+SEARCH_NOISE_MV = 4.0
+
 TOP = "logic_top"
 SEARCH_MODULE = "offset_search"
 SEARCH_KEYS = ("ended", "fail", "cause", "state", "codes")
@@ -156,28 +159,57 @@ def offset_pins(offset, width):
     return (1 << width) - 1 if offset == 0 else half | (half - offset)
 
 
-def successive_approximation(width, ones):
+def successive_approximation(width, ones, nearness=None):
     """Pin code where the search ends: from the middle, the trial bit is dropped when
-    ONES(pins) holds (more ones than zeros) and kept otherwise."""
+    ONES(pins) holds (more ones than zeros) and kept otherwise. One more step then takes
+    the nearer of the last two codes c and c + 1 (offset binary), by NEARNESS(pins), which
+    grows with how far that code's ones density lies from one half. c + 1 must be strictly nearer, and at the
+    top of the range, which has no c + 1, c stays. Without NEARNESS the densities are 0 or 1,
+    as on a lane without noise, and the search keeps c."""
     offset = 1 << (width - 1)
     for bit in range(width - 1, -1, -1):
         if ones(offset_pins(offset, width)):
             offset &= ~(1 << bit)
         if bit:
             offset |= 1 << (bit - 1)
+    if nearness is not None and offset < (1 << width) - 1:
+        if nearness(offset_pins(offset + 1, width)) < nearness(offset_pins(offset, width)):
+            offset += 1
     return offset_pins(offset, width)
 
 
-def predicted_codes(model):
-    """The codes that rx_logic's calibration ends on for a table model: the path on the
-    majority of the three slicers at trim code 0, then each trim on its own slicer. A
-    slicer decides 1 when the differential is above its threshold."""
+def ones_density(margin_mv, noise_mv):
+    """Chance that a slicer decides 1 with the input margin_mv above its threshold."""
+    if noise_mv == 0:
+        return float(margin_mv > 0)
+    return 0.5 * (1.0 + math.erf(margin_mv / (noise_mv * math.sqrt(2.0))))
+
+
+def predicted_codes(model, noise_mv=SEARCH_NOISE_MV):
+    """The codes that rx_logic's calibration ends on for a table model whose slicers see
+    Gaussian noise of noise_mv rms: the path on the pooled ones density of the three
+    slicers at trim code 0, then each trim on its own slicer. A slicer decides 1 when the
+    differential is above its threshold.
+
+    For one slicer the density nearer one half belongs to the code whose threshold lies
+    nearer the input, whatever the noise, so the trims take the nearer code by that
+    distance. The path's three thresholds can lie within a few rms of each other, so its
+    densities are added up with the noise. Without noise every search keeps c."""
     path, trims = model["path_mv"], model["trim_mv"]
-    chosen = successive_approximation(PATH_WIDTH, lambda code: sum(path[code] > trims[key][0] for key in SLICERS) >= 2)
+    noisy = noise_mv > 0
+
+    def pooled(code):
+        return sum(ones_density(path[code] - trims[key][0], noise_mv) for key in SLICERS) / len(SLICERS)
+
+    chosen = successive_approximation(PATH_WIDTH, lambda code: pooled(code) > 0.5,
+                                      (lambda code: abs(pooled(code) - 0.5)) if noisy else None)
     level = path[chosen]
     codes = {"path": chosen}
     for key in SLICERS:
-        codes[f"trim_{key}"] = successive_approximation(TRIM_WIDTH, lambda code, key=key: level > trims[key][code])
+        table = trims[key]
+        codes[f"trim_{key}"] = successive_approximation(
+            TRIM_WIDTH, lambda code, table=table: level > table[code],
+            (lambda code, table=table: abs(level - table[code])) if noisy else None)
     return codes
 
 
@@ -280,8 +312,8 @@ class Logic:
         models, result = folder / "models.json", folder / "result.json"
         models.write_text(json.dumps({str(seed): table for seed, table in tables.items()}))
         result.unlink(missing_ok=True)
-        env = {"OFFSET_MODELS": str(models), "OFFSET_RESULT": str(result), "COCOTB_RANDOM_SEED": "1",
-               "COCOTB_REWRITE_ASSERTION_FILES": ""}
+        env = {"OFFSET_MODELS": str(models), "OFFSET_RESULT": str(result), "OFFSET_NOISE_MV": str(SEARCH_NOISE_MV),
+               "COCOTB_RANDOM_SEED": "1", "COCOTB_REWRITE_ASSERTION_FILES": ""}
         runner = copy.copy(self.built)
         try:
             runner.test(test_module=SEARCH_MODULE, hdl_toplevel=TOP, build_dir=self.folder / "sim_build",

@@ -206,10 +206,66 @@ def test_path_follows_the_majority_then_each_trim_its_own_slicer():
     assert codes == {"path": path_code(5), "trim_e": 0, "trim_o": trim_code(-6), "trim_x": trim_code(2)}
 
 
+@pytest.mark.parametrize("differential, ends", [(12.0, -2), (13.0, -3), (12.5, -3), (-153.0, 31), (-156.0, 31)])
+def test_search_ends_on_the_nearer_of_its_last_two_codes(differential, ends):
+    # c + 1 nearer, c nearer, a tie, c + 1 nearer at the top, and c at the top
+    thresholds = linear_steps(-5.0)
+    found = offset.successive_approximation(6, lambda code: differential > thresholds[code],
+                                            lambda code: abs(differential - thresholds[code]))
+    assert found == trim_code(ends)
+
+
+def test_path_takes_the_nearer_code_on_the_pooled_density():
+    # The even and error slicers sit over 40 mV either side of the odd one, so the pooled
+    # density crosses one half where the path meets the odd threshold (8 mV). +6 is then
+    # nearer as c + 1 (8.4 mV against 6.4 mV at +5), and again as c (7.6 mV against 9.6 mV).
+    trims = {"e": [-40.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "o": [8.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "x": [48.0 - 5.0 * offset.signed(c, 6) for c in range(64)]}
+    above = {"path_mv": [2.0 * offset.signed(code, 7) - 3.6 for code in range(128)], "trim_mv": trims}
+    below = {"path_mv": [2.0 * offset.signed(code, 7) - 4.4 for code in range(128)], "trim_mv": trims}
+    assert offset.predicted_codes(above)["path"] == path_code(6)
+    assert offset.predicted_codes(below)["path"] == path_code(6)
+    assert offset.predicted_codes(above, noise_mv=0.0)["path"] == path_code(5)
+    assert offset.predicted_codes(below, noise_mv=0.0)["path"] == path_code(6)
+
+
+def test_trims_take_the_nearer_code_and_keep_c_without_noise():
+    # The path ends at -1 mV. The even slicer's c + 1 (+9) is nearer, the odd slicer's c (0),
+    # and the error slicer's two codes lie 2.5 mV either side.
+    path = [3.0 * offset.signed(code, 7) - 1.0 for code in range(128)]
+    trims = {"e": [43.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "o": [0.0 - 5.0 * offset.signed(c, 6) for c in range(64)],
+             "x": [-38.5 - 5.0 * offset.signed(c, 6) for c in range(64)]}
+    model = {"path_mv": path, "trim_mv": trims}
+    assert offset.predicted_codes(model) == {"path": 0, "trim_e": trim_code(9), "trim_o": 0,
+                                             "trim_x": trim_code(-8)}
+    assert offset.predicted_codes(model, noise_mv=0.0) == {"path": 0, "trim_e": trim_code(8), "trim_o": 0,
+                                                           "trim_x": trim_code(-8)}
+
+
+# The logic's counts over one 72-cycle step at 4 mV rms tell the distances of c and c + 1
+# from the input apart to about 0.22 mV (one standard deviation, at 2.4 mV from the
+# threshold), so a pair whose distances differ by less than three of those may go either way.
+NEAR_TIE_MV = 0.7
+
+
 def test_search_gives_the_codes_that_rx_logic_chose_on_stored_tables():
     stored = json.loads((CASES / "offset_search_typical.json").read_text())["seeds"]
+    near_ties = []
     for seed, case in stored.items():
-        assert offset.predicted_codes(case) == case["codes"], seed
+        predicted = offset.predicted_codes(case)
+        assert predicted["path"] == case["codes"]["path"], seed
+        level = case["path_mv"][case["codes"]["path"]]
+        for key in "eox":
+            name = f"trim_{key}"
+            if predicted[name] == case["codes"][name]:
+                continue
+            chosen, other = (case["trim_mv"][key][case["codes"][name]], case["trim_mv"][key][predicted[name]])
+            assert abs(offset.signed(predicted[name], 6) - offset.signed(case["codes"][name], 6)) == 1, (seed, name)
+            assert abs(abs(level - chosen) - abs(level - other)) < NEAR_TIE_MV, (seed, name)
+            near_ties.append((seed, name))
+    assert len(near_ties) <= 1, near_ties
 
 
 # predicted codes on a synthetic seed
@@ -221,7 +277,7 @@ class Synthetic(offset.Seed):
         super().__init__(None, 101)
         self.truth = (differential, thresholds, weights)
         self.runs = []
-        self.path = {path_code(v): differential(v) - (4.0 if v == 8 else 0.0) for v in range(-56, 57, 8)}
+        self.path = {path_code(v): differential(v) + (4.0 if v == 8 else 0.0) for v in range(-56, 57, 8)}
         self.path.update({path_code(-63): differential(-63), path_code(63): differential(63)})
         self.common = 0.40
         for key, value in thresholds.items():
@@ -241,14 +297,15 @@ class Synthetic(offset.Seed):
 def test_prediction_settles_the_path_and_measures_each_trim_at_its_common_mode():
     seed = Synthetic(lambda v: 3.0 * v, {"e": 25.0, "o": -30.0, "x": 60.0}, {"e": 1.0, "o": 1.0, "x": 2.0})
     runs = seed.predict({key: linear_steps() for key in "eox"})
-    # the staircase reads 4 mV low at +8, so +9 is settled first and then +8
-    assert seed.runs[:2] == [("path", 9), ("path", 8)]
-    assert sorted(seed.runs[2:]) == [("o", -11), ("x", 3)]
+    # The staircase reads 4 mV high at +8, so the model takes +7 (24.5 mV against 28 mV, for
+    # 25 mV) and settles it at 21 mV, then takes and settles +8, which holds.
+    assert seed.runs[:2] == [("path", 7), ("path", 8)]
+    assert sorted(seed.runs[2:]) == [("o", -11), ("x", 4)]
     assert runs == 4
-    assert seed.predicted == {"path": path_code(8), "trim_e": 0, "trim_o": trim_code(-11), "trim_x": trim_code(3)}
+    assert seed.predicted == {"path": path_code(8), "trim_e": 0, "trim_o": trim_code(-11), "trim_x": trim_code(4)}
     common = seed.settled[path_code(8)][1]
     assert seed.threshold("o", trim_code(-11), common) == pytest.approx(25.0)
-    assert seed.threshold("x", trim_code(3), common) == pytest.approx(30.0)
+    assert seed.threshold("x", trim_code(4), common) == pytest.approx(20.0)
     assert seed.threshold("e", 0, common) == 25.0
     assert seed.stable({key: linear_steps() for key in "eox"})
 
@@ -332,9 +389,9 @@ def test_probe_enters_the_model_but_never_a_residual(monkeypatch):
 
 # the model that answers the search
 
-def muted_lane(differential, thresholds):
-    lane = offset_search.MutedLane([differential] * 128, {key: [value] * 64 for key, value in thresholds.items()})
-    return lane
+def muted_lane(differential, thresholds, noise_mv=0.0, seed=1):
+    return offset_search.MutedLane([differential] * 128, {key: [value] * 64 for key, value in thresholds.items()},
+                                   noise_mv, seed)
 
 
 def test_slicer_decides_one_above_its_threshold():
@@ -350,7 +407,7 @@ def test_model_reads_the_tables_at_the_pin_codes():
     path[path_code(-3)] = 30.0
     trims = {key: [100.0] * 64 for key in "eox"}
     trims["o"][trim_code(-2)] = 20.0
-    lane = offset_search.MutedLane(path, trims)
+    lane = offset_search.MutedLane(path, trims, noise_mv=0.0)
     lane.set_codes(path=path_code(-3), trim_o=trim_code(-2))
     assert lane.decisions() == (False, True, False)
     lane.set_codes(trim_o=trim_code(2))
@@ -364,6 +421,37 @@ def test_model_refuses_a_threshold_code_and_gives_zeros_after_mute():
         lane.word()
     lane.set_codes(thr=0, mute=0)
     assert lane.word() == (0, 0)
+
+
+def ones_fraction(words):
+    d_ones = [sum(d >> bit & 1 for d, _ in words for bit in range(start, 8, 2)) / (4 * len(words))
+              for start in (0, 1)]
+    return (*d_ones, sum(e >> bit & 1 for _, e in words for bit in range(4)) / (4 * len(words)))
+
+
+def test_noise_grades_the_ones_density_about_the_threshold():
+    # 2 mV above the even threshold, 2 mV under the odd one and on the error one, at 4 mV rms
+    lane = muted_lane(10.0, {"e": 8.0, "o": 12.0, "x": 10.0}, noise_mv=4.0, seed=7)
+    even, odd, error = ones_fraction([lane.word() for _ in range(4000)])
+    assert even == pytest.approx(0.6915, abs=0.02)
+    assert odd == pytest.approx(0.3085, abs=0.02)
+    assert error == pytest.approx(0.5, abs=0.02)
+
+
+def test_noise_is_fixed_by_the_seed_and_shared_by_the_even_and_error_slicers():
+    words = [[lane.word() for _ in range(200)]
+             for lane in (muted_lane(10.0, {"e": 9.0, "o": 11.0, "x": 9.0}, 4.0, seed)
+                          for seed in (3, 3, 4))]
+    assert words[0] == words[1]
+    assert words[0] != words[2]
+    for d, e in words[0]:
+        assert all((d >> (2 * k) & 1) == (e >> k & 1) for k in range(4))
+
+
+@pytest.mark.parametrize("noise", [-1.0, math.nan, math.inf, "4"])
+def test_model_refuses_a_noise_that_is_negative_or_not_a_number(noise):
+    with pytest.raises(offset_search.ModelError):
+        offset_search.MutedLane([0.0] * 128, {k: [0.0] * 64 for k in "eox"}, noise)
 
 
 @pytest.mark.parametrize("path, trims", [([0.0] * 127, {k: [0.0] * 64 for k in "eox"}),

@@ -4,6 +4,7 @@ import json
 import os
 
 import cocotb
+import numpy as np
 
 import logic_cases
 import logic_harness
@@ -20,6 +21,13 @@ HOLD_CYCLES = 16
 PATH_CODES = 128
 TRIM_CODES = 64
 SLICERS = ("e", "o", "x")
+WORD_BITS = 8
+
+# The model's noise decks give 4.2 to 5.8 mV rms at the slicer input over the corners. We
+# take 4.0 mV, just under the low end, because less noise leaves the densities at c and
+# c + 1 nearer 0 and 1 and so harder to tell apart.
+NOISE_MV = 4.0
+NOISE_BLOCK = 1 << 16
 
 
 class ModelError(ValueError):
@@ -29,31 +37,53 @@ class ModelError(ValueError):
 class MutedLane:
     """The lane under mute as tables: the slicer-input differential (mV) at each raw path
     code and each slicer's decision threshold (mV) at each raw trim code. A slicer decides
-    1 when the differential exceeds its threshold."""
+    1 when the differential, plus Gaussian noise of noise_mv rms, exceeds its threshold.
+    Each bit takes its own draw, which the error slicer shares with the even slicer on the
+    even bits as it shares their input."""
 
-    def __init__(self, path_mv, trim_mv):
+    def __init__(self, path_mv, trim_mv, noise_mv=NOISE_MV, seed=1):
         self.path_mv = checked_table(path_mv, PATH_CODES, "path")
         self.trim_mv = {key: checked_table(trim_mv.get(key), TRIM_CODES, f"trim {key}") for key in SLICERS}
+        if isinstance(noise_mv, bool) or not isinstance(noise_mv, (int, float)) or not 0 <= noise_mv < float("inf"):
+            raise ModelError(f"the noise must be a finite rms of 0 mV or more, not {noise_mv!r}")
+        self.noise_mv = float(noise_mv)
+        self.rng = np.random.default_rng(seed)
+        self.draws = []
         self.codes = {"path": 0, "trim_e": 0, "trim_o": 0, "trim_x": 0, "thr": 0, "mute": 1}
 
     def set_codes(self, **codes):
         self.codes.update(codes)
 
-    def decisions(self):
-        """(even, odd, error) decisions at the present codes."""
+    def margins(self):
+        """(even, odd, error): the differential less each threshold (mV) at the present codes."""
         if self.codes.get("thr", 0):
             raise ModelError(f"threshold code {self.codes['thr']} during calibration; the tables hold thr 0 only")
         level = self.path_mv[self.codes["path"]]
-        return tuple(level > self.trim_mv[key][self.codes[f"trim_{key}"]] for key in SLICERS)
+        return tuple(level - self.trim_mv[key][self.codes[f"trim_{key}"]] for key in SLICERS)
+
+    def decisions(self):
+        """(even, odd, error) decisions at the present codes without noise."""
+        return tuple(margin > 0 for margin in self.margins())
+
+    def noise(self):
+        """The next word's eight draws (mV)."""
+        if not self.draws:
+            self.draws = (self.rng.standard_normal(NOISE_BLOCK) * self.noise_mv).tolist()[::-1]
+        return [self.draws.pop() for _ in range(WORD_BITS)]
 
     def word(self):
         """(d, e) of one 2 GHz word: even bits from the even slicer, odd bits from the odd one.
         Once mute is released the tables no longer apply, and every decision is 0."""
         if not self.codes.get("mute", 1):
             return 0, 0
-        even, odd, error = self.decisions()
-        d = (0x55 if even else 0) | (0xAA if odd else 0)
-        e = 0xF if error else 0
+        even, odd, error = self.margins()
+        d = e = 0
+        for bit, draw in enumerate(self.noise()):
+            if bit & 1:
+                d |= (draw + odd > 0) << bit
+            else:
+                d |= (draw + even > 0) << bit
+                e |= (draw + error > 0) << (bit >> 1)
         return d, e
 
 
@@ -68,9 +98,8 @@ def checked_table(values, length, name):
     return table
 
 
-async def search(dut, lane):
+async def search(bench):
     """Reset, start the sequencer and step until mute is released or FAIL; returns the record."""
-    bench = LaneBench(dut, lane)
     await bench.start()
     await bench.write("dc_wait", DC_WAIT_CYCLES)
     mute = logic_harness.PIN_NAMES.index("mute")
@@ -94,11 +123,12 @@ async def search(dut, lane):
 @cocotb.test()
 async def offset_search(dut):
     models = json.loads(open(os.environ["OFFSET_MODELS"]).read())
+    noise = float(os.environ.get("OFFSET_NOISE_MV", NOISE_MV))
     found = {}
     for seed, tables in models.items():
         try:
-            lane = MutedLane(tables["path_mv"], tables["trim_mv"])
-            found[seed] = await search(dut, lane)
+            lane = MutedLane(tables["path_mv"], tables["trim_mv"], noise, seed=int(seed))
+            found[seed] = await search(LaneBench(dut, lane))
         except (CaseFailure, ModelError) as error:
             found[seed] = {"error": str(error)}
     with open(os.environ["OFFSET_RESULT"], "w") as stream:
