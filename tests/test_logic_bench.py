@@ -143,6 +143,33 @@ def test_signed_code_reads_sign_magnitude():
     assert logic_cases.signed_code(0b100000, 6) == 0
 
 
+def test_raw_code_is_sign_magnitude():
+    assert [logic_cases.raw_code(value, 7) for value in (0, 5, -5, -63)] == [0, 5, 0b1000101, 0b1111111]
+    assert all(logic_cases.signed_code(logic_cases.raw_code(value, 6), 6) == value for value in range(-31, 32))
+
+
+@pytest.mark.parametrize("level, expected", [(12.0, (-3, -2, -2)), (13.0, (-3, -2, -3)), (12.5, (-3, -2, -3)),
+                                             (-156.0, (31, None, 31)), (-153.0, (30, 31, 31))])
+def test_last_two_codes_and_the_nearer(level, expected):
+    # thresholds 5 mV a code, falling with the code: c + 1 nearer, c nearer, a tie, the top
+    def margin(code):
+        return level + 5.0 * code
+
+    assert logic_cases.last_two_codes(6, margin) == expected
+
+
+def test_nearest_code_table_has_each_side():
+    tables = json.loads((ROOT / "tests" / "cases" / "trim_nearest_code.json").read_text())
+    path, trims = tables["path_mv"], tables["trim_mv"]
+    middle = sorted(trims[key][0] for key in "eox")[1]
+    low, high, nearer = logic_cases.last_two_codes(7, lambda code: path[logic_cases.raw_code(code, 7)] - middle)
+    assert (low, nearer) == (1, 2)
+    level = path[logic_cases.raw_code(nearer, 7)]
+    found = {key: logic_cases.last_two_codes(6, lambda code, key=key: level - trims[key][logic_cases.raw_code(code, 6)])
+             for key in "eox"}
+    assert found == {"e": (6, 7, 6), "o": (-17, -16, -17), "x": (-1, 0, 0)}
+
+
 def test_settled_code_is_the_most_held_in_both_orders():
     assert logic_cases.settled_code([3, 3, 2, 3, 4]) == 3
     assert logic_cases.settled_code([1, 2]) == 1

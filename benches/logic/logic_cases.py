@@ -77,6 +77,8 @@ def bench_runs():
     # offsets, failures and the tap
     runs.append(Run("path_offset_150mv", "bringup", changes={"path_offset_mv": 150.0},
                     cases=("path_offset_150mv",)))
+    runs.append(Run("trim_nearest_code", "nearest", changes={"table": "trim_nearest_code.json"},
+                    cases=("trim_nearest_code",)))
     runs.append(Run("trim_out_of_range", "expected_fail",
                     changes={"trim_odd_beyond": True,
                              "expect": {"cause": "trim_o_range", "state": "trim_cal"}},
@@ -259,6 +261,25 @@ def signed_code(raw, width):
     """Sign-magnitude pin code (top bit set = negative) as an int."""
     magnitude = raw & ((1 << (width - 1)) - 1)
     return -magnitude if raw >> (width - 1) & 1 else magnitude
+
+
+def raw_code(value, width):
+    """Sign-magnitude pin code of a signed value."""
+    return (1 << (width - 1)) | -value if value < 0 else value
+
+
+def last_two_codes(width, margin):
+    """(c, c + 1, nearer) in signed codes for a search on MARGIN(signed code), the input less
+    the threshold (mV), above zero where the slicers give more ones and rising with the code.
+    c is the highest code whose margin is not above zero, where a search that keeps c ends.
+    c + 1 is nearer only if its margin is smaller in size; at the top it is None."""
+    top = (1 << (width - 1)) - 1
+    zeros = [code for code in range(-top, top + 1) if not margin(code) > 0]
+    low = max(zeros) if zeros else -top
+    if low == top:
+        return low, None, low
+    high = low + 1
+    return low, high, high if abs(margin(high)) < abs(margin(low)) else low
 
 
 def settled_code(samples):

@@ -3,14 +3,18 @@
 import gc
 import json
 import os
+from pathlib import Path
 
 import cocotb
 
 import logic_cases
 import logic_harness
+import offset_search
 from logic_cases import CHECK_WORDS, LIMIT_CYCLES, CaseFailure
 from logic_harness import LaneBench
 from ebetail import model
+
+TABLES = Path(__file__).resolve().parents[2] / "tests" / "cases"
 
 
 class Results:
@@ -151,6 +155,55 @@ async def run_expected_fail(bench, run, params, results):
     results.case(name, passed, text)
 
 
+def muted_lane(name, seed):
+    """The table model of the muted lane in tests/cases/NAME, with the default noise."""
+    tables = json.loads((TABLES / name).read_text())
+    return offset_search.MutedLane(tables["path_mv"], tables["trim_mv"], seed=seed)
+
+
+async def run_nearest(bench, run, params, results):
+    """Calibration on a table model; the path and each trim must end on the nearer of their
+    last two codes, and the table must hold a slicer whose c is nearer and one whose c + 1 is."""
+    name = run["cases"][0]
+    outcome = await offset_search.search(bench)
+    if not outcome["ended"] or outcome["fail"]:
+        results.case(name, False, f"calibration did not end cleanly: state {outcome['state']}, "
+                                  f"cause {outcome['cause']}, codes {bench.code_text()}")
+        return
+    lane = bench.lane
+    codes = outcome["codes"]
+    parts, wrong, sides = [], [], set()
+
+    def check(code_name, width, margin):
+        chosen = logic_cases.signed_code(codes[code_name], width)
+        low, high, nearer = logic_cases.last_two_codes(width, margin)
+        side = "c" if nearer == low else "c+1"
+        if high is None:
+            parts.append(f"{code_name} {chosen:+d} (c {low:+d} at the top)")
+        else:
+            parts.append(f"{code_name} {chosen:+d} (c {low:+d} {abs(margin(low)):.2f} mV, "
+                         f"c+1 {high:+d} {abs(margin(high)):.2f} mV)")
+        if chosen != nearer:
+            wrong.append(code_name)
+        return side
+
+    # The pooled density crosses one half where the path meets the middle threshold, as
+    # long as the other two slicers sit several noise rms away, as in the table.
+    middle = sorted(lane.trim_mv[key][0] for key in offset_search.SLICERS)[1]
+    check("path", 7, lambda code: lane.path_mv[logic_cases.raw_code(code, 7)] - middle)
+    level = lane.path_mv[codes["path"]]
+    for key in offset_search.SLICERS:
+        table = lane.trim_mv[key]
+        sides.add(check(f"trim_{key}", 6, lambda code, table=table: level - table[logic_cases.raw_code(code, 6)]))
+
+    text = "; ".join(parts)
+    if wrong:
+        text += f"; not the nearer code: {', '.join(wrong)}"
+    if sides != {"c", "c+1"}:
+        text += "; the table no longer holds a slicer on each side"
+    results.case(name, not wrong and sides == {"c", "c+1"}, text)
+
+
 async def run_reset(bench, run, params, results):
     name = run["cases"][0]
     bench.scanning = True
@@ -198,6 +251,7 @@ RUNNERS = {
     "expected_fail": run_expected_fail,
     "reset": run_reset,
     "train": run_train,
+    "nearest": run_nearest,
 }
 
 
@@ -215,7 +269,10 @@ async def logic_run(dut):
         return
 
     seed = int(os.environ["LOGIC_SEED"])
-    lane = model.Lane(model.load(params), pattern=run["pattern"], seed=seed, noise=True, jitter=True)
+    if run["kind"] == "nearest":
+        lane = muted_lane(run["changes"]["table"], seed)
+    else:
+        lane = model.Lane(model.load(params), pattern=run["pattern"], seed=seed, noise=True, jitter=True)
     bench = LaneBench(dut, lane)
 
     # Move everything loaded so far (numpy, scipy, the model's tables) out of the collector's
