@@ -154,14 +154,14 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      - 4.0 µs
    * - 2
      - PATH_CAL
-     - Path search, 7 steps of CAL_DWELL
-     - 7 × 80
-     - 1.12 µs
+     - Path search, 7 bit steps and the nearest-code step, each of CAL_DWELL
+     - 8 × 80
+     - 1.28 µs
    * - 3
      - TRIM_CAL
-     - Three trims at once, 6 steps of CAL_DWELL
-     - 6 × 80
-     - 0.96 µs
+     - Three trims at once, 6 bit steps and the nearest-code step
+     - 7 × 80
+     - 1.12 µs
    * - 4
      - SETTLE
      - Mute released, threshold loop running
@@ -188,7 +188,7 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      -
      -
 
-With the defaults, ready comes 7,400 to 8,400 clk500 cycles (14.8 to 16.8 µs) after reset,
+With the defaults, ready comes 7,560 to 8,570 clk500 cycles (15.1 to 17.1 µs) after reset,
 inside the 20 µs of the specification. ADAPT ends only when ADAPT_TIME has
 passed and the loops have settled, which is checked at the end of every
 512-cycle window:
@@ -205,7 +205,7 @@ A frozen or overridden tap or tau is not waited for. Otherwise ADAPT goes on
 until the time-out.
 
 Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
-(5000 by default, so a FAIL in ADAPT comes by about 17.6 µs) stops the
+(5000 by default, so a FAIL in ADAPT comes by about 17.9 µs) stops the
 sequencer in FAIL with cause 8. TIMEOUT must therefore exceed every
 programmed state time. Writing 1 to CONTROL bit 0
 restarts the sequence from DC_WAIT with every loop back at its reset code,
@@ -246,17 +246,29 @@ Both searches are successive approximations on the code in offset binary
 of CAL_DWELL cycles the ones and zeros of the slicers are counted, leaving
 out the first 8 cycles because a new code needs about 5 cycles to come back
 through the lane, the rank and the gearbox. More ones than zeros means the
-slicer input sits above its threshold, so the trial bit is cleared; a tie
-keeps it. The code then goes to the pins in sign-magnitude, with -64 clamped
-to -63 and -32 to -31.
+slicer input sits above its threshold, so the trial bit is cleared, and a tie
+keeps it. The bits alone end on c, the highest code that does not give more
+ones, and the input lies between the thresholds of c and c + 1.
+
+One more step of CAL_DWELL (0.16 µs with the defaults) then measures
+whichever of c and c + 1 the last bit step did not, and keeps the code whose
+ones minus zeros lies nearer zero. A tie keeps c, and so does c at the top of
+the range, where there is no c + 1. The slicers see a few mV of noise against
+a trim step of about 4 to 5 mV, so the ones density is graded over the two
+codes and the one kept is the code whose threshold lies nearer the input,
+which bounds the residual by half a step. For example, with the input 1 mV
+above the threshold of c + 1 and 4 mV below that of c, c + 1 gives about 60%
+ones and c about 16% at 4 mV rms, and c + 1 is kept. Without noise both
+counts are full scale and c is kept. The code then goes to the pins in
+sign-magnitude, with -64 clamped to -63 and -32 to -31.
 
 The path search pools the even slicer (word[0, 2, ..., 30]), the odd slicer
 (word[1, 3, ..., 31]) and the error slicer (err_word, thr at 0), which is 48
 decisions a cycle. The trims then run at once, each on its own slicer's 16
 decisions a cycle, with the path code fixed. A code that ends at full scale
-(path magnitude 63, trim magnitude 31) means the offset may lie beyond the
-DAC, and the sequencer stops in FAIL (causes 1 to 4). A frozen or overridden
-code is left alone and never fails.
+(path magnitude 63, trim magnitude 31) means the offset lies beyond the DAC
+or within half a step of its end, and the sequencer stops in FAIL (causes 1
+to 4). A frozen or overridden code is left alone and never fails.
 
 Adaptation
 ----------
@@ -565,9 +577,15 @@ no logic loop. A short Icarus bench checks every output in reset, clk500 at
 a quarter of clk2, and the ID, a timing register, MUTE, STATUS and an
 undefined address. A second one feeds lms 2,000 random words and compares
 its threshold, peaking, tap and tau sums with a Python reference of the
-rules above. Garbled sources, a missing module and a latch must fail the
-same checks.
+rules above. A third drives offset_cal with set ones counts at each code and
+checks that the path and each trim end on the nearer of their last two codes,
+keep c on a tie and at the top, and take one step more than their bits.
+Garbled sources, a missing module and a latch must fail the same checks.
 
 The loops are checked in closed loop around the bit-by-bit model by the logic
-bench (``python3 benches/logic.py bench``). The timing of the design on ASAP7
-comes from the OpenROAD flow, which has not been run on this version.
+bench (``python3 benches/logic.py bench``). Its trim_nearest_code case runs
+the calibration on a table model of the muted lane with 4 mV rms of noise
+(tests/cases/trim_nearest_code.json), where the path and the error slicer
+must end on c + 1 and the even and odd slicers on c. The timing of the design
+on ASAP7 comes from the OpenROAD flow, which has not been run on this
+version.
