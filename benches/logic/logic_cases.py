@@ -20,6 +20,10 @@ LISTED_MISSES = {
     "tau_end_7": "on the block-simulated fast corner a tail beyond tau code 7 needs a tap code above "
                  "127, so the sequencer rightly stops in FAIL with the tap at full code; the tap's "
                  "full scale is short at fast",
+    "tail_400ps_fast": "on the block-simulated fast corner a 400 ps tail needs tap code 140 by least "
+                       "squares, and with the tap held near its full code of 127 ADAPT often does not "
+                       "balance before the time-out (noise seeds 1 to 7 pass on 3, and passed on 2 "
+                       "before the nearest-code step); the tap's full scale is short at fast",
 }
 
 # injected errors, spaced wider than the PRBS31 register so that no two meet in the checker
