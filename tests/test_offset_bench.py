@@ -261,7 +261,8 @@ def test_search_gives_the_codes_that_rx_logic_chose_on_stored_tables():
             name = f"trim_{key}"
             if predicted[name] == case["codes"][name]:
                 continue
-            chosen, other = (case["trim_mv"][key][case["codes"][name]], case["trim_mv"][key][predicted[name]])
+            chosen = case["trim_mv"][key][case["codes"][name]]
+            other = case["trim_mv"][key][predicted[name]]
             assert abs(offset.signed(predicted[name], 6) - offset.signed(case["codes"][name], 6)) == 1, (seed, name)
             assert abs(abs(level - chosen) - abs(level - other)) < NEAR_TIE_MV, (seed, name)
             near_ties.append((seed, name))
