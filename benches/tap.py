@@ -437,6 +437,7 @@ def main():
         taus = [job.result() for job in pole_jobs]
         tau_code = nearest_code(taus)
         tap_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP)
+        zero_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=0)
         step_jobs = [pool.submit(code_steps, corner, common["gain"], tau_code, group) for group in code_groups()]
         carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code)
                       for seed in CARRY_SEEDS}
@@ -452,6 +453,7 @@ def main():
         c2q_job = pool.submit(clock_to_q, corner, common["slicer"], h0 / 2)
 
         switch, time, response = tap_job.result()
+        zero_switch, zero_time, zero_response = zero_job.result()
         steps = step_table(job.result() for job in step_jobs)
         carries = {seed: job.result() for seed, job in carry_jobs.items()}
         c2q = c2q_job.result()
@@ -478,8 +480,14 @@ def main():
     h2 = float(np.interp(switch - c2q + 2 * UI, time, response))
     figure("clock_to_q_ps", c2q * 1e12)
     found = h2_figures(steps, h2, h0)
+    # At code 0 no DAC current flows, and what is left at h2 is the steering gates'
+    # feedthrough, which only a transient shows, so the zero figure takes the larger of
+    # the code-0 pulse and the settled tables.
+    zero_h2 = float(np.interp(zero_switch - c2q + 2 * UI, zero_time, zero_response))
+    found["zero_pct"] = max(found["zero_pct"], 100 * abs(zero_h2) / h0)
     for name in ("range_pct", "zero_pct", "step_pct"):
         figure(name, found[name])
+    figure("zero_pulse_pct", 100 * abs(zero_h2) / h0)
     log(f"largest h2 step in the {found['worst_half']} half, between codes {found['worst_code']} and "
         f"{found['worst_code'] + 1}; h2 is {found['scale']:.4f} of the settled step")
     settled = code_figures(steps["even"] + steps["odd"], h0)
@@ -500,7 +508,8 @@ def main():
     report.update({"path_code": path_code, "common": common, "h0_v": h0, "peak_code": peak_code,
                    "pulse_cursors_v": [list(map(float, c)) for c in pulse_cursors], "taus_s": taus, "tau_code": tau_code,
                    "tau_pulse_s": pulse_tau,
-                   "steps_v": {half: list(map(float, table)) for half, table in steps.items()}, "h2_scale": found["scale"], "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
+                   "steps_v": {half: list(map(float, table)) for half, table in steps.items()}, "h2_scale": found["scale"],
+                   "zero_h2_v": zero_h2, "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
                    "carries_v": {str(s): v for s, v in carries.items()}, "cpu_s": dict(corner.cpu),
                    "retries": list(corner.retries)})
     (folder / "tap.json").write_text(json.dumps(report, indent=1))

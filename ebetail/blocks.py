@@ -109,9 +109,10 @@ def noise(corner, values, peak):
     return value
 
 
-def tap_pulse(corner, tau, common, start=0.3e-9, step=None):
-    """Slicer-input response to one even decision of 1 held 2 UI, full code, at a tau code.
-    Returns the time of the switch and the response on a fine grid from it."""
+def tap_pulse(corner, tau, common, start=0.3e-9, step=None, code=TAP_FULL):
+    """Slicer-input response to one even decision of 1 held 2 UI, at a tau code and a tap
+    code (full code unless given). Returns the time of the switch and the response on a
+    fine grid from it."""
     stop = start + TAP_UI * UI
     step = step or TAP_STEPS.get(corner.info.get("corner"), TAP_STEP)
     vdd = corner.vdd
@@ -124,10 +125,12 @@ def tap_pulse(corner, tau, common, start=0.3e-9, step=None):
             f"vde de_src 0 {wave(0, vdd)}", "rde de_src de 100", f"vdeb deb_src 0 {wave(vdd, 0)}", "rdeb deb_src deb 100",
             "vdo do_src 0 0", "rdo do_src do 100", f"vdob dob_src 0 {vdd}", "rdob dob_src dob 100",
             "cqe qe 0 2f", "cqeb qeb 0 2f", "cqo qo 0 2f", "cqob qob 0 2f", "cex ex 0 2f", "cexb exb 0 2f",
-            *corner.codes({"tap": TAP_FULL, "tau": tau}),
+            *corner.codes({"tap": code, "tau": tau}),
             ".save v(sp) v(sn)", f".tran 0.5p {stop:.6e} 0 {step:.3e}"]
     names = ["xbias", "xsum", "xtap", "xsle", "xslo", "xslx", "xckb"]
-    plots = corner.run(f"tap{tau}", corner.deck(f"IIR tap pulse, tau code {tau}", names, body, rename), stop=stop)
+    name, title = (f"tap{tau}", f"IIR tap pulse, tau code {tau}") if code == TAP_FULL else \
+        (f"tap{tau}_code{code}", f"IIR tap pulse, tau code {tau}, tap code {code}")
+    plots = corner.run(name, corner.deck(title, names, body, rename), stop=stop)
     tran = plots[-1]
     time, diff = tran["time"], tran["v(sp)"] - tran["v(sn)"]
     base = float(np.interp(start - 2e-12, time, diff))
