@@ -5,7 +5,7 @@ usage: python3 analog/iir_tap.py  (rewrites the netlist; edit this file, not the
 
 from pathlib import Path
 
-RRC, RTOP, C0, RGD, RUNIT = 189, 126, 2.328, 180, "41k"
+RRC, RTOP, C0, RGD, RUNIT = 189, 126, 2.328, 110, "41k"
 W = "{0.15f*wire_all*wire_summer*cscale}"
 L = []
 a = L.append
@@ -98,8 +98,8 @@ a("")
 a("* transconductor into the summer loads")
 a("* 140 fins: 5 uA a fin; 70-fin tails: 0.7 mA a side from nbias")
 a("* Full code must reach 12% of h0 at h2 for one decision, so the transconductor turns")
-a("* the RC's +-113 mV into about +-80 mV at the summer, and the tails stay well above the")
-a("* 0.25 mA that the degeneration passes at the slow corner's full swing.")
+a("* the RC's +-113 mV into about +-90 mV at the summer, and the tails stay well above the")
+a("* 0.4 mA that the degeneration passes at the slow corner's full swing.")
 a("Ngp outn ra sgp vss nmos_lvt l=20n nfin=140")
 a("Ngn outp rb sgn vss nmos_lvt l=20n nfin=140")
 a("Ngtp sgp nbias vss vss nmos_lvt l=20n nfin=70")

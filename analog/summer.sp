@@ -2,37 +2,42 @@
 .subckt summer inp inn outp outn nbias vdd vss
 
 * input pair
-* 500 fins: 2.5 uA a fin keeps vgs near 0.23 V hot, so a 0.38 V input still leaves about 0.15 V on the tail
+* 500 fins: 2 uA a fin keeps vgs near 0.22 V hot, so a 0.38 V input still leaves about 0.15 V on the tail
 Nin1 outn inp srcp vss nmos_slvt l=20n nfin=500
 Nin2 outp inn srcn vss nmos_slvt l=20n nfin=500
 
 * split tails
-* 136 fins: 1.25 mA from nbias, 9% over nominal for the low vds
-Ntl1 srcp nbias vss vss nmos_lvt l=20n nfin=136
-Ntl2 srcn nbias vss vss nmos_lvt l=20n nfin=136
+* 109 fins: 1.0 mA from nbias, 9% over nominal for the low vds
+Ntl1 srcp nbias vss vss nmos_lvt l=20n nfin=109
+Ntl2 srcn nbias vss vss nmos_lvt l=20n nfin=109
 
 * Degeneration sits between the split tails, so it carries no bias current and
-* costs no headroom. It sets the gain to one against the loads.
-Rdeg srcp srcn {260*rscale}
+* costs no headroom. It sets the gain to one against the loads and the PMOS sources.
+Rdeg srcp srcn {180*rscale}
 
 * loads, shared with the IIR tap transconductor
-Rlp vdd outp {185*rscale}
-Rln vdd outn {185*rscale}
+* 150 ohm: the loads take as much of the 1.7 mA a side as the common mode allows, so
+* the PMOS sources below stay in saturation at slow
+Rlp vdd outp {150*rscale}
+Rln vdd outn {150*rscale}
 
 * common-mode loop
-* The tails and the tap's transconductor put about 2 mA a side into the loads, which
-* would leave the output near 0.33 V. PMOS sources carry the part above what the loads
-* may drop, so the output sits at 0.65 vdd, the common mode of the slicers' reference
-* nodes, and the trim pairs weigh their codes as the input pairs do at every corner.
-* 200 fins: 0.3 to 0.9 mA a side over the corners at about 0.25 V of source-drain
+* The tails and the tap's transconductor put 1.7 mA a side into the outputs, which
+* would leave them near 0.45 V with no headroom at slow. PMOS sources carry the part
+* above what the loads may drop, so the output sits at 0.71 vdd at every corner. A
+* slicer's trim moves its threshold by the trim's own step on refp - refn where the
+* input sits near 0.70 vdd, above the reference nodes' static 0.65 vdd. Lower, the
+* step grows (1.7 times at fast at 0.61 vdd) and stops following a smooth curve of
+* the reference nodes.
+* 200 fins: 0.3 to 0.8 mA a side over the corners at about 0.2 V of source-drain
 Nblp outp cmgate vdd vdd pmos_lvt l=20n nfin=200
 Nbln outn cmgate vdd vdd pmos_lvt l=20n nfin=200
 Rcmp outp cmsense {50k*rscale}
 Rcmn outn cmsense {50k*rscale}
 
-* reference, the same resistor ratio as the slicers' reference nodes
-Rreftop vdd cmref {35k*rscale}
-Rrefbot cmref vss {65k*rscale}
+* reference, 0.71 vdd
+Rreftop vdd cmref {29k*rscale}
+Rrefbot cmref vss {71k*rscale}
 
 * amplifier: a lower output common mode raises the reference side's current, which
 * pulls cmgate down and opens the PMOS sources

@@ -71,8 +71,9 @@ TRACK_WINDOW = (65e-12, 110e-12)
 TRACK_ORDER = ("even", "odd", "error")
 TRACK_PHASE = {"even": 0.0, "odd": UI, "error": 0.0}
 TRACK_PINS = {"even": ("cke", "de", "deb"), "odd": ("cko", "do", "dob"), "error": ("cke", "ex", "exb")}
-# Into the two 185 ohm summer loads, 1 V on the integrator moves sp - sn by about 0.9 V.
-INJECTION_OHMS = 400
+# Into the summer's 150 ohm loads beside its PMOS sources, 1 V on the integrator moves
+# sp - sn by about 0.9 V.
+INJECTION_OHMS = 300
 # The StrongARM's decision needs a fine step. At typical the thresholds at a 3, 2 and 1 ps
 # largest step lay up to 9.0, 2.3 and 0.4 mV from those at 0.5 ps.
 TRACK_STEP = 1e-12
