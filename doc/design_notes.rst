@@ -102,6 +102,44 @@ Tap DAC reference
    the whole tap DAC, and one seed halved the full step. Each unit now has its
    own source resistor on nbias, which brings the spread to about 3%.
 
+Summer gain under its common-mode loop
+   The tap's row is judged on its cursor h2 (design review 34), so the
+   transconductor now runs at 0.7 mA a side, and the summer's outputs carry
+   about 2 mA a side. PMOS sources on the outputs, set by a loop, carry the
+   part above what the loads may drop. With the loop in, the summer's gain at
+   typical fell from 1.02 to 0.91 (summer block bench), because the PMOS
+   sources and the larger transconductor's drains add their output
+   resistance across the loads. At slow, with the output held at 0.71 vdd,
+   the PMOS sources had under 0.19 V and the gain fell to 0.83. The loads
+   went from 185 to 150 Ω and the summer's tails from 1.25 to 1.0 mA, so the
+   PMOS sources carry less, and the degeneration from 300 to 180 Ω. The gain
+   is now 1.01, 0.89 and 1.04 (typical, slow, fast), and the tap's
+   degeneration went to 110 Ω to keep its range in the smaller loads.
+
+Trim step against the slicer's input common mode
+   The loop first held the summer's output at 0.65 vdd, the static common
+   mode of the slicers' reference nodes. The loop's amplifier carries about
+   21 mV sigma of offset, and under the lane's draw the output sat 30 mV low
+   (0.424 V at typical, 0.449 V at fast). At fast the block simulations then
+   stopped: the even slicer's tracked anchors sat up to 1.2 mV off the fit
+   against refp - refn, and its trim moved the threshold by 1.68 times the
+   step on refp - refn. Tracking the same slicer at 0.478, 0.486, 0.493 and
+   0.500 V gave 1.35, 1.29, 1.22 and 1.16 times, with the fit within its
+   0.5 mV from 0.486 V on, and a 1 ps tracking step left the anchors as far
+   off as 1.5 ps. In the offset bench at typical the trim steps over the
+   seeds ran from 3.8 mV at 0.50 V to 8.8 mV at 0.43 V. The trim step equals
+   the step on the reference nodes near 0.70 vdd, so the loop now holds
+   0.71 vdd.
+
+Steering feedthrough of the tap
+   With the larger transconductor, one even decision at tap code 0 moved the
+   slicer input by +0.39 and -0.15 mV at fast, the steering gates' edges
+   coupled into the RC nodes. In the lane's tracking under mute the odd
+   slicer then never settled about its threshold, because every decision of
+   the even and odd slicers kicked the input. A 32-fin device with drain and
+   source on the opposite RC node, on each steering gate, cancels the kick
+   to 0.3 µV, and the same lane run then tracked every slicer.
+
 Tau trim range at slow
    R and C both +15% make the RC 1.32 of nominal, so the 0.70 to 1.40 trim
    reaches no closer than 402 ps (code 0, -8.6%). The ±6% aim of the plan
@@ -343,11 +381,13 @@ Model bench: tap code at typical
    ringing lobe about its decay (-4.8% of h0 at typical). This stays open.
 
 Tap range at fast
-   On the block-simulated fast corner the tap's full code is only a little
-   above what the tail needs: bring-up settles at 112 to 114 of 127, and the
-   logic-bench case that rests tau on code 7 with a longer tail asks for
-   more than full code and stops in FAIL, which is the logic's rule. The case
-   stays in the bench as a listed miss until the tap's full scale is raised.
+   On the block-simulated fast corner the tap's full code was only a little
+   above what the tail needs: bring-up settled at 112 to 114 of 127, and the
+   logic-bench case that rests tau on code 7 with a longer tail asked for
+   more than full code and stopped in FAIL, which is the logic's rule. The
+   cause was a tap sized on its settled step rather than its cursor h2, at
+   about a fifth of the range the plan asks for. The tap now reaches 13.7% of
+   h0 at h2 at fast (Summer and IIR tap).
 
 Operating points in a control loop
    The path DAC's transfer was first taken as 128 operating points in one

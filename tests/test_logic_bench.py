@@ -84,6 +84,22 @@ def test_tail_follows_its_time_constant_from_h2():
     assert logic_cases.cursor(params, 0, 4) == 0.0
 
 
+def test_tail_share_sets_h2_to_its_share_of_h0():
+    params = params_with_cursors([[0.2, 0.01, 0.008, 0.006], [0.1, 0.02, 0.001, 0.0]])
+    changed = logic_cases.with_tail_share(params, 440e-12, 0.10)
+    for peak, h0 in enumerate((0.2, 0.1)):
+        h = [logic_cases.cursor(changed, peak, k) for k in range(5)]
+        assert h[0] == h0 and h[2] == pytest.approx(0.10 * h0)
+        assert h[4] / h[2] == pytest.approx(math.exp(-2 * UI / 440e-12))
+    assert logic_cases.cursor(changed, 0, 1) == 0.01
+
+
+def test_the_ten_percent_tail_runs_at_fast():
+    run = next(run for run in logic_cases.bench_runs() if run.name == "tail_h2_10pct_fast")
+    assert run.corner == "fast" and run.kind == "tail"
+    assert run.changes == {"tail_s": 440e-12, "tail_h2_share": 0.10}
+
+
 def test_ringing_sets_h3_and_spares_h2_and_h4():
     params = params_with_cursors([[0.2, 0.01, 0.008, 0.003, 0.002, 0.001]])
     changed = logic_cases.with_ringing(params, -0.014)

@@ -106,6 +106,10 @@ def bench_runs():
 
     # Code 7 is the end that fast parts meet. At typical a tail beyond it needs more than
     # the tap's full code, which is the next case.
+    # a tail that the tap must cancel at 10% of h0 at h2, within its range at every corner
+    runs.append(Run("tail_h2_10pct_fast", "tail", "fast", changes={"tail_s": 440e-12, "tail_h2_share": 0.10},
+                    cases=("tail_h2_10pct_fast",)))
+
     runs.append(Run("tau_end_0", "tail", "typical", changes={"tail_end": 0}, cases=("tau_end_0",)))
     runs.append(Run("tau_end_7", "tail", "fast", changes={"tail_end": 7}, cases=("tau_end_7",)))
     runs.append(Run("tap_beyond_range", "expected_fail",
@@ -170,6 +174,19 @@ def with_tail(params, tail_s, start_cursor=2):
     start = sample_index(params, start_cursor)
     for wave in changed["pulse"]["waves"]:
         level = wave[start]
+        for i in range(start, len(wave)):
+            wave[i] = level * math.exp(-(i - start) * step / tail_s)
+    return changed
+
+
+def with_tail_share(params, tail_s, share, start_cursor=2):
+    """Replace every pulse from cursor start_cursor on by an exponential of time constant
+    tail_s that starts at share times the pulse's h0."""
+    changed = copy.deepcopy(params)
+    step = params["ui_s"] / params["oversample"]
+    start = sample_index(params, start_cursor)
+    for peak, wave in enumerate(changed["pulse"]["waves"]):
+        level = share * cursor(params, peak, 0)
         for i in range(start, len(wave)):
             wave[i] = level * math.exp(-(i - start) * step / tail_s)
     return changed
@@ -248,7 +265,9 @@ def apply_changes(params, changes):
         changed = with_odd_trim_beyond(changed)
     if "h3_ratio" in changes:
         changed = with_ringing(changed, changes["h3_ratio"])
-    if "tail_s" in changes:
+    if "tail_h2_share" in changes:
+        changed = with_tail_share(changed, changes["tail_s"], changes["tail_h2_share"])
+    elif "tail_s" in changes:
         changed = with_tail(changed, changes["tail_s"])
     if "tap_demand" in changes:
         changed = with_tap_demand(changed, changes["tap_demand"])
