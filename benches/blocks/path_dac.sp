@@ -1,4 +1,5 @@
-* Path offset DAC bench: differential and common mode at the gain-stage input per code
+* Path offset DAC bench: differential and common mode at the gain-stage input per code,
+* the steps over every code and the gain-stage output at full code
 .param wire_all=1 wire_summer=1
 .param mag=0 sign=0
 
@@ -45,7 +46,10 @@ Cwsumn gain_outn 0 {0.15f*wire_all*cscale}
 * codes 0, +1, +63, -63, -1, +32 and +31
 let diff = vector(7)
 let cm = vector(7)
+let gain = vector(7)
 let ipdac = vector(7)
+let sweep = vector(127)
+let sweep_cm = vector(127)
 compose mags values 0 1 63 63 1 32 31
 compose signs values 0 0 0 1 1 0 0
 let k = 0
@@ -58,10 +62,49 @@ while k < 7
   op
   let diff[k] = (v(ctle_outp) - v(ctle_outn)) * 1000
   let cm[k] = (v(ctle_outp) + v(ctle_outn)) / 2 * 1000
+  let gain[k] = (v(gain_outp) - v(gain_outn)) * 1000
   let ipdac[k] = -i(vdd_pdac) * 1000
   let k = k + 1
 end
-print diff cm ipdac
+print diff cm gain ipdac
+
+* every code from -63 to +63, for the steps and the common mode against code 0
+let k = 0
+while k < 127
+  let code = k - 63
+  let m = abs(code)
+  let s = 0
+  if code < 0
+    let s = 1
+  end
+  alterparam mag = $&m
+  alterparam sign = $&s
+  reset
+  op
+  let sweep[k] = (v(ctle_outp) - v(ctle_outn)) * 1000
+  let sweep_cm[k] = (v(ctle_outp) + v(ctle_outn)) / 2 * 1000
+  let k = k + 1
+end
+let step_min = sweep[1] - sweep[0]
+let step_max = step_min
+let cm_shift = 0
+let k = 0
+while k < 127
+  if k > 0
+    let step = sweep[k] - sweep[k - 1]
+    if step < step_min
+      let step_min = step
+    end
+    if step > step_max
+      let step_max = step
+    end
+  end
+  let shift = abs(sweep_cm[k] - cm[0])
+  if shift > cm_shift
+    let cm_shift = shift
+  end
+  let k = k + 1
+end
 
 let path_zero_mv = diff[0]
 let path_lsb_mv = (diff[1] - diff[4]) / 2
@@ -69,7 +112,12 @@ let path_range_mv = (diff[2] - diff[3]) / 2
 let path_pos_full_mv = diff[2]
 let path_neg_full_mv = diff[3]
 let path_msb_step_lsb = (diff[5] - diff[6]) / path_lsb_mv
-let path_cm_shift_mv = vecmax(cm) - vecmin(cm)
+let path_step_min_lsb = step_min / path_lsb_mv
+let path_step_max_lsb = step_max / path_lsb_mv
+let path_cm_shift_mv = cm_shift
+let gain_pos_full_mv = gain[2]
+let gain_neg_full_mv = gain[3]
+let i_pdac_zero_ma = ipdac[0]
 let i_pdac_full_ma = ipdac[2]
 echo "path_zero_mv = $&path_zero_mv"
 echo "path_lsb_mv = $&path_lsb_mv"
@@ -77,7 +125,12 @@ echo "path_range_mv = $&path_range_mv"
 echo "path_pos_full_mv = $&path_pos_full_mv"
 echo "path_neg_full_mv = $&path_neg_full_mv"
 echo "path_msb_step_lsb = $&path_msb_step_lsb"
+echo "path_step_min_lsb = $&path_step_min_lsb"
+echo "path_step_max_lsb = $&path_step_max_lsb"
 echo "path_cm_shift_mv = $&path_cm_shift_mv"
+echo "gain_pos_full_mv = $&gain_pos_full_mv"
+echo "gain_neg_full_mv = $&gain_neg_full_mv"
+echo "i_pdac_zero_ma = $&i_pdac_zero_ma"
 echo "i_pdac_full_ma = $&i_pdac_full_ma"
 .endc
 .end
