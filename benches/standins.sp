@@ -56,7 +56,7 @@ Con outn vss 80f
 .ends ctle
 
 .subckt path_dac outp outn path0 path1 path2 path3 path4 path5 path6 nbias vdd vss
-Gdac outn outp cur='(v(path6) > 0.35 ? -1 : 1) * 8u * ((v(path0) > 0.35) + 2*(v(path1) > 0.35) + 4*(v(path2) > 0.35) + 8*(v(path3) > 0.35) + 16*(v(path4) > 0.35) + 32*(v(path5) > 0.35))'
+Gdac outn outp cur='(v(path6) > 0.35 ? -1 : 1) * 14u * ((v(path0) > 0.35) + 2*(v(path1) > 0.35) + 4*(v(path2) > 0.35) + 8*(v(path3) > 0.35) + 16*(v(path4) > 0.35) + 32*(v(path5) > 0.35))'
 .ends path_dac
 
 .subckt gain inp inn outp outn nbias vdd vss
@@ -86,8 +86,8 @@ Bscale scale vss v='0.7 + 0.1*((v(tau0) > 0.35) + 2*(v(tau1) > 0.35) + 4*(v(tau2
 Gdac vss rc cur='0.5u*v(code)*((v(de) > v(deb) ? 1 : -1) + (v(do) > v(dob) ? 1 : -1))'
 Rrc rc vss 1k
 Crc rc vss 440f
-Gp outp vss cur='0.104m*v(rc)'
-Gn outn vss cur='-0.104m*v(rc)'
+Gp outp vss cur='0.59m*v(rc)'
+Gn outn vss cur='-0.59m*v(rc)'
 .ends iir_tap
 
 * master-slave track and hold, so q holds the value at the rising edge

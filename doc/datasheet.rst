@@ -256,18 +256,27 @@ pulse at the slicer input, at the path code that nulls the slicer input under
 mute and at the peaking code whose pulse has the least abs(h1)/h0 (the code a
 trained part settles near). The tap's time constant at each tau code is its
 RC's pole, from an AC run of the summer and tap with a small-signal part on
-iref and both decisions at 1, read across the RC's own nodes; one transient
-tap pulse at the code nearest 440 ps gives the tap at h2 and its fitted tail
-(``tau_pulse_ps``). The tap's settled step at each of the 128 codes is the
-slicer-input differential with both halves steered to 1 less that with both
-steered to 0, at that tau code, from DC operating points of copies of the
-summer and tap under the same draw, eight codes a deck.
-The row's figures are that settled step as a share of h0, as the block
-budget states the tap (20% of h0 at full code at typical). The plan's Budgets
-text names the tap at h2 instead, which is 0.18 of the settled step; that
-figure is printed beside it and stands in signoff/pending. The carry row takes
-each half alone (the other steered to 0) over seeds 101 to 120, at the major
-carry (codes 63 and 64).
+iref and both decisions at 1, read across the RC's own nodes.
+
+Row 4 is judged on the tap's cursor h2 for one decision of one half (1
+instead of 0) over h0, at the tau code nearest 440 ps, because a DFE tap's
+range is the cursor that it cancels. One transient tap pulse, a single even
+decision held 2 UI at full code, gives h2, read two UI after the decision's
+sampling instant (the switch less the slicer's clock to q). The settled step
+of each half at each of the 128 codes is the slicer-input differential with
+that half steered to 1 and the other to 0, less that with both at 0, from DC
+operating points of copies of the summer and tap under the same draw, eight
+codes a deck. A half's h2 at a code is its settled step there times the even
+half's h2 over its settled step at full code, because the RC and the
+transconductor give both halves the same pulse shape. The range is the lesser
+half's h2 at full code, the step the largest change of h2 between adjacent
+codes in either half. At code 0 no DAC current flows, and the steering gates'
+feedthrough is the only thing left at h2, so a second transient pulse at code
+0 gives h2 there, and the zero figure is the larger of that and the settled
+tables. The settled step of both halves, the sum of all the tap's cursors, is
+printed beside them (``settled_range_pct`` and the like), and so is the tap's
+own h1 at full code (``h1_pct_full``). The carry row takes each half alone over
+seeds 101 to 120, at the major carry (codes 63 and 64), on the same h2 scale.
 
 .. list-table:: Tap bench (schematic; signoff sim at each corner on 2026-12-20, the bench as committed)
    :header-rows: 1

@@ -69,6 +69,28 @@ Path DAC current
    With a 140 to 250 Ω CTLE load, ±100 mV needs 0.4 to 0.7 mA of sink-only
    current. Push-pull cells into a 250 Ω load give ±108 mV for 0.2 mA.
 
+Path DAC range at fast
+   The unit current came from nbias, which does not follow the resistors, so
+   full code gave ±98 mV at the gain-stage input at fast against about 50 mV
+   sigma of CTLE tail mismatch, and 2 of 20 offset seeds ended at the path
+   limit (design review 36). The unit current is now 0.8 of a PMOS diode's
+   voltage, the CTLE's own drop reference, held across a resistor of the
+   loads' kind by a small loop, and full code gives ±200, ±195 and ±197 mV
+   (typical, slow, fast). At slow full code leaves about 0.14 V above the
+   pushed output, room for one switch, so each bit steers its sources
+   straight into outp or outn through a gate of its own, and the pull side
+   keeps its bit and sign switches as NMOS. The range costs 0.50 mA at full
+   code against the 0.4 mA of the block budget, 0.08 mA of it in the
+   reference, loop and bias diodes.
+
+Path staircase at fast
+   With the new DAC the path staircase of the block simulations stopped at
+   fast with 'timestep too small' at the bias reference's drain, at the
+   change from code +63 to -0, where every bit and the sign switch at once,
+   at largest steps of 60, 30 and 15 ps. Slower code edges (100 ps) stopped
+   it at the first change, and a 50 fF capacitor on the node did not help.
+   The bits now change 20 ps apart, and the same deck runs at 60 ps.
+
 Output common mode over corners
    With tails copied from nbias, the CTLE output sat at 0.39 V at slow and
    0.52 V at fast, because resistor spread moves the load drop. The CTLE and

@@ -25,6 +25,11 @@ DCR_STOP = 6e-6
 RELEASE_AT = 0.5e-9
 RELEASE_STOP = 10e-9
 PATH_DWELL = 0.6e-9
+# Each sign of the path codes is walked in a staircase of its own, in order of
+# magnitude, and the bits change 20 ps apart. At fast a change of the sign bit within a
+# staircase stopped it with 'timestep too small' at the bias reference at 60, 30 and
+# 15 ps largest steps, whether every bit changed with it or none was set.
+PATH_BIT_SKEW = 20e-12
 # Largest step of the tap pulses. At 4 ps six of the eight typical pulses stopped with
 # 'timestep too small' and ran again at 2 ps, so typical starts at 2 ps.
 TAP_STEPS = {"typical": 2e-12}
@@ -50,11 +55,22 @@ def path_transfer(corner, codes=range(128)):
             f"vtia tia_out 0 {tia:.4f}", f"vrep rep_filt 0 {tia:.4f}",
             f"vde de 0 0", f"vdeb deb 0 {vdd}", "vdo do 0 0", f"vdob dob 0 {vdd}",
             *corner.codes({"tau": 3, "peak": SAMPLE_PEAK_CODE}, swept=("path",))]
-    columns = {f"c_path{bit}": [vdd if (code >> bit) & 1 else 0 for code in codes] for bit in range(7)}
+    codes = list(codes)
     saved = ["v(sp)", "v(sn)", "v(gain_outp)", "v(gain_outn)", "v(ctle_outp)", "v(ctle_outn)"]
+    skew = {f"c_path{bit}": bit * PATH_BIT_SKEW for bit in range(7)}
+    plots, early = [None] * len(codes), [None] * len(codes)
     # A .dc sweep of this deck needed gmin or source stepping at nearly every point
-    # (minutes a corner), so the codes step through one slow transient instead.
-    plots, early = corner.staircase("path", "path DAC under mute", STATIC, body, columns, saved, PATH_DWELL)
+    # (minutes a corner), so the codes step through one slow transient a sign instead.
+    for name, negative in (("path", False), ("path_negative", True)):
+        walk = sorted((index for index, code in enumerate(codes) if bool(code & 64) == negative),
+                      key=lambda index: codes[index] & 63)
+        if not walk:
+            continue
+        columns = {f"c_path{bit}": [vdd if (codes[index] >> bit) & 1 else 0 for index in walk] for bit in range(7)}
+        walked, walked_early = corner.staircase(name, "path DAC under mute", STATIC, body, columns, saved, PATH_DWELL,
+                                                skew=skew)
+        for position, index in enumerate(walk):
+            plots[index], early[index] = walked[position], walked_early[position]
     diff = np.array([float(p["v(sp)"][0] - p["v(sn)"][0]) for p in plots])
     drift = np.max(np.abs(diff - np.array([float(p["v(sp)"][0] - p["v(sn)"][0]) for p in early])))
     first = plots[0]

@@ -211,3 +211,48 @@ def test_corner_wire_loads_come_from_the_header_where_it_sets_them(tmp_path):
     assert ".param wire_all=2" in plain.params
     fixed = blocks.Corner("* typical\n.param wire_all = 3\n", "", tmp_path, 0.7, wire_all=2.0)
     assert fixed.wire["wire_all"] == "3" and not any("wire_all" in line for line in fixed.params)
+
+
+class StaircaseCorner:
+    """Answers the path staircases with sp - sn equal to the signed code in mV, and keeps
+    the codes that each staircase walked."""
+
+    vdd = 0.7
+
+    def __init__(self):
+        self.walked = {}
+
+    def supply(self):
+        return []
+
+    def mute(self, level):
+        return []
+
+    def codes(self, values, swept=()):
+        return []
+
+    def staircase(self, name, title, names, body, columns, saved, dwell, skew=None):
+        points = []
+        for step in range(len(columns["c_path0"])):
+            code = sum(1 << bit for bit in range(7) if columns[f"c_path{bit}"][step] > 0.35)
+            signed = -(code & 63) if code & 64 else code
+            self.walked.setdefault(name, []).append(code)
+            points.append({"v(sp)": [0.45 + signed * 0.5e-3], "v(sn)": [0.45 - signed * 0.5e-3],
+                           "v(gain_outp)": [0.45], "v(gain_outn)": [0.45]})
+        return points, points
+
+
+def test_path_staircases_keep_one_sign_each_and_answer_in_the_callers_order():
+    corner = StaircaseCorner()
+    codes = [0, 63, 64, 127, 65, 5]
+    diff, common = blocks.path_transfer(corner, codes)
+    assert corner.walked == {"path": [0, 5, 63], "path_negative": [64, 65, 127]}
+    assert list(diff * 1e3) == pytest.approx([0, 63, 0, -63, -1, 5])
+    assert common["slicer_each"] == pytest.approx([0.45] * 6)
+
+
+def test_path_staircase_of_one_sign_runs_one_deck():
+    corner = StaircaseCorner()
+    diff, _ = blocks.path_transfer(corner, [70])
+    assert corner.walked == {"path_negative": [70]}
+    assert list(diff * 1e3) == pytest.approx([-6])

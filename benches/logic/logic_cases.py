@@ -16,15 +16,7 @@ SETTLE_WORDS = 500
 
 # Cases that fail for a known reason outside the logic. Each stays in the bench and in
 # signoff/pending until the reason is mended.
-LISTED_MISSES = {
-    "tau_end_7": "on the block-simulated fast corner a tail beyond tau code 7 needs a tap code above "
-                 "127, so the sequencer rightly stops in FAIL with the tap at full code; the tap's "
-                 "full scale is short at fast",
-    "tail_400ps_fast": "on the block-simulated fast corner a 400 ps tail needs tap code 140 by least "
-                       "squares, and with the tap held near its full code of 127 ADAPT often does not "
-                       "balance before the time-out (noise seeds 1 to 7 pass on 3, and passed on 2 "
-                       "before the nearest-code step); the tap's full scale is short at fast",
-}
+LISTED_MISSES = {}
 
 # injected errors, spaced wider than the PRBS31 register so that no two meet in the checker
 INJECTED_ERRORS = 12
@@ -104,12 +96,12 @@ def bench_runs():
         runs.append(Run(name, "tail", corner, pattern, changes={"tail_s": tail_ps * 1e-12},
                         cases=(name,)))
 
-    # Code 7 is the end that fast parts meet. At typical a tail beyond it needs more than
-    # the tap's full code, which is the next case.
     # a tail that the tap must cancel at 10% of h0 at h2, within its range at every corner
     runs.append(Run("tail_h2_10pct_fast", "tail", "fast", changes={"tail_s": 440e-12, "tail_h2_share": 0.10},
                     cases=("tail_h2_10pct_fast",)))
 
+    # Code 7 is the end that fast parts meet. At typical a tail beyond it needs more than
+    # the tap's full code, which is the next case.
     runs.append(Run("tau_end_0", "tail", "typical", changes={"tail_end": 0}, cases=("tau_end_0",)))
     runs.append(Run("tau_end_7", "tail", "fast", changes={"tail_end": 7}, cases=("tau_end_7",)))
     runs.append(Run("tap_beyond_range", "expected_fail",
