@@ -459,8 +459,8 @@ Interfaces
      - high opens the coupling switches and shorts the CTLE inputs
    * - path [6:0]
      - in
-     - path offset, sign-magnitude (path6 set is negative), 1.6 mV nominal LSB
-       at the gain-stage input
+     - path offset, sign-magnitude (path6 set is negative), 3.4 mV nominal LSB
+       and ±200 mV at the gain-stage input
    * - trim_e, trim_o, trim_x [5:0]
      - in
      - slicer trims, sign-magnitude, added to the slicer input
@@ -488,8 +488,10 @@ CORNER=corner``), on the schematic, without a mismatch draw. The TIA and CTLE
 rows are from ``signoff sim signoff/ebetail.toml tia`` and ``ctle`` after the
 damping change of 2026-12-20, and the slicer rows from the slicer bench after
 its new trim (typical through signoff, slow and fast from the same deck run
-by hand). The other rows are from the first lane's block benches, whose
-blocks have not changed since.
+by hand). The CTLE, gain-stage, path DAC, summer and tap rows are from their
+block benches through ``signoff sim`` on 2026-12-21 on commit 79f32d2, with the
+summer's common-mode loop, the larger tap and the new path DAC. The other rows
+are from the first lane's block benches, whose blocks have not changed since.
 
 .. list-table:: Front end
    :header-rows: 1
@@ -539,17 +541,29 @@ blocks have not changed since.
      - 0.688
      - 0.771
    * - CTLE peaking at 8 GHz, codes 0 to 3 (dB)
-     - 2.4, 3.4, 4.1, 4.9
-     - 3.3, 4.3, 5.0, 5.7
-     - 1.1, 1.7, 2.2, 2.9
+     - 2.6, 3.5, 4.2, 5.0
+     - 3.4, 4.4, 5.1, 5.9
+     - 1.3, 1.9, 2.4, 3.0
    * - Gain stage gain and bandwidth (GHz)
      - 3.49, 26.4
      - 2.88, 26.6
      - 3.83, 27.9
-   * - Path DAC LSB at ±1 and range (mV)
-     - 1.82, ±108
-     - 2.09, ±116
-     - 1.61, ±98
+   * - Path DAC LSB at +1 and range at the gain-stage input (mV)
+     - 3.42, ±200
+     - 3.39, ±195
+     - 3.37, ±197
+   * - Path DAC smallest and largest step (LSB), step at the major carry (LSB)
+     - 0.85, 1.00; 0.93
+     - 0.80, 1.01; 0.92
+     - 0.85, 1.00; 0.93
+   * - Gain-stage output at full path code (mV)
+     - ±413
+     - ±364
+     - ±427
+   * - Path DAC current at code 0 and full code (mA)
+     - 0.08, 0.50
+     - 0.08, 0.44
+     - 0.09, 0.57
    * - CTLE and gain stage current (mA each)
      - 2.03
      - 1.68
@@ -563,17 +577,29 @@ blocks have not changed since.
      - slow
      - fast
    * - Summer gain and bandwidth (GHz)
-     - 1.02, 69
-     - 0.97, 64
-     - 1.01, 82
-   * - Tap settled step at full code (mV)
-     - 26.5
-     - 30.2
-     - 22.8
+     - 1.00, 72
+     - 0.89, 73
+     - 1.03, 80
+   * - Summer output common mode (V), held at 0.71 vdd
+     - 0.507
+     - 0.485
+     - 0.531
+   * - Tap settled step of both halves and of the even half at full code (mV)
+     - 186.5, 93.2
+     - 184.7, 92.4
+     - 167.6, 83.8
+   * - Tap h1 and h2 of one even decision at full code, tau code 3 (mV)
+     - 2.17, 13.40
+     - 2.45, 9.91
+     - 2.57, 16.32
+   * - Tap current at full code (mA)
+     - 1.92
+     - 1.81
+     - 1.97
    * - Tap time constant at tau 0, 3, 7 (ps)
-     - 307, 442, 621
-     - 402, 582, 819
-     - 223, 320, 448
+     - 299, 432, 609
+     - 393, 570, 809
+     - 218, 312, 438
    * - Slicer clock to q at 10 mV and 1 mV (ps)
      - 25.3, 32.3
      - 35.5, 44.9

@@ -420,34 +420,45 @@ A finding marked open is listed in signoff/pending under the key given.
        2.4, 2.5 and 2.1% at full code. The tap is about five times short of
        12%, and the logic settles at 112 to 114 of 127 at fast.
      - serious
-     - Open: a larger transconductor or DAC with the summer's common mode
-       rebalanced, and the tap rows on the h2 figure.
-     - Tap bench ``h2_range_pct`` beside the settled-step rows; pending
-       ``tap_h2_figure`` and ``tap_full_scale_fast``.
+     - Met: the tap's transconductor runs at 0.7 mA a side on 110 Ω of
+       degeneration, the summer holds its common mode with a loop, and the
+       tap rows are judged on h2 of one decision of one half, with the settled
+       step printed beside them. Neutralising devices on the steering gates
+       keep a decision at code 0 from kicking the RC.
+     - Tap bench ``range_pct``, ``zero_pct`` (with a transient pulse at code
+       0) and ``step_pct`` at every corner; model bench tap codes; logic-bench
+       case ``tail_h2_10pct_fast``.
    * - 35
      - The summer has no common-mode loop, so its output sits at 0.38 V at
        slow, 0.50 V at fast and 0.35 V at a crossing, while the trim pair
        compares against nodes near 0.65 vdd. The trim step spreads to three
        times nominal and one step exceeds 12 mV.
      - serious
-     - Open: a common-mode loop on the summer, or a trim network about the
-       input's own common mode.
-     - Offset bench; pending ``summer_common_mode`` and
-       ``offset_trimmed``.
+     - Met: PMOS sources on the summer's outputs, set by a common-mode loop,
+       hold the output at 0.71 vdd, where a trim moves the threshold by its
+       own step on the reference nodes (design notes, Trim step against the
+       slicer's input common mode). The loop's amplifier carries about 21 mV
+       sigma of offset, which is what spreads the step over the seeds now.
+     - Offset bench ``trim_step_mv`` and ``trim_step_ratio`` (worst over
+       the seeds, against the plan's 4 mV) at every corner, and its run at the
+       crossing ff, 100 °C, 0.665 V, R and C +15% (datasheet, Offset).
    * - 36
      - The CTLE's tail mismatch puts about 50 mV sigma at the gain input,
        which the path DAC's ±98 mV covers to about 2 sigma at fast: 2 of 20
        seeds end at the path limit.
      - serious
-     - Open: a path DAC of about ±200 mV whose unit current tracks the load
-       resistor.
-     - Offset bench ``failed_seeds``; pending ``path_range_fast``.
+     - Met: the path DAC's unit current is a fixed drop over a resistor of
+       the loads' kind, ±200, ±195 and ±197 mV at typical, slow and fast.
+     - Offset bench ``failed_seeds`` at every corner; path_dac block bench;
+       logic-bench case ``path_offset_150mv``.
    * - 37
      - The offset search ends on the code below the crossing and can leave a
        whole step.
      - serious
-     - Open: a last step that keeps the nearer of codes c and c+1.
-     - Pending ``offset_nearest_code``.
+     - Met: one more step after the last bit compares the ones density at c
+       and c+1 and keeps the code nearer one half, for the path and each trim.
+     - Logic-bench case ``trim_nearest_code`` on a known trim table;
+       tests/test_rtl.py; offset bench residuals.
    * - 38
      - Slicer tracking applied each code a clock cycle after its idle cycle,
        so the first move was decided on reference nodes 10 to 15% settled,
