@@ -24,14 +24,12 @@ model: $(STAMP)
 # tests' log is printed after the sign-off's, and either failing fails the target.
 # -j 24 starts every bench run at once, so the long wire-load run need not wait for
 # a free runner; the benches' ngspice slots still hold the machine to one simulation
-# a core. The faults run in copies of the project, and the deck cache is named by its
-# full path so that they read the decks of their unchanged blocks: a deck's key holds its
-# whole text and what it includes, so a patched block never meets a kept deck.
+# a core.
 SIGNOFF_JOBS ?= 24
 test: $(STAMP)
 	@mkdir -p build
 	$(PYTHON) -m pytest -q tests > build/unit.log 2>&1 & unit=$$!; \
-	EBETAIL_DECK_CACHE=$(CURDIR)/build/decks signoff run $(CONFIG) -j $(SIGNOFF_JOBS); signoff_status=$$?; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS); signoff_status=$$?; \
 	wait $$unit; unit_status=$$?; \
 	echo; echo "Unit tests (build/unit.log):"; cat build/unit.log; \
 	test $$signoff_status -eq 0 && test $$unit_status -eq 0

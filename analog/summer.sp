@@ -17,7 +17,7 @@ Rdeg srcp srcn {180*rscale}
 
 * loads, shared with the IIR tap transconductor
 * 150 ohm: the loads take as much of the 1.7 mA a side as the common mode allows, so
-* the PMOS sources below stay in saturation at slow
+* the PMOS sources below carry less at slow, where they have under 0.2 V
 Rlp vdd outp {150*rscale}
 Rln vdd outn {150*rscale}
 
@@ -29,7 +29,7 @@ Rln vdd outn {150*rscale}
 * input sits near 0.70 vdd, above the reference nodes' static 0.65 vdd. Lower, the
 * step grows (1.7 times at fast at 0.61 vdd) and stops following a smooth curve of
 * the reference nodes.
-* 200 fins: 0.3 to 0.8 mA a side over the corners at about 0.2 V of source-drain
+* 200 fins: 0.1 to 0.7 mA a side over the corners (fast to slow) at 0.18 to 0.20 V
 Nblp outp cmgate vdd vdd pmos_lvt l=20n nfin=200
 Nbln outn cmgate vdd vdd pmos_lvt l=20n nfin=200
 Rcmp outp cmsense {50k*rscale}

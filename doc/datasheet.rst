@@ -40,7 +40,7 @@ the transistor eye by the same measurement. The model bench is the same chain
 without the transistor lane. Figures marked model come from the model; the
 others from the schematic.
 
-.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-20 on commit 0035ad8)
+.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-21 on commit c0f0edd)
    :header-rows: 1
 
    * - Figure
@@ -53,117 +53,125 @@ others from the schematic.
      - 0 of 254
      - 0 of 254
      - 0 of 254
-   * - PRBS7 bit errors at 60 µA OMA (stretch)
+   * - PRBS7 bit errors at 60 µA OMA (stretch), eye height
      - 0
-     - 0 of 254
-     - 0 of 254
-     - 0 of 254
+     - 0 of 254, 65.2 mV
+     - 0 of 254, 51.5 mV
+     - 0 of 254, 71.4 mV
    * - Eye height at the slicer input, differential
      - 35 mV at slow
-     - 97.2 mV
-     - 83.6 mV
-     - 100.7 mV
+     - 107.5 mV
+     - 83.0 mV
+     - 116.9 mV
    * - Eye width at the slicer input
      - 0.40 UI at slow
-     - 0.97 UI
+     - 0.98 UI
      - 0.95 UI
-     - 0.95 UI
-   * - Energy per bit, clock buffers included
+     - 0.94 UI
+   * - Energy per bit, clock buffers included (supply current)
      - 1.3 pJ at typical
-     - 0.529 pJ
-     - 0.427 pJ
-     - 0.696 pJ
+     - 0.564 pJ (12.9 mA)
+     - 0.460 pJ (11.1 mA)
+     - 0.731 pJ (15.9 mA)
    * - Model eye height and width on the same bits
-     - 
-     - 93.2 mV, 0.98 UI
-     - 82.2 mV, 0.95 UI
-     - 95.0 mV, 0.95 UI
+     -
+     - 106.9 mV, 0.97 UI
+     - 85.4 mV, 0.98 UI
+     - 113.1 mV, 0.94 UI
    * - Model against transistors, height and width
      - 20% each
-     - 4.1%, 1.6%
-     - 1.7%, 0.0%
-     - 5.8%, 0.0%
-   * - Worst slicer offset under mute with the logic's codes
+     - 0.5%, 1.6%
+     - 2.8%, 3.3%
+     - 3.2%, 0.0%
+   * - Worst slicer offset under mute with the logic's codes, each slicer tracked in the lane (from the block tables)
      - 12 mV (finding 17)
-     - 5.2 mV
-     - 5.2 mV
-     - 4.5 mV
+     - 3.1 mV, odd (3.1 mV)
+     - 3.1 mV, odd (2.6 mV)
+     - 2.7 mV, error (2.8 mV)
    * - Main cursor h0 at the slicer input (clocks stopped)
-     - 
-     - 90.5 mV
-     - 79.6 mV
-     - 98.1 mV
-   * - h-1, h1, h2 over h0
+     -
+     - 105.1 mV
+     - 83.8 mV
+     - 116.4 mV
+   * - h-1, h1, h2 over h0 (clocks stopped)
      - abs(h1) 5%, pre-cursor 10%
-     - 1.1, -0.8, 0.9%
-     - 2.0, -1.3, -2.2%
-     - 1.6, 4.3, 6.4%
+     - 1.1, -1.9, 3.5%
+     - 0.8, -1.4, -4.3%
+     - 1.9, 8.5, 10.0%
    * - Ringing about a fitted decay, h2 to h12, over h0
      - ±2% aim
-     - -4.8%
-     - -3.3%
-     - 0.2%
+     - 0.1%
+     - -6.9%
+     - -0.8%
    * - Converged (DC restore wait, calibration, adaptation), model with the logic
      - 20 µs
      - 15.8 µs
-     - 14.8 µs
-     - 16.8 µs
+     - 15.3 µs
+     - 15.1 µs
    * - Horizontal opening at an estimated 1e-12, model
      - 0.08 UI at slow
-     - 0.338 UI
-     - 0.243 UI
-     - 0.348 UI
+     - 0.427 UI
+     - 0.345 UI
+     - 0.424 UI
    * - Noise at the slicer input and input-referred, from block simulations
      - 2.0 mV budget at slow
-     - 4.95 mV, 5.06 µA
-     - 4.60 mV, 5.48 µA
-     - 5.02 mV, 5.22 µA
+     - 5.41 mV, 5.01 µA
+     - 4.57 mV, 5.33 µA
+     - 5.48 mV, 4.65 µA
    * - Codes: path, trim_e, trim_o, trim_x (signed)
-     - 
-     - -35, +0, -7, +8
-     - -25, +0, -7, +7
-     - -39, +1, -5, +11
+     -
+     - -32, -1, -9, +8
+     - -28, +0, -10, +10
+     - -28, +0, -7, +9
    * - Codes: thr, tap, tau, peak
-     - 
-     - 12, 96, 3, 1
-     - 9, 73, 3, 2
-     - 15, 112, 4, 3
+     -
+     - 16, 15, 2, 2
+     - 14, 14, 1, 2
+     - 19, 21, 3, 3
    * - Model's best-eye tap code and least-h1 peaking code
      - within 2 codes of the logic's
-     - 107, 1
-     - 69, 2
-     - 127, 3
+     - 17, 2
+     - 12, 2
+     - 25, 3
+   * - Tap's own h1 at the trained code over h0 (tap bench's h1 at full code times the code over 127)
+     - 1% (design review 34)
+     - 0.53%
+     - 0.22%
+     - 0.79%
    * - CTLE-input differential at mute release
      - 2 mV (finding 7)
      - 0.064 mV
      - 0.002 mV
      - 0.126 mV
-   * - CPU of a lane run: blocks, training, lane
-     - 
-     - 1429, 31, 1998 s
-     - 1233, 28, 2648 s
-     - 1749, 30, 2004 s
+   * - CPU of a lane run at 100 µA: blocks, training, lane
+     -
+     - 507, 31, 1,197 s
+     - 27, 30, 1,018 s
+     - 750, 27, 1,300 s
    * - Channel loss at 8 GHz, tail share, tail time constant
      - 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
 
-That run put the pulse and the clock delay on the whole lane and the PRBS7 deck
-at a 1 ps largest step. With the block-level pulse and clock decks and a 2 ps
-step, the lane at slow (``signoff sim``, commit abb5209) gave 0 errors in 254
-bits at 100 and at 60 µA, an eye of 83.6 mV and 0.953 UI (47.7 mV and 0.969 UI
-at 60 µA), the same clock delay, and h0 of 78.2 mV against 79.6 mV: with the
-clocks stopped the latches hold the states of the operating point, and the two
-decks settled with the tap's static step on different halves (design notes).
-That run took 2,561 CPU s against 3,909 s.
+The slow lane read the block decks that its model bench ran first from the
+deck cache (29 decks, 997 CPU s where they ran), so its blocks took 27 s. With
+the clocks stopped, the latches hold their operating-point states, and the
+tap's RC still settles from them through the pulse, so the baseline drifts
+under the pulse. With the tap at its new scale that drift is about five times
+what it was, and it takes the fast pulse's h1 to h3 to 8 to 10% of h0, where
+the block simulations' front-end pulse at the same peaking code gives 4.1% at
+h1 (tap bench). The errors, eyes and residuals come from decks with the
+clocks running.
 
-Under the draw the lane's slicer-input differential sits 16 to 37 mV off zero
+Under the draw the lane's slicer-input differential sits 27 to 33 mV off zero
 under mute with the logic's path code, and each slicer's trim takes up the
-rest, so the residual offset stays within 5.2 mV while the eye is centred off
-zero (27 mV at typical). The pulse and eye at typical come from the lane bench
-of the same run, and the training trace and the model's bathtub at slow from
-its model bench (``benches/plots.py`` on each run folder).
+rest, so the residual offset stays within 3.1 mV while the eye is centred off
+zero. The training trace and the model's bathtub at slow come from the model
+bench of the same run (``benches/plots.py`` on its folder). The pulse and eye
+at typical are from the lane bench of the whole run of 2026-12-20, before the
+tap and summer changes: the plot script no longer finds the pulse deck's
+vectors in a lane folder of the new lane bench, so they were not drawn again.
 
 .. image:: plots/pulse_typical.png
 
@@ -188,7 +196,11 @@ under 0.03 mV between seeds and common modes. A copy of rx_logic's search in
 Python predicts each seed's codes on that model, and the predicted path code
 and trim codes are measured on transistors, each in a run of its own, until
 the model chooses the same codes again. rx_logic then runs its calibration
-in Icarus once against each seed's table model. The differential at the
+in Icarus once against each seed's table model, whose slicers see 4 mV rms of
+Gaussian noise a decision from a fixed seed, the low end of the 4.2 to 5.8 mV
+that the noise decks give over the corners, because the search's last step
+keeps the nearer of its last two codes by their ones density and needs the
+graded density that noise gives. The differential at the
 chosen path code and each slicer's threshold at its chosen trim code are
 measured on transistors, and where the model still missed a measured value
 by more than half a step the point goes into the model and the search runs
@@ -196,7 +208,7 @@ again (three searches at most). The residual is the measured differential
 less the measured threshold, at the common mode of the chosen path code. A
 seed whose calibration fails is counted, and its residual enters the worst.
 
-.. list-table:: Offset bench over seeds 101 to 120 (schematic, signoff sim runs of 2026-12-20 on commit 591be0e)
+.. list-table:: Offset bench over seeds 101 to 120 (schematic, whole sign-off run of 2026-12-21 on commit c0f0edd)
    :header-rows: 1
 
    * - Figure
@@ -206,29 +218,44 @@ seed whose calibration fails is counted, and its residual enters the worst.
      - fast
    * - Worst offset after trim, over 3 slicers and 20 seeds
      - 12 mV
-     - 12.82 mV (seed 110, even)
-     - 12.80 mV (seed 110, odd)
-     - 69.31 mV (seed 107, error)
+     - 2.36 mV (seed 104, even)
+     - 2.13 mV (seed 118, odd)
+     - 2.78 mV (seed 104, odd)
    * - Worst after trim, even, odd and error slicer
      -
-     - 12.82, 8.78, 9.04 mV
-     - 10.74, 12.80, 7.71 mV
-     - 10.20, 52.41, 69.31 mV
-   * - Residuals within 0-2, 2-4, 4-6, 6-8, 8-10, 10-12, over 12 mV
+     - 2.36, 1.80, 1.75 mV
+     - 1.68, 2.13, 1.60 mV
+     - 2.12, 2.78, 2.33 mV
+   * - Residuals within 0-2, 2-4, over 4 mV
      -
-     - 14, 20, 12, 7, 6, 0, 1
-     - 24, 17, 4, 7, 2, 5, 1
-     - 19, 24, 6, 3, 2, 2, 4
+     - 59, 1, 0
+     - 59, 1, 0
+     - 53, 7, 0
    * - Seeds whose calibration failed
      -
      - none
      - none
-     - 107, 120 (path code at its limit)
+     - none
+   * - Path codes chosen (signed)
+     -
+     - -27 to +30
+     - -24 to +24
+     - -33 to +32
+   * - Worst trim step at the chosen code, over 3 slicers and 20 seeds, and its ratio to 4 mV
+     - 1.5 times (design review 35)
+     - 5.78 mV, 1.44
+     - 5.27 mV, 1.32
+     - 6.53 mV, 1.63
+   * - Slicer-input common mode at the chosen path code, least and most over the seeds (0.71 vdd)
+     -
+     - 0.476, 0.563 V (0.497 V)
+     - 0.455, 0.533 V (0.472 V)
+     - 0.505, 0.581 V (0.522 V)
    * - Worst offset before trim (path code 0, trim code 0)
      - printed
-     - 419.0 mV
-     - 349.1 mV
-     - 417.2 mV
+     - 301.9 mV
+     - 237.9 mV
+     - 322.7 mV
    * - Samples
      - 20
      - 20
@@ -236,16 +263,29 @@ seed whose calibration fails is counted, and its residual enters the worst.
      - 20
    * - CPU
      -
-     - 2,162 s
-     - 1,866 s
-     - 3,472 s
+     - 2,103 s
+     - 1,981 s
+     - 2,895 s
 
-All residuals come out negative: the search keeps a trial bit on a tie or on
-more zeros, so it ends on the code just below the crossing and can leave a
-whole trim step, which reaches 12 to 14 mV where the slicer-input common mode
-sits low. At fast the path DAC's range is short on two seeds, whose untrimmed
-residuals enter the worst. doc/attempts/offset_trimmed.rst holds the analysis
-and the candidate fixes, and the row stands in signoff/pending.
+The residuals now fall on either side of zero, within about half a trim
+step: the search's last step keeps the nearer of codes c and c+1, and the
+summer's common-mode loop holds the slicer input where a trim code moves the
+threshold by its own step on the reference nodes. The worst trim step is the
+mean of the steps to a slicer's neighbours at its chosen code, from its table,
+whose weights come from the measured codes; the review asks for it within 1.5
+times the plan's 4 mV. The loop's amplifier offset (about 21 mV sigma) moves a
+seed's common mode, and with it the step, which is 1.63 times at fast
+(signoff/pending, ``trim_step_fast``). The first attempt and
+its analysis are in doc/attempts/offset_trimmed.rst.
+
+The bench ran once outside the sign-off at the crossing of the fast process
+with 100 °C, 0.665 V and R and C +15%, where the summer's output sat lowest
+before it had a common-mode loop (``signoff sim signoff/ebetail.toml offset
+--corner fast --at vdd=0.665 --at temp=100 --at rscale=1.15 --at
+cscale=1.15``, on 2026-12-21 on commit 79f32d2, schematic): worst offset after
+trim 2.52 mV (seed 115, error slicer), before trim 265.7 mV, 20 samples, no
+calibration failed, worst trim step 6.05 mV (1.51 times 4 mV), slicer common
+mode of seed 101 0.469 V (0.71 vdd is 0.472 V), 2,640 CPU s.
 
 IIR tap
 -------
@@ -278,7 +318,7 @@ printed beside them (``settled_range_pct`` and the like), and so is the tap's
 own h1 at full code (``h1_pct_full``). The carry row takes each half alone over
 seeds 101 to 120, at the major carry (codes 63 and 64), on the same h2 scale.
 
-.. list-table:: Tap bench (schematic; signoff sim at each corner on 2026-12-20, the bench as committed)
+.. list-table:: Tap bench (schematic, whole sign-off run of 2026-12-21 on commit c0f0edd)
    :header-rows: 1
 
    * - Figure
@@ -288,49 +328,60 @@ seeds 101 to 120, at the major carry (codes 63 and 64), on the same h2 scale.
      - fast
    * - Main cursor h0 and the peaking code it is taken at
      -
-     - 97.8 mV, code 1
-     - 87.9 mV, code 2
-     - 100.7 mV, code 3
-   * - Settled step at full code over h0
+     - 112.0 mV, code 2
+     - 89.9 mV, code 2
+     - 122.0 mV, code 3
+   * - Tap h2 for one decision of one half at full code over h0 (``range_pct``)
      - 12% at least
-     - 27.80%
-     - 36.96%
-     - 22.66%
-   * - Settled step at code 0 over h0, magnitude
+     - 14.12%
+     - 14.71%
+     - 12.17%
+   * - Tap h2 at code 0 over h0, magnitude (``zero_pct``), and from the code-0 pulse alone
      - 0.25% at most
-     - 0.00004%
-     - 0.00003%
-     - 0.00006%
-   * - Largest step between adjacent codes over h0
+     - 0.00004%, 0.00003%
+     - 0.00011%, 0.00011%
+     - 0.00005%, 0.00005%
+   * - Largest change of h2 between adjacent codes over h0 (``step_pct``)
      - 0.5% at most
-     - 0.32%
-     - 0.39%
-     - 0.28%
-   * - Worst major-carry step of one half over seeds 101 to 120, over h0
+     - 0.25%
+     - 0.23%
+     - 0.24%
+   * - Worst major-carry step of one half over seeds 101 to 120, on the h2 scale, over h0
      - 0.5% (design review 13)
-     - 0.33%
-     - 0.38%
-     - 0.30%
-   * - Tap at h2 at full code over h0
-     - 12% if read as the plan's figure
-     - 2.4%
-     - 2.5%
-     - 2.1%
+     - 0.35%
+     - 0.31%
+     - 0.34%
+   * - Settled step of both halves at full code over h0, and its largest step between codes
+     -
+     - 170.9%, 2.03%
+     - 225.0%, 2.52%
+     - 136.1%, 1.73%
+   * - Tap's own h1 at full code over h0
+     -
+     - 4.50%
+     - 1.99%
+     - 4.75%
    * - Tap time constant at tau codes 0, 3 and 7 (ps), and the code nearest 440 ps
      -
-     - 309, 446, 625; 3
-     - 403, 585, 820; 1
-     - 223, 322, 451; 7
+     - 310, 446, 625; 3
+     - 395, 571, 799; 1
+     - 225, 323, 452; 7
    * - Effective tail at the slicer input, and its distance to the nearest code
      - ±7% (design review 5)
-     - 373 ps, 5.0%
-     - 425 ps, 5.0%
-     - 338 ps, 4.7%
+     - 362 ps, 1.8%
+     - 400 ps, 1.3%
+     - 300 ps, 3.1%
    * - CPU
      -
-     - 837 s
-     - 890 s
-     - 910 s
+     - 396 s
+     - 381 s
+     - 415 s
+
+The range at fast is the least of the three, 12.17% against 12%, because the
+fast h0 is the largest (122 mV) while the tap's h2 at full code is 14.9 mV
+there. The fast and slow figures of signoff sim runs before the new path DAC
+were 13.5% and 15.4% at h0 of 110 and 86 mV; with the new DAC the nulling
+path code and the peaking at that code moved, and the fast h0 rose.
 
 The effective tail is a decay fitted to the front-end pulse from h4 on, where
 the fast part of the photodiode's response has died away. It is shorter than
@@ -351,7 +402,7 @@ compares one whole PRBS7 period (127 bits) after the 48 settling bits: the
 transient has no noise, so a second period repeats the first and adds no
 pattern. A loss is the nominal figure less the loaded one.
 
-.. list-table:: Wire-load bench at slow (schematic, signoff sim run of 2026-12-20 on commit ec02898, PRBS7 decks at a 1 ps largest step)
+.. list-table:: Wire-load bench at slow (schematic, whole sign-off run of 2026-12-21 on commit c0f0edd)
    :header-rows: 1
 
    * - Figure
@@ -363,31 +414,33 @@ pattern. A loss is the nominal figure less the loaded one.
      - 0 of 127
      - 0 of 127
    * - Eye height and width at the slicer input
-     - 83.70 mV, 0.953 UI
-     - 83.71 mV, 0.953 UI
-     - 83.24 mV, 0.953 UI
+     - 83.13 mV, 0.953 UI
+     - 83.60 mV, 0.969 UI
+     - 87.56 mV, 0.953 UI
    * - Loss of eye width and height against nominal
      -
-     - 0 UI, -0.01 mV
-     - 0 UI, 0.46 mV
+     - -0.016 UI, -0.46 mV
+     - 0 UI, -4.43 mV
    * - Main cursor h0, h1 over h0
-     - 78.2 mV, -1.30%
-     - 78.2 mV, -1.25%
-     - 78.0 mV, -1.35%
-   * - Codes: tap, tau, peak, and ready after reset
-     - 73, 3, 2; 14.8 µs
-     - 69, 2, 2; 14.8 µs
-     - 74, 2, 2; 14.8 µs
+     - 83.8 mV, -1.42%
+     - 83.9 mV, -1.73%
+     - 89.7 mV, -5.54%
+   * - Tap code, and ready after reset
+     - 14; 15.3 µs
+     - 12; 15.3 µs
+     - 12; 15.1 µs
    * - Energy per bit
-     - 0.427 pJ
-     - 0.427 pJ
-     - 0.430 pJ
+     - 0.460 pJ
+     - 0.460 pJ
+     - 0.463 pJ
 
 The specification's stretch limit is a loss of 0.05 UI of eye width with
 every load doubled, and the run loses none within the eye measurement's 1/64 UI
-step. The whole bench took 7,401 CPU s, most of it the three sets of block
-simulations. The plot is from ``python3 benches/plots.py`` on that run's
-folder.
+step. A negative loss is a larger eye with the loads doubled: each loading
+trains its own codes, and with every load doubled h1 goes to -5.5% of h0
+while h0 rises by 6 mV. The whole bench took 3,862 CPU s, with 18 block decks
+read from the deck cache (375 s where they ran). The plot is from ``python3
+benches/plots.py`` on the run of 2026-12-20 and was not drawn again.
 
 .. image:: plots/wireload_slow.png
 
@@ -398,8 +451,8 @@ rx_logic is described in full, with its ports, registers and loops, in the
 receive logic page (doc/logic.rst). After reset it asserts mute, waits 4 µs
 for the DC restore, searches the path code and then the three trims on the
 slicers' ones density, releases mute, selects the peaking and adapts the
-threshold, the tap amplitude and tau by sign-sign LMS. ready comes 14.8 to
-16.8 µs after reset with the default timing registers.
+threshold, the tap amplitude and tau by sign-sign LMS. ready comes 15.1 to
+15.8 µs after reset with the default timing registers in the logic bench.
 
 .. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
    :header-rows: 1
@@ -409,35 +462,37 @@ threshold, the tap amplitude and tau by sign-sign LMS. ready comes 14.8 to
      - slow
      - fast
    * - Bring-up to ready, PRBS7 (µs)
-     - 15.80
-     - 14.80
-     - 16.82
+     - 15.83
+     - 15.32
+     - 15.12
    * - Bring-up to ready, PRBS31 (µs)
-     - 14.80
-     - 15.09
-     - 15.60
+     - 15.12
+     - 15.42
+     - 15.12
    * - Errors over 32,000 bits after ready, PRBS7 and PRBS31
      - 0, 0
      - 0, 0
      - 0, 0
    * - Codes after PRBS7 bring-up: path, trim_e, trim_o, trim_x (signed)
-     - -35, 0, -7, +8
-     - -25, 0, -7, +7
-     - -39, +1, -5, +11
+     - -32, -1, -9, +8
+     - -28, 0, -10, +10
+     - -28, 0, -7, +9
    * - Codes after PRBS7 bring-up: thr, tap, tau, peak
-     - 12, 95, 3, 1
-     - 9, 75, 3, 2
-     - 15, 114, 3, 3
+     - 15, 15, 2, 2
+     - 14, 13, 1, 2
+     - 19, 21, 3, 3
 
-Every other case of the bench passes (a 150 mV path offset, a trim beyond
-its range ending in FAIL, two time-outs, ringing at h3, tails of 330, 400 and
-480 ps at typical and 400 ps at fast within one tau code, tau resting on code
-0, a tap beyond its range ending in FAIL, exact error counts and the reset
-test), except ``tau_end_7``, a listed miss: on the fast parameter file a tail
-beyond tau code 7 needs a tap code above 127, so the sequencer stops in FAIL
-with the tap at full code. The figures are from ``python3 benches/logic.py
-bench`` on the committed RTL and parameter files, run by hand on 2026-12-20
-(412 CPU s); the sign-off run repeats it.
+Every case of the bench passes: a 150 mV path offset, the nearest trim code
+on a known table (``trim_nearest_code``), a trim beyond its range ending in
+FAIL, two time-outs, ringing at h3, tails of 330, 400 and 480 ps at typical
+and 400 ps at fast within one tau code, a 440 ps tail at 10% of h0 at h2 at
+fast (``tail_h2_10pct_fast``, tap 81 against 79 by least squares), tau resting
+on codes 0 and 7, a tap beyond its range ending in FAIL, exact error counts
+and the reset test. With the tap's range at 12% of h0 at h2 the fast cases
+that needed more than full code (``tau_end_7`` and ``tail_400ps_fast``) now
+settle at taps 35 and 27. The figures are from ``python3 benches/logic.py
+bench --jobs 3`` on the parameter files that ``make cases`` wrote for commit
+79f32d2, run by hand on 2026-12-21 (452 CPU s); the sign-off run repeats it.
 
 Interfaces
 ----------
@@ -723,23 +778,20 @@ project. It must turn a passing row into a failing one.
    * - ``tia_feedback_half``
      - The TIA's feedback resistor is 375 Ω in place of 750 Ω
      - Model bench, horizontal opening at slow
-     - 0 UI against 0.243 UI, ready at 14.8 µs with tap 27
+     - 0 UI against 0.345 UI, ready at 15.1 µs with thr 8 and tap 6
    * - ``tap_code_reversed``
      - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
      - Tap bench, ``tap.step_pct``
-     - 27.35% against 0.32% at typical (signoff sim on the patched copy)
+     - 14.07, 14.64 and 12.15% against 0.25, 0.23 and 0.24% (typical, slow, fast)
 
-Both figures are from the faults of the sign-off run of 2026-12-20, in
-which the two reruns took 476 s together. The ``tia_feedback_half`` figures
-come from the model bench at slow on the patched copy, on the model fed by
-schematic block simulations (thr 4 and tap 27, against 9 and 73 without the
-fault). With the transimpedance halved, 3.9 mV rms of noise stays at the
-slicer input while the signal falls to about half (the threshold code the
-logic trains to drops from 9 to 4), so the estimate at 1e-12 has no opening
-left. The ``tap_code_reversed`` figure comes from the tap bench at typical on
-a patched copy of the project, run by ``signoff sim`` on 2026-12-20: every
-code then takes the current of its bit-reversed code, so codes 63 and 64 carry
-those of 126 and 1. The layout fault is not built yet.
+The figures are from the faults of the whole sign-off run of 2026-12-21 on
+commit c0f0edd, which took 2,438 CPU s and 353 s of wall time. With the
+transimpedance halved, the noise stays at the slicer input while the signal
+falls to about half (the threshold code that the logic trains to drops from 14
+to 8), so the estimate at 1e-12 has no opening left. With the tap's code pins
+reversed every code takes the current of its bit-reversed code, so codes 63
+and 64 carry those of 126 and 1, and the step between them is nearly the
+whole range. The layout fault is not built yet.
 
 CPU
 ---
@@ -759,8 +811,9 @@ then share their block decks, and the 60 µA runs share every block deck that
 holds no light (path, slicers, tap). Each bench also prints ``cached_decks``
 and ``cached_cpu_s``, the decks it read and the CPU they took where they ran,
 so the ``cpu_s`` of all benches add up to the sign-off's CPU. A run that
-ngspice did not finish on its own (a signal) is not kept, and the faults run
-in copies that start with no kept decks.
+ngspice did not finish on its own (a signal) is not kept. The faults run in
+copies of the project, whose start-up file names the copy's own folder, so
+their decks' keys differ and they read no kept deck (design notes).
 
 Each change that made the sign-off cheaper was run at typical before and
 after (``signoff sim`` on the schematic, on 2026-12-21; the before runs are
@@ -823,7 +876,7 @@ says by how much and why.
        levels and ran again at 2 ps
      - the same 2 ps deck without the failed attempt
 
-.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit 6c5eb0e (.ci/run on a clean clone, 8 cores, schematic); in parentheses the decks read from the deck cache and the CPU they took where they ran
+.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit c0f0edd (.ci/run on a clean clone, 8 cores, schematic); in parentheses the decks read from the deck cache and the CPU they took where they ran
    :header-rows: 1
 
    * - Bench
@@ -831,78 +884,62 @@ says by how much and why.
      - slow
      - fast
    * - lane, 100 µA: all (blocks, training, lane)
-     - 1,694 (355, 32, 1,306); 15 decks, 343 s
-     - 1,603 (504, 28, 1,071); 12 decks, 306 s
-     - 1,468 (125, 22, 1,322); 18 decks, 806 s
+     - 1,735 (507, 31, 1,197); 14 decks, 436 s
+     - 1,075 (27, 30, 1,018); 29 decks, 997 s
+     - 2,078 (750, 27, 1,300); 13 decks, 215 s
    * - lane, 60 µA
-     - 1,275; 8 decks, 344 s
-     - 1,080; 17 decks, 509 s
-     - 1,727; 11 decks, 288 s
+     - 1,073; 17 decks, 688 s
+     - 1,233; 12 decks, 561 s
+     - 1,339; 12 decks, 674 s
    * - model
-     - 50; 25 decks, 678 s
-     - 79; 23 decks, 615 s
-     - 278; 18 decks, 673 s
+     - 273; 19 decks, 707 s
+     - 109; 23 decks, 786 s
+     - 87; 23 decks, 901 s
    * - wireload
      -
-     - 3,098; 25 decks, 682 s
+     - 3,862; 18 decks, 375 s
      -
    * - offset
-     - 2,075
-     - 2,142
-     - 2,946
+     - 2,103
+     - 1,981
+     - 2,895
    * - tap
-     - 308; 2 decks, 54 s
-     - 287; 3 decks, 87 s
-     - 350; 2 decks, 85 s
+     - 396; 3 decks, 93 s
+     - 381; 2 decks, 75 s
+     - 415; 4 decks, 147 s
    * - logic
-     - 516
+     - 510
      -
      -
    * - faults: ``tap_code_reversed`` (tap bench at each corner), ``tia_feedback_half`` (model at slow), ``prbs31_tap`` (logic)
-     - 400, 518 (logic)
-     - 383, 832 (model)
-     - 480
+     - 414, 408 (logic)
+     - 406, 756 (model)
+     - 454
 
-The benches sum to 20,976 CPU s and the faults to 2,613 s, 23,589 s in all,
-within the plan's 25,000 s; the decks read from the cache would have cost
-5,471 s more. The spec rows took 2,743 s of wall time and the faults 402 s,
-and the whole ``.ci/run`` 52.5 minutes with the unit tests beside the
-sign-off, within the plan's 60. The figures are those of the run of 9d4b30e
-to the last digit, the offset bench at fast included (69.10 mV, the same as
-its own run after the repair of its reference walk). Which bench of a corner
-runs a shared deck and which reads it depends on which reaches it first, so
-the split between the lane and model benches moves from run to run, while
-their sum does not. Against the run of 9d4b30e (about 32,700 CPU s and 69
-minutes) the lane runs at 100 µA and the model benches together fell by
-4,800 s, the 60 µA lanes by 1,900 s, the wire-load bench by 1,300 s, the
-offset benches by 800 s and the tap benches by 350 s.
-
-A second whole run, on commit 44ddc60 (the same benches, with the unit tests
-on their own ngspice slots), gave the same figures in 22,283 CPU s of benches
-and 2,379 s of faults, 24,662 s in all, and ``.ci/run`` took 53.7 minutes
-(spec rows 2,885 s and faults 327 s of wall). Between the two runs the offset
-benches, whose decks are all their own, took 2 to 3% more CPU for the same
-decks, and the bench that ran a shared deck first often differed, so the sum
-moved by 1,073 s. The margin to 25,000 s was 1.4% in that run.
-
-The offset bench is now the largest part (7,163 s for three corners): its 20
-seeds each track every slicer at codes 0 and +2 and again at the predicted
-codes, and those decks are its own. The fault runs read no kept deck, because
-each runs in a copy of the project whose build holds none.
+The benches sum to 21,545 CPU s and the faults to 2,438 s, 23,982 s in all,
+within the plan's 25,000 s. The spec rows took 2,784 s of wall time and the
+faults 353 s, and the whole ``.ci/run`` 52.4 minutes with the 584 unit tests
+beside the sign-off, within the plan's 60. Against the run of 6c5eb0e the
+offset benches fell by about 180 s, the tap benches rose by about 250 s (each
+half's table is measured on its own, and a second tap pulse at code 0), and
+the wire-load bench rose by about 760 s. Which bench of a corner runs a shared deck and which reads it depends
+on which reaches it first, so the split between the lane and model benches
+moves from run to run, while their sum does not. The two earlier whole runs
+with the deck cache, on commits 6c5eb0e and 44ddc60 (before the tap, summer,
+path DAC and search changes), took 23,589 and 24,662 CPU s.
 
 Known shortfalls
 ----------------
 
-The noise at the slicer input is 4.2 to 5.8 mV rms over the corners and
-peaking codes, against the 2.0 mV that the plan budgets at slow, and the TIA's
+The noise at the slicer input is 4.6 to 5.5 mV rms at the logic's peaking
+codes over the corners, against the 2.0 mV that the plan budgets at slow, and the TIA's
 damping resistor adds 0.5 to 0.75 mV of it. The main cursor at the slicer
-input fell to 84 to 98 mV in the block simulations under the mismatch draw.
-The damped TIA gives 606 Ω at fast, under the plan's 700 Ω. At fast h1 stays
-positive at every peaking code (2.5% of h0 at code 3), and the tap's full
-code is short there: bring-up settles at tap 114 of 127, and a tail beyond
-tau code 7 needs more than full code, so that logic-bench case is a listed
-miss. The slicer trim's reach falls with the input common mode (211 mV at
-0.38 V and 84 mV at 0.52 V, slow). The tau trim cannot reach 440 ps at slow
-(403 ps at code 0). The gain stage gives 2.88 at slow against 3.5. The DC
+input is 90 to 122 mV in the tap bench under the mismatch draw (whole run of
+commit c0f0edd). The damped TIA gives 606 Ω at fast, under the plan's 700 Ω.
+At fast h1 stays positive at every peaking code (4.1% of h0 at code 3 in the
+tap bench). The worst trim step over the offset seeds is 1.63 times the plan's
+4 mV at fast. The path DAC takes 0.50 mA at full code against its 0.4 mA
+budget, and its full scale spreads with the draw on its shared bias diode.
+The tau trim's shortest time constant at slow is 395 ps (code 0). The gain stage gives 2.88 at slow against 3.5. The DC
 restore loop reaches 635 kHz at fast. Each stands in signoff/pending, and the
 design notes give the causes.

@@ -692,6 +692,13 @@ Start runs of the offset bench run twice
    the same threshold to the last digit. A run whose only miss is the probe
    now keeps code 0.
 
+Deck cache in the fault copies
+   The fault runs read no kept deck, so make test named the deck cache by its
+   full path for them too. In the whole run of commit c0f0edd the fault copies
+   still read none: signoff writes each copy a start-up file whose source path
+   names the copy's own folder, and the cache key holds the start-up file, so
+   every deck's key differs in a copy. The change was taken out again.
+
 Unit tests behind the sign-off's decks
    In the first whole run with the deck cache the unit tests took 17 minutes
    beside the sign-off. The tests that run a stand-in ngspice took the

@@ -34,8 +34,8 @@ First review
        simulations under the mismatch draw, and the logic bench has a case
        with 150 mV added to the path offset. The offset bench runs the
        logic's calibration over 20 further seeds at every corner
-       (``offset.trimmed_mv``); its worst residual misses 12 mV (datasheet,
-       Offset, and signoff/pending).
+       (``offset.trimmed_mv``): 2.36, 2.13 and 2.78 mV at typical, slow and
+       fast in the whole run of commit c0f0edd (datasheet, Offset).
    * - 2
      - A 5 GHz TIA, 12 GHz gain stage and 6 dB of CTLE leave h1 at 18 to 47%
        of h0.
@@ -386,7 +386,8 @@ sign-only decisions and the time budget were found sound.
      - ADAPT_TIME of 3,600 is not a multiple of 512, so ready comes at up to
        16.8 µs, not 14.8 µs.
      - minor
-     - doc/logic.rst and the datasheet give 14.8 to 16.8 µs.
+     - doc/logic.rst and the datasheet give the ready time as the logic bench
+       measures it (15.1 to 15.8 µs since the nearest-code step).
      - Logic bench ``converge_us`` at every corner.
    * - 33
      - The unit of the tau sum beside its ±3400 band was not given.
@@ -566,7 +567,9 @@ A finding marked open is listed in signoff/pending under the key given.
      - Met: 23,589 CPU s with the faults and 52.5 minutes of ``.ci/run`` on
        a clean clone (whole sign-off run of 2026-12-21 on commit 6c5eb0e,
        CPU table in the datasheet), and 24,662 s and 53.7 minutes in a
-       second run on commit 44ddc60.
+       second run on commit 44ddc60. With the larger tap, the summer's loop,
+       the new path DAC and the nearest-code search, 23,982 s and 52.4
+       minutes on commit c0f0edd.
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.
