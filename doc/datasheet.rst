@@ -714,8 +714,9 @@ Long PRBS31 run on the model
 ``make prbs31-long`` trains rx_logic on PRBS31 on each corner's parameter
 file and then runs 1e8 bits of PRBS31 through the model with its noise and
 clock jitter on, comparing every decision with the bit sent. The table is
-from that target, run on 2026-12-20 on the committed parameter files (model
-fed by schematic block simulations under the mismatch draw, seed 1).
+from that target, run on 2026-12-21 on the parameter files that ``make
+cases`` wrote for commit 79f32d2 (model fed by schematic block simulations
+under the mismatch draw, seed 1).
 
 .. list-table::
    :header-rows: 1
@@ -733,30 +734,29 @@ fed by schematic block simulations under the mismatch draw, seed 1).
      - 3e-8
      - 3e-8
    * - Noise at the slicer input (mV rms), jitter (ps rms random, ps peak-to-peak deterministic)
-     - 5.14, 1, 3
-     - 4.60, 1, 3
-     - 5.02, 1, 3
+     - 5.41, 1, 3
+     - 4.57, 1, 3
+     - 5.48, 1, 3
    * - Codes after PRBS31 bring-up: path, trim_e, trim_o, trim_x (pin codes)
-     - 99, 0, 39, 8
-     - 89, 0, 39, 7
-     - 103, 1, 37, 11
+     - 96, 33, 41, 8
+     - 92, 0, 42, 10
+     - 92, 0, 39, 9
    * - Codes after PRBS31 bring-up: thr, tap, tau, peak
-     - 12, 92, 2, 2
-     - 9, 71, 2, 2
-     - 16, 109, 4, 3
+     - 16, 17, 2, 2
+     - 15, 13, 1, 2
+     - 18, 20, 3, 3
    * - Ready after reset (µs)
-     - 14.80
-     - 15.09
-     - 15.60
+     - 15.12
+     - 15.42
+     - 15.12
    * - CPU (s)
-     - 944
-     - 983
-     - 960
+     - 787
+     - 788
+     - 770
 
-On PRBS31 the logic picks peaking code 2 at typical where PRBS7 gives 1, and
-tau code 2 where PRBS7 gives 3. The two peaking codes are close in h1 (1.9%
-and -2.7% of h0 in the typical block pulses), so the sign-sign loop can settle
-on either.
+On PRBS31 the logic ends on the same path, trim and peaking codes as on
+PRBS7 at every corner, on the same tau, and within two codes of its PRBS7
+tap.
 
 Faults
 ------

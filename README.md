@@ -62,6 +62,7 @@ deterministic jitter.
 | Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | 0.1% | -6.9% | -0.8% |
 | Converged (DC restore wait, calibration, adaptation), model with the logic | 20 µs | 15.8 µs | 15.3 µs | 15.1 µs |
 | Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.427 UI | 0.345 UI | 0.424 UI |
+| PRBS31 errors in 1e8 bits with noise and jitter, model (`make prbs31-long`, run of 2026-12-21 on the parameter files of commit 79f32d2) |  | 0 | 0 | 0 |
 | Noise at the slicer input and input-referred, from block simulations | 2.0 mV budget at slow | 5.41 mV, 5.01 µA | 4.57 mV, 5.33 µA | 5.48 mV, 4.65 µA |
 | Codes: path, trim_e, trim_o, trim_x (signed) |  | -32, -1, -9, +8 | -28, +0, -10, +10 | -28, +0, -7, +9 |
 | Codes: thr, tap, tau, peak |  | 16, 15, 2, 2 | 14, 14, 1, 2 | 19, 21, 3, 3 |
