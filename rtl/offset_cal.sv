@@ -208,52 +208,33 @@ module offset_cal (
 
     // The last bit step measured c + 1 if it dropped the bit and c if it kept
     // it, so the nearest-code step measures the other one. At the top there is
-    // no c + 1 and c is measured again.
-    function automatic logic [6:0] path_other(input logic [6:0] code, input logic signed [23:0] count);
+    // no c + 1 and c is measured again. Trim codes use the same functions,
+    // widened by a zero bit, with their own top flag.
+    function automatic logic [6:0] other_code(input logic [6:0] code, input logic top,
+                                              input logic signed [23:0] count);
         if (count > 0)
             return code & ~7'd1;
-        else if (&code)
+        else if (top)
             return code;
         else
             return code + 7'd1;
     endfunction
 
-    function automatic logic [5:0] trim_other(input logic [5:0] code, input logic signed [21:0] count);
-        if (count > 0)
-            return code & ~6'd1;
-        else if (&code)
-            return code;
-        else
-            return code + 6'd1;
-    endfunction
-
     // At the end of the nearest-code step the code is c if the last bit step
     // measured c + 1 (earlier count above zero), and c + 1 otherwise, or c at
     // the top. c + 1 is kept only if its count is strictly nearer zero.
-    function automatic logic [6:0] path_nearer(input logic [6:0] code, input logic signed [23:0] count,
+    function automatic logic [6:0] nearer_code(input logic [6:0] code, input logic top,
+                                               input logic signed [23:0] count,
                                                input logic signed [23:0] earlier);
         logic [23:0] now_size, earlier_size;
         now_size     = count < 0 ? 24'(-count) : 24'(count);
         earlier_size = earlier < 0 ? 24'(-earlier) : 24'(earlier);
         if (earlier > 0)
             return earlier_size < now_size ? code + 7'd1 : code;
-        else if (&code || now_size < earlier_size)
+        else if (top || now_size < earlier_size)
             return code;
         else
             return code - 7'd1;
-    endfunction
-
-    function automatic logic [5:0] trim_nearer(input logic [5:0] code, input logic signed [21:0] count,
-                                               input logic signed [21:0] earlier);
-        logic [21:0] now_size, earlier_size;
-        now_size     = count < 0 ? 22'(-count) : 22'(count);
-        earlier_size = earlier < 0 ? 22'(-earlier) : 22'(earlier);
-        if (earlier > 0)
-            return earlier_size < now_size ? code + 6'd1 : code;
-        else if (&code || now_size < earlier_size)
-            return code;
-        else
-            return code - 6'd1;
     endfunction
 
     // counts of the last bit step
@@ -288,9 +269,9 @@ module offset_cal (
                     path_code <= 7'd64;
                 else if (step_end && !trims) begin
                     if (nearest)
-                        path_code <= path_nearer(path_code, sum_path, last_path);
+                        path_code <= nearer_code(path_code, &path_code, sum_path, last_path);
                     else if (last_step)
-                        path_code <= path_other(path_code, sum_path);
+                        path_code <= other_code(path_code, &path_code, sum_path);
                     else
                         path_code <= (sum_path > 0 ? path_code & ~path_bit : path_code) | (path_bit >> 1);
                 end
@@ -306,9 +287,10 @@ module offset_cal (
                         trim_code[s] <= 6'd32;
                     else if (step_end && trims) begin
                         if (nearest)
-                            trim_code[s] <= trim_nearer(trim_code[s], sum[s], last[s]);
+                            trim_code[s] <= 6'(nearer_code({1'b0, trim_code[s]}, &trim_code[s],
+                                                           24'(sum[s]), 24'(last[s])));
                         else if (last_step)
-                            trim_code[s] <= trim_other(trim_code[s], sum[s]);
+                            trim_code[s] <= 6'(other_code({1'b0, trim_code[s]}, &trim_code[s], 24'(sum[s])));
                         else
                             trim_code[s] <= (sum[s] > 0 ? trim_code[s] & ~trim_bit : trim_code[s]) | (trim_bit >> 1);
                     end
