@@ -112,14 +112,16 @@ def pulse_plot(run, out, corner, summary):
     ui = summary["ui"]
     tran = read_raw(run / "pulse.raw")[-1]
     time = tran["time"]
-    diff = tran["v(xlane.sp)"] - tran["v(xlane.sn)"]
+    # the pulse deck holds the front end, tap and slicers at the top level
+    plus, minus = ("v(xlane.sp)", "v(xlane.sn)") if "v(xlane.sp)" in tran else ("v(sp)", "v(sn)")
+    diff = tran[plus] - tran[minus]
     start = summary["pulse_start"]
     pulse = diff - np.interp(start - 5e-12, time, diff)
     keep = (time > start - 2 * ui) & (time < start + 16 * ui)
     axis = (time[keep] - start) / ui
     own = photodiode_pulse(time[keep] - start, ui)
     figure, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(axis, 1e3 * pulse[keep], label="slicer input, lane with clocks stopped")
+    ax.plot(axis, 1e3 * pulse[keep], label="slicer input, clocks stopped")
     ax.plot(axis, 1e3 * own * pulse[keep].max() / own.max(), "--", label="photodiode alone, scaled to the same peak")
     for k in range(-1, 15):
         ax.axvline(summary["latency"] / ui + k, color="0.9", lw=0.5, zorder=0)

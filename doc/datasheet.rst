@@ -167,11 +167,10 @@ clocks running.
 Under the draw the lane's slicer-input differential sits 27 to 33 mV off zero
 under mute with the logic's path code, and each slicer's trim takes up the
 rest, so the residual offset stays within 3.1 mV while the eye is centred off
-zero. The training trace and the model's bathtub at slow come from the model
-bench of the same run (``benches/plots.py`` on its folder). The pulse and eye
-at typical are from the lane bench of the whole run of 2026-12-20, before the
-tap and summer changes: the plot script no longer finds the pulse deck's
-vectors in a lane folder of the new lane bench, so they were not drawn again.
+zero. The pulse and eye at typical come from the lane bench of the same run,
+and the training trace and the model's bathtub at slow from its model bench
+(``benches/plots.py`` on each run folder). The pulse plot is the deck with the
+clocks stopped, so its baseline carries the tap's settling described above.
 
 .. image:: plots/pulse_typical.png
 
