@@ -927,6 +927,13 @@ moves from run to run, while their sum does not. The two earlier whole runs
 with the deck cache, on commits 6c5eb0e and 44ddc60 (before the tap, summer,
 path DAC and search changes), took 23,589 and 24,662 CPU s.
 
+A second whole run, on commit 1889a8c (the same circuits, the nearest-code
+functions of offset_cal merged into one pair), gave the same figures in 27,252
+CPU s (24,311 s of benches and 2,941 s of faults) and 64.6 minutes of
+``.ci/run``: every bench's decks took 12 to 25% more CPU than in the first
+run, the offset benches 2,420, 2,363 and 3,613 s. That is over the plan's
+25,000 s and 60 minutes, and stands in signoff/pending (``cpu_budget``).
+
 Known shortfalls
 ----------------
 

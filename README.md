@@ -81,8 +81,10 @@ the slicer input's common mode with a loop, the path DAC spans ±200 mV at the
 gain-stage input, and the offset search ends on the nearer of its last two
 codes, so every locked row of the lane, offset and tap is met. The whole
 sign-off with its faults cost 23,982 CPU s, and `.ci/run` 52.4 minutes on 8
-cores, within the plan's 25,000 s and 60 minutes: benches share the block
-decks they have in common through a deck cache in the build (datasheet, CPU).
+cores, within the plan's 25,000 s and 60 minutes, but a second run of the same
+circuits (commit 1889a8c) took 27,252 CPU s and 64.6 minutes, so the budget
+stands open in `signoff/pending`. Benches share the block decks they have in
+common through a deck cache in the build (datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
