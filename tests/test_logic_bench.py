@@ -86,7 +86,7 @@ def test_tail_follows_its_time_constant_from_h2():
 
 def test_tail_share_sets_h2_to_its_share_of_h0():
     params = params_with_cursors([[0.2, 0.01, 0.008, 0.006], [0.1, 0.02, 0.001, 0.0]])
-    changed = logic_cases.with_tail_share(params, 440e-12, 0.10)
+    changed = logic_cases.with_tail(params, 440e-12, share=0.10)
     for peak, h0 in enumerate((0.2, 0.1)):
         h = [logic_cases.cursor(changed, peak, k) for k in range(5)]
         assert h[0] == h0 and h[2] == pytest.approx(0.10 * h0)

@@ -159,26 +159,14 @@ def with_odd_trim_beyond(params, margin_mv=100.0):
     return changed
 
 
-def with_tail(params, tail_s, start_cursor=2):
-    """Replace every pulse from cursor start_cursor on by an exponential of time constant tail_s."""
-    changed = copy.deepcopy(params)
-    step = params["ui_s"] / params["oversample"]
-    start = sample_index(params, start_cursor)
-    for wave in changed["pulse"]["waves"]:
-        level = wave[start]
-        for i in range(start, len(wave)):
-            wave[i] = level * math.exp(-(i - start) * step / tail_s)
-    return changed
-
-
-def with_tail_share(params, tail_s, share, start_cursor=2):
+def with_tail(params, tail_s, start_cursor=2, share=None):
     """Replace every pulse from cursor start_cursor on by an exponential of time constant
-    tail_s that starts at share times the pulse's h0."""
+    tail_s, starting at the pulse's own level there or, given SHARE, at share times its h0."""
     changed = copy.deepcopy(params)
     step = params["ui_s"] / params["oversample"]
     start = sample_index(params, start_cursor)
     for peak, wave in enumerate(changed["pulse"]["waves"]):
-        level = share * cursor(params, peak, 0)
+        level = wave[start] if share is None else share * cursor(params, peak, 0)
         for i in range(start, len(wave)):
             wave[i] = level * math.exp(-(i - start) * step / tail_s)
     return changed
@@ -257,10 +245,8 @@ def apply_changes(params, changes):
         changed = with_odd_trim_beyond(changed)
     if "h3_ratio" in changes:
         changed = with_ringing(changed, changes["h3_ratio"])
-    if "tail_h2_share" in changes:
-        changed = with_tail_share(changed, changes["tail_s"], changes["tail_h2_share"])
-    elif "tail_s" in changes:
-        changed = with_tail(changed, changes["tail_s"])
+    if "tail_s" in changes:
+        changed = with_tail(changed, changes["tail_s"], share=changes.get("tail_h2_share"))
     if "tap_demand" in changes:
         changed = with_tap_demand(changed, changes["tap_demand"])
     if "tail_end" in changes:
