@@ -63,11 +63,17 @@ module lms (
     localparam int         TAU_BAND  = 3400;
     localparam logic [1:0] TAU_SIGN_DECISIONS = 2'd3;
 
-    // ready needs the mean threshold codes of two 512-cycle windows to agree
-    // within this many codes, and the tap's own sum over both windows to stay
-    // under twice its standard deviation at balance (2048 samples)
-    localparam int SETTLE_CODES  = 3;
-    localparam int BALANCE_LIMIT = 90;
+    // tau has nothing to fit while the tap is this close to code 0
+    localparam logic [6:0] TAU_TAP_LEAST = 7'd4;
+
+    // Convergence bands, checked at the end of every 512-cycle window: over the
+    // last two windows the threshold and the tap each span at most 3 codes and
+    // tau does not move, and the tap ends within 2 codes of where it stood four
+    // windows back, which a tap still climbing at a code a microsecond fails.
+    localparam int         WINDOW_BITS = 9;
+    localparam logic [5:0] THR_SPAN    = 6'd3;
+    localparam logic [6:0] TAP_SPAN    = 7'd3;
+    localparam logic [6:0] TAP_NET     = 7'd2;
 
     // input word and the one before it
     logic [31:0] current, previous;
@@ -482,7 +488,7 @@ module lms (
     // its edges.
     logic [11:0]        tau_count, tau_count_next;
     logic signed [19:0] tau_sum, tau_sum_next;
-    logic               tau_moves, tau_raise, tau_lower, tau_decided, tau_held;
+    logic               tau_moves, tau_raise, tau_lower, tau_decided;
     logic [1:0]         tau_decisions;
     logic signed [19:0] tau_band;
 
@@ -523,89 +529,117 @@ module lms (
         end
     end
 
-    // A request against an end code counts as holding, so a tail beyond the
-    // range rests on the end code instead of keeping ADAPT from its end.
+    // A request against an end code leaves tau where it is, so a tail beyond the
+    // range rests on the end code. With the tap near 0 the correlation carries
+    // no information about the tail, so tau holds there too.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            tau      <= TAU_RESET;
-            tau_held <= 1'b0;
-        end else if (load[TAU]) begin
-            tau      <= tau_value;
-            tau_held <= 1'b0;
-        end else if (clear || !tau_moves) begin
-            if (clear)
-                tau <= TAU_RESET;
-            tau_held <= 1'b0;
-        end else if (tau_decided) begin
-            if (tau_raise && tau != 3'd7) begin
-                tau      <= tau + 1'b1;
-                tau_held <= 1'b0;
-            end else if (tau_lower && tau != 3'd0) begin
-                tau      <= tau - 1'b1;
-                tau_held <= 1'b0;
-            end else begin
-                tau_held <= 1'b1;
-            end
+        if (!rst_n)
+            tau <= TAU_RESET;
+        else if (load[TAU])
+            tau <= tau_value;
+        else if (clear)
+            tau <= TAU_RESET;
+        else if (tau_moves && tau_decided && tap >= TAU_TAP_LEAST) begin
+            if (tau_raise && tau != 3'd7)
+                tau <= tau + 1'b1;
+            else if (tau_lower && tau != 3'd0)
+                tau <= tau - 1'b1;
         end
     end
 
-    // convergence: the tap's own sum and the mean threshold codes over two
-    // consecutive 512-cycle windows
-    localparam logic [15:0] SETTLE_TOLERANCE = 16'(SETTLE_CODES * 512);
+    // convergence bands over the last windows
+    logic [WINDOW_BITS-1:0] window;
+    logic [5:0] thr_low, thr_high, thr_low_last, thr_high_last;
+    logic [6:0] tap_low, tap_high, tap_low_last, tap_high_last;
+    logic [6:0] tap_mark [4];
+    logic [2:0] tau_mark [2];
+    logic [2:0] windows_seen;
+    logic       window_settled;
 
-    logic [8:0]         window;
-    logic [15:0]        thr_total, thr_last, thr_window;
-    logic signed [12:0] tap_total, tap_last, tap_window;
-    logic signed [13:0] tap_balance;
-    logic               have_last, window_settled;
-
-    assign thr_window  = thr_total + 16'(thr);
-    assign tap_window  = tap_total + 13'(tap_net);
-    assign tap_balance = 14'(tap_window) + 14'(tap_last);
-
-    function automatic logic close(input logic [15:0] a, input logic [15:0] b);
-        return (a > b ? a - b : b - a) <= SETTLE_TOLERANCE;
+    function automatic logic [6:0] distance(input logic [6:0] a, input logic [6:0] b);
+        return a > b ? a - b : b - a;
     endfunction
 
-    function automatic logic balanced(input logic signed [13:0] sum);
-        return sum < 14'(BALANCE_LIMIT) && sum > -14'(BALANCE_LIMIT);
-    endfunction
+    logic [5:0] thr_span_low, thr_span_high;
+    logic [6:0] tap_span_low, tap_span_high;
+    logic       thr_banded, tap_banded, tau_banded;
+
+    assign thr_span_low  = thr_low < thr_low_last ? thr_low : thr_low_last;
+    assign thr_span_high = thr_high > thr_high_last ? thr_high : thr_high_last;
+    assign tap_span_low  = tap_low < tap_low_last ? tap_low : tap_low_last;
+    assign tap_span_high = tap_high > tap_high_last ? tap_high : tap_high_last;
+
+    assign thr_banded = hold[THR] || thr_span_high - thr_span_low <= THR_SPAN;
+    assign tap_banded = hold[TAP] || (tap_span_high - tap_span_low <= TAP_SPAN
+                                      && distance(tap, tap_mark[3]) <= TAP_NET);
+    assign tau_banded = hold[TAU] || tau == tau_mark[1];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             window         <= '0;
-            tap_total      <= '0;
-            thr_total      <= '0;
-            tap_last       <= '0;
-            thr_last       <= '0;
-            have_last      <= 1'b0;
+            thr_low        <= '1;
+            thr_high       <= '0;
+            thr_low_last   <= '1;
+            thr_high_last  <= '0;
+            tap_low        <= '1;
+            tap_high       <= '0;
+            tap_low_last   <= '1;
+            tap_high_last  <= '0;
+            for (int k = 0; k < 4; k++)
+                tap_mark[k] <= '0;
+            for (int k = 0; k < 2; k++)
+                tau_mark[k] <= '0;
+            windows_seen   <= '0;
             window_settled <= 1'b0;
         end else if (clear || !tap_run) begin
             window         <= '0;
-            tap_total      <= '0;
-            thr_total      <= '0;
-            tap_last       <= '0;
-            thr_last       <= '0;
-            have_last      <= 1'b0;
+            thr_low        <= '1;
+            thr_high       <= '0;
+            thr_low_last   <= '1;
+            thr_high_last  <= '0;
+            tap_low        <= '1;
+            tap_high       <= '0;
+            tap_low_last   <= '1;
+            tap_high_last  <= '0;
+            for (int k = 0; k < 4; k++)
+                tap_mark[k] <= '0;
+            for (int k = 0; k < 2; k++)
+                tau_mark[k] <= '0;
+            windows_seen   <= '0;
             window_settled <= 1'b0;
         end else begin
             window <= window + 1'b1;
-            if (window == 9'h1FF) begin
-                tap_total      <= '0;
-                thr_total      <= '0;
-                tap_last       <= tap_window;
-                thr_last       <= thr_window;
-                have_last      <= 1'b1;
-                window_settled <= have_last && close(thr_window, thr_last)
-                                  && (hold[TAP] || balanced(tap_balance));
+            if (&window) begin
+                thr_low_last  <= thr < thr_low ? thr : thr_low;
+                thr_high_last <= thr > thr_high ? thr : thr_high;
+                tap_low_last  <= tap < tap_low ? tap : tap_low;
+                tap_high_last <= tap > tap_high ? tap : tap_high;
+                thr_low       <= thr;
+                thr_high      <= thr;
+                tap_low       <= tap;
+                tap_high      <= tap;
+                tap_mark[0]   <= tap;
+                for (int k = 1; k < 4; k++)
+                    tap_mark[k] <= tap_mark[k - 1];
+                tau_mark[0]   <= tau;
+                tau_mark[1]   <= tau_mark[0];
+                // the tap mark four windows back is a real code from the fifth window on
+                if (windows_seen != 3'd4)
+                    windows_seen <= windows_seen + 1'b1;
+                window_settled <= windows_seen == 3'd4 && thr_banded && tap_banded && tau_banded;
             end else begin
-                tap_total <= tap_window;
-                thr_total <= thr_window;
+                if (thr < thr_low)
+                    thr_low <= thr;
+                if (thr > thr_high)
+                    thr_high <= thr;
+                if (tap < tap_low)
+                    tap_low <= tap;
+                if (tap > tap_high)
+                    tap_high <= tap;
             end
         end
     end
 
-    // A frozen or overridden tau has nothing to wait for.
-    assign settled = window_settled && (hold[TAU] || tau_held);
+    assign settled = window_settled;
 
 endmodule

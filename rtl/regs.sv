@@ -15,6 +15,7 @@ module regs (
     input  logic        fail,
     input  logic [3:0]  cause,
     input  logic [3:0]  fail_state,
+    input  logic        signal_lost,
     input  logic [6:0]  path,
     input  logic [5:0]  trim_e,
     input  logic [5:0]  trim_o,
@@ -33,6 +34,7 @@ module regs (
     output logic        long_pattern,
     output logic        error_clear,
     output logic        track,
+    output logic        lost_clear,
     output logic [7:0]  freeze,
     output logic [8:0]  override,
     output logic [6:0]  path_value,
@@ -52,7 +54,11 @@ module regs (
     output logic [15:0] timeout,
     output logic [3:0]  thr_shift,
     output logic [3:0]  tap_shift_coarse,
-    output logic [3:0]  tap_shift_fine
+    output logic [3:0]  tap_shift_fine,
+    output logic [5:0]  thr_floor,
+    output logic        gen_enable,
+    output logic        gen_long,
+    output logic        gen_inject
 );
 
     localparam logic [15:0] IDENTIFIER = 16'hEB01;
@@ -81,6 +87,8 @@ module regs (
     localparam logic [4:0] ERR_LO      = 5'h15;
     localparam logic [4:0] ERR_HI      = 5'h16;
     localparam logic [4:0] PRBS_STATUS = 5'h17;
+    localparam logic [4:0] THR_FLOOR   = 5'h18;
+    localparam logic [4:0] GENERATOR   = 5'h19;
 
     logic        writing, reading;
     logic [15:0] error_high;
@@ -95,6 +103,7 @@ module regs (
             long_pattern     <= 1'b0;
             error_clear      <= 1'b0;
             track            <= 1'b1;
+            lost_clear       <= 1'b0;
             freeze           <= '0;
             override         <= '0;
             path_value       <= '0;
@@ -115,9 +124,15 @@ module regs (
             thr_shift        <= 4'd5;
             tap_shift_coarse <= 4'd2;
             tap_shift_fine   <= 4'd4;
+            thr_floor        <= 6'd5;
+            gen_enable       <= 1'b0;
+            gen_long         <= 1'b0;
+            gen_inject       <= 1'b0;
         end else begin
             restart     <= writing && host_addr == CONTROL && host_wdata[0];
             error_clear <= writing && host_addr == CONTROL && host_wdata[3];
+            lost_clear  <= writing && host_addr == CONTROL && host_wdata[5];
+            gen_inject  <= writing && host_addr == GENERATOR && host_wdata[2];
 
             if (writing) begin
                 case (host_addr)
@@ -148,6 +163,11 @@ module regs (
                         tap_shift_coarse <= host_wdata[7:4];
                         tap_shift_fine   <= host_wdata[11:8];
                     end
+                    THR_FLOOR:  thr_floor    <= host_wdata[5:0];
+                    GENERATOR: begin
+                        gen_enable <= host_wdata[0];
+                        gen_long   <= host_wdata[1];
+                    end
                     default: ;
                 endcase
             end
@@ -163,7 +183,7 @@ module regs (
             case (host_addr)
                 ID:          host_rdata <= IDENTIFIER;
                 CONTROL:     host_rdata <= {11'd0, track, 1'b0, long_pattern, hold, 1'b0};
-                STATUS:      host_rdata <= {fail_state, cause, 2'd0, fail, ready, state};
+                STATUS:      host_rdata <= {fail_state, cause, 1'b0, signal_lost, fail, ready, state};
                 FREEZE:      host_rdata <= {8'd0, freeze};
                 OVERRIDE:    host_rdata <= {7'd0, override};
                 PATH:        host_rdata <= {9'd0, path};
@@ -185,6 +205,8 @@ module regs (
                 ERR_LO:      host_rdata <= error_count[15:0];
                 ERR_HI:      host_rdata <= error_high;
                 PRBS_STATUS: host_rdata <= {15'd0, lock};
+                THR_FLOOR:   host_rdata <= {10'd0, thr_floor};
+                GENERATOR:   host_rdata <= {14'd0, gen_long, gen_enable};
                 default:     host_rdata <= '0;
             endcase
 

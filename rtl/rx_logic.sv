@@ -15,6 +15,7 @@ module rx_logic (
     output logic        clk500,
     output logic [31:0] word,
     output logic [15:0] err_word,
+    output logic [31:0] gen_word,
 
     output logic        mute,
     output logic [6:0]  path,
@@ -62,7 +63,9 @@ module rx_logic (
     );
 
     // registers
-    logic        restart, hold, long_pattern, error_clear, track;
+    logic        restart, hold, long_pattern, error_clear, track, lost_clear;
+    logic [5:0]  thr_floor;
+    logic        gen_enable, gen_long, gen_inject, signal_lost;
     logic [7:0]  freeze;
     logic [8:0]  override;
     logic [6:0]  path_value, tap_value;
@@ -82,22 +85,29 @@ module rx_logic (
         .host_sel(host_sel), .host_write(host_write), .host_addr(host_addr),
         .host_wdata(host_wdata), .host_rdata(host_rdata),
         .state(state), .ready(ready_state), .fail(fail_state_flag), .cause(cause),
-        .fail_state(fail_state),
+        .fail_state(fail_state), .signal_lost(signal_lost),
         .path(path), .trim_e(trim_e), .trim_o(trim_o), .trim_x(trim_x), .thr(thr),
         .peak(peak), .tap(tap), .tau(tau), .mute(mute),
         .error_count(error_count), .lock(lock),
         .restart(restart), .hold(hold), .long_pattern(long_pattern),
-        .error_clear(error_clear), .track(track), .freeze(freeze), .override(override),
+        .error_clear(error_clear), .track(track), .lost_clear(lost_clear),
+        .freeze(freeze), .override(override),
         .path_value(path_value), .trim_e_value(trim_e_value), .trim_o_value(trim_o_value),
         .trim_x_value(trim_x_value), .thr_value(thr_value), .peak_value(peak_value),
         .tap_value(tap_value), .tau_value(tau_value), .mute_value(mute_value),
         .dc_wait(dc_wait), .cal_dwell(cal_dwell), .settle_time(settle_time),
         .peak_time(peak_time), .adapt_time(adapt_time), .timeout(timeout),
         .thr_shift(thr_shift), .tap_shift_coarse(tap_shift_coarse),
-        .tap_shift_fine(tap_shift_fine)
+        .tap_shift_fine(tap_shift_fine), .thr_floor(thr_floor),
+        .gen_enable(gen_enable), .gen_long(gen_long), .gen_inject(gen_inject)
     );
 
-    // PRBS checker
+    // PRBS generator and checker
+    prbs_generator pattern_generator (
+        .clk(clk500), .rst_n(rst500_n), .enable(gen_enable), .long_pattern(gen_long),
+        .inject(gen_inject), .word(gen_word)
+    );
+
     prbs pattern_checker (
         .clk(clk500), .rst_n(rst500_n), .word(word), .long_pattern(long_pattern),
         .clear(error_clear), .error_count(error_count), .lock(lock)
@@ -122,11 +132,12 @@ module rx_logic (
         .cal_done(cal_done), .path_at_limit(path_at_limit), .trim_at_limit(trim_at_limit),
         .thr_over_range(thr_over_range), .thr_under_range(thr_under_range),
         .tap_over_range(tap_over_range), .settled(settled),
+        .signal_low(thr_code < thr_floor), .lost_clear(lost_clear),
         .clear(clear), .start_path(start_path), .start_trim(start_trim),
         .thr_run(thr_run), .thr_limit_fails(thr_limit_fails), .peak_run(peak_run),
         .tap_run(tap_run), .tap_limit_fails(tap_limit_fails), .tau_run(tau_run), .gear(gear),
         .mute(mute_sequence), .state(state), .ready(ready_state), .fail(fail_state_flag),
-        .cause(cause), .fail_state(fail_state)
+        .cause(cause), .fail_state(fail_state), .signal_lost(signal_lost)
     );
 
     offset_cal calibration (

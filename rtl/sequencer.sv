@@ -5,8 +5,10 @@
 // coupling settle while the error threshold finds the level of a 1. It then
 // selects the CTLE peaking and adapts the tap amplitude with the threshold,
 // starting tau once the tap's coarse climb is over, and reports ready once
-// the adaptation time is over, the tap balances and tau holds. A code at a range limit, or more cycles in one
-// state than the time-out, stops it in FAIL with the cause kept.
+// the adaptation time is over and every loop holds its code within its band.
+// A code at a range limit, a threshold below the loss-of-signal floor at the
+// end of PEAK or ADAPT, or more cycles in one state than the time-out, stops
+// it in FAIL with the cause kept. In READY the same floor sets a sticky bit.
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -27,6 +29,8 @@ module sequencer (
     input  logic        thr_under_range,
     input  logic        tap_over_range,
     input  logic        settled,
+    input  logic        signal_low,
+    input  logic        lost_clear,
 
     output logic        clear,
     output logic        start_path,
@@ -43,7 +47,8 @@ module sequencer (
     output logic        ready,
     output logic        fail,
     output logic [3:0]  cause,
-    output logic [3:0]  fail_state
+    output logic [3:0]  fail_state,
+    output logic        signal_lost
 );
 
     typedef enum logic [3:0] {
@@ -143,16 +148,24 @@ module sequencer (
                 if (elapsed)
                     next = PEAK;
             PEAK:
-                if (elapsed)
+                if (elapsed && signal_low) begin
+                    next       = FAIL;
+                    next_cause = THR_SIGNAL;
+                end else if (elapsed) begin
                     next = ADAPT;
+                end
             ADAPT:
-                if (elapsed && settled)
+                if (elapsed && settled && signal_low) begin
+                    next       = FAIL;
+                    next_cause = THR_SIGNAL;
+                end else if (elapsed && settled) begin
                     next = READY;
+                end
             default: ;
         endcase
 
         // range limits of the adapting loops
-        if (current == PEAK || current == ADAPT) begin
+        if ((current == PEAK || current == ADAPT) && next_cause == NO_CAUSE) begin
             if (thr_over_range) begin
                 next       = FAIL;
                 next_cause = THR_RANGE;
@@ -218,8 +231,7 @@ module sequencer (
             peak_run        <= next == PEAK;
             tap_run         <= next == ADAPT || (next == READY && track);
             tap_limit_fails <= next == ADAPT;
-            tau_run         <= (next == ADAPT && current == ADAPT && cycles >= quarter)
-                            || (next == READY && track);
+            tau_run         <= next == ADAPT && current == ADAPT && cycles >= quarter;
             if (next == READY || (next == ADAPT && current == ADAPT && cycles >= half))
                 gear <= 2'd2;
             else if (next == ADAPT && current == ADAPT && cycles >= quarter)
@@ -234,6 +246,16 @@ module sequencer (
             else if (next != FAIL)
                 mute <= 1'b0;
         end
+    end
+
+    // loss of signal in READY, kept until the host clears it or the sequence restarts
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            signal_lost <= 1'b0;
+        else if (restart || hold || lost_clear)
+            signal_lost <= 1'b0;
+        else if (current == READY && signal_low)
+            signal_lost <= 1'b1;
     end
 
     assign state = current;

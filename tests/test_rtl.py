@@ -114,7 +114,7 @@ module reset_bench;
     logic [4:0] host_addr = 0;
     logic [15:0] host_wdata = 0;
     logic clk500, mute, ready, fail;
-    logic [31:0] word;
+    logic [31:0] word, gen_word;
     logic [15:0] err_word, host_rdata;
     logic [6:0] path, tap;
     logic [5:0] trim_e, trim_o, trim_x, thr;
@@ -139,9 +139,9 @@ module reset_bench;
     initial begin
         #1 rst_n = 0;
         #100;
-        $display("reset %b %h %h %b %h %h %h %h %h %h %h %h %b %b %h",
+        $display("reset %b %h %h %b %h %h %h %h %h %h %h %h %b %b %h %h",
                  clk500, word, err_word, mute, path, trim_e, trim_o, trim_x, thr, tap, tau, peak,
-                 ready, fail, host_rdata);
+                 ready, fail, host_rdata, gen_word);
         #5000 rst_n = 1;
         #20000;
         $display("rises %0d", rises);
@@ -154,6 +154,8 @@ module reset_bench;
         access(0, 5'h14, 0);
         access(0, 5'h0D, 0);
         access(0, 5'h02, 0);
+        access(0, 5'h18, 0);
+        access(0, 5'h19, 0);
         $finish;
     end
 endmodule
@@ -184,7 +186,7 @@ def test_outputs_known_in_reset(reset_log):
 
     # clk500 low, words zero, mute on, peak 1 and tau 3, the rest zero
     assert line.split() == ["0", "00000000", "0000", "1", "00", "00", "00", "00", "00", "00",
-                            "3", "1", "0", "0", "0000"]
+                            "3", "1", "0", "0", "0000", "00000000"]
 
 
 def test_clk500_is_clk2_over_four(reset_log):
@@ -195,7 +197,7 @@ def test_clk500_is_clk2_over_four(reset_log):
 def test_registers_read_as_mapped(reset_log):
     reads = re.findall(r"^read (\w\w) (\w{4})$", reset_log, re.M)
     assert reads == [("00", "eb01"), ("0e", "07d0"), ("0e", "04d2"), ("1f", "0000"),
-                     ("14", "0425"), ("0d", "0001"), ("02", "0001")]
+                     ("14", "0425"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
 
 
 # the LMS regressors against a reference on random words, in Icarus

@@ -37,7 +37,7 @@ CODE_NAMES = ("path", "trim_e", "trim_o", "trim_x", "thr", "tap", "tau", "peak")
 # the bench top's output buses, LSB first (logic_top.sv)
 STATUS_FIELDS = (("path", 7), ("trim_e", 6), ("trim_o", 6), ("trim_x", 6), ("thr", 6), ("tap", 7),
                  ("tau", 3), ("peak", 2), ("mute", 1), ("fail", 1), ("ready", 1), ("clk500", 1))
-DATA_FIELDS = (("word", 32), ("err_word", 16), ("host_rdata", 16))
+DATA_FIELDS = (("word", 32), ("err_word", 16), ("host_rdata", 16), ("gen_word", 32))
 
 
 class CaseFailure(Exception):

@@ -17,6 +17,7 @@ module logic_top;
   logic clk500;
   logic [31:0] word;
   logic [15:0] err_word;
+  logic [31:0] gen_word;
   logic mute;
   logic [6:0] path;
   logic [5:0] trim_e, trim_o, trim_x, thr;
@@ -40,7 +41,7 @@ module logic_top;
   // Every output sits in one of these, so a scan of both covers them all. Each is read
   // with one access a cycle, which is most of what keeps the bench fast.
   wire [46:0] status_bus = {clk500, ready, fail, mute, peak, tau, tap, thr, trim_x, trim_o, trim_e, path};
-  wire [63:0] data_bus = {host_rdata, err_word, word};
+  wire [95:0] data_bus = {gen_word, host_rdata, err_word, word};
 
   rx_logic dut (.*);
 endmodule
