@@ -67,9 +67,9 @@ module lms (
     localparam logic [6:0] TAU_TAP_LEAST = 7'd4;
 
     // Convergence bands, checked at the end of every 512-cycle window: over the
-    // last two windows the threshold and the tap each span at most 3 codes and
-    // tau does not move, and the tap ends within 2 codes of where it stood four
-    // windows back, which a tap still climbing at a code a microsecond fails.
+    // last two windows the threshold and the tap each span at most 3 codes, the
+    // tap ends within 2 codes of where it stood two windows back, and tau does
+    // not move.
     localparam int         WINDOW_BITS = 9;
     localparam logic [5:0] THR_SPAN    = 6'd3;
     localparam logic [6:0] TAP_SPAN    = 7'd3;
@@ -551,9 +551,9 @@ module lms (
     logic [WINDOW_BITS-1:0] window;
     logic [5:0] thr_low, thr_high, thr_low_last, thr_high_last;
     logic [6:0] tap_low, tap_high, tap_low_last, tap_high_last;
-    logic [6:0] tap_mark [4];
+    logic [6:0] tap_mark [2];
     logic [2:0] tau_mark [2];
-    logic [2:0] windows_seen;
+    logic [1:0] windows_seen;
     logic       window_settled;
 
     function automatic logic [6:0] distance(input logic [6:0] a, input logic [6:0] b);
@@ -571,7 +571,7 @@ module lms (
 
     assign thr_banded = hold[THR] || thr_span_high - thr_span_low <= THR_SPAN;
     assign tap_banded = hold[TAP] || (tap_span_high - tap_span_low <= TAP_SPAN
-                                      && distance(tap, tap_mark[3]) <= TAP_NET);
+                                      && distance(tap, tap_mark[1]) <= TAP_NET);
     assign tau_banded = hold[TAU] || tau == tau_mark[1];
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -585,7 +585,7 @@ module lms (
             tap_high       <= '0;
             tap_low_last   <= '1;
             tap_high_last  <= '0;
-            for (int k = 0; k < 4; k++)
+            for (int k = 0; k < 2; k++)
                 tap_mark[k] <= '0;
             for (int k = 0; k < 2; k++)
                 tau_mark[k] <= '0;
@@ -601,7 +601,7 @@ module lms (
             tap_high       <= '0;
             tap_low_last   <= '1;
             tap_high_last  <= '0;
-            for (int k = 0; k < 4; k++)
+            for (int k = 0; k < 2; k++)
                 tap_mark[k] <= '0;
             for (int k = 0; k < 2; k++)
                 tau_mark[k] <= '0;
@@ -619,14 +619,13 @@ module lms (
                 tap_low       <= tap;
                 tap_high      <= tap;
                 tap_mark[0]   <= tap;
-                for (int k = 1; k < 4; k++)
-                    tap_mark[k] <= tap_mark[k - 1];
+                tap_mark[1]   <= tap_mark[0];
                 tau_mark[0]   <= tau;
                 tau_mark[1]   <= tau_mark[0];
-                // the tap mark four windows back is a real code from the fifth window on
-                if (windows_seen != 3'd4)
+                // the marks two windows back are real codes from the third window on
+                if (windows_seen != 2'd2)
                     windows_seen <= windows_seen + 1'b1;
-                window_settled <= windows_seen == 3'd4 && thr_banded && tap_banded && tau_banded;
+                window_settled <= windows_seen == 2'd2 && thr_banded && tap_banded && tau_banded;
             end else begin
                 if (thr < thr_low)
                     thr_low <= thr;

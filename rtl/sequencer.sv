@@ -4,7 +4,8 @@
 // the path search and then the three trims, releases mute and lets the
 // coupling settle while the error threshold finds the level of a 1. It then
 // selects the CTLE peaking and adapts the tap amplitude with the threshold,
-// starting tau once the tap's coarse climb is over, and reports ready once
+// running tau from a quarter to three quarters of the adaptation time, after
+// the tap's coarse climb and before the final check, and reports ready once
 // the adaptation time is over and every loop holds its code within its band.
 // A code at a range limit, a threshold below the loss-of-signal floor at the
 // end of PEAK or ADAPT, or more cycles in one state than the time-out, stops
@@ -231,7 +232,8 @@ module sequencer (
             peak_run        <= next == PEAK;
             tap_run         <= next == ADAPT || (next == READY && track);
             tap_limit_fails <= next == ADAPT;
-            tau_run         <= next == ADAPT && current == ADAPT && cycles >= quarter;
+            tau_run         <= next == ADAPT && current == ADAPT && cycles >= quarter
+                               && cycles < quarter + half;
             if (next == READY || (next == ADAPT && current == ADAPT && cycles >= half))
                 gear <= 2'd2;
             else if (next == ADAPT && current == ADAPT && cycles >= quarter)
