@@ -461,6 +461,7 @@ class Lane:
         self.volts = []
         self.phases = []
         self.codes = {}
+        self.light = True
         self.set_codes(**START_CODES)
 
     # codes
@@ -490,6 +491,12 @@ class Lane:
                             dac["trim_odd_mv"][c["trim_o"]] * 1e-3,
                             (dac["trim_error_mv"][c["trim_x"]] + dac["thr_mv"][c["thr"]]) * 1e-3)
         self._tap_matrix = self._tap_matrix_for(c["tap"], c["tau"])
+
+    def set_light(self, on):
+        """Turn the light on or off from the next word on. Without light the slicers see
+        only the noise, the offsets and the tap's own feedback, as with an unplugged fibre
+        once the DC restore has taken the mean away."""
+        self.light = bool(on)
 
     def _tap_matrix_for(self, tap, tau):
         """Weights of the decision history on the 8 samples of a word, and their slopes.
@@ -588,12 +595,12 @@ class Lane:
         Returns the chunk's first index and its levels as a list.
         """
         start = at - at % LEVEL_CHUNK
-        key = (self.codes["peak"], self.codes["mute"], start)
+        key = (self.codes["peak"], self.codes["mute"], self.light, start)
         if key not in self._levels:
-            peak, muted = key[0], key[1]
+            peak, muted, light = key[0], key[1], key[2]
             stop = min(start + LEVEL_CHUNK, self._block_words * WORD_BITS)
             values = self._noise[start:stop] * (self.params["noise_v"][peak] if self.noise else 0.0)
-            if not muted:
+            if light and not muted:
                 values = values + self._isi_for(peak, start, stop)
             self._levels[key] = values.tolist()
         return start, self._levels[key]

@@ -39,7 +39,9 @@ def params_with_cursors(cursors_by_peak, tau_s=(300e-12, 350e-12, 400e-12, 450e-
         "ui_s": UI, "oversample": OVERSAMPLE, "sample_s": 4 * UI,
         "pulse": {"t0_s": 0.0, "waves": waves},
         "tap": {"tau_s": list(tau_s), "t0_s": -UI, "waves": taps},
-        "dac": {"path_mv": [-300.0, 0.0, 250.0], "trim_odd_mv": [-120.0, 5.0, 110.0]},
+        "dac": {"path_mv": [-300.0, 0.0, 250.0], "trim_odd_mv": [-120.0, 5.0, 110.0],
+                "trim_even_mv": [-100.0, -2.0, 95.0], "trim_error_mv": [-130.0, 8.0, 140.0],
+                "thr_mv": [0.0, 75.0, 150.0]},
     }
 
 
@@ -123,12 +125,45 @@ def test_path_offset_adds_to_every_code_and_leaves_the_original():
     assert params["dac"]["path_mv"] == [-300.0, 0.0, 250.0]
 
 
-def test_odd_trim_is_moved_beyond_the_path_reach():
+@pytest.mark.parametrize("slicer", ["even", "odd", "error"])
+def test_a_trim_is_moved_beyond_the_path_reach(slicer):
     params = params_with_cursors([[0.2]])
-    changed = logic_cases.with_odd_trim_beyond(params)
-    assert min(changed["dac"]["trim_odd_mv"]) == pytest.approx(max(params["dac"]["path_mv"]) + 100.0)
-    steps = np.diff(changed["dac"]["trim_odd_mv"])
-    assert steps == pytest.approx(np.diff(params["dac"]["trim_odd_mv"]))
+    key = f"trim_{slicer}_mv"
+    changed = logic_cases.with_trim_beyond(params, slicer)
+    assert min(changed["dac"][key]) == pytest.approx(max(params["dac"]["path_mv"]) + 100.0)
+    assert np.diff(changed["dac"][key]) == pytest.approx(np.diff(params["dac"][key]))
+    others = {"even", "odd", "error"} - {slicer}
+    assert all(changed["dac"][f"trim_{other}_mv"] == params["dac"][f"trim_{other}_mv"] for other in others)
+
+
+def test_path_is_moved_above_every_threshold():
+    params = params_with_cursors([[0.2]])
+    changed = logic_cases.with_path_beyond(params)
+
+    # the error slicer's trim reaches highest, at 140 mV
+    assert min(changed["dac"]["path_mv"]) == pytest.approx(140.0 + 100.0)
+    assert np.diff(changed["dac"]["path_mv"]) == pytest.approx(np.diff(params["dac"]["path_mv"]))
+
+
+def test_threshold_overdrive_takes_the_smallest_main_cursor():
+    params = params_with_cursors([[0.2, 0.01], [0.1, 0.02]])
+
+    # the level of a 1 (h0 / 2) at 1.5 times 150 mV, for the smaller h0 of 0.1 V
+    scale = logic_cases.threshold_overdrive_scale(params, 1.5)
+    assert scale == pytest.approx(4.5)
+    changed = logic_cases.with_signal_scale(params, scale)
+    assert logic_cases.cursor(changed, 1, 0) == pytest.approx(0.45)
+    assert logic_cases.cursor(changed, 0, 1) == pytest.approx(0.045)
+    assert logic_cases.cursor(params, 0, 0) == 0.2
+    with pytest.raises(ValueError):
+        logic_cases.threshold_overdrive_scale(logic_cases.with_signal_scale(params, 0.0), 1.5)
+
+
+def test_no_light_zeroes_every_pulse():
+    params = params_with_cursors([[0.2, 0.01, 0.005], [0.1, -0.02]])
+    changed = logic_cases.apply_changes(params, {"no_light": True})
+    assert all(value == 0.0 for wave in changed["pulse"]["waves"] for value in wave)
+    assert changed["tap"] == params["tap"]
 
 
 def test_least_squares_tap_finds_a_matching_tail():

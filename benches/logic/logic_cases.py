@@ -22,6 +22,16 @@ LISTED_MISSES = {}
 INJECTED_ERRORS = 12
 INJECT_SPACING_CYCLES = 16
 
+# the level of a 1 against the threshold DAC's full scale in the threshold range case,
+# and the negative tail at h2 (share of h0) that parks the tap at code 0
+THRESHOLD_OVERDRIVE = 1.5
+NEGATIVE_TAIL_SHARE = -0.015
+
+# light-removal case: words without light before the status bit is read, and with light
+# again before it is cleared
+DARK_WORDS = 1000
+RELIT_WORDS = 2000
+
 # tail level of the tap range case, as the least-squares tap code that it needs
 TAP_DEMAND = 180
 TAP_FULL_CODE = 127
@@ -89,6 +99,33 @@ def bench_runs():
                     cases=("timeout_adapt",)))
     runs.append(Run("ringing_h3", "bringup", changes={"h3_ratio": -0.014}, cases=("ringing_h3",)))
 
+    # every cause that STATUS names, where the earlier runs do not already give it
+    runs.append(Run("path_out_of_range", "expected_fail",
+                    changes={"path_beyond": True, "expect": {"cause": "path_range", "state": "path_cal"}},
+                    cases=("path_out_of_range",)))
+    for slicer, code in (("even", "trim_e"), ("error", "trim_x")):
+        runs.append(Run(f"{code}_out_of_range", "expected_fail",
+                        changes={"trim_beyond": slicer,
+                                 "expect": {"cause": f"{code}_range", "state": "trim_cal"}},
+                        cases=(f"{code}_out_of_range",)))
+    runs.append(Run("thr_out_of_range", "expected_fail",
+                    changes={"signal_over_threshold": THRESHOLD_OVERDRIVE,
+                             "expect": {"cause": "thr_high", "state": "peak"}},
+                    cases=("thr_out_of_range",)))
+
+    # loss of signal: no light from the start, and light taken away after ready
+    runs.append(Run("no_light", "expected_fail",
+                    changes={"no_light": True, "expect": {"cause": "thr_low", "state": "peak"}},
+                    cases=("loss_of_signal_start",)))
+    runs.append(Run("light_removed", "light_removed", cases=("loss_of_signal_ready",)))
+
+    # tails the tap does not cancel: none at all, and a negative one
+    runs.append(Run("no_tail", "parked", changes={"tail_s": 440e-12, "tail_h2_share": 0.0},
+                    cases=("no_tail",)))
+    runs.append(Run("negative_tail", "parked",
+                    changes={"tail_s": 440e-12, "tail_h2_share": NEGATIVE_TAIL_SHARE},
+                    cases=("negative_tail",)))
+
     # tails against the tau trim
     for tail_ps, corner, pattern in ((330, "typical", 7), (400, "typical", 7), (480, "typical", 7),
                                      (400, "fast", 7), (400, "typical", 31)):
@@ -149,14 +186,45 @@ def with_path_offset(params, offset_mv):
     return changed
 
 
-def with_odd_trim_beyond(params, margin_mv=100.0):
-    """Raise the odd slicer's threshold at every trim code above the whole path DAC reach."""
+def with_trim_beyond(params, slicer, margin_mv=100.0):
+    """Raise one slicer's threshold (even, odd or error) at every trim code above the whole
+    path DAC reach."""
     changed = copy.deepcopy(params)
     path = params["dac"]["path_mv"]
-    trim = params["dac"]["trim_odd_mv"]
+    key = f"trim_{slicer}_mv"
+    trim = params["dac"][key]
     shift = max(path) - min(trim) + margin_mv
-    changed["dac"]["trim_odd_mv"] = [value + shift for value in trim]
+    changed["dac"][key] = [value + shift for value in trim]
     return changed
+
+
+def with_path_beyond(params, margin_mv=100.0):
+    """Move the muted lane's level at every path code above every slicer's threshold at
+    every trim code, so that the path search ends at its lowest code."""
+    changed = copy.deepcopy(params)
+    dac = params["dac"]
+    path = dac["path_mv"]
+    highest = max(max(dac[f"trim_{slicer}_mv"]) for slicer in ("even", "odd", "error"))
+    shift = highest - min(path) + margin_mv
+    changed["dac"]["path_mv"] = [value + shift for value in path]
+    return changed
+
+
+def with_signal_scale(params, scale):
+    """Every pulse times scale."""
+    changed = copy.deepcopy(params)
+    changed["pulse"]["waves"] = [[scale * value for value in wave] for wave in params["pulse"]["waves"]]
+    return changed
+
+
+def threshold_overdrive_scale(params, overdrive):
+    """Pulse scale that puts the level of a 1 (half the main cursor, since the model's
+    symbols are +-1/2) at overdrive times the threshold DAC's full scale, for the
+    smallest main cursor over the peaking codes."""
+    least = min(cursor(params, peak, 0) for peak in range(len(params["pulse"]["waves"])))
+    if least <= 0:
+        raise ValueError("a pulse has no positive main cursor")
+    return overdrive * params["dac"]["thr_mv"][-1] * 1e-3 / (least / 2)
 
 
 def with_tail(params, tail_s, start_cursor=2, share=None):
@@ -242,7 +310,15 @@ def apply_changes(params, changes):
     if "path_offset_mv" in changes:
         changed = with_path_offset(changed, changes["path_offset_mv"])
     if changes.get("trim_odd_beyond"):
-        changed = with_odd_trim_beyond(changed)
+        changed = with_trim_beyond(changed, "odd")
+    if "trim_beyond" in changes:
+        changed = with_trim_beyond(changed, changes["trim_beyond"])
+    if changes.get("path_beyond"):
+        changed = with_path_beyond(changed)
+    if "signal_over_threshold" in changes:
+        changed = with_signal_scale(changed, threshold_overdrive_scale(changed, changes["signal_over_threshold"]))
+    if changes.get("no_light"):
+        changed = with_signal_scale(changed, 0.0)
     if "h3_ratio" in changes:
         changed = with_ringing(changed, changes["h3_ratio"])
     if "tail_s" in changes:

@@ -14,10 +14,12 @@ REG = {
     "id": 0x00, "control": 0x01, "status": 0x02, "freeze": 0x03, "override": 0x04,
     "dc_wait": 0x0E, "cal_dwell": 0x0F, "settle": 0x10, "peak_time": 0x11, "adapt_time": 0x12,
     "timeout": 0x13, "loop_gain": 0x14, "err_lo": 0x15, "err_hi": 0x16, "prbs_status": 0x17,
+    "thr_floor": 0x18,
 }
 CONTROL_PATTERN31 = 1 << 2
 CONTROL_CLEAR = 1 << 3
 CONTROL_TRACK = 1 << 4
+CONTROL_CLEAR_LOST = 1 << 5
 
 STATE = {"idle": 0, "dc_wait": 1, "path_cal": 2, "trim_cal": 3, "settle": 4, "peak": 5, "adapt": 6,
          "ready": 7, "fail": 8}
@@ -30,6 +32,7 @@ STATE_NAMES = {value: name for name, value in STATE.items()}
 ERRORS_PER_FLIP = 3
 
 SIGNED_CODES = ("path", "trim_e", "trim_o", "trim_x")
+TAU_RESET = 3
 
 # status bus layout, LSB first: the codes and mute, then fail, ready and clk500
 PIN_NAMES = CODE_NAMES + ("mute",)
@@ -184,7 +187,7 @@ class LaneBench:
     async def status(self):
         value = await self.read("status")
         return {"state": value & 0xF, "ready": value >> 4 & 1, "fail": value >> 5 & 1,
-                "cause": value >> 8 & 0xF, "fail_state": value >> 12 & 0xF}
+                "signal_lost": value >> 6 & 1, "cause": value >> 8 & 0xF, "fail_state": value >> 12 & 0xF}
 
     async def stop_reason(self):
         """Why bring-up ended without ready, as text."""
@@ -214,6 +217,9 @@ class LaneBench:
             if await self.locked():
                 return True
         return False
+
+    async def clear_signal_lost(self):
+        await self.write("control", self.control | CONTROL_CLEAR_LOST)
 
     async def clear_errors(self):
         await self.write("control", self.control | CONTROL_CLEAR)

@@ -106,7 +106,7 @@ async def run_bringup(bench, run, params, results):
         peak = settled(bench, "peak")
         text = f"peak {peak}, least abs(h1) at {best} (h1/h0 " + \
             ", ".join(f"{ratio:+.3f}" for ratio in ratios) + ")"
-        results.case(peak_case, abs(peak - best) <= 1, text)
+        results.case(peak_case, peak == best, text)
 
     # injected errors
     count_case = f"prbs{pattern}_error_count"
@@ -135,6 +135,51 @@ async def run_tail(bench, run, params, results):
     text = (f"tau {tau}, expected {expected} (tau_s {table} ps); tap {tap}, least squares {fitted:.0f} "
             f"at tau {expected}; {errors} checker errors in {words} words")
     results.case(name, tau == expected if exact else abs(tau - expected) <= 1, text)
+
+
+async def run_parked(bench, run, params, results):
+    """Bring-up on a pulse whose tail needs no tap or less than none: ready, the tap held at
+    code 0 and tau at its reset code, because tau holds while the tap is near 0."""
+    name = run["cases"][0]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    ready_us = bench.time_us
+    errors, locked, broken, words = await error_free_window(bench, run["pattern"], logic_cases.SETTLE_WORDS)
+    tap = settled(bench, "tap")
+    taus = {codes[logic_harness.PIN_NAMES.index("tau")] for codes in bench.code_log}
+    text = (f"ready at {ready_us:.2f} us, tap held at {tap}, tau {sorted(taus)} after ready "
+            f"(reset code {logic_harness.TAU_RESET}); {errors} checker errors in {words} words")
+    results.case(name, tap == 0 and taus == {logic_harness.TAU_RESET} and not errors and not broken, text)
+
+
+async def run_light_removed(bench, run, params, results):
+    """Ready, then the light goes: the sticky loss-of-signal bit must rise in READY, stay set
+    once the light is back, and clear on CONTROL[5]."""
+    name = run["cases"][0]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    before = await bench.status()
+    bench.lane.set_light(False)
+    await bench.steps(4 * logic_cases.DARK_WORDS)
+    dark = await bench.status()
+    dark_thr = bench.codes[logic_harness.PIN_NAMES.index("thr")]
+    bench.lane.set_light(True)
+    await bench.steps(4 * logic_cases.RELIT_WORDS)
+    relit = await bench.status()
+    relit_thr = bench.codes[logic_harness.PIN_NAMES.index("thr")]
+    await bench.clear_signal_lost()
+    cleared = await bench.status()
+    ready = logic_harness.STATE["ready"]
+    text = (f"signal lost {before['signal_lost']} at ready, {dark['signal_lost']} after "
+            f"{logic_cases.DARK_WORDS} words dark (thr {dark_thr}), {relit['signal_lost']} after "
+            f"{logic_cases.RELIT_WORDS} words lit again (thr {relit_thr}), {cleared['signal_lost']} after "
+            f"the clear; states {before['state']}, {dark['state']}, {relit['state']}, {cleared['state']}")
+    passed = (before["signal_lost"] == 0 and dark["signal_lost"] == 1 and relit["signal_lost"] == 1
+              and cleared["signal_lost"] == 0
+              and all(status["state"] == ready for status in (before, dark, relit, cleared)))
+    results.case(name, passed, text)
 
 
 async def run_expected_fail(bench, run, params, results):
@@ -249,6 +294,8 @@ RUNNERS = {
     "bringup": run_bringup,
     "tail": run_tail,
     "expected_fail": run_expected_fail,
+    "parked": run_parked,
+    "light_removed": run_light_removed,
     "reset": run_reset,
     "train": run_train,
     "nearest": run_nearest,
