@@ -174,12 +174,14 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      - 1.0 µs
    * - 6
      - ADAPT
-     - Tap amplitude, then tau from a quarter of ADAPT_TIME, threshold running
+     - Tap amplitude, tau from a quarter to three quarters of ADAPT_TIME,
+       threshold running
      - ADAPT_TIME = 3600
      - 7.2 µs
    * - 7
      - READY
-     - ready asserted, threshold, tap and tau tracking if CONTROL track is set
+     - ready asserted, threshold and tap tracking if CONTROL track is set, tau
+       held
      -
      -
    * - 8
@@ -188,21 +190,34 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      -
      -
 
-With the defaults, ready comes 7,560 to 8,570 clk500 cycles (15.1 to 17.1 µs) after reset,
-inside the 20 µs of the specification. ADAPT ends only when ADAPT_TIME has
-passed and the loops have settled, which is checked at the end of every
-512-cycle window:
+ready means converged. ADAPT ends only when ADAPT_TIME has passed and every
+loop has held its code within its band, which is checked at the end of every
+512-cycle window (from the start of ADAPT) over the last two windows:
 
-* the tap balances: the sum of e(n)·sgn(f(n)) over the last two windows
-  (about 2,048 samples) lies within ±90, twice its standard deviation at
-  balance, so a tap about 10% off its balance at typical is not accepted,
-* the mean threshold codes of the last two windows agree within 3 codes,
-* tau held at its last decision (it stays set until tau next steps). A
-  request beyond code 0 or 7 counts as a hold, so a tail beyond the trim
-  rests on its end code.
+* the threshold spans at most 3 codes,
+* the tap spans at most 3 codes and ends within 2 codes of the code it had
+  two windows earlier, so a tap still climbing by a code a microsecond is
+  not accepted,
+* tau does not move.
 
-A frozen or overridden tap or tau is not waited for. Otherwise ADAPT goes on
-until the time-out.
+The check needs two whole windows, so its first verdict comes at the end of
+the third. A frozen or overridden code is not waited for. A tap parked at
+code 0 that asks to go lower holds its code, so a part with no tail or a
+negative one is accepted there. Otherwise ADAPT goes on until the time-out.
+With the defaults the checks fall 3,584, 4,096 and 4,608 cycles into ADAPT,
+so ready comes 7,560 to 8,570 clk500 cycles (15.1 to 17.1 µs) after reset,
+inside the 20 µs of the specification. The model bench does not take its
+convergence time from ready: it reads the trace of the codes (Checks).
+
+Loss of signal is judged on the threshold, because without light the noise
+alone holds it near code 0 and it never asks to go lower (the error slicer
+then fires on about as many qualified samples as it misses). A threshold
+below THR_FLOOR (5 by default, about a third of the 14 to 19 codes that
+100 µA of light gives at the three corners on the model) at the end of PEAK
+or at the end of ADAPT stops the sequencer in FAIL with cause 6. In READY the
+same floor sets the sticky STATUS bit signal lost, which stays set until the
+host writes CONTROL bit 5 or the sequence restarts. The bit needs the
+threshold to track, so it works with CONTROL track set.
 
 Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
 (5000 by default, so a FAIL in ADAPT comes by about 17.9 µs) stops the
@@ -290,8 +305,8 @@ from zero.
    * - thr
      - 1, raise thr
      - 2^5 net samples (LOOP_GAIN)
-     - FAIL asking above 63 (cause 5) or below 0 (cause 6, loss of signal),
-       in PEAK and ADAPT
+     - FAIL asking above 63 (cause 5), or asking below 0 or below THR_FLOOR
+       at the end of PEAK or ADAPT (cause 6, loss of signal)
    * - peak
      - d(n-1), more peaking
      - sign of the sum over 256 samples
@@ -303,8 +318,9 @@ from zero.
      - stays at 0, FAIL asking above 127 (cause 7)
    * - tau
      - late minus early lags (below), longer tail
-     - every 2,048 samples, on the sign for the first 3 decisions, then
-       only when the sum leaves ±3400
+     - every 2,048 samples from a quarter to three quarters of ADAPT, on the
+       sign for the first 3 decisions, then only when the sum leaves ±3400,
+       never while the tap is below code 4
      - stays at 0 or 7
 
 The threshold runs from SETTLE on, so it has found the level of a 1 before
@@ -362,9 +378,18 @@ ADAPT_TIME. The tap keeps adapting meanwhile, at the middle step up to the
 half of ADAPT and at the fine step after, which leaves it dithering by a
 code or two.
 
-After ready, with CONTROL track set (the reset value), the threshold, tap and
-tau keep tracking at the fine step and saturate at their ends without
-failing. With track clear they hold the codes that they had at ready.
+tau stops at three quarters of ADAPT, so the tap has the last quarter to
+settle on tau's final code before the convergence check, and tau holds that
+code in READY. A block's dead band of 1.5 standard deviations lets tau step
+on about one block in eight by chance, and a step moves the tap's balance by
+about four codes, so a tau still running would keep the tap out of its band.
+tau also holds while the tap is below code 4, where the correlation carries
+no information about the tail and tau would otherwise walk to an end code by
+its dead band.
+
+After ready, with CONTROL track set (the reset value), the threshold and tap
+keep tracking at the fine step and saturate at their ends without failing.
+With track clear they hold the codes that they had at ready.
 
 Registers
 ---------
@@ -394,13 +419,13 @@ reads as 0 and ignores writes.
      - 0x0010
      - [0] restart (write 1, reads 0), [1] hold in IDLE, [2] checker pattern
        (0 PRBS7, 1 PRBS31), [3] clear the error counter (write 1, reads 0),
-       [4] track after ready
+       [4] track after ready, [5] clear signal lost (write 1, reads 0)
    * - 0x02
      - STATUS
      - RO
      - 0x0000
-     - [3:0] state, [4] ready, [5] fail, [11:8] cause, [15:12] state in which
-       the failure occurred
+     - [3:0] state, [4] ready, [5] fail, [6] signal lost (sticky), [11:8]
+       cause, [15:12] state in which the failure occurred
    * - 0x03
      - FREEZE
      - RW
@@ -509,6 +534,11 @@ reads as 0 and ignores writes.
      - RO
      - 0x0000
      - [0] checker lock
+   * - 0x18
+     - THR_FLOOR
+     - RW
+     - 5
+     - [5:0] loss-of-signal floor of the threshold code
 
 A frozen code holds its value. An overridden code is loaded from its register
 every cycle and reaches the pins one cycle later, so a loop released from an
@@ -530,7 +560,8 @@ the MUTE value on the pin and leaves the sequencer's own mute untouched.
    * - 5
      - Threshold asked to go above 63
    * - 6
-     - Threshold asked to go below 0 (loss of signal)
+     - Loss of signal: threshold asked to go below 0, or below THR_FLOOR at
+       the end of PEAK or ADAPT
    * - 7
      - Tap asked to go above 127
    * - 8
@@ -558,8 +589,8 @@ Rules
 * tau adapts on the late-minus-early error correlation above, never on
   d(n-6) or d(n-7) and never on early lags alone. It decides on fixed blocks
   of samples in its own phase, never on a count of tap steps.
-* ADAPT ends on the tap's balance and tau holding, never on how slowly the
-  codes move.
+* ADAPT ends when every loop has held its code within its band over the
+  check windows, never on a timer alone.
 * The tap amplitude adapts on e(n)·sgn(f(n)) with f from d(n-3) on, never
   on d(n-2), which would set it 1.5 times too high.
 * Peaking is selected by the sequencer from the sign of e(n)·d(n-1) before
@@ -586,6 +617,34 @@ The loops are checked in closed loop around the bit-by-bit model by the logic
 bench (``python3 benches/logic.py bench``). Its trim_nearest_code case runs
 the calibration on a table model of the muted lane with 4 mV rms of noise
 (tests/cases/trim_nearest_code.json), where the path and the error slicer
-must end on c + 1 and the even and odd slicers on c. The timing of the design
-on ASAP7 comes from the OpenROAD flow, which has not been run on this
-version.
+must end on c + 1 and the even and odd slicers on c. Every cause that STATUS
+names has a case that must stop in FAIL with that cause in the expected state:
+the path or one trim beyond its DAC's reach (causes 1 to 4), a level of a 1
+at 1.5 times the threshold DAC's full scale (5), no light at all (6, at the
+end of PEAK), a tap demand beyond full code (7) and two time-outs (8). With
+the light taken away after ready the signal-lost bit must rise in READY,
+stay set when the light comes back and clear on CONTROL bit 5. A part with
+no tail from h2 on, and one with a tail of -1.5% of h0 at h2, must reach
+ready with the tap held at code 0 and tau at its reset code. peak_select
+checks that the peaking code after PEAK is exactly the one whose pulse has
+the least abs(h1).
+
+Timing constraints
+------------------
+
+The flow must time both clocks, so its SDC declares clk2 on its port with a
+500 ps period and clk500 as a clock generated by the divider's clk500 flop
+(divider/clk500_reg or the name synthesis gives it), from clk2 with a
+division of 4. Declared that way, every path from the capture banks to the
+gearbox is a clk2 to clk500 path that is timed with one clk2 period of setup,
+and the whole 500 MHz domain is timed. Declared as a clock on a net, or not
+at all, the 500 MHz domain would be unconstrained and its slack rows would
+pass with nothing checked, so the flow bench must print the count of
+unconstrained endpoints, which must be 0.
+
+The hand-off to the lane follows the demultiplexer's timing: d and e change
+250 ± 50 ps after the rising edge of clk2, so their input delay is 300 ps at
+most and 200 ps at least against clk2. The codes, mute and the words leave
+from clk500 flops (and rst_n and the host port arrive on clk500), so their
+output and input delays are set against clk500. The timing of the design on
+ASAP7 comes from that flow, which has not been run on this version.
