@@ -288,6 +288,20 @@ ADAPT ended on a slow tap, not a balanced one
    tap's own sum over two 512-cycle windows (within two standard deviations),
    the threshold's means and tau holding.
 
+Ready on a climbing tap and a wandering tau
+   ready took the end of ADAPT_TIME with a balanced tap sum, which a tap
+   climbing at a few codes a microsecond passed, and tau and the tap kept
+   moving after ready. ready now needs every loop to hold its code within a
+   band over two 512-cycle windows. With tau still deciding to the end of
+   ADAPT, the first version timed out at typical on PRBS31, on a 330 ps tail
+   and on the tau_end_0 case: tau's dead band of 1.5 standard deviations lets
+   it step on about one block in eight by chance, and each step moved the
+   tap's balance by about four codes, so the tap band failed at 16.1 µs and a
+   tau step failed the band at 17.1 µs. tau now runs from a quarter to three
+   quarters of ADAPT_TIME and holds after that and in READY, and the tap band
+   looks two windows back instead of four. Every earlier logic-bench case then
+   reached ready again, at 15.1 to 16.1 µs.
+
 Unpacked array parameters in Icarus
    Icarus 13 refuses an unpacked-array localparam, so the lag table of the tau
    regressor is a function with a case statement.
