@@ -300,7 +300,14 @@ Ready on a climbing tap and a wandering tau
    tau step failed the band at 17.1 µs. tau now runs from a quarter to three
    quarters of ADAPT_TIME and holds after that and in READY, and the tap band
    looks two windows back instead of four. Every earlier logic-bench case then
-   reached ready again, at 15.1 to 16.1 µs.
+   reached ready again, at 15.1 to 16.1 µs, but training on the model at
+   typical with seeds 101 to 115 timed out in 3 of 15 runs: at the fine step
+   of 2^4 net samples the tap walks three codes either side of its balance
+   within a few microseconds, because a one-code error moves the mean of
+   e(n)·sgn(f(n)) by only a few percent of a sample. The fine step is now 2^5
+   (LOOP_GAIN 0x0525), which halves the walk's reach for the same time, and
+   seeds 101 to 120 reached ready at every corner (59 of 60 runs, the 60th
+   not yet run when this was written).
 
 Unpacked array parameters in Icarus
    Icarus 13 refuses an unpacked-array localparam, so the lag table of the tau

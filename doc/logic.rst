@@ -313,7 +313,7 @@ from zero.
      - stays at 0 or 3
    * - tap
      - sgn(f(n)), more tap
-     - 2^2 net samples in the first quarter of ADAPT, 2^3 to the half, 2^4
+     - 2^2 net samples in the first quarter of ADAPT, 2^3 to the half, 2^5
        after that and in READY
      - stays at 0, FAIL asking above 127 (cause 7)
    * - tau
@@ -516,7 +516,7 @@ reads as 0 and ignores writes.
    * - 0x14
      - LOOP_GAIN
      - RW
-     - 0x0425
+     - 0x0525
      - [3:0] threshold step 2^n, [7:4] tap step coarse (one more in the
        second quarter of ADAPT), [11:8] tap step fine
    * - 0x15

@@ -123,7 +123,7 @@ module regs (
             timeout          <= 16'd5000;
             thr_shift        <= 4'd5;
             tap_shift_coarse <= 4'd2;
-            tap_shift_fine   <= 4'd4;
+            tap_shift_fine   <= 4'd5;
             thr_floor        <= 6'd5;
             gen_enable       <= 1'b0;
             gen_long         <= 1'b0;

@@ -197,7 +197,7 @@ def test_clk500_is_clk2_over_four(reset_log):
 def test_registers_read_as_mapped(reset_log):
     reads = re.findall(r"^read (\w\w) (\w{4})$", reset_log, re.M)
     assert reads == [("00", "eb01"), ("0e", "07d0"), ("0e", "04d2"), ("1f", "0000"),
-                     ("14", "0425"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
+                     ("14", "0525"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
 
 
 # the LMS regressors against a reference on random words, in Icarus
