@@ -36,11 +36,18 @@ def main():
     figure("cpu_s_blocks", clock.lap())
 
     # rx_logic around the model
-    codes, converge, _ = train(params_path, bench.folder / "train.json")
+    # The codes at ready are what the logic hands the lane. The codes 20 us after ready
+    # are printed beside them to show how far the tracking loops move.
+    codes, converge, trained = train(params_path, bench.folder / "train.json")
     figure("converge_us", converge)
+    figure("ready_us", trained["ready_us"])
+    log(f"codes converged at {converge:.2f} us, {trained['last']} last")
     for name, value in codes.items():
         figure(f"{name}_code", value)
-    summary = {"corner": bench.corner, "oma_ua": bench.oma * 1e6, "ui": UI, "codes": codes, "converge_us": converge}
+    for name, value in trained["settled"].items():
+        figure(f"settled_{name}", value)
+    summary = {"corner": bench.corner, "oma_ua": bench.oma * 1e6, "ui": UI, "codes": codes, "converge_us": converge,
+               "ready_us": trained["ready_us"], "settled_codes": trained["settled"]}
     summary.update(model_figures(params, codes, as_model_bench))
     figure("cpu_s_training", clock.lap())
     if as_model_bench:

@@ -56,18 +56,18 @@ def case_lines(runs, records, misses=None):
     return lines, failures
 
 
-def converge_lines(runs, records):
-    """converge_us at each corner, the slower of its two bring-up runs."""
+def ready_lines(runs, records):
+    """Time to ready at each corner, the slower of its two bring-up runs."""
     lines = []
     for corner in logic_cases.CORNERS:
-        times = [records[run["name"]]["figures"].get("converge_us") for run in runs
+        times = [records[run["name"]]["figures"].get("ready_us") for run in runs
                  if run["kind"] == "bringup" and run["corner"] == corner and not run["changes"]]
         if not times:
             continue
         if any(value is None for value in times):
-            lines.append(f"converge_{corner}: not ready within {logic_cases.LIMIT_US:g} us")
+            lines.append(f"ready_{corner}: not ready within {logic_cases.LIMIT_US:g} us")
         else:
-            lines.append(f"converge_us_{corner} = {max(times):.2f}")
+            lines.append(f"ready_us_{corner} = {max(times):.2f}")
     return lines
 
 
@@ -107,7 +107,7 @@ def bench(args):
             print(f"error: {error}")
         raise BenchError(f"{len(errors)} of {len(runs)} runs gave no result, so no failure count is given")
 
-    for line in converge_lines(runs, records):
+    for line in ready_lines(runs, records):
         print(line)
     own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime

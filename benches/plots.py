@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from ebetail import model, prbs  # noqa: E402
+from ebetail import chain, model, prbs  # noqa: E402
 from ebetail.ngspice import read_raw  # noqa: E402
 
 TAIL_PS, FAST_POLE_HZ, TAIL_SHARE = 440.0, 4.62e9, 0.25
@@ -76,10 +76,11 @@ def training_plot(run, out, corner):
         ax.set_ylabel(label, fontsize=7)
         ax.legend(fontsize=6, loc="center right", ncol=2)
         ax.tick_params(labelsize=7)
-    if trained.get("converge_us"):
-        for ax in axes:
-            ax.axvline(trained["converge_us"], color="k", lw=0.6, ls="--")
-    axes[-1].set_xlabel("model time (µs), grey while muted, dashed at ready")
+    _, converge, extra = chain.read_training(run / "train.json")
+    for ax in axes:
+        ax.axvline(extra["ready_us"], color="k", lw=0.6, ls="--")
+        ax.axvline(converge, color="k", lw=0.6, ls=":")
+    axes[-1].set_xlabel("model time (µs), grey while muted, dashed at ready, dotted at convergence")
     axes[0].set_title(f"rx_logic training on the model, {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(out / f"training_{corner}.png", dpi=DPI)

@@ -36,10 +36,10 @@ class RunFailed(RuntimeError):
 def train(params_path, folder, seed):
     """The logic's codes on the parameter file, trained on PRBS31."""
     try:
-        codes, converge, _ = chain.train(params_path, folder / "train.json", pattern=31, seed=seed)
+        codes, converge, trained = chain.train(params_path, folder / "train.json", pattern=31, seed=seed)
     except chain.StepFailed as error:
         raise RunFailed(str(error)) from None
-    return codes, converge
+    return codes, converge, trained["ready_us"]
 
 
 def upper_ber(errors, bits, confidence=CONFIDENCE):
@@ -82,10 +82,10 @@ def run_corner(corner, params_path, bits, seed, folder):
     folder.mkdir(parents=True, exist_ok=True)
     started = cpu_seconds()
     params = model.load(params_path)
-    codes, converge = train(params_path, folder, seed)
+    codes, converge, ready = train(params_path, folder, seed)
     errors, counted = count_errors(params, codes, bits, seed)
     result = {"corner": corner, "params": str(params_path), "pattern": 31, "seed": seed,
-              "codes": codes, "converge_us": converge, "errors": errors, "bits": counted,
+              "codes": codes, "converge_us": converge, "ready_us": ready, "errors": errors, "bits": counted,
               "ber_upper": upper_ber(errors, counted), "confidence": CONFIDENCE,
               "noise_mv": 1e3 * params["noise_v"][codes["peak"]],
               "rj_ps": model.RJ_RMS_S * 1e12, "dj_ps": model.DJ_PP_S * 1e12,
@@ -123,7 +123,8 @@ def main():
         print(f"{result['corner']}: {result['errors']} errors in {result['bits']} bits of PRBS31, "
               f"BER below {result['ber_upper']:.2g} at {result['confidence']:.0%} confidence, "
               f"{result['noise_mv']:.2f} mV rms noise, {result['rj_ps']:g} ps rms and {result['dj_ps']:g} ps "
-              f"pp jitter, codes {result['codes']}, ready at {result['converge_us']:.2f} us, "
+              f"pp jitter, codes {result['codes']}, ready at {result['ready_us']:.2f} us, "
+              f"converged at {result['converge_us']:.2f} us, "
               f"{result['cpu_s']:.0f} CPU s")
     (Path(args.out) / "summary.json").write_text(json.dumps(results, indent=1) + "\n")
 

@@ -69,8 +69,8 @@ def one_loading(name, wire, shared):
     params = chain.block_simulations(folder, wire, progress=note, shared=shared)
     params_path = folder / "model_params.json"
     params_path.write_text(json.dumps(params))
-    codes, converge, _ = chain.train(params_path, folder / "train.json")
-    note(f"ready after {converge:.2f} us with codes {codes}")
+    codes, converge, trained = chain.train(params_path, folder / "train.json")
+    note(f"ready after {trained['ready_us']:.2f} us with codes {codes}, converged at {converge:.2f} us")
 
     printed = {}
 

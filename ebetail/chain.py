@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebetail import blocks, eye, mismatch, model, prbs, pulse
+from ebetail import blocks, convergence, eye, mismatch, model, prbs, pulse
 from ebetail.bench import BenchFailed, log
 from ebetail.bench import figure as print_figure
 from ebetail.ngspice import SimulationError, run_started, workers
@@ -560,12 +560,34 @@ def error_pct(modelled, transistor, name):
 
 # chain steps
 
-TRAINED_KEYS = ("ready", "fail", "converge_us", "codes")
+TRAINED_KEYS = ("ready", "fail", "codes", "settled_codes", "ready_cycle", "end_cycle", "columns", "changes")
+CLK2_US = model.WORD_BITS * UI * 1e6
+SETTLED_CYCLES = round(20.0 / CLK2_US)
+
+
+def checked_codes(codes, path, what):
+    for name, width in CODE_WIDTHS.items():
+        value = codes.get(name) if isinstance(codes, dict) else None
+        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << width:
+            raise StepFailed(f"{path}: {what} {name} is {value!r}, not a {width}-bit code")
+    return {name: codes[name] for name in CODE_WIDTHS}
+
+
+def codes_at(changes, cycle):
+    """The codes of the change log in force at CYCLE."""
+    held = None
+    for row in changes:
+        if row[0] > cycle:
+            break
+        held = dict(zip(CODE_WIDTHS, row[1:]))
+    return held
 
 
 def read_training(path):
-    """Codes and convergence time from the logic bench's train output; anything
-    but a clean ready fails with the reason."""
+    """Codes at ready, the convergence time taken from the log of code changes,
+    and the rest of the logic bench's train output (ready_us, the codes 20 us
+    after ready, the code that settled last). Anything but a clean ready with
+    every code in its band at the end fails with the reason."""
     path = Path(path)
     try:
         result = json.loads(path.read_text())
@@ -575,15 +597,26 @@ def read_training(path):
         raise StepFailed(f"{path} lacks one of {', '.join(TRAINED_KEYS)}")
     if result["fail"] or not result["ready"]:
         raise StepFailed(f"the logic did not reach ready on the model (fail {result['fail']}, cause {result.get('cause')})")
-    codes = result["codes"]
-    for name, width in CODE_WIDTHS.items():
-        value = codes.get(name) if isinstance(codes, dict) else None
-        if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < 1 << width:
-            raise StepFailed(f"{path}: code {name} is {value!r}, not a {width}-bit code")
-    converge = result["converge_us"]
-    if not isinstance(converge, (int, float)) or not math.isfinite(converge) or converge <= 0:
-        raise StepFailed(f"{path}: converge_us is {converge!r}")
-    return {name: codes[name] for name in CODE_WIDTHS}, float(converge), result
+    codes = checked_codes(result["codes"], path, "code")
+    settled = checked_codes(result["settled_codes"], path, "code 20 us after ready")
+
+    ready, end = result["ready_cycle"], result["end_cycle"]
+    if any(not isinstance(value, int) or isinstance(value, bool) for value in (ready, end)):
+        raise StepFailed(f"{path}: ready_cycle {ready!r} and end_cycle {end!r} must be cycle counts")
+    if end - ready != SETTLED_CYCLES:
+        raise StepFailed(f"{path}: the log runs {end - ready} clk2 cycles after ready, not {SETTLED_CYCLES} (20 us)")
+    if result["columns"] != ["cycle", *convergence.HALF_WIDTHS] or list(convergence.HALF_WIDTHS) != list(CODE_WIDTHS):
+        raise StepFailed(f"{path}: the change log's columns are {result['columns']!r}")
+    try:
+        found = convergence.convergence(result["changes"], end, convergence.HALF_WIDTHS, since=ready)
+    except convergence.ConvergenceError as error:
+        raise StepFailed(f"{path}: {error}") from None
+
+    # the codes stated beside the log must be the log's own
+    if codes_at(result["changes"], ready) != codes or codes_at(result["changes"], end) != settled:
+        raise StepFailed(f"{path}: the codes at ready or 20 us after ready differ from the change log's")
+    extra = {"ready_us": ready * CLK2_US, "settled": settled, "last": found.last, "centres": found.centres}
+    return codes, found.time * CLK2_US, extra
 
 
 def train(params_path, out_path, pattern=TRAIN_PATTERN, seed=TRAIN_SEED):

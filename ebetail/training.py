@@ -3,7 +3,8 @@ the logic testbench, and bring-up on one parameter file.
 
     python3 -m ebetail.training PARAMS OUT [--pattern 7|31] [--seed N]
 
-trains on PARAMS and writes the codes and convergence time to OUT."""
+trains on PARAMS and writes to OUT the codes at ready and 20 us after it, the ready
+time, every change of the codes and a periodic trace."""
 
 import argparse
 import copy
@@ -15,6 +16,8 @@ import sys
 from pathlib import Path
 
 from cocotb_tools.runner import get_runner
+
+from ebetail import convergence
 
 ROOT = Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "benches" / "logic"
@@ -119,10 +122,21 @@ def train(args):
     if not isinstance(trained, dict):
         raise BenchError("train run wrote no codes")
     Path(args.out).write_text(json.dumps(trained, indent=1) + "\n")
-    state = "ready" if trained["ready"] else "FAIL" if trained["fail"] else "not ready"
-    converge = trained["converge_us"]
-    print(f"train {args.params}: {state} (cause {trained['cause']}), "
-          f"converge {'-' if converge is None else f'{converge:.2f} us'}, codes {trained['codes']}")
+    if not trained["ready"]:
+        state = "FAIL" if trained["fail"] else "not ready"
+        print(f"train {args.params}: {state} (cause {trained['cause']}), codes {trained['codes']}")
+        return
+    print(f"train {args.params}: ready at {trained['ready_us']:.2f} us, codes {trained['codes']}, "
+          f"20 us after ready {trained['settled_codes']}")
+    try:
+        found = convergence.convergence(trained["changes"], trained["end_cycle"], convergence.HALF_WIDTHS,
+                                        since=trained["ready_cycle"])
+    except convergence.ConvergenceError as error:
+        print(f"train {args.params}: no convergence time: {error}")
+        return
+    cycle_us = trained["cycle_ps"] * 1e-6
+    print(f"train {args.params}: converged at {found.time * cycle_us:.2f} us, {found.last} last, "
+          f"bands centred on {found.centres}")
 
 
 def main():

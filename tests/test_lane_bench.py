@@ -210,23 +210,41 @@ def test_error_pct_against_the_transistor_figure():
         lane.error_pct(float("nan"), 0.05, "height")
 
 
-TRAINED = {"ready": True, "fail": False, "cause": 0, "converge_us": 11.2,
-           "codes": {"path": 70, "trim_e": 3, "trim_o": 35, "trim_x": 0, "thr": 40, "tap": 92, "tau": 3, "peak": 1},
+AT_READY = {"path": 70, "trim_e": 3, "trim_o": 35, "trim_x": 0, "thr": 40, "tap": 90, "tau": 3, "peak": 1}
+SETTLED = dict(AT_READY, thr=41, tap=94)
+
+
+def log_row(cycle, codes):
+    return [cycle, *(codes[name] for name in lane.CODE_WIDTHS)]
+
+
+# ready at 22,000 clk2 cycles (11.0 us); tap last enters its band at 23,000 (11.5 us)
+TRAINED = {"ready": True, "fail": False, "cause": 0, "cycle_ps": 500, "ready_cycle": 22000, "ready_us": 11.0,
+           "end_cycle": 62000, "codes": AT_READY, "settled_codes": SETTLED,
+           "columns": ["cycle", *lane.CODE_WIDTHS],
+           "changes": [log_row(0, dict.fromkeys(AT_READY, 0)), log_row(8000, dict(AT_READY, thr=0, tap=0)),
+                       log_row(12000, dict(AT_READY, tap=0)), log_row(18000, dict(AT_READY, tap=70)),
+                       log_row(21000, AT_READY), log_row(23000, dict(AT_READY, tap=94)),
+                       log_row(30000, SETTLED)],
            "trace": [[0.0, 0, 0, 0, 0, 0, 0, 3, 1, 1]]}
 
 
-def test_read_training_gives_the_codes_and_time(tmp_path):
+def test_read_training_gives_the_codes_and_times(tmp_path):
     path = tmp_path / "train.json"
     path.write_text(json.dumps(TRAINED))
-    codes, converge, _ = lane.read_training(path)
-    assert codes == TRAINED["codes"] and converge == pytest.approx(11.2)
+    codes, converge, extra = lane.read_training(path)
+    assert codes == AT_READY and converge == pytest.approx(11.5)
+    assert extra["ready_us"] == pytest.approx(11.0) and extra["settled"] == SETTLED and extra["last"] == "tap"
 
 
 @pytest.mark.parametrize("change", [
-    {"ready": False}, {"fail": True}, {"converge_us": float("nan")}, {"converge_us": 0},
-    {"codes": dict(TRAINED["codes"], tap=128)}, {"codes": dict(TRAINED["codes"], peak=None)},
-    {"codes": {k: v for k, v in TRAINED["codes"].items() if k != "thr"}}])
-def test_read_training_of_a_failed_or_garbled_result_fails(tmp_path, change):
+    {"ready": False}, {"fail": True}, {"ready_cycle": 22000.5}, {"end_cycle": 42000},
+    {"codes": dict(AT_READY, tap=128)}, {"codes": dict(AT_READY, peak=None)},
+    {"codes": {k: v for k, v in AT_READY.items() if k != "thr"}},
+    {"codes": dict(AT_READY, tap=93)}, {"settled_codes": dict(SETTLED, thr=40)},
+    {"columns": ["cycle", "thr", "path"]}, {"changes": []}, {"changes": TRAINED["changes"][::-1]},
+    {"changes": TRAINED["changes"] + [log_row(61000, dict(SETTLED, tap=80))], "settled_codes": dict(SETTLED, tap=80)}])
+def test_read_training_of_a_failed_unsettled_or_garbled_result_fails(tmp_path, change):
     path = tmp_path / "train.json"
     path.write_text(json.dumps(dict(TRAINED, **change)))
     with pytest.raises(lane.StepFailed):

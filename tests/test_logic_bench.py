@@ -243,7 +243,7 @@ RUN = {"name": "bringup_typical_prbs7", "kind": "bringup", "corner": "typical", 
 
 
 def write_record(path, **change):
-    record = {"run": RUN["name"], "figures": {"converge_us": 11.5},
+    record = {"run": RUN["name"], "figures": {"ready_us": 11.5},
               "cases": {"bringup_typical_prbs7": {"passed": True, "reason": "ready"},
                         "peak_select_typical": {"passed": False, "reason": "peak 3, least abs(h1) at 1"}}}
     record.update(change)
@@ -278,13 +278,13 @@ def test_missing_or_garbled_result_fails(tmp_path):
         training.read_result(garbled, RUN)
 
 
-def test_converge_takes_the_slower_pattern_in_both_orders():
+def test_ready_takes_the_slower_pattern_in_both_orders():
     runs = [dict(RUN, name="a", pattern=7), dict(RUN, name="b", pattern=31)]
     for first, second in ((9.5, 11.25), (11.25, 9.5)):
-        records = {"a": {"figures": {"converge_us": first}}, "b": {"figures": {"converge_us": second}}}
-        assert logic.converge_lines(runs, records) == ["converge_us_typical = 11.25"]
-    records = {"a": {"figures": {"converge_us": 9.5}}, "b": {"figures": {}}}
-    assert logic.converge_lines(runs, records) == ["converge_typical: not ready within 20 us"]
+        records = {"a": {"figures": {"ready_us": first}}, "b": {"figures": {"ready_us": second}}}
+        assert logic.ready_lines(runs, records) == ["ready_us_typical = 11.25"]
+    records = {"a": {"figures": {"ready_us": 9.5}}, "b": {"figures": {}}}
+    assert logic.ready_lines(runs, records) == ["ready_typical: not ready within 20 us"]
 
 
 def test_every_case_name_is_reported_once():

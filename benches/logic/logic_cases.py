@@ -28,9 +28,9 @@ TAP_FULL_CODE = 127
 FIT_FIRST_LAG = 3
 FIT_LAGS = 40
 
-# trace of the codes for train, one row every 0.1 us, and the run on after ready
+# trace of the codes for train, one row every 0.1 us, and the run on after ready (20 us)
 TRACE_CYCLES = 200
-TRAIN_SETTLE_CYCLES = 1000
+TRAIN_SETTLE_CYCLES = 40000
 
 CODE_NAMES = ("path", "trim_e", "trim_o", "trim_x", "thr", "tap", "tau", "peak")
 

@@ -61,6 +61,7 @@ class LaneBench:
         self.clk500_rose = False
         self.words = None
         self.code_log = None
+        self.change_log = None
         self.scanning = False
         self.unknowns = []
         self.scans = 0
@@ -111,7 +112,11 @@ class LaneBench:
         code_word = status & ((1 << CODE_BITS) - 1)
         if code_word != self.code_word:
             self.code_word = code_word
-            self.codes = tuple(code_word >> shift & mask for shift, mask in CODE_FIELDS)
+            codes = tuple(code_word >> shift & mask for shift, mask in CODE_FIELDS)
+            count = len(CODE_NAMES)
+            if self.change_log is not None and (self.codes is None or codes[:count] != self.codes[:count]):
+                self.change_log.append([self.cycle, *codes[:count]])
+            self.codes = codes
             self.lane.set_codes(**dict(zip(PIN_NAMES, self.codes)))
         self.fail = bool(status >> FAIL_BIT & 1)
         self.ready = bool(status >> READY_BIT & 1)

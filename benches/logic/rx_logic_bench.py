@@ -84,8 +84,8 @@ async def run_bringup(bench, run, params, results):
         reason = await bench.stop_reason()
         results.fail_all(reason)
         return
-    converge_us = bench.ready_cycle * logic_cases.CLK2_PS * 1e-6
-    results.figures["converge_us"] = converge_us
+    ready_us = bench.ready_cycle * logic_cases.CLK2_PS * 1e-6
+    results.figures["ready_us"] = ready_us
 
     errors, locked, broken, words = await error_free_window(bench, pattern)
     results.figures["codes"] = dict(zip(logic_harness.PIN_NAMES, bench.code_log[-1]))
@@ -96,7 +96,7 @@ async def run_bringup(bench, run, params, results):
         problems.append("checker lost lock")
     if broken:
         problems.append(f"{broken} words' bits break the PRBS{pattern} recurrence")
-    passed = f"ready at {converge_us:.2f} us, 0 errors in {words} words ({32 * words} bits)"
+    passed = f"ready at {ready_us:.2f} us, 0 errors in {words} words ({32 * words} bits)"
     results.case(name, not problems, "; ".join(problems or [passed]) + f", codes {bench.code_text()}")
 
     # peaking select
@@ -224,23 +224,37 @@ async def run_reset(bench, run, params, results):
 
 async def run_train(bench, run, params, results):
     trace = []
+    bench.change_log = []
     await bench.start()
     await bench.configure(run["pattern"])
     end = LIMIT_CYCLES
+    at_ready = None
     while bench.cycle < end and not bench.fail:
         await bench.step()
         if bench.cycle % logic_cases.TRACE_CYCLES == 0:
             trace.append([round(bench.time_us, 4), *bench.codes])
-        if bench.ready and end == LIMIT_CYCLES:
-            end = bench.cycle + logic_cases.TRAIN_SETTLE_CYCLES
+        if bench.ready and at_ready is None:
+            at_ready = bench.codes
+            end = bench.ready_cycle + logic_cases.TRAIN_SETTLE_CYCLES
 
+    # the status read below steps on, so the log ends here
+    end_cycle = bench.cycle
+    changes, bench.change_log = bench.change_log, None
+    settled_codes = bench.codes
     status = await bench.status()
+    ready = at_ready is not None and not bench.fail
     results.figures["train"] = {
-        "ready": bench.ready and not bench.fail,
+        "ready": ready,
         "fail": bench.fail,
         "cause": status["cause"],
-        "converge_us": None if bench.ready_cycle is None else bench.ready_cycle * logic_cases.CLK2_PS * 1e-6,
-        "codes": dict(zip(logic_cases.CODE_NAMES, bench.codes)),
+        "cycle_ps": logic_cases.CLK2_PS,
+        "ready_cycle": bench.ready_cycle,
+        "ready_us": None if bench.ready_cycle is None else bench.ready_cycle * logic_cases.CLK2_PS * 1e-6,
+        "end_cycle": end_cycle,
+        "codes": dict(zip(logic_cases.CODE_NAMES, at_ready or settled_codes)),
+        "settled_codes": dict(zip(logic_cases.CODE_NAMES, settled_codes)),
+        "columns": ["cycle", *logic_cases.CODE_NAMES],
+        "changes": changes,
         "trace": trace,
     }
 
