@@ -24,10 +24,10 @@ from a settled staircase of each slicer's reference nodes (refp - refn) over
 every code, fitted on thresholds tracked at a few anchor codes (eleven trim
 codes and eleven threshold codes a slicer); the fit must hold every anchor
 within 0.5 mV. These give the model's
-parameter file. rx_logic then trains in Icarus around the model until ready,
-and the transistor lane runs under the same draw with exactly the logic's
-codes: first under mute, where each slicer is tracked in the lane's own
-instances at the trained codes by a bench current into the slicer input (at
+parameter file. rx_logic then trains in Icarus around the model to ready and
+on for 20 µs, and the transistor lane runs under the same draw with exactly
+the logic's codes at ready: first under mute, where each slicer is tracked in
+the lane's own instances at the trained codes by a bench current into the slicer input (at
 100 µA only, since the light does not reach the slicers under mute), then
 the pulse with the clocks stopped (on the front end, tap and slicers, whose
 other loads stay still without clocks), the clock delay (on the clock buffer
@@ -39,6 +39,14 @@ same bits with the same codes, noise off and clock jitter on, is compared with
 the transistor eye by the same measurement. The model bench is the same chain
 without the transistor lane. Figures marked model come from the model; the
 others from the schematic.
+
+Both benches take converge_us from the trace of the codes, not from ready.
+It is the time after which every code stays within its final band, which is
+centred on the code held longest over the 20 µs after ready and reaches 2
+codes either side for thr and tap and no further for the others. ready_us and
+the codes 20 µs after ready (settled_thr, settled_tap and the like) are
+printed beside it. In the run of commit c0f0edd below, converge_us was still
+the time to ready.
 
 .. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-21 on commit c0f0edd)
    :header-rows: 1
@@ -452,6 +460,16 @@ for the DC restore, searches the path code and then the three trims on the
 slicers' ones density, releases mute, selects the peaking and adapts the
 threshold, the tap amplitude and tau by sign-sign LMS. ready comes 15.1 to
 15.8 µs after reset with the default timing registers in the logic bench.
+Convergence is a later time, taken from the trace of the codes over the 20 µs
+after ready (receive logic page, bring-up sequence). On the parameter files in
+tests/cases (``python3 -m ebetail.training tests/cases/model_typical.json
+OUT``, and the same for slow and fast, model) it came at 33.29, 26.64 and
+27.19 µs, after ready at 15.12, 15.12 and 16.12 µs, because the tap wanders
+about three codes either side of its centre in READY. The model bench at
+typical on commit 82ef3b7 (``signoff sim signoff/ebetail.toml model --corner
+typical``) gave the same figures, converge_us 33.288 µs and ready_us 15.124
+µs, with thr 16 and tap 15 at ready and 15 and 14 20 µs later, and its
+converge row missed.
 
 .. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
    :header-rows: 1

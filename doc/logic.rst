@@ -204,6 +204,22 @@ passed and the loops have settled, which is checked at the end of every
 A frozen or overridden tap or tau is not waited for. Otherwise ADAPT goes on
 until the time-out.
 
+The specification's 20 µs is judged on the trace of the codes, not on ready.
+The logic bench's train run (``python3 -m ebetail.training PARAMS OUT``) goes
+on for 20 µs after ready and logs every change of the eight codes. Each code's
+final band is centred on the code it held longest over those 20 µs, 2 codes
+either side for thr and tap and no spread for the others, and converge_us is
+the time after which no code leaves its band again (ebetail/convergence.py).
+A code outside its band at the end of the log means no convergence, and the
+model bench fails. The lane is handed the codes at ready.
+
+On the model's parameter files in tests/cases (PRBS7, seed 1, one train run
+each on commit 82ef3b7, model) ready came at 15.12, 15.12 and 16.12 µs at typical, slow and fast, but
+converge_us is 33.29, 26.64 and 27.19 µs. In each case the tap sets it: at the
+fine step it wanders about three codes either side of its centre in READY
+(12 to 18 about 15 at typical), so its last excursion beyond the ±2 band comes
+late in the 20 µs.
+
 Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
 (5000 by default, so a FAIL in ADAPT comes by about 17.9 µs) stops the
 sequencer in FAIL with cause 8. TIMEOUT must therefore exceed every
