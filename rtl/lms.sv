@@ -25,6 +25,7 @@ module lms (
     input  logic [3:0]  thr_shift,
     input  logic [3:0]  tap_shift_coarse,
     input  logic [3:0]  tap_shift_fine,
+    input  logic [3:0]  tap_shift_track,
 
     // hold: frozen or overridden, load: overridden; bit 0 thr, 1 peak, 2 tap, 3 tau
     input  logic [3:0]  hold,
@@ -397,12 +398,14 @@ module lms (
     logic signed [17:0] tap_sum, tap_next, tap_size;
     logic [3:0]         tap_shift;
 
-    // coarse while the tap climbs, one step finer while tau settles, then fine
+    // coarse while the tap climbs, one step finer while tau settles, then fine,
+    // and finer still when it only tracks in READY
     always_comb
         case (gear)
             2'd0:    tap_shift = tap_shift_coarse;
             2'd1:    tap_shift = tap_shift_coarse + 1'b1;
-            default: tap_shift = tap_shift_fine;
+            2'd2:    tap_shift = tap_shift_fine;
+            default: tap_shift = tap_shift_track;
         endcase
     logic               tap_up, tap_down, tap_moves;
     logic               tap_raise, tap_lower;

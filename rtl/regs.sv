@@ -55,6 +55,7 @@ module regs (
     output logic [3:0]  thr_shift,
     output logic [3:0]  tap_shift_coarse,
     output logic [3:0]  tap_shift_fine,
+    output logic [3:0]  tap_shift_track,
     output logic [5:0]  thr_floor,
     output logic        gen_enable,
     output logic        gen_long,
@@ -124,6 +125,7 @@ module regs (
             thr_shift        <= 4'd5;
             tap_shift_coarse <= 4'd2;
             tap_shift_fine   <= 4'd5;
+            tap_shift_track  <= 4'd6;
             thr_floor        <= 6'd5;
             gen_enable       <= 1'b0;
             gen_long         <= 1'b0;
@@ -162,6 +164,7 @@ module regs (
                         thr_shift        <= host_wdata[3:0];
                         tap_shift_coarse <= host_wdata[7:4];
                         tap_shift_fine   <= host_wdata[11:8];
+                        tap_shift_track  <= host_wdata[15:12];
                     end
                     THR_FLOOR:  thr_floor    <= host_wdata[5:0];
                     GENERATOR: begin
@@ -201,7 +204,7 @@ module regs (
                 PEAK_TIME:   host_rdata <= peak_time;
                 ADAPT_TIME:  host_rdata <= adapt_time;
                 TIMEOUT:     host_rdata <= timeout;
-                LOOP_GAIN:   host_rdata <= {4'd0, tap_shift_fine, tap_shift_coarse, thr_shift};
+                LOOP_GAIN:   host_rdata <= {tap_shift_track, tap_shift_fine, tap_shift_coarse, thr_shift};
                 ERR_LO:      host_rdata <= error_count[15:0];
                 ERR_HI:      host_rdata <= error_high;
                 PRBS_STATUS: host_rdata <= {15'd0, lock};

@@ -74,7 +74,7 @@ module rx_logic (
     logic [2:0]  tau_value;
     logic        mute_value;
     logic [15:0] dc_wait, cal_dwell, settle_time, peak_time, adapt_time, timeout;
-    logic [3:0]  thr_shift, tap_shift_coarse, tap_shift_fine;
+    logic [3:0]  thr_shift, tap_shift_coarse, tap_shift_fine, tap_shift_track;
     logic [3:0]  state, cause, fail_state;
     logic [31:0] error_count;
     logic        lock;
@@ -98,7 +98,7 @@ module rx_logic (
         .dc_wait(dc_wait), .cal_dwell(cal_dwell), .settle_time(settle_time),
         .peak_time(peak_time), .adapt_time(adapt_time), .timeout(timeout),
         .thr_shift(thr_shift), .tap_shift_coarse(tap_shift_coarse),
-        .tap_shift_fine(tap_shift_fine), .thr_floor(thr_floor),
+        .tap_shift_fine(tap_shift_fine), .tap_shift_track(tap_shift_track), .thr_floor(thr_floor),
         .gen_enable(gen_enable), .gen_long(gen_long), .gen_inject(gen_inject)
     );
 
@@ -155,7 +155,7 @@ module rx_logic (
         .thr_run(thr_run), .thr_limit_fails(thr_limit_fails), .peak_run(peak_run),
         .tap_run(tap_run), .tap_limit_fails(tap_limit_fails), .tau_run(tau_run), .gear(gear),
         .thr_shift(thr_shift), .tap_shift_coarse(tap_shift_coarse),
-        .tap_shift_fine(tap_shift_fine),
+        .tap_shift_fine(tap_shift_fine), .tap_shift_track(tap_shift_track),
         .hold(freeze[7:4] | override[7:4]), .load(override[7:4]),
         .thr_value(thr_value), .peak_value(peak_value), .tap_value(tap_value),
         .tau_value(tau_value),

@@ -234,7 +234,9 @@ module sequencer (
             tap_limit_fails <= next == ADAPT;
             tau_run         <= next == ADAPT && current == ADAPT && cycles >= quarter
                                && cycles < quarter + half;
-            if (next == READY || (next == ADAPT && current == ADAPT && cycles >= half))
+            if (next == READY)
+                gear <= 2'd3;
+            else if (next == ADAPT && current == ADAPT && cycles >= half)
                 gear <= 2'd2;
             else if (next == ADAPT && current == ADAPT && cycles >= quarter)
                 gear <= 2'd1;
