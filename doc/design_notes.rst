@@ -325,6 +325,15 @@ Logic bench speed
    further 12 CPU s a run went to pytest's assertion rewriting of numpy and
    scipy under cocotb, which is turned off.
 
+PRBS checker counted each error three times and locked on zeros
+   The first checker applied the generator's recurrence to the received bits,
+   so one bit error broke it at n, n + 6 and n + 7 (PRBS7), and an all-zero
+   stream obeys the recurrence and locked. The checker now seeds a reference
+   generator from the stream, compares later words with the reference alone
+   and refuses an all-zero seed. Each error is counted once, and the logic
+   bench's constant_zeros case, which the old checker failed with lock on
+   every read, passes.
+
 Model
 -----
 

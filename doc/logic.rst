@@ -6,8 +6,9 @@ rx_logic is the lane's digital half, written in synthesisable SystemVerilog
 hands them to a 500 MHz word clock that it makes itself, and on that clock
 runs the bring-up: offset calibration under mute, then sign-sign LMS on the
 error slicer's decisions. A register block on a simple host port shows every
-code and lets each one be frozen or overridden, and a PRBS checker counts
-errors on the received words.
+code and lets each one be frozen or overridden. A PRBS checker counts errors
+on the received words, and a PRBS generator drives a pattern on a port of its
+own.
 
 Only the capture rank, its word banks and the divider run on clk2. Everything
 else runs on clk500, and every output to the lane comes straight from a flop.
@@ -36,7 +37,10 @@ else runs on clk500, and every output to the lane comes straight from a flop.
      - 32 data and 16 error bits a cycle
    * - prbs
      - clk500
-     - Self-synchronising PRBS7 and PRBS31 checker, 32-bit error counter
+     - PRBS7 and PRBS31 checker seeded from the stream, 32-bit error counter
+   * - prbs_generator
+     - clk500
+     - PRBS7 and PRBS31 generator, 32 bits a cycle
    * - regs
      - clk500
      - Register block on the host port
@@ -80,6 +84,10 @@ bit set for a negative code (path 7'h47 is -7).
      - out
      - Four lane words on clk500, word[0] the oldest bit, err_word[j] taken
        with word[2j]
+   * - gen_word[31:0]
+     - out
+     - Generator output on clk500, gen_word[0] first in time, 0 while the
+       generator is disabled
    * - mute
      - out
      - Mute to the lane, asserted from reset until the settle state
@@ -509,6 +517,12 @@ reads as 0 and ignores writes.
      - RO
      - 0x0000
      - [0] checker lock
+   * - 0x19
+     - GENERATOR
+     - RW
+     - 0x0000
+     - [0] enable, [1] pattern (0 PRBS7, 1 PRBS31), [2] insert an error
+       (write 1, reads 0)
 
 A frozen code holds its value. An overridden code is loaded from its register
 every cycle and reaches the pins one cycle later, so a loop released from an
@@ -539,13 +553,57 @@ the MUTE value on the pin and leaves the sequencer's own mute untouched.
 PRBS checker
 ------------
 
-The checker applies the generator's own rule, a[n] = a[n-6] ^ a[n-7] for
-PRBS7 (x^7 + x^6 + 1) or a[n] = a[n-28] ^ a[n-31] for PRBS31
-(x^31 + x^28 + 1), to the received bits and flags each bit that breaks it.
-It needs no seed and no alignment, and a single bit error raises three
-flags (at n, n + 6 and n + 7 for PRBS7). Lock comes after 16 clean words and
-is lost on a word with 8 or more flags. While locked the counter adds the
-flags and saturates at 2^32 - 1. To read it, read ERR_LO and then ERR_HI.
+The checker holds a reference generator for the pattern that CONTROL[2]
+selects (PRBS7, x^7 + x^6 + 1, or PRBS31, x^31 + x^28 + 1). It seeds the
+reference from the received stream by loading the last word, whose last 7 or
+31 bits are the register state. From then on the reference runs by itself,
+and every received word is compared with its next 32 bits. A received bit
+error never enters the reference, so each one is counted exactly once.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Step
+     - Rule
+   * - Seed
+     - The word is loaded into the reference. A seed whose last 7 or 31 bits
+       are all zero is not taken, and the next word is tried.
+   * - Confirm
+     - Lock is set after 16 clean words in a row (LOCK_WORDS). Any error
+       before that reseeds from the word that carried it.
+   * - Locked
+     - Every bit that differs from the reference is counted.
+   * - Lose lock
+     - 4 words in a row (UNLOCK_WORDS) with 8 or more errors each
+       (UNLOCK_ERRORS) clear lock, and the checker seeds again on the next
+       word.
+
+A constant stream never locks. An all-zero seed is refused, and an all-ones
+seed predicts a 0 next, so it fails its first comparison and is replaced.
+The other pattern never locks either, because no stretch of 16 words follows
+both recurrences. For example, a locked checker on a slipped or switched
+stream sees about 16 errors a word, counts them for 4 words and then
+reseeds.
+
+A change of CONTROL[2] clears lock and starts a new seed on the next word.
+Because CONTROL[2] resets to PRBS7, selecting PRBS31 after reset costs one
+word more before lock. Errors are counted while locked, including those of
+the bad words that end lock. A word's errors reach the counter one cycle
+after the word, and the counter saturates at 2^32 - 1. CONTROL[3] clears it.
+To read it, read ERR_LO and then ERR_HI.
+
+PRBS generator
+--------------
+
+The generator sends PRBS7 or PRBS31 on gen_word, 32 bits a clk500 cycle with
+gen_word[0] first, from the all-ones state. It gives the same bits as
+``ebetail.prbs.sequence()``, so PRBS7 begins 0000001000001100001010001111.
+Setting GENERATOR[0] starts the sequence on the next cycle, and clearing it
+holds gen_word at 0 and returns the register to all ones. Writing 1 to
+GENERATOR[2] flips bit 0 of one word and leaves the register alone,
+so a checker downstream counts exactly one error. A write to GENERATOR also
+sets the enable and pattern bits, so an insert is written with both kept.
 
 Rules
 -----
@@ -582,10 +640,32 @@ checks that the path and each trim end on the nearer of their last two codes,
 keep c on a tie and at the top, and take one step more than their bits.
 Garbled sources, a missing module and a latch must fail the same checks.
 
+tests/test_prbs_rtl.py runs the generator and the checker alone in Icarus.
+The generator must match ``ebetail.prbs.sequence()`` for both patterns, with
+exactly one bit flipped by an insert. The checker must lock on a clean stream
+after its seed and 16 clean words, count k spread single-bit errors as
+exactly k, hold lock through 3 bad words and lose it on the 4th, never lock
+on all zeros, all ones or the other pattern, and relock with no error after
+a pattern switch while running. A garbled or missing module must fail the
+build.
+
 The loops are checked in closed loop around the bit-by-bit model by the logic
 bench (``python3 benches/logic.py bench``). Its trim_nearest_code case runs
 the calibration on a table model of the muted lane with 4 mV rms of noise
 (tests/cases/trim_nearest_code.json), where the path and the error slicer
-must end on c + 1 and the even and odd slicers on c. The timing of the design
+must end on c + 1 and the even and odd slicers on c. Its PRBS cases are:
+
+* prbs7_error_count and prbs31_error_count, which flip 12 bits after ready
+  and expect a count of exactly 12,
+* constant_zeros and constant_ones, which feed constant words after ready
+  and lock, and expect lock to drop within 16 words and never return over
+  the next 2,000 words, with the counter unchanged,
+* generator_prbs7 and generator_prbs31, which enable the generator through
+  the host port, compare 600 words of gen_word with the recurrence and with
+  ``ebetail.prbs.sequence()``, and expect an insert to flip bit 0 of exactly
+  one later word,
+* prbs_switch, which switches the lane from PRBS7 to PRBS31 after ready
+  while the host sets CONTROL[2], and expects lock to drop, return within
+  2,000 words and count 0 errors over the next 1,000 words. The timing of the design
 on ASAP7 comes from the OpenROAD flow, which has not been run on this
 version.

@@ -463,6 +463,19 @@ class Lane:
         self.codes = {}
         self.set_codes(**START_CODES)
 
+    def set_pattern(self, pattern):
+        """Send PRBS7 or PRBS31 (pattern 7 or 31) from the all-ones state, from the next
+        pattern chunk on.
+
+        The lane makes its bits PATTERN_CHUNK at a time ahead of the block that needs them,
+        so the bits already made are sent first in the old pattern. The new one therefore
+        starts on a multiple of PATTERN_CHUNK bits, up to two chunks (about 2 us) after
+        the call.
+        """
+        if isinstance(pattern, bool) or not isinstance(pattern, (int, np.integer)):
+            raise ModelError(f"pattern must be 7 or 31, got {pattern!r}")
+        self._pattern = _Pattern(pattern)
+
     # codes
 
     def set_codes(self, **codes):

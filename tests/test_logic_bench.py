@@ -229,6 +229,51 @@ def test_recurrence_catches_reversed_bit_order(order):
     assert logic_cases.recurrence_errors(swapped, order) > 100
 
 
+def words_of(bits):
+    return [sum(int(bit) << i for i, bit in enumerate(bits[n:n + 32])) for n in range(0, len(bits), 32)]
+
+
+def test_word_bits_puts_bit_zero_first():
+    assert logic_cases.word_bits([0x8000_0001, 0x2]) == [1] + [0] * 30 + [1] + [0, 1] + [0] * 30
+    bits = prbs.sequence(7, 96).tolist()
+    assert logic_cases.word_bits(words_of(bits)) == bits
+
+
+@pytest.mark.parametrize("order", [7, 31])
+def test_generator_flips_finds_the_inserted_bit_after_the_idle_words(order):
+    words = [0, 0, 0] + words_of(prbs.sequence(order, 32 * 40))
+    assert logic_cases.generator_flips(words, order) == (3, [])
+    words[3 + 25] ^= 1
+    words[3 + 30] ^= 1 << 17
+    assert logic_cases.generator_flips(words, order) == (3, [(25, 0), (30, 17)])
+
+
+@pytest.mark.parametrize("order, other", [(7, 31), (31, 7)])
+def test_generator_flips_catches_the_other_pattern_and_a_late_start(order, other):
+    words = words_of(prbs.sequence(order, 32 * 40))
+    assert len(logic_cases.generator_flips(words, other)[1]) > 300
+    assert len(logic_cases.generator_flips(words[1:], order)[1]) > 300
+
+
+def test_generator_flips_refuses_a_silent_generator():
+    with pytest.raises(ValueError):
+        logic_cases.generator_flips([0] * 50, 7)
+    with pytest.raises(ValueError):
+        logic_cases.generator_flips([], 31)
+
+
+def test_prbs_runs_come_just_before_the_reset_run():
+    runs = logic_cases.bench_runs()
+    names = [run.name for run in runs]
+    block = ["constant_zeros", "constant_ones", "generator_prbs7", "generator_prbs31", "prbs_switch"]
+    at = names.index("reset_xz")
+    assert names[at - len(block):at] == block
+    kinds = {run.name: (run.kind, run.pattern, run.changes) for run in runs}
+    assert kinds["constant_ones"] == ("constant", 7, {"constant": 1})
+    assert kinds["generator_prbs31"] == ("generator", 31, {})
+    assert kinds["prbs_switch"] == ("switch", 7, {"switch_to": 31})
+
+
 def test_recurrence_refuses_bad_input():
     with pytest.raises(ValueError):
         logic_cases.recurrence_errors([1, 0, 1], 7)

@@ -244,6 +244,30 @@ def test_sent_bits_are_the_prbs_and_the_decisions_match(order):
         lane.sent(2100 * 8 + 1)
 
 
+def test_pattern_switch_starts_on_a_chunk_from_all_ones():
+    lane = model.Lane(base(), pattern=7)
+    lane.set_codes(**dict(OPEN, path=71, trim_e=3, trim_o=34, tap=92, thr=38))
+    for _ in range(100):
+        lane.word()
+    lane.set_pattern(31)
+    words = [lane.word()[0] for _ in range(4300)]
+
+    # the bits made before the call stay PRBS7, two chunks at the start of the run
+    sent = lane.sent(4400 * 8)
+    start = 2 * model.PATTERN_CHUNK
+    assert np.array_equal(sent[:start], prbs.sequence(7, start))
+    assert np.array_equal(sent[start:], prbs.sequence(31, sent.size - start))
+    decisions = np.array([[word >> i & 1 for i in range(8)] for word in words[-100:]]).ravel()
+    assert np.array_equal(decisions, lane.sent(800))
+
+
+@pytest.mark.parametrize("pattern", [9, 7.0, True, "31", [1, 0, 1]])
+def test_unknown_pattern_switch_fails(pattern):
+    lane = model.Lane(base(), pattern=7)
+    with pytest.raises(model.ModelError):
+        lane.set_pattern(pattern)
+
+
 def test_word_is_fast():
     lane = model.Lane(base())
     lane.set_codes(**dict(OPEN, tap=92))

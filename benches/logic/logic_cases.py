@@ -4,6 +4,8 @@ import copy
 import math
 from dataclasses import dataclass, field
 
+from ebetail import prbs
+
 CORNERS = ("typical", "slow", "fast")
 CLK2_PS = 500
 LIMIT_US = 20.0
@@ -18,9 +20,20 @@ SETTLE_WORDS = 500
 # signoff/pending until the reason is mended.
 LISTED_MISSES = {}
 
-# injected errors, spaced wider than the PRBS31 register so that no two meet in the checker
+# Injected errors are spaced wider than the PRBS31 register, so each breaks the words'
+# recurrence three times and the bench can tell that every flip reached the checker.
 INJECTED_ERRORS = 12
 INJECT_SPACING_CYCLES = 16
+
+# PRBS generator and checker cases, in 500 MHz words. The checker needs up to a few words
+# to drop lock on a constant stream, and the lane's pattern switch lands up to two pattern
+# chunks (about 1,000 words) after the call.
+CONSTANT_WORDS = 2000
+CONSTANT_GRACE_WORDS = 16
+GENERATOR_WORDS = 600
+INSERT_TAIL_WORDS = 16
+RELOCK_WORDS = 2000
+SWITCH_WORDS = 1000
 
 # tail level of the tap range case, as the least-squares tap code that it needs
 TAP_DEMAND = 180
@@ -108,6 +121,14 @@ def bench_runs():
                     changes={"tap_demand": TAP_DEMAND,
                              "expect": {"cause": "tap_high", "state": "adapt"}},
                     cases=("tap_beyond_range",)))
+
+    # PRBS generator and checker
+    for name, level in (("constant_zeros", 0), ("constant_ones", 1)):
+        runs.append(Run(name, "constant", changes={"constant": level}, cases=(name,)))
+    for pattern in (7, 31):
+        runs.append(Run(f"generator_prbs{pattern}", "generator", pattern=pattern,
+                        cases=(f"generator_prbs{pattern}",)))
+    runs.append(Run("prbs_switch", "switch", changes={"switch_to": 31}, cases=("prbs_switch",)))
 
     runs.append(Run("reset_xz", "reset", cases=("reset_xz",)))
     return runs
@@ -333,8 +354,7 @@ def unknown_bits(values):
 def recurrence_errors(bits, order):
     """Bits of a received PRBS that break its recurrence a[n] = a[n - tap] ^ a[n - order].
 
-    A single flipped bit breaks it three times (at n, n + tap and n + order), as in a
-    self-synchronising checker.
+    A single flipped bit breaks it three times (at n, n + tap and n + order).
     """
     taps = {7: 6, 31: 28}
     if order not in taps:
@@ -343,3 +363,24 @@ def recurrence_errors(bits, order):
         raise ValueError(f"{len(bits)} bits are too few for PRBS{order}")
     tap = taps[order]
     return sum(bits[n] ^ bits[n - tap] ^ bits[n - order] for n in range(order, len(bits)))
+
+
+def word_bits(words):
+    """Bits of 32-bit words, bit 0 first in time."""
+    return [word >> i & 1 for word in words for i in range(32)]
+
+
+def generator_flips(words, order):
+    """Where sampled gen_word values differ from PRBS7 or PRBS31 from the all-ones state.
+
+    The generator's output is 0 while it is disabled, and the first word of either pattern
+    holds a 1, so the sequence is taken to start at the first nonzero word. Returns that
+    word's index and the differing bits as (word, bit), counting words from the start.
+    """
+    start = next((index for index, word in enumerate(words) if word), None)
+    if start is None:
+        raise ValueError("the generator sent only zeros")
+    sent = word_bits(words[start:])
+    expected = prbs.sequence(order, len(sent))
+    flips = [divmod(n, 32) for n in range(len(sent)) if sent[n] != expected[n]]
+    return start, flips

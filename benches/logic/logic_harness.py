@@ -14,10 +14,14 @@ REG = {
     "id": 0x00, "control": 0x01, "status": 0x02, "freeze": 0x03, "override": 0x04,
     "dc_wait": 0x0E, "cal_dwell": 0x0F, "settle": 0x10, "peak_time": 0x11, "adapt_time": 0x12,
     "timeout": 0x13, "loop_gain": 0x14, "err_lo": 0x15, "err_hi": 0x16, "prbs_status": 0x17,
+    "generator": 0x19,
 }
 CONTROL_PATTERN31 = 1 << 2
 CONTROL_CLEAR = 1 << 3
 CONTROL_TRACK = 1 << 4
+GENERATOR_ENABLE = 1 << 0
+GENERATOR_PATTERN31 = 1 << 1
+GENERATOR_INSERT = 1 << 2
 
 STATE = {"idle": 0, "dc_wait": 1, "path_cal": 2, "trim_cal": 3, "settle": 4, "peak": 5, "adapt": 6,
          "ready": 7, "fail": 8}
@@ -26,8 +30,8 @@ CAUSE = {"none": 0, "path_range": 1, "trim_e_range": 2, "trim_o_range": 3, "trim
 CAUSE_NAMES = {value: name for name, value in CAUSE.items()}
 STATE_NAMES = {value: name for name, value in STATE.items()}
 
-# a self-synchronising checker sees a flipped bit at n, n + tap and n + order
-ERRORS_PER_FLIP = 3
+# a flipped bit breaks the PRBS recurrence at n, n + tap and n + order
+BREAKS_PER_FLIP = 3
 
 SIGNED_CODES = ("path", "trim_e", "trim_o", "trim_x")
 
@@ -41,6 +45,7 @@ FAIL_BIT = logic_cases.field_offset(STATUS_FIELDS, "fail")
 READY_BIT = logic_cases.field_offset(STATUS_FIELDS, "ready")
 CLK500_BIT = logic_cases.field_offset(STATUS_FIELDS, "clk500")
 HOST_RDATA_SHIFT = logic_cases.field_offset(DATA_FIELDS, "host_rdata")
+GEN_WORD_SHIFT = logic_cases.field_offset(DATA_FIELDS, "gen_word")
 
 
 class LaneBench:
@@ -60,6 +65,8 @@ class LaneBench:
         self.clk500_high = False
         self.clk500_rose = False
         self.words = None
+        self.generated = None
+        self.constant = None
         self.code_log = None
         self.scanning = False
         self.unknowns = []
@@ -120,13 +127,19 @@ class LaneBench:
         high = bool(status >> CLK500_BIT & 1)
         self.clk500_rose = high and not self.clk500_high
         self.clk500_high = high
-        if self.clk500_rose and self.words is not None:
-            self.words.append(self.data() & 0xFFFFFFFF)
+        if self.clk500_rose and (self.words is not None or self.generated is not None):
+            data = self.data()
+            if self.words is not None:
+                self.words.append(data & 0xFFFFFFFF)
+            if self.generated is not None:
+                self.generated.append(data >> GEN_WORD_SHIFT & 0xFFFFFFFF)
         if self.code_log is not None:
             self.code_log.append(self.codes)
 
+        # A constant stream replaces the lane's word, and the lane runs on beneath it.
         d, e = self.lane.word()
-        self.lane_handle.value = (e << 8 | d) ^ self.flip_mask
+        value = e << 8 | d if self.constant is None else self.constant
+        self.lane_handle.value = value ^ self.flip_mask
         self.cycle += 1
 
     def data(self):
@@ -225,7 +238,8 @@ class LaneBench:
 
     async def inject_errors(self, pattern, count=logic_cases.INJECTED_ERRORS,
                             spacing=logic_cases.INJECT_SPACING_CYCLES):
-        """Flip bit 3 of d in count words; returns the expected count, the checker's, and the words' own."""
+        """Flip bit 3 of d in count words; returns the flips, the checker's count, and the
+        recurrence breaks in the words with the breaks that the flips must make."""
         await self.clear_errors()
         self.words = []
         await self.steps(spacing)
@@ -237,9 +251,8 @@ class LaneBench:
         await self.steps(64)
         words, self.words = self.words, None
         seen = await self.error_count()
-        bits = [word >> i & 1 for word in words for i in range(32)]
-        broken = logic_cases.recurrence_errors(bits, pattern)
-        return ERRORS_PER_FLIP * count, seen, broken
+        broken = logic_cases.recurrence_errors(logic_cases.word_bits(words), pattern)
+        return count, seen, (broken, BREAKS_PER_FLIP * count)
 
     # x and z scan
 

@@ -56,7 +56,7 @@ async def error_free_window(bench, pattern, count=CHECK_WORDS):
     if not await bench.wait_lock():
         bench.words = []
         await bench.steps(4 * 64)
-        bits = [word >> i & 1 for word in bench.words for i in range(32)]
+        bits = logic_cases.word_bits(bench.words)
         raise CaseFailure(f"PRBS{pattern} checker never locked after ready "
                           f"({logic_cases.recurrence_errors(bits, pattern)} recurrence breaks in 64 words)")
     await bench.clear_errors()
@@ -66,8 +66,7 @@ async def error_free_window(bench, pattern, count=CHECK_WORDS):
     words, bench.words = bench.words, None
     errors = await bench.error_count()
     locked = await bench.locked()
-    bits = [word >> i & 1 for word in words for i in range(32)]
-    broken = logic_cases.recurrence_errors(bits, pattern)
+    broken = logic_cases.recurrence_errors(logic_cases.word_bits(words), pattern)
     return errors, locked, broken, len(words)
 
 
@@ -111,10 +110,10 @@ async def run_bringup(bench, run, params, results):
     # injected errors
     count_case = f"prbs{pattern}_error_count"
     if count_case in run["cases"]:
-        expected, seen, broken = await bench.inject_errors(pattern)
-        results.case(count_case, seen == expected,
-                     f"{logic_cases.INJECTED_ERRORS} bits flipped, checker counted {seen}, "
-                     f"expected {expected} ({broken} recurrence breaks in the words)")
+        flipped, seen, (broken, breaks) = await bench.inject_errors(pattern)
+        results.case(count_case, seen == flipped and broken == breaks,
+                     f"{flipped} bits flipped, checker counted {seen}, expected one each "
+                     f"({broken} recurrence breaks in the words, {breaks} expected)")
 
 
 async def run_tail(bench, run, params, results):
@@ -153,6 +152,103 @@ async def run_expected_fail(bench, run, params, results):
             f"in state {state}, expected {expect['cause']} in {expect['state']}, codes {bench.code_text()}")
     passed = (bench.fail and not bench.ready and cause == expect["cause"] and state == expect["state"])
     results.case(name, passed, text)
+
+
+async def run_constant(bench, run, params, results):
+    """Constant words replace the lane's after ready and lock; the checker must drop lock,
+    never lock again over CONSTANT_WORDS words and count nothing more."""
+    name = run["cases"][0]
+    level = run["changes"]["constant"]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    if not await bench.wait_lock():
+        raise CaseFailure(f"PRBS{run['pattern']} checker never locked after ready, "
+                          f"before the constant stream")
+
+    bench.constant = 0xFFF if level else 0
+    await bench.steps(4 * logic_cases.CONSTANT_GRACE_WORDS)
+    before = await bench.error_count()
+    # A read takes three words, and lock, once set, lasts at least four, so no lock is missed.
+    bench.words = []
+    reads = locks = 0
+    end = bench.cycle + 4 * logic_cases.CONSTANT_WORDS
+    while bench.cycle < end:
+        reads += 1
+        locks += await bench.locked()
+    after = await bench.error_count()
+    words, bench.words = bench.words, None
+
+    constant_word = 0xFFFF_FFFF if level else 0
+    other = sum(word != constant_word for word in words)
+    text = (f"{len(words)} words of all {'ones' if level else 'zeros'} ({other} other), "
+            f"lock read {locks} of {reads} times, counter {before} then {after}")
+    passed = len(words) >= logic_cases.CONSTANT_WORDS and not other and not locks and after == before
+    results.case(name, passed, text)
+
+
+async def run_generator(bench, run, params, results):
+    """The generator enabled from the host port, then one inserted error; gen_word must follow
+    the pattern from all ones, with bit 0 of one word flipped after the insert."""
+    name = run["cases"][0]
+    order = run["pattern"]
+    setting = logic_harness.GENERATOR_ENABLE | (logic_harness.GENERATOR_PATTERN31 if order == 31 else 0)
+    await bench.start()
+    bench.generated = []
+    await bench.write("generator", setting)
+    await bench.steps(4 * (logic_cases.GENERATOR_WORDS + 8))
+    await bench.write("generator", setting | logic_harness.GENERATOR_INSERT)
+    await bench.steps(4 * logic_cases.INSERT_TAIL_WORDS)
+    readback = await bench.read("generator")
+    generated, bench.generated = bench.generated, None
+
+    try:
+        start, flips = logic_cases.generator_flips(generated, order)
+    except ValueError as error:
+        results.case(name, False, str(error))
+        return
+    sent = generated[start:]
+    clean = logic_cases.recurrence_errors(logic_cases.word_bits(sent[:logic_cases.GENERATOR_WORDS]), order)
+    breaks = logic_cases.recurrence_errors(logic_cases.word_bits(sent), order)
+    inserted = (len(flips) == 1 and flips[0][1] == 0 and flips[0][0] >= logic_cases.GENERATOR_WORDS)
+    text = (f"{len(sent)} words of PRBS{order}: {len(flips)} of {32 * len(sent)} bits differ from the sequence "
+            f"(word, bit {flips[:4]}), recurrence breaks {clean} in the first "
+            f"{logic_cases.GENERATOR_WORDS} words and {breaks} in all (3 expected), "
+            f"GENERATOR reads 0x{readback:X}")
+    passed = (inserted and clean == 0 and breaks == 3 and readback == setting
+              and len(sent) >= logic_cases.GENERATOR_WORDS + logic_cases.INSERT_TAIL_WORDS)
+    results.case(name, passed, text)
+
+
+async def run_switch(bench, run, params, results):
+    """Ready and locked on PRBS7, then the lane and the checker's pattern go to PRBS31 while
+    running; the checker must drop lock, relock and count no error over SWITCH_WORDS words."""
+    name = run["cases"][0]
+    target = run["changes"]["switch_to"]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    if not await bench.wait_lock():
+        raise CaseFailure(f"PRBS{run['pattern']} checker never locked after ready, before the switch")
+
+    switch = bench.cycle
+    bench.lane.set_pattern(target)
+    await bench.configure(target)
+    dropped = not await bench.locked()
+    relock = None
+    while relock is None and bench.cycle < switch + 4 * logic_cases.RELOCK_WORDS:
+        if await bench.locked():
+            relock = bench.cycle
+    if relock is None:
+        results.case(name, False, f"lock {'dropped' if dropped else 'held'} on the pattern change, "
+                                  f"no lock on PRBS{target} within {logic_cases.RELOCK_WORDS} words")
+        return
+
+    errors, locked, broken, words = await error_free_window(bench, target, logic_cases.SWITCH_WORDS)
+    text = (f"lock {'dropped' if dropped else 'held'} on the pattern change, relocked "
+            f"{(relock - switch) // 4} words after the switch, {errors} errors in {words} words, "
+            f"{broken} PRBS{target} recurrence breaks, {'still' if locked else 'not'} locked")
+    results.case(name, dropped and locked and not errors and not broken, text)
 
 
 def muted_lane(name, seed):
@@ -252,6 +348,9 @@ RUNNERS = {
     "reset": run_reset,
     "train": run_train,
     "nearest": run_nearest,
+    "constant": run_constant,
+    "generator": run_generator,
+    "switch": run_switch,
 }
 
 

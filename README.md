@@ -124,7 +124,7 @@ decks a bench starts at once (one a core by default).
 | Folder | Contents |
 |---|---|
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
-| `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS checker, registers, sequencer, offset calibration, LMS |
+| `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS generator and checker, registers, sequencer, offset calibration, LMS |
 | `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, and thin command benches: block simulations (`blocks.py`), lane and model (`lane.py`), wire loads, offset and tap (`wireload.py`, `offset.py`, `tap.py`), the logic bench and its cocotb testbench (`logic.py`, `logic/`), the long PRBS31 run and plots; behavioural stand-ins |
 | `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner and deck cache |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
