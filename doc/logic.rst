@@ -586,6 +586,49 @@ The loops are checked in closed loop around the bit-by-bit model by the logic
 bench (``python3 benches/logic.py bench``). Its trim_nearest_code case runs
 the calibration on a table model of the muted lane with 4 mV rms of noise
 (tests/cases/trim_nearest_code.json), where the path and the error slicer
-must end on c + 1 and the even and odd slicers on c. The timing of the design
-on ASAP7 comes from the OpenROAD flow, which has not been run on this
-version.
+must end on c + 1 and the even and odd slicers on c.
+
+The host controls have their own cases in the logic bench, all at typical on
+PRBS7 with the default times. Counted in clk500 edges from the write that
+restarts the sequence or clears hold, the path pins must first move on edge
+2,083 to ±32, the three trims on edge 2,725 to ±16, and mute must fall on edge
+3,206 (DC_WAIT, 8 and 7 steps of CAL_DWELL, and the register stages between
+the host port and the pins).
+
+* restart writes CONTROL bit 0 after ready. Mute must be asserted by the
+  second edge, every code must be at its reset value by the third, STATUS
+  must read DC_WAIT, and the second bring-up must reach ready with no checker
+  error in 1,000 words.
+* hold parks the sequencer in IDLE from the start for 6,000 cycles, longer
+  than TIMEOUT, with mute and the reset codes on every edge, and sets hold
+  again in the middle of ADAPT, where the codes must return to reset as after
+  a restart. Each clearing of hold must reach ready with no checker error in
+  500 words.
+* freeze_path to freeze_tau freeze their codes from the start (the four
+  calibration codes in one run, peak with tap, thr and tau alone, since a tap
+  below code 4 also holds tau). Each pin must keep its reset value through
+  bring-up, the run must not stop with the code's own cause, a frozen tap or
+  tau must not keep ADAPT from ready, and after the freeze is cleared and the
+  sequence restarted the code must move again.
+* override_path to override_tau write a value 2 to 6 codes away from the code
+  after ready. The code register (PATH to TAU) alone must not move the pin,
+  the value must reach it on the second edge after the OVERRIDE write and hold
+  for 200 edges, and after release the code must go on from it a code at a
+  time, with thr and tap tracking back toward their own codes within 800
+  edges. peak and tau are overridden in their own phase too (PEAK, and ADAPT
+  until its half), where their loops must move on from the written value once
+  released.
+* mute_override drives the mute pin from MUTE 0 in DC_WAIT and from MUTE 1 in
+  READY. The pin must follow on the first edge after the OVERRIDE write, STATUS
+  must keep its state, and on release the pin and the MUTE register must give
+  back the sequencer's own mute.
+* reset_mid_adapt pulses rst_n in the middle of ADAPT. Every pin must be at its
+  reset value afterwards, and the second bring-up must reach ready with no
+  checker error in 1,000 words.
+
+freeze_thr is a listed miss. A threshold frozen at its reset code 0 lies below
+the loss-of-signal floor, which the sequencer checks on a frozen threshold as
+well, so bring-up stops in FAIL with cause 6 at the end of PEAK.
+
+The timing of the design on ASAP7 comes from the OpenROAD flow, which has not
+been run on this version.

@@ -14,7 +14,7 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "benches" / "logic"
 
 import logic  # noqa: E402
 import logic_cases  # noqa: E402
-from ebetail import prbs, training  # noqa: E402
+from ebetail import model, prbs, training  # noqa: E402
 
 UI = 62.5e-12
 OVERSAMPLE = 8
@@ -336,3 +336,74 @@ def test_listed_miss_that_fails_is_not_counted_and_one_that_passes_is():
     assert failures == 0 and "listed miss: known" in lines[0]
     lines, failures = logic.case_lines([run], failed, misses={"b": "known"})
     assert failures == 2 and "take it off the list" in lines[1]
+
+
+# host controls
+
+def test_bring_up_edges_at_the_defaults_and_other_times():
+    assert logic_cases.bring_up_edges() == {"path": 2083, "trims": 2725, "mute": 3206}
+    assert logic_cases.bring_up_edges(1000, 40) == {"path": 1043, "trims": 1365, "mute": 1606}
+    # DC_WAIT and the dwell each move every edge by their own share
+    assert logic_cases.bring_up_edges(2001, 80)["path"] == 2084
+    assert logic_cases.bring_up_edges(2000, 81)["mute"] == 3206 + 15
+
+
+def test_first_search_step_is_half_the_range():
+    assert logic_cases.first_step("path") == 32
+    assert logic_cases.first_step("trim_o") == 16
+
+
+def test_code_value_and_pin_value_are_sign_magnitude_for_the_offsets_only():
+    assert logic_cases.code_value("path", 0x60) == -32
+    assert logic_cases.code_value("trim_x", 0x28) == -8
+    assert logic_cases.code_value("tap", 0x60) == 96
+    assert logic_cases.pin_value("path", -36) == 0x64
+    assert logic_cases.pin_value("thr", 10) == 10
+    for name, value in (("path", -63), ("trim_e", 31), ("tau", 7)):
+        assert logic_cases.code_value(name, logic_cases.pin_value(name, value)) == value
+
+
+@pytest.mark.parametrize("name, current, target", [
+    ("path", -32, -36), ("path", -61, -57), ("trim_o", -9, -12), ("trim_e", -30, -27),
+    ("thr", 16, 10), ("tap", 3, 9), ("tau", 2, 5), ("tau", 5, 2), ("peak", 1, 3), ("peak", 2, 0),
+])
+def test_override_target_moves_more_than_a_code_inside_the_range(name, current, target):
+    assert logic_cases.override_target(name, current) == target
+
+
+def test_override_target_refuses_a_value_outside_the_range():
+    for name, value in (("path", 64), ("trim_e", -32), ("thr", 64), ("peak", -1)):
+        with pytest.raises(ValueError):
+            logic_cases.override_target(name, value)
+
+
+def test_code_walk_accepts_unit_steps_from_the_start():
+    assert logic_cases.code_walk([10, 10, 11, 12, 11], 10) == (None, 2)
+    assert logic_cases.code_walk([-4, -4], -4) == (None, None)
+    assert logic_cases.code_walk([9, 8], 10) == (None, 0)
+
+
+def test_code_walk_catches_a_jump_or_a_wrong_start():
+    problem, first = logic_cases.code_walk([10, 12], 10)
+    assert "from 10 to 12" in problem and first is None
+    problem, _ = logic_cases.code_walk([16, 16], 10)
+    assert "from 10 to 16 at edge 1" in problem
+    with pytest.raises(ValueError):
+        logic_cases.code_walk([], 10)
+
+
+def test_reset_pins_match_the_model_and_every_code_has_its_causes():
+    assert logic_cases.RESET_PINS == model.START_CODES
+    assert set(logic_cases.OWN_CAUSES) == set(logic_cases.CODE_NAMES)
+
+
+def test_host_control_runs_follow_ringing_h3():
+    names = [run.name for run in logic_cases.bench_runs()]
+    start = names.index("ringing_h3") + 1
+    assert names[start:start + 9] == ["restart", "hold", "freeze_calibration", "freeze_thr",
+                                      "freeze_tap_peak", "freeze_tau", "override", "override_peak_tau",
+                                      "reset_mid_adapt"]
+    cases = {name for run in logic_cases.bench_runs() for name in run.cases}
+    for code in logic_cases.CODE_NAMES:
+        assert f"freeze_{code}" in cases and f"override_{code}" in cases
+    assert set(logic_cases.LISTED_MISSES) <= cases

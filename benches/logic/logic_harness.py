@@ -12,12 +12,20 @@ IDENTIFIER = 0xEB01
 # register map (doc/logic.rst)
 REG = {
     "id": 0x00, "control": 0x01, "status": 0x02, "freeze": 0x03, "override": 0x04,
+    "path": 0x05, "trim_e": 0x06, "trim_o": 0x07, "trim_x": 0x08, "thr": 0x09, "peak": 0x0A,
+    "tap": 0x0B, "tau": 0x0C, "mute": 0x0D,
     "dc_wait": 0x0E, "cal_dwell": 0x0F, "settle": 0x10, "peak_time": 0x11, "adapt_time": 0x12,
     "timeout": 0x13, "loop_gain": 0x14, "err_lo": 0x15, "err_hi": 0x16, "prbs_status": 0x17,
 }
+CONTROL_RESTART = 1 << 0
+CONTROL_HOLD = 1 << 1
 CONTROL_PATTERN31 = 1 << 2
 CONTROL_CLEAR = 1 << 3
 CONTROL_TRACK = 1 << 4
+
+# FREEZE and OVERRIDE bits, and the mute override
+FREEZE_BIT = {"path": 0, "trim_e": 1, "trim_o": 2, "trim_x": 3, "thr": 4, "peak": 5, "tap": 6, "tau": 7}
+OVERRIDE_MUTE = 1 << 8
 
 STATE = {"idle": 0, "dc_wait": 1, "path_cal": 2, "trim_cal": 3, "settle": 4, "peak": 5, "adapt": 6,
          "ready": 7, "fail": 8}
@@ -59,12 +67,14 @@ class LaneBench:
         self.flip_mask = 0
         self.clk500_high = False
         self.clk500_rose = False
+        self.clk500_count = 0
         self.words = None
         self.code_log = None
         self.scanning = False
         self.unknowns = []
         self.scans = 0
         self.control = CONTROL_TRACK
+        self.release_cycle = None
 
     @property
     def time_us(self):
@@ -83,6 +93,7 @@ class LaneBench:
             self.scan("start of reset")
         await self.steps(RESET_CYCLES)
         dut.rst_drive.value = 1
+        self.release_cycle = self.cycle
 
         # the clk500 domain leaves reset a few of its cycles later, and a write before that is lost
         await self.steps(RELEASE_CYCLES)
@@ -120,6 +131,8 @@ class LaneBench:
         high = bool(status >> CLK500_BIT & 1)
         self.clk500_rose = high and not self.clk500_high
         self.clk500_high = high
+        if self.clk500_rose:
+            self.clk500_count += 1
         if self.clk500_rose and self.words is not None:
             self.words.append(self.data() & 0xFFFFFFFF)
         if self.code_log is not None:
@@ -155,14 +168,29 @@ class LaneBench:
             if self.clk500_rose:
                 return
 
+    def pins(self):
+        """The codes and mute on the pins, raw, by name."""
+        return dict(zip(PIN_NAMES, self.codes))
+
+    async def clk500_edges(self, count):
+        """The pins, ready and fail after each of the next count rising edges of clk500."""
+        seen = []
+        while len(seen) < count:
+            await self.clk500_rise()
+            seen.append(dict(self.pins(), ready=int(self.ready), fail=int(self.fail)))
+        return seen
+
     # host port
 
     async def write(self, name, value):
+        """Write a register; returns the count of the clk500 edge that took the write, and
+        the outputs then read are those that edge left."""
         address = REG[name] if isinstance(name, str) else name
         await self.clk500_rise()
         self.dut.host_drive.value = 1 << 22 | 1 << 21 | address << 16 | value
         await self.clk500_rise()
         self.dut.host_drive.value = 0
+        return self.clk500_count
 
     async def read(self, name):
         address = REG[name] if isinstance(name, str) else name
@@ -185,6 +213,16 @@ class LaneBench:
         value = await self.read("status")
         return {"state": value & 0xF, "ready": value >> 4 & 1, "fail": value >> 5 & 1,
                 "cause": value >> 8 & 0xF, "fail_state": value >> 12 & 0xF}
+
+    async def wait_state(self, name, limit_cycle):
+        """Read STATUS until the sequencer is in the named state; False at FAIL or the limit."""
+        while self.cycle < limit_cycle:
+            status = await self.status()
+            if status["state"] == STATE[name]:
+                return True
+            if status["fail"]:
+                return False
+        return False
 
     async def stop_reason(self):
         """Why bring-up ended without ready, as text."""
