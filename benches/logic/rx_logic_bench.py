@@ -532,7 +532,7 @@ async def override_code(bench, code, hold_edges, after_edges, problems):
     readback = await bench.read(code)
     if edge != 2 or not held or readback != raw:
         problems.append(f"override: pin reached {target} on edge {edge}, not 2, held {int(held)}, "
-                        f"register reads {readback}")
+                        f"register reads 0x{readback:02X} for 0x{raw:02X}")
 
     await bench.write("override", 0)
     after = await bench.clk500_edges(after_edges)
