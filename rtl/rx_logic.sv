@@ -125,6 +125,12 @@ module rx_logic (
     logic [1:0]  peak_code;
     logic [2:0]  tau_code;
 
+    // A frozen or overridden threshold says nothing about the light, so the
+    // loss-of-signal floor is not judged on it.
+    logic signal_low;
+
+    assign signal_low = !(freeze[4] || override[4]) && thr_code < thr_floor;
+
     sequencer control (
         .clk(clk500), .rst_n(rst500_n), .restart(restart), .hold(hold), .track(track),
         .dc_wait(dc_wait), .settle_time(settle_time), .peak_time(peak_time),
@@ -132,7 +138,7 @@ module rx_logic (
         .cal_done(cal_done), .path_at_limit(path_at_limit), .trim_at_limit(trim_at_limit),
         .thr_over_range(thr_over_range), .thr_under_range(thr_under_range),
         .tap_over_range(tap_over_range), .settled(settled),
-        .signal_low(thr_code < thr_floor), .lost_clear(lost_clear),
+        .signal_low(signal_low), .lost_clear(lost_clear),
         .clear(clear), .start_path(start_path), .start_trim(start_trim),
         .thr_run(thr_run), .thr_limit_fails(thr_limit_fails), .peak_run(peak_run),
         .tap_run(tap_run), .tap_limit_fails(tap_limit_fails), .tau_run(tau_run), .gear(gear),
