@@ -714,7 +714,8 @@ end of PEAK), a tap demand beyond full code (7) and two time-outs (8). With
 the light taken away after ready the signal-lost bit must rise in READY,
 stay set when the light comes back and clear on CONTROL bit 5. A part with
 no tail from h2 on, and one with a tail of -1.5% of h0 at h2, must reach
-ready with the tap held at code 0 and tau at its reset code. peak_select
+ready with tau at its reset code and the tap held at code 0 (the negative
+tail) or at most 1 (no tail, where the loop dithers about its balance at 0). peak_select
 checks that the peaking code after PEAK is exactly the one whose pulse has
 the least abs(h1).
 

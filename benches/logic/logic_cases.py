@@ -169,10 +169,13 @@ def bench_runs():
     runs.append(Run("light_removed", "light_removed", cases=("loss_of_signal_ready",)))
 
     # tails the tap does not cancel: none at all, and a negative one
-    runs.append(Run("no_tail", "parked", changes={"tail_s": 440e-12, "tail_h2_share": 0.0},
+    # With no tail the tap's balance is code 0 itself, so the sign-sign loop dithers
+    # between 0 and 1; a negative tail puts the balance below 0, where it rests on 0.
+    runs.append(Run("no_tail", "parked",
+                    changes={"tail_s": 440e-12, "tail_h2_share": 0.0, "tap_most": 1},
                     cases=("no_tail",)))
     runs.append(Run("negative_tail", "parked",
-                    changes={"tail_s": 440e-12, "tail_h2_share": NEGATIVE_TAIL_SHARE},
+                    changes={"tail_s": 440e-12, "tail_h2_share": NEGATIVE_TAIL_SHARE, "tap_most": 0},
                     cases=("negative_tail",)))
 
     # tails against the tau trim

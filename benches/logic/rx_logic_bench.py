@@ -138,7 +138,8 @@ async def run_tail(bench, run, params, results):
 
 async def run_parked(bench, run, params, results):
     """Bring-up on a pulse whose tail needs no tap or less than none: ready, the tap held at
-    code 0 and tau at its reset code, because tau holds while the tap is near 0."""
+    or below the run's tap_most and tau at its reset code, because tau holds while the tap
+    is near 0."""
     name = run["cases"][0]
     if not await bring_up(bench, run["pattern"]):
         results.fail_all(await bench.stop_reason())
@@ -147,9 +148,10 @@ async def run_parked(bench, run, params, results):
     errors, locked, broken, words = await error_free_window(bench, run["pattern"], logic_cases.SETTLE_WORDS)
     tap = settled(bench, "tap")
     taus = {codes[logic_harness.PIN_NAMES.index("tau")] for codes in bench.code_log}
-    text = (f"ready at {ready_us:.2f} us, tap held at {tap}, tau {sorted(taus)} after ready "
-            f"(reset code {logic_harness.TAU_RESET}); {errors} checker errors in {words} words")
-    results.case(name, tap == 0 and taus == {logic_harness.TAU_RESET} and not errors and not broken, text)
+    most = run["changes"]["tap_most"]
+    text = (f"ready at {ready_us:.2f} us, tap held at {tap} (at most {most}), tau {sorted(taus)} after "
+            f"ready (reset code {logic_harness.TAU_RESET}); {errors} checker errors in {words} words")
+    results.case(name, tap <= most and taus == {logic_harness.TAU_RESET} and not errors and not broken, text)
 
 
 async def run_light_removed(bench, run, params, results):
