@@ -459,17 +459,16 @@ receive logic page (doc/logic.rst). After reset it asserts mute, waits 4 µs
 for the DC restore, searches the path code and then the three trims on the
 slicers' ones density, releases mute, selects the peaking and adapts the
 threshold, the tap amplitude and tau by sign-sign LMS. ready comes 15.1 to
-15.8 µs after reset with the default timing registers in the logic bench.
-Convergence is a later time, taken from the trace of the codes over the 20 µs
-after ready (receive logic page, bring-up sequence). On the parameter files in
-tests/cases (``python3 -m ebetail.training tests/cases/model_typical.json
-OUT``, and the same for slow and fast, model) it came at 33.29, 26.64 and
-27.19 µs, after ready at 15.12, 15.12 and 16.12 µs, because the tap wanders
-about three codes either side of its centre in READY. The model bench at
-typical on commit 82ef3b7 (``signoff sim signoff/ebetail.toml model --corner
-typical``) gave the same figures, converge_us 33.288 µs and ready_us 15.124
-µs, with thr 16 and tap 15 at ready and 15 and 14 20 µs later, and its
-converge row missed.
+17.1 µs after reset with the default timing registers, once every loop holds
+its code within its band over two check windows.
+Convergence is taken from the trace of the codes over the 20 µs after ready
+(receive logic page, bring-up sequence), and it can come before ready because
+the codes settle before the check windows confirm it. On the parameter files
+in tests/cases (``python3 -m ebetail.training tests/cases/model_typical.json
+OUT``, and the same for slow and fast, model, commit 0e438c0) it came at
+12.78, 12.78 and 14.15 µs, with ready at 15.12 µs at every corner. Over the
+seeds 101 to 120 of the model's noise and jitter, one at fast came at
+24.91 µs (signoff/pending, converge_fast_seeds).
 
 .. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
    :header-rows: 1

@@ -303,11 +303,30 @@ Ready on a climbing tap and a wandering tau
    reached ready again, at 15.1 to 16.1 µs, but training on the model at
    typical with seeds 101 to 115 timed out in 3 of 15 runs: at the fine step
    of 2^4 net samples the tap walks three codes either side of its balance
-   within a few microseconds, because a one-code error moves the mean of
-   e(n)·sgn(f(n)) by only a few percent of a sample. The fine step is now 2^5
-   (LOOP_GAIN 0x0525), which halves the walk's reach for the same time, and
-   seeds 101 to 120 reached ready at every corner (59 of 60 runs, the 60th
-   not yet run when this was written).
+   within a few microseconds, because one tap code is about 0.1% of h0 at h2
+   and moves the mean of e(n)·sgn(f(n)) by only a few percent of a sample.
+   The fine step is now 2^5 (seeds 101 to 120 then reached ready at typical
+   in 20 of 20 runs). converge_us, taken from the trace over the 20 µs after
+   ready, still came at 27.6 µs at fast, because at 2^5 the tracking tap
+   wandered from 19 to 25 about 22. In READY the tap now steps at 2^6 net
+   samples (LOOP_GAIN [15:12]), which only has to follow slow drift, and
+   converge_us came at 12.78, 12.78 and 14.15 µs (typical, slow, fast, seed
+   1). Over seeds 101 to 120 all 60 runs reached ready, and one at fast
+   still converged late (24.91 µs).
+
+A frozen threshold failed on the loss-of-signal floor
+   The floor was judged on the threshold code whatever held it, so a
+   threshold frozen at its reset code 0 stopped bring-up in FAIL with cause 6
+   at the end of PEAK (logic-bench case freeze_thr), while a frozen code must
+   never fail. A frozen or overridden threshold is no longer judged against
+   the floor.
+
+No-tail case too strict
+   The first no-tail case wanted the tap to rest on code 0. With no tail the
+   tap's balance is code 0 itself, so the sign-sign loop dithers between 0
+   and 1 and held 1 most often. The case now accepts a tap of at most 1 there,
+   and still wants exactly 0 for the negative tail, whose balance lies below
+   0.
 
 Unpacked array parameters in Icarus
    Icarus 13 refuses an unpacked-array localparam, so the lag table of the tau
