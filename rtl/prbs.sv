@@ -6,7 +6,9 @@
 // UNLOCK_WORDS words in a row with UNLOCK_ERRORS or more errors, after which the checker
 // seeds again. An all-zero seed is never taken, and an all-ones seed predicts a 0 next,
 // so a constant stream never locks.
-module prbs (
+module prbs
+    import prbs_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic [31:0] word,
@@ -26,15 +28,6 @@ module prbs (
     logic [1:0]  bad_words;
     logic [5:0]  errors, errors_q;
     logic        counted_q, unlock;
-
-    // the next 32 bits of x^order + x^shorter + 1 after the last 32, oldest in bit 0
-    function automatic logic [31:0] extend(input logic [31:0] bits, input int order, input int shorter);
-        logic [63:0] line;
-        line = {32'd0, bits};
-        for (int p = 0; p < 32; p++)
-            line[32 + p] = line[32 + p - shorter] ^ line[32 + p - order];
-        return line[63:32];
-    endfunction
 
     assign predicted  = long_pattern ? extend(reference, 31, 28) : extend(reference, 7, 6);
     assign mismatch   = word ^ predicted;

@@ -1,5 +1,7 @@
 // PRBS7 and PRBS31 generator, 32 bits a clk500 cycle, word[0] first in time
-module prbs_generator (
+module prbs_generator
+    import prbs_pkg::*;
+(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -10,14 +12,6 @@ module prbs_generator (
 
     // the last 32 bits sent, oldest in bit 0; all ones is the start state
     logic [31:0] previous, next;
-
-    function automatic logic [31:0] extend(input logic [31:0] bits, input int order, input int shorter);
-        logic [63:0] line;
-        line = {32'd0, bits};
-        for (int p = 0; p < 32; p++)
-            line[32 + p] = line[32 + p - shorter] ^ line[32 + p - order];
-        return line[63:32];
-    endfunction
 
     assign next = long_pattern ? extend(previous, 31, 28) : extend(previous, 7, 6);
 

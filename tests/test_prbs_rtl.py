@@ -11,7 +11,7 @@ import pytest
 from ebetail import prbs
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "rtl" / "prbs.sv", ROOT / "rtl" / "prbs_generator.sv"]
+SOURCES = [ROOT / "rtl" / "prbs_pkg.sv", ROOT / "rtl" / "prbs.sv", ROOT / "rtl" / "prbs_generator.sv"]
 
 # the checker's counts (rtl/prbs.sv)
 LOCK_WORDS = 16
