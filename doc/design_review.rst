@@ -508,7 +508,7 @@ A finding marked open is listed in signoff/pending under the key given.
      - ready needs every loop to hold its code within a band over two
        512-cycle windows (threshold and tap spans of 3 codes, the tap within 2
        codes of two windows back, tau still). tau runs from a quarter to three
-       quarters of ADAPT and holds after, the tap tracks in READY at 2^6 net
+       quarters of ADAPT and holds after, the tap tracks in READY at 2^7 net
        samples. converge_us is taken from the trace of the codes over the 20
        µs after ready (ebetail/convergence.py).
      - Model bench ``converge_us``, ``ready_us`` and ``settled_*``;

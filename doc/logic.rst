@@ -342,7 +342,7 @@ from zero.
    * - tap
      - sgn(f(n)), more tap
      - 2^2 net samples in the first quarter of ADAPT, 2^3 to the half, 2^5
-       after that, 2^6 in READY
+       after that, 2^7 in READY
      - stays at 0, FAIL asking above 127 (cause 7)
    * - tau
      - late minus early lags (below), longer tail
@@ -420,7 +420,8 @@ keep tracking and saturate at their ends without failing. The tap then moves
 at its READY step, because one tap code is only about 0.1% of h0 at h2 and
 a one-code error moves the mean of e(n)·sgn(f(n)) by a few percent of a
 sample. At the fine step of ADAPT the tap walks about three codes either way
-over 20 µs, and at 2^6 net samples it stays within two.
+over 20 µs, and at 2^7 net samples it stays within two codes on the
+model's seeds (Bring-up sequence).
 With track clear they hold the codes that they had at ready.
 
 Registers
@@ -548,7 +549,7 @@ reads as 0 and ignores writes.
    * - 0x14
      - LOOP_GAIN
      - RW
-     - 0x6525
+     - 0x7525
      - [3:0] threshold step 2^n, [7:4] tap step coarse (one more in the
        second quarter of ADAPT), [11:8] tap step fine, [15:12] tap step in
        READY

@@ -125,7 +125,7 @@ module regs (
             thr_shift        <= 4'd5;
             tap_shift_coarse <= 4'd2;
             tap_shift_fine   <= 4'd5;
-            tap_shift_track  <= 4'd6;
+            tap_shift_track  <= 4'd7;
             thr_floor        <= 6'd5;
             gen_enable       <= 1'b0;
             gen_long         <= 1'b0;

@@ -197,7 +197,7 @@ def test_clk500_is_clk2_over_four(reset_log):
 def test_registers_read_as_mapped(reset_log):
     reads = re.findall(r"^read (\w\w) (\w{4})$", reset_log, re.M)
     assert reads == [("00", "eb01"), ("0e", "07d0"), ("0e", "04d2"), ("1f", "0000"),
-                     ("14", "6525"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
+                     ("14", "7525"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
 
 
 # the LMS regressors against a reference on random words, in Icarus
@@ -217,7 +217,7 @@ module lms_bench;
 
     lms dut (.clk, .rst_n, .clear(1'b0), .word, .err_word, .thr_run(1'b0), .thr_limit_fails(1'b0),
              .peak_run(1'b0), .tap_run(1'b0), .tap_limit_fails(1'b0), .tau_run(1'b0), .gear(2'd0),
-             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .tap_shift_track(4'd6), .hold(4'd0),
+             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .tap_shift_track(4'd7), .hold(4'd0),
              .load(4'd0), .thr_value(6'd0), .peak_value(2'd0), .tap_value(7'd0), .tau_value(3'd0),
              .thr, .peak, .tap, .tau, .thr_over_range, .thr_under_range, .tap_over_range, .settled);
 
@@ -341,7 +341,7 @@ module peak_bench;
 
     lms dut (.clk, .rst_n, .clear(1'b0), .word, .err_word, .thr_run(1'b0), .thr_limit_fails(1'b0),
              .peak_run, .tap_run(1'b0), .tap_limit_fails(1'b0), .tau_run(1'b0), .gear(2'd0),
-             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .tap_shift_track(4'd6), .hold(4'd0),
+             .thr_shift(4'd5), .tap_shift_coarse(4'd2), .tap_shift_fine(4'd4), .tap_shift_track(4'd7), .hold(4'd0),
              .load, .thr_value(6'd0), .peak_value(start_code), .tap_value(7'd0), .tau_value(3'd0),
              .thr, .peak, .tap, .tau, .thr_over_range, .thr_under_range, .tap_over_range, .settled);
 
