@@ -764,10 +764,10 @@ the host port and the pins).
   after ready. The code register (PATH to TAU) alone must not move the pin,
   the value must reach it on the second edge after the OVERRIDE write and hold
   for 200 edges, and after release the code must go on from it a code at a
-  time, with thr and tap tracking back toward their own codes within 800
-  edges. peak and tau are overridden in their own phase too (PEAK, and ADAPT
-  until its half), where their loops must move on from the written value once
-  released.
+  time, with thr tracking back toward its own code within 800 edges and the
+  tap, which tracks at its slower READY step, within 8,000. peak and tau are
+  overridden in their own phase too (PEAK, and ADAPT until its half), where
+  their loops must move on from the written value once released.
 * mute_override drives the mute pin from MUTE 0 in DC_WAIT and from MUTE 1 in
   READY. The pin must follow on the first edge after the OVERRIDE write, STATUS
   must keep its state, and on release the pin and the MUTE register must give

@@ -74,6 +74,9 @@ HOLD_PARK_CYCLES = 6000
 HOLD_ADAPT_PARK_CYCLES = 1000
 OVERRIDE_HOLD_CYCLES = 200
 OVERRIDE_AFTER_CYCLES = 800
+# The tap tracks in READY at 2^7 net samples, which brings it back from a few codes
+# off at about a code every few microseconds, so it gets a longer look after release.
+OVERRIDE_TAP_AFTER_CYCLES = 8000
 MUTE_OVERRIDE_CYCLES = 50
 PEAK_OVERRIDE_CYCLES = 150
 PEAK_RELEASED_CYCLES = 250

@@ -773,8 +773,9 @@ async def run_override(bench, run, params, results):
         return
 
     for code in codes:
+        after_edges = logic_cases.OVERRIDE_TAP_AFTER_CYCLES if code == "tap" else logic_cases.OVERRIDE_AFTER_CYCLES
         original, target, values, first, text = await override_code(
-            bench, code, logic_cases.OVERRIDE_HOLD_CYCLES, logic_cases.OVERRIDE_AFTER_CYCLES, problems[code])
+            bench, code, logic_cases.OVERRIDE_HOLD_CYCLES, after_edges, problems[code])
         texts[code].append(f"in ready {text}")
         if not bench.ready:
             problems[code].append("ready fell")
