@@ -308,11 +308,14 @@ Ready on a climbing tap and a wandering tau
    The fine step is now 2^5 (seeds 101 to 120 then reached ready at typical
    in 20 of 20 runs). converge_us, taken from the trace over the 20 µs after
    ready, still came at 27.6 µs at fast, because at 2^5 the tracking tap
-   wandered from 19 to 25 about 22. In READY the tap now steps at 2^6 net
-   samples (LOOP_GAIN [15:12]), which only has to follow slow drift, and
-   converge_us came at 12.78, 12.78 and 14.15 µs (typical, slow, fast, seed
-   1). Over seeds 101 to 120 all 60 runs reached ready, and one at fast
-   still converged late (24.91 µs).
+   wandered from 19 to 25 about 22. In READY the tap now steps at its own
+   rate (LOOP_GAIN [15:12]), since there it only has to follow slow drift. At
+   2^6 net samples converge_us came at 12.78, 12.78 and 14.15 µs (typical,
+   slow, fast, seed 1), but over seeds 101 to 120 one fast run still
+   converged at 24.91 µs, and one at h0 scaled to 85 mV at 23.53 µs. At 2^7
+   both came within 12.8 µs. The released tap of the override_tap case then
+   took 826 edges to make its first step, beyond the case's 800, so the case
+   now watches the tap for 8,000 edges after release.
 
 A frozen threshold failed on the loss-of-signal floor
    The floor was judged on the threshold code whatever held it, so a
