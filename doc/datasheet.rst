@@ -465,10 +465,11 @@ Convergence is taken from the trace of the codes over the 20 µs after ready
 (receive logic page, bring-up sequence), and it can come before ready because
 the codes settle before the check windows confirm it. On the parameter files
 in tests/cases (``python3 -m ebetail.training tests/cases/model_typical.json
-OUT``, and the same for slow and fast, model, commit 0e438c0) it came at
-12.78, 12.78 and 14.15 µs, with ready at 15.12 µs at every corner. Over the
-seeds 101 to 120 of the model's noise and jitter, one at fast came at
-24.91 µs (signoff/pending, converge_fast_seeds).
+OUT``, and the same for slow and fast, model, commit cef96a1) it came at
+12.78, 12.78 and 12.27 µs, with ready at 15.12 µs at every corner. Over the
+seeds 101 to 120 of the model's noise and jitter at the three corners, and
+on the typical file with h0 scaled to 85 mV, all 80 runs reached ready and
+converged within 11.25 to 14.53 µs.
 
 .. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
    :header-rows: 1

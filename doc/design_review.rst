@@ -338,10 +338,13 @@ sign-only decisions and the time budget were found sound.
        by dead-band steps clears "tau held" at both, and 2 of 40 good parts
        at typical time out (8 of 40 at 85 mV and 5 mV of noise).
      - serious
-     - Open. tau counted as settled when its last two steps cancel, and at
-       least four checks before the time-out.
-     - Logic bench over 40 seeds with no time-out (not built); listed in
-       signoff/pending.
+     - tau runs from a quarter to three quarters of ADAPT and then holds, so
+       the end check no longer waits on tau's dead-band steps; ready needs
+       every loop within its band over two windows, checked three times
+       before the time-out.
+     - ``python3 -m ebetail.training`` over seeds 101 to 120 at every corner
+       and at h0 of 85 mV with 5 mV of noise: 80 of 80 reached ready (commit
+       cef96a1).
    * - 27
      - A tail outside the trim range (330 ps at slow, 582 ps at fast) asks to
        step beyond the end code at every block; whether that clears "tau
@@ -513,8 +516,8 @@ A finding marked open is listed in signoff/pending under the key given.
        µs after ready (ebetail/convergence.py).
      - Model bench ``converge_us``, ``ready_us`` and ``settled_*``;
        ``python3 -m ebetail.training`` over seeds 101 to 120 at every corner
-       (60 of 60 ready; one fast seed converged at 24.91 µs, pending
-       ``converge_fast_seeds``); tests/test_convergence.py. The tap against
+       and at h0 of 85 mV (80 of 80 ready, converged within 11.25 to 14.53
+       µs, commit cef96a1); tests/test_convergence.py. The tap against
        the model's best-eye code stays pending (``tap_code_best_eye``) until
        a whole run.
    * - 42

@@ -238,14 +238,12 @@ A code outside its band at the end of the log means no convergence, and the
 model bench fails. The lane is handed the codes at ready.
 
 On the model's parameter files in tests/cases (PRBS7, seed 1, one train run
-each with ``python3 -m ebetail.training``, model, commit 0e438c0) ready came at
-15.12 µs at every corner and converge_us was 12.78, 12.78 and 14.15 µs at
-typical, slow and fast, set by tau's last step at typical and slow and by
-the tap at fast. Over the noise and jitter seeds 101 to 120 on the same
-commit, all 60 runs reached ready (15.12 to 17.14 µs) and converge_us lay
-within 11.25 to 13.38 µs at typical and 11.25 to 13.66 µs at slow. At fast
-19 of the 20 lay within 11.25 to 18.01 µs and one reached 24.91 µs, where
-the tracking tap left its band late in the 20 µs after ready.
+each with ``python3 -m ebetail.training``, model) ready came at 15.12 µs at
+every corner and converge_us was 12.78, 12.78 and 12.27 µs at typical, slow
+and fast, set by tau's last step. Over the noise and jitter seeds 101 to 120
+on commit cef96a1, all 60 runs at the three corners and all 20 on the typical
+file with every pulse scaled to an h0 of 85 mV reached ready (15.12 to
+17.14 µs), and converge_us lay within 11.25 to 14.53 µs.
 
 Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
 (5000 by default, so a FAIL in ADAPT comes by about 17.9 µs) stops the
