@@ -154,8 +154,9 @@ others from the schematic.
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
 
-The slow lane read the block decks that its model bench ran first from the
-deck cache (29 decks, 997 CPU s where they ran), so its blocks took 27 s. With
+The slow lane of that run read the block decks that its model bench ran first
+from a deck cache (29 decks, 997 CPU s where they ran), so its blocks took
+27 s. The cache has since been removed (CPU). With
 the clocks stopped, the latches hold their operating-point states, and the
 tap's RC still settles from them through the pulse, so the baseline drifts
 under the pulse. With the tap at its new scale that drift is about five times
@@ -438,7 +439,8 @@ every load doubled, and the run loses none within the eye measurement's 1/64 UI
 step. A negative loss is a larger eye with the loads doubled: each loading
 trains its own codes, and with every load doubled h1 goes to -5.5% of h0
 while h0 rises by 6 mV. The whole bench took 3,862 CPU s, with 18 block decks
-read from the deck cache (375 s where they ran). The plot is from ``python3
+read from the deck cache that has since been removed (375 s where they ran).
+The plot is from ``python3
 benches/plots.py`` on the run of 2026-12-20 and was not drawn again.
 
 .. image:: plots/wireload_slow.png
@@ -800,19 +802,12 @@ ngspice runs one thread a simulation, and all benches share one slot a core,
 so a whole sign-off takes at least its CPU seconds over the core count. The
 long lane transients take the next free slot before other waiting decks.
 
-Finished decks are kept in ``build/decks``, keyed by a digest of the deck
-without its title, comments and parameters that nothing names, of the files it
-includes, of the start-up file that loads the device models and of the ngspice
-binary. A bench that reaches a deck already run reads its log and raw file
-back, and one that reaches a deck another bench is running waits for it. The
-lane, model and tap benches of a corner and the nominal wire loading at slow
-then share their block decks, and the 60 µA runs share every block deck that
-holds no light (path, slicers, tap). Each bench also prints ``cached_decks``
-and ``cached_cpu_s``, the decks it read and the CPU they took where they ran,
-so the ``cpu_s`` of all benches add up to the sign-off's CPU. A run that
-ngspice did not finish on its own (a signal) is not kept. The faults run in
-copies of the project, whose start-up file names the copy's own folder, so
-their decks' keys differ and they read no kept deck (design notes).
+Every bench runs each of its decks itself, so its figures and its ``cpu_s``
+come from its own run. A deck's result is used as often as the bench needs
+within that run (the wire-load bench runs a block deck that holds no net whose
+load differs once for all three loadings), but no bench keeps a deck for
+another. The whole runs below read shared decks through a deck cache, which
+has been removed for that reason (design notes).
 
 Each change that made the sign-off cheaper was run at typical before and
 after (``signoff sim`` on the schematic, on 2026-12-21; the before runs are
@@ -853,9 +848,10 @@ says by how much and why.
    * - Tap pulses of the block simulations started at 2 ps at typical
      - six of eight ran first at 4 ps and again at 2 ps
      - no rerun; time constants within 0.01 ps
-   * - Deck cache: a deck that ran before in the same build with the same
-       effective text (no title, comments or unused parameters), included
-       files and ngspice is read back instead of run (commit 9a8e4fb)
+   * - Deck cache, since removed: a deck that ran before in the same build
+       with the same effective text (no title, comments or unused
+       parameters), included files and ngspice is read back instead of run
+       (commit 9a8e4fb)
      - lane at 100 µA 2,342 CPU s with its own block simulations (914 s),
        model 914 s, 60 µA block simulations 930 s, in the whole run of
        9d4b30e
@@ -874,6 +870,11 @@ says by how much and why.
      - the 3 ps PRBS7 deck stopped with 'timestep too small' at both light
        levels and ran again at 2 ps
      - the same 2 ps deck without the failed attempt
+
+The table below comes from the whole run of commit c0f0edd, in which the
+benches read the block decks they had in common through the deck cache, so a
+bench's figure leaves out the decks it read. It will be replaced by the table
+of a whole run without the cache, which has not been made yet.
 
 .. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit c0f0edd (.ci/run on a clean clone, 8 cores, schematic); in parentheses the decks read from the deck cache and the CPU they took where they ran
    :header-rows: 1

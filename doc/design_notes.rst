@@ -705,3 +705,9 @@ Unit tests behind the sign-off's decks
    machine-wide ngspice slots, so each waited for a bench's deck to end. The
    unit tests now keep their own slots and deck cache, and took 74 s in the
    next whole run.
+
+Deck cache removed
+   Benches read block decks that another bench had run from a deck cache in
+   the build, so a bench's figures and its CPU came partly from decks it did
+   not run. Benches may not share results, so the cache was removed and every
+   bench runs each of its decks itself.

@@ -569,7 +569,11 @@ A finding marked open is listed in signoff/pending under the key given.
        CPU table in the datasheet), and 24,662 s and 53.7 minutes in a
        second run on commit 44ddc60. With the larger tap, the summer's loop,
        the new path DAC and the nearest-code search, 23,982 s and 52.4
-       minutes on commit c0f0edd.
+       minutes on commit c0f0edd. These runs read shared block decks through
+       the deck cache, which has been removed because benches may not share
+       results, and a second run of c0f0edd's circuits (commit 1889a8c) took
+       27,252 s and 64.6 minutes, so the budget stands open in
+       signoff/pending.
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.

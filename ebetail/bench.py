@@ -4,8 +4,6 @@ import math
 import resource
 import sys
 
-from ebetail.ngspice import cache_hits
-
 
 class BenchFailed(RuntimeError):
     """A bench step gave nothing that can be judged."""
@@ -45,9 +43,5 @@ class CpuClock:
 
 
 def cpu_figures(seconds):
-    """Print the bench's CPU seconds, and how many decks it read from the deck cache with
-    the CPU seconds those took where they ran."""
+    """Print the bench's CPU seconds."""
     figure("cpu_s", seconds)
-    count, spent = cache_hits()
-    figure("cached_decks", count)
-    figure("cached_cpu_s", spent)

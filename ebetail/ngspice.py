@@ -2,12 +2,8 @@
 
 import contextlib
 import fcntl
-import functools
-import hashlib
-import json
 import os
 import re
-import shutil
 import subprocess
 import tempfile
 import threading
@@ -24,15 +20,6 @@ ERROR = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|simulation\(s\) aborted|timeste
 
 class SimulationError(RuntimeError):
     pass
-
-
-ROOT = Path(__file__).resolve().parent.parent
-INCLUDE = re.compile(r"(?im)^\s*\.(?:include|inc|lib)\s+(\S+)")
-OSDI = re.compile(r"(?im)^\s*osdi\s+(\S+)")
-WORD = re.compile(r"[a-z_][a-z0-9_]*")
-LONE_PARAM = re.compile(r"(?i)^\s*\.param\s+([a-z_][a-z0-9_]*)\s*=\s*[^\s{}]+\s*$")
-HITS = []
-_hits_lock = threading.Lock()
 
 
 SLOT_FOLDER = Path(tempfile.gettempdir()) / f"ebetail-slots-{os.getuid()}"
@@ -117,86 +104,6 @@ class Outcome(NamedTuple):
     cpu_s: float
 
 
-def cache_folder():
-    """Where finished decks are kept: EBETAIL_DECK_CACHE, none if that is 'off', else
-    build/decks of the project."""
-    asked = os.environ.get("EBETAIL_DECK_CACHE", "")
-    if asked == "off":
-        return None
-    return Path(asked) if asked else ROOT / "build" / "decks"
-
-
-def stamp(path):
-    """(path, modification time, size) of a file, so that what is read from it can be
-    kept until it changes, or None where there is no such file."""
-    try:
-        stat = os.stat(path)
-    except OSError:
-        return None
-    return str(path), stat.st_mtime_ns, stat.st_size
-
-
-@functools.lru_cache(maxsize=256)
-def _digest(stamped):
-    return hashlib.sha256(Path(stamped[0]).read_bytes()).hexdigest()
-
-
-@functools.lru_cache(maxsize=64)
-def _words(stamped):
-    return frozenset(WORD.findall(Path(stamped[0]).read_text(errors="replace").lower()))
-
-
-def file_digest(path):
-    stamped = stamp(path)
-    return _digest(stamped) if stamped else "missing"
-
-
-def file_words(path):
-    stamped = stamp(path)
-    return _words(stamped) if stamped else frozenset()
-
-
-def effective_text(deck_text, included):
-    """The deck without what ngspice does nothing with: its title line, comment lines,
-    and a .param line of one name that nothing else in the deck or in the INCLUDED
-    files names. signoff's header for a light level has such a line."""
-    body = [line for line in deck_text.splitlines()[1:] if not line.lstrip().startswith("*")]
-    counts = {}
-    for line in body:
-        for word in set(WORD.findall(line.lower())):
-            counts[word] = counts.get(word, 0) + 1
-    kept = []
-    for line in body:
-        found = LONE_PARAM.match(line)
-        if found:
-            name = found[1].lower()
-            if counts.get(name, 0) == 1 and not any(name in file_words(path) for path in included):
-                continue
-        kept.append(line)
-    return "\n".join(kept)
-
-
-def deck_key(deck_text, folder):
-    """A digest of everything a batch run reads: the deck as effective_text() gives it,
-    the files it includes, the start-up file that loads the device models, and the
-    ngspice binary."""
-    included = []
-    for name in INCLUDE.findall(deck_text):
-        path = Path(name.strip("'\""))
-        included.append(path if path.is_absolute() else Path(folder) / path)
-    digest = hashlib.sha256(effective_text(deck_text, included).encode())
-    for path in included:
-        digest.update(f"\0{path}\0{file_digest(path)}".encode())
-    for init in (Path(os.environ.get("SPICE_USERINIT_DIR") or Path.home()) / ".spiceinit", Path(folder) / ".spiceinit"):
-        digest.update(f"\0{file_digest(init)}".encode())
-        text = init.read_text(errors="replace") if init.is_file() else ""
-        for model in OSDI.findall(text):
-            digest.update(f"\0{model}\0{file_digest(model)}".encode())
-    binary = shutil.which("ngspice") or "missing"
-    digest.update(f"\0{binary}\0{file_digest(binary)}".encode())
-    return digest.hexdigest()
-
-
 def launch(deck, raw, log, first):
     """Run ngspice in batch on DECK in a slot; returns its exit code and CPU seconds."""
     with open(log, "w") as out, slot(first=first):
@@ -207,52 +114,13 @@ def launch(deck, raw, log, first):
 
 
 def execute(deck_text, folder, name, first=False):
-    """Write NAME.sp in FOLDER and run it, leaving NAME.log and NAME.raw beside it.
-
-    A deck that ran before with the same effective text, included files and ngspice is
-    not run again: its log and raw file come from the deck cache, so benches that simulate the
-    same block at the same corner share one run. A run of a deck that another bench
-    has started waits for it to end. An exit by a signal is not kept."""
+    """Write NAME.sp in FOLDER and run it in a slot, leaving NAME.log and NAME.raw beside it."""
     folder = Path(folder)
     deck, raw, log = folder / f"{name}.sp", folder / f"{name}.raw", folder / f"{name}.log"
     deck.write_text(deck_text)
     raw.unlink(missing_ok=True)
-    store = cache_folder()
-    if store is None:
-        returncode, cpu = launch(deck, raw, log, first)
-        return Outcome(returncode, log.read_text(errors="replace"), cpu)
-
-    store.mkdir(parents=True, exist_ok=True)
-    key = deck_key(deck_text, folder)
-    entry = store / key
-    with open(store / f"{key}.lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / "outcome.json").is_file():
-            kept = json.loads((entry / "outcome.json").read_text())
-            shutil.copyfile(entry / "log", log)
-            if (entry / "raw").is_file():
-                shutil.copyfile(entry / "raw", raw)
-            with _hits_lock:
-                HITS.append((name, float(kept["cpu_s"])))
-            return Outcome(int(kept["returncode"]), log.read_text(errors="replace"), 0.0)
-
-        returncode, cpu = launch(deck, raw, log, first)
-        if returncode >= 0:
-            staging = store / f"{key}.{os.getpid()}.{threading.get_ident()}"
-            shutil.rmtree(staging, ignore_errors=True)
-            staging.mkdir()
-            shutil.copyfile(log, staging / "log")
-            if raw.is_file():
-                shutil.copyfile(raw, staging / "raw")
-            (staging / "outcome.json").write_text(json.dumps({"returncode": returncode, "cpu_s": cpu, "deck": name}))
-            os.rename(staging, entry)
-        return Outcome(returncode, log.read_text(errors="replace"), cpu)
-
-
-def cache_hits():
-    """(decks read from the deck cache, the CPU seconds they took when they ran)."""
-    with _hits_lock:
-        return len(HITS), sum(cpu for _, cpu in HITS)
+    returncode, cpu = launch(deck, raw, log, first)
+    return Outcome(returncode, log.read_text(errors="replace"), cpu)
 
 
 def run(deck_text, folder, name, stop=None, first=False, plots=None, cpu=None):

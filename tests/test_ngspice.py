@@ -1,4 +1,4 @@
-"""Machine-wide ngspice slots, the bench's worker count and the deck cache."""
+"""Machine-wide ngspice slots, the bench's worker count and the checks of a run."""
 
 import os
 import sys
@@ -95,26 +95,22 @@ def test_ticket_of_a_dead_process_blocks_nobody(tmp_path):
         assert index == 0
 
 
-# deck cache
 
-def raw_file(path, values):
-    header = ("Title: fake\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
-              f"No. Points: {len(values)}\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
-    data = np.array([[index * 1e-12, value] for index, value in enumerate(values)], dtype="<f8")
-    path.write_bytes(header.encode() + data.tobytes())
-
+# runs
 
 def fake_ngspice(tmp_path, monkeypatch, action):
     """An ngspice on PATH that counts its runs and then runs the shell lines ACTION;
     returns the run count as a function."""
     tools = tmp_path / "tools"
     tools.mkdir()
-    raw_file(tools / "prepared.raw", [0.1, 0.2, 0.3])
+    header = ("Title: fake\nDate: now\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 2\n"
+              "No. Points: 3\nVariables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nBinary:\n")
+    data = np.array([[0.0, 0.1], [1e-12, 0.2], [2e-12, 0.3]], dtype="<f8")
+    (tools / "prepared.raw").write_bytes(header.encode() + data.tobytes())
     script = tools / "ngspice"
     script.write_text(f"#!/bin/sh\necho run >> {tools}/count\n" + action.format(tools=tools))
     script.chmod(0o755)
     monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
-    monkeypatch.setattr(ngspice, "HITS", [])
 
     def runs():
         count = tools / "count"
@@ -122,86 +118,35 @@ def fake_ngspice(tmp_path, monkeypatch, action):
     return runs
 
 
-@pytest.fixture
-def fake(tmp_path, monkeypatch):
-    """One that copies a prepared raw file to -r after a little wait, so that two runs
-    can overlap."""
-    return fake_ngspice(tmp_path, monkeypatch, 'sleep 0.3\ncp {tools}/prepared.raw "$3"\necho done\n')
-
-
-def test_a_deck_run_before_is_read_from_the_cache(tmp_path, fake):
+def test_every_run_of_a_deck_runs_ngspice(tmp_path, monkeypatch):
+    runs = fake_ngspice(tmp_path, monkeypatch, 'cp {tools}/prepared.raw "$3"\necho done\n')
     first, second = tmp_path / "first", tmp_path / "second"
     first.mkdir()
     second.mkdir()
     plots, _ = ngspice.run("* deck\n.end\n", first, "one")
-    again, log = ngspice.run("* deck\n.end\n", second, "other")
-    assert fake() == 1
-    assert np.array_equal(plots[-1]["v(a)"], again[-1]["v(a)"])
-    assert "done" in log and (second / "other.raw").is_file() and (second / "other.sp").is_file()
-    assert ngspice.cache_hits()[0] == 1
-
-
-def test_another_deck_or_included_file_runs_again(tmp_path, fake):
-    folder = tmp_path / "run"
-    folder.mkdir()
-    model = tmp_path / "model.lib"
-    model.write_text("* one\n")
-    deck = f".include {model}\n.end\n"
-    ngspice.run(deck, folder, "a")
-    ngspice.run(deck.replace(".end", "r9 x 0 1\n.end"), folder, "b")
-    assert fake() == 2
-    model.write_text("* two\n")
-    ngspice.run(deck, folder, "c")
-    assert fake() == 3
-    ngspice.run(deck, folder, "d")
-    assert fake() == 3
-
-
-def test_two_runs_of_one_deck_at_once_run_it_once(tmp_path, fake):
-    folders = [tmp_path / f"run{index}" for index in range(3)]
-    for folder in folders:
-        folder.mkdir()
-    threads = [threading.Thread(target=ngspice.run, args=("* shared\n.end\n", folder, "deck")) for folder in folders]
-    for thread in threads:
-        thread.start()
-    for thread in threads:
-        thread.join()
-    assert fake() == 1
-    assert all((folder / "deck.raw").is_file() for folder in folders)
-
-
-def test_a_run_killed_by_a_signal_is_not_kept(tmp_path, monkeypatch):
-    runs = fake_ngspice(tmp_path, monkeypatch, "kill -9 $$\n")
-    for name in ("a", "b"):
-        with pytest.raises(ngspice.SimulationError, match="exited -9"):
-            ngspice.run("* killed\n.end\n", tmp_path, name)
+    again, log = ngspice.run("* deck\n.end\n", second, "one")
     assert runs() == 2
+    assert np.array_equal(plots[-1]["v(a)"], [0.1, 0.2, 0.3])
+    assert np.array_equal(again[-1]["v(a)"], [0.1, 0.2, 0.3])
+    assert "done" in log and (second / "one.sp").is_file()
 
 
-def test_a_failed_run_is_kept_with_its_log(tmp_path, monkeypatch):
-    runs = fake_ngspice(tmp_path, monkeypatch, "echo 'Error: timestep too small'\n")
-    for name in ("a", "b"):
-        with pytest.raises(ngspice.SimulationError, match="printed .Error"):
-            ngspice.run("* failing\n.end\n", tmp_path, name)
-    assert runs() == 1
-    assert "timestep too small" in (tmp_path / "b.log").read_text()
+def test_a_printed_error_fails_the_run(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'cp {tools}/prepared.raw "$3"\necho "Error: timestep too small"\n')
+    with pytest.raises(ngspice.SimulationError, match="printed .Error"):
+        ngspice.run("* failing\n.end\n", tmp_path, "a")
+    assert "timestep too small" in (tmp_path / "a.log").read_text()
 
 
-def test_the_cache_can_be_turned_off(tmp_path, fake, monkeypatch):
-    monkeypatch.setenv("EBETAIL_DECK_CACHE", "off")
-    for name in ("a", "b"):
-        ngspice.run("* deck\n.end\n", tmp_path, name)
-    assert fake() == 2
+def test_a_run_killed_by_a_signal_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "kill -9 $$\n")
+    with pytest.raises(ngspice.SimulationError, match="exited -9"):
+        ngspice.run("* killed\n.end\n", tmp_path, "a")
 
 
-def test_title_comments_and_a_parameter_nothing_names_do_not_change_the_key(tmp_path):
-    model = tmp_path / "model.lib"
-    model.write_text(".model nch nmos level=1 vto={vt_shift}\n")
-    deck = "* typical\n.include {model}\n* light 100 uA\n.param oma_ua=100\n.param vt_shift=0.1\nr1 a 0 {{scale}}\n.end\n"
-    base = deck.format(model=model)
-    other_light = base.replace("* light 100 uA\n", "").replace("oma_ua=100", "oma_ua=60").replace("* typical", "* slow")
-    assert ngspice.deck_key(base, tmp_path) == ngspice.deck_key(other_light, tmp_path)
-    assert ngspice.deck_key(base, tmp_path) != ngspice.deck_key(base.replace("vt_shift=0.1", "vt_shift=0.2"), tmp_path)
-    named = base.replace("r1 a 0 {scale}", "r1 a 0 {oma_ua}")
-    assert ngspice.deck_key(named, tmp_path) != ngspice.deck_key(named.replace("oma_ua=100", "oma_ua=60"), tmp_path)
-    assert ngspice.deck_key(base, tmp_path) != ngspice.deck_key(base.replace("r1 a 0", "r1 b 0"), tmp_path)
+def test_a_run_stopped_short_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, 'cp {tools}/prepared.raw "$3"\n')
+    with pytest.raises(ngspice.SimulationError, match="stopped at"):
+        ngspice.run("* short\n.end\n", tmp_path, "a", stop=1e-9)
+    result, _ = ngspice.run("* long enough\n.end\n", tmp_path, "b", stop=2e-12)
+    assert len(result) == 1

@@ -68,7 +68,7 @@ deterministic jitter.
 | Codes: thr, tap, tau, peak |  | 16, 15, 2, 2 | 14, 14, 1, 2 | 19, 21, 3, 3 |
 | Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 17, 2 | 12, 2 | 25, 3 |
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
-| CPU of a lane run at 100 µA: blocks, training, lane (block decks that the model or tap bench ran first are read from the deck cache) |  | 507, 31, 1,197 s | 27, 30, 1,018 s | 750, 27, 1,300 s |
+| CPU of a lane run at 100 µA: blocks, training, lane (block decks that the model or tap bench ran first were read from the deck cache, since removed) |  | 507, 31, 1,197 s | 27, 30, 1,018 s | 750, 27, 1,300 s |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
@@ -83,8 +83,10 @@ codes, so every locked row of the lane, offset and tap is met. The whole
 sign-off with its faults cost 23,982 CPU s, and `.ci/run` 52.4 minutes on 8
 cores, within the plan's 25,000 s and 60 minutes, but a second run of the same
 circuits (commit 1889a8c) took 27,252 CPU s and 64.6 minutes, so the budget
-stands open in `signoff/pending`. Benches share the block decks they have in
-common through a deck cache in the build (datasheet, CPU).
+stands open in `signoff/pending`. Both runs read block decks shared between
+benches from a deck cache, which has since been removed because a bench's
+figures must come from the decks it runs itself. No whole run without it has
+been made yet (datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
@@ -113,11 +115,9 @@ which the make targets install.
 The test command is `make test`. CI runs `.ci/run`, which installs what it uses
 and then runs it.
 
-Finished ngspice decks are kept in `build/decks`, so a bench that reaches a deck
-that another bench has run at the same corner reads it back (`make clean`
-empties it). `EBETAIL_DECK_CACHE=off` runs every deck, and
-`EBETAIL_DECK_CACHE=DIR` keeps them elsewhere. `EBETAIL_WORKERS` sets how many
-decks a bench starts at once (one a core by default).
+Every bench runs each of its decks itself and keeps no deck for another bench.
+`EBETAIL_WORKERS` sets how many decks a bench starts at once (one a core by
+default).
 
 ## Layout of the project
 
@@ -126,7 +126,7 @@ decks a bench starts at once (one a core by default).
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
 | `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS checker, registers, sequencer, offset calibration, LMS |
 | `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, and thin command benches: block simulations (`blocks.py`), lane and model (`lane.py`), wire loads, offset and tap (`wireload.py`, `offset.py`, `tap.py`), the logic bench and its cocotb testbench (`logic.py`, `logic/`), the long PRBS31 run and plots; behavioural stand-ins |
-| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner and deck cache |
+| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, receive logic, plots |
 | `tests/` | unit tests, the model's parameter files (`tests/cases/`), fault patches (`tests/faults/`) |
