@@ -42,6 +42,10 @@ TAP_BLOCKS = ["xbias", "xsum", "xtap"]
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
 TAP_PULSE_STEP = 2e-12
+# Only h2 is read from the code-0 pulse, so it stops 4 UI after the switch. ngspice takes
+# the same steps up to a stop whatever the stop: a tap pulse at typical stopped after 4 UI
+# matched the first 4 UI of its 36 UI run exactly, in 6 of its 17 CPU s.
+ZERO_PULSE_UI = 4
 # The sweep starts 200 times under the slowest pole that the RC spread allows (tau code 7
 # at slow, about 200 MHz), so its first point stands for DC within 0.003%.
 POLE_SWEEP = "dec 20 1meg 10g"
@@ -67,6 +71,14 @@ def cursors(wave, oversample, count):
     if len(found) < count:
         raise BenchFailed(f"the pulse ends {len(found)} cursors after its peak, short of {count}")
     return found
+
+
+def sample(time, response, instant, label):
+    """RESPONSE at INSTANT, which must lie inside the run."""
+    time = np.asarray(time, dtype=float)
+    if not time.size or not time[0] <= instant <= time[-1]:
+        raise BenchFailed(f"{label} ends before {instant * 1e12:.1f} ps")
+    return float(np.interp(instant, time, response))
 
 
 def least_h1_code(main, first):
@@ -437,7 +449,8 @@ def main():
         taus = [job.result() for job in pole_jobs]
         tau_code = nearest_code(taus)
         tap_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP)
-        zero_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=0)
+        zero_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=0,
+                               length=ZERO_PULSE_UI)
         step_jobs = [pool.submit(code_steps, corner, common["gain"], tau_code, group) for group in code_groups()]
         carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code)
                       for seed in CARRY_SEEDS}
@@ -483,7 +496,7 @@ def main():
     # At code 0 no DAC current flows, and what is left at h2 is the steering gates'
     # feedthrough, which only a transient shows, so the zero figure takes the larger of
     # the code-0 pulse and the settled tables.
-    zero_h2 = float(np.interp(zero_switch - c2q + 2 * UI, zero_time, zero_response))
+    zero_h2 = sample(zero_time, zero_response, zero_switch - c2q + 2 * UI, "the code-0 pulse")
     found["zero_pct"] = max(found["zero_pct"], 100 * abs(zero_h2) / h0)
     for name in ("range_pct", "zero_pct", "step_pct"):
         figure(name, found[name])

@@ -125,11 +125,11 @@ def noise(corner, values, peak):
     return value
 
 
-def tap_pulse(corner, tau, common, start=0.3e-9, step=None, code=TAP_FULL):
+def tap_pulse(corner, tau, common, start=0.3e-9, step=None, code=TAP_FULL, length=TAP_UI):
     """Slicer-input response to one even decision of 1 held 2 UI, at a tau code and a tap
-    code (full code unless given). Returns the time of the switch and the response on a
-    fine grid from it."""
-    stop = start + TAP_UI * UI
+    code (full code unless given), over LENGTH UI from the switch. Returns the time of the
+    switch and the response on a fine grid from it."""
+    stop = start + length * UI
     step = step or TAP_STEPS.get(corner.info.get("corner"), TAP_STEP)
     vdd = corner.vdd
 

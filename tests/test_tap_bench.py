@@ -106,6 +106,19 @@ def test_h2_figures_of_a_wrong_signed_or_garbled_pulse_fail(h2, full):
         tap.h2_figures(tables, h2, H0)
 
 
+def test_sample_reads_inside_the_run():
+    time = np.array([0.0, 100e-12, 200e-12])
+    response = np.array([0.0, -2e-3, -4e-3])
+    assert tap.sample(time, response, 150e-12, "pulse") == pytest.approx(-3e-3)
+    assert tap.sample(time, response, 200e-12, "pulse") == pytest.approx(-4e-3)
+
+
+@pytest.mark.parametrize("time, instant", [([0.0, 100e-12], 150e-12), ([], 0.0), ([50e-12, 100e-12], 10e-12)])
+def test_sample_outside_or_of_an_empty_run_fails(time, instant):
+    with pytest.raises(tap.BenchFailed):
+        tap.sample(time, np.zeros(len(time)), instant, "pulse")
+
+
 def test_least_h1_code_compares_magnitudes_in_either_order():
     assert tap.least_h1_code([0.1, 0.1, 0.1], [0.02, -0.01, 0.015]) == 1
     assert tap.least_h1_code([0.1, 0.1, 0.1], [-0.01, 0.02, 0.015]) == 0
