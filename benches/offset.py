@@ -50,6 +50,11 @@ ROUNDS = 3
 # against 1.5 times it.
 NOMINAL_TRIM_STEP_MV = 4.0
 
+# Reference walks of the reference seed that stop at every step and go to DC operating
+# points. Seed 101's trim walk at fast stopped at the change from code 16 to 15 at 30, 15
+# and 7.5 ps, in every run, before its operating points gave the references.
+REFERENCE_OPERATING_POINTS = {"fast": ("trim",)}
+
 # thresholds measured within this of a common mode count as measured at it (V)
 COMMON_MATCH = 1e-3
 
@@ -594,7 +599,9 @@ def references(seed):
     """refp - refn steps of every slicer from one seed's reference nodes at its start common
     mode. They are resistor ratios, and seeds 101 and 105 and common modes 70 mV apart
     differed by under 0.03 mV at any code at typical, so one seed serves the corner."""
-    found, drift = tracking.reference_transfer(seed.corner("references"), seed.common)
+    corner = seed.corner("references")
+    found, drift = tracking.reference_transfer(corner, seed.common,
+                                               operating_points=REFERENCE_OPERATING_POINTS.get(corner.info.get("corner"), ()))
     log(f"reference nodes of seed {seed.number} at {seed.common:.4f} V: largest drift over the last fifth "
         f"of a step {drift * 1e3:.4f} mV")
     return reference_steps(found)

@@ -240,12 +240,13 @@ REFERENCE_STEPS = {"fast": 30e-12}
 REFERENCE_STEP = 60e-12
 
 
-def reference_transfer(corner, common, name="references"):
+def reference_transfer(corner, common, name="references", operating_points=()):
     """refp - refn (V) of each slicer at every raw code, settled in slow transients of the
     three slicers with their inputs held at COMMON and their clocks low. Parts 'e', 'o' and
     'x' step their trim codes together, in order of signed value, with the threshold code
     at 0; part 'h' steps the error slicer's threshold code with its trim at 0, in a run of
-    its own because a jump of every trim bit at once stopped the transient. Returns
+    its own because a jump of every trim bit at once stopped the transient. A walk named in
+    OPERATING_POINTS ('trim', 'thr') goes straight to DC operating points. Returns
     {part: [64 values by raw code]} and the largest change over the last fifth of a dwell (V)."""
     trims = slicer_codes()
     walks = {"trim": {trim: trims for _, trim in REFERENCE_SLICERS.values()}, "thr": {"thr": list(range(64))}}
@@ -261,6 +262,9 @@ def reference_transfer(corner, common, name="references"):
                    for code, order in walks[label].items() for bit in range(6)}
         skew = {f"c_{code}{bit}": bit * BIT_SKEW for code in walks[label] for bit in range(6)}
         title = f"slicer reference nodes, every {label} code"
+        if label in operating_points:
+            points = corner.sweep(f"{name}_{label}_dc", title, ["xbias", *rename], body, columns, saved, rename)
+            return points, points
         try:
             return corner.staircase(f"{name}_{label}", title, ["xbias", *rename], body, columns, saved,
                                     REFERENCE_DWELL, rename, skew=skew,

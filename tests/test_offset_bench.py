@@ -603,3 +603,25 @@ def test_trim_step_is_the_weighted_step_at_the_chosen_code():
     assert found["o"] == pytest.approx(9.0)
     assert found["x"] == pytest.approx(6.0)
     assert offset.worst({101: found}, (101,))[:2] == (pytest.approx(9.0), 101)
+
+
+class Base:
+    def __init__(self, folder, corner):
+        self.folder, self.info, self.cpu, self.retries, self.seed = folder, {"corner": corner}, {}, [], 1
+
+
+@pytest.mark.parametrize("corner, expected", [("fast", ("trim",)), ("slow", ()), ("typical", ())])
+def test_references_go_to_operating_points_only_where_the_walk_stops(tmp_path, monkeypatch, corner, expected):
+    asked = []
+
+    def transfer(corner, common, operating_points=()):
+        asked.append(tuple(operating_points))
+        steps = [1e-3 * offset.signed(code, 6) for code in range(64)]
+        return {key: steps for key in "eoxh"}, 0.0
+
+    monkeypatch.setattr(offset.tracking, "reference_transfer", transfer)
+    seed = offset.Seed(Base(tmp_path, corner), 101)
+    seed.common = 0.45
+    found = offset.references(seed)
+    assert asked == [expected]
+    assert found["e"][trim_code(3)] == pytest.approx(3.0)

@@ -345,3 +345,57 @@ def test_slicer_tables_fit_each_part_and_keep_the_repeat_and_clock_to_q(corner, 
     assert sorted((part, clock_to_q, normal) for part, _, clock_to_q, normal in runs) == [
         ("e", True, tracking.TRACK_WIDE), ("h", False, tracking.TRACK_WIDE),
         ("o", True, tracking.TRACK_WIDE), ("x", True, tracking.TRACK_WIDE)]
+
+
+# reference walks
+
+def fake_walks(corner, monkeypatch, stopping=()):
+    """Stand in for the reference walks: refp - refn of every slicer is its code's signed
+    value in mV, whether walked or swept. A staircase named in STOPPING stops."""
+    ran = []
+
+    def points(columns):
+        prefix = "c_thr" if "c_thr0" in columns else "c_trim_e"
+        count = len(columns[f"{prefix}0"])
+        found = []
+        for index in range(count):
+            code = sum(1 << bit for bit in range(6) if columns[f"{prefix}{bit}"][index] > 0)
+            value = 1e-3 * blocks.signed(code, 6)
+            found.append({f"v({instance}.{node})": [value / 2 if node == "refp" else -value / 2]
+                          for instance in ("xsle", "xslo", "xslx") for node in ("refp", "refn")})
+        return found
+
+    def staircase(name, title, names, body, columns, saved, dwell, rename=None, extra=(), skew=None, step=None):
+        ran.append(("staircase", name))
+        if name in stopping:
+            raise SimulationError(f"{name}: timestep too small")
+        walked = points(columns)
+        return walked, walked
+
+    def sweep(name, title, names, body, columns, saved, rename=None, extra=()):
+        ran.append(("sweep", name))
+        return points(columns)
+
+    monkeypatch.setattr(corner, "staircase", staircase)
+    monkeypatch.setattr(corner, "sweep", sweep)
+    return ran
+
+
+def test_a_walk_named_for_operating_points_runs_no_staircase(corner, monkeypatch):
+    ran = fake_walks(corner, monkeypatch)
+    found, drift = tracking.reference_transfer(corner, 0.45, operating_points=("trim",))
+    assert sorted(ran) == [("staircase", "references_thr"), ("sweep", "references_trim_dc")]
+    assert found["e"][5] == pytest.approx(5e-3)
+    assert found["o"][32 + 7] == pytest.approx(-7e-3)
+    assert found["h"][40] == pytest.approx(-8e-3)
+    assert drift == 0
+
+
+def test_a_walk_that_stops_gives_the_same_references_from_operating_points(corner, monkeypatch):
+    fake_walks(corner, monkeypatch)
+    direct = tracking.reference_transfer(corner, 0.45, operating_points=("trim",))[0]
+    ran = fake_walks(corner, monkeypatch, stopping=("references_trim",))
+    fallen = tracking.reference_transfer(corner, 0.45)[0]
+    assert sorted(ran) == [("staircase", "references_thr"), ("staircase", "references_trim"),
+                           ("sweep", "references_trim_dc")]
+    assert fallen == direct
