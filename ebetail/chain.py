@@ -16,6 +16,7 @@ import numpy as np
 from ebetail import blocks, eye, mismatch, model, prbs, pulse
 from ebetail.bench import BenchFailed, log
 from ebetail.bench import figure as print_figure
+from ebetail.corner import OPERATING_POINT_OPTIONS as BLOCK_OPERATING_POINT_OPTIONS
 from ebetail.ngspice import SimulationError, run_started, workers
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -56,6 +57,12 @@ TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
 # operating point under mute. It breaks .noise, and no lane deck runs one.
 SOLVER = ".option klu"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
+# The clock deck's operating point starts in source stepping. At typical and 100 uA both
+# gmin steppings failed first and took half of the deck's 70 CPU s. Started in source
+# stepping the deck gave the same waveforms to the last digit there, and at 60 uA, where
+# gmin stepping had found the point, the same delay and spacing within 1e-19 s. The
+# usual starts follow if source stepping fails.
+CLOCK_OPERATING_POINT_OPTIONS = [".option gminsteps=0", *BLOCK_OPERATING_POINT_OPTIONS]
 
 # Slicer tracking in the lane under mute. The loop moves sp - sn only in a window after
 # the tracked slicer's decision, so each step has settled by the next sample. The
@@ -297,7 +304,8 @@ class Bench:
                 ".save v(clkp_src) v(cke) v(cko)", f".tran 0.5p {stop:.6e} 0 1p"]
         names = ["xbias", "xckb", "xsle", "xslo", "xslx", "xdiv", "xdme", "xdmo", "xdmx"]
         body += self.block_nodeset(corner, names)
-        tran = corner.run("clocks", corner.deck("clock delay to the slicers", names, body, options=SOLVER), stop=stop)[-1]
+        tran = corner.run("clocks", corner.deck("clock delay to the slicers", names, body, options=SOLVER), stop=stop,
+                          options=CLOCK_OPERATING_POINT_OPTIONS)[-1]
         source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
         even = rising(tran["time"], tran["v(cke)"], self.vdd / 2)
         odd = rising(tran["time"], tran["v(cko)"], self.vdd / 2)

@@ -160,12 +160,13 @@ class Corner:
 
     # running
 
-    def run(self, name, text, stop=None, plots=None):
-        """Run one deck, retrying a failed operating point with other start options and a
-        transient that stops on 'timestep too small' with half its largest step."""
+    def run(self, name, text, stop=None, plots=None, options=None):
+        """Run one deck, retrying a failed operating point with other start options (OPTIONS,
+        or OPERATING_POINT_OPTIONS) and a transient that stops on 'timestep too small' with
+        half its largest step."""
         for attempt in range(TIMESTEP_RETRIES + 1):
             try:
-                return self.run_started(name, text, stop, plots)
+                return self.run_started(name, text, stop, plots, options)
             except SimulationError as error:
                 log_text = (self.folder / f"{name}.log").read_text(errors="replace")
                 tran = re.search(r"(?m)^\.tran (\S+) (\S+) (\S+) (\S+)$", text)
@@ -175,9 +176,9 @@ class Corner:
                 self.retries.append(f"{name}: {error}; again with a {step * 1e12:.3g} ps largest step")
                 text = text.replace(tran[0], f".tran {tran[1]} {tran[2]} {tran[3]} {step:.3e}")
 
-    def run_started(self, name, text, stop=None, plots=None):
-        return run_started(text, self.folder, name, OPERATING_POINT_OPTIONS, OPERATING_POINT_FAILED, stop=stop,
-                           plots=plots, cpu=self.cpu)[0]
+    def run_started(self, name, text, stop=None, plots=None, options=None):
+        return run_started(text, self.folder, name, options or OPERATING_POINT_OPTIONS, OPERATING_POINT_FAILED,
+                           stop=stop, plots=plots, cpu=self.cpu)[0]
 
     def run_once(self, name, text, stop, plots):
         return run(text, self.folder, name, stop=stop, plots=plots, cpu=self.cpu)[0]

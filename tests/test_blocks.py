@@ -163,6 +163,25 @@ def test_a_run_that_prints_an_error_fails_even_with_exit_zero(corner, tmp_path, 
         corner.run_once("bad", "* bad\n.end\n", None, None)
 
 
+def test_a_deck_starts_with_its_own_options_and_falls_back_to_the_next(corner, tmp_path, monkeypatch):
+    # a stand-in ngspice whose operating point fails unless the deck holds the noopiter option
+    script = ('grep -q "^.option noopiter$" "$4" || { echo "Error: operating point could not be simulated"; exit 0; }\n'
+              'cp prepared.raw "$3"\necho done\n')
+    header = ("Title: fake\nDate: now\nPlotname: Operating Point\nFlags: real\nNo. Variables: 1\n"
+              "No. Points: 1\nVariables:\n\t0\tv(a)\tvoltage\nBinary:\n")
+    (tmp_path / "prepared.raw").write_bytes(header.encode() + np.array([0.25], dtype="<f8").tobytes())
+    for name, value in fake_ngspice(tmp_path, script.replace("prepared.raw", str(tmp_path / "prepared.raw"))).items():
+        monkeypatch.setenv(name, value)
+    plots = corner.run("op", "* op\n.op\n.end\n", options=[".option gminsteps=0", ".option noopiter"])
+    assert plots[-1]["v(a)"][0] == 0.25
+    assert (tmp_path / "op.attempts").read_text().splitlines() == [
+        ".option gminsteps=0: ngspice printed 'Error' on %s; see %s" % (tmp_path / "op.sp", tmp_path / "op.log"),
+        ".option noopiter: converged"]
+    assert ".option noopiter\n.end" in (tmp_path / "op.sp").read_text()
+    with pytest.raises(SimulationError, match="no start option"):
+        corner.run("again", "* op\n.op\n.end\n", options=[".option gminsteps=0"])
+
+
 def test_missing_environment_stops_the_bench(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
