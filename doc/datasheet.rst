@@ -871,6 +871,41 @@ says by how much and why.
        levels and ran again at 2 ps
      - the same 2 ps deck without the failed attempt
 
+With the cache gone, each bench was searched for work it repeats within its
+own run. The cuts below were each run before (commit 7f303fb, the first
+without the cache) and after with ``signoff sim`` on the schematic on
+2026-12-21, at the corner named, and every printed figure came out the same.
+Their CPU figures were taken beside other work on the machine, so only the
+decks named compare closely.
+
+.. list-table:: Cuts without the deck cache
+   :header-rows: 1
+
+   * - Cut
+     - Before
+     - After
+   * - Tap bench: the code-0 tap pulse, from which only h2 is read, stops 4 UI
+       after the switch instead of 36 UI (typical)
+     - code-0 pulse 19.2 CPU s, bench 285.5 s
+     - code-0 pulse 6.0 s, bench 274.9 s; 33 of 33 figures the same
+   * - Offset bench: at fast the reference seed's trim walk, which stops with
+       'timestep too small' at 30, 15 and 7.5 ps in every run, goes straight
+       to its DC operating points (fast)
+     - references 114 CPU s, bench 1,912 s
+     - references 73 s, bench 1,762 s; 6 of 6 figures and every seed's codes
+       and residuals the same
+   * - Lane: the clock deck's operating point starts in source stepping at
+       typical and slow and with a 1e12 ohm shunt on every node at fast, the
+       usual starts after it (typical; at slow and fast the clock decks of an
+       after run, run again alone with each start)
+     - lane runs at typical 1,290 CPU s at 100 µA and 1,069 s at 60 µA; clock
+       decks 69.5 and 38.7 s at typical, 53.7 and 35.0 s at slow, 34.8 and
+       90.7 s at fast (at fast and 60 µA two failed starts, 56.5 s)
+     - lane runs at typical 1,197 and 1,020 s, with 49 of 49 figures at 100 µA
+       and 39 of 39 at 60 µA the same; clock decks 35.9 and 30.2 s at typical,
+       25.2 and 25.6 s at slow, 41.7 and 34.2 s at fast, with the same delay
+       and spacing within 1e-18 s at every corner and light level
+
 The table below comes from the whole run of commit c0f0edd, in which the
 benches read the block decks they had in common through the deck cache, so a
 bench's figure leaves out the decks it read. It will be replaced by the table

@@ -711,3 +711,13 @@ Deck cache removed
    the build, so a bench's figures and its CPU came partly from decks it did
    not run. Benches may not share results, so the cache was removed and every
    bench runs each of its decks itself.
+
+Clock deck's operating point
+   With the divider and demultiplexer latches in the clock deck, dynamic and
+   true gmin stepping both failed at typical and 100 µA before source
+   stepping found the operating point, about half of the deck's 70 CPU s. At
+   fast and 60 µA the plain start and noopiter both failed before a 1e12 ohm
+   shunt on every node found it. The deck now starts in source stepping at
+   typical and slow (source stepping fails at fast) and with the shunt at
+   fast, each giving the same clock delay and spacing, and falls back to the
+   usual starts.

@@ -57,12 +57,23 @@ TIMESTEP_FAILED = re.compile(r"timestep too small", re.I)
 # operating point under mute. It breaks .noise, and no lane deck runs one.
 SOLVER = ".option klu"
 OPERATING_POINT_FAILED = re.compile(r"operating point could not be simulated|initial timepoint|no convergence in the operating point", re.I)
-# The clock deck's operating point starts in source stepping. At typical and 100 uA both
-# gmin steppings failed first and took half of the deck's 70 CPU s. Started in source
-# stepping the deck gave the same waveforms to the last digit there, and at 60 uA, where
-# gmin stepping had found the point, the same delay and spacing within 1e-19 s. The
-# usual starts follow if source stepping fails.
-CLOCK_OPERATING_POINT_OPTIONS = [".option gminsteps=0", *BLOCK_OPERATING_POINT_OPTIONS]
+
+
+def first_start(option):
+    """OPTION, then every other start of the block decks in their order."""
+    return [option, *(other for other in BLOCK_OPERATING_POINT_OPTIONS if other != option)]
+
+
+# Starts of the clock deck's operating point by corner, each followed by the usual ones.
+# At typical and 100 uA both gmin steppings failed before source stepping found the point,
+# half of the deck's 70 CPU s. Started in source stepping the deck ran in 36 s at typical
+# and 25 s at slow against 70 and 54 s at 100 uA. At fast source stepping fails, and at
+# 60 uA the plain start and noopiter failed (57 CPU s) before a 1e12 ohm shunt on every
+# node found the point, so fast starts with the shunt: 42 against 35 s at 100 uA and 34
+# against 91 s at 60 uA. Every one of these starts gave the same delay and spacing as the
+# usual starts within 1e-18 s at both light levels.
+CLOCK_OPERATING_POINT_OPTIONS = {"typical": first_start(".option gminsteps=0"), "slow": first_start(".option gminsteps=0"),
+                                 "fast": first_start(".option noopiter rshunt=1e12")}
 
 # Slicer tracking in the lane under mute. The loop moves sp - sn only in a window after
 # the tracked slicer's decision, so each step has settled by the next sample. The
@@ -305,7 +316,7 @@ class Bench:
         names = ["xbias", "xckb", "xsle", "xslo", "xslx", "xdiv", "xdme", "xdmo", "xdmx"]
         body += self.block_nodeset(corner, names)
         tran = corner.run("clocks", corner.deck("clock delay to the slicers", names, body, options=SOLVER), stop=stop,
-                          options=CLOCK_OPERATING_POINT_OPTIONS)[-1]
+                          options=CLOCK_OPERATING_POINT_OPTIONS.get(self.corner))[-1]
         source = rising(tran["time"], tran["v(clkp_src)"], self.vdd / 2)
         even = rising(tran["time"], tran["v(cke)"], self.vdd / 2)
         odd = rising(tran["time"], tran["v(cko)"], self.vdd / 2)

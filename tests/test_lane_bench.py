@@ -452,3 +452,15 @@ def test_received_bits_of_a_run_without_an_output_fails():
     del tran["v(d5)"]
     with pytest.raises(lane.StepFailed):
         lane.received_bits(tran, start, 0.7)
+
+
+def test_the_clock_deck_starts_by_corner_and_then_tries_every_usual_start_once():
+    from ebetail import corner
+
+    usual = corner.OPERATING_POINT_OPTIONS
+    for name in ("typical", "slow"):
+        assert lane.CLOCK_OPERATING_POINT_OPTIONS[name] == [".option gminsteps=0", *usual]
+    fast = lane.CLOCK_OPERATING_POINT_OPTIONS["fast"]
+    assert fast[0] == ".option noopiter rshunt=1e12"
+    assert sorted(fast) == sorted(usual) and len(set(fast)) == len(fast)
+    assert lane.CLOCK_OPERATING_POINT_OPTIONS.get("ff_100c") is None
