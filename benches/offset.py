@@ -50,9 +50,10 @@ ROUNDS = 3
 # against 1.5 times it.
 NOMINAL_TRIM_STEP_MV = 4.0
 
-# Reference walks of the reference seed that stop at every step and go to DC operating
-# points. Seed 101's trim walk at fast stopped at the change from code 16 to 15 at 30, 15
-# and 7.5 ps, in every run, before its operating points gave the references.
+# Reference walks of the reference seed that go straight to DC operating points. Seed
+# 101's trim walk at fast stops with 'timestep too small' at 30 ps and at both retries
+# (15 and 7.5 ps), as in a whole sign-off run (design notes) and again on commit 7f303fb
+# at the change from code 24 to 23, before its operating points give the references.
 REFERENCE_OPERATING_POINTS = {"fast": ("trim",)}
 
 # thresholds measured within this of a common mode count as measured at it (V)

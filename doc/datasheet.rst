@@ -888,9 +888,10 @@ decks named compare closely.
        after the switch instead of 36 UI (typical)
      - code-0 pulse 19.2 CPU s, bench 285.5 s
      - code-0 pulse 6.0 s, bench 274.9 s; 33 of 33 figures the same
-   * - Offset bench: at fast the reference seed's trim walk, which stops with
-       'timestep too small' at 30, 15 and 7.5 ps in every run, goes straight
-       to its DC operating points (fast)
+   * - Offset bench: at fast the reference seed's trim walk, which stops
+       with 'timestep too small' at 30, 15 and 7.5 ps (design notes, and
+       again in the before run), goes straight to its DC operating points
+       (fast)
      - references 114 CPU s, bench 1,912 s
      - references 73 s, bench 1,762 s; 6 of 6 figures and every seed's codes
        and residuals the same
