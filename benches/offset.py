@@ -50,6 +50,12 @@ ROUNDS = 3
 # against 1.5 times it.
 NOMINAL_TRIM_STEP_MV = 4.0
 
+# Reference walks of the reference seed that go straight to DC operating points. Seed
+# 101's trim walk at fast stops with 'timestep too small' at 30 ps and at both retries
+# (15 and 7.5 ps), as in a whole sign-off run (design notes) and again on commit 7f303fb
+# at the change from code 24 to 23, before its operating points give the references.
+REFERENCE_OPERATING_POINTS = {"fast": ("trim",)}
+
 # thresholds measured within this of a common mode count as measured at it (V)
 COMMON_MATCH = 1e-3
 
@@ -594,7 +600,9 @@ def references(seed):
     """refp - refn steps of every slicer from one seed's reference nodes at its start common
     mode. They are resistor ratios, and seeds 101 and 105 and common modes 70 mV apart
     differed by under 0.03 mV at any code at typical, so one seed serves the corner."""
-    found, drift = tracking.reference_transfer(seed.corner("references"), seed.common)
+    corner = seed.corner("references")
+    found, drift = tracking.reference_transfer(corner, seed.common,
+                                               operating_points=REFERENCE_OPERATING_POINTS.get(corner.info.get("corner"), ()))
     log(f"reference nodes of seed {seed.number} at {seed.common:.4f} V: largest drift over the last fifth "
         f"of a step {drift * 1e3:.4f} mV")
     return reference_steps(found)
