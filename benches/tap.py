@@ -38,6 +38,9 @@ CLOCK_CYCLES = 10
 CLOCK_FIRST_EDGE = 0.2e-9
 CLOCK_RAMP = 25e-12
 SLICER_STEP = 3e-12
+# At 3 ps the fast clock-to-q deck stopped with 'timestep too small' and ran again at
+# 1.5 ps, as the slicer tracking decks do, so fast starts at 1.5 ps.
+SLICER_STEPS = {"fast": 1.5e-12}
 TAP_BLOCKS = ["xbias", "xsum", "xtap"]
 # At the block simulations' 4 ps largest step, six of the eight typical tap pulses stopped
 # with 'timestep too small' and ran again at 2 ps, so the bench starts them at 2 ps.
@@ -381,6 +384,7 @@ def clock_to_q(corner, common, drive):
     period = 2 * UI
     stop = CLOCK_FIRST_EDGE + (CLOCK_CYCLES + 1) * period
     signs = [1 if k % 2 == 0 else -1 for k in range(CLOCK_CYCLES)]
+    step = SLICER_STEPS.get(corner.info.get("corner"), SLICER_STEP)
     points = [(0.0, signs[0] * drive)]
     for k in range(1, CLOCK_CYCLES):
         edge = CLOCK_FIRST_EDGE + k * period
@@ -392,7 +396,7 @@ def clock_to_q(corner, common, drive):
             f"vdrive drive 0 {blocks.pwl(points)}",
             f"bp srcp 0 v = {common:.5f} + 0.5 * v(drive)", f"bn srcn 0 v = {common:.5f} - 0.5 * v(drive)",
             "rp srcp inp 150", "rn srcn inn 150", "cq q 0 4f", "cqb qb 0 4f",
-            ".save v(cke) v(q) v(qb)", f".tran 0.5p {stop:.6e} 0 {SLICER_STEP:.3e}"]
+            ".save v(cke) v(q) v(qb)", f".tran 0.5p {stop:.6e} 0 {step:.3e}"]
     plots = corner.run("clocktoq", corner.deck("even slicer, clock to q", ["xbias", "xckb", "xsle"], body, rename), stop=stop)
     tran = plots[-1]
     return delays(tran["time"], tran["v(cke)"], tran["v(q)"] - tran["v(qb)"], vdd, signs)

@@ -895,6 +895,12 @@ decks named compare closely.
      - references 114 CPU s, bench 1,912 s
      - references 73 s, bench 1,762 s; 6 of 6 figures and every seed's codes
        and residuals the same
+   * - Tap bench: the clock-to-q deck starts at 1.5 ps at fast, where 3 ps
+       stopped with 'timestep too small' and ran again at 1.5 ps (fast; the
+       before run is of commit e497369)
+     - clock-to-q deck 4.1 CPU s, bench 319.0 s
+     - clock-to-q deck 2.6 s with the same waveforms, bench 288.2 s; 33 of 33
+       figures the same
    * - Lane: the clock deck's operating point starts in source stepping at
        typical and slow and with a 1e12 ohm shunt on every node at fast, the
        usual starts after it (typical; at slow and fast the clock decks of an

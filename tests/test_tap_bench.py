@@ -481,3 +481,19 @@ def test_the_bench_stops_on_a_missing_header(tmp_path):
     done = bench({"SIGNOFF_HEADER": str(tmp_path / "missing.spice"), "SIGNOFF_NETLIST": str(netlist),
                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "0.7"})
     assert done.returncode == 1 and "tap bench failed" in done.stderr and " = " not in done.stdout
+
+
+@pytest.mark.parametrize("name, step", [("typical", "3.000e-12"), ("slow", "3.000e-12"), ("fast", "1.500e-12")])
+def test_clock_to_q_deck_takes_the_corner_largest_step(name, step):
+    class Refused(Exception):
+        pass
+
+    def refuse(run_name, deck):
+        raise Refused(deck["body"][-1])
+
+    corner = FakeCorner(refuse)
+    corner.info = {"corner": name}
+    corner.run = lambda run_name, deck, stop=None: refuse(run_name, deck)
+    with pytest.raises(Refused) as found:
+        tap.clock_to_q(corner, 0.45, 0.05)
+    assert str(found.value).endswith(f" 0 {step}")
