@@ -56,6 +56,11 @@ NOMINAL_TRIM_STEP_MV = 4.0
 # at the change from code 24 to 23, before its operating points give the references.
 REFERENCE_OPERATING_POINTS = {"fast": ("trim",)}
 
+# Largest steps of path staircases that stop at the usual 60 ps. Seed 107's negative
+# staircase at fast stopped with 'timestep too small' at 60 and 30 ps and ran at 15 ps, in
+# the runs of commits 7f303fb and db72668.
+PATH_STEPS = {("fast", 107): {"path_negative": 15e-12}}
+
 # thresholds measured within this of a common mode count as measured at it (V)
 COMMON_MATCH = 1e-3
 
@@ -382,7 +387,8 @@ class Seed:
 
     def measure_path(self):
         codes = sorted(raw(value, PATH_WIDTH) for value in PATH_SIGNED)
-        diff, common = blocks.path_transfer(self.corner("start"), codes)
+        corner = self.corner("start")
+        diff, common = blocks.path_transfer(corner, codes, PATH_STEPS.get((corner.info.get("corner"), self.number)))
         self.path = {code: float(value) * 1e3 for code, value in zip(codes, diff)}
         self.path_common = dict(zip(codes, common["slicer_each"]))
         nulling = min(self.path, key=lambda code: abs(self.path[code]))

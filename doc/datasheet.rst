@@ -895,6 +895,12 @@ decks named compare closely.
      - references 114 CPU s, bench 1,912 s
      - references 73 s, bench 1,762 s; 6 of 6 figures and every seed's codes
        and residuals the same
+   * - Offset bench: seed 107's negative path staircase at fast, which
+       stopped with 'timestep too small' at 60 and 30 ps and ran at 15 ps,
+       starts at 15 ps (fast; the before run is of commit db72668)
+     - seed 107's start runs 81.9 CPU s, bench 1,762 s
+     - 50.8 s with the same staircase waveforms, bench 1,758 s; 6 of 6
+       figures and every seed's codes and residuals the same
    * - Tap bench: the clock-to-q deck starts at 1.5 ps at fast, where 3 ps
        stopped with 'timestep too small' and ran again at 1.5 ps (fast; the
        before run is of commit e497369)

@@ -46,9 +46,10 @@ STATIC_LOADS = ["cde de 0 2f", "cdeb deb 0 2f", "cdo do 0 2f", "cdob dob 0 2f"]
 LOADS = ["cde de 0 2f", "cdeb deb 0 2f", "cdo do 0 2f", "cdob dob 0 2f", "cex ex 0 2f", "cexb exb 0 2f"]
 
 
-def path_transfer(corner, codes=range(128)):
+def path_transfer(corner, codes=range(128), steps=None):
     """Slicer-input differential under mute at each of CODES (raw pin codes, every code
-    unless given), with the rest of the op at the first and the slicer common mode at each."""
+    unless given), with the rest of the op at the first and the slicer common mode at each.
+    STEPS ({'path' or 'path_negative': s}) sets a staircase's largest step."""
     vdd = corner.vdd
     tia = 0.483 * vdd
     body = [*corner.supply(), *corner.mute(vdd),
@@ -68,7 +69,7 @@ def path_transfer(corner, codes=range(128)):
             continue
         columns = {f"c_path{bit}": [vdd if (codes[index] >> bit) & 1 else 0 for index in walk] for bit in range(7)}
         walked, walked_early = corner.staircase(name, "path DAC under mute", STATIC, body, columns, saved, PATH_DWELL,
-                                                skew=skew)
+                                                skew=skew, step=(steps or {}).get(name))
         for position, index in enumerate(walk):
             plots[index], early[index] = walked[position], walked_early[position]
     diff = np.array([float(p["v(sp)"][0] - p["v(sn)"][0]) for p in plots])

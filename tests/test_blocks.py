@@ -250,7 +250,7 @@ class StaircaseCorner:
     def codes(self, values, swept=()):
         return []
 
-    def staircase(self, name, title, names, body, columns, saved, dwell, skew=None):
+    def staircase(self, name, title, names, body, columns, saved, dwell, skew=None, step=None):
         points = []
         for step in range(len(columns["c_path0"])):
             code = sum(1 << bit for bit in range(7) if columns[f"c_path{bit}"][step] > 0.35)
@@ -275,3 +275,20 @@ def test_path_staircase_of_one_sign_runs_one_deck():
     diff, _ = blocks.path_transfer(corner, [70])
     assert corner.walked == {"path_negative": [70]}
     assert list(diff * 1e3) == pytest.approx([-6])
+
+
+def test_path_staircases_take_a_step_given_by_name(corner, monkeypatch):
+    asked = {}
+
+    def staircase(name, title, names, body, columns, saved, dwell, rename=None, extra=(), skew=None, step=None):
+        asked[name] = step
+        count = len(next(iter(columns.values())))
+        points = [{"v(sp)": [0.3 + 1e-3 * index], "v(sn)": [0.3], "v(gain_outp)": [0.4], "v(gain_outn)": [0.4],
+                   "v(ctle_outp)": [0.4], "v(ctle_outn)": [0.4]} for index in range(count)]
+        return points, points
+
+    monkeypatch.setattr(corner, "staircase", staircase)
+    blocks.path_transfer(corner, [0, 1, 65], steps={"path_negative": 15e-12})
+    assert asked == {"path": None, "path_negative": 15e-12}
+    blocks.path_transfer(corner, [0, 1, 65])
+    assert asked == {"path": None, "path_negative": None}

@@ -625,3 +625,20 @@ def test_references_go_to_operating_points_only_where_the_walk_stops(tmp_path, m
     found = offset.references(seed)
     assert asked == [expected]
     assert found["e"][trim_code(3)] == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("corner, number, expected", [("fast", 107, {"path_negative": 15e-12}), ("fast", 106, None),
+                                                      ("typical", 107, None)])
+def test_path_staircases_of_a_seed_take_their_listed_step(tmp_path, monkeypatch, corner, number, expected):
+    asked = []
+
+    def transfer(corner, codes, steps=None):
+        asked.append(steps)
+        diff = [offset.signed(code, 7) * 1e-3 for code in codes]
+        return diff, {"slicer_each": [0.45] * len(codes), "drift_mv": 0.0}
+
+    monkeypatch.setattr(offset.blocks, "path_transfer", transfer)
+    seed = offset.Seed(Base(tmp_path, corner), number)
+    seed.measure_path()
+    assert asked == [expected]
+    assert seed.common == 0.45
