@@ -45,10 +45,9 @@ It is the time after which every code stays within its final band, which is
 centred on the code held longest over the 20 µs after ready and reaches 2
 codes either side for thr and tap and no further for the others. ready_us and
 the codes 20 µs after ready (settled_thr, settled_tap and the like) are
-printed beside it. In the run of commit c0f0edd below, converge_us was still
-the time to ready.
+printed beside it.
 
-.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-21 on commit c0f0edd)
+.. list-table:: Lane and model (lane and model benches in the whole sign-off run of 2026-12-21 on commit 74fd2a7)
    :header-rows: 1
 
    * - Figure
@@ -63,18 +62,18 @@ the time to ready.
      - 0 of 254
    * - PRBS7 bit errors at 60 µA OMA (stretch), eye height
      - 0
-     - 0 of 254, 65.2 mV
-     - 0 of 254, 51.5 mV
-     - 0 of 254, 71.4 mV
+     - 0 of 254, 64.7 mV
+     - 0 of 254, 50.4 mV
+     - 0 of 254, 71.1 mV
    * - Eye height at the slicer input, differential
      - 35 mV at slow
-     - 107.5 mV
-     - 83.0 mV
-     - 116.9 mV
+     - 107.6 mV
+     - 83.7 mV
+     - 116.7 mV
    * - Eye width at the slicer input
      - 0.40 UI at slow
      - 0.98 UI
-     - 0.95 UI
+     - 0.97 UI
      - 0.94 UI
    * - Energy per bit, clock buffers included (supply current)
      - 1.3 pJ at typical
@@ -83,14 +82,14 @@ the time to ready.
      - 0.731 pJ (15.9 mA)
    * - Model eye height and width on the same bits
      -
-     - 106.9 mV, 0.97 UI
-     - 85.4 mV, 0.98 UI
-     - 113.1 mV, 0.94 UI
+     - 107.8 mV, 0.98 UI
+     - 85.7 mV, 0.98 UI
+     - 113.3 mV, 0.94 UI
    * - Model against transistors, height and width
      - 20% each
-     - 0.5%, 1.6%
-     - 2.8%, 3.3%
-     - 3.2%, 0.0%
+     - 0.2%, 0.0%
+     - 2.4%, 1.6%
+     - 2.9%, 0.0%
    * - Worst slicer offset under mute with the logic's codes, each slicer tracked in the lane (from the block tables)
      - 12 mV (finding 17)
      - 3.1 mV, odd (3.1 mV)
@@ -99,53 +98,53 @@ the time to ready.
    * - Main cursor h0 at the slicer input (clocks stopped)
      -
      - 105.1 mV
-     - 83.8 mV
-     - 116.4 mV
+     - 83.9 mV
+     - 116.6 mV
    * - h-1, h1, h2 over h0 (clocks stopped)
      - abs(h1) 5%, pre-cursor 10%
      - 1.1, -1.9, 3.5%
-     - 0.8, -1.4, -4.3%
-     - 1.9, 8.5, 10.0%
+     - 1.2, -1.8, -3.8%
+     - 1.9, 8.6, 10.2%
    * - Ringing about a fitted decay, h2 to h12, over h0
      - ±2% aim
      - 0.1%
-     - -6.9%
-     - -0.8%
-   * - Converged (DC restore wait, calibration, adaptation), model with the logic
+     - -6.4%
+     - -0.9%
+   * - Converged (DC restore wait, calibration, adaptation) from the trace of the codes, and ready, model with the logic
      - 20 µs
-     - 15.8 µs
-     - 15.3 µs
-     - 15.1 µs
+     - 12.78 µs (ready 15.12 µs)
+     - 12.78 µs (ready 15.12 µs)
+     - 12.27 µs (ready 15.12 µs)
    * - Horizontal opening at an estimated 1e-12, model
      - 0.08 UI at slow
-     - 0.427 UI
-     - 0.345 UI
-     - 0.424 UI
+     - 0.431 UI
+     - 0.346 UI
+     - 0.425 UI
    * - Noise at the slicer input and input-referred, from block simulations
      - 2.0 mV budget at slow
      - 5.41 mV, 5.01 µA
      - 4.57 mV, 5.33 µA
      - 5.48 mV, 4.65 µA
-   * - Codes: path, trim_e, trim_o, trim_x (signed)
+   * - Codes at ready: path, trim_e, trim_o, trim_x (signed)
      -
      - -32, -1, -9, +8
      - -28, +0, -10, +10
      - -28, +0, -7, +9
-   * - Codes: thr, tap, tau, peak
+   * - Codes at ready: thr, tap, tau, peak (thr and tap 20 µs later)
      -
-     - 16, 15, 2, 2
-     - 14, 14, 1, 2
-     - 19, 21, 3, 3
+     - 16, 16, 1, 2 (16, 15)
+     - 14, 13, 1, 2 (14, 13)
+     - 19, 22, 3, 3 (18, 21)
    * - Model's best-eye tap code and least-h1 peaking code
      - within 2 codes of the logic's
-     - 17, 2
+     - 16, 2
      - 12, 2
      - 25, 3
    * - Tap's own h1 at the trained code over h0 (tap bench's h1 at full code times the code over 127)
      - 1% (design review 34)
-     - 0.53%
-     - 0.22%
-     - 0.79%
+     - 0.57%
+     - 0.20%
+     - 0.82%
    * - CTLE-input differential at mute release
      - 2 mV (finding 7)
      - 0.064 mV
@@ -153,25 +152,23 @@ the time to ready.
      - 0.126 mV
    * - CPU of a lane run at 100 µA: blocks, training, lane
      -
-     - 507, 31, 1,197 s
-     - 27, 30, 1,018 s
-     - 750, 27, 1,300 s
+     - 482, 27, 617 s
+     - 418, 28, 748 s
+     - 489, 31, 704 s
    * - Channel loss at 8 GHz, tail share, tail time constant
      - 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
 
-The slow lane of that run read the block decks that its model bench ran first
-from a deck cache (29 decks, 997 CPU s where they ran), so its blocks took
-27 s. The cache has since been removed (CPU). With
-the clocks stopped, the latches hold their operating-point states, and the
-tap's RC still settles from them through the pulse, so the baseline drifts
-under the pulse. With the tap at its new scale that drift is about five times
-what it was, and it takes the fast pulse's h1 to h3 to 8 to 10% of h0, where
-the block simulations' front-end pulse at the same peaking code gives 4.1% at
-h1 (tap bench). The errors, eyes and residuals come from decks with the
-clocks running.
+The lane's block simulations, training and transistor decks are all its own:
+no bench reads a deck that another bench ran. With the clocks stopped, the
+latches hold their operating-point states, and the tap's RC still settles from
+them through the pulse, so the baseline drifts under the pulse. With the tap
+at its new scale that drift is about five times what it was, and it takes the
+fast pulse's h1 to h3 to 9 to 10% of h0, where the block simulations' front-end
+pulse at the same peaking code gives 4.1% at h1 (tap bench). The errors, eyes
+and residuals come from decks with the clocks running.
 
 Under the draw the lane's slicer-input differential sits 27 to 33 mV off zero
 under mute with the logic's path code, and each slicer's trim takes up the
@@ -284,7 +281,10 @@ whose weights come from the measured codes; the review asks for it within 1.5
 times the plan's 4 mV. The loop's amplifier offset (about 21 mV sigma) moves a
 seed's common mode, and with it the step, which is 1.63 times at fast
 (signoff/pending, ``trim_step_fast``). The first attempt and
-its analysis are in doc/attempts/offset_trimmed.rst.
+its analysis are in doc/attempts/offset_trimmed.rst. The whole run on commit
+74fd2a7, without the deck cache, gave the same worst offsets after and before
+trim, trim steps and sample counts to the printed digits, in 1,098, 1,060 and
+1,562 CPU s.
 
 The bench ran once outside the sign-off at the crossing of the fast process
 with 100 °C, 0.665 V and R and C +15%, where the summer's output sat lowest
@@ -385,6 +385,9 @@ seeds 101 to 120, at the major carry (codes 63 and 64), on the same h2 scale.
      - 381 s
      - 415 s
 
+The whole run on commit 74fd2a7 gave the same range, zero and step figures to
+the printed digits, in 234, 224 and 281 CPU s.
+
 The range at fast is the least of the three, 12.17% against 12%, because the
 fast h0 is the largest (122 mV) while the tap's h2 at full code is 14.9 mV
 there. The fast and slow figures of signoff sim runs before the new path DAC
@@ -410,7 +413,7 @@ compares one whole PRBS7 period (127 bits) after the 48 settling bits: the
 transient has no noise, so a second period repeats the first and adds no
 pattern. A loss is the nominal figure less the loaded one.
 
-.. list-table:: Wire-load bench at slow (schematic, whole sign-off run of 2026-12-21 on commit c0f0edd)
+.. list-table:: Wire-load bench at slow (schematic, whole sign-off run of 2026-12-21 on commit 74fd2a7)
    :header-rows: 1
 
    * - Figure
@@ -422,34 +425,33 @@ pattern. A loss is the nominal figure less the loaded one.
      - 0 of 127
      - 0 of 127
    * - Eye height and width at the slicer input
-     - 83.13 mV, 0.953 UI
-     - 83.60 mV, 0.969 UI
-     - 87.56 mV, 0.953 UI
+     - 83.79 mV, 0.969 UI
+     - 83.18 mV, 0.969 UI
+     - 87.30 mV, 0.953 UI
    * - Loss of eye width and height against nominal
      -
-     - -0.016 UI, -0.46 mV
-     - 0 UI, -4.43 mV
+     - 0 UI, 0.61 mV
+     - 0.016 UI, -3.51 mV
    * - Main cursor h0, h1 over h0
-     - 83.8 mV, -1.42%
-     - 83.9 mV, -1.73%
-     - 89.7 mV, -5.54%
-   * - Tap code, and ready after reset
-     - 14; 15.3 µs
-     - 12; 15.3 µs
-     - 12; 15.1 µs
+     - 83.9 mV, -1.81%
+     - 83.8 mV, -1.99%
+     - 89.6 mV, -5.67%
+   * - Tap code, and converged from the trace
+     - 13; 12.78 µs
+     - 14; 12.78 µs
+     - 12; 12.78 µs
    * - Energy per bit
      - 0.460 pJ
      - 0.460 pJ
      - 0.463 pJ
 
 The specification's stretch limit is a loss of 0.05 UI of eye width with
-every load doubled, and the run loses none within the eye measurement's 1/64 UI
-step. A negative loss is a larger eye with the loads doubled: each loading
-trains its own codes, and with every load doubled h1 goes to -5.5% of h0
-while h0 rises by 6 mV. The whole bench took 3,862 CPU s, with 18 block decks
-read from the deck cache that has since been removed (375 s where they ran).
-The plot is from ``python3
-benches/plots.py`` on the run of 2026-12-20 and was not drawn again.
+every load doubled, and the run loses one step of the eye measurement, 1/64
+UI. A negative loss is a larger eye with the loads doubled: each loading
+trains its own codes, and with every load doubled h1 goes to -5.7% of h0
+while h0 rises by 6 mV. The whole bench took 2,314 CPU s, with every deck its
+own. The plot is from ``python3 benches/plots.py`` on the bench's run folder
+of the same run.
 
 .. image:: plots/wireload_slow.png
 
@@ -473,21 +475,17 @@ seeds 101 to 120 of the model's noise and jitter at the three corners, and
 on the typical file with h0 scaled to 85 mV, all 80 runs reached ready and
 converged within 11.25 to 14.53 µs.
 
-.. list-table:: Logic bench on the block-simulated parameter files (model, seed 1)
+.. list-table:: Logic bench on the block-simulated parameter files (model, seed 1, the sign-off's logic bench in the whole run of 2026-12-21 on commit 74fd2a7)
    :header-rows: 1
 
    * - Case
      - typical
      - slow
      - fast
-   * - Bring-up to ready, PRBS7 (µs)
-     - 15.83
-     - 15.32
-     - 15.12
-   * - Bring-up to ready, PRBS31 (µs)
-     - 15.12
-     - 15.42
-     - 15.12
+   * - Bring-up to ready, PRBS7 and PRBS31 (µs)
+     - 15.12, 15.12
+     - 15.12, 15.12
+     - 15.12, 15.12
    * - Errors over 32,000 bits after ready, PRBS7 and PRBS31
      - 0, 0
      - 0, 0
@@ -497,21 +495,21 @@ converged within 11.25 to 14.53 µs.
      - -28, 0, -10, +10
      - -28, 0, -7, +9
    * - Codes after PRBS7 bring-up: thr, tap, tau, peak
-     - 15, 15, 2, 2
+     - 15, 16, 1, 2
      - 14, 13, 1, 2
-     - 19, 21, 3, 3
+     - 18, 22, 3, 3
 
-Every case of the bench passes: a 150 mV path offset, the nearest trim code
-on a known table (``trim_nearest_code``), a trim beyond its range ending in
-FAIL, two time-outs, ringing at h3, tails of 330, 400 and 480 ps at typical
-and 400 ps at fast within one tau code, a 440 ps tail at 10% of h0 at h2 at
-fast (``tail_h2_10pct_fast``, tap 81 against 79 by least squares), tau resting
-on codes 0 and 7, a tap beyond its range ending in FAIL, exact error counts
-and the reset test. With the tap's range at 12% of h0 at h2 the fast cases
-that needed more than full code (``tau_end_7`` and ``tail_400ps_fast``) now
-settle at taps 35 and 27. The figures are from ``python3 benches/logic.py
-bench --jobs 3`` on the parameter files that ``make cases`` wrote for commit
-79f32d2, run by hand on 2026-12-21 (452 CPU s); the sign-off run repeats it.
+All 60 case lines of the bench pass and none is a listed miss (receive logic
+page, Checks): bring-up at every corner on both patterns with the exact
+peaking code, a 150 mV path offset, the nearest trim code on a known table
+(``trim_nearest_code``), every fail cause, loss of signal from the start and
+after ready, ringing at h3, tails of 330, 400 and 480 ps at typical and
+400 ps at fast within one tau code, a 440 ps tail at 10% of h0 at h2 at fast
+(``tail_h2_10pct_fast``, tap 79 as by least squares), tau resting on codes 0
+and 7, no tail and a negative tail, a tap beyond its range, the host
+controls (restart, hold, freeze and override of every code, the mute
+override, a reset in mid-ADAPT), the PRBS generator and checker with exact
+error counts, and the reset test. The run took 615 CPU s on 4 jobs.
 
 Interfaces
 ----------
@@ -793,18 +791,18 @@ project. It must turn a passing row into a failing one.
    * - ``prbs31_tap``
      - The PRBS31 checker predicts with x^27 in place of x^28
      - Logic bench, ``logic.failures``
-     - logic.failures = 5
+     - logic.failures = 6 (every PRBS31 case and the pattern switch never lock)
    * - ``tia_feedback_half``
      - The TIA's feedback resistor is 375 Ω in place of 750 Ω
      - Model bench, horizontal opening at slow
-     - 0 UI against 0.345 UI, ready at 15.1 µs with thr 8 and tap 6
+     - 0 UI against 0.346 UI, ready at 16.1 µs with thr 8 and tap 6
    * - ``tap_code_reversed``
      - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
      - Tap bench, ``tap.step_pct``
      - 14.07, 14.64 and 12.15% against 0.25, 0.23 and 0.24% (typical, slow, fast)
 
 The figures are from the faults of the whole sign-off run of 2026-12-21 on
-commit c0f0edd, which took 2,438 CPU s and 353 s of wall time. With the
+commit 74fd2a7, which took 1,577 CPU s and 227 s of wall time. With the
 transimpedance halved, the noise stays at the slicer input while the signal
 falls to about half (the threshold code that the logic trains to drops from 14
 to 8), so the estimate at 1e-12 has no opening left. With the tap's code pins
@@ -824,7 +822,7 @@ Every bench runs each of its decks itself, so its figures and its ``cpu_s``
 come from its own run. A deck's result is used as often as the bench needs
 within that run (the wire-load bench runs a block deck that holds no net whose
 load differs once for all three loadings), but no bench keeps a deck for
-another. The whole runs below read shared decks through a deck cache, which
+another. Earlier whole runs read shared decks through a deck cache, which
 has been removed for that reason (design notes).
 
 Each change that made the sign-off cheaper was run at typical before and
@@ -937,12 +935,12 @@ decks named compare closely.
        25.2 and 25.6 s at slow, 41.7 and 34.2 s at fast, with the same delay
        and spacing within 1e-18 s at every corner and light level
 
-The table below comes from the whole run of commit c0f0edd, in which the
-benches read the block decks they had in common through the deck cache, so a
-bench's figure leaves out the decks it read. It will be replaced by the table
-of a whole run without the cache, which has not been made yet.
+The table below comes from the whole run of commit 74fd2a7, the first without
+the deck cache (``.ci/run`` on a clean clone with an empty HOME, on the 8-core
+machine of this workplace on 2026-12-21, schematic). Every figure is the
+bench's own ``cpu_s``, over the decks it ran itself.
 
-.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit c0f0edd (.ci/run on a clean clone, 8 cores, schematic); in parentheses the decks read from the deck cache and the CPU they took where they ran
+.. list-table:: CPU seconds of each run in the whole sign-off run of 2026-12-21 on commit 74fd2a7
    :header-rows: 1
 
    * - Bench
@@ -950,56 +948,50 @@ of a whole run without the cache, which has not been made yet.
      - slow
      - fast
    * - lane, 100 µA: all (blocks, training, lane)
-     - 1,735 (507, 31, 1,197); 14 decks, 436 s
-     - 1,075 (27, 30, 1,018); 29 decks, 997 s
-     - 2,078 (750, 27, 1,300); 13 decks, 215 s
-   * - lane, 60 µA
-     - 1,073; 17 decks, 688 s
-     - 1,233; 12 decks, 561 s
-     - 1,339; 12 decks, 674 s
+     - 1,126 (482, 27, 617)
+     - 1,193 (418, 28, 748)
+     - 1,223 (489, 31, 704)
+   * - lane, 60 µA: all (blocks, training, lane)
+     - 989 (476, 30, 483)
+     - 1,016 (432, 29, 555)
+     - 1,138 (510, 30, 598)
    * - model
-     - 273; 19 decks, 707 s
-     - 109; 23 decks, 786 s
-     - 87; 23 decks, 901 s
+     - 500
+     - 466
+     - 525
    * - wireload
      -
-     - 3,862; 18 decks, 375 s
+     - 2,314
      -
    * - offset
-     - 2,103
-     - 1,981
-     - 2,895
+     - 1,098
+     - 1,060
+     - 1,562
    * - tap
-     - 396; 3 decks, 93 s
-     - 381; 2 decks, 75 s
-     - 415; 4 decks, 147 s
-   * - logic
-     - 510
+     - 234
+     - 224
+     - 281
+   * - logic (44 runs in Icarus, 4 jobs)
+     - 615
      -
      -
    * - faults: ``tap_code_reversed`` (tap bench at each corner), ``tia_feedback_half`` (model at slow), ``prbs31_tap`` (logic)
-     - 414, 408 (logic)
-     - 406, 756 (model)
-     - 454
+     - 197, 534 (logic)
+     - 193, 414 (model)
+     - 239
 
-The benches sum to 21,545 CPU s and the faults to 2,438 s, 23,982 s in all,
-within the plan's 25,000 s. The spec rows took 2,784 s of wall time and the
-faults 353 s, and the whole ``.ci/run`` 52.4 minutes with the 584 unit tests
-beside the sign-off, within the plan's 60. Against the run of 6c5eb0e the
-offset benches fell by about 180 s, the tap benches rose by about 250 s (each
-half's table is measured on its own, and a second tap pulse at code 0), and
-the wire-load bench rose by about 760 s. Which bench of a corner runs a shared deck and which reads it depends
-on which reaches it first, so the split between the lane and model benches
-moves from run to run, while their sum does not. The two earlier whole runs
-with the deck cache, on commits 6c5eb0e and 44ddc60 (before the tap, summer,
-path DAC and search changes), took 23,589 and 24,662 CPU s.
-
-A second whole run, on commit 1889a8c (the same circuits, the nearest-code
-functions of offset_cal merged into one pair), gave the same figures in 27,252
-CPU s (24,311 s of benches and 2,941 s of faults) and 64.6 minutes of
-``.ci/run``: every bench's decks took 12 to 25% more CPU than in the first
-run, the offset benches 2,420, 2,363 and 3,613 s. That is over the plan's
-25,000 s and 60 minutes, and stands in signoff/pending (``cpu_budget``).
+The benches sum to 15,565 CPU s and the faults to 1,577 s, 17,142 s in all,
+within the plan's 25,000 s. The spec rows took 2,332 s of wall time and the
+faults 227 s, and the whole ``.ci/run`` 42.7 minutes with the 691 unit tests
+beside the sign-off, within the plan's 60. The same benches cost less here
+than in the earlier whole runs with the cache, although every bench now runs
+every deck it reads: the typical block simulations took 482 CPU s here
+against 943 s (507 s run and 436 s read) in the run of c0f0edd, with the same
+decks. Those runs (23,982 s in 52.4 minutes on c0f0edd, 27,252 s in 64.6
+minutes on 1889a8c) were made in earlier sessions, and the same decks are
+known to cost up to about twice as much on one machine as on another, so
+these figures hold for this machine and a slower one may need up to twice
+its CPU.
 
 Known shortfalls
 ----------------

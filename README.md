@@ -27,7 +27,7 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Every row is from the whole sign-off run of 2026-12-21 on commit c0f0edd
+Every row is from the whole sign-off run of 2026-12-21 on commit 74fd2a7
 (`.ci/run` on a clean clone, which runs `signoff run signoff/ebetail.toml`), on
 the schematic (no layout exists), unless the row names another run.
 The lane bench runs the chain at each corner: block simulations under one
@@ -44,11 +44,11 @@ deterministic jitter.
 |---|---|---|---|---|
 | PRBS7 bit errors at 100 µA OMA, bits compared | 0 errors, at least 254 bits | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 bit errors at 60 µA OMA (stretch) | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
-| Eye height at the slicer input, differential | 35 mV at slow | 107.5 mV | 83.0 mV | 116.9 mV |
-| Eye width at the slicer input | 0.40 UI at slow | 0.98 UI | 0.95 UI | 0.94 UI |
+| Eye height at the slicer input, differential | 35 mV at slow | 107.6 mV | 83.7 mV | 116.7 mV |
+| Eye width at the slicer input | 0.40 UI at slow | 0.98 UI | 0.97 UI | 0.94 UI |
 | Energy per bit, clock buffers included | 1.3 pJ at typical | 0.564 pJ | 0.460 pJ | 0.731 pJ |
-| Model eye height and width on the same bits |  | 106.9 mV, 0.97 UI | 85.4 mV, 0.98 UI | 113.1 mV, 0.94 UI |
-| Model against transistors, height and width | 20% each | 0.5%, 1.6% | 2.8%, 3.3% | 3.2%, 0.0% |
+| Model eye height and width on the same bits |  | 107.8 mV, 0.98 UI | 85.7 mV, 0.98 UI | 113.3 mV, 0.94 UI |
+| Model against transistors, height and width | 20% each | 0.2%, 0.0% | 2.4%, 1.6% | 2.9%, 0.0% |
 | Worst slicer offset under mute with the logic's codes, shared draw, each slicer tracked in the lane (from the block tables beside it) | 12 mV (finding 17) | 3.1 mV, odd slicer (3.1 mV) | 3.1 mV (2.6 mV) | 2.7 mV (2.8 mV) |
 | Worst slicer offset after trim over 20 further seeds (offset bench) | 12 mV | 2.36 mV | 2.13 mV | 2.78 mV |
 | Worst slicer offset before trim over 20 seeds (printed) |  | 302 mV | 238 mV | 323 mV |
@@ -56,37 +56,35 @@ deterministic jitter.
 | IIR tap h2 for one decision of one half at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 14.12, 0.00004, 0.25% | 14.71, 0.00011, 0.23% | 12.17, 0.00005, 0.24% |
 | Worst major-carry step of one tap half over 20 seeds, on the h2 scale, over h0 | 0.5% (finding 13) | 0.35% | 0.31% | 0.34% |
 | Effective tail at the slicer input, nearest tau code's distance (tau codes from the tap's pole) | ±7% (finding 5) | 362 ps, 1.8% | 400 ps, 1.3% | 300 ps, 3.1% |
-| Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench; negative is a larger eye) | 0.05 UI with every load doubled (stretch) |  | -0.016 UI and -0.46 mV; 0 UI and -4.43 mV |  |
-| Main cursor h0 at the slicer input (clocks stopped) |  | 105.1 mV | 83.8 mV | 116.4 mV |
-| h-1, h1, h2 over h0 (clocks stopped, the tap's RC still settling) | abs(h1) 5%, pre-cursor 10% | 1.1, -1.9, 3.5% | 0.8, -1.4, -4.3% | 1.9, 8.5, 10.0% |
-| Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | 0.1% | -6.9% | -0.8% |
-| Converged (DC restore wait, calibration, adaptation), model with the logic | 20 µs | 15.8 µs | 15.3 µs | 15.1 µs |
-| Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.427 UI | 0.345 UI | 0.424 UI |
+| Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench; negative is a larger eye) | 0.05 UI with every load doubled (stretch) |  | 0 UI and 0.61 mV; 0.016 UI and -3.51 mV |  |
+| Main cursor h0 at the slicer input (clocks stopped) |  | 105.1 mV | 83.9 mV | 116.6 mV |
+| h-1, h1, h2 over h0 (clocks stopped, the tap's RC still settling) | abs(h1) 5%, pre-cursor 10% | 1.1, -1.9, 3.5% | 1.2, -1.8, -3.8% | 1.9, 8.6, 10.2% |
+| Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | 0.1% | -6.4% | -0.9% |
+| Converged (DC restore wait, calibration, adaptation) from the trace of the codes, model with the logic (ready) | 20 µs | 12.78 µs (15.12 µs) | 12.78 µs (15.12 µs) | 12.27 µs (15.12 µs) |
+| Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.431 UI | 0.346 UI | 0.425 UI |
 | PRBS31 errors in 1e8 bits with noise and jitter, model (`make prbs31-long`, run of 2026-12-21 on the parameter files of commit 79f32d2) |  | 0 | 0 | 0 |
 | Noise at the slicer input and input-referred, from block simulations | 2.0 mV budget at slow | 5.41 mV, 5.01 µA | 4.57 mV, 5.33 µA | 5.48 mV, 4.65 µA |
-| Codes: path, trim_e, trim_o, trim_x (signed) |  | -32, -1, -9, +8 | -28, +0, -10, +10 | -28, +0, -7, +9 |
-| Codes: thr, tap, tau, peak |  | 16, 15, 2, 2 | 14, 14, 1, 2 | 19, 21, 3, 3 |
-| Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 17, 2 | 12, 2 | 25, 3 |
+| Codes at ready: path, trim_e, trim_o, trim_x (signed) |  | -32, -1, -9, +8 | -28, +0, -10, +10 | -28, +0, -7, +9 |
+| Codes at ready: thr, tap, tau, peak |  | 16, 16, 1, 2 | 14, 13, 1, 2 | 19, 22, 3, 3 |
+| Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 16, 2 | 12, 2 | 25, 3 (unmet) |
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
-| CPU of a lane run at 100 µA: blocks, training, lane (block decks that the model or tap bench ran first were read from the deck cache, since removed) |  | 507, 31, 1,197 s | 27, 30, 1,018 s | 750, 27, 1,300 s |
+| CPU of a lane run at 100 µA: blocks, training, lane |  | 482, 27, 617 s | 418, 28, 748 s | 489, 31, 704 s |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
 block-simulated parameter files of each corner) reports no failure and has no
-listed miss. Rows still open stand in `signoff/pending` with their reasons,
-together with every part of the specification not built yet (the flow bench
-and the layout fault) and the review findings not yet mended. The IIR tap is
-sized on its cursor h2 (at least 12% of h0 at every corner), the summer holds
-the slicer input's common mode with a loop, the path DAC spans ±200 mV at the
-gain-stage input, and the offset search ends on the nearer of its last two
-codes, so every locked row of the lane, offset and tap is met. The whole
-sign-off with its faults cost 23,982 CPU s, and `.ci/run` 52.4 minutes on 8
-cores, within the plan's 25,000 s and 60 minutes, but a second run of the same
-circuits (commit 1889a8c) took 27,252 CPU s and 64.6 minutes, so the budget
-stands open in `signoff/pending`. Both runs read block decks shared between
-benches from a deck cache, which has since been removed because a bench's
-figures must come from the decks it runs itself. No whole run without it has
-been made yet (datasheet, CPU).
+listed miss over its 60 case lines. ready rises when every loop holds its code
+within its band, and the 20 µs row is judged on the trace of the codes. Rows
+still open stand in `signoff/pending` with their reasons, together with every
+part of the specification not built yet (the flow bench and the layout fault)
+and the review findings not yet mended. The IIR tap is sized on its cursor h2
+(at least 12% of h0 at every corner), the summer holds the slicer input's
+common mode with a loop, the path DAC spans ±200 mV at the gain-stage input,
+and the offset search ends on the nearer of its last two codes, so every
+locked row of the lane, offset and tap is met. Every bench runs each deck it
+reads itself. The whole sign-off with its faults cost 17,142 CPU s and
+`.ci/run` 42.7 minutes on 8 cores, within the plan's 25,000 s and 60 minutes
+(datasheet, CPU).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
