@@ -601,8 +601,9 @@ A finding marked open is listed in signoff/pending under the key given.
        minutes on commit c0f0edd. These runs read shared block decks through
        the deck cache, which has been removed because benches may not share
        results, and a second run of c0f0edd's circuits (commit 1889a8c) took
-       27,252 s and 64.6 minutes, so the budget stands open in
-       signoff/pending.
+       27,252 s and 64.6 minutes. Without the cache, the whole run of commit
+       74fd2a7 took 17,142 s and 42.7 minutes on this workplace's CI machine
+       (finding 53).
    * - 49
      - clk500 comes from a flop on clk2, so unless the flow declares it as a
        generated clock the whole 500 MHz domain is untimed.
@@ -656,8 +657,11 @@ files, and runs of rx_logic around the model on altered parameter files.
      - serious
      - The deck cache is removed. Each bench runs every deck it reads, and
        decks are shared only within one bench run.
-     - Whole ``.ci/run`` on a clean clone with each bench's own CPU in the
-       datasheet; ``cpu_budget`` in signoff/pending while over.
+     - Whole ``.ci/run`` on a clean clone of commit 74fd2a7 with each
+       bench's own CPU in the datasheet: 17,142 CPU s with the faults and
+       42.7 minutes, within the plan's 25,000 s and 60 minutes;
+       ``grep -rlE "EBETAIL_DECK_CACHE|cached_decks|cache_folder" ebetail
+       benches`` finds nothing.
    * - 54
      - With the tap near code 0, tau's correlation carries no information
        and tau walks by its dead band to an end code.
