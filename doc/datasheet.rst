@@ -450,8 +450,9 @@ every load doubled, and the run loses one step of the eye measurement, 1/64
 UI. A negative loss is a larger eye with the loads doubled: each loading
 trains its own codes, and with every load doubled h1 goes to -5.7% of h0
 while h0 rises by 6 mV. The whole bench took 2,314 CPU s, with every deck its
-own. The plot is from ``python3 benches/plots.py`` on the bench's run folder
-of the same run.
+own. The plot is from ``python3 benches/plots.py`` on the wire-load run of
+2026-12-20 and was not drawn again, because the bench's run folders now keep
+each loading's summary as chain.json, which the plot script does not read.
 
 .. image:: plots/wireload_slow.png
 
