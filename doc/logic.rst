@@ -200,13 +200,24 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
 
 ready means converged. ADAPT ends only when ADAPT_TIME has passed and every
 loop has held its code within its band, which is checked at the end of every
-512-cycle window (from the start of ADAPT) over the last two windows:
+512-cycle window (from the start of ADAPT) over the last two windows. A tap
+still climbing by a code a microsecond is not accepted.
 
-* the threshold spans at most 3 codes,
-* the tap spans at most 3 codes and ends within 2 codes of the code it had
-  two windows earlier, so a tap still climbing by a code a microsecond is
-  not accepted,
-* tau does not move.
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Loop
+     - Band over the last two windows
+   * - thr
+     - spans at most 3 codes
+   * - tap
+     - spans at most 3 codes, and ends within 2 codes of the code it had two
+       windows earlier
+   * - tau
+     - does not move
+   * - path, trims, peak
+     - fixed before ADAPT, not checked
 
 The check needs two whole windows, so its first verdict comes at the end of
 the third. A frozen or overridden code is not waited for. A tap parked at
