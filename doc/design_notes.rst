@@ -324,6 +324,18 @@ A frozen threshold failed on the loss-of-signal floor
    never fail. A frozen or overridden threshold is no longer judged against
    the floor.
 
+Generator dead after a pattern switch
+   Switched from PRBS31 to PRBS7 while enabled, the generator took the last 7
+   bits sent as its PRBS7 state, and the 7th PRBS31 word from all ones ends
+   in 7 zeros, so it sent zeros from then on. A change of pattern now starts
+   the new pattern from all ones.
+
+Signal lost after a low threshold was released
+   With the threshold overridden to code 3 after ready and released, the loop
+   climbed back through THR_FLOOR and set the sticky bit with the light on.
+   The floor is now judged only when the threshold has run free for 256
+   cycles.
+
 No-tail case too strict
    The first no-tail case wanted the tap to rest on code 0. With no tail the
    tap's balance is code 0 itself, so the sign-sign loop dithers between 0

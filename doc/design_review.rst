@@ -669,3 +669,78 @@ files, and runs of rx_logic around the model on altered parameter files.
      - tau holds while the tap is below code 4.
      - Logic bench ``no_tail`` and ``negative_tail``: tau stays at its reset
        code.
+
+Reading of the receive logic's new rules
+-----------------------------------------
+
+One independent reading of the logic's new rules (ready on code bands, tau's
+window and its hold near tap 0, the tap's READY step, the loss-of-signal
+floor, the PRBS checker and generator) against the specification and the
+plan, with runs of rx_logic around the model and small Icarus benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 55
+     - The generator switched from PRBS31 to PRBS7 while enabled takes the
+       last 7 bits as its PRBS7 state, and the 7th PRBS31 word ends in 7
+       zeros, so it sends zeros from then on (about one switch in 130).
+     - moderate
+     - A change of pattern starts the new pattern from all ones.
+     - tests/test_prbs_rtl.py
+       ``test_generator_starts_the_new_pattern_from_all_ones_on_a_switch``
+       (fails on the old generator).
+   * - 56
+     - A CONTROL write sets hold, pattern and track with every pulse bit, so
+       a host that writes 0x0008 to clear the counter on a PRBS31 link
+       switches the checker to PRBS7, and 0x0001 (restart) clears track.
+     - moderate
+     - Documented in the register table: a pulse write carries the present
+       level bits. A write-only command register for the pulses is not
+       built.
+     - Pending ``control_pulse_bits``.
+   * - 57
+     - A threshold overridden to 3 after ready and released climbs back
+       through THR_FLOOR and sets signal lost with the light on.
+     - minor
+     - The floor is not judged for 256 cycles after a freeze or override
+       of the threshold is released.
+     - Logic bench ``thr_released_low`` (fails on the old rule).
+   * - 58
+     - Two windows are 2.05 µs, so a tap climbing at 1 code a microsecond
+       moves 2 codes and passes the band, while the receive logic page said
+       it did not.
+     - minor
+     - The page now says a climb of 2 codes a microsecond or faster is not
+       accepted. The model's seeds converge within the 20 µs with the bands
+       as they are.
+     - ``python3 -m ebetail.training`` over seeds 101 to 120 (finding 41).
+   * - 59
+     - The page gave tau about ten decisions; its phase of 1,800 cycles
+       holds seven, and the ADAPT_TIME row did not say that tau stops at
+       three quarters.
+     - minor
+     - Page corrected.
+     - Receive logic page.
+   * - 60
+     - LOOP_GAIN [7:4] = 15 wraps to a step of 2^0 in the second quarter of
+       ADAPT.
+     - minor
+     - The second-quarter step saturates at 15.
+     - tests/test_rtl.py (build and lint).
+
+Checked and found sound by this reading: the sequencer's timing (ready at
+7,560 to 8,570 cycles, FAIL by time-out at about 17.9 µs), restart, hold,
+reset, freeze and override in every state, light lost in ADAPT (FAIL with
+cause 6 at the end of ADAPT), tau with the tap overridden through ADAPT at
+codes 4 to 40, weak light down to 0.45 of the lane's at slow with the
+threshold above the floor, the PRBS7 lag pairings of the tau regressor, the
+checker's seeding, lock, unlock and saturation, and the arithmetic widths of
+the loops. A slow drift of the tail or the light in READY was not run.
+

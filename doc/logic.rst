@@ -200,8 +200,10 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
 
 ready means converged. ADAPT ends only when ADAPT_TIME has passed and every
 loop has held its code within its band, which is checked at the end of every
-512-cycle window (from the start of ADAPT) over the last two windows. A tap
-still climbing by a code a microsecond is not accepted.
+512-cycle window (from the start of ADAPT) over the last two windows, 2.05 µs.
+A tap still climbing at 2 codes a microsecond or faster is not accepted. At 1
+code a microsecond it moves 2 codes over the two windows and usually passes,
+and tracking in READY carries it the rest of the way.
 
 .. list-table::
    :header-rows: 1
@@ -237,7 +239,9 @@ or at the end of ADAPT stops the sequencer in FAIL with cause 6. In READY the
 same floor sets the sticky STATUS bit signal lost, which stays set until the
 host writes CONTROL bit 5 or the sequence restarts. The bit needs the
 threshold to track, so it works with CONTROL track set. A frozen or
-overridden threshold is not judged against the floor, so it never fails.
+overridden threshold is not judged against the floor, so it never fails,
+and neither is it for 256 cycles after its release, while the loop climbs
+back from the value it was held at.
 
 The specification's 20 µs is judged on the trace of the codes, not on ready.
 The logic bench's train run (``python3 -m ebetail.training PARAMS OUT``) goes
@@ -410,8 +414,8 @@ closes a large error quickly. After that tau steps only when the sum leaves
 a dead band of ±3400 (in the units of the sum above with a late lag
 counting 16 and an early lag 12), 1.5 standard deviations of a zero-mean
 block, and
-otherwise holds. With the defaults this gives about ten decisions before
-ADAPT_TIME. The tap keeps adapting meanwhile, at the middle step up to the
+otherwise holds. With the defaults tau's phase of 1,800 cycles holds seven
+decisions, three on the sign and four on the band. The tap keeps adapting meanwhile, at the middle step up to the
 half of ADAPT and at the fine step after, which leaves it dithering by a
 code or two.
 
@@ -461,7 +465,9 @@ reads as 0 and ignores writes.
      - 0x0010
      - [0] restart (write 1, reads 0), [1] hold in IDLE, [2] checker pattern
        (0 PRBS7, 1 PRBS31), [3] clear the error counter (write 1, reads 0),
-       [4] track after ready, [5] clear signal lost (write 1, reads 0)
+       [4] track after ready, [5] clear signal lost (write 1, reads 0). A
+       write sets bits 1, 2 and 4 too, so a write of a pulse bit must carry
+       the present hold, pattern and track bits
    * - 0x02
      - STATUS
      - RO
@@ -549,7 +555,8 @@ reads as 0 and ignores writes.
      - RW
      - 3600
      - Least time in ADAPT; tau starts and the tap step grows at one quarter
-       of it, and the tap step grows again at one half
+       of it, the tap step grows again at one half, and tau stops at three
+       quarters
    * - 0x13
      - TIMEOUT
      - RW
@@ -559,9 +566,9 @@ reads as 0 and ignores writes.
      - LOOP_GAIN
      - RW
      - 0x7525
-     - [3:0] threshold step 2^n, [7:4] tap step coarse (one more in the
-       second quarter of ADAPT), [11:8] tap step fine, [15:12] tap step in
-       READY
+     - [3:0] threshold step 2^n, [7:4] tap step coarse (one more, at most
+       15, in the second quarter of ADAPT), [11:8] tap step fine, [15:12] tap
+       step in READY
    * - 0x15
      - ERR_LO
      - RO
@@ -669,7 +676,11 @@ Setting GENERATOR[0] starts the sequence on the next cycle, and clearing it
 holds gen_word at 0 and returns the register to all ones. Writing 1 to
 GENERATOR[2] flips bit 0 of one word and leaves the register alone,
 so a checker downstream counts exactly one error. A write to GENERATOR also
-sets the enable and pattern bits, so an insert is written with both kept.
+sets the enable and pattern bits, so an insert is written with both kept. A
+change of pattern while enabled starts the new pattern from all ones on the
+next word, because the last bits of the old pattern can be the all-zero state
+of the new one (7 zeros end about one PRBS31 word in 130), from which the
+generator would send zeros.
 
 Rules
 -----

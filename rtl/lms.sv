@@ -403,7 +403,7 @@ module lms (
     always_comb
         case (gear)
             2'd0:    tap_shift = tap_shift_coarse;
-            2'd1:    tap_shift = tap_shift_coarse + 1'b1;
+            2'd1:    tap_shift = &tap_shift_coarse ? tap_shift_coarse : tap_shift_coarse + 1'b1;
             2'd2:    tap_shift = tap_shift_fine;
             default: tap_shift = tap_shift_track;
         endcase

@@ -11,22 +11,30 @@ module prbs_generator
 );
 
     // the last 32 bits sent, oldest in bit 0; all ones is the start state
-    logic [31:0] previous, next;
+    logic [31:0] previous, start, next;
+    logic        pattern_q;
 
-    assign next = long_pattern ? extend(previous, 31, 28) : extend(previous, 7, 6);
+    // A change of pattern starts the new one from all ones, because the last bits of
+    // the old one can be a zero state of the new (7 zeros end about one PRBS31 word in
+    // 130), from which the generator would send zeros for ever.
+    assign start = long_pattern != pattern_q ? '1 : previous;
+    assign next  = long_pattern ? extend(start, 31, 28) : extend(start, 7, 6);
 
     // An inserted error flips the first bit of one word and leaves the register alone,
     // so a checker counts exactly one.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            previous <= '1;
-            word     <= '0;
+            previous  <= '1;
+            word      <= '0;
+            pattern_q <= 1'b0;
         end else if (!enable) begin
-            previous <= '1;
-            word     <= '0;
+            previous  <= '1;
+            word      <= '0;
+            pattern_q <= long_pattern;
         end else begin
-            previous <= next;
-            word     <= next ^ {31'd0, inject};
+            previous  <= next;
+            word      <= next ^ {31'd0, inject};
+            pattern_q <= long_pattern;
         end
     end
 

@@ -126,10 +126,21 @@ module rx_logic (
     logic [2:0]  tau_code;
 
     // A frozen or overridden threshold says nothing about the light, so the
-    // loss-of-signal floor is not judged on it.
-    logic signal_low;
+    // loss-of-signal floor is not judged on it, nor for 256 cycles after its
+    // release, while the loop climbs back from the value it was held at.
+    logic       signal_low;
+    logic [8:0] thr_free;
 
-    assign signal_low = !(freeze[4] || override[4]) && thr_code < thr_floor;
+    always_ff @(posedge clk500 or negedge rst500_n) begin
+        if (!rst500_n)
+            thr_free <= '0;
+        else if (freeze[4] || override[4])
+            thr_free <= '0;
+        else if (!thr_free[8])
+            thr_free <= thr_free + 1'b1;
+    end
+
+    assign signal_low = thr_free[8] && thr_code < thr_floor;
 
     sequencer control (
         .clk(clk500), .rst_n(rst500_n), .restart(restart), .hold(hold), .track(track),

@@ -184,6 +184,18 @@ def test_generator_restarts_from_all_ones_when_enabled_again(tmp_path, order):
     assert [gen for _, _, gen in results[7:]] == expected
 
 
+@pytest.mark.parametrize("first, then", [(31, 7), (7, 31)])
+def test_generator_starts_the_new_pattern_from_all_ones_on_a_switch(tmp_path, first, then):
+    # The 7th PRBS31 word from all ones ends in 7 zeros, a dead PRBS7 state.
+    assert words_of(prbs.sequence(31, 32 * 7))[6] >> 25 == 0
+    switched, count = 7, 40
+    rows = [row(enable=True, gen_long=first == 31)] * switched
+    rows += [row(enable=True, gen_long=then == 31)] * count
+    results = simulate(tmp_path, rows)
+    assert [gen for _, _, gen in results[:switched]] == words_of(prbs.sequence(first, 32 * switched))
+    assert [gen for _, _, gen in results[switched:]] == words_of(prbs.sequence(then, 32 * count))
+
+
 # checker on a clean stream
 
 @pytest.mark.parametrize("order", [7, 31])

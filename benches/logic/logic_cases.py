@@ -35,6 +35,11 @@ NEGATIVE_TAIL_SHARE = -0.015
 DARK_WORDS = 1000
 RELIT_WORDS = 2000
 
+# a threshold overridden below THR_FLOOR after ready, in clk500 edges held and after release
+LOW_THRESHOLD = 3
+LOW_HOLD_EDGES = 200
+LOW_AFTER_EDGES = 800
+
 # PRBS generator and checker cases, in 500 MHz words. The checker needs up to a few words
 # to drop lock on a constant stream, and the lane's pattern switch lands up to two pattern
 # chunks (about 1,000 words) after the call.
@@ -170,6 +175,7 @@ def bench_runs():
                     changes={"no_light": True, "expect": {"cause": "thr_low", "state": "peak"}},
                     cases=("loss_of_signal_start",)))
     runs.append(Run("light_removed", "light_removed", cases=("loss_of_signal_ready",)))
+    runs.append(Run("thr_released_low", "thr_released_low", cases=("thr_released_low",)))
 
     # tails the tap does not cancel: none at all, and a negative one
     # With no tail the tap's balance is code 0 itself, so the sign-sign loop dithers

@@ -183,6 +183,31 @@ async def run_light_removed(bench, run, params, results):
     results.case(name, passed, text)
 
 
+async def run_thr_released_low(bench, run, params, results):
+    """Ready with light, then the threshold overridden below THR_FLOOR and released: the loop
+    climbs back through the floor, and the signal-lost bit must stay clear throughout."""
+    name = run["cases"][0]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    await bench.write("thr", logic_cases.LOW_THRESHOLD)
+    await bench.write("override", 1 << logic_harness.FREEZE_BIT["thr"])
+    await bench.clk500_edges(logic_cases.LOW_HOLD_EDGES)
+    held = await bench.status()
+    held_thr = bench.codes[logic_harness.PIN_NAMES.index("thr")]
+    await bench.write("override", 0)
+    await bench.clk500_edges(logic_cases.LOW_AFTER_EDGES)
+    after = await bench.status()
+    after_thr = bench.codes[logic_harness.PIN_NAMES.index("thr")]
+    ready = logic_harness.STATE["ready"]
+    text = (f"thr held at {held_thr} for {logic_cases.LOW_HOLD_EDGES} edges, signal lost {held['signal_lost']}; "
+            f"released: thr {after_thr} after {logic_cases.LOW_AFTER_EDGES} edges, signal lost "
+            f"{after['signal_lost']}; states {held['state']}, {after['state']}")
+    passed = (held_thr == logic_cases.LOW_THRESHOLD and held["signal_lost"] == 0 and after["signal_lost"] == 0
+              and after_thr > logic_cases.LOW_THRESHOLD and held["state"] == ready and after["state"] == ready)
+    results.case(name, passed, text)
+
+
 async def run_expected_fail(bench, run, params, results):
     """Bring-up that must stop in FAIL with the run's cause, in the run's state."""
     name = run["cases"][0]
@@ -831,6 +856,7 @@ RUNNERS = {
     "expected_fail": run_expected_fail,
     "parked": run_parked,
     "light_removed": run_light_removed,
+    "thr_released_low": run_thr_released_low,
     "reset": run_reset,
     "train": run_train,
     "nearest": run_nearest,
