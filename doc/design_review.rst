@@ -498,7 +498,7 @@ A finding marked open is listed in signoff/pending under the key given.
      - serious
      - A threshold below THR_FLOOR (5) at the end of PEAK or ADAPT stops in
        FAIL with cause 6, and in READY it sets the sticky STATUS bit signal
-       lost, cleared by CONTROL bit 5. A frozen or overridden threshold is not
+       lost, cleared by COMMAND bit 2. A frozen or overridden threshold is not
        judged.
      - Logic bench: ``loss_of_signal_start`` (FAIL, cause 6 at the end of
        PEAK), ``loss_of_signal_ready`` (bit set in READY, kept with the light
@@ -701,10 +701,12 @@ plan, with runs of rx_logic around the model and small Icarus benches.
        a host that writes 0x0008 to clear the counter on a PRBS31 link
        switches the checker to PRBS7, and 0x0001 (restart) clears track.
      - moderate
-     - Documented in the register table: a pulse write carries the present
-       level bits. A write-only command register for the pulses is not
-       built.
-     - Pending ``control_pulse_bits``.
+     - The pulses (restart, clear the counter, clear signal lost) moved to a
+       write-only COMMAND register (0x1A), and CONTROL holds only the level
+       bits.
+     - tests/test_rtl.py (COMMAND written with every pulse leaves CONTROL
+       at 0x0010); logic bench ``restart``, ``loss_of_signal_ready`` and the
+       error-count cases write COMMAND.
    * - 57
      - A threshold overridden to 3 after ready and released climbs back
        through THR_FLOOR and sets signal lost with the light on.

@@ -237,7 +237,7 @@ below THR_FLOOR (5 by default, about a third of the 14 to 19 codes that
 100 µA of light gives at the three corners on the model) at the end of PEAK
 or at the end of ADAPT stops the sequencer in FAIL with cause 6. In READY the
 same floor sets the sticky STATUS bit signal lost, which stays set until the
-host writes CONTROL bit 5 or the sequence restarts. The bit needs the
+host writes COMMAND bit 2 or the sequence restarts. The bit needs the
 threshold to track, so it works with CONTROL track set. A frozen or
 overridden threshold is not judged against the floor, so it never fails,
 and neither is it for 256 cycles after its release, while the loop climbs
@@ -263,7 +263,7 @@ file with every pulse scaled to an h0 of 85 mV reached ready (15.12 to
 Every state from DC_WAIT to ADAPT counts its own cycles, and reaching TIMEOUT
 (5000 by default, so a FAIL in ADAPT comes by about 17.9 µs) stops the
 sequencer in FAIL with cause 8. TIMEOUT must therefore exceed every
-programmed state time. Writing 1 to CONTROL bit 0
+programmed state time. Writing 1 to COMMAND bit 0
 restarts the sequence from DC_WAIT with every loop back at its reset code,
 and setting CONTROL hold parks it in IDLE until hold is cleared.
 
@@ -463,11 +463,8 @@ reads as 0 and ignores writes.
      - CONTROL
      - RW
      - 0x0010
-     - [0] restart (write 1, reads 0), [1] hold in IDLE, [2] checker pattern
-       (0 PRBS7, 1 PRBS31), [3] clear the error counter (write 1, reads 0),
-       [4] track after ready, [5] clear signal lost (write 1, reads 0). A
-       write sets bits 1, 2 and 4 too, so a write of a pulse bit must carry
-       the present hold, pattern and track bits
+     - [1] hold in IDLE, [2] checker pattern (0 PRBS7, 1 PRBS31), [4] track
+       after ready
    * - 0x02
      - STATUS
      - RO
@@ -595,6 +592,13 @@ reads as 0 and ignores writes.
      - 0x0000
      - [0] enable, [1] pattern (0 PRBS7, 1 PRBS31), [2] insert an error
        (write 1, reads 0)
+   * - 0x1A
+     - COMMAND
+     - WO
+     - 0x0000
+     - Write 1 to act, reads 0: [0] restart, [1] clear the error counter,
+       [2] clear signal lost. The pulses have a register of their own, so
+       that writing one leaves hold, pattern and track as they are
 
 A frozen code holds its value. An overridden code is loaded from its register
 every cycle and reaches the pins one cycle later, so a loop released from an
@@ -663,7 +667,7 @@ A change of CONTROL[2] clears lock and starts a new seed on the next word.
 Because CONTROL[2] resets to PRBS7, selecting PRBS31 after reset costs one
 word more before lock. Errors are counted while locked, including those of
 the bad words that end lock. A word's errors reach the counter one cycle
-after the word, and the counter saturates at 2^32 - 1. CONTROL[3] clears it.
+after the word, and the counter saturates at 2^32 - 1. COMMAND bit 1 clears it.
 To read it, read ERR_LO and then ERR_HI.
 
 PRBS generator
@@ -736,7 +740,7 @@ the path or one trim beyond its DAC's reach (causes 1 to 4), a level of a 1
 at 1.5 times the threshold DAC's full scale (5), no light at all (6, at the
 end of PEAK), a tap demand beyond full code (7) and two time-outs (8). With
 the light taken away after ready the signal-lost bit must rise in READY,
-stay set when the light comes back and clear on CONTROL bit 5. A part with
+stay set when the light comes back and clear on COMMAND bit 2. A part with
 no tail from h2 on, and one with a tail of -1.5% of h0 at h2, must reach
 ready with tau at its reset code and the tap held at code 0 (the negative
 tail) or at most 1 (no tail, where the loop dithers about its balance at 0). peak_select
@@ -765,7 +769,7 @@ restarts the sequence or clears hold, the path pins must first move on edge
 3,206 (DC_WAIT, 8 and 7 steps of CAL_DWELL, and the register stages between
 the host port and the pins).
 
-* restart writes CONTROL bit 0 after ready. Mute must be asserted by the
+* restart writes COMMAND bit 0 after ready. Mute must be asserted by the
   second edge, every code must be at its reset value by the third, STATUS
   must read DC_WAIT, and the second bring-up must reach ready with no checker
   error in 1,000 words.

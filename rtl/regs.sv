@@ -90,6 +90,7 @@ module regs (
     localparam logic [4:0] PRBS_STATUS = 5'h17;
     localparam logic [4:0] THR_FLOOR   = 5'h18;
     localparam logic [4:0] GENERATOR   = 5'h19;
+    localparam logic [4:0] COMMAND     = 5'h1A;
 
     logic        writing, reading;
     logic [15:0] error_high;
@@ -131,9 +132,11 @@ module regs (
             gen_long         <= 1'b0;
             gen_inject       <= 1'b0;
         end else begin
-            restart     <= writing && host_addr == CONTROL && host_wdata[0];
-            error_clear <= writing && host_addr == CONTROL && host_wdata[3];
-            lost_clear  <= writing && host_addr == CONTROL && host_wdata[5];
+            // pulses have a register of their own, so that a pulse written
+            // alone leaves hold, pattern and track as they are
+            restart     <= writing && host_addr == COMMAND && host_wdata[0];
+            error_clear <= writing && host_addr == COMMAND && host_wdata[1];
+            lost_clear  <= writing && host_addr == COMMAND && host_wdata[2];
             gen_inject  <= writing && host_addr == GENERATOR && host_wdata[2];
 
             if (writing) begin

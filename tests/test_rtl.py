@@ -156,6 +156,9 @@ module reset_bench;
         access(0, 5'h02, 0);
         access(0, 5'h18, 0);
         access(0, 5'h19, 0);
+        access(1, 5'h1A, 16'h0007);
+        access(0, 5'h01, 0);
+        access(0, 5'h1A, 0);
         $finish;
     end
 endmodule
@@ -197,7 +200,8 @@ def test_clk500_is_clk2_over_four(reset_log):
 def test_registers_read_as_mapped(reset_log):
     reads = re.findall(r"^read (\w\w) (\w{4})$", reset_log, re.M)
     assert reads == [("00", "eb01"), ("0e", "07d0"), ("0e", "04d2"), ("1f", "0000"),
-                     ("14", "7525"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000")]
+                     ("14", "7525"), ("0d", "0001"), ("02", "0001"), ("18", "0005"), ("19", "0000"),
+                     ("01", "0010"), ("1a", "0000")]
 
 
 # the LMS regressors against a reference on random words, in Icarus

@@ -16,15 +16,15 @@ REG = {
     "tap": 0x0B, "tau": 0x0C, "mute": 0x0D,
     "dc_wait": 0x0E, "cal_dwell": 0x0F, "settle": 0x10, "peak_time": 0x11, "adapt_time": 0x12,
     "timeout": 0x13, "loop_gain": 0x14, "err_lo": 0x15, "err_hi": 0x16, "prbs_status": 0x17,
-    "thr_floor": 0x18,
+    "thr_floor": 0x18, "command": 0x1A,
     "generator": 0x19,
 }
-CONTROL_RESTART = 1 << 0
 CONTROL_HOLD = 1 << 1
 CONTROL_PATTERN31 = 1 << 2
-CONTROL_CLEAR = 1 << 3
 CONTROL_TRACK = 1 << 4
-CONTROL_CLEAR_LOST = 1 << 5
+COMMAND_RESTART = 1 << 0
+COMMAND_CLEAR = 1 << 1
+COMMAND_CLEAR_LOST = 1 << 2
 GENERATOR_ENABLE = 1 << 0
 GENERATOR_PATTERN31 = 1 << 1
 GENERATOR_INSERT = 1 << 2
@@ -275,10 +275,10 @@ class LaneBench:
         return False
 
     async def clear_signal_lost(self):
-        await self.write("control", self.control | CONTROL_CLEAR_LOST)
+        await self.write("command", COMMAND_CLEAR_LOST)
 
     async def clear_errors(self):
-        await self.write("control", self.control | CONTROL_CLEAR)
+        await self.write("command", COMMAND_CLEAR)
 
     async def error_count(self):
         low = await self.read("err_lo")

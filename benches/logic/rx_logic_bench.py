@@ -548,7 +548,7 @@ async def run_restart(bench, run, params, results):
     first = us(bench.ready_cycle)
     before = bench.code_text()
 
-    write_edge = await bench.write("control", bench.control | logic_harness.CONTROL_RESTART)
+    write_edge = await bench.write("command", logic_harness.COMMAND_RESTART)
     start = bench.cycle
     cleared = await clear_to_reset(bench, write_edge, problems, "restart")
     state = await state_is(bench, "dc_wait", problems, "after restart")
@@ -592,7 +592,7 @@ async def run_hold(bench, run, params, results):
             f"cleared: {edges}, ready {first if first is None else f'{first:.2f}'} us later, {window}")
 
     # again, held in the middle of ADAPT
-    await bench.write("control", bench.control | logic_harness.CONTROL_RESTART)
+    await bench.write("command", logic_harness.COMMAND_RESTART)
     if not await mid_adapt(bench, problems, "after restart"):
         report(results, name, problems, text)
         return
@@ -657,7 +657,7 @@ async def run_freeze(bench, run, params, results):
 
     # released, then a restart
     await bench.write("freeze", 0)
-    write_edge = await bench.write("control", bench.control | logic_harness.CONTROL_RESTART)
+    write_edge = await bench.write("command", logic_harness.COMMAND_RESTART)
     restart = bench.cycle
     shared = []
     calibration = await watch_calibration(bench, write_edge, shared)
