@@ -336,6 +336,13 @@ Signal lost after a low threshold was released
    The floor is now judged only when the threshold has run free for 256
    cycles.
 
+Pulse bits beside level bits in CONTROL
+   restart, the counter clear and the signal-lost clear were write-1 bits of
+   CONTROL, whose every write also set hold, the checker's pattern and track.
+   A host that wrote 0x0008 to clear the counter on a PRBS31 link switched
+   the checker to PRBS7, and a restart written alone cleared track. The
+   pulses now have a write-only COMMAND register (0x1A).
+
 No-tail case too strict
    The first no-tail case wanted the tap to rest on code 0. With no tail the
    tap's balance is code 0 itself, so the sign-sign loop dithers between 0
