@@ -500,8 +500,9 @@ converged within 11.25 to 14.53 µs.
      - 14, 13, 1, 2
      - 18, 22, 3, 3
 
-All 60 case lines of the bench pass and none is a listed miss (receive logic
-page, Checks): bring-up at every corner on both patterns with the exact
+All 60 case lines of the bench pass and none is a listed miss, and all 61 in
+the run of commit 6f9a6de, which adds ``thr_released_low`` (receive logic
+page, Checks). They cover bring-up at every corner on both patterns with the exact
 peaking code, a 150 mV path offset, the nearest trim code on a known table
 (``trim_nearest_code``), every fail cause, loss of signal from the start and
 after ready, ringing at h3, tails of 330, 400 and 480 ps at typical and
@@ -992,7 +993,10 @@ decks. Those runs (23,982 s in 52.4 minutes on c0f0edd, 27,252 s in 64.6
 minutes on 1889a8c) were made in earlier sessions, and the same decks are
 known to cost up to about twice as much on one machine as on another, so
 these figures hold for this machine and a slower one may need up to twice
-its CPU.
+its CPU. A second whole run, on commit 6f9a6de after the receive logic's
+review fixes (design review 55 to 60), printed the same 745 figures besides
+``cpu_s`` in 17,457 CPU s and 39.7 minutes of ``.ci/run``, with 693 unit
+tests.
 
 Known shortfalls
 ----------------

@@ -73,7 +73,7 @@ deterministic jitter.
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
 block-simulated parameter files of each corner) reports no failure and has no
-listed miss over its 60 case lines. ready rises when every loop holds its code
+listed miss over its 61 case lines (run of commit 6f9a6de). ready rises when every loop holds its code
 within its band, and the 20 µs row is judged on the trace of the codes. Rows
 still open stand in `signoff/pending` with their reasons, together with every
 part of the specification not built yet (the flow bench and the layout fault)
@@ -84,7 +84,9 @@ and the offset search ends on the nearer of its last two codes, so every
 locked row of the lane, offset and tap is met. Every bench runs each deck it
 reads itself. The whole sign-off with its faults cost 17,142 CPU s and
 `.ci/run` 42.7 minutes on 8 cores, within the plan's 25,000 s and 60 minutes
-(datasheet, CPU).
+(datasheet, CPU). A second whole run, on commit 6f9a6de after the receive
+logic's review fixes (design review 55 to 60), printed the same 745 figures
+besides `cpu_s` in 17,457 CPU s and 39.7 minutes.
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
