@@ -16,8 +16,7 @@ REG = {
     "tap": 0x0B, "tau": 0x0C, "mute": 0x0D,
     "dc_wait": 0x0E, "cal_dwell": 0x0F, "settle": 0x10, "peak_time": 0x11, "adapt_time": 0x12,
     "timeout": 0x13, "loop_gain": 0x14, "err_lo": 0x15, "err_hi": 0x16, "prbs_status": 0x17,
-    "thr_floor": 0x18, "command": 0x1A,
-    "generator": 0x19,
+    "thr_floor": 0x18, "generator": 0x19, "command": 0x1A,
 }
 CONTROL_HOLD = 1 << 1
 CONTROL_PATTERN31 = 1 << 2

@@ -509,6 +509,15 @@ async def ready_after(bench, start_cycle, problems, what):
     return None
 
 
+async def ready_and_clean(bench, start_cycle, pattern, count, problems, what):
+    """Step to ready after start_cycle, then run count error-free words; returns the time to
+    ready as text and the window's text."""
+    ready = await ready_after(bench, start_cycle, problems, what)
+    if ready is None:
+        return "None", ""
+    return f"{ready:.2f}", await clean_window(bench, pattern, count, problems, what)
+
+
 async def clean_window(bench, pattern, count, problems, what):
     errors, locked, broken, words = await error_free_window(bench, pattern, count)
     if errors or not locked or broken:
@@ -538,7 +547,7 @@ def report(results, name, problems, text):
 
 
 async def run_restart(bench, run, params, results):
-    """After ready, CONTROL restart goes back through DC_WAIT to a second ready."""
+    """After ready, a COMMAND restart goes back through DC_WAIT to a second ready."""
     name = run["cases"][0]
     pattern = run["pattern"]
     if not await bring_up(bench, pattern):
@@ -553,12 +562,9 @@ async def run_restart(bench, run, params, results):
     cleared = await clear_to_reset(bench, write_edge, problems, "restart")
     state = await state_is(bench, "dc_wait", problems, "after restart")
     edges = await watch_calibration(bench, write_edge, problems)
-    again = await ready_after(bench, start, problems, "after restart")
-    window = ""
-    if again is not None:
-        window = await clean_window(bench, pattern, CHECK_WORDS, problems, "after restart")
+    again, window = await ready_and_clean(bench, start, pattern, CHECK_WORDS, problems, "after restart")
     text = (f"ready at {first:.2f} us ({before}); restart: {cleared}, state {state}; {edges}; "
-            f"ready again {again if again is None else f'{again:.2f}'} us after it, {window}")
+            f"ready again {again} us after it, {window}")
     report(results, name, problems, text)
 
 
@@ -584,12 +590,9 @@ async def run_hold(bench, run, params, results):
     write_edge = await bench.write("control", bench.control)
     start = bench.cycle
     edges = await watch_calibration(bench, write_edge, problems)
-    first = await ready_after(bench, start, problems, "after hold cleared")
-    window = ""
-    if first is not None:
-        window = await clean_window(bench, pattern, SETTLE_WORDS, problems, "after hold cleared")
+    first, window = await ready_and_clean(bench, start, pattern, SETTLE_WORDS, problems, "after hold cleared")
     text = (f"parked {logic_cases.HOLD_PARK_CYCLES} cycles in {parked_state} with mute and reset codes; "
-            f"cleared: {edges}, ready {first if first is None else f'{first:.2f}'} us later, {window}")
+            f"cleared: {edges}, ready {first} us later, {window}")
 
     # again, held in the middle of ADAPT
     await bench.write("command", logic_harness.COMMAND_RESTART)
@@ -605,14 +608,10 @@ async def run_hold(bench, run, params, results):
         problems.append(f"held from ADAPT: pins left reset on {len(moved)} edges")
     held_state = await state_is(bench, "idle", problems, "held from ADAPT")
     await bench.write("control", bench.control)
-    start = bench.cycle
-    second = await ready_after(bench, start, problems, "after hold from ADAPT cleared")
-    window = ""
-    if second is not None:
-        window = await clean_window(bench, pattern, SETTLE_WORDS, problems, "after hold from ADAPT cleared")
+    second, window = await ready_and_clean(bench, bench.cycle, pattern, SETTLE_WORDS, problems,
+                                           "after hold from ADAPT cleared")
     text += (f"; hold in mid-ADAPT ({before}): {cleared}, state {held_state} for "
-             f"{logic_cases.HOLD_ADAPT_PARK_CYCLES} cycles, ready {second if second is None else f'{second:.2f}'} "
-             f"us after clearing, {window}")
+             f"{logic_cases.HOLD_ADAPT_PARK_CYCLES} cycles, ready {second} us after clearing, {window}")
     report(results, name, problems, text)
 
 
@@ -840,13 +839,9 @@ async def run_reset_adapt(bench, run, params, results):
     if after or bench.ready or bench.fail:
         problems.append(f"after reset: {', '.join(after)} ready {int(bench.ready)} fail {int(bench.fail)}")
     await bench.configure(pattern)
-    converge = await ready_after(bench, start, problems, "after reset")
-    window = ""
-    if converge is not None:
-        window = await clean_window(bench, pattern, CHECK_WORDS, problems, "after reset")
+    again, window = await ready_and_clean(bench, start, pattern, CHECK_WORDS, problems, "after reset")
     text = (f"reset at {reset_at:.2f} us in ADAPT ({before}), pins at reset after it; ready "
-            f"{converge if converge is None else f'{converge:.2f}'} us after release, {window}, "
-            f"codes {bench.code_text()}")
+            f"{again} us after release, {window}, codes {bench.code_text()}")
     report(results, name, problems, text)
 
 
