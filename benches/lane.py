@@ -17,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from ebetail.bench import CpuClock, cpu_figures  # noqa: E402
 from ebetail.chain import (DEFAULT_OMA_UA, UI, Bench, SimulationError, StepFailed, block_simulations,  # noqa: E402
-                           figure, log, model_figures, train, transistor_lane)
+                           figure, log, model_figures, train, trained_noise, transistor_lane)
 
 
 def main():
@@ -48,8 +48,13 @@ def main():
         figure(f"settled_{name}", value)
     summary = {"corner": bench.corner, "oma_ua": bench.oma * 1e6, "ui": UI, "codes": codes, "converge_us": converge,
                "ready_us": trained["ready_us"], "settled_codes": trained["settled"]}
-    summary.update(model_figures(params, codes, as_model_bench))
     figure("cpu_s_training", clock.lap())
+
+    # noise at the trained codes, slicer included, and the model's figures on it
+    noise = trained_noise(params, codes)
+    summary["noise"] = noise
+    summary.update(model_figures(params, codes, as_model_bench, noise))
+    figure("cpu_s_noise", clock.lap())
     if as_model_bench:
         (bench.folder / "model.json").write_text(json.dumps(summary, indent=1))
         cpu_figures(clock.total())

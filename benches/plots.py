@@ -3,9 +3,9 @@
 
 usage: python3 benches/plots.py RUN_FOLDER OUT_FOLDER
 
-A lane run gives the pulse and the eye at the slicer input; a lane or model run
-gives the training trace and the model's bathtub; a wire-load run gives its three
-eyes side by side. Each file is named after the
+A lane or model run gives the training trace, the model's bathtub and the front-end
+pulse from the block decks with and without the trained tap; a lane run adds the eye
+at the slicer input; a wire-load run gives its three eyes side by side. Each file is named after the
 plot and the run's corner (pulse_typical.png, bathtub_slow.png)."""
 
 import json
@@ -87,10 +87,10 @@ def training_plot(run, out, corner):
     plt.close(figure)
 
 
-def bathtub_plot(run, out, corner):
+def bathtub_plot(run, out, corner, summary):
     params = json.loads((run / "model_params.json").read_text())
     codes = json.loads((run / "train.json").read_text())["codes"]
-    opening = model.horizontal_opening(params, codes)
+    opening = model.horizontal_opening(params, codes, noise_v=summary["noise"]["total_v"])
     tub = opening.bathtub
     figure, ax = plt.subplots(figsize=(5, 3.2))
     floor = 1e-30
@@ -101,7 +101,7 @@ def bathtub_plot(run, out, corner):
     ax.set_xlabel("sampling phase from the trained instant (UI)")
     ax.set_ylabel("estimated BER")
     ax.set_title(f"Model bathtub, {corner}: {opening.width_ui:.3f} UI at {opening.ber:.0e}", fontsize=9)
-    ax.text(0.02, 0.03, f"{opening.noise_v * 1e3:.2f} mV rms noise, {opening.rj_ps:g} ps rms RJ, "
+    ax.text(0.02, 0.03, f"{opening.noise_v * 1e3:.2f} mV rms noise, slicer included, {opening.rj_ps:g} ps rms RJ, "
             f"{opening.dj_ps:g} ps pp DJ", transform=ax.transAxes, fontsize=7)
     ax.legend(fontsize=7, loc="lower right")
     figure.tight_layout()
@@ -109,26 +109,36 @@ def bathtub_plot(run, out, corner):
     plt.close(figure)
 
 
-def pulse_plot(run, out, corner, summary):
-    ui = summary["ui"]
-    tran = read_raw(run / "pulse.raw")[-1]
-    time = tran["time"]
-    # the pulse deck holds the front end, tap and slicers at the top level
-    plus, minus = ("v(xlane.sp)", "v(xlane.sn)") if "v(xlane.sp)" in tran else ("v(sp)", "v(sn)")
-    diff = tran[plus] - tran[minus]
-    start = summary["pulse_start"]
-    pulse = diff - np.interp(start - 5e-12, time, diff)
-    keep = (time > start - 2 * ui) & (time < start + 16 * ui)
-    axis = (time[keep] - start) / ui
-    own = photodiode_pulse(time[keep] - start, ui)
+def front_pulse(params, codes, lags=(-2, 16)):
+    """The block decks' front-end pulse at the trained peaking code and the same pulse with
+    the tap at its trained code and tau, as (UI from the sampling instant, pulse V, with
+    the tap V). The tap adds its even half's wave from the decision's own sampling instant."""
+    p = model.load(params)
+    ui = p["ui_s"]
+    axis = np.linspace(lags[0], lags[1], 32 * (lags[1] - lags[0]) + 1)
+    time = p["sample_s"] + axis * ui
+    pulse = model.pulse_wave(p, codes["peak"])(time)
+    even, _ = model.tap_scales(p, codes["tap"])
+    tap = np.where(axis > 0, even * model.tap_wave(p, codes["tau"])(np.clip(axis, 0, None) * ui), 0.0)
+    return axis, pulse, pulse + tap
+
+
+def pulse_plot(run, out, corner):
+    params = json.loads((run / "model_params.json").read_text())
+    codes = json.loads((run / "train.json").read_text())["codes"]
+    axis, pulse, equalised = front_pulse(params, codes)
+    h0 = float(np.interp(0.0, axis, pulse))
     figure, ax = plt.subplots(figsize=(6, 3.2))
-    ax.plot(axis, 1e3 * pulse[keep], label="slicer input, clocks stopped")
-    ax.plot(axis, 1e3 * own * pulse[keep].max() / own.max(), "--", label="photodiode alone, scaled to the same peak")
-    for k in range(-1, 15):
-        ax.axvline(summary["latency"] / ui + k, color="0.9", lw=0.5, zorder=0)
-    ax.set_xlabel("time from the light pulse (UI)")
-    ax.set_ylabel("mV")
-    ax.set_title(f"Pulse response, one UI of {summary['oma_ua']:.0f} µA OMA, {corner}", fontsize=9)
+    ax.plot(axis, 1e3 * pulse, lw=1, label=f"front end, peaking code {codes['peak']}, tap off")
+    ax.plot(axis, 1e3 * equalised, lw=1, label=f"with the tap at code {codes['tap']}, tau code {codes['tau']}")
+    lags = np.arange(int(np.ceil(axis[0])), int(np.floor(axis[-1])) + 1)
+    ax.plot(lags, 1e3 * np.interp(lags, axis, equalised), "o", ms=2.5, color="C1")
+    ax.axhline(0, color="0.6", lw=0.5)
+    for k in lags:
+        ax.axvline(k, color="0.92", lw=0.5, zorder=0)
+    ax.set_xlabel("UI from the sampling instant")
+    ax.set_ylabel("slicer input, mV differential")
+    ax.set_title(f"Pulse response from the block decks, {corner}: h0 {1e3 * h0:.1f} mV", fontsize=9)
     ax.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out / f"pulse_{corner}.png", dpi=DPI)
@@ -171,7 +181,7 @@ def wireload_plot(run, out):
     figure, axes = plt.subplots(1, len(WIRE_LOADINGS), figsize=(9, 3.2), sharey=True)
     corner = "corner"
     for ax, (name, label) in zip(axes, WIRE_LOADINGS.items()):
-        summary = json.loads((run / name / "lane.json").read_text())
+        summary = json.loads((run / name / "chain.json").read_text())
         corner = summary["corner"] or corner
         draw_eye(ax, run / name, summary)
         ax.set_title(f"{label}: {summary['eye_height_mv']:.1f} mV, {summary['eye_width_ui']:.3f} UI", fontsize=8)
@@ -184,7 +194,7 @@ def wireload_plot(run, out):
 
 def main(run, out):
     run, out = Path(run), Path(out)
-    if all((run / name / "lane.json").is_file() for name in WIRE_LOADINGS):
+    if all((run / name / "chain.json").is_file() for name in WIRE_LOADINGS):
         out.mkdir(parents=True, exist_ok=True)
         wireload_plot(run, out)
         return
@@ -195,9 +205,9 @@ def main(run, out):
     corner = summary["corner"] or "corner"
     out.mkdir(parents=True, exist_ok=True)
     training_plot(run, out, corner)
-    bathtub_plot(run, out, corner)
+    bathtub_plot(run, out, corner, summary)
+    pulse_plot(run, out, corner)
     if found[0] == "lane.json":
-        pulse_plot(run, out, corner, summary)
         eye_plot(run, out, corner, summary)
 
 

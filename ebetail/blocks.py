@@ -109,20 +109,21 @@ def pulse(corner, values, peak, start=0.3e-9):
     return np.interp(start + grid, time, diff) - base
 
 
-def noise(corner, values, peak):
+def noise(corner, values, peak, name=None):
     """rms noise at the slicer input, light to slicer, 1 MHz to 32 GHz."""
     body = [*corner.supply(), *corner.mute(0), *corner.light(f"dc {corner.mean * 1e3} ac 1"), *corner.still_clocks(), *LOADS,
             *corner.codes({**values, "peak": peak}), *corner.front_nodeset(),
             ".option sparse", ".noise v(sp, sn) vlight dec 20 1meg 32g"]
-    plots = corner.run(f"noise{peak}", corner.deck(f"front-end noise, peak code {peak}", FRONT, body))
+    name = name or f"noise{peak}"
+    plots = corner.run(name, corner.deck(f"front-end noise, peak code {peak}", FRONT, body))
     total = next((p["onoise_total"] for p in plots if "onoise_total" in p), None)
     if total is None:
         total = next((p["v(onoise_total)"] for p in plots if "v(onoise_total)" in p), None)
     if total is None:
-        raise SimulationError(f"noise{peak}: the noise analysis gave no onoise_total")
+        raise SimulationError(f"{name}: the noise analysis gave no onoise_total")
     value = float(np.abs(total[0]))
     if not math.isfinite(value) or value <= 0:
-        raise SimulationError(f"noise{peak}: onoise_total is {value}")
+        raise SimulationError(f"{name}: onoise_total is {value}")
     return value
 
 

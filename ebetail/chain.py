@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebetail import blocks, convergence, eye, mismatch, model, prbs, pulse
+from ebetail import blocks, convergence, eye, mismatch, model, prbs, pulse, slicer_noise
 from ebetail.bench import BenchFailed, log
 from ebetail.bench import figure as print_figure
 from ebetail.corner import OPERATING_POINT_OPTIONS as BLOCK_OPERATING_POINT_OPTIONS
@@ -42,6 +42,10 @@ TRAIN_PATTERN = 7
 TRAIN_SEED = 1
 TAP_CODES = 128
 TAP_STRIDE = 4
+# The opening's margins: the width at which the noise factor is read, and the residual
+# offset that row 3 lets a trimmed slicer keep.
+MARGIN_WIDTH_UI = 0.08
+RESIDUAL_V = 12e-3
 OPERATING_POINT_OPTIONS = [".option noopiter", "", ".option noopiter rshunt=1e12", ".option gmin=1e-13"]
 # Largest steps of the PRBS7 deck, each the fallback of the one before on 'timestep too
 # small'. At typical 3 ps gave the eye of 2 ps within 0.03 mV and the same width, with
@@ -659,24 +663,67 @@ def block_simulations(folder=None, wire=None, progress=log, shared=None):
     return params
 
 
-def model_figures(params, codes, as_model_bench):
-    """The model's horizontal opening at the trained codes, with the noise and
-    jitter that it assumes. The model bench also prints the mute release and
-    checks the logic's peaking and tap codes against the model's own best."""
+def trained_noise(params, codes, folder=None, wire=None):
+    """Noise at the slicer input at the trained codes (V rms): the front end's .noise with
+    the tap at its trained code, and the even slicer's input-referred estimate at its
+    trim code, which add as powers."""
+    corner = blocks.Corner.from_environment(folder, wire)
+    with ThreadPoolExecutor(2) as pool:
+        front_job = pool.submit(blocks.noise, corner, codes, codes["peak"], "noise_trained")
+        slicer_job = pool.submit(slicer_noise.estimate, corner, params["extra"]["slicer_common_v"], codes["trim_e"])
+        front, slicer = front_job.result(), slicer_job.result()
+    log(f"slicer noise: {slicer.channel_v * 1e3:.3f} mV from the pairs over {slicer.integration_s * 1e12:.2f} ps "
+        f"of integration at {slicer.input_gm_s * 1e3:.3f} mS mean gm, {slicer.reference_v * 1e3:.3f} mV from the "
+        f"reference nodes")
+    return {"front_v": front, "slicer_v": slicer.sigma_v, "total_v": math.hypot(front, slicer.sigma_v),
+            "slicer_channel_v": slicer.channel_v, "slicer_reference_v": slicer.reference_v,
+            "slicer_integration_s": slicer.integration_s, "cpu_s": dict(corner.cpu)}
+
+
+def model_figures(params, codes, as_model_bench, noise):
+    """The model's horizontal opening at the trained codes, with the noise (NOISE, from
+    trained_noise) and jitter that it assumes. The model bench also prints the opening's
+    margins, the mute release, and checks the logic's peaking and tap codes against the
+    model's own best."""
     prefix = "" if as_model_bench else "model_"
-    estimate = model.horizontal_opening(params, codes)
-    noise_ua = params["noise_ua"][codes["peak"]]
+    sigma = noise["total_v"]
+    estimate = model.horizontal_opening(params, codes, noise_v=sigma)
+    h0_per_ua = params["noise_v"][codes["peak"]] / params["noise_ua"][codes["peak"]]
+    noise_ua = sigma / h0_per_ua
     log(f"model: {estimate.jitter}, {estimate.noise_v * 1e3:.3f} mV rms at the slicer input, "
         f"eye centre {estimate.centre_ui:+.3f} UI from the sampling instant")
     figure(f"{prefix}horizontal_opening_ui", estimate.width_ui)
     figure(f"{prefix}noise_ua", noise_ua)
     figure(f"{prefix}noise_mv", estimate.noise_v * 1e3)
+    figure(f"{prefix}noise_front_mv", noise["front_v"] * 1e3)
+    figure(f"{prefix}noise_slicer_mv", noise["slicer_v"] * 1e3)
     figure(f"{prefix}rj_ps", estimate.rj_ps)
     figure(f"{prefix}dj_ps", estimate.dj_ps)
     found = {"horizontal_opening_ui": estimate.width_ui, "noise_ua": noise_ua, "noise_mv": estimate.noise_v * 1e3,
+             "noise_front_mv": noise["front_v"] * 1e3, "noise_slicer_mv": noise["slicer_v"] * 1e3,
              "rj_ps": estimate.rj_ps, "dj_ps": estimate.dj_ps, "opening_centre_ui": estimate.centre_ui}
     if not as_model_bench:
         return found
+
+    # margins of the opening: the noise factor that narrows it to 0.08 UI, the opening with
+    # the residual offset that row 3 allows on both data slicers (the worse sign), and the
+    # noise against the noise-free eye
+    factor = model.noise_factor(params, codes, MARGIN_WIDTH_UI, sigma)
+    residual = min(model.horizontal_opening(params, codes, noise_v=sigma, offset_v=sign * RESIDUAL_V).width_ui
+                   for sign in (1, -1))
+    bits = prbs.sequence(TRAIN_PATTERN, SETTLE_BITS + COMPARE_BITS + 8)
+    height = model_eye(params, codes, bits)[0]
+    figure("noise_factor", factor)
+    figure("opening_residual_ui", residual)
+    figure("eye_noise_ratio", height / sigma)
+    found.update(noise_factor=factor, opening_residual_ui=residual, eye_noise_ratio=height / sigma,
+                 noise_free_height_mv=height * 1e3)
+
+    # ringing of the block decks' pulse at the trained peaking code about its fitted decay
+    first, values = model.cursors(params, codes["peak"])
+    table = {first + index: float(value) for index, value in enumerate(values)}
+    found["front_ringing_pct"] = pulse.ringing_pct(table)
+    figure("front_ringing_pct", found["front_ringing_pct"])
 
     # mute release, at the CTLE input
     release = float(params["coupling"]["release_mv"])
@@ -691,8 +738,6 @@ def model_figures(params, codes, as_model_bench):
     figure("best_peak_code", found["best_peak_code"])
 
     # tap: the model's best noise-free eye against the logic's code
-    bits = prbs.sequence(TRAIN_PATTERN, SETTLE_BITS + COMPARE_BITS + 8)
-
     def height(code):
         return model_eye(params, dict(codes, tap=code), bits)[0]
 

@@ -877,7 +877,7 @@ class Opening(NamedTuple):
     bathtub: Bathtub
 
 
-def bathtub(params, codes, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S):
+def bathtub(params, codes, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S, noise_v=None, offset_v=0.0):
     """BER against the sampling phase (UI from sample_s) of the even and odd slicers.
 
     At each phase the ISI of every other cursor is folded in as an independent +-1/2 symbol
@@ -885,7 +885,9 @@ def bathtub(params, codes, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S):
     decisions and switching with the clock), with each slicer's offset from the DAC
     tables and Gaussian noise of noise_v rms at the peaking code. Clock jitter is then
     folded in as Gaussian random jitter (rj_s rms) and dual-Dirac deterministic jitter
-    (dj_s peak to peak). ber is the worse of the two slicers at each phase.
+    (dj_s peak to peak). ber is the worse of the two slicers at each phase. noise_v, where
+    given, replaces the noise of the peaking code, and offset_v adds to both slicers'
+    offsets (a residual left by the trim).
     """
     p = load(params)
     codes = check_codes(codes)
@@ -893,14 +895,16 @@ def bathtub(params, codes, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S):
     if rj_s < 0 or dj_s < 0:
         raise ModelError("jitter must not be negative")
     ui = p["ui_s"]
-    sigma = p["noise_v"][codes["peak"]] if noise else 0.0
+    sigma = (p["noise_v"][codes["peak"]] if noise_v is None else float(noise_v)) if noise else 0.0
+    if not math.isfinite(sigma) or sigma < 0:
+        raise ModelError(f"noise must be a finite rms not below 0, got {sigma}")
 
     # voltage-domain BER at each phase, then the jitter
     phases = np.arange(-STAT_SPAN * STAT_PHASES, STAT_SPAN * STAT_PHASES + 1) / STAT_PHASES
     dac = p["dac"]
     path = dac["path_mv"][codes["path"]] * 1e-3
-    offsets = (path - dac["trim_even_mv"][codes["trim_e"]] * 1e-3,
-               path - dac["trim_odd_mv"][codes["trim_o"]] * 1e-3)
+    offsets = (path - dac["trim_even_mv"][codes["trim_e"]] * 1e-3 + float(offset_v),
+               path - dac["trim_odd_mv"][codes["trim_o"]] * 1e-3 + float(offset_v))
     main, others = _stat_cursors(p, codes, phases * ui)
     tubs = [_fold_jitter(_voltage_ber(main, others[half], offsets[half], sigma),
                          ui / STAT_PHASES, rj_s, dj_s) for half in (0, 1)]
@@ -908,14 +912,39 @@ def bathtub(params, codes, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S):
     return Bathtub(phases, ber, tubs[0], tubs[1], sigma, rj_s * 1e12, dj_s * 1e12, JITTER_MODEL)
 
 
-def horizontal_opening(params, codes, ber=1e-12, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S):
+def horizontal_opening(params, codes, ber=1e-12, noise=True, rj_s=RJ_RMS_S, dj_s=DJ_PP_S, noise_v=None, offset_v=0.0):
     """Width (UI) of the bathtub below ber around its best phase, with what it assumes."""
     ber = float(ber)
     if not 0 < ber < 0.5:
         raise ModelError(f"ber must lie between 0 and 0.5, got {ber}")
-    tub = bathtub(params, codes, noise=noise, rj_s=rj_s, dj_s=dj_s)
+    tub = bathtub(params, codes, noise=noise, rj_s=rj_s, dj_s=dj_s, noise_v=noise_v, offset_v=offset_v)
     width, centre = _opening(tub.phase_ui, tub.ber, ber)
     return Opening(width, centre, ber, tub.noise_v, tub.rj_ps, tub.dj_ps, tub.jitter, tub)
+
+
+def noise_factor(params, codes, width_ui, noise_v, ber=1e-12, largest=100.0, steps=40):
+    """Largest factor on NOISE_V at which the opening at BER is still WIDTH_UI wide, by
+    bisection on the factor (the opening narrows as the noise grows). The factor is below
+    1 where the opening is already narrower, and LARGEST where it stays wider even there."""
+    noise_v = float(noise_v)
+    if noise_v <= 0:
+        raise ModelError(f"the noise to scale must be positive, got {noise_v}")
+
+    def width(factor):
+        return horizontal_opening(params, codes, ber=ber, noise_v=factor * noise_v).width_ui
+
+    low, high = 0.0, float(largest)
+    if width(high) >= width_ui:
+        return high
+    if width(low) < width_ui:
+        return 0.0
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if width(middle) >= width_ui:
+            low = middle
+        else:
+            high = middle
+    return low
 
 
 def _opening(phase, ber, target):

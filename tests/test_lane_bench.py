@@ -280,6 +280,20 @@ def test_trace_table_of_a_short_or_garbled_trace_fails(trace):
         plots.trace_table(trace)
 
 
+def test_front_pulse_adds_the_trained_tap_after_the_main_cursor_only():
+    params = plots.model.example_params("typical")
+    codes = {"path": 0, "trim_e": 0, "trim_o": 0, "trim_x": 0, "thr": 0, "tap": 0, "tau": 3, "peak": 1}
+    axis, pulse, equalised = plots.front_pulse(params, codes)
+    assert np.allclose(pulse, equalised)
+    axis, pulse, equalised = plots.front_pulse(params, dict(codes, tap=127))
+    before = axis <= 0
+    assert np.allclose(pulse[before], equalised[before])
+    # the tap has one sign: it lowers the tail from h2 on
+    h3 = np.argmin(np.abs(axis - 3))
+    assert equalised[h3] < pulse[h3]
+    assert pulse[np.argmin(np.abs(axis))] == pytest.approx(max(pulse), rel=0.05)
+
+
 def test_figure_prints_name_and_value_and_refuses_nan(capsys):
     lane.figure("errors", 0)
     lane.figure("eye_height_mv", 61.25)

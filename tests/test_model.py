@@ -412,6 +412,45 @@ def test_opening_closes_when_noise_swamps_the_eye():
     assert model.horizontal_opening(params, dict(OPEN, tap=0)).width_ui == 0.0
 
 
+def test_noise_given_replaces_the_peaking_codes_noise():
+    params = flat_top(flat_tables(base()), 0.010, 0.4375)
+    params["noise_v"] = [0.004] * 4
+    codes = dict(OPEN, tap=0)
+    assert model.horizontal_opening(params, codes, noise_v=1e-4).width_ui > 0.5
+    params["noise_v"] = [1e-4] * 4
+    assert model.horizontal_opening(params, codes, noise_v=0.004).width_ui == 0.0
+    with pytest.raises(model.ModelError):
+        model.bathtub(params, codes, noise_v=-1e-3)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_residual_offset_moves_both_slicers(sign):
+    # a 10 mV flat top with 2 mV of noise: 6 mV more offset leaves 4 mV to the nearer rail
+    params = flat_top(flat_tables(base()), 0.010, 0.4375)
+    params["noise_v"] = [0.002] * 4
+    tub = model.bathtub(params, dict(OPEN, tap=0), rj_s=0, dj_s=0, offset_v=sign * 0.006)
+    centre = int(np.argmin(np.abs(tub.phase_ui)))
+    expected = 0.5 * (ndtr(-0.016 / 0.002) + ndtr(-0.004 / 0.002))
+    assert tub.ber_even[centre] == pytest.approx(expected, rel=1e-6)
+    assert tub.ber_odd[centre] == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_factor_finds_the_width_asked_for():
+    # a triangle of +-1 UI, whose opening narrows steadily as the noise grows
+    params = single_cursor(flat_tables(base()), 0.030)
+    params["noise_v"] = [0.002] * 4
+    codes = dict(OPEN, tap=0)
+    factor = model.noise_factor(params, codes, 0.08, 0.002)
+    assert model.horizontal_opening(params, codes, noise_v=factor * 0.002).width_ui >= 0.08
+    assert model.horizontal_opening(params, codes, noise_v=1.01 * factor * 0.002).width_ui < 0.08
+    # twice the noise to start from halves the factor
+    assert model.noise_factor(params, codes, 0.08, 0.004) == pytest.approx(factor / 2, rel=0.01)
+    # an eye already narrower than asked gives a factor under one
+    assert model.noise_factor(params, codes, 0.8, 0.002) < 1
+    with pytest.raises(model.ModelError):
+        model.noise_factor(params, codes, 0.08, 0.0)
+
+
 def test_opening_of_the_example_lane_is_fast_and_sensible():
     begin = time.perf_counter()
     opening = model.horizontal_opening(base("slow"), dict(OPEN, path=10, trim_e=34, trim_o=3,
