@@ -413,6 +413,17 @@ Bathtub
    cursor past the ISI's reach and checked to sum to 1, and a binomial case
    agrees with the closed form within 0.1%.
 
+Slicer noise left out of the opening
+   The model's 1e-12 opening took its noise from the front end's .noise with
+   the clocks still, so the StrongARM added nothing, and the tap sat at code 0.
+   Counted now (the slicer's channel noise while its pairs integrate, and its
+   reference nodes), the slicer alone gives 3.22, 3.83 and 2.95 mV rms at
+   typical, slow and fast, against 4.47 mV from the front end at its trained
+   codes at slow, and the slow opening fell from 0.346 UI to 0 (model bench,
+   ``signoff sim`` at slow on commit 8f8bdb6). The x nodes of the first slicer
+   discharge in about 5 ps, so its pairs integrate for a short time, beside a
+   trim pair as noisy as the input pair.
+
 Benches and tools
 -----------------
 
