@@ -1,4 +1,4 @@
-* Gain stage bench: gain, bandwidth and common mode over the input common-mode range
+* Gain stage bench: gain, bandwidth and common mode over the input common-mode range, input capacitance and one device's offset
 .param wire_all=1 wire_summer=1
 .param incm=0.45
 
@@ -73,6 +73,76 @@ foreach cm 38 45 52
     echo "gain_bw_ghz_incm052 = $&bw_ghz"
   end
 end
+
+* reference point at 0.45 V: load drop, and input capacitance a side at 1 GHz with Miller
+alterparam incm = 0.45
+reset
+op
+let drop_ref = v(vdd_gain) - (v(gain_outp) + v(gain_outn)) / 2
+set drop_ref_v = $&drop_ref
+ac dec 50 10meg 300g
+let h = db(v(gain_outp) - v(gain_outn))
+let cin = imag(i(vsigp) / v(gain_inp)) / (2 * pi * frequency)
+let lo_ref = -1000
+let cin_ref = -1
+meas ac lo_ref find h at=100meg
+meas ac cin_ref find cin at=1g
+let cin_ff = cin_ref * 1e15
+let drop_mv = $drop_ref_v * 1000
+echo "gain_cin_ff = $&cin_ff"
+echo "gain_drop_mv = $&drop_mv"
+set lo_ref_db = $&lo_ref
+if lo_ref < -100
+  set failed = 1
+end
+if cin_ref < 0
+  set failed = 1
+end
+
+* one device's offset
+* Each transistor in turn gets 15 mV more threshold on top of whatever it carries, the
+* way the mismatch draw sets it, and the shift of the load drop and of the gain is
+* printed. The worst over the loop devices follows under its own name, and the input
+* pair, listed first, is left out of it because calibration recentres the pair.
+set worst_drop_v = 0
+set worst_gain_v = 0
+set device_count = 0
+foreach dev ninp ninn ntail ncmtailp ncmtailn ncmsenp ncmrefp ncmsenn ncmrefn ncmmir ncmout
+  let vt_base = @n.xgain.{$dev}[delvtrand]
+  let vt_up = vt_base + 15m
+  set vt_base_v = $&vt_base
+  alter @n.xgain.{$dev}[delvtrand] = $&vt_up
+  op
+  let drop = v(vdd_gain) - (v(gain_outp) + v(gain_outn)) / 2
+  let drop_shift = (drop - $drop_ref_v) * 1000
+  set drop_shift_v = $&drop_shift
+  ac dec 50 10meg 300g
+  let h = db(v(gain_outp) - v(gain_outn))
+  let lo_$dev = -1000
+  meas ac lo_$dev find h at=100meg
+  let lo = lo_$dev
+  if lo < -100
+    set failed = 1
+  end
+  let gain_shift = (10^((lo - $lo_ref_db) / 20) - 1) * 100
+  let drop_shift = $drop_shift_v
+  echo "gain_dvt_drop_mv_$dev = $&drop_shift"
+  echo "gain_dvt_gain_pct_$dev = $&gain_shift"
+  let count = $device_count + 1
+  set device_count = $&count
+  if count > 2
+    if abs(drop_shift) > abs($worst_drop_v)
+      set worst_drop_v = $&drop_shift
+    end
+    if abs(gain_shift) > abs($worst_gain_v)
+      set worst_gain_v = $&gain_shift
+    end
+  end
+  alter @n.xgain.{$dev}[delvtrand] = $vt_base_v
+end
+echo "gain_dvt_drop_mv = $worst_drop_v"
+echo "gain_dvt_gain_pct = $worst_gain_v"
+
 if $failed = 1
   echo "ERROR: a gain or bandwidth measurement failed"
 end
