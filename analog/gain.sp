@@ -35,11 +35,12 @@ Rrefbot cmref vss {62k*rscale}
 * 2 fins each: 20 uA from nbias a pair
 Ncmtailp cmtailp nbias vss vss nmos_lvt l=20n nfin=2
 Ncmtailn cmtailn nbias vss vss nmos_lvt l=20n nfin=2
-* 4 fins each: 2.5 uA a fin for gain
-Ncmsenp cmmir outp cmtailp vss nmos_slvt l=20n nfin=4
-Ncmrefp cmout cmref cmtailp vss nmos_slvt l=20n nfin=4
-Ncmsenn cmmir outn cmtailn vss nmos_slvt l=20n nfin=4
-Ncmrefn cmout cmref cmtailn vss nmos_slvt l=20n nfin=4
+* 8 fins each: 1.25 uA a fin, near weak inversion, so that the pairs' gm stands well
+* above the mirror's and the mirror's offset counts for less
+Ncmsenp cmmir outp cmtailp vss nmos_slvt l=20n nfin=8
+Ncmrefp cmout cmref cmtailp vss nmos_slvt l=20n nfin=8
+Ncmsenn cmmir outn cmtailn vss nmos_slvt l=20n nfin=8
+Ncmrefn cmout cmref cmtailn vss nmos_slvt l=20n nfin=8
 
 * mirror
 * 4 fins slvt: at slow the mirror input must stay above 0.3 V, or the sense devices
