@@ -20,33 +20,29 @@ Ninn outp inn tail vss nmos_lvt l=20n nfin=220
 Ntail tail cmout vss vss nmos_lvt l=20n nfin=220
 
 * common-mode loop
-* The tail gate is set by a loop that holds each output at 0.62 vdd. The reference is a
-* plain divider, so no transistor offset enters it, and the output keeps 0.41 V at slow.
-* Each output has its own sense pair against the reference and the two pairs share one
-* mirror, so the loop holds the sum of the two load drops (about 0.54 V). One device's
-* 15 mV offset then moves the common drop by about 7 mV instead of 15.
+* The tail gate is set by a loop that holds the output common mode at 0.62 vdd. The
+* reference is a plain divider, so no transistor offset enters it, and the output keeps
+* 0.41 V at slow. The amplifier's own offset still moves the drop one for one, so each
+* of its two input devices is worth about 14 mV of drop and 2% of gain.
+Rcmp outp cmsense {50k*rscale}
+Rcmn outn cmsense {50k*rscale}
 
 * drop reference
 * 100 kohm: 7 uA from vdd
 Rreftop vdd cmref {38k*rscale}
 Rrefbot cmref vss {62k*rscale}
 
-* sense pairs
-* 2 fins each: 20 uA from nbias a pair
-Ncmtailp cmtailp nbias vss vss nmos_lvt l=20n nfin=2
-Ncmtailn cmtailn nbias vss vss nmos_lvt l=20n nfin=2
-* 8 fins each: 1.25 uA a fin, near weak inversion, so that the pairs' gm stands well
+* amplifier
+* 2 fins: 20 uA from nbias
+Ncmtail cmtail nbias vss vss nmos_lvt l=20n nfin=2
+* 8 fins each: 1.25 uA a fin, near weak inversion, so that the pair's gm stands well
 * above the mirror's and the mirror's offset counts for less
-Ncmsenp cmmir outp cmtailp vss nmos_slvt l=20n nfin=8
-Ncmrefp cmout cmref cmtailp vss nmos_slvt l=20n nfin=8
-Ncmsenn cmmir outn cmtailn vss nmos_slvt l=20n nfin=8
-Ncmrefn cmout cmref cmtailn vss nmos_slvt l=20n nfin=8
-
-* mirror
-* 4 fins slvt: at slow the mirror input must stay above 0.3 V, or the sense devices
-* fall into triode and the loop settles with the output near 0.5 V.
-Ncmmir cmmir cmmir vdd vdd pmos_slvt l=20n nfin=4
-Ncmout cmout cmmir vdd vdd pmos_slvt l=20n nfin=4
+Ncmsen cmmir cmsense cmtail vss nmos_slvt l=20n nfin=8
+Ncmref cmout cmref cmtail vss nmos_slvt l=20n nfin=8
+* 2 fins slvt: 5 uA a fin keeps the mirror's gm/Id low, and its gate stays above 0.3 V
+* at slow, where a 2-fin lvt mirror would push the amplifier's input pair into triode
+Ncmmir cmmir cmmir vdd vdd pmos_slvt l=20n nfin=2
+Ncmout cmout cmmir vdd vdd pmos_slvt l=20n nfin=2
 
 * dominant pole of the loop, far below the output poles
 Ccm cmout vss {500f*cscale}
@@ -56,8 +52,8 @@ Cw_outp outp vss {0.15f*wire_all*cscale}
 Cw_outn outn vss {0.15f*wire_all*cscale}
 Cw_tail tail vss {0.15f*wire_all*cscale}
 Cw_cmref cmref vss {0.15f*wire_all*cscale}
-Cw_cmtailp cmtailp vss {0.15f*wire_all*cscale}
-Cw_cmtailn cmtailn vss {0.15f*wire_all*cscale}
+Cw_cmsense cmsense vss {0.15f*wire_all*cscale}
+Cw_cmtail cmtail vss {0.15f*wire_all*cscale}
 Cw_cmmir cmmir vss {0.15f*wire_all*cscale}
 Cw_cmout cmout vss {0.15f*wire_all*cscale}
 .ends gain
