@@ -39,8 +39,10 @@ Ncmtail cmtail nbias vss vss nmos_lvt l=20n nfin=2
 * above the mirror's and the mirror's offset counts for less
 Ncmsen cmmir cmsense cmtail vss nmos_slvt l=20n nfin=8
 Ncmref cmout cmref cmtail vss nmos_slvt l=20n nfin=8
-* 2 fins slvt: 5 uA a fin keeps the mirror's gm/Id low, and its gate stays above 0.3 V
-* at slow, where a 2-fin lvt mirror would push the amplifier's input pair into triode
+* 2 fins slvt: 5 uA a fin keeps the mirror's gm/Id low. slvt puts the mirror's gate at
+* the tail gate's voltage at slow, so both halves see the same drain voltage. An lvt
+* mirror sits 60 mV lower there, leaves the sense device 85 mV of drain voltage and
+* shifts the output by 9 mV.
 Ncmmir cmmir cmmir vdd vdd pmos_slvt l=20n nfin=2
 Ncmout cmout cmmir vdd vdd pmos_slvt l=20n nfin=2
 
