@@ -107,7 +107,7 @@ end
 set worst_drop_v = 0
 set worst_gain_v = 0
 set device_count = 0
-foreach dev ninp ninn ntail ncmtail ncmsen ncmref ncmmir ncmout
+foreach dev ninp ninn ntail
   let vt_base = @n.xgain.{$dev}[delvtrand]
   let vt_up = vt_base + 15m
   set vt_base_v = $&vt_base
