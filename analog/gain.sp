@@ -20,9 +20,10 @@ Ninn outp inn tail vss nmos_lvt l=20n nfin=220
 * reference and the error amplifier of the common-mode loop (loop gain about 2). Its
 * gate voltage at the stage's current holds the outputs at 0.43 to 0.44 V over the
 * three corners and 0.40 to 0.45 V over the crossings.
-* A separate reference and amplifier put two devices' offsets one for one on the drop,
-* plus the mirror's. Here one device decides it, and 15 mV on the tail moves the drop
-* by 12 to 14 mV. The price is that the drop follows about a third of the resistor spread.
+* A reference divider with an amplifier would put both of the amplifier's input offsets
+* one for one on the drop, and its mirror's as well. Here one device decides the drop,
+* and 15 mV on the tail moves it by 12 to 14 mV. The price is that the drop follows about
+* a third of the resistor spread.
 * nbias is not used.
 Rcmp outp tailgate {50k*rscale}
 Rcmn outn tailgate {50k*rscale}
