@@ -67,6 +67,10 @@ COMMON_MATCH = 1e-3
 # rms noise at the slicer input of the table model that the logic's search runs on (mV)
 SEARCH_NOISE_MV = 4.0
 
+# The no-draw part has no calibration, so its path code is the nearest to a zero
+# differential of +0, +1 and -1, which holds it at every corner.
+UNDRAWN_PATH_CODES = (0, 1, 65)
+
 TOP = "logic_top"
 SEARCH_MODULE = "offset_search"
 SEARCH_KEYS = ("ended", "fail", "cause", "state", "codes")
@@ -262,6 +266,17 @@ def worst(table, seeds=SEEDS):
     return found
 
 
+def spread(table, seeds=SEEDS):
+    """(least, median, most) of {seed: value}; every seed must be there and finite."""
+    missing = [seed for seed in seeds if seed not in table]
+    if missing:
+        raise OffsetError(f"no value for seeds {missing}")
+    values = [table[seed] for seed in seeds]
+    if not values or not all(isinstance(v, (int, float)) and math.isfinite(v) for v in values):
+        raise OffsetError(f"values over the seeds: {values}")
+    return min(values), float(np.median(values)), max(values)
+
+
 def failed(outcome):
     """Why a seed's calibration failed, or None: the logic's FAIL, a code at its range
     limit, or a search that never ended."""
@@ -372,6 +387,9 @@ class Seed:
         self.history = []
         self.model = None
         self.cpu = {}
+        self.cursors = {}   # peaking code: (h0, h1) in V
+        self.peak = None
+        self.gain = None
 
     def corner(self, stage):
         corner = copy.copy(self.base)
@@ -555,6 +573,21 @@ class Seed:
         return self.predicted is not None and all(self.predicted[name] == self.outcome["codes"][name]
                                                   for name in ("path", *(f"trim_{key}" for key in SLICERS)))
 
+    def trained(self):
+        """The codes that calibration chose, with the tap at 0 and tau at its nominal code."""
+        codes = self.outcome["codes"]
+        return {"path": codes["path"], "trim_e": codes["trim_e"], "trim_o": codes["trim_o"],
+                "trim_x": codes["trim_x"], "tap": 0, "tau": 3}
+
+    def measure_pulse(self, peak):
+        self.cursors[peak] = blocks.short_pulse(self.corner("front"), self.trained(), peak, f"seed{self.number}")
+
+    def measure_gain(self):
+        """The summer's gain in place at the trained codes and the least-h1 peaking code."""
+        self.peak = blocks.least_h1(self.cursors)
+        self.gain = blocks.summer_gain(self.corner("front"), {**self.trained(), "peak": self.peak},
+                                       f"seed{self.number}")
+
     def record(self):
         codes = self.outcome["codes"]
         differential, thresholds = self.chosen()
@@ -580,6 +613,10 @@ class Seed:
             "cause": self.outcome["cause"],
             "searches": self.history,
             "model_misses": self.misses,
+            "pulse_cursors_mv": {str(peak): [value * 1e3 for value in pair] for peak, pair in sorted(self.cursors.items())},
+            "peak_code": self.peak,
+            "h0_mv": self.cursors[self.peak][0] * 1e3 if self.peak is not None else None,
+            "summer_gain": self.gain,
             "cpu_s": self.cpu_by_stage(),
         }
 
@@ -612,6 +649,24 @@ def references(seed):
     log(f"reference nodes of seed {seed.number} at {seed.common:.4f} V: largest drift over the last fifth "
         f"of a step {drift * 1e3:.4f} mV")
     return reference_steps(found)
+
+
+def undrawn(base):
+    """(h0 in V, peaking code, summer gain, path code, CPU s) of the part with no draw, its
+    decks run one after another beside the seeds' own."""
+    corner = blocks.without_draw(base)
+    corner.folder = base.folder / "nodraw"
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    corner.cpu, corner.retries = {}, []
+    diff, _ = blocks.path_transfer(corner, UNDRAWN_PATH_CODES)
+    path = UNDRAWN_PATH_CODES[blocks.nulling_code(diff)]
+    log(f"no draw: path codes +0, +1, -1 give {', '.join(f'{v * 1e3:+.2f}' for v in diff)} mV, path code "
+        f"{signed(path, PATH_WIDTH):+d}")
+    values = {"path": path, "tap": 0, "tau": 3}
+    cursors = {peak: blocks.short_pulse(corner, values, peak, "nodraw") for peak in range(blocks.PEAK_CODES)}
+    peak = blocks.least_h1(cursors)
+    gain = blocks.summer_gain(corner, {**values, "peak": peak}, "nodraw")
+    return cursors[peak][0], peak, gain, path, sum(corner.cpu.values())
 
 
 def main():
@@ -660,6 +715,12 @@ def main():
             if not pending:
                 break
 
+        # h0 and the summer's gain of every seed at its trained codes, and of the part with no draw
+        undrawn_job = pool.submit(undrawn, base)
+        run_jobs(pool, [(seeds[number].measure_pulse, (peak,)) for number in SEEDS for peak in range(blocks.PEAK_CODES)])
+        run_jobs(pool, [(seeds[number].measure_gain, ()) for number in SEEDS])
+        undrawn_h0, undrawn_peak, undrawn_gain, undrawn_path, undrawn_cpu = undrawn_job.result()
+
     records = []
     for number in SEEDS:
         log(seeds[number].line())
@@ -680,7 +741,15 @@ def main():
             kind = stage.rstrip("0123456789").rstrip("+-")
             stages[kind] = stages.get(kind, 0.0) + value
     stages["logic"] = logic_cpu
+    stages["nodraw"] = undrawn_cpu
     log("CPU by stage: " + ", ".join(f"{stage} {value:.0f} s" for stage, value in stages.items()))
+
+    h0_least, h0_median, h0_most = spread({number: seeds[number].cursors[seeds[number].peak][0] for number in SEEDS})
+    gain_least, _, gain_most = spread({number: seeds[number].gain for number in SEEDS})
+    log("summer gain and h0 over the seeds: " + ", ".join(
+        f"{number} {seeds[number].gain:.3f} {seeds[number].cursors[seeds[number].peak][0] * 1e3:.1f} mV "
+        f"(peak {seeds[number].peak})" for number in SEEDS))
+    log(f"no draw: h0 {undrawn_h0 * 1e3:.2f} mV at peak code {undrawn_peak}, summer gain {undrawn_gain:.4f}")
 
     cpu = cpu_seconds()
     summary = {"corner": base.info, "seeds": list(SEEDS), "path_codes_measured": PATH_SIGNED, "trim_probe_code": PROBE,
@@ -689,7 +758,9 @@ def main():
                "raw_mv": raw_worst[0], "trimmed_mv": trimmed_worst[0], "trim_step_mv": step_worst[0],
                "trim_steps_mv": {str(number): seeds[number].trim_steps(steps) for number in SEEDS},
                "failed_seeds": failures, "cpu_s": cpu,
-               "cpu_by_stage_s": stages, "table": records}
+               "cpu_by_stage_s": stages, "table": records,
+               "no_draw": {"h0_mv": undrawn_h0 * 1e3, "peak_code": undrawn_peak, "summer_gain": undrawn_gain,
+                           "path_code": signed(undrawn_path, PATH_WIDTH)}}
     (base.folder / "offset.json").write_text(json.dumps(summary, indent=1))
     figure("raw_mv", raw_worst[0])
     figure("trimmed_mv", trimmed_worst[0])
@@ -697,6 +768,13 @@ def main():
     figure("trim_step_mv", step_worst[0])
     figure("trim_step_ratio", step_worst[0] / NOMINAL_TRIM_STEP_MV)
     figure("failed_seeds", len(failures))
+    figure("summer_gain_least", gain_least)
+    figure("summer_gain_most", gain_most)
+    figure("summer_gain_no_draw", undrawn_gain)
+    figure("h0_mv_least", h0_least * 1e3)
+    figure("h0_mv_median", h0_median * 1e3)
+    figure("h0_mv_most", h0_most * 1e3)
+    figure("h0_mv_no_draw", undrawn_h0 * 1e3)
     cpu_figures(cpu)
 
 

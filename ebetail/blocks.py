@@ -1,6 +1,8 @@
 """Block simulations under the mismatch draw, and the model's parameters from them at one corner."""
 
+import copy
 import math
+import re
 import time as clock
 import threading
 from concurrent.futures import Future, ThreadPoolExecutor
@@ -400,3 +402,92 @@ def summary(params):
              ("clock_to_q_ps", params["clock_to_q_s"] * 1e12)]
     return rows
 
+
+
+# Summer gain and h0 of one part, for the offset bench
+
+# Only h0 and h1 are read from the short pulses, so they stop a few UI after the light's
+# step. The peak arrives within 2 UI of it at every corner.
+SHORT_PULSE_UI = 5
+SHORT_PULSE_START = 0.1e-9
+SHORT_PULSE_SOLVER = ".option klu"
+SUMMER_GAIN_HZ = 10e6
+DRAW = re.compile(r"delvtrand=\S+", re.I)
+
+
+class Undrawn(Corner):
+    """The corner with every threshold draw at zero."""
+
+    def blocks(self, names, rename=None, extra=()):
+        netlist, instances = super().blocks(names, rename, extra)
+        return DRAW.sub("delvtrand=0", netlist), DRAW.sub("delvtrand=0", instances)
+
+
+def without_draw(corner):
+    other = copy.copy(corner)
+    other.__class__ = Undrawn
+    return other
+
+
+def main_cursors(wave, oversample=OVERSAMPLE):
+    """(h0, h1) of a pulse sampled OVERSAMPLE points a UI: its peak and one UI later."""
+    wave = np.asarray(wave, dtype=float)
+    if wave.ndim != 1 or not wave.size or not np.all(np.isfinite(wave)):
+        raise SimulationError("the pulse is empty or not finite")
+    peak = int(np.argmax(wave))
+    if wave[peak] <= 0:
+        raise SimulationError("the pulse has no positive main cursor")
+    if peak + oversample >= wave.size:
+        raise SimulationError(f"the pulse ends {wave.size - 1 - peak} points after its peak, short of one UI")
+    return float(wave[peak]), float(wave[peak + oversample])
+
+
+def short_pulse(corner, values, peak, label):
+    """(h0, h1) of the slicer-input pulse at a peaking code, run for SHORT_PULSE_UI."""
+    start = SHORT_PULSE_START
+    time, diff = pulse_wave(corner, {**values, "peak": peak}, start, SHORT_PULSE_UI * UI, PULSE_STEP,
+                            f"h0pulse_{label}_p{peak}", f"front-end pulse, {label}, peak code {peak}",
+                            options=SHORT_PULSE_SOLVER)
+    base = float(np.interp(start - 2e-12, time, diff))
+    grid = np.arange(SHORT_PULSE_UI * OVERSAMPLE) * UI / OVERSAMPLE
+    return main_cursors(np.interp(start + grid, time, diff) - base)
+
+
+def least_h1(cursors):
+    """The peaking code whose (h0, h1) has the least abs(h1)/h0, from {code: (h0, h1)};
+    the lower code on a tie."""
+    if not cursors:
+        raise SimulationError("no pulse to choose a peaking code from")
+    ratios = {}
+    for code, (h0, h1) in cursors.items():
+        if not (math.isfinite(h0) and h0 > 0 and math.isfinite(h1)):
+            raise SimulationError(f"peaking code {code}: h0 {h0}, h1 {h1}")
+        ratios[code] = abs(h1) / h0
+    return min(sorted(ratios), key=lambda code: ratios[code])
+
+
+def summer_gain(corner, values, label):
+    """Small-signal gain of the summer in place under mute, at SUMMER_GAIN_HZ: slicer-input
+    differential over gain-stage output differential, with a differential current driven
+    into the gain-stage outputs and the upstream blocks at their own operating point."""
+    vdd = corner.vdd
+    tia = 0.483 * vdd
+    body = [*corner.supply(), *corner.mute(vdd), f"vtia tia_out 0 {tia:.4f}", f"vrep rep_filt 0 {tia:.4f}",
+            "vde de 0 0", f"vdeb deb 0 {vdd}", "vdo do 0 0", f"vdob dob 0 {vdd}", *corner.codes(values),
+            "igain gain_outp gain_outn dc 0 ac 1u",
+            ".save v(sp) v(sn) v(gain_outp) v(gain_outn)", f".ac lin 1 {SUMMER_GAIN_HZ:.6e} {SUMMER_GAIN_HZ:.6e}"]
+    plots = corner.run(f"summergain_{label}", corner.deck(f"summer gain in place, {label}", STATIC, body))
+    return gain_ratio(plots[-1])
+
+
+def gain_ratio(ac):
+    """(sp - sn) / (gain_outp - gain_outn) of one AC point, signed by its real part."""
+    try:
+        output = complex(ac["v(sp)"][0] - ac["v(sn)"][0])
+        drive = complex(ac["v(gain_outp)"][0] - ac["v(gain_outn)"][0])
+    except (KeyError, IndexError, TypeError) as error:
+        raise SimulationError(f"the summer gain run lacks a vector ({error})") from None
+    if not (abs(drive) > 0 and math.isfinite(abs(drive)) and math.isfinite(abs(output))):
+        raise SimulationError(f"summer gain: output {output}, drive {drive}")
+    ratio = output / drive
+    return float(math.copysign(abs(ratio), ratio.real))

@@ -49,10 +49,12 @@ set noaskquit
 op
 let isum = i(vsum_ret) * 1000
 let cmout = (v(sp) + v(sn)) / 2
-let srcmin = v(xsum.srcp)
+let srcmin = v(xsum.srcp) - v(xsum.tailp)
+let headroom = v(vdd) - cmout
 echo "i_sum_ma = $&isum"
 echo "sum_cm_v = $&cmout"
 echo "sum_tail_vds_v = $&srcmin"
+echo "sum_pmos_vsd_v = $&headroom"
 
 * small-signal gain and bandwidth at the input pins
 ac dec 40 10meg 200g
@@ -88,6 +90,17 @@ meas tran t10 when dout=d10 rise=1
 meas tran t90 when dout=d90 rise=1
 let rise = (t90 - t10) * 1e12
 echo "sum_rise_ps = $&rise"
+
+* large signal: a step from -125 to +125 mV differential
+alterparam vin_step=0.125
+reset
+tran 0.5p 600p
+meas tran hpos find v(inp) at=500p
+meas tran hneg find v(inn) at=500p
+meas tran hopos find v(sp) at=500p
+meas tran honeg find v(sn) at=500p
+let ghalf = (hopos - honeg) / (hpos - hneg)
+echo "sum_gain_125mv = $&ghalf"
 
 * input common mode at the ends of the interface range
 alterparam vin_step=0
