@@ -5,7 +5,7 @@ usage: python3 analog/iir_tap.py  (rewrites the netlist; edit this file, not the
 
 from pathlib import Path
 
-RRC, RTOP, C0, RGD, RUNIT = 189, 126, 2.328, 110, "41k"
+RRC, RTOP, C0, RGD, RUNIT = 230, 180, 1.913, 70, "33k"
 W = "{0.15f*wire_all*wire_summer*cscale}"
 L = []
 a = L.append
@@ -36,31 +36,101 @@ for b in range(7):
     a(f"Nton{b}n ton{b} toff{b} vss vss nmos_lvt l=20n nfin=2")
     a(f"Nton{b}p ton{b} toff{b} vdd vdd pmos_lvt l=20n nfin=2")
     net(f"toff{b}", f"ton{b}")
+
+
+def gate(kind, out, x, y):
+    """Static NAND or NOR, minimum size."""
+    mid = f"{out}_m"
+    series, parallel = (("n", "p") if kind == "nand" else ("p", "n"))
+    rail = {"n": "vss", "p": "vdd"}
+    flavor = {"n": "nmos_lvt", "p": "pmos_lvt"}
+    a(f"N{out}{series}1 {out} {x} {mid} {rail[series]} {flavor[series]} l=20n nfin=2")
+    a(f"N{out}{series}2 {mid} {y} {rail[series]} {rail[series]} {flavor[series]} l=20n nfin=2")
+    a(f"N{out}{parallel}1 {out} {x} {rail[parallel]} {rail[parallel]} {flavor[parallel]} l=20n nfin=2")
+    a(f"N{out}{parallel}2 {out} {y} {rail[parallel]} {rail[parallel]} {flavor[parallel]} l=20n nfin=2")
+    net(out, mid)
+
+
+def inverter(out, x):
+    a(f"N{out}n {out} {x} vss vss nmos_lvt l=20n nfin=2")
+    a(f"N{out}p {out} {x} vdd vdd pmos_lvt l=20n nfin=2")
+    net(out)
+
+
+a("")
+a("* thermometer decode of the five upper bits, shared by both halves")
+a("* Segment 8a+b (a from tap6..5, b from tap4..2) is on when tap6..5 > a, or when")
+a("* tap6..5 = a and tap4..2 >= b. Columns give c{b} = (tap4..2 >= b) and rows")
+a("* r{a} = (tap6..5 > a), each with its complement n*.")
+gate("nor", "nor32", "ton3", "ton2")
+inverter("or32", "nor32")
+gate("nand", "nand32", "ton3", "ton2")
+inverter("and32", "nand32")
+columns = {4: ("ton4", "toff4")}
+for b, kind, other in ((1, "nor", "or32"), (2, "nor", "ton3"), (3, "nor", "and32"),
+                       (5, "nand", "or32"), (6, "nand", "ton3"), (7, "nand", "and32")):
+    gate(kind, f"nc{b}", "ton4", other)
+    inverter(f"c{b}", f"nc{b}")
+    columns[b] = (f"c{b}", f"nc{b}")
+rows = {1: ("ton6", "toff6")}
+for row, kind in ((0, "nor"), (2, "nand")):
+    gate(kind, f"nr{row}", "ton6", "ton5")
+    inverter(f"r{row}", f"nr{row}")
+    rows[row] = (f"r{row}", f"nr{row}")
+
 for half, com, name in (("e","ce","even"),("o","co","odd")):
     a("")
     a(f"* DAC, {name} half")
-    a(f"* Each unit is one fin on nbias with {RUNIT[:-1]} kohm under its source, about 2.4 uA. The resistor")
+    a(f"* Each unit is one fin on nbias with {RUNIT[:-1]} kohm under its source, about 2.9 uA. The resistor")
     a("* sets the current, so a unit's threshold draw moves it by about 10% and no shared")
-    a("* reference device carries a draw for the whole DAC.")
-    for b in range(6, -1, -1):
-        u = f"u{half}{b}"
-        a(f"* bit {b}: {2**b} unit{'s' if b else ''}")
-        for k in range(2**b):
-            a(f"Nu{half}{b}_{k} {u} nbias su{half}{b}_{k} vss nmos_lvt l=20n nfin=1")
-            a(f"Ru{half}{b}_{k} su{half}{b}_{k} vss {{{RUNIT}*rscale}}")
-            net(f"su{half}{b}_{k}")
-        net(u)
+    a("* reference device carries a draw for the whole DAC. tap1..0 steer three units in")
+    a("* binary, and tap6..2 turn on 31 segments of four units as a thermometer, so a step")
+    a("* across a segment trades at most three units for four.")
+    # a segment in column 0 has its drains on its row's bus A
+    groups = [(f"u{half}{b}", f"{b}", 2**b) for b in (1, 0)] + \
+        [(f"ba{half}{k // 8}" if k % 8 == 0 else f"g{half}{k}", f"s{k}", 4) for k in range(31, 0, -1)]
+    for node, label, count in groups:
+        for k in range(count):
+            a(f"Nu{half}{label}_{k} {node} nbias su{half}{label}_{k} vss nmos_lvt l=20n nfin=1")
+            a(f"Ru{half}{label}_{k} su{half}{label}_{k} vss {{{RUNIT}*rscale}}")
+            net(f"su{half}{label}_{k}")
+        net(node)
     a("")
-    a(f"* code switches, one fin a unit so every bit sees the same drop")
-    a(f"* An off bit still draws its current, through top, so the RC common mode does not move with the code.")
-    for b in range(6, -1, -1):
+    a(f"* code switches, one fin a unit so every unit sees the same drop")
+    a(f"* An off unit still draws its current, through top, so the drop across Rtop does not move")
+    a(f"* with the code. Only the on units pass through the RC resistors, so the RC common mode")
+    a(f"* still falls as the code rises, by 85 mV at full code.")
+    for b in (1, 0):
         u = f"u{half}{b}"
         a(f"Non{half}{b} {com} ton{b} {u} vss nmos_lvt l=20n nfin={2**b}")
         a(f"Nof{half}{b} top toff{b} {u} vss nmos_lvt l=20n nfin={2**b}")
+    a(f"* Each segment steers onto its row's bus A when its column is reached and onto bus B")
+    a(f"* otherwise. Bus A of row a is on when tap6..5 >= a, bus B when tap6..5 > a.")
+    bus_a = {0: com, **{row: f"ba{half}{row}" for row in (1, 2, 3)}}
+    bus_b = {**{row: f"bb{half}{row}" for row in (0, 1, 2)}, 3: "top"}
+    for k in range(31, 0, -1):
+        row, column = divmod(k, 8)
+        node = f"g{half}{k}"
+        if column == 0:
+            continue
+        on, off = columns[column]
+        a(f"Nsa{half}{k} {bus_a[row]} {on} {node} vss nmos_lvt l=20n nfin=4")
+        a(f"Nsb{half}{k} {bus_b[row]} {off} {node} vss nmos_lvt l=20n nfin=4")
+    a("* row buses, 32 fins for up to eight segments")
+    for row in (3, 2, 1):
+        on, off = rows[row - 1]
+        a(f"Nbaon{half}{row} {com} {on} {bus_a[row]} vss nmos_lvt l=20n nfin=32")
+        a(f"Nbaof{half}{row} top {off} {bus_a[row]} vss nmos_lvt l=20n nfin=32")
+        net(bus_a[row])
+    for row in (2, 1, 0):
+        on, off = rows[row]
+        a(f"Nbbon{half}{row} {com} {on} {bus_b[row]} vss nmos_lvt l=20n nfin=32")
+        a(f"Nbbof{half}{row} top {off} {bus_b[row]} vss nmos_lvt l=20n nfin=32")
+        net(bus_b[row])
     net(com)
 a("")
 a("* steering, a decision of 1 pulls ra down and so lowers outp - outn")
-a("* 64 fins: 300 uA at about 5 uA a fin, which holds ce and co near 0.3 V for the unit drains")
+a("* 64 fins: 370 uA at about 6 uA a fin, which holds ce and co near 0.3 V for the unit drains")
 a("Nsea ra gea ce vss nmos_lvt l=20n nfin=64")
 a("Nseb rb geb ce vss nmos_lvt l=20n nfin=64")
 a("Nsoa ra goa co vss nmos_lvt l=20n nfin=64")
@@ -77,8 +147,10 @@ a("Nnoa rb goa rb vss nmos_lvt l=20n nfin=32")
 a("Nnob ra gob ra vss nmos_lvt l=20n nfin=32")
 a("")
 a("* RC, 440 ps at tau code 3")
-a("* Rtop drops 80 mV at the full 600 uA, which keeps the transconductor gates low enough")
-a("* for its drains at the summer output common mode.")
+a(f"* {RRC} ohm swings one side by 170 mV at full code with both decisions alike.")
+a(f"* Rtop carries the whole DAC current at every code and drops 130 mV. With the RC hung")
+a(f"* straight from vdd the transconductor inputs sat close to triode at rest and loaded the")
+a(f"* summer outputs.")
 a(f"Rtop vdd top {{{RTOP}*rscale}}")
 a(f"Rra top ra {{{RRC}*rscale}}")
 a(f"Rrb top rb {{{RRC}*rscale}}")
@@ -96,15 +168,23 @@ for i, fins in ((0, 62), (1, 124), (2, 248)):
         net(f"x{side}{i}")
 a("")
 a("* transconductor into the summer loads")
-a("* 140 fins: 5 uA a fin; 70-fin tails: 0.7 mA a side from nbias")
-a("* Full code must reach 12% of h0 at h2 for one decision, so the transconductor turns")
-a("* the RC's +-113 mV into about +-90 mV at the summer, and the tails stay well above the")
-a("* 0.4 mA that the degeneration passes at the slow corner's full swing.")
-a("Ngp outn ra sgp vss nmos_lvt l=20n nfin=140")
-a("Ngn outp rb sgn vss nmos_lvt l=20n nfin=140")
-a("Ngtp sgp nbias vss vss nmos_lvt l=20n nfin=70")
-a("Ngtn sgn nbias vss vss nmos_lvt l=20n nfin=70")
-a("* Degeneration between split tails sets the gain against 2/gm and keeps it linear.")
+a("* Full code must give 12% of the largest h0 at h2 for one decision with h0 up by a")
+a("* third, so the settled step of one half is about 190 mV. The pulse reads h2 from the")
+a("* state with both decisions at 0, where one input is nearly off, so the pair has to")
+a("* stay near linear there. With 110-fin tails (1.1 mA a side) and 70 ohm of degeneration")
+a("* h2 over the settled step at full code is 0.71 of its small-code value at typical. With")
+a("* 70-fin tails and 20 ohm it was under half.")
+a("* Tail current loads the summer outputs through the common-mode loop's PMOS sources,")
+a("* which carry what the loads cannot, and these tails take 2.7% off the summer's gain at")
+a("* slow, so they go no higher. At slow they sit at the edge of saturation at rest and")
+a("* carry 0.87 mA.")
+a("* Regular-threshold inputs, 320 fins: the drain on the low summer output keeps 106 mV")
+a("* over saturation at fast with both decisions at 1.")
+a("Ngp outn ra sgp vss nmos_rvt l=20n nfin=320")
+a("Ngn outp rb sgn vss nmos_rvt l=20n nfin=320")
+a("Ngtp sgp nbias vss vss nmos_lvt l=20n nfin=110")
+a("Ngtn sgn nbias vss vss nmos_lvt l=20n nfin=110")
+a("* Degeneration between the split tails, so it costs no headroom.")
 a(f"Rgd sgp sgn {{{RGD}*rscale}}")
 net("sgp", "sgn", "outp", "outn")
 a("")

@@ -4,6 +4,7 @@
 import copy
 import json
 import math
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -30,8 +31,10 @@ NOMINAL_TAU_CODE = 3
 TAIL_FIRST = 4
 TAIL_BOUNDS = (20e-12, 5e-9)
 CARRY_SEEDS = range(101, 121)
-# With the 15/16 and 31/32 carries, seed 101's sweep at typical took 22 CPU s against
-# 6.7 s for the major carry alone, so only the major carry is run.
+# The five upper bits turn on 31 segments of four units as a thermometer, so every
+# fourth step trades three units for four. The seeds run one of those steps, where the
+# row buses change over as well, because three of them cost 170 CPU s a corner with the
+# decoder in every copy. The lane's draw has every step in its code table.
 CARRIES = (63,)
 HALVES = ("even", "odd")
 CLOCK_CYCLES = 10
@@ -49,15 +52,40 @@ TAP_PULSE_STEP = 2e-12
 # the same steps up to a stop whatever the stop: a tap pulse at typical stopped after 4 UI
 # matched the first 4 UI of its 36 UI run exactly, in 6 of its 17 CPU s.
 ZERO_PULSE_UI = 4
+# h2 over the settled step is about 30% lower at full code than at small codes, where
+# the transconductor is linear, so the step and zero figures take the larger of that
+# ratio at full code and at this code.
+SMALL_CODE = 16
 # The sweep starts 200 times under the slowest pole that the RC spread allows (tau code 7
 # at slow, about 200 MHz), so its first point stands for DC within 0.003%.
 POLE_SWEEP = "dec 20 1meg 10g"
 POLE_PHASE_DEG = (35.0, 55.0)
 POLE_FLAT = 10
+# The pole is read at a quarter of full code. At full code, with both decisions on one
+# side, the input of the transconductor on that side is nearly off and the tail's AC
+# reaches the RC node through its gate, and at slow code 3 read 440 ps where the
+# transient pulse's tail gives 600 ps. At code 32 the two agree within 3%.
+POLE_CODE = 32
 CODES_PER_DECK = 8
 # On 8 to 32 copies the sparse solver took 2 to 15 s a code for the operating point and
 # KLU 0.6 s, with the same levels within 1 nV.
 SOLVER = ".option klu"
+# h0 of every part. The pulse peaks about 1.5 UI after the light steps up, so 4 UI hold
+# h0 and h1. KLU halved the CPU of these decks (source stepping was needed without it)
+# and moved h0 by under 2 uV. The light steps up 0.1 ns after the operating point,
+# because the quiet time before it cost as much as the pulse.
+H0_PULSE_UI = 4
+PULSE_START = 0.1e-9
+# Path code of a part: a staircase of every eighth positive code (and of the negative
+# ones when code 0 is the nearest), then the codes within PATH_WINDOW of the nearest.
+# The slicer input saturates about 20 codes from the null, so the coarse levels place
+# the null but cannot predict it.
+PATH_STRIDE = 8
+PATH_WINDOW = 4
+PATH_MAGNITUDE = 63
+PATH_SIGN = 64
+PATH_WALKS = 4
+DRAW = re.compile(r"delvtrand=\S+", re.I)
 
 
 # figure arithmetic
@@ -96,6 +124,130 @@ def least_h1_code(main, first):
     return int(np.argmin(ratios))
 
 
+def peak_walk(h1_of, start, codes=None):
+    """The peaking code with the least abs(h1)/h0, walking from START in the direction
+    that lowers abs(h1). H1_OF(code) gives h1/h0; more peaking lowers h1, so abs(h1) has
+    one minimum over the codes and the walk stops once it rises or changes sign.
+    Returns the code, or None where h1/h0 did not fall with peaking over the codes that
+    it ran, and {code: h1/h0} of every code that it ran."""
+    codes = codes if codes is not None else blocks.PEAK_CODES
+    if not 0 <= start < codes:
+        raise BenchFailed(f"peaking code {start} is outside 0 to {codes - 1}")
+    seen = {start: h1_of(start)}
+    best = start
+    direction = 1 if seen[start] > 0 else -1
+    code = start + direction
+    while 0 <= code < codes and seen[best] != 0:
+        seen[code] = h1_of(code)
+        if not math.isfinite(seen[code]):
+            raise BenchFailed(f"h1/h0 at peaking code {code} is {seen[code]}")
+        if abs(seen[code]) < abs(seen[best]) or (abs(seen[code]) == abs(seen[best]) and code < best):
+            best = code
+        if abs(seen[code]) >= abs(seen[code - direction]) or (seen[code] > 0) != (seen[start] > 0):
+            break
+        code += direction
+    ran = [seen[code] for code in sorted(seen)]
+    return (best if h1_monotonic(ran) else None), seen
+
+
+def h1_monotonic(ratios):
+    """Whether h1/h0 falls with every step of peaking, as the walk assumes."""
+    return all(later < earlier for earlier, later in zip(ratios, ratios[1:]))
+
+
+def coarse_codes(sign):
+    """Every PATH_STRIDE-th code of one sign, and its end code."""
+    return [sign | magnitude for magnitude in (*range(0, PATH_MAGNITUDE, PATH_STRIDE), PATH_MAGNITUDE)]
+
+
+def window(center, sign):
+    """Codes of one sign whose magnitude lies within PATH_WINDOW of CENTER."""
+    middle = min(PATH_MAGNITUDE, max(0, int(round(center))))
+    low, high = max(0, middle - PATH_WINDOW), min(PATH_MAGNITUDE, middle + PATH_WINDOW)
+    return [sign | magnitude for magnitude in range(low, high + 1)]
+
+
+def path_next(levels):
+    """Codes still to walk so that the code nearest a null has both neighbours of its
+    own sign measured (code 0 counts the negative zero's neighbours as its own), or []
+    when the nearest code is settled."""
+    best = nulling_choice(levels)
+    magnitude, sign = best & (PATH_SIGN - 1), best & PATH_SIGN
+    wanted = [sign | m for m in (magnitude - 1, magnitude + 1) if 0 <= m <= PATH_MAGNITUDE]
+    if magnitude == 0:
+        wanted.append((PATH_SIGN - sign) | 1)
+    missing = [code for code in wanted if code not in levels]
+    if not missing:
+        return []
+    codes = window(magnitude, sign) if any(code & PATH_SIGN == sign for code in missing) else window(0, PATH_SIGN - sign)
+    return [code for code in codes if code not in levels]
+
+
+def nulling_choice(levels):
+    """The measured path code whose level is nearest zero; the lower code on a tie."""
+    if not levels:
+        raise BenchFailed("no path code measured")
+    codes = sorted(levels)
+    values = np.array([levels[code] for code in codes], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise BenchFailed(f"path levels {values}")
+    return codes[int(np.argmin(np.abs(values)))]
+
+
+def largest_h0(parts):
+    """(label, h0) of the part with the largest main cursor, from {label: h0 (V)}."""
+    if not parts:
+        raise BenchFailed("no part's h0 to judge against")
+    for label, h0 in parts.items():
+        if not (math.isfinite(h0) and h0 > 0):
+            raise BenchFailed(f"part {label} has h0 {h0}")
+    label = max(parts, key=lambda name: parts[name])
+    return label, parts[label]
+
+
+def carry_lsb(step_low, step_high, low):
+    """Step across a carry in LSB, from the settled steps at codes LOW and LOW + 1: the
+    two codes hold 2 LOW + 1 units between them, which sets the LSB. A positive result
+    means the higher code steers more current."""
+    units = 2 * low + 1
+    lsb = (step_low + step_high) / units
+    if not (math.isfinite(lsb) and lsb != 0):
+        raise BenchFailed(f"steps {step_low} and {step_high} across the carry give no LSB")
+    return (step_high - step_low) / lsb
+
+
+def least_step(tables):
+    """(LSB, half, code) of the most negative step between adjacent codes, from {half:
+    settled step of every code}, the LSB being a half's step at full code over 127."""
+    least = None
+    for half in HALVES:
+        steps = np.asarray(tables[half], dtype=float)
+        if steps.shape != (TAP_CODES,) or not np.all(np.isfinite(steps)) or steps[-1] == 0:
+            raise BenchFailed(f"the {half} half's step table is not {TAP_CODES} finite values with a full step")
+        jumps = np.diff(steps) / (steps[-1] / (TAP_CODES - 1))
+        code = int(np.argmin(jumps))
+        if least is None or jumps[code] < least[0]:
+            least = (float(jumps[code]), half, code)
+    return least
+
+
+def least_carry(table):
+    """(LSB, seed, half, carry) of the most negative step across a carry, from
+    {seed: {half: {carry: (step at carry, step at carry + 1)}}}."""
+    least = None
+    for seed, halves in table.items():
+        for half in HALVES:
+            if half not in halves:
+                raise BenchFailed(f"seed {seed} has no {half} half")
+            for carry, (low, high) in halves[half].items():
+                value = carry_lsb(low, high, carry)
+                if least is None or value < least[0]:
+                    least = (value, seed, half, carry)
+    if least is None:
+        raise BenchFailed("no carry step to judge")
+    return least
+
+
 def nearest_code(taus, target=TARGET_TAU):
     """The tau code whose time constant is nearest TARGET; the lower code on a tie."""
     taus = np.asarray(taus, dtype=float)
@@ -123,25 +275,34 @@ def code_figures(steps, h0, scale=1.0):
             "step_pct": 100 * jumps[worst] / h0, "worst_code": worst}
 
 
-def h2_figures(tables, h2, h0):
+def h2_figures(tables, h2, h0, small=None):
     """Row 4's figures on the cursor h2 of one decision of one half, from {half: settled
     step of every code} and H2, the even half's h2 at full code. A half's h2 at a code is
     its settled step there times the even half's h2 over its settled step at full code,
     because the RC and the transconductor give both halves the same pulse shape. range
-    is the lesser half's, zero and step the worse half's."""
+    is the lesser half's, zero and step the worse half's. SMALL, (code, the even half's
+    h2 there), gives a second ratio, and zero and step take the larger of the two."""
     full = float(tables["even"][-1])
     if not (math.isfinite(full) and full < 0):
         raise BenchFailed(f"the even half's settled step at full code is {full * 1e3:.4g} mV, not negative")
     if not (math.isfinite(h2) and h2 < 0):
         raise BenchFailed(f"the even half's h2 at full code is {h2 * 1e3:.4g} mV, not negative")
     scale = h2 / full
+    step_scale = scale
+    if small is not None:
+        code, h2_small = small
+        settled = float(tables["even"][code])
+        if not (math.isfinite(settled) and settled < 0 and math.isfinite(h2_small) and h2_small < 0):
+            raise BenchFailed(f"the even half at code {code}: h2 {h2_small * 1e3:.4g} mV, settled step {settled * 1e3:.4g} mV")
+        step_scale = max(scale, h2_small / settled)
     found = {half: code_figures(tables[half], h0, scale) for half in HALVES}
+    small_found = {half: code_figures(tables[half], h0, step_scale) for half in HALVES}
     lesser = min(HALVES, key=lambda half: found[half]["range_pct"])
-    zero = max(HALVES, key=lambda half: found[half]["zero_pct"])
-    step = max(HALVES, key=lambda half: found[half]["step_pct"])
-    return {"range_pct": found[lesser]["range_pct"], "zero_pct": found[zero]["zero_pct"],
-            "step_pct": found[step]["step_pct"], "worst_code": found[step]["worst_code"],
-            "worst_half": step, "scale": scale}
+    zero = max(HALVES, key=lambda half: small_found[half]["zero_pct"])
+    step = max(HALVES, key=lambda half: small_found[half]["step_pct"])
+    return {"range_pct": found[lesser]["range_pct"], "zero_pct": small_found[zero]["zero_pct"],
+            "step_pct": small_found[step]["step_pct"], "worst_code": small_found[step]["worst_code"],
+            "worst_half": step, "scale": scale, "step_scale": step_scale}
 
 
 def fit_tail(values, first=TAIL_FIRST, ui=UI):
@@ -250,7 +411,7 @@ def levels(point, labels):
 def tap_pole(corner, tau, common):
     """Time constant of the tap's RC at a tau code, from its dominant pole.
 
-    Both decisions steer the full code into one side of the RC and an AC part on the
+    Both decisions steer POLE_CODE into one side of the RC and an AC part on the
     reference current moves every DAC unit, so the steering stays switched as in use.
     We read the RC nodes against nbias, because at sp - sn the same drive reaches the
     summer and transconductor tails, a path about as large as the tap's with no RC."""
@@ -263,7 +424,7 @@ def tap_pole(corner, tau, common):
     body = [*supply, f"vgp gain_outp 0 {common:.5f}", f"vgn gain_outn 0 {common:.5f}",
             f"vde de_src 0 {vdd}", "rde de_src de 100", "vdeb deb_src 0 0", "rdeb deb_src deb 100",
             f"vdo do_src 0 {vdd}", "rdo do_src do 100", "vdob dob_src 0 0", "rdob dob_src dob 100",
-            *corner.codes({"tap": blocks.TAP_FULL, "tau": tau}), SOLVER,
+            *corner.codes({"tap": POLE_CODE, "tau": tau}), SOLVER,
             ".save v(nbias) v(xtap.ra) v(xtap.rb)", f".ac {POLE_SWEEP}"]
     plots = corner.run(f"pole{tau}", corner.deck(f"IIR tap pole, tau code {tau}", TAP_BLOCKS, body))
     sweep = plots[-1]
@@ -353,7 +514,7 @@ def step_table(parts):
 
 
 def carry_steps(corner, common, tau):
-    """{half: {carry: step(carry + 1) - step(carry)}} of each half alone, the other at 0."""
+    """{half: {carry: (step(carry), step(carry + 1))}} of each half alone, the other at 0."""
     codes = [code for carry in CARRIES for code in (carry, carry + 1)]
     copies = {}
     for code in codes:
@@ -363,8 +524,96 @@ def carry_steps(corner, common, tau):
     steps = {}
     for half in HALVES:
         step = {code: found[f"{half}{code}"] - found[f"zero{code}"] for code in codes}
-        steps[half] = {carry: step[carry + 1] - step[carry] for carry in CARRIES}
+        steps[half] = {carry: (step[carry], step[carry + 1]) for carry in CARRIES}
     return steps
+
+
+class Undrawn(blocks.Corner):
+    """The corner with every threshold draw at zero."""
+
+    def blocks(self, names, rename=None, extra=()):
+        netlist, instances = super().blocks(names, rename, extra)
+        return DRAW.sub("delvtrand=0", netlist), DRAW.sub("delvtrand=0", instances)
+
+
+def without_draw(corner):
+    other = copy.copy(corner)
+    other.__class__ = Undrawn
+    return other
+
+
+def path_levels(corner, name, codes):
+    """{code: slicer-input differential under mute} of CODES, all of one sign, from one
+    staircase as in the block simulations' path sweep, and the common modes at the first."""
+    vdd = corner.vdd
+    if len({code & PATH_SIGN for code in codes}) != 1:
+        raise BenchFailed(f"{name}: path codes {codes} mix signs in one staircase")
+    tia = 0.483 * vdd
+    body = [*corner.supply(), *corner.mute(vdd), f"vtia tia_out 0 {tia:.4f}", f"vrep rep_filt 0 {tia:.4f}",
+            "vde de 0 0", f"vdeb deb 0 {vdd}", "vdo do 0 0", f"vdob dob 0 {vdd}",
+            *corner.codes({"tau": 3, "peak": blocks.SAMPLE_PEAK_CODE}, swept=("path",)), SOLVER]
+    saved = ["v(sp)", "v(sn)", "v(gain_outp)", "v(gain_outn)"]
+    skew = {f"c_path{bit}": bit * blocks.PATH_BIT_SKEW for bit in range(7)}
+    order = sorted(codes, key=lambda code: code & (PATH_SIGN - 1))
+    columns = {f"c_path{bit}": [vdd if (code >> bit) & 1 else 0 for code in order] for bit in range(7)}
+    walked, _ = corner.staircase(name, "path DAC under mute", blocks.STATIC, body, columns, saved, blocks.PATH_DWELL,
+                                 skew=skew)
+    found = {code: float(point["v(sp)"][0] - point["v(sn)"][0]) for code, point in zip(order, walked)}
+    first = walked[0]
+    common = {"slicer": float(first["v(sp)"][0] + first["v(sn)"][0]) / 2,
+              "gain": float(first["v(gain_outp)"][0] + first["v(gain_outn)"][0]) / 2}
+    return found, common
+
+
+def path_search(corner, label):
+    """(nulling path code, common modes at code 0) of one part."""
+    levels, common = path_levels(corner, f"h0path_{label}", coarse_codes(0))
+    if nulling_choice(levels) == 0:
+        found, _ = path_levels(corner, f"h0path_{label}_n", coarse_codes(PATH_SIGN))
+        levels.update(found)
+    for walk in range(PATH_WALKS):
+        codes = path_next(levels)
+        if not codes:
+            return nulling_choice(levels), common
+        for sign in sorted({code & PATH_SIGN for code in codes}):
+            found, _ = path_levels(corner, f"h0path_{label}_{walk}{'n' if sign else 'p'}",
+                                   [code for code in codes if code & PATH_SIGN == sign])
+            levels.update(found)
+    raise BenchFailed(f"part {label}: no settled nulling path code after {PATH_WALKS} walks")
+
+
+def short_pulse(corner, values, peak, label):
+    """(h0, h1) of the pulse at the slicer input at a peaking code, run for H0_PULSE_UI."""
+    time, diff = blocks.pulse_wave(corner, {**values, "peak": peak}, PULSE_START, H0_PULSE_UI * UI, blocks.PULSE_STEP,
+                                   f"h0pulse_{label}_p{peak}", f"front-end pulse, part {label}, peak code {peak}",
+                                   options=SOLVER)
+    base = float(np.interp(PULSE_START - 2e-12, time, diff))
+    grid = np.arange(H0_PULSE_UI * blocks.OVERSAMPLE) * UI / blocks.OVERSAMPLE
+    found = cursors(np.interp(PULSE_START + grid, time, diff) - base, blocks.OVERSAMPLE, 2)
+    return float(found[0]), float(found[1])
+
+
+def part_h0(corner, label, start=None):
+    """h0 of one part at its own nulling path code and its least-abs(h1) peaking code.
+    With no START every peaking code runs; otherwise the peaking codes are walked from it."""
+    path_code, common = path_search(corner, label)
+    values = {"path": path_code, "tap": 0, "tau": NOMINAL_TAU_CODE}
+    pulses = {}
+
+    def ratio(peak):
+        pulses[peak] = short_pulse(corner, values, peak, label)
+        return pulses[peak][1] / pulses[peak][0]
+
+    peak = None if start is None else peak_walk(ratio, start)[0]
+    if peak is None:
+        for code in range(blocks.PEAK_CODES):
+            if code not in pulses:
+                ratio(code)
+        peak = least_h1_code([pulses[code][0] for code in range(blocks.PEAK_CODES)],
+                             [pulses[code][1] for code in range(blocks.PEAK_CODES)])
+    monotonic = h1_monotonic([pulses[code][1] / pulses[code][0] for code in sorted(pulses)])
+    return {"path_code": path_code, "common": common, "peak_code": peak, "h0": pulses[peak][0], "monotonic": monotonic,
+            "pulses": {p: list(v) for p, v in sorted(pulses.items())}}
 
 
 def clock_pwl(vdd, inverted, edges):
@@ -439,14 +688,15 @@ def main():
     folder = corner.folder
     report = {"corner": corner.info}
 
-    # path code and common modes
-    path_diff, common = blocks.path_transfer(corner)
-    path_code = blocks.nulling_code(path_diff * 1e3)
-    values = {"path": path_code, "tap": 0, "tau": NOMINAL_TAU_CODE}
-    log(f"path code {path_code}, slicer common {common['slicer']:.4f} V, gain common {common['gain']:.4f} V")
-
     with ThreadPoolExecutor(count) as pool:
-        pulse_jobs = [pool.submit(blocks.pulse, corner, values, peak) for peak in range(blocks.PEAK_CODES)]
+        # the lane's part and the part with no draw run every peaking code
+        main_job = pool.submit(part_h0, corner, "s1")
+        bare_job = pool.submit(part_h0, without_draw(corner), "nodraw")
+        main_part = main_job.result()
+        path_code, common, peak_code = main_part["path_code"], main_part["common"], main_part["peak_code"]
+        values = {"path": path_code, "tap": 0, "tau": NOMINAL_TAU_CODE}
+        log(f"path code {path_code}, slicer common {common['slicer']:.4f} V, gain common {common['gain']:.4f} V")
+        long_job = pool.submit(blocks.pulse, corner, values, peak_code)
         pole_jobs = [pool.submit(tap_pole, corner, tau, common["gain"]) for tau in range(blocks.TAU_CODES)]
 
         # tau code nearest the bench photodiode's 440 ps tail
@@ -455,25 +705,49 @@ def main():
         tap_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP)
         zero_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=0,
                                length=ZERO_PULSE_UI)
+        small_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=SMALL_CODE,
+                                length=ZERO_PULSE_UI)
         step_jobs = [pool.submit(code_steps, corner, common["gain"], tau_code, group) for group in code_groups()]
         carry_jobs = {seed: pool.submit(carry_steps, with_seed(corner, seed), common["gain"], tau_code)
                       for seed in CARRY_SEEDS}
 
+        # h0 of every seed, the peaking codes walked from the lane part's own code when
+        # h1 falls with peaking in both parts that ran them all
+        bare_part = bare_job.result()
+        start = peak_code if main_part["monotonic"] and bare_part["monotonic"] else None
+        if start is None:
+            log("h1/h0 does not fall with every peaking step, so every seed runs every peaking code")
+        seed_jobs = {seed: pool.submit(part_h0, with_seed(corner, seed), f"s{seed}", start) for seed in CARRY_SEEDS}
+
         # h0 at the least-h1 peaking code
-        pulses = [job.result() for job in pulse_jobs]
-        pulse_cursors = [cursors(p, blocks.OVERSAMPLE, blocks.PULSE_UI - 4) for p in pulses]
-        main_cursors = [float(c[0]) for c in pulse_cursors]
-        first_cursors = [float(c[1]) for c in pulse_cursors]
-        peak_code = least_h1_code(main_cursors, first_cursors)
-        h0 = main_cursors[peak_code]
+        main_cursors = [main_part["pulses"][peak][0] for peak in range(blocks.PEAK_CODES)]
+        first_cursors = [main_part["pulses"][peak][1] for peak in range(blocks.PEAK_CODES)]
+        h0 = main_part["h0"]
         # clock to q at +-h0/2 differential, the slicer's input at the centre of the eye
         c2q_job = pool.submit(clock_to_q, corner, common["slicer"], h0 / 2)
 
+        long_pulse = long_job.result()
         switch, time, response = tap_job.result()
         zero_switch, zero_time, zero_response = zero_job.result()
+        small_switch, small_time, small_response = small_job.result()
         steps = step_table(job.result() for job in step_jobs)
         carries = {seed: job.result() for seed, job in carry_jobs.items()}
+        seed_parts = {seed: job.result() for seed, job in seed_jobs.items()}
         c2q = c2q_job.result()
+
+    long_cursors = cursors(long_pulse, blocks.OVERSAMPLE, blocks.PULSE_UI - 4)
+    if abs(long_cursors[0] - h0) > 5e-3 * h0:
+        raise BenchFailed(f"h0 of the full pulse, {long_cursors[0] * 1e3:.4f} mV, is not that of the short one, "
+                          f"{h0 * 1e3:.4f} mV")
+    parts = {"s1": h0, "nodraw": bare_part["h0"], **{f"s{seed}": part["h0"] for seed, part in seed_parts.items()}}
+    largest_label, largest = largest_h0(parts)
+    seed_h0 = [part["h0"] for part in seed_parts.values()]
+    figure("h0_mv_no_draw", bare_part["h0"] * 1e3)
+    figure("h0_mv_seed_least", min(seed_h0) * 1e3)
+    figure("h0_mv_seed_largest", max(seed_h0) * 1e3)
+    figure("h0_mv_largest", largest * 1e3)
+    log(f"largest h0 in part {largest_label}; no draw at path code {bare_part['path_code']}, peak code "
+        f"{bare_part['peak_code']}; seeds at peak codes " + " ".join(str(part["peak_code"]) for part in seed_parts.values()))
 
     figure("h0_mv", h0 * 1e3)
     figure("peak_code", peak_code)
@@ -492,42 +766,55 @@ def main():
 
     # Row 4 is judged on the tap's h2 for one decision of one half, read from the
     # sampling instant of the decision on the pulse that a single even 1 gives at full
-    # code. The settled step of both halves, the sum of all the tap's cursors, is
-    # printed beside it under other names.
+    # code, over the largest h0 of the parts. The settled step of both halves, the sum
+    # of all the tap's cursors, is printed beside it under other names.
     h2 = float(np.interp(switch - c2q + 2 * UI, time, response))
     figure("clock_to_q_ps", c2q * 1e12)
-    found = h2_figures(steps, h2, h0)
+    small_h2 = sample(small_time, small_response, small_switch - c2q + 2 * UI, f"the code-{SMALL_CODE} pulse")
+    found = h2_figures(steps, h2, largest, (SMALL_CODE, small_h2))
     # At code 0 no DAC current flows, and what is left at h2 is the steering gates'
     # feedthrough, which only a transient shows, so the zero figure takes the larger of
     # the code-0 pulse and the settled tables.
     zero_h2 = sample(zero_time, zero_response, zero_switch - c2q + 2 * UI, "the code-0 pulse")
-    found["zero_pct"] = max(found["zero_pct"], 100 * abs(zero_h2) / h0)
+    found["zero_pct"] = max(found["zero_pct"], 100 * abs(zero_h2) / largest)
     for name in ("range_pct", "zero_pct", "step_pct"):
         figure(name, found[name])
-    figure("zero_pulse_pct", 100 * abs(zero_h2) / h0)
+    figure("zero_pulse_pct", 100 * abs(zero_h2) / largest)
     log(f"largest h2 step in the {found['worst_half']} half, between codes {found['worst_code']} and "
-        f"{found['worst_code'] + 1}; h2 is {found['scale']:.4f} of the settled step")
-    settled = code_figures(steps["even"] + steps["odd"], h0)
+        f"{found['worst_code'] + 1}; h2 is {found['scale']:.4f} of the settled step at full code and "
+        f"{found['step_scale']:.4f} for the step and zero figures")
+    settled = code_figures(steps["even"] + steps["odd"], largest)
     for name in ("range_pct", "zero_pct", "step_pct"):
         figure(f"settled_{name}", settled[name])
     figure("h1_pct_full", -100 * float(np.interp(switch - c2q + UI, time, response)) / h0)
 
-    tail = fit_tail(pulse_cursors[peak_code])
+    tail = fit_tail(long_cursors)
     distance, cover_code = cover(tail, taus)
     figure("tail_ps", tail * 1e12)
     figure("cover_pct", distance)
     log(f"tail nearest tau code {cover_code}")
 
-    share, seed, half, carry = worst_carry(carries, h0 / found["scale"])
+    jumps = {number: {half: {c: high - low for c, (low, high) in table.items()} for half, table in halves.items()}
+             for number, halves in carries.items()}
+    share, seed, half, carry = worst_carry(jumps, largest / found["scale"])
     figure("carry_pct", share)
-    log(f"worst carry: seed {seed}, {half} half, codes {carry} to {carry + 1}")
+    log(f"largest carry step: seed {seed}, {half} half, codes {carry} to {carry + 1}")
+    least, seed, half, carry = least_carry(carries)
+    table_least, table_half, table_code = least_step(steps)
+    log(f"least carry step over the seeds: {least:.3f} LSB, seed {seed}, {half} half, codes {carry} to {carry + 1}; "
+        f"least step of the lane's draw: {table_least:.3f} LSB, {table_half} half, codes {table_code} to {table_code + 1}")
+    figure("carry_step_lsb_least", min(least, table_least))
 
     report.update({"path_code": path_code, "common": common, "h0_v": h0, "peak_code": peak_code,
-                   "pulse_cursors_v": [list(map(float, c)) for c in pulse_cursors], "taus_s": taus, "tau_code": tau_code,
+                   "pulse_cursors_v": list(map(float, long_cursors)), "taus_s": taus, "tau_code": tau_code,
+                   "parts": {"s1": main_part, "nodraw": bare_part, **{f"s{seed}": part for seed, part in seed_parts.items()}},
+                   "h0_largest_v": largest, "h0_largest_part": largest_label,
                    "tau_pulse_s": pulse_tau,
                    "steps_v": {half: list(map(float, table)) for half, table in steps.items()}, "h2_scale": found["scale"],
-                   "zero_h2_v": zero_h2, "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
-                   "carries_v": {str(s): v for s, v in carries.items()}, "cpu_s": dict(corner.cpu),
+                   "zero_h2_v": zero_h2, "small_h2_v": small_h2, "clock_to_q_s": c2q, "h2_v": h2, "tail_s": tail,
+                   "carries_v": {str(number): {half: {str(c): list(pair) for c, pair in table.items()}
+                                               for half, table in halves.items()} for number, halves in carries.items()},
+                   "cpu_s": dict(corner.cpu),
                    "retries": list(corner.retries)})
     (folder / "tap.json").write_text(json.dumps(report, indent=1))
     for name, seconds in sorted(corner.cpu.items()):

@@ -98,6 +98,26 @@ def test_h2_figures_take_the_worse_zero():
     assert found["zero_pct"] == pytest.approx(0.15 * 100 * 0.1e-3 / H0)
 
 
+def test_h2_figures_take_the_larger_ratio_for_step_and_zero_in_either_order():
+    tables = {"even": linear_steps(), "odd": 1.1 * linear_steps() + 0.1e-3}
+    full = 0.12 * tables["even"][-1]
+    found = tap.h2_figures(tables, full, H0, (16, 0.16 * tables["even"][16]))
+    assert found["scale"] == pytest.approx(0.12) and found["step_scale"] == pytest.approx(0.16)
+    assert found["range_pct"] == pytest.approx(0.12 * 100 * 127 * 0.2e-3 / H0)
+    assert found["step_pct"] == pytest.approx(0.16 * 1.1 * 100 * 0.2e-3 / H0)
+    assert found["zero_pct"] == pytest.approx(0.16 * 100 * 0.1e-3 / H0)
+    found = tap.h2_figures(tables, 0.16 * tables["even"][-1], H0, (16, 0.12 * tables["even"][16]))
+    assert found["step_scale"] == pytest.approx(0.16)
+    assert found["step_pct"] == pytest.approx(0.16 * 1.1 * 100 * 0.2e-3 / H0)
+
+
+@pytest.mark.parametrize("small", [(16, 0.0), (16, 1e-4), (16, float("nan")), (0, -1e-4)])
+def test_h2_figures_of_a_garbled_small_code_pulse_fail(small):
+    tables = {"even": linear_steps(), "odd": linear_steps()}
+    with pytest.raises(tap.BenchFailed):
+        tap.h2_figures(tables, 0.15 * tables["even"][-1], H0, small)
+
+
 @pytest.mark.parametrize("h2, full", [(0.0, -25e-3), (1e-3, -25e-3), (float("nan"), -25e-3), (-3e-3, 0.0), (-3e-3, 25e-3)])
 def test_h2_figures_of_a_wrong_signed_or_garbled_pulse_fail(h2, full):
     tables = {"even": linear_steps(), "odd": linear_steps()}
@@ -231,6 +251,161 @@ def test_worst_carry_of_a_missing_half_fails():
         tap.worst_carry({101: {"even": {63: 0.0}}}, H0)
 
 
+def test_carry_lsb_of_a_binary_dac():
+    lsb = -0.25e-3
+    assert tap.carry_lsb(63 * lsb, 64 * lsb, 63) == pytest.approx(1.0)
+    assert tap.carry_lsb(63 * lsb, 65 * lsb, 63) == pytest.approx(2 * 127 / 128)
+    assert tap.carry_lsb(63 * lsb, 62 * lsb, 63) == pytest.approx(-127 / 125)
+    assert tap.carry_lsb(-63 * lsb, -64 * lsb, 63) == pytest.approx(1.0)
+    assert tap.carry_lsb(31 * lsb, 32 * lsb, 31) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("low, high", [(0.0, 0.0), (float("nan"), -1e-3), (-1e-3, 1e-3)])
+def test_carry_lsb_of_no_current_fails(low, high):
+    with pytest.raises(tap.BenchFailed):
+        tap.carry_lsb(low, high, 63)
+
+
+def test_least_carry_in_either_order():
+    lsb = -0.25e-3
+    table = {101: {"even": {63: (63 * lsb, 64 * lsb)}, "odd": {63: (63 * lsb, 62.5 * lsb)}},
+             102: {"even": {63: (63 * lsb, 63.2 * lsb)}, "odd": {63: (63 * lsb, 62 * lsb)}}}
+    found = tap.least_carry(table)
+    assert found[0] == pytest.approx(-127 / 125) and found[1:] == (102, "odd", 63)
+    table = {101: dict(table[102]), 102: dict(table[101])}
+    found = tap.least_carry(table)
+    assert found[0] == pytest.approx(-127 / 125) and found[1:] == (101, "odd", 63)
+
+
+@pytest.mark.parametrize("table", [{}, {101: {"even": {63: (-1e-3, -1e-3)}}}])
+def test_least_carry_of_no_seed_or_a_missing_half_fails(table):
+    with pytest.raises(tap.BenchFailed):
+        tap.least_carry(table)
+
+
+def test_least_step_in_either_half():
+    tables = {"even": linear_steps(), "odd": linear_steps()}
+    tables["odd"][100:] -= 1.5 * LSB
+    tables["even"][40:] -= 0.5 * LSB
+    assert tap.least_step(tables) == (pytest.approx(-0.5 * 127 / 125.5), "odd", 99)
+    tables = {"even": tables["odd"], "odd": tables["even"]}
+    assert tap.least_step(tables) == (pytest.approx(-0.5 * 127 / 125.5), "even", 99)
+    assert tap.least_step({"even": linear_steps(), "odd": linear_steps()})[0] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("bad", [np.zeros(128), np.full(128, np.nan), np.arange(127) * LSB])
+def test_least_step_of_a_garbled_table_fails(bad):
+    with pytest.raises(tap.BenchFailed):
+        tap.least_step({"even": linear_steps(), "odd": bad})
+
+
+# h0 over the parts
+
+def test_largest_h0_in_either_order():
+    assert tap.largest_h0({"nodraw": 0.139, "s101": 0.120, "s102": 0.141}) == ("s102", 0.141)
+    assert tap.largest_h0({"nodraw": 0.141, "s101": 0.139}) == ("nodraw", 0.141)
+
+
+@pytest.mark.parametrize("parts", [{}, {"nodraw": 0.1, "s101": float("nan")}, {"nodraw": -0.1}])
+def test_largest_h0_of_no_part_or_a_bad_h0_fails(parts):
+    with pytest.raises(tap.BenchFailed):
+        tap.largest_h0(parts)
+
+
+def test_undrawn_corner_zeroes_every_draw():
+    text = "N1 a b c d nmos_lvt l=20n nfin=2 delvtrand=1.2e-02\nN2 a b c d pmos_lvt nfin=1 DELVTRAND=-3e-3\n"
+    assert tap.DRAW.sub("delvtrand=0", text).count("delvtrand=0") == 2
+
+
+# peaking code walk
+
+def walk(ratios, start):
+    asked = []
+
+    def h1_of(code):
+        asked.append(code)
+        return ratios[code]
+
+    return tap.peak_walk(h1_of, start, len(ratios))[0], asked
+
+
+@pytest.mark.parametrize("ratios, best", [([0.08, 0.027, -0.014, -0.064], 2), ([0.12, 0.093, 0.071, 0.041], 3),
+                                          ([0.01, -0.03, -0.06, -0.09], 0), ([0.08, 0.05, -0.02, -0.06], 2),
+                                          ([0.08, 0.02, -0.05, -0.06], 1)])
+def test_peak_walk_finds_the_least_abs_h1_from_any_start(ratios, best):
+    for start in range(len(ratios)):
+        found, asked = walk(ratios, start)
+        assert found == best == tap.least_h1_code([1.0] * len(ratios), ratios)
+        assert len(set(asked)) == len(asked)
+
+
+def test_peak_walk_runs_only_the_codes_it_needs():
+    assert walk([0.08, 0.027, -0.014, -0.064], 2)[1] == [2, 1]
+    assert walk([0.12, 0.093, 0.071, 0.041], 2)[1] == [2, 3]
+
+
+def test_peak_walk_gives_none_where_h1_rises_with_peaking():
+    found, asked = walk([0.30, 0.20, 0.418, 0.422], 2)
+    assert found is None and asked == [2, 3]
+    found, asked = walk([0.30, 0.20, 0.418, 0.422], 0)
+    assert found is None and asked == [0, 1, 2]
+
+
+def test_peak_walk_from_outside_the_codes_fails():
+    with pytest.raises(tap.BenchFailed):
+        walk([0.1, 0.0], 2)
+
+
+def test_h1_monotonic():
+    assert tap.h1_monotonic([0.08, 0.027, -0.014, -0.064])
+    assert not tap.h1_monotonic([0.08, 0.09, -0.014, -0.064])
+
+
+# path code search
+
+def transfer(offset, slope=11.6e-3, limit=0.25):
+    """Saturating slicer-input level of every path code under mute."""
+    def level(code):
+        magnitude = code & 63
+        value = offset + slope * (-magnitude if code & 64 else magnitude)
+        return float(limit * np.tanh(value / limit))
+    return level
+
+
+def search(level):
+    levels = {code: level(code) for code in tap.coarse_codes(0)}
+    if tap.nulling_choice(levels) == 0:
+        levels.update({code: level(code) for code in tap.coarse_codes(64)})
+    for _ in range(tap.PATH_WALKS):
+        codes = tap.path_next(levels)
+        if not codes:
+            return tap.nulling_choice(levels), levels
+        assert len({code & 64 for code in codes}) == 1 and not set(codes) & set(levels)
+        levels.update({code: level(code) for code in codes})
+    raise AssertionError("the search did not settle")
+
+
+@pytest.mark.parametrize("offset", [0.21, -0.21, 0.0001, -0.0001, 0.005, -0.005, 0.418, -0.66, 0.9, -0.9, 0.0583])
+def test_path_search_ends_on_the_nulling_code(offset):
+    level = transfer(offset)
+    every = [level(code) for code in range(128)]
+    found, levels = search(level)
+    assert abs(level(found)) == pytest.approx(min(abs(value) for value in every))
+    assert len(levels) < 40
+
+
+def test_coarse_codes_hold_both_ends():
+    assert tap.coarse_codes(0)[0] == 0 and tap.coarse_codes(0)[-1] == 63
+    assert tap.coarse_codes(64)[0] == 64 and tap.coarse_codes(64)[-1] == 127
+
+
+def test_nulling_choice_of_no_code_or_a_nan_level_fails():
+    with pytest.raises(tap.BenchFailed):
+        tap.nulling_choice({})
+    with pytest.raises(tap.BenchFailed):
+        tap.nulling_choice({0: float("nan"), 1: 0.1})
+
+
 # the tap's pole
 
 def rc_transfer(tau, gain=-0.75, extra_tau=0.0, frequency=None):
@@ -319,7 +494,7 @@ def test_tap_pole_drives_the_reference_and_reads_the_rc():
     body = deck["body"]
     assert name == "pole3" and "iref vdd iref 20u ac 1u" in body
     assert {"vde de_src 0 0.7", "vdo do_src 0 0.7", "vdeb deb_src 0 0", "vdob dob_src 0 0"} <= set(body)
-    assert {f"vc_tap{bit} c_tap{bit} 0 0.7" for bit in range(7)} <= set(body)
+    assert {f"vc_tap{bit} c_tap{bit} 0 {0.7 if bit == 5 else 0}" for bit in range(7)} <= set(body)
     assert {"vc_tau0 c_tau0 0 0.7", "vc_tau1 c_tau1 0 0.7", "vc_tau2 c_tau2 0 0"} <= set(body)
 
 
@@ -417,7 +592,9 @@ def test_step_table_of_a_missing_or_twice_measured_code_fails(parts):
 def test_carry_steps_take_each_half_against_the_zero_copy():
     corner = FakeCorner(level_answer())
     found = tap.carry_steps(corner, 0.445, 3)
-    assert found["even"][63] == pytest.approx(-LEVEL_LSB) and found["odd"][63] == pytest.approx(-1.5 * LEVEL_LSB)
+    for carry in tap.CARRIES:
+        assert found["even"][carry] == pytest.approx((-carry * LEVEL_LSB, -(carry + 1) * LEVEL_LSB))
+        assert found["odd"][carry] == pytest.approx((-1.5 * carry * LEVEL_LSB, -1.5 * (carry + 1) * LEVEL_LSB))
     assert corner.decks[0][0] == "tapcarry_s101"
 
 
