@@ -8,51 +8,66 @@
 * common mode, so refp and refn take part of theirs from the slicer's own inputs.
 
 * Input pair and clocked tail
-* 12 fins: shared by both pairs, sets the evaluation speed
-Ntail tail clk vss vss nmos_lvt l=20n nfin=12
-* 14 fins: under 1 fF a side at the pin
-Ninp xp inp tail vss nmos_lvt l=20n nfin=14
-Ninn xn inn tail vss nmos_lvt l=20n nfin=14
+* 16 fins: shared by both pairs, sets the evaluation speed with the x-node capacitors
+Ntail tail clk vss vss nmos_lvt l=20n nfin=16
+* 18 fins: more gm per unit of tail current than 14, about 1.2 fF a side at the pin
+Ninp xp inp tail vss nmos_lvt l=20n nfin=18
+Ninn xn inn tail vss nmos_lvt l=20n nfin=18
+
+* Integration capacitors
+* 1 fF: the bare x nodes discharged in about 5 ps at slow, too short an integration
+* to average the pairs' channel noise (3.8 mV rms at the input). The noise falls about
+* as the square root of the x-node capacitance. At 1.5 fF the latch no longer
+* overtook the input pair near balance at slow.
+Cxp xp vss {1f*cscale}
+Cxn xn vss {1f*cscale}
 
 * Trim pair
-* 14 fins: the main pair's size, so a code shifts the threshold by its own refp - refn
-Nrefp xp refp tail vss nmos_lvt l=20n nfin=14
-Nrefn xn refn tail vss nmos_lvt l=20n nfin=14
+* 18 fins: the main pair's size, so a code shifts the threshold by its own refp - refn
+Nrefp xp refp tail vss nmos_lvt l=20n nfin=18
+Nrefn xn refn tail vss nmos_lvt l=20n nfin=18
 
 * Cross-coupled latch
-* 6 fins slvt: regeneration starts from x near 0.35 V, so the low threshold buys speed
-Nlatp ap an xp vss nmos_slvt l=20n nfin=6
-Nlatn an ap xn vss nmos_slvt l=20n nfin=6
+* 12 fins lvt: with the x-node capacitors an slvt latch turned on early and its gm
+* stayed near the input pair's close to balance, so the decision lingered. The higher
+* threshold holds the a nodes up until x has fallen further, and regeneration then
+* starts at about twice the input pair's gm.
+Nlatp ap an xp vss nmos_lvt l=20n nfin=12
+Nlatn an ap xn vss nmos_lvt l=20n nfin=12
 * 4 fins slvt: PMOS pull-up matched to the NMOS regeneration
 Nloadp ap an vdd vdd pmos_slvt l=20n nfin=4
 Nloadn an ap vdd vdd pmos_slvt l=20n nfin=4
 
 * Reset
-* 3 fins: x and a/b nodes back at vdd well inside the 62 ps low phase
-Nrstxp xp clk vdd vdd pmos_lvt l=20n nfin=3
-Nrstxn xn clk vdd vdd pmos_lvt l=20n nfin=3
+* 4 fins on x: the 1 fF capacitors are back within 1 mV of each other 10 ps before
+* the next edge at slow, as the bare nodes were with 3 fins
+Nrstxp xp clk vdd vdd pmos_lvt l=20n nfin=4
+Nrstxn xn clk vdd vdd pmos_lvt l=20n nfin=4
+* 3 fins on the latch nodes
 Nrstap ap clk vdd vdd pmos_lvt l=20n nfin=3
 Nrstan an clk vdd vdd pmos_lvt l=20n nfin=3
 
 * Output buffers
-* 2/3 fins: the latch nodes always see one inverter, whatever the last decision
-Nbufpn sp ap vss vss nmos_lvt l=20n nfin=2
-Nbufpp sp ap vdd vdd pmos_lvt l=20n nfin=3
-Nbufnn sn an vss vss nmos_lvt l=20n nfin=2
-Nbufnp sn an vdd vdd pmos_lvt l=20n nfin=3
-* 3/4 fins: second stage, active-low set for the output pull-ups
-Ndelpn spb sp vss vss nmos_lvt l=20n nfin=3
-Ndelpp spb sp vdd vdd pmos_lvt l=20n nfin=4
-Ndelnn snb sn vss vss nmos_lvt l=20n nfin=3
-Ndelnp snb sn vdd vdd pmos_lvt l=20n nfin=4
+* 4/6 fins: the latch nodes always see one inverter, whatever the last decision.
+* Sized up from 2/3 with the output drivers, which buys back the longer integration.
+Nbufpn sp ap vss vss nmos_lvt l=20n nfin=4
+Nbufpp sp ap vdd vdd pmos_lvt l=20n nfin=6
+Nbufnn sn an vss vss nmos_lvt l=20n nfin=4
+Nbufnp sn an vdd vdd pmos_lvt l=20n nfin=6
+* 4/6 fins: second stage, active-low set for the output pull-ups
+Ndelpn spb sp vss vss nmos_lvt l=20n nfin=4
+Ndelpp spb sp vdd vdd pmos_lvt l=20n nfin=6
+Ndelnn snb sn vss vss nmos_lvt l=20n nfin=4
+Ndelnp snb sn vdd vdd pmos_lvt l=20n nfin=6
 
 * Output latch: both outputs are driven at once, a weak keeper holds them during reset
-* 6 fins: q and qb swing into 4 fF plus wire in about 10 ps
-Nsetq q spb vdd vdd pmos_lvt l=20n nfin=6
-Nclrqb qb sp vss vss nmos_lvt l=20n nfin=6
-Nsetqb qb snb vdd vdd pmos_lvt l=20n nfin=6
-Nclrq q sn vss vss nmos_lvt l=20n nfin=6
-* 1 fin: keeper, overpowered by the 6-fin drivers
+* 12 fins: q and qb swing into 4 fF plus wire in about 6 ps. With 6 fins q took
+* 13 ps at slow, a third of the clock to q.
+Nsetq q spb vdd vdd pmos_lvt l=20n nfin=12
+Nclrqb qb sp vss vss nmos_lvt l=20n nfin=12
+Nsetqb qb snb vdd vdd pmos_lvt l=20n nfin=12
+Nclrq q sn vss vss nmos_lvt l=20n nfin=12
+* 1 fin: keeper, overpowered by the 12-fin drivers
 Nkpqn q qb vss vss nmos_lvt l=20n nfin=1
 Nkpqp q qb vdd vdd pmos_lvt l=20n nfin=1
 Nkpbn qb q vss vss nmos_lvt l=20n nfin=1
