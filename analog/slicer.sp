@@ -43,9 +43,11 @@ Nloadn an ap vdd vdd pmos_slvt l=20n nfin=4
 * the next edge at slow, as the bare nodes were with 3 fins
 Nrstxp xp clk vdd vdd pmos_lvt l=20n nfin=4
 Nrstxn xn clk vdd vdd pmos_lvt l=20n nfin=4
-* 3 fins on the latch nodes
-Nrstap ap clk vdd vdd pmos_lvt l=20n nfin=3
-Nrstan an clk vdd vdd pmos_lvt l=20n nfin=3
+* 5 fins on the latch nodes, which carry the 12-fin latch and the 4/6 buffers. With
+* 3 fins the a nodes kept a trace of the last decision, and at slow the tracking loop
+* on the even slicer of the lane draw cycled over six clocks at trim -27 and -31.
+Nrstap ap clk vdd vdd pmos_lvt l=20n nfin=5
+Nrstan an clk vdd vdd pmos_lvt l=20n nfin=5
 
 * Output buffers
 * 4/6 fins: the latch nodes always see one inverter, whatever the last decision.
