@@ -4,7 +4,7 @@ CONFIG := signoff/ebetail.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long
+.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long crossings
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -51,6 +51,13 @@ rtl: $(STAMP)
 # one block bench while designing: make block BENCH=ctle CORNER=slow
 block: $(STAMP)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# block decks and the tap bench at the specification's corner crossings, one run after
+# another; CORNERS=1 adds typical, slow and fast beside them, and the table lands in
+# build/crossings/summary.md
+CROSSINGS_JOBS ?= 1
+crossings: $(STAMP)
+	$(PYTHON) benches/crossings.py $(if $(CORNERS),--corners) --jobs $(CROSSINGS_JOBS)
 
 # rx_logic in Icarus around the model: every case of the logic bench
 logic: $(STAMP)
