@@ -128,7 +128,8 @@ def judge(bench, results, cases):
             problems.append(f"{bench} {case}: not run")
             continue
         if result["exit"] != 0:
-            problems.append(f"{bench} {case}: signoff sim exited with {result['exit']}")
+            said = "; ".join(result.get("said", [])) or "no reason printed"
+            problems.append(f"{bench} {case}: signoff sim exited with {result['exit']} ({said})")
         if result.get("error"):
             problems.append(f"{bench} {case}: {result['error']}")
         if result["failed"]:
@@ -199,7 +200,7 @@ def run_one(bench, case, out):
     made = sim_folder(bench, case)
     runs = sorted(path for path in made.glob("*") if path.is_dir()) if made.is_dir() else []
     if len(runs) == 1:
-        shutil.copytree(runs[0], folder / "run")
+        shutil.copytree(runs[0], folder / "run", ignore=shutil.ignore_patterns("*.raw"))
     (folder / "meta.json").write_text(json.dumps(meta, indent=1) + "\n")
     return meta
 
@@ -209,16 +210,28 @@ def collect(bench, case, out):
     if not (folder / "meta.json").is_file():
         return None
     meta = json.loads((folder / "meta.json").read_text())
-    result = {**meta, "figures": {}, "failed": [], "error": ""}
-    log = folder / "run" / "run.log"
-    if not log.is_file():
-        result["error"] = "no run folder with a run.log"
+    result = {**meta, "figures": {}, "failed": [], "error": "", "said": []}
+    if (folder / "signoff.log").is_file():
+        result["said"] = said(folder / "signoff.log")
+    # a deck bench's log, or a command bench's
+    logs = [path for path in (folder / "run" / "run.log", folder / "run" / "command.log") if path.is_file()]
+    if not logs:
+        result["error"] = "no run folder with a run.log or command.log"
         return result
     try:
-        result["figures"], result["failed"] = read_figures(log.read_text(errors="replace"))
+        result["figures"], result["failed"] = read_figures(logs[0].read_text(errors="replace"))
     except CrossingsFailed as error:
         result["error"] = str(error)
     return result
+
+
+def said(path):
+    """The lines of a signoff sim log that tell why it failed, shortened."""
+    found = []
+    for line in path.read_text(errors="replace").splitlines():
+        if re.match(r"row \S+, (missed|not measured)", line) or "SIGNOFF ERROR" in line or "exited with" in line:
+            found.append(line.split("; see ")[0][:160])
+    return list(dict.fromkeys(found))
 
 
 def run_bench(bench, cases, out):

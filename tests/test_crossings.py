@@ -65,13 +65,13 @@ def test_missing_run_failed_run_and_failed_measure_are_problems():
     results = {"typical": result({"zt_ohm": [800.0]}, exit_code=1), "fast": result({"zt_ohm": [600.0]}, failed=["bw_hz"])}
     _, problems = crossings.judge("tia", results, ["typical", "slow", "fast"])
     assert "tia slow: not run" in problems
-    assert "tia typical: signoff sim exited with 1" in problems
+    assert "tia typical: signoff sim exited with 1 (no reason printed)" in problems
     assert "tia fast: failed measures bw_hz" in problems
 
 
 def test_run_without_figures_is_a_problem():
-    _, problems = crossings.judge("tia", {"typical": result({}, error="no run folder with a run.log")}, ["typical"])
-    assert problems == ["tia typical: no run folder with a run.log", "tia typical: no figure printed"]
+    _, problems = crossings.judge("tia", {"typical": result({}, error="no run folder with a run.log or command.log")}, ["typical"])
+    assert problems == ["tia typical: no run folder with a run.log or command.log", "tia typical: no figure printed"]
 
 
 def test_clean_runs_have_no_problem():
@@ -113,3 +113,26 @@ def test_summary_fails_on_a_missing_run_folder(tmp_path):
     assert problems == ["tia fast_hot_low: not run"]
     text = (tmp_path / "summary.md").read_text()
     assert "| zt_ohm | >= 700 | 812.5 | missing |" in text
+
+
+def test_command_bench_log_is_read(tmp_path):
+    folder = tmp_path / "runs" / "tap" / "typical"
+    (folder / "run").mkdir(parents=True)
+    (folder / "meta.json").write_text(json.dumps({"command": "x", "commit": "abc1234", "exit": 0, "cpu_s": 160.0}))
+    (folder / "run" / "command.log").write_text("path code 100, slicer common 0.46 V\nrange_pct = 14.1225\nstep_pct = 0.249834\n")
+    assert crossings.summary(["tap"], ["typical"], tmp_path) == []
+    assert "| range_pct | >= 12 | 14.12 |" in (tmp_path / "summary.md").read_text()
+
+
+def test_missed_row_is_given_as_the_reason(tmp_path):
+    folder = tmp_path / "runs" / "tap" / "slow_cold"
+    (folder / "run").mkdir(parents=True)
+    (folder / "meta.json").write_text(json.dumps({"command": "x", "commit": "abc1234", "exit": 1, "cpu_s": 180.0}))
+    (folder / "signoff.log").write_text("tap slow temp=-10.0: range_pct=9.1755\n"
+                                        "row tap_range, missed on the schematic: 9.17553 % (at least 12) at slow temp=-10.0\n"
+                                        "row tap_zero, met on the schematic: 1.9e-05 % (at most 0.25) at slow temp=-10.0\n")
+    (folder / "run" / "command.log").write_text("range_pct = 9.17553\n")
+    problems = crossings.summary(["tap"], ["slow_cold"], tmp_path)
+    assert problems == ["tap slow_cold: signoff sim exited with 1 (row tap_range, missed on the schematic: "
+                        "9.17553 % (at least 12) at slow temp=-10.0)"]
+    assert "| range_pct | >= 12 | 9.176 (!) |" in (tmp_path / "summary.md").read_text()
