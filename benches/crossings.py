@@ -49,6 +49,9 @@ AIMS = {
     ("summer", "sum_bw_ghz"): (20, None),
     ("iir_tap", "tap_delay_ps"): (None, 40),
     ("slicer", "thr_63_mv"): (150, None),
+    ("slicer", "trim_range_p31_mv"): (124, None),
+    ("slicer", "trim_range_n31_mv"): (124, None),
+    ("slicer", "bench_failures"): (None, 0),
     ("clocking", "demux_errors"): (None, 0),
     ("clocking", "word_delay_min_ps"): (200, None),
     ("clocking", "word_delay_max_ps"): (None, 300),
@@ -102,7 +105,11 @@ def outside(value, aim):
 def cell(values, aim=None):
     if not values:
         return "missing"
-    shown = " / ".join(f"{value:.4g}" for value in dict.fromkeys(values))
+    distinct = list(dict.fromkeys(values))
+    if len(distinct) > 3:
+        shown = f"{len(values)} values, {min(values):.4g} to {max(values):.4g}"
+    else:
+        shown = " / ".join(f"{value:.4g}" for value in distinct)
     if aim and any(outside(value, aim) for value in values):
         shown += " (!)"
     return shown

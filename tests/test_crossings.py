@@ -92,6 +92,8 @@ def test_aim_marks_only_the_side_missed():
     assert crossings.cell([606.0], (700, None)) == "606 (!)"
     assert crossings.cell([822.9], (700, None)) == "822.9"
     assert crossings.cell([], (700, None)) == "missing"
+    assert crossings.cell([0.2, -0.1, 0.3, 0.1]) == "4 values, -0.1 to 0.3"
+    assert crossings.cell([5.0, 5.0, 6.0]) == "5 / 6"
 
 
 # commands
