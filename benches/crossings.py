@@ -156,6 +156,18 @@ def judge(bench, results, cases):
     return rows, problems
 
 
+def misses(bench, rows, cases):
+    """Lines naming each case where a figure misses its aim."""
+    found = []
+    for name, row in rows:
+        aim = AIMS.get((bench, name))
+        missed = [f"{case} {cell(values)}" for case, values in zip(cases, row)
+                  if aim and values and any(outside(value, aim) for value in values)]
+        if missed:
+            found.append(f"- {bench} {name} (aim {aim_text(aim)}): " + ", ".join(missed))
+    return found
+
+
 def table(bench, rows, cases):
     lines = [f"## {bench}", "", "| Figure | Aim | " + " | ".join(cases) + " |", "|---|---|" + "---|" * len(cases)]
     for name, row in rows:
@@ -250,16 +262,19 @@ def run_bench(bench, cases, out):
 def summary(benches, cases, out):
     lines = ["# Block decks at the corners and crossings", ""]
     runs = ["| Bench | Case | Command | Commit | Exit | CPU s |", "|---|---|---|---|---|---|"]
-    problems, report = [], {}
+    problems, report, missed = [], {}, []
+    tables = []
     for bench in benches:
         results = {case: found for case in cases if (found := collect(bench, case, out)) is not None}
         rows, wrong = judge(bench, results, cases)
         problems += wrong
-        lines += table(bench, rows, cases)
+        missed += misses(bench, rows, cases)
+        tables += table(bench, rows, cases)
         for case, result in results.items():
             runs.append(f"| {bench} | {case} | `{result['command']}` | {result['commit']} | {result['exit']} | {result['cpu_s']} |")
         report[bench] = {case: {key: result[key] for key in ("command", "commit", "exit", "cpu_s", "figures", "failed", "error")}
                          for case, result in results.items()}
+    lines += ["## Aims missed", ""] + (missed or ["None."]) + [""] + tables
     lines += ["## Runs", ""] + runs + [""]
     if problems:
         lines += ["## Problems", ""] + [f"- {problem}" for problem in problems] + [""]

@@ -115,6 +115,17 @@ def test_summary_fails_on_a_missing_run_folder(tmp_path):
     assert problems == ["tia fast_hot_low: not run"]
     text = (tmp_path / "summary.md").read_text()
     assert "| zt_ohm | >= 700 | 812.5 | missing |" in text
+    assert "## Aims missed\n\nNone." in text
+
+
+def test_missed_aims_are_listed_by_case(tmp_path):
+    for case, value in (("typical", 711.8), ("fast", 606.2)):
+        folder = tmp_path / "runs" / "tia" / case
+        (folder / "run").mkdir(parents=True)
+        (folder / "meta.json").write_text(json.dumps({"command": "x", "commit": "abc1234", "exit": 0, "cpu_s": 17.0}))
+        (folder / "run" / "run.log").write_text(f"zt_ohm = {value}\n")
+    assert crossings.summary(["tia"], ["typical", "fast"], tmp_path) == []
+    assert "- tia zt_ohm (aim >= 700): fast 606.2\n" in (tmp_path / "summary.md").read_text()
 
 
 def test_command_bench_log_is_read(tmp_path):
