@@ -58,6 +58,7 @@ AIMS = {
     ("tap", "range_pct"): (12, None),
     ("tap", "zero_pct"): (None, 0.25),
     ("tap", "step_pct"): (None, 0.5),
+    ("tap", "cover_pct"): (None, 7),
 }
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
