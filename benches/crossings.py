@@ -136,7 +136,7 @@ def judge(bench, results, cases):
             problems.append(f"{bench} {case}: not run")
             continue
         if result["exit"] != 0:
-            said = "; ".join(result.get("said", [])) or "no reason printed"
+            said = "; ".join(result.get("said", [])[:2]) or "no reason printed"
             problems.append(f"{bench} {case}: signoff sim exited with {result['exit']} ({said})")
         if result.get("error"):
             problems.append(f"{bench} {case}: {result['error']}")
@@ -150,7 +150,7 @@ def judge(bench, results, cases):
         row = []
         for case in cases:
             values = (results.get(case) or {}).get("figures", {}).get(name, [])
-            if not values and case in results:
+            if not values and results.get(case, {}).get("figures"):
                 problems.append(f"{bench} {case}: {name} missing")
             row.append(values)
         rows.append((name, row))

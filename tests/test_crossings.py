@@ -69,6 +69,12 @@ def test_missing_run_failed_run_and_failed_measure_are_problems():
     assert "tia fast: failed measures bw_hz" in problems
 
 
+def test_run_without_figures_is_one_problem():
+    results = {"typical": result({"zt_ohm": [800.0], "bw_ghz": [12.0]}), "slow": result({}, exit_code=1)}
+    _, problems = crossings.judge("tia", results, ["typical", "slow"])
+    assert problems == ["tia slow: signoff sim exited with 1 (no reason printed)", "tia slow: no figure printed"]
+
+
 def test_run_without_figures_is_a_problem():
     _, problems = crossings.judge("tia", {"typical": result({}, error="no run folder with a run.log or command.log")}, ["typical"])
     assert problems == ["tia typical: no run folder with a run.log or command.log", "tia typical: no figure printed"]
