@@ -18,6 +18,12 @@ Vsigp vcm sigp dc 0 ac 0.5
 Vsign vcm sign dc 0 ac -0.5
 Rsigp sigp ctle_inp 150
 Rsign sign ctle_inn 150
+* the coupling block's CTLE-side bias resistors
+Rbiasp ctle_inp vcm {200k*rscale}
+Rbiasn ctle_inn vcm {200k*rscale}
+
+* differential test current into the CTLE load, off except in the output-pole run
+Iload ctle_outp ctle_outn dc 0 ac 0
 
 * codes at rail level through 1 kohm
 Vpeak0 peak0_src 0 {peak0*vdd}
@@ -93,22 +99,56 @@ foreach code 0 1 2 3
   let gain_h = chain_h - ctle_h
   let ctle_lo_c$code = -1000
   let ctle_8g_c$code = -1000
+  let ctle_top_c$code = -1000
+  let ctle_25g_c$code = -1000
   meas ac ctle_lo_c$code find ctle_h at=100meg
   meas ac ctle_8g_c$code find ctle_h at=8g
+  meas ac ctle_25g_c$code find ctle_h at=25g
+  meas ac ctle_top_c$code max ctle_h from=100meg to=100g
   let ctle_lo = ctle_lo_c$code
   let ctle_8g = ctle_8g_c$code
   let peak = ctle_8g - ctle_lo
-  if ctle_lo < -100 | ctle_8g < -100
+  if ctle_lo < -100 | ctle_8g < -100 | ctle_25g_c$code < -100
     echo "ERROR: CTLE response not measured for code $code"
     set failed = 1
   else
     echo "ctle_peak_db_code$code = $&peak"
+    let above = ctle_25g_c$code - ctle_lo
+    echo "ctle_25g_db_code$code = $&above"
+  end
+  if ctle_top_c$code < -100
+    echo "ERROR: CTLE peak not found for code $code"
+    set failed = 1
+  else
+    * highest frequency within 1 mdB of the peak
+    let index = 0
+    let fpeak_ghz = 0
+    let points = length(ctle_h)
+    while index < points
+      if ctle_h[index] >= ctle_top_c$code - 0.001
+        let fpeak_ghz = real(frequency[index]) / 1e9
+      end
+      let index = index + 1
+    end
+    echo "ctle_fpeak_ghz_code$code = $&fpeak_ghz"
   end
 
   if $code = 0
     let ctle_dc = 10^(ctle_lo / 20)
     if ctle_lo > -100
       echo "ctle_dc_gain = $&ctle_dc"
+    end
+
+    * input capacitance a side at 1 GHz, Miller included
+    let iin = (v(sigp) - v(ctle_inp)) / 150
+    let cin = imag(iin / v(ctle_inp)) / (2 * pi * 1e9) * 1e15
+    let cin_ff = -1
+    meas ac cin_ff find cin at=1g
+    if cin_ff < 0
+      echo "ERROR: CTLE input capacitance not measured"
+      set failed = 1
+    else
+      echo "ctle_cin_ff = $&cin_ff"
     end
 
     let gain_lo = -1000
@@ -133,6 +173,28 @@ foreach code 0 1 2 3
       echo "chain_dc_gain = $&chain_dc"
     end
   end
+end
+
+* output pole: the CTLE load with the gain-stage input, the path DAC and wires,
+* driven by a differential test current with the inputs still
+alterparam peak0 = 0
+alterparam peak1 = 0
+reset
+alter vsigp ac = 0
+alter vsign ac = 0
+alter iload ac = 1
+ac dec 50 10meg 300g
+let zload = mag(v(ctle_outp) - v(ctle_outn))
+let zload_dc = zload[0]
+let zload_edge = zload_dc / sqrt(2)
+let load_pole = -1
+meas ac load_pole when zload=zload_edge fall=1
+let load_pole_ghz = load_pole / 1e9
+if load_pole < 0
+  echo "ERROR: the CTLE load pole was not found below 300 GHz"
+  set failed = 1
+else
+  echo "ctle_load_pole_ghz = $&load_pole_ghz"
 end
 
 if $failed = 1
