@@ -14,8 +14,8 @@ Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=2
 * gain stage output, 150 ohm a side with 15 ps edges
 vinp srcp 0 dc {vin_cm} ac 0.5 pulse({vin_cm-vin_step/2} {vin_cm+vin_step/2} 50p 15p 15p 1n 2n)
 vinn srcn 0 dc {vin_cm} ac -0.5 pulse({vin_cm+vin_step/2} {vin_cm-vin_step/2} 50p 15p 15p 1n 2n)
-Rsrcp srcp inp 150
-Rsrcn srcn inn 150
+Rsrcp srcp inp {150*rscale}
+Rsrcn srcn inn {150*rscale}
 
 xsum inp inn sp sn nbias vdd sum_vss summer
 
@@ -39,8 +39,8 @@ Ru2 u2 0 1k
 * three slicer inputs at 3 fF a side, and their wire
 Cslp sp 0 9f
 Csln sn 0 9f
-Cwsp sp 0 0.45f
-Cwsn sn 0 0.45f
+Cwsp sp 0 {0.45f*cscale}
+Cwsn sn 0 {0.45f*cscale}
 
 .control
 set noaskquit
@@ -67,7 +67,7 @@ echo "sum_gain = $&g_dc"
 echo "sum_bw_ghz = $&bw"
 
 * input capacitance of one side under differential drive, at 8 GHz
-let yin = (v(srcp) - v(inp)) / 150 / v(inp)
+let yin = (v(srcp) - v(inp)) / @rsrcp[resistance] / v(inp)
 let cin = imag(yin) / (2 * pi * frequency) * 1e15
 meas ac sum_cin_ff find cin at=8g
 
