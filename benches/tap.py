@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from ebetail import blocks, mismatch  # noqa: E402
 from ebetail.bench import BenchFailed, cpu_figures, cpu_seconds, figure, log  # noqa: E402
+from ebetail.corner import OPERATING_POINT_OPTIONS  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
 
 UI = 62.5e-12
@@ -70,6 +71,12 @@ CODES_PER_DECK = 8
 # On 8 to 32 copies the sparse solver took 2 to 15 s a code for the operating point and
 # KLU 0.6 s, with the same levels within 1 nV.
 SOLVER = ".option klu"
+# The settled tables go straight to source stepping. Their decks skip the plain start
+# (noopiter), which meets a singular matrix at the neutralisation devices, and dynamic
+# gmin stepping then took 90 to 200 s on six of the 16 fast decks. Source stepping
+# found the same levels within 1.2 uV (about vntol) in 6 s at slow and 11 to 16 s at
+# fast. A deck where it fails runs again with the usual starts.
+SETTLED_STARTS = [".option gminsteps=0", *OPERATING_POINT_OPTIONS]
 # h0 of every part. The pulse peaks about 1.5 UI after the light steps up, so 4 UI hold
 # h0 and h1. KLU halved the CPU of these decks (source stepping was needed without it)
 # and moved h0 by under 2 uV. The light steps up 0.1 ns after the operating point,
@@ -465,7 +472,7 @@ def settled_levels(corner, name, title, common, tau, copies, solver=SOLVER):
             extra += [(f"xsum_{label}", "xsum", {"sp": nets["sp"], "sn": nets["sn"]}), (f"xtap_{label}", "xtap", nets)]
     text = corner.deck(title, TAP_BLOCKS, [*body, ".save " + " ".join(saved), ".op"], rename, extra)
     try:
-        plots = corner.run(name, text)
+        plots = corner.run(name, text, options=SETTLED_STARTS if solver == SOLVER else None)
     except SimulationError as error:
         codes = sorted({code for code, _, _ in copies.values()})
         if solver != SOLVER or len(codes) < 2:

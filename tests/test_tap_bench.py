@@ -460,7 +460,7 @@ class FakeCorner:
     seed = 101
 
     def __init__(self, answer):
-        self.answer, self.decks, self.retries = answer, [], []
+        self.answer, self.decks, self.retries, self.starts = answer, [], [], []
 
     def supply(self):
         return ["vsup vdd 0 0.7", "iref vdd iref 20u", ".nodeset v(nbias)=0.4"]
@@ -476,8 +476,9 @@ class FakeCorner:
     def deck(self, title, names, body, rename=None, extra=()):
         return {"title": title, "body": body, "rename": rename or {}, "extra": list(extra)}
 
-    def run(self, name, deck):
+    def run(self, name, deck, options=None):
         self.decks.append((name, deck))
+        self.starts.append(options)
         return [self.answer(name, deck)]
 
 
@@ -554,6 +555,12 @@ def test_a_failed_deck_runs_again_a_code_at_a_time():
     assert [name for name, _ in corner.decks] == ["tapcodes8", "tapcodes8_c8", "tapcodes8_c9"]
     assert tap.SOLVER in corner.decks[0][1]["body"] and tap.SOLVER not in corner.decks[1][1]["body"]
     assert len(corner.retries) == 1
+    assert corner.starts == [tap.SETTLED_STARTS, None, None]
+
+
+def test_settled_tables_start_at_source_stepping_then_the_usual_starts():
+    assert tap.SETTLED_STARTS[0] == ".option gminsteps=0"
+    assert tap.SETTLED_STARTS[1:] == tap.OPERATING_POINT_OPTIONS
 
 
 def test_a_single_code_that_fails_stops_the_bench():
