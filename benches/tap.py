@@ -74,8 +74,9 @@ SOLVER = ".option klu"
 # The settled tables go straight to source stepping. Their decks skip the plain start
 # (noopiter), which meets a singular matrix at the neutralisation devices, and dynamic
 # gmin stepping then took 90 to 200 s on six of the 16 fast decks. Source stepping
-# found the same levels within 1.2 uV (about vntol) in 6 s at slow and 11 to 16 s at
-# fast. A deck where it fails runs again with the usual starts.
+# takes 6 s a deck at slow and 11 to 16 s at fast. Its levels lie within 0.07 mV (0.05
+# LSB, inside reltol) of the gmin-stepped ones, and at slow the step, zero and carry
+# figures agreed to four digits. A deck where it fails runs again with the usual starts.
 SETTLED_STARTS = [".option gminsteps=0", *OPERATING_POINT_OPTIONS]
 # h0 of every part. The pulse peaks about 1.5 UI after the light steps up, so 4 UI hold
 # h0 and h1. KLU halved the CPU of these decks (source stepping was needed without it)
