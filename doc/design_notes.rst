@@ -112,6 +112,46 @@ CTLE overshoot
    halves its input capacitance and raises the CTLE output pole, and the codes
    were chosen again for post-cursor ISI instead of peak boost.
 
+CTLE tails in triode at a crossing
+   At ss, 100 °C, 0.665 V with R and C -15% the CTLE's loop raised its
+   current to 1.1 mA a side and vcm fell to 0.40 V, so the tails sat at
+   0.115 V and their 175 Ω lay across the degeneration. Every peaking code
+   then did little (h1 19 to 16% of h0). The input pair now runs at half the
+   current density, 400 fins, which leaves the tails 0.16 V and 340 Ω.
+
+CTLE zero below the photodiode pole
+   With 70 to 118 fF of degeneration capacitance and no series resistor the
+   zero sat under the photodiode's 4.6 GHz pole, and R and C +15% moved it
+   lower, so at slow h2 fell to -3 to -9% of h0 while h1 was still positive.
+   A resistor in series with the capacitor, to limit the boost above Nyquist,
+   made h2 worse (-5.5% at an h1 of +1.9%). The codes now step 48, 60, 76 and
+   88 fF with no series resistor, and 10 fF on each output puts the load pole
+   at 14 GHz (12.7 at slow, 15.9 at fast), which does the limiting.
+
+Pulses under the draw at path code 0
+   Front-end pulses run under the mismatch draw at path code 0 gave h0 of 16
+   to 27 mV, because the CTLE's offset drives the gain stage and summer out
+   of range. A pulse under a draw needs that draw's nulling path code first.
+
+Gain stage drop reference
+   The gain stage's load drop came from a PMOS diode through a divider and a
+   4-fin amplifier pair, eight devices each worth 8 to 16 mV of drop for 15 mV
+   of threshold. The tail's gate now sits at 0.8 of the stage's own averaged
+   output, so one device decides the drop (12 to 14.6 mV for 15 mV) and the
+   gain moves about 2%, because the loop changes the current and not the
+   load. A loop with one sensing pair for each output starved its 2-fin lvt
+   mirror at slow and settled at a second operating point with the output at
+   0.50 V, and its tail nodes followed the higher input, so the output common
+   mode fell 14 mV at 190 mV of swing. With the gate at the whole output
+   common mode the outputs sat at the tail's own gate voltage (0.37 V), hence
+   the 0.8 divider.
+
+Gain stage at high input common mode
+   Under the 0.41 V output at slow an slvt pair neared triode with 0.52 V at
+   its input and the gain fell to 2.55. An lvt pair, whose tail node sits
+   about 70 mV lower, gives 3.30 there, and 450 Ω loads at a lower current
+   density give 3.53 at slow with 23 GHz of bandwidth.
+
 Summer and IIR tap
 ------------------
 
@@ -167,6 +207,41 @@ Tau trim range at slow
    reaches no closer than 402 ps (code 0, -8.6%). The ±6% aim of the plan
    cannot hold at slow with this range. It stays open, and the logic must let
    tau rest at its end code.
+
+Summer gain under the loop's offset
+   The loop's amplifier offset lifted some seeds' output 45 to 60 mV above
+   0.71 vdd, and the PMOS sources, carrying 0.6 to 0.9 mA at under 0.1 V,
+   loaded the outputs: gain 0.69 at slow on seed 112 (design review 51). A
+   PMOS source's conductance stays near I/1 V even in weak inversion (1.24,
+   0.76 and 0.63 mS at 0.6 mA with 200, 600 and 1,500 fins), so only less
+   current in it helps. The tails now run over 130 Ω each at a quarter of
+   nbias's current density, so their current goes as T/R. Degenerating the
+   loop's 2-fin lvt mirror starved it at slow (output 0.52 V, gain 0.71), and
+   600-fin sources with the old amplifier left the output at 0.511 V; a 4-fin
+   slvt mirror over 5 kΩ holds both. Cross-coupled PMOS gate drive narrowed
+   the slow spread and widened fast to 1.30, so it was dropped.
+
+Tap range compressed by low degeneration
+   20 Ω of transconductor degeneration with 70-fin tails raised the settled
+   step by 60%, yet h2 at full code fell to 11.2 mV at typical, because the
+   pulse starts from both decisions at 0, where one input is nearly off.
+   110-fin tails with 70 Ω bring h2 to 0.125 of the settled step at full code
+   and 0.177 at code 16.
+
+Tap RC hung from vdd
+   With the RC returned straight to vdd the transconductor gates sat at vdd
+   at rest and its inputs neared triode, and the summer's gain fell 5 to 11%
+   at slow. A 180 Ω resistor above the RC, carrying the whole DAC current,
+   leaves a 2.7% loss, which comes from the extra tail current that the
+   summer's PMOS sources now carry.
+
+Tap pole read at full code
+   The tap bench read each tau code's pole with the DAC at full code. At slow
+   code 3 read 440 ps where the pulse's tail gave 600 ps, because with both
+   decisions on one side that side's input is nearly off and the tail's AC
+   reaches the RC node through its gate. The bench then chose tau code 3 and
+   the range fell to 12.06%. The pole is now read at code 32, within 3% of the
+   pulse.
 
 Slicer
 ------
@@ -233,6 +308,24 @@ Tracking loop of the slicer bench
    singular with the integrator running. The coarse step is now tied to each
    code change with a feed-forward of about one DAC step, every pulse has a
    1 ps width, and the loop starts 1 ps after the operating point.
+
+Slicer integration too short
+   The first StrongARM's x nodes discharged in about 5 ps, so its pairs
+   averaged their channel noise over a short window (3.83 mV rms at slow).
+   1 fF on each x node, 18-fin pairs on a 16-fin tail and a 12-fin lvt latch
+   stretch the window to 11 ps at slow and give 2.42 mV. With 1.2 to 1.5 fF and
+   a 6 to 8-fin slvt latch the latch's gm never rose clearly above the input
+   pair's near balance, and the noise estimate's window jumped from 14 to 50
+   ps between trim codes.
+
+Slicer latch reset
+   With the larger latch and buffers, the 3-fin reset on the latch nodes left
+   a trace of the last decision, and the slow tracking runs cycled over six
+   clocks at trim codes -27 and -31 instead of settling. A 5-fin reset clears
+   it. The x nodes' 3-fin reset left 2.4 to 3.2 mV between them 10 ps before
+   the next edge with 1 fF on them, and 4 fins bring it to 0.85 mV. The
+   output buffers and drivers were sized up by about 5 ps to pay for the
+   longer integration.
 
 Clocks and demultiplexers
 -------------------------
