@@ -4,7 +4,6 @@
 import copy
 import json
 import math
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -93,7 +92,6 @@ PATH_WINDOW = 4
 PATH_MAGNITUDE = 63
 PATH_SIGN = 64
 PATH_WALKS = 4
-DRAW = re.compile(r"delvtrand=\S+", re.I)
 
 
 # figure arithmetic
@@ -536,20 +534,6 @@ def carry_steps(corner, common, tau):
     return steps
 
 
-class Undrawn(blocks.Corner):
-    """The corner with every threshold draw at zero."""
-
-    def blocks(self, names, rename=None, extra=()):
-        netlist, instances = super().blocks(names, rename, extra)
-        return DRAW.sub("delvtrand=0", netlist), DRAW.sub("delvtrand=0", instances)
-
-
-def without_draw(corner):
-    other = copy.copy(corner)
-    other.__class__ = Undrawn
-    return other
-
-
 def path_levels(corner, name, codes):
     """{code: slicer-input differential under mute} of CODES, all of one sign, from one
     staircase as in the block simulations' path sweep, and the common modes at the first."""
@@ -699,7 +683,7 @@ def main():
     with ThreadPoolExecutor(count) as pool:
         # the lane's part and the part with no draw run every peaking code
         main_job = pool.submit(part_h0, corner, "s1")
-        bare_job = pool.submit(part_h0, without_draw(corner), "nodraw")
+        bare_job = pool.submit(part_h0, blocks.without_draw(corner), "nodraw")
         main_part = main_job.result()
         path_code, common, peak_code = main_part["path_code"], main_part["common"], main_part["peak_code"]
         values = {"path": path_code, "tap": 0, "tau": NOMINAL_TAU_CODE}

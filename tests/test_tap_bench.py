@@ -312,11 +312,6 @@ def test_largest_h0_of_no_part_or_a_bad_h0_fails(parts):
         tap.largest_h0(parts)
 
 
-def test_undrawn_corner_zeroes_every_draw():
-    text = "N1 a b c d nmos_lvt l=20n nfin=2 delvtrand=1.2e-02\nN2 a b c d pmos_lvt nfin=1 DELVTRAND=-3e-3\n"
-    assert tap.DRAW.sub("delvtrand=0", text).count("delvtrand=0") == 2
-
-
 # peaking code walk
 
 def walk(ratios, start):
