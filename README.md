@@ -27,7 +27,7 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 ## Results
 
-Every row is from the whole sign-off run of 2026-12-21 on commit 74fd2a7
+Every row is from the whole sign-off run of 2026-12-22 on commit 4b0ced5
 (`.ci/run` on a clean clone, which runs `signoff run signoff/ebetail.toml`), on
 the schematic (no layout exists), unless the row names another run.
 The lane bench runs the chain at each corner: block simulations under one
@@ -37,60 +37,66 @@ the transistor lane under the same draw with exactly the logic's codes. Rows
 marked model come from the model bench (the same chain without the transistor
 lane). A transient proves no low error rate: it compares the bits it states,
 and ngspice's devices are silent in a transient. The 1e-12 opening is a model
-estimate with the stated noise, 1 ps rms random and 3 ps peak-to-peak
-deterministic jitter.
+estimate with the stated noise (the front end's at the trained codes and the
+slicer's own, estimated from its integration), 1 ps rms random and 3 ps
+peak-to-peak deterministic jitter.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
 | PRBS7 bit errors at 100 µA OMA, bits compared | 0 errors, at least 254 bits | 0 of 254 | 0 of 254 | 0 of 254 |
 | PRBS7 bit errors at 60 µA OMA (stretch) | 0 | 0 of 254 | 0 of 254 | 0 of 254 |
-| Eye height at the slicer input, differential | 35 mV at slow | 107.6 mV | 83.7 mV | 116.7 mV |
-| Eye width at the slicer input | 0.40 UI at slow | 0.98 UI | 0.97 UI | 0.94 UI |
-| Energy per bit, clock buffers included | 1.3 pJ at typical | 0.564 pJ | 0.460 pJ | 0.731 pJ |
-| Model eye height and width on the same bits |  | 107.8 mV, 0.98 UI | 85.7 mV, 0.98 UI | 113.3 mV, 0.94 UI |
-| Model against transistors, height and width | 20% each | 0.2%, 0.0% | 2.4%, 1.6% | 2.9%, 0.0% |
-| Worst slicer offset under mute with the logic's codes, shared draw, each slicer tracked in the lane (from the block tables beside it) | 12 mV (finding 17) | 3.1 mV, odd slicer (3.1 mV) | 3.1 mV (2.6 mV) | 2.7 mV (2.8 mV) |
-| Worst slicer offset after trim over 20 further seeds (offset bench) | 12 mV | 2.36 mV | 2.13 mV | 2.78 mV |
-| Worst slicer offset before trim over 20 seeds (printed) |  | 302 mV | 238 mV | 323 mV |
-| Worst trim step at the chosen codes over 20 seeds, and its ratio to the plan's 4 mV | 1.5 times (finding 35) | 5.78 mV, 1.44 | 5.27 mV, 1.32 | 6.53 mV, 1.63 (unmet) |
-| IIR tap h2 for one decision of one half at full code, at code 0, largest step between codes, over h0 (tap bench) | 12% at least, 0.25% and 0.5% at most | 14.12, 0.00004, 0.25% | 14.71, 0.00011, 0.23% | 12.17, 0.00005, 0.24% |
-| Worst major-carry step of one tap half over 20 seeds, on the h2 scale, over h0 | 0.5% (finding 13) | 0.35% | 0.31% | 0.34% |
-| Effective tail at the slicer input, nearest tau code's distance (tau codes from the tap's pole) | ±7% (finding 5) | 362 ps, 1.8% | 400 ps, 1.3% | 300 ps, 3.1% |
-| Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench; negative is a larger eye) | 0.05 UI with every load doubled (stretch) |  | 0 UI and 0.61 mV; 0.016 UI and -3.51 mV |  |
-| Main cursor h0 at the slicer input (clocks stopped) |  | 105.1 mV | 83.9 mV | 116.6 mV |
-| h-1, h1, h2 over h0 (clocks stopped, the tap's RC still settling) | abs(h1) 5%, pre-cursor 10% | 1.1, -1.9, 3.5% | 1.2, -1.8, -3.8% | 1.9, 8.6, 10.2% |
-| Ringing about a fitted decay, h2 to h12, over h0 | ±2% aim | 0.1% | -6.4% | -0.9% |
-| Converged (DC restore wait, calibration, adaptation) from the trace of the codes, model with the logic (ready) | 20 µs | 12.78 µs (15.12 µs) | 12.78 µs (15.12 µs) | 12.27 µs (15.12 µs) |
-| Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.431 UI | 0.346 UI | 0.425 UI |
-| PRBS31 errors in 1e8 bits with noise and jitter, model (`make prbs31-long`, run of 2026-12-21 on the parameter files of commit 79f32d2) |  | 0 | 0 | 0 |
-| Noise at the slicer input and input-referred, from block simulations | 2.0 mV budget at slow | 5.41 mV, 5.01 µA | 4.57 mV, 5.33 µA | 5.48 mV, 4.65 µA |
-| Codes at ready: path, trim_e, trim_o, trim_x (signed) |  | -32, -1, -9, +8 | -28, +0, -10, +10 | -28, +0, -7, +9 |
-| Codes at ready: thr, tap, tau, peak |  | 16, 16, 1, 2 | 14, 13, 1, 2 | 19, 22, 3, 3 |
-| Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 16, 2 | 12, 2 | 25, 3 (unmet) |
+| Eye height at the slicer input, differential | 35 mV at slow | 135.8 mV | 116.7 mV | 162.7 mV |
+| Eye width at the slicer input | 0.40 UI at slow | 0.95 UI | 0.89 UI | 0.94 UI |
+| Energy per bit, clock buffers included | 1.3 pJ at typical | 0.543 pJ | 0.434 pJ | 0.718 pJ |
+| Model against transistors, height and width | 20% each | 6.4%, 3.3% | 6.9%, 3.5% | 0.9%, 1.7% |
+| Worst slicer offset under mute with the logic's codes, shared draw, each slicer tracked in the lane | 12 mV (finding 17) | 3.2 mV | 3.0 mV | 2.5 mV |
+| Worst slicer offset after trim over 20 further seeds (offset bench) | 12 mV | 2.74 mV | 2.59 mV | 4.02 mV |
+| Worst slicer offset before trim over 20 seeds (printed) |  | 297 mV | 271 mV | 297 mV |
+| Worst trim step at the chosen codes over 20 seeds, ratio to the plan's 4 mV | 1.5 times (finding 35) | 1.50 | 1.45 | 1.61 |
+| Summer gain over the offset seeds, least and most | 0.9 to 1.1 (finding 51) | 0.945, 1.103 | 0.903, 1.069 | 0.843, 1.123 |
+| h0 over the offset seeds, least, median, most (no draw) |  | 101, 150, 202 mV (162 mV) | 100, 137, 173 mV (141 mV) | 60, 152, 197 mV (159 mV) |
+| IIR tap h2 for one decision of one half at full code over the largest h0 of the tap bench (that h0) | 12% at least | 14.28% (202 mV) | 13.46% (173 mV) | 14.56% (197 mV) |
+| Tap h2 at code 0 and largest step between codes, over h0 | 0.25% and 0.5% at most | 0.0001%, 0.264% | 0.0003%, 0.264% | 0.0001%, 0.262% |
+| Tap's least step at a carry over the seeds (LSB) | monotonic (finding 52) | -0.047 | -0.035 | -0.103 |
+| Effective tail at the slicer input, nearest tau code's distance | ±7% (finding 5) | 373 ps, 3.9% | 414 ps, 1.1% | 334 ps, 2.5% |
+| Eye lost at slow with summer and tap loads doubled, and with every load doubled (wire-load bench; negative is a larger eye) | 0.05 UI with every load doubled (stretch) |  | 0.000 UI and -0.07 mV; 0.016 UI and 1.57 mV |  |
+| h1 over h0 of the block decks' pulse at peaking codes 0 to 3 (least abs(h1) selected) | abs(h1) 5% | 8.9, 1.9, -5.8, -11.1% | 11.1, 4.1, -2.5, -6.1% | 13.8, 9.7, 4.3, 0.2% |
+| Ringing about a fitted decay, h2 to h12, over h0, block decks at the trained peaking code | ±2% aim | 0.2% | -4.3% | -0.2% |
+| Converged (DC restore wait, calibration, adaptation) from the trace of the codes, model with the logic (ready) | 20 µs | 11.25 µs (15.12 µs) | 13.28 µs (16.12 µs) | 11.25 µs (15.12 µs) |
+| Horizontal opening at an estimated 1e-12, model | 0.08 UI at slow | 0.453 UI | 0.343 UI | 0.463 UI |
+| Noise at the slicer input at the trained codes: in all (front end, slicer) | 2.0 mV budget at slow | 7.02 mV (6.66, 2.21) | 6.47 mV (5.95, 2.55) | 8.11 mV (7.85, 2.06) |
+| Noise-free eye over noise; noise factor to 0.08 UI; opening with 12 mV more offset, model | 30 (plan) | 20.6; 1.46; 0.300 UI | 19.3; 1.32; 0.125 UI | 20.2; 1.47; 0.349 UI |
+| Codes at ready: thr, tap, tau, peak |  | 20, 17, 2, 1 | 21, 11, 1, 2 | 25, 19, 4, 3 |
+| Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 17, 1 | 11, 2 | 18, 3 |
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
-| CPU of a lane run at 100 µA: blocks, training, lane |  | 482, 27, 617 s | 418, 28, 748 s | 489, 31, 704 s |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
-block-simulated parameter files of each corner) reports no failure and has no
-listed miss over its 61 case lines (run of commit 6f9a6de). ready rises when every loop holds its code
-within its band, and the 20 µs row is judged on the trace of the codes. Rows
-still open stand in `signoff/pending` with their reasons, together with every
-part of the specification not built yet (the flow bench and the layout fault)
-and the review findings not yet mended. The IIR tap is sized on its cursor h2
-(at least 12% of h0 at every corner), the summer holds the slicer input's
-common mode with a loop, the path DAC spans ±200 mV at the gain-stage input,
-and the offset search ends on the nearer of its last two codes, so every
-locked row of the lane, offset and tap is met. Every bench runs each deck it
-reads itself. The whole sign-off with its faults cost 17,142 CPU s and
-`.ci/run` 42.7 minutes on 8 cores, within the plan's 25,000 s and 60 minutes
-(datasheet, CPU). A second whole run, on commit 6f9a6de after the receive
-logic's review fixes (design review 55 to 60), printed the same 745 figures
-besides `cpu_s` in 17,457 CPU s and 39.7 minutes.
+parameter files in `tests/cases`, which come from the front end before this
+one) reports 0 failures over its case lines. ready
+rises when every loop holds its code within its band, and the 20 µs row is
+judged on the trace of the codes. Rows still open stand in `signoff/pending`
+with their reasons, together with every part of the specification not built
+yet (the flow bench and the layout fault) and the review findings not yet
+mended.
+
+The front end was reworked against the review's findings 43 to 45 and 50 to
+52: the CTLE's peaking is placed for 8 GHz with a 14 GHz load pole, the gain
+stage gives 3.5 at slow with a load drop set by one device, the summer's
+PMOS sources carry less current, so its gain over the mismatch seeds at slow
+is 0.90 to 1.07 (0.69 to 1.00 before; typical and fast still reach
+1.10 and 0.84 to 1.12),
+the IIR tap's full scale rose by about half and row 4 is taken against the
+largest h0 that the tap bench meets, and the slicer integrates on 1 fF at its
+x nodes, because its own noise, now counted in the model's estimate, had
+closed the slow opening. @@README_CPU@@
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
-step between codes (datasheet, Faults).
+step between codes (datasheet, Faults). The four crossings of the
+specification's ranges that the locked corners leave out were run outside
+CI (datasheet, Corner crossings).
+
 
 ## Use
 
