@@ -884,18 +884,18 @@ project. It must turn a passing row into a failing one.
    * - ``prbs31_tap``
      - The PRBS31 checker predicts with x^27 in place of x^28
      - Logic bench, ``logic.failures``
-     - @@FAULT_LOGIC@@
+     - logic.failures = 6 (every PRBS31 case and the pattern switch never lock)
    * - ``tia_feedback_half``
      - The TIA's feedback resistor is 375 Ω in place of 750 Ω
      - Model bench, horizontal opening at slow
-     - @@FAULT_TIA@@
+     - 0 UI against 0.343 UI, ready at 15.12 µs with thr 11 and tap 6
    * - ``tap_code_reversed``
      - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
      - Tap bench, ``tap.step_pct``
-     - @@FAULT_TAP@@
+     - 18.59, 19.09 and 18.98% against 0.26, 0.26 and 0.26% (typical, slow, fast)
 
 The figures are from the faults of the whole sign-off run of 2026-12-22 on
-commit 4b0ced5. @@FAULT_TEXT@@ With the tap's code pins
+commit 4b0ced5. The faults took 3,826 CPU s and 490 s of wall time. With the transimpedance halved, the signal at the slicer input falls to about half while the slicer's own noise stays (the threshold code that the logic trains to drops from 20 to 11), so the estimate at 1e-12 has no opening left. With the tap's code pins
 reversed every code takes the current of its bit-reversed code, so codes 63
 and 64 carry those of 126 and 1, and the step between them is nearly the
 whole range. The layout fault is not built yet.
@@ -1066,11 +1066,23 @@ decks it ran itself.
      - 
      - 
    * - faults: ``tap_code_reversed`` (tap bench at each corner), ``tia_feedback_half`` (model at slow), ``prbs31_tap`` (logic)
-     - @@FAULT_TYPICAL@@
-     - @@FAULT_SLOW@@
-     - @@FAULT_FAST@@
+     - 846, 571 (logic)
+     - 688, 732 (model)
+     - 989
 
-@@CPU_SUMMARY@@
+The benches sum to 26,423 CPU s and the faults to 3,826 s, 30,249 s in all,
+over the plan's 25,000 s. The spec rows took 3,670 s of wall time and the
+faults 490 s, and the whole ``.ci/run`` 69.4 minutes with the 783 unit tests
+beside the sign-off, over the plan's 60. For about 40 minutes of the run
+further tap-bench and block-deck runs of the corner crossings shared the
+machine's ngspice slots, so the wall time is longer than the run alone
+would take. The largest rises
+against the run of commit 74fd2a7 are the offset bench (2,097, 1,920 and
+2,598 s against 1,098, 1,060 and 1,562 s; it now measures h0 and the summer's
+gain on every seed), the tap bench (960, 778 and 1,074 s against 234, 224 and
+281 s; it now measures h0 on 22 parts and the larger tap, and its fault
+reruns it at every corner), and the lane and wire-load decks, which carry the
+tap's 176 more devices.
 
 Corner crossings
 ----------------

@@ -89,7 +89,7 @@ is 0.90 to 1.07 (0.69 to 1.00 before; typical and fast still reach
 the IIR tap's full scale rose by about half and row 4 is taken against the
 largest h0 that the tap bench meets, and the slicer integrates on 1 fF at its
 x nodes, because its own noise, now counted in the model's estimate, had
-closed the slow opening. @@README_CPU@@
+closed the slow opening. The whole sign-off with its faults cost 30,249 CPU s and `.ci/run` 69.4 minutes on 8 cores, over the plan's 25,000 s and 60 minutes (datasheet, CPU; `cpu_budget` in pending).
 The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
 feedback resistor and the tap's code pins listed MSB first, are caught by the
 logic bench, by the model's horizontal opening at slow and by the tap bench's
