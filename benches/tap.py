@@ -79,10 +79,9 @@ SOLVER = ".option klu"
 SETTLED_STARTS = [".option gminsteps=0", *OPERATING_POINT_OPTIONS]
 # h0 of every part. The pulse peaks about 1.5 UI after the light steps up, so 4 UI hold
 # h0 and h1. KLU halved the CPU of these decks (source stepping was needed without it)
-# and moved h0 by under 2 uV. The light steps up 0.1 ns after the operating point,
-# because the quiet time before it cost as much as the pulse.
+# and moved h0 by under 2 uV (ebetail/blocks.py short_pulse, which starts the light
+# 0.1 ns after the operating point).
 H0_PULSE_UI = 4
-PULSE_START = 0.1e-9
 # Path code of a part: a staircase of every eighth positive code (and of the negative
 # ones when code 0 is the nearest), then the codes within PATH_WINDOW of the nearest.
 # The slicer input saturates about 20 codes from the null, so the coarse levels place
@@ -574,17 +573,6 @@ def path_search(corner, label):
     raise BenchFailed(f"part {label}: no settled nulling path code after {PATH_WALKS} walks")
 
 
-def short_pulse(corner, values, peak, label):
-    """(h0, h1) of the pulse at the slicer input at a peaking code, run for H0_PULSE_UI."""
-    time, diff = blocks.pulse_wave(corner, {**values, "peak": peak}, PULSE_START, H0_PULSE_UI * UI, blocks.PULSE_STEP,
-                                   f"h0pulse_{label}_p{peak}", f"front-end pulse, part {label}, peak code {peak}",
-                                   options=SOLVER)
-    base = float(np.interp(PULSE_START - 2e-12, time, diff))
-    grid = np.arange(H0_PULSE_UI * blocks.OVERSAMPLE) * UI / blocks.OVERSAMPLE
-    found = cursors(np.interp(PULSE_START + grid, time, diff) - base, blocks.OVERSAMPLE, 2)
-    return float(found[0]), float(found[1])
-
-
 def part_h0(corner, label, start=None):
     """h0 of one part at its own nulling path code and its least-abs(h1) peaking code.
     With no START every peaking code runs; otherwise the peaking codes are walked from it."""
@@ -593,7 +581,7 @@ def part_h0(corner, label, start=None):
     pulses = {}
 
     def ratio(peak):
-        pulses[peak] = short_pulse(corner, values, peak, label)
+        pulses[peak] = blocks.short_pulse(corner, values, peak, label, H0_PULSE_UI)
         return pulses[peak][1] / pulses[peak][0]
 
     peak = None if start is None else peak_walk(ratio, start)[0]

@@ -443,14 +443,14 @@ def main_cursors(wave, oversample=OVERSAMPLE):
     return float(wave[peak]), float(wave[peak + oversample])
 
 
-def short_pulse(corner, values, peak, label):
-    """(h0, h1) of the slicer-input pulse at a peaking code, run for SHORT_PULSE_UI."""
+def short_pulse(corner, values, peak, label, length_ui=SHORT_PULSE_UI):
+    """(h0, h1) of the slicer-input pulse at a peaking code, run for LENGTH_UI."""
     start = SHORT_PULSE_START
-    time, diff = pulse_wave(corner, {**values, "peak": peak}, start, SHORT_PULSE_UI * UI, PULSE_STEP,
+    time, diff = pulse_wave(corner, {**values, "peak": peak}, start, length_ui * UI, PULSE_STEP,
                             f"h0pulse_{label}_p{peak}", f"front-end pulse, {label}, peak code {peak}",
                             options=SHORT_PULSE_SOLVER)
     base = float(np.interp(start - 2e-12, time, diff))
-    grid = np.arange(SHORT_PULSE_UI * OVERSAMPLE) * UI / OVERSAMPLE
+    grid = np.arange(length_ui * OVERSAMPLE) * UI / OVERSAMPLE
     return main_cursors(np.interp(start + grid, time, diff) - base)
 
 

@@ -23,7 +23,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from ebetail.corner import CODE_WIDTHS, pwl
+from ebetail.corner import CODE_WIDTHS, crossings, pwl
 from ebetail.ngspice import SimulationError
 
 BOLTZMANN = 1.380649e-23
@@ -128,7 +128,7 @@ def estimate(corner, common, trim):
     body = [*deck_body(corner, common, trim, running), ".save " + " ".join(saved), f".tran 0.5p {stop:.6e} 0 {STEP:.3e}"]
     tran = corner.run("slicer_noise_tran", corner.deck("even slicer, gm during integration", names, body), stop=stop)[-1]
     time = tran["time"]
-    edges = [t for t in crossing_times(time, tran["v(cke)"], vdd / 2) if t > FIRST_EDGE + UI]
+    edges = [t for t in crossings(time, tran["v(cke)"], vdd / 2) if t > FIRST_EDGE + UI]
     if not edges:
         raise SimulationError("slicer noise: no rising edge of the slicer clock after the first cycle")
     start = edges[0]
@@ -163,9 +163,3 @@ def reference_noise(corner, names, body):
         raise SimulationError(f"slicer noise: onoise_total is {value}")
     return value
 
-
-def crossing_times(time, volts, level):
-    time, volts = np.asarray(time, dtype=float), np.asarray(volts, dtype=float)
-    above = volts >= level
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return time[index] + (level - volts[index]) * (time[index + 1] - time[index]) / (volts[index + 1] - volts[index])
