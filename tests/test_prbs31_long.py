@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "model_typical.json"
 
 # codes that rx_logic trained to on the typical parameter file (logic bench's PRBS31
-# bring-up, 2026-12-21, on the files that make cases wrote for commit 79f32d2)
-TYPICAL_CODES = {"path": 96, "trim_e": 33, "trim_o": 41, "trim_x": 8, "thr": 16, "tap": 17, "tau": 3, "peak": 2}
+# bring-up on the files that make cases wrote for commit 216e83e), in sign-magnitude
+TYPICAL_CODES = {"path": 105, "trim_e": 0, "trim_o": 39, "trim_x": 9, "thr": 21, "tap": 17, "tau": 3, "peak": 1}
 
 
 def load():
