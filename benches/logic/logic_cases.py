@@ -18,7 +18,12 @@ SETTLE_WORDS = 500
 
 # Cases that fail for a known reason not mended yet. Each stays in the bench and in
 # signoff/pending until the reason is mended.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "tail_400ps_typical_prbs31": ("tau settles at 4 (486 ps) for a 400 ps tail under PRBS31 at typical, "
+                                  "two codes above the nearest, 2 (391 ps), on the front end of 4b0ced5, "
+                                  "where the PRBS7 run settles at 3 and both settled at 2 on the files "
+                                  "before it. The cause is not traced yet"),
+}
 
 # Injected errors are spaced wider than the PRBS31 register, so each breaks the words'
 # recurrence three times and the bench can tell that every flip reached the checker.
