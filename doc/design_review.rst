@@ -328,8 +328,13 @@ used are uncorrelated on both patterns. The loop that the logic now has
      - ADAPT ends when the tap's own sum over the last two 512-cycle
        windows is within ±90 (two standard deviations), the threshold means
        agree within 3 codes and tau holds.
-     - Not covered: the logic bench has no case with a 10% pre-cursor
-       (pending ``logic_precursor_case``).
+     - Logic-bench cases ``precursor_10pct_typical`` (the typical file's own
+       pulse with h-1 at 10% of h0) and ``precursor_10pct_tail_fast`` (the
+       same on the fast file with the 440 ps tail of 10% of h0 at h2) reach
+       ready at 15.12 µs with no error in 1,000 words, and the tap ends at 17
+       against a least-squares 16.0 and at 78 against 77.2 (model, seed 1).
+       At the plan's 2.0 mV of noise ready still comes with the tap 7 codes
+       off its fit (finding 28).
    * - 21
      - Ringing of 0.5% of h0 at lag 9 drives tau to an end code and raises the
        summed residual from 0.8 to 3.8% of h0.
@@ -427,8 +432,14 @@ sign-only decisions and the time budget were found sound.
      - Open. Filter the error samples on d(n+1) = 1 as well, with a lag set
        chosen for that filter, or hold the pre-cursor to about 1.5 noise
        sigma (the block pulses give 1 to 4%).
-     - Not covered: the logic bench has no case with a 10% pre-cursor
-       (pending ``logic_precursor_case``).
+     - Logic-bench case ``precursor_10pct_quiet_typical`` is a listed miss.
+       With h-1 at 10% of h0 and 2.0 mV rms of noise at typical the tap ends
+       at 24 against a least-squares 16.9 while ready is asserted, with no
+       error and a model eye of 99.0 mV against 101.0 mV at the fit (model,
+       seed 1). The tap ends above its fit here, not short of it. At the
+       files' own 4.9 to 5.7 mV the two levels of a 1 overlap and the tap
+       ends within a code of its fit (finding 20). Pending
+       ``logic_precursor_case``.
    * - 29
      - With a weak signal (85 mV, 5 mV of noise, a 1.5% tail) the tap's
        climb is not over by a quarter of ADAPT, so tau's first decisions see
@@ -899,10 +910,13 @@ plan, with runs of rx_logic around the model and small Icarus benches.
        ADAPT.
      - minor
      - The second-quarter step saturates at 15.
-     - Not covered: tests/test_rtl.py only builds and lints the change
-       (``test_icarus_builds``, ``test_verilator_lint_is_clean``), and no
-       test or logic-bench case writes LOOP_GAIN [7:4] = 15. No item in
-       signoff/pending carries it.
+     - Logic-bench case ``loop_gain_coarse_15`` writes LOOP_GAIN = 0x75F5
+       through the host port at typical and reads the tap's shift in lms on
+       every edge of ADAPT. The shift is 15 in both the first and the second
+       quarter (900 edges), the tap holds code 0 through the first half, and
+       ready comes at 17.13 µs with no error in 500 words (model, seed 1). With the
+       saturation taken out by hand, the same case read a shift of 0 in the
+       second quarter and the tap walked to code 25.
 
 Checked and found sound by this reading: the sequencer's timing (ready at
 7,560 to 8,570 cycles, FAIL by time-out at about 17.9 µs), restart, hold,

@@ -799,6 +799,26 @@ the host port and the pins).
 * reset_mid_adapt pulses rst_n in the middle of ADAPT. Every pin must be at its
   reset value afterwards, and the second bring-up must reach ready with no
   checker error in 1,000 words.
+* loop_gain_coarse_15 writes LOOP_GAIN = 0x75F5 (coarse shift 15) before
+  bring-up. The case reads the tap's shift inside lms on every edge of
+  ADAPT, which must be 15 in the first two quarters and the fine shift
+  after them. The tap cannot step at 2^15 in the first half of ADAPT, so it
+  must stay at code 0 there, and the part must still reach ready with no
+  checker error in 500 words.
+
+Three cases put a pre-cursor of 10% of h0 on every pulse, by adding a sin²
+window from cursor -2 to the main cursor, so that h0 and every later cursor
+keep their values. precursor_10pct_typical uses the typical file's own pulse,
+precursor_10pct_tail_fast adds the 440 ps tail of tail_h2_10pct_fast, and
+precursor_10pct_quiet_typical sets the noise to the plan's 2.0 mV rms. Each
+must reach ready with no checker error in 1,000 words and an open model eye
+at the settled codes (noise-free, PRBS7). The tap must end within 4 codes of
+its least-squares fit at the tau and peak that the part settles on. Without a
+pre-cursor the tap ends within 2.2 codes of that fit on these files, so 4
+codes covers the loop's dither and still catches a tap a quarter off a small
+fit. The quiet case is a listed miss, because there the two levels of a 1
+that the pre-cursor makes no longer overlap and the tap ends 7 codes above
+its fit.
 
 
 Timing constraints

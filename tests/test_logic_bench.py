@@ -118,6 +118,50 @@ def test_ringing_reaches_its_h3_from_either_side():
         assert logic_cases.cursor(changed, 0, 3) == pytest.approx(-0.014 * 0.2)
 
 
+def test_precursor_sets_h_minus_one_and_spares_the_rest():
+    params = params_with_cursors([[0.2, 0.01, 0.008], [0.1, -0.02, 0.004]])
+    params["pulse"]["waves"][1][3 * OVERSAMPLE] = 0.003
+    changed = logic_cases.with_precursor(params, 0.10)
+    for peak, h0 in enumerate((0.2, 0.1)):
+        assert logic_cases.cursor(changed, peak, -1) == pytest.approx(0.10 * h0)
+        for k in (-2, 0, 1, 2):
+            assert logic_cases.cursor(changed, peak, k) == logic_cases.cursor(params, peak, k)
+    wave = changed["pulse"]["waves"][0]
+    assert all(value > 0 for value in wave[2 * OVERSAMPLE + 1:4 * OVERSAMPLE])
+    assert logic_cases.cursor(params, 0, -1) == 0.0
+
+
+def test_precursor_window_starts_at_the_wave_when_it_begins_late():
+    params = params_with_cursors([[0.2, 0.01]])
+    params["pulse"]["waves"][0] = params["pulse"]["waves"][0][3 * OVERSAMPLE - 4:]
+    params["sample_s"] = UI + 4 * UI / OVERSAMPLE
+    changed = logic_cases.with_precursor(params, 0.10)
+    assert logic_cases.cursor(changed, 0, -1) == pytest.approx(0.02)
+    assert changed["pulse"]["waves"][0][0] == 0.0
+    assert logic_cases.cursor(changed, 0, 0) == 0.2
+
+
+def test_noise_is_set_at_every_peaking_code():
+    params = dict(params_with_cursors([[0.2], [0.1]]), noise_v=[5e-3, 6e-3])
+    changed = logic_cases.apply_changes(params, {"noise_mv": 2.0})
+    assert changed["noise_v"] == [2e-3, 2e-3]
+    assert params["noise_v"] == [5e-3, 6e-3]
+
+
+def test_precursor_runs_add_to_the_file_and_the_quiet_one_is_a_listed_miss():
+    runs = {run.name: run for run in logic_cases.bench_runs()}
+    assert runs["precursor_10pct_typical"].changes == {"precursor_share": 0.10}
+    assert runs["precursor_10pct_tail_fast"].changes == dict(runs["tail_h2_10pct_fast"].changes,
+                                                             precursor_share=0.10)
+    assert runs["precursor_10pct_quiet_typical"].changes == {"precursor_share": 0.10, "noise_mv": 2.0}
+    assert "precursor_10pct_quiet_typical" in logic_cases.LISTED_MISSES
+
+
+def test_loop_gain_run_writes_the_coarse_shift_at_15_and_keeps_the_rest():
+    run = next(run for run in logic_cases.bench_runs() if run.name == "loop_gain_coarse_15")
+    assert run.kind == "loop_gain" and run.changes == {"loop_gain": 0x75F5}
+
+
 def test_path_offset_adds_to_every_code_and_leaves_the_original():
     params = params_with_cursors([[0.2]])
     changed = logic_cases.with_path_offset(params, 150.0)

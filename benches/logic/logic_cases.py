@@ -18,7 +18,11 @@ SETTLE_WORDS = 500
 
 # Cases that fail for a known reason not mended yet. Each stays in the bench and in
 # signoff/pending until the reason is mended.
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "precursor_10pct_quiet_typical": "with a 10% pre-cursor and 2.0 mV rms of noise the tap ends at 24 against "
+                                     "a least-squares 16.9 (+7.1 codes, tolerance 4), with ready, no errors and "
+                                     "a model eye of 99.0 mV against 101.0 mV at the fit (design review 28)",
+}
 
 # Injected errors are spaced wider than the PRBS31 register, so each breaks the words'
 # recurrence three times and the bench can tell that every flip reached the checker.
@@ -49,6 +53,16 @@ GENERATOR_WORDS = 600
 INSERT_TAIL_WORDS = 16
 RELOCK_WORDS = 2000
 SWITCH_WORDS = 1000
+
+# Pre-cursor cases: h-1 as a share of h0, the plan's noise budget at the slicer input (mV
+# rms), and how far the tap may end from its least-squares fit at the tau and peak it
+# settles on. Without a pre-cursor the tap ended within 2.2 codes of that fit in runs by
+# hand on these files (each corner, with and without the 10% tail, noise from the files'
+# own down to 0.5 mV), so 4 codes leaves room for the loop's dither and still catches a
+# tap a quarter off a small fit.
+PRECURSOR_SHARE = 0.10
+BUDGET_NOISE_MV = 2.0
+PRECURSOR_TAP_TOLERANCE = 4
 
 # tail level of the tap range case, as the least-squares tap code that it needs
 TAP_DEMAND = 180
@@ -82,6 +96,10 @@ OVERRIDE_AFTER_CYCLES = 800
 # The tap tracks in READY at 2^7 net samples, which brings it back from a few codes
 # off at about a code every few microseconds, so it gets a longer look after release.
 OVERRIDE_TAP_AFTER_CYCLES = 8000
+# LOOP_GAIN after reset, and the largest shift, which the second quarter of ADAPT keeps
+# rather than adding one to it
+LOOP_GAIN_RESET = 0x7525
+COARSE_SHIFT_MOST = 15
 MUTE_OVERRIDE_CYCLES = 50
 PEAK_OVERRIDE_CYCLES = 150
 PEAK_RELEASED_CYCLES = 250
@@ -155,6 +173,9 @@ def bench_runs():
                     cases=tuple(f"override_{code}" for code in overridden) + ("mute_override",)))
     runs.append(Run("override_peak_tau", "override", cases=("override_peak", "override_tau")))
     runs.append(Run("reset_mid_adapt", "reset_adapt", cases=("reset_mid_adapt",)))
+    runs.append(Run("loop_gain_coarse_15", "loop_gain",
+                    changes={"loop_gain": LOOP_GAIN_RESET & ~0xF0 | COARSE_SHIFT_MOST << 4},
+                    cases=("loop_gain_coarse_15",)))
 
     # every cause that STATUS names, where the earlier runs do not already give it
     runs.append(Run("path_out_of_range", "expected_fail",
@@ -206,6 +227,18 @@ def bench_runs():
                     changes={"tap_demand": TAP_DEMAND,
                              "expect": {"cause": "tap_high", "state": "adapt"}},
                     cases=("tap_beyond_range",)))
+
+    # A pre-cursor of 10% of h0 on the file's own pulse, with the 10% tail of the case above,
+    # and on the own pulse at the plan's noise budget, where the two levels of a 1 that the
+    # pre-cursor makes no longer overlap.
+    runs.append(Run("precursor_10pct_typical", "precursor", "typical",
+                    changes={"precursor_share": PRECURSOR_SHARE}, cases=("precursor_10pct_typical",)))
+    runs.append(Run("precursor_10pct_tail_fast", "precursor", "fast",
+                    changes={"precursor_share": PRECURSOR_SHARE, "tail_s": 440e-12, "tail_h2_share": 0.10},
+                    cases=("precursor_10pct_tail_fast",)))
+    runs.append(Run("precursor_10pct_quiet_typical", "precursor", "typical",
+                    changes={"precursor_share": PRECURSOR_SHARE, "noise_mv": BUDGET_NOISE_MV},
+                    cases=("precursor_10pct_quiet_typical",)))
 
     # PRBS generator and checker
     for name, level in (("constant_zeros", 0), ("constant_ones", 1)):
@@ -328,6 +361,33 @@ def with_ringing(params, h3_ratio, decay_ui=1.5):
     return changed
 
 
+def with_noise(params, noise_mv):
+    """The same rms noise at the slicer input at every peaking code."""
+    changed = copy.deepcopy(params)
+    changed["noise_v"] = [noise_mv * 1e-3] * len(params["noise_v"])
+    return changed
+
+
+def with_precursor(params, share):
+    """Bring h-1 to share times h0 in every pulse.
+
+    A sin^2 window from cursor -2 (or the start of the wave, if later) to the main cursor
+    is added, so h0 and everything after it keep their values and the wave stays smooth.
+    """
+    changed = copy.deepcopy(params)
+    main = sample_index(params, 0)
+    start = max(0, main - 2 * params["oversample"])
+    before = sample_index(params, -1)
+    span = main - start
+    window = [math.sin(math.pi * (i - start) / span) ** 2 for i in range(start, main)]
+    for peak, wave in enumerate(changed["pulse"]["waves"]):
+        h0 = cursor(params, peak, 0)
+        amplitude = (share * h0 - cursor(params, peak, -1)) / window[before - start]
+        for i in range(start, main):
+            wave[i] += amplitude * window[i - start]
+    return changed
+
+
 def tap_cursor(params, tau, lag):
     """Full-code tap wave at lag UI after the sampling instant of its decision."""
     step = params["ui_s"] / params["oversample"]
@@ -392,6 +452,10 @@ def apply_changes(params, changes):
         changed = with_ringing(changed, changes["h3_ratio"])
     if "tail_s" in changes:
         changed = with_tail(changed, changes["tail_s"], share=changes.get("tail_h2_share"))
+    if "noise_mv" in changes:
+        changed = with_noise(changed, changes["noise_mv"])
+    if "precursor_share" in changes:
+        changed = with_precursor(changed, changes["precursor_share"])
     if "tap_demand" in changes:
         changed = with_tap_demand(changed, changes["tap_demand"])
     if "tail_end" in changes:

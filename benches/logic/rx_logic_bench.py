@@ -12,9 +12,13 @@ import logic_harness
 import offset_search
 from logic_cases import CHECK_WORDS, LIMIT_CYCLES, SETTLE_WORDS, CaseFailure
 from logic_harness import LaneBench
-from ebetail import model
+from ebetail import model, prbs
 
 TABLES = Path(__file__).resolve().parents[2] / "tests" / "cases"
+
+# model eye of the pre-cursor case, in PRBS7 bits
+EYE_SETTLE_BITS = 48
+EYE_COMPARE_BITS = 254
 
 
 class Results:
@@ -134,6 +138,33 @@ async def run_tail(bench, run, params, results):
     text = (f"tau {tau}, expected {expected} (tau_s {table} ps); tap {tap}, least squares {fitted:.0f} "
             f"at tau {expected}; {errors} checker errors in {words} words")
     results.case(name, tau == expected if exact else abs(tau - expected) <= 1, text)
+
+
+async def run_precursor(bench, run, params, results):
+    """Bring-up on a pulse with a pre-cursor: ready, no errors, the tap near its
+    least-squares fit at the settled tau and peak, and an open model eye at the codes."""
+    name = run["cases"][0]
+    if not await bring_up(bench, run["pattern"]):
+        results.fail_all(await bench.stop_reason())
+        return
+    ready_us = bench.time_us
+    errors, locked, broken, words = await error_free_window(bench, run["pattern"])
+    codes = {key: settled(bench, key) for key in logic_cases.CODE_NAMES}
+    fitted = logic_cases.least_squares_tap(params, codes["peak"], codes["tau"])
+    bits = prbs.sequence(7, EYE_SETTLE_BITS + EYE_COMPARE_BITS + 8)
+    eye = model.eye(params, codes, bits, jitter=False, settle=EYE_SETTLE_BITS, compare=EYE_COMPARE_BITS)
+    at_fit = model.eye(params, dict(codes, tap=min(127, max(0, round(fitted)))), bits, jitter=False,
+                       settle=EYE_SETTLE_BITS, compare=EYE_COMPARE_BITS)
+    h0 = logic_cases.cursor(params, codes["peak"], 0)
+    off = codes["tap"] - fitted
+    text = (f"ready at {ready_us:.2f} us, tap {codes['tap']} against a least-squares {fitted:.1f} "
+            f"({off:+.1f}, tolerance {logic_cases.PRECURSOR_TAP_TOLERANCE}) at tau {codes['tau']} peak "
+            f"{codes['peak']}, thr {codes['thr']}; model eye {1e3 * eye.height:.1f} mV "
+            f"({1e3 * at_fit.height:.1f} mV at the fitted tap, h0 {1e3 * h0:.1f} mV); "
+            f"{errors} checker errors in {words} words")
+    passed = (abs(off) <= logic_cases.PRECURSOR_TAP_TOLERANCE and eye.height > 0
+              and not errors and locked and not broken)
+    results.case(name, passed, text)
 
 
 async def run_parked(bench, run, params, results):
@@ -845,11 +876,88 @@ async def run_reset_adapt(bench, run, params, results):
     report(results, name, problems, text)
 
 
+def internal(bench, *names):
+    """A handle inside rx_logic, by its hierarchical names."""
+    handle = bench.dut.dut
+    try:
+        for name in names:
+            handle = getattr(handle, name)
+    except AttributeError:
+        raise CaseFailure(f"rx_logic has no {'.'.join(names)} to read") from None
+    return handle
+
+
+async def run_loop_gain(bench, run, params, results):
+    """LOOP_GAIN written with the coarse tap shift at 15. The second quarter of ADAPT must
+    use a shift of 15, not one that wrapped to 0, so the tap cannot step in the first half
+    of ADAPT, and the part must still reach ready with the fine step alone."""
+    name = run["cases"][0]
+    value = run["changes"]["loop_gain"]
+    coarse = value >> 4 & 0xF
+    fine = value >> 8 & 0xF
+    problems = []
+    await bench.start()
+    await bench.write("loop_gain", value)
+    readback = await bench.read("loop_gain")
+    if readback != value:
+        problems.append(f"LOOP_GAIN reads 0x{readback:04X} for 0x{value:04X}")
+    await bench.configure(run["pattern"])
+    start = bench.release_cycle
+
+    # shift and tap on every clk500 edge of ADAPT, by gear
+    tap_run = internal(bench, "tap_run")
+    gear_handle = internal(bench, "gear")
+    shift_handle = internal(bench, "adaptation", "tap_shift")
+    edges = {gear: 0 for gear in range(3)}
+    shifts = {gear: set() for gear in range(3)}
+    taps = {gear: set() for gear in range(3)}
+    while bench.cycle < start + LIMIT_CYCLES and not (bench.ready or bench.fail):
+        await bench.step()
+        if not bench.clk500_rose or not tap_run.value:
+            continue
+        gear = gear_handle.value.to_unsigned()
+        if gear not in edges:
+            continue
+        edges[gear] += 1
+        shifts[gear].add(shift_handle.value.to_unsigned())
+        taps[gear].add(bench.pins()["tap"])
+
+    expected = {0: coarse, 1: min(coarse + 1, logic_cases.COARSE_SHIFT_MOST), 2: fine}
+    for gear in range(3):
+        if shifts[gear] != {expected[gear]}:
+            problems.append(f"gear {gear} used shifts {sorted(shifts[gear])}, not {expected[gear]}")
+    if edges[1] != logic_cases.ADAPT_CYCLES // 4:
+        problems.append(f"the second quarter lasted {edges[1]} edges, not {logic_cases.ADAPT_CYCLES // 4}")
+    held = taps[0] | taps[1]
+    if not held:
+        problems.append("no edge of ADAPT before the first half ended")
+    elif held != {0}:
+        problems.append(f"the tap moved to codes {min(held)} to {max(held)} in the first half of ADAPT, "
+                        f"where it cannot step")
+
+    if not (bench.ready and not bench.fail):
+        problems.append(await bench.stop_reason())
+        window = "no window"
+    else:
+        window = await clean_window(bench, run["pattern"], SETTLE_WORDS, problems, "after ready")
+    if len(held) == 1:
+        first_half = f"tap at {min(held)} through the first half"
+    else:
+        first_half = f"tap {min(held, default=0)} to {max(held, default=0)} in the first half"
+    text = (f"LOOP_GAIN 0x{readback:04X}; ADAPT edges by gear {edges[0]}, {edges[1]}, {edges[2]} with shifts "
+            f"{'/'.join(str(sorted(shifts[gear])) for gear in range(3))}; {first_half}, up to "
+            f"{max(taps[2], default=0)} after it; ready "
+            f"{'None' if bench.ready_cycle is None else f'{us(bench.ready_cycle - start):.2f}'} us after "
+            f"reset, {window}, codes {bench.code_text()}")
+    report(results, name, problems, text)
+
+
 RUNNERS = {
     "bringup": run_bringup,
     "tail": run_tail,
     "expected_fail": run_expected_fail,
     "parked": run_parked,
+    "precursor": run_precursor,
     "light_removed": run_light_removed,
     "thr_released_low": run_thr_released_low,
     "reset": run_reset,
@@ -863,6 +971,7 @@ RUNNERS = {
     "freeze": run_freeze,
     "override": run_override,
     "reset_adapt": run_reset_adapt,
+    "loop_gain": run_loop_gain,
 }
 
 
