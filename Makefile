@@ -4,7 +4,7 @@ CONFIG := signoff/ebetail.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long crossings
+.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long crossings flow layout-plot
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -72,6 +72,15 @@ prbs31-long: $(STAMP)
 # figures for the documents, from the last lane run at this corner
 plots: $(STAMP)
 	$(PYTHON) benches/plots.py build/signoff/ebetail.sim.lane/spec/lane/$(CORNER) doc/plots
+
+# rx_logic through the kit's stock OpenROAD flow in build/flow (flow/run), and its
+# slacks, routing violations, cells, area and power as the flow bench prints them
+flow: $(STAMP)
+	$(PYTHON) benches/flow.py
+
+# the routed layout of the last make flow, drawn by KLayout
+layout-plot:
+	$(PYTHON_EXE) flow/plot_layout.py build/flow doc/plots/rx_logic_layout.png
 
 clean:
 	rm -rf build

@@ -520,6 +520,32 @@ PRBS checker counted each error three times and locked on zeros
    bench's constant_zeros case, which the old checker failed with lock on
    every read, passes.
 
+Logic layout
+------------
+
+Tree builder crash on the word clock
+   The first SDC put clk500's generated clock on the inverter that follows
+   the divider's flop (the kit's flops give only QN). The flow clones clock
+   inverters next to their registers before it builds the tree, and with
+   both library corners loaded the tree builder then crashed (signal 11 in
+   its fanout check). With one corner, or with no generated clock, it ran.
+   The clock now sits on the flop's QN with -invert, and the tree is built
+   from there.
+
+The word clock's port untimed
+   The corner report first counted one unconstrained endpoint, the clk500
+   output port, which carries the clock itself. The SDC now creates a clock
+   forwarded to that port, and the report counts such ports apart from the
+   data endpoints, of which none is untimed.
+
+Hold misses at fast from a mixed latency
+   With both corners in one session, OpenSTA gave the divided clock the slow
+   corner's latency up to its divider at the fast corner too, so the reset
+   synchroniser's removal check at fast read a hold miss of about 37 ps
+   after global routing that is not on the layout. The corner figures are
+   now taken after the flow in one session a corner, with only that corner's
+   libraries loaded, on the flow's final layout and extraction.
+
 Model
 -----
 

@@ -29,6 +29,3 @@ export PLACE_DENSITY     = 0.60
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
-# Worst slack at each library corner and the unconstrained endpoints, after the flow's
-# own final report (reports/.../6_corners.rpt)
-export POST_FINAL_REPORT_TCL = $(FLOW_DIR)corners.tcl

@@ -21,6 +21,14 @@ create_generated_clock -name clk500 -source [get_ports clk2] -divide_by 4 -inver
 create_generated_clock -name clk500_out -source [get_pins {divider.clk500*/QN}] -divide_by 1 -invert \
     [get_ports clk500]
 
+# The gearbox reads bank_hold and banks 1 to 3, and none of them loads on the clk2 edge
+# that raises clk500 (rx_capture.sv), so nothing that the word registers take is
+# launched on their own capturing edge: the first bank to load again (bank 1) does so on
+# the next clk2 edge. Their hold check therefore takes its launch one clk2 period later,
+# and setup keeps its one clk2 period, which bank 3 needs.
+set holding_banks [get_cells {capture.bank_hold* capture.bank1* capture.bank2* capture.bank3*}]
+set_multicycle_path -hold 1 -start -from $holding_banks -to [get_cells {words.*}]
+
 # 5% on every cell and net delay, early and late, at both library corners
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
