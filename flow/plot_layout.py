@@ -12,7 +12,11 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-PIXELS = 900
+PIXELS = 600
+
+# routing metals M2 to M7 (drawing datatype) in colours of their own; M1 and the cells'
+# own layers would hide them
+ROUTING_COLOURS = {20: 0x3b7dd8, 30: 0x3fae49, 40: 0xd8433b, 50: 0xe0c030, 60: 0xb04fc8, 70: 0x40c8c8}
 
 
 def main():
@@ -25,12 +29,25 @@ def main():
     layers = Path(os.environ["FLOW_HOME"]) / "platforms" / "asap7" / "KLayout" / "asap7.lyp"
 
     view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
+    view.set_config("background-color", "#000000")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(layers))
-    view.max_hier()
+
+    # the top cell's wires over the cells' outlines
+    node = view.begin_layers()
+    while not node.at_end():
+        props = node.current()
+        colour = ROUTING_COLOURS.get(props.source_layer)
+        props.visible = colour is not None and props.source_datatype == 0
+        if props.visible:
+            props.fill_color = props.frame_color = colour
+            props.dither_pattern = 0
+        view.set_layer_properties(node, props)
+        node.next()
+    view.min_hier_levels = 0
+    view.max_hier_levels = 1
     view.zoom_fit()
 
     # the layout is square, as its floorplan
