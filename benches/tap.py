@@ -9,7 +9,6 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import minimize_scalar
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -18,18 +17,12 @@ from ebetail import blocks, mismatch  # noqa: E402
 from ebetail.bench import BenchFailed, cpu_figures, cpu_seconds, figure, log  # noqa: E402
 from ebetail.corner import OPERATING_POINT_OPTIONS  # noqa: E402
 from ebetail.ngspice import SimulationError, workers  # noqa: E402
+from ebetail.tail import cover, cursors, fit_tail, nearest_code  # noqa: E402
 
 UI = 62.5e-12
 TAP_CODES = 128
 TARGET_TAU = 440e-12
 NOMINAL_TAU_CODE = 3
-# The tail fit starts at h4. At h3 the CTLE's undershoot (peak codes 2 and 3) or the
-# fast part (peak code 0 at fast) still sits 0.2 to 0.9% of h0 off the fitted decay,
-# and from h4 on every peaking code stays within 0.1% of it at every corner. A start at
-# h5 or h6 gives a tail 2 to 5% shorter, as the tail at the slicer input is not one
-# exponential.
-TAIL_FIRST = 4
-TAIL_BOUNDS = (20e-12, 5e-9)
 CARRY_SEEDS = range(101, 121)
 # The five upper bits turn on 31 segments of four units as a thermometer, so every
 # fourth step trades three units for four. The seeds run one of those steps, where the
@@ -94,20 +87,6 @@ PATH_WALKS = 4
 
 
 # figure arithmetic
-
-def cursors(wave, oversample, count):
-    """h0 (the wave's peak) and the COUNT - 1 cursors after it, one UI apart."""
-    wave = np.asarray(wave, dtype=float)
-    if wave.ndim != 1 or not wave.size or not np.all(np.isfinite(wave)):
-        raise BenchFailed("the pulse is empty or not finite")
-    peak = int(np.argmax(wave))
-    if wave[peak] <= 0:
-        raise BenchFailed("the pulse has no positive main cursor")
-    found = wave[peak::oversample][:count]
-    if len(found) < count:
-        raise BenchFailed(f"the pulse ends {len(found)} cursors after its peak, short of {count}")
-    return found
-
 
 def sample(time, response, instant, label):
     """RESPONSE at INSTANT, which must lie inside the run."""
@@ -253,14 +232,6 @@ def least_carry(table):
     return least
 
 
-def nearest_code(taus, target=TARGET_TAU):
-    """The tau code whose time constant is nearest TARGET; the lower code on a tie."""
-    taus = np.asarray(taus, dtype=float)
-    if not taus.size or not np.all(np.isfinite(taus)):
-        raise BenchFailed(f"tau codes' time constants: {taus}")
-    return int(np.argmin(np.abs(taus - target)))
-
-
 def code_figures(steps, h0, scale=1.0):
     """range, zero and step figures (% of h0) from the settled step of every code of one
     half, each times SCALE, the ratio of the half's h2 for one decision to its settled
@@ -308,38 +279,6 @@ def h2_figures(tables, h2, h0, small=None):
     return {"range_pct": found[lesser]["range_pct"], "zero_pct": small_found[zero]["zero_pct"],
             "step_pct": small_found[step]["step_pct"], "worst_code": small_found[step]["worst_code"],
             "worst_half": step, "scale": scale, "step_scale": step_scale}
-
-
-def fit_tail(values, first=TAIL_FIRST, ui=UI):
-    """Time constant of a*exp(-t/tau) fitted by least squares to VALUES[first:], one UI apart.
-
-    The fit is on the values themselves, not their log, because ringing about the decay
-    can take a late cursor below zero."""
-    values = np.asarray(values, dtype=float)[first:]
-    if values.size < 4 or not np.all(np.isfinite(values)):
-        raise BenchFailed(f"{values.size} tail cursors, or some not finite, to fit a decay to")
-    time = np.arange(values.size) * ui
-
-    def residual(tau):
-        shape = np.exp(-time / tau)
-        amplitude = values @ shape / (shape @ shape)
-        return float(np.sum((values - amplitude * shape) ** 2))
-
-    low, high = TAIL_BOUNDS
-    best = minimize_scalar(residual, bounds=(low, high), method="bounded", options={"xatol": 1e-15})
-    tau = float(best.x)
-    shape = np.exp(-time / tau)
-    if values @ shape <= 0:
-        raise BenchFailed("the tail fits a negative decay")
-    if not low * 1.01 < tau < high * 0.99:
-        raise BenchFailed(f"the tail's fitted time constant {tau * 1e12:.4g} ps sits at the search bound")
-    return tau
-
-
-def cover(tail, taus):
-    """Distance (% of TAIL) from TAIL to the nearest tau code's time constant, and that code."""
-    code = nearest_code(taus, tail)
-    return 100 * abs(taus[code] - tail) / tail, code
 
 
 def worst_carry(table, h0):
@@ -681,7 +620,7 @@ def main():
 
         # tau code nearest the bench photodiode's 440 ps tail
         taus = [job.result() for job in pole_jobs]
-        tau_code = nearest_code(taus)
+        tau_code = nearest_code(taus, TARGET_TAU)
         tap_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP)
         zero_job = pool.submit(blocks.tap_pulse, corner, tau_code, common["gain"], step=TAP_PULSE_STEP, code=0,
                                length=ZERO_PULSE_UI)

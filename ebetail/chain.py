@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ebetail import blocks, convergence, eye, mismatch, model, prbs, pulse, slicer_noise
+from ebetail import blocks, convergence, eye, mismatch, model, prbs, pulse, slicer_noise, tail
 from ebetail.bench import BenchFailed, log
 from ebetail.bench import figure as print_figure
 from ebetail.corner import OPERATING_POINT_OPTIONS as BLOCK_OPERATING_POINT_OPTIONS
@@ -556,6 +556,19 @@ def least_h1_code(cursors):
     return int(np.argmin(ratios))
 
 
+def tail_code(params, peak):
+    """(tail s, tau code, distance % of the tail) of the effective tail fitted to the block
+    pulse at peaking code PEAK and the tau code whose block time constant is nearest it."""
+    wave = params["pulse"]["waves"][peak]
+    try:
+        values = tail.cursors(wave, params["oversample"], blocks.PULSE_UI - 4)
+        fitted = tail.fit_tail(values, ui=params["ui_s"])
+        distance, code = tail.cover(fitted, params["tap"]["tau_s"])
+    except BenchFailed as error:
+        raise StepFailed(f"the tail at peaking code {peak}: {error}") from None
+    return fitted, code, distance
+
+
 def best_code(evaluate, count=TAP_CODES, stride=TAP_STRIDE):
     """The code in 0..count-1 with the largest score, searched every STRIDE codes
     and then code by code around the best. Returns (code, {code: score})."""
@@ -736,6 +749,15 @@ def model_figures(params, codes, as_model_bench, noise):
         figure(f"peak{code}_h1_pct", 100 * h1 / h0)
     found["best_peak_code"] = least_h1_code(cursors)
     figure("best_peak_code", found["best_peak_code"])
+
+    # tau: the code nearest the effective tail at the logic's peaking code
+    fitted, nearest, distance = tail_code(params, codes["peak"])
+    taus = params["tap"]["tau_s"]
+    log(f"tail {fitted * 1e12:.1f} ps at peaking code {codes['peak']}, {distance:.2f}% from tau code {nearest} "
+        f"({taus[nearest] * 1e12:.1f} ps); the logic's tau code {codes['tau']} is {taus[codes['tau']] * 1e12:.1f} ps")
+    found["tail_fit_ps"], found["tau_code_nearest_tail"] = fitted * 1e12, nearest
+    figure("tail_fit_ps", fitted * 1e12)
+    figure("tau_code_nearest_tail", nearest)
 
     # tap: the model's best noise-free eye against the logic's code
     def height(code):

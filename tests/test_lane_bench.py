@@ -201,6 +201,36 @@ def test_best_code_takes_the_lower_code_on_a_tie_and_fails_on_nan():
         lane.best_code(lambda code: float("nan") if code == 8 else 0.0, count=16, stride=4)
 
 
+def tail_params(tails, peak_ui=2.0):
+    ui, oversample = lane.UI, 8
+    time = np.arange(48 * oversample) * ui / oversample
+    after = time >= peak_ui * ui
+    waves = []
+    for tail in tails:
+        fast = np.exp(-((time - peak_ui * ui) / (0.6 * ui)) ** 2)
+        waves.append(list(0.1 * (fast + 0.03 * np.exp(-(time - peak_ui * ui) / tail) * after)))
+    taus = [280e-12 + 50e-12 * code for code in range(8)]
+    return {"ui_s": ui, "oversample": oversample, "pulse": {"t0_s": 0.0, "waves": waves}, "tap": {"tau_s": taus}}
+
+
+def test_tail_code_fits_the_pulse_at_the_given_peaking_code():
+    params = tail_params([300e-12, 460e-12])
+    fitted, code, distance = lane.tail_code(params, 1)
+    assert fitted == pytest.approx(460e-12, rel=1e-3)
+    assert code == 4 and distance == pytest.approx(100 * 20 / 460, rel=1e-2)
+    fitted, code, _ = lane.tail_code(params, 0)
+    assert fitted == pytest.approx(300e-12, rel=1e-3) and code == 0
+
+
+def test_tail_code_of_a_late_peak_or_a_nan_time_constant_fails():
+    with pytest.raises(lane.StepFailed):
+        lane.tail_code(tail_params([440e-12], peak_ui=10.0), 0)
+    params = tail_params([440e-12])
+    params["tap"]["tau_s"][3] = float("nan")
+    with pytest.raises(lane.StepFailed):
+        lane.tail_code(params, 0)
+
+
 def test_error_pct_against_the_transistor_figure():
     assert lane.error_pct(0.06, 0.05, "height") == pytest.approx(20.0)
     assert lane.error_pct(0.05, 0.06, "height") == pytest.approx(100 / 6)
