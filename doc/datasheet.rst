@@ -175,6 +175,12 @@ the block decks' front-end pulse at the trained peaking code, where no tap
 is in play. The errors, eyes and residuals come from decks with the clocks
 running.
 
+At typical the model bench's tail fitted to the block decks' front-end pulse
+at the trained peaking code, from h4 on as in the tap bench, is 373.2 ps
+(``tail_fit_ps``), and the tau code whose block time constant lies nearest
+it, code 2 at 391.2 ps (``tau_code_nearest_tail``), is the code that the logic
+trained (model bench at typical, schematic block simulations, commit 2077ddc).
+
 Noise and the opening's margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 

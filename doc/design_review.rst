@@ -276,10 +276,15 @@ cursors and DAC transfers.
      - Model bench ``model.best_peak_code`` beside ``model.peak_code`` (1, 2
        and 3 for both, model, whole run of commit 4b0ced5); logic bench
        ``peak_select_typical``, ``peak_select_slow`` and
-       ``peak_select_fast``. Partly covered: tau is checked only on the
-       logic bench's exponential tails, and no bench compares the trained
-       tau with the code nearest the effective tail that the tap bench
-       fits. No item in signoff/pending carries this.
+       ``peak_select_fast``. For tau, the model bench fits the effective
+       tail to the block decks' front-end pulse at the trained peaking code,
+       from h4 on as the tap bench does (``model.tail_fit_ps``), and prints
+       the tau code whose time constant in the block simulations lies
+       nearest it (``model.tau_code_nearest_tail``) beside
+       ``model.tau_code``. At typical the tail is 373.2 ps, code 2
+       (391.2 ps) is nearest, and the logic trained tau to code 2 (model
+       bench at typical, schematic block simulations, commit 2077ddc). Slow
+       and fast give these figures in the next whole run.
 
 Reading of the revised tau loop
 -------------------------------
