@@ -32,19 +32,17 @@ if { $::env(COUNT_ENDPOINTS) } {
     foreach source [get_property $clk sources] { lappend clock_sources [get_full_name $source] }
   }
   set forwarded 0
-  proc count_listed { errors } {
-    global clock_sources forwarded
-    set n 0
-    foreach error $errors {
-      # the first entry is check_setup's message, the rest its objects
+  foreach check {unconstrained_endpoints unclocked_registers} \
+          flags {{0 0 0 0 1 0 0} {0 0 0 1 0 0 0}} {
+    set count 0
+    # the first entry of each list is check_setup's message, the rest its objects
+    foreach error [sta::check_timing_cmd {*}$flags] {
       foreach name [lrange $error 1 end] {
-        if { [lsearch -exact $clock_sources $name] >= 0 } { incr forwarded } else { incr n }
+        if { [lsearch -exact $clock_sources $name] >= 0 } { incr forwarded } else { incr count }
       }
     }
-    return $n
+    puts $out "$check $count"
   }
-  puts $out "unconstrained_endpoints [count_listed [sta::check_timing_cmd 0 0 0 0 1 0 0]]"
-  puts $out "unclocked_registers [count_listed [sta::check_timing_cmd 0 0 0 1 0 0 0]]"
   puts $out "forwarded_clock_ports $forwarded"
 }
 close $out
