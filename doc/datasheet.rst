@@ -631,6 +631,503 @@ Static codes in a bench come from rail-level sources through 1 kΩ. The TIA
 inverts, so its coupled output drives the CTLE's negative input and a 1 of
 light is a positive slicer input.
 
+Receive logic ports
+-------------------
+
+rx_logic runs on the lane's clk2 and on clk500, which it divides from clk2
+by four. Only d and e are taken on clk2. The host port and the other outputs
+are on the rising edge of clk500, and every output comes straight from a
+flop. Signed codes are sign-magnitude, with the top bit set for a negative
+code (path 7'h47 is -7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 8 12 50
+
+   * - Port
+     - Width
+     - Dir
+     - Clock
+     - Meaning
+   * - clk2
+     - 1
+     - in
+     - 
+     - 2 GHz word clock from the lane
+   * - rst_n
+     - 1
+     - in
+     - async
+     - Reset, active low, asserted asynchronously and released on each clock
+       through its own synchronizer
+   * - d
+     - 8
+     - in
+     - clk2
+     - Data bits of the lane word, d[0] the oldest (even slicer)
+   * - e
+     - 4
+     - in
+     - clk2
+     - Error decisions, e[k] taken with d[2k]
+   * - clk500
+     - 1
+     - out
+     - 
+     - clk2 divided by four, 50% duty
+   * - word
+     - 32
+     - out
+     - clk500
+     - Four lane words, word[0] the oldest bit
+   * - err_word
+     - 16
+     - out
+     - clk500
+     - Error bits of the same words, err_word[j] taken with word[2j]
+   * - gen_word
+     - 32
+     - out
+     - clk500
+     - PRBS generator output, gen_word[0] first in time, 0 while disabled
+   * - mute
+     - 1
+     - out
+     - clk500
+     - Mute to the lane
+   * - path
+     - 7
+     - out
+     - clk500
+     - Path offset code, sign-magnitude
+   * - trim_e, trim_o, trim_x
+     - 6
+     - out
+     - clk500
+     - Trims of the even, odd and error slicers, sign-magnitude
+   * - thr
+     - 6
+     - out
+     - clk500
+     - Error-slicer threshold code, unsigned
+   * - tap
+     - 7
+     - out
+     - clk500
+     - IIR tap amplitude code, unsigned
+   * - tau
+     - 3
+     - out
+     - clk500
+     - IIR tap time-constant code, unsigned
+   * - peak
+     - 2
+     - out
+     - clk500
+     - CTLE peaking code, unsigned
+   * - host_sel, host_write
+     - 1
+     - in
+     - clk500
+     - Host access and its direction (1 write, 0 read)
+   * - host_addr
+     - 5
+     - in
+     - clk500
+     - Register address
+   * - host_wdata
+     - 16
+     - in
+     - clk500
+     - Write data
+   * - host_rdata
+     - 16
+     - out
+     - clk500
+     - Read data, valid the cycle after a read and held until the next one
+   * - ready
+     - 1
+     - out
+     - clk500
+     - Sequencer in READY
+   * - fail
+     - 1
+     - out
+     - clk500
+     - Sequencer in FAIL
+
+After reset every output is 0 except mute (1), peak (1) and tau (3).
+
+Registers
+---------
+
+The registers are 16 bits wide. A write is host_sel and host_write high on a
+rising edge of clk500, and a read is host_sel high with host_write low.
+Unused bits and the addresses 0x1B to 0x1F read as 0 and ignore writes. The
+code registers (PATH to MUTE) hold the override value on a write but return
+the code on the pins on a read, so a written value reaches the pins, and reads
+back, only while its OVERRIDE bit is set. Timing registers count clk500 cycles of 2 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 13 7 13 60
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Fields
+   * - 0x00
+     - ID
+     - RO
+     - 0xEB01
+     - Identifier
+   * - 0x01
+     - CONTROL
+     - RW
+     - 0x0010
+     - [1] hold in IDLE, [2] checker pattern (0 PRBS7, 1 PRBS31), [4] track after ready
+   * - 0x02
+     - STATUS
+     - RO
+     - 0x0000
+     - [3:0] state, [4] ready, [5] fail, [6] signal lost (sticky), [11:8] fail cause, [15:12] state at the failure
+   * - 0x03
+     - FREEZE
+     - RW
+     - 0x0000
+     - Hold the code: [0] path, [1] trim_e, [2] trim_o, [3] trim_x, [4] thr, [5] peak, [6] tap, [7] tau
+   * - 0x04
+     - OVERRIDE
+     - RW
+     - 0x0000
+     - [7:0] load the code from its register (bits as FREEZE), [8] drive mute from MUTE
+   * - 0x05
+     - PATH
+     - RW
+     - 0x0000
+     - [6:0] override value, reads the path pins
+   * - 0x06
+     - TRIM_E
+     - RW
+     - 0x0000
+     - [5:0] override value, reads the trim_e pins
+   * - 0x07
+     - TRIM_O
+     - RW
+     - 0x0000
+     - [5:0] override value, reads the trim_o pins
+   * - 0x08
+     - TRIM_X
+     - RW
+     - 0x0000
+     - [5:0] override value, reads the trim_x pins
+   * - 0x09
+     - THR
+     - RW
+     - 0x0000
+     - [5:0] override value, reads the thr pins
+   * - 0x0A
+     - PEAK
+     - RW
+     - 0x0001
+     - [1:0] override value, reads the peak pins
+   * - 0x0B
+     - TAP
+     - RW
+     - 0x0000
+     - [6:0] override value, reads the tap pins
+   * - 0x0C
+     - TAU
+     - RW
+     - 0x0003
+     - [2:0] override value, reads the tau pins
+   * - 0x0D
+     - MUTE
+     - RW
+     - 0x0001
+     - [0] override value, reads the mute pin
+   * - 0x0E
+     - DC_WAIT
+     - RW
+     - 0x07D0 (2000)
+     - Cycles in DC_WAIT
+   * - 0x0F
+     - CAL_DWELL
+     - RW
+     - 0x0050 (80)
+     - Cycles a calibration step, the first 8 not counted
+   * - 0x10
+     - SETTLE
+     - RW
+     - 0x00FA (250)
+     - Cycles in SETTLE
+   * - 0x11
+     - PEAK_TIME
+     - RW
+     - 0x01F4 (500)
+     - Cycles in PEAK
+   * - 0x12
+     - ADAPT_TIME
+     - RW
+     - 0x0E10 (3600)
+     - Least cycles in ADAPT, which also place the tap gears and tau's phase
+   * - 0x13
+     - TIMEOUT
+     - RW
+     - 0x1388 (5000)
+     - Most cycles in any one state from DC_WAIT to ADAPT
+   * - 0x14
+     - LOOP_GAIN
+     - RW
+     - 0x7525
+     - Step sizes as 2^n: [3:0] thr, [7:4] tap coarse, [11:8] tap fine, [15:12] tap in READY
+   * - 0x15
+     - ERR_LO
+     - RO
+     - 0x0000
+     - Error counter [15:0], the read latches [31:16] into ERR_HI
+   * - 0x16
+     - ERR_HI
+     - RO
+     - 0x0000
+     - Error counter [31:16] as latched by the last ERR_LO read
+   * - 0x17
+     - PRBS_STATUS
+     - RO
+     - 0x0000
+     - [0] checker lock
+   * - 0x18
+     - THR_FLOOR
+     - RW
+     - 0x0005
+     - [5:0] loss-of-signal floor of the thr code
+   * - 0x19
+     - GENERATOR
+     - RW
+     - 0x0000
+     - [0] enable, [1] pattern (0 PRBS7, 1 PRBS31), [2] insert one error (write 1, reads 0)
+   * - 0x1A
+     - COMMAND
+     - WO
+     - 0x0000
+     - Write 1 to act: [0] restart, [1] clear the error counter, [2] clear signal lost
+
+The tap step is the coarse one for the first quarter of ADAPT, one more
+(at most 15) up to the half, the fine one after that and the READY one once
+ready. tau adapts from a quarter to three quarters of ADAPT_TIME. The receive
+logic page (Registers) gives the freeze, override and PRBS behaviour in full.
+
+Codes
+-----
+
+Each code reaches the lane from a clk500 flop. The figures are those of the
+Blocks and IIR tap sections on the schematic, at typical with slow and fast in
+parentheses. A larger code moves the lane in the direction given in the
+receive logic page (Sign conventions).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 6 14 26 32 8
+
+   * - Code
+     - Bits
+     - Coding
+     - One LSB
+     - Full range
+     - Reset
+   * - path
+     - 7
+     - sign-magnitude
+     - 3.42 mV (3.39, 3.37) at the gain-stage input, path DAC LSB at +1
+     - -63 to +63, ±200 mV (±195, ±197) at the gain-stage input
+     - 0
+   * - trim_e, trim_o, trim_x
+     - 6
+     - sign-magnitude
+     - 5.72 mV (4.74, 6.98) on the slicer's threshold, slicer trim LSB
+     - -31 to +31, reach of 164 mV (133, 205) at +31
+     - 0
+   * - thr
+     - 6
+     - unsigned
+     - one step of the error slicer's threshold (no step figure is stated)
+     - 0 to 63, threshold of 219 mV (177, 267) at code 63
+     - 0
+   * - tap
+     - 7
+     - unsigned
+     - at most 0.264% of h0 at h2 (0.264, 0.262), tap bench ``step_pct``
+     - 0 to 127, h2 of 14.28% (13.46, 14.56) of the largest h0 for one decision of one
+       half at code 127, tap bench ``range_pct``
+     - 0
+   * - tau
+     - 3
+     - unsigned
+     - 44 ps nominal, from 440 ps × (0.70 + 0.10 × tau) (Interfaces)
+     - 0 to 7, 308 to 616 ps nominal, 313 to 627 ps (410 to 819, 228 to 454)
+       in the tap bench
+     - 3
+   * - peak
+     - 2
+     - unsigned
+     - one step more CTLE peaking
+     - 0 to 3, CTLE gain at 8 GHz over DC of 3.7 to 7.3 dB (5.0 to 8.4, 1.9
+       to 4.9)
+     - 1
+   * - mute
+     - 1
+     - active high
+     - 1 opens the coupling switches and shorts the CTLE inputs
+     - 
+     - 1
+
+A path code of magnitude 63 or a trim code of magnitude 31 after its search
+stops the sequencer in FAIL (causes 1 to 4), so a calibrated part uses at
+most ±62 and ±30.
+
+Bring-up sequence and timing
+----------------------------
+
+The sequencer starts by itself when reset is released, because CONTROL hold
+resets to 0. The state number is the one that STATUS[3:0] reads. Durations
+are those of the reset values of the timing registers, in clk500 cycles of
+2 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 11 44 16 10 14
+
+   * - State
+     - Name
+     - What it does
+     - Cycles
+     - µs
+     - Set by
+   * - 0
+     - IDLE
+     - Mute, every code at its reset value, left on the next cycle unless hold is set
+     - 1
+     - 0.002
+     - CONTROL[1]
+   * - 1
+     - DC_WAIT
+     - Mute, waits for the DC restore
+     - 2,000
+     - 4.0
+     - DC_WAIT
+   * - 2
+     - PATH_CAL
+     - Mute, path search of 7 bit steps and one nearest-code step
+     - 8 × 80 + 2 = 642
+     - 1.28
+     - CAL_DWELL
+   * - 3
+     - TRIM_CAL
+     - Mute, the three trims at once, 6 bit steps and one nearest-code step
+     - 7 × 80 + 2 = 562
+     - 1.12
+     - CAL_DWELL
+   * - 4
+     - SETTLE
+     - Mute released, thr loop running and saturating at its ends
+     - 250
+     - 0.5
+     - SETTLE
+   * - 5
+     - PEAK
+     - Peaking selection, thr running
+     - 500
+     - 1.0
+     - PEAK_TIME
+   * - 6
+     - ADAPT
+     - Tap amplitude and thr, tau from a quarter to three quarters of
+       ADAPT_TIME, left once ADAPT_TIME has passed and the last window check
+       found every loop within its band
+     - 3,600 at least, else 4,096 or 4,608
+     - 7.2, else 8.19 or 9.22
+     - ADAPT_TIME
+   * - 7
+     - READY
+     - ready asserted, thr and tap tracking while CONTROL track is set, the
+       other codes held
+     - until restart or hold
+     - 
+     - 
+   * - 8
+     - FAIL
+     - fail asserted, loops stopped, mute kept as it was, cause and state in STATUS
+     - until restart or hold
+     - 
+     - 
+
+The two extra cycles of each calibration state are the start pulse and the
+done flag. The window checks fall every 512 cycles from the start of ADAPT,
+so with the defaults at 3,584, 4,096 and 4,608 cycles into it, and a pass at
+3,584 ends ADAPT when ADAPT_TIME runs out. Any state from DC_WAIT to ADAPT
+that reaches TIMEOUT (5,000 cycles, 10 µs) goes to FAIL with cause 8, so
+TIMEOUT must exceed every programmed state time. Writing COMMAND[0] restarts
+the sequence from DC_WAIT with every loop back at its reset code, and setting
+CONTROL[1] parks it in IDLE until hold is cleared.
+
+With the defaults ready comes 7,560 to 8,570 cycles (15.1 to 17.1 µs) after
+reset, inside the 20 µs of the specification. The logic bench in the whole
+run of 2026-12-21 on commit 74fd2a7 (model, seed 1) reached ready at 15.12 µs
+at every corner on PRBS7 and on PRBS31. The model bench in the whole sign-off
+run of 2026-12-22 on commit 4b0ced5 reached it at 15.12, 16.12 and 15.12 µs
+at typical, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 58 20
+
+   * - Cause
+     - RTL name
+     - Meaning
+     - In state
+   * - 0
+     - NO_CAUSE
+     - No failure
+     - 
+   * - 1
+     - PATH_LIMIT
+     - Path code at magnitude 63 after its search
+     - PATH_CAL
+   * - 2
+     - TRIM_E
+     - trim_e at magnitude 31 after the trims
+     - TRIM_CAL
+   * - 3
+     - TRIM_O
+     - trim_o at magnitude 31 after the trims
+     - TRIM_CAL
+   * - 4
+     - TRIM_X
+     - trim_x at magnitude 31 after the trims
+     - TRIM_CAL
+   * - 5
+     - THR_RANGE
+     - thr asked to go above 63
+     - PEAK, ADAPT
+   * - 6
+     - THR_SIGNAL
+     - Loss of signal: thr asked to go below 0, or below THR_FLOOR at the end
+       of PEAK or ADAPT
+     - PEAK, ADAPT
+   * - 7
+     - TAP_LIMIT
+     - tap asked to go above 127
+     - ADAPT
+   * - 8
+     - TIME_OUT
+     - TIMEOUT cycles in one state
+     - DC_WAIT to ADAPT
+
+A frozen or overridden code never fails with its own cause. In READY a thr below THR_FLOOR sets
+STATUS[6] (signal lost) instead, which stays set until COMMAND[2] is written
+or the sequence restarts.
+
 Blocks
 ------
 
