@@ -163,12 +163,12 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
    * - 2
      - PATH_CAL
      - Path search, 7 bit steps and the nearest-code step, each of CAL_DWELL
-     - 8 × 80
+     - 8 × 80 + 2
      - 1.28 µs
    * - 3
      - TRIM_CAL
      - Three trims at once, 6 bit steps and the nearest-code step
-     - 7 × 80
+     - 7 × 80 + 2
      - 1.12 µs
    * - 4
      - SETTLE
@@ -310,7 +310,7 @@ One more step of CAL_DWELL (0.16 µs with the defaults) then measures
 whichever of c and c + 1 the last bit step did not, and keeps the code whose
 ones minus zeros lies nearer zero. A tie keeps c, and so does c at the top of
 the range, where there is no c + 1. The slicers see a few mV of noise against
-a trim step of about 4 to 5 mV, so the ones density is graded over the two
+a trim step of 4.7 to 7.0 mV over the corners (datasheet, slicer table), so the ones density is graded over the two
 codes and the one kept is the code whose threshold lies nearer the input,
 which bounds the residual by half a step. For example, with the input 1 mV
 above the threshold of c + 1 and 4 mV below that of c, c + 1 gives about 60%
