@@ -584,6 +584,17 @@ against least-squares fits of 16.0 and 77.2 with no checker error.
 noise and is a listed miss, with the tap at 24 against a fit of 16.9 and a
 model eye of 99.0 mV against 101.0 mV at the fit (design review 28).
 
+On the parameter files made again for the front end of 4b0ced5, the whole
+bench gives 65 case lines with failures = 0, and
+``precursor_10pct_quiet_typical`` is its one listed miss (model, seed 1, on
+2 jobs in 722 CPU s). A tail case expects tau within one code of the code
+whose tap wave fits the tail best in least squares. On these files the tap's
+wave decays faster over its first lags than its fitted tau_s, so the 400 ps
+tail at typical fits code 3 best although code 2 (391 ps) is nearest. tau
+ends there at 3 on PRBS7 and at 4 on PRBS31, and over 16 seeds of each
+pattern it ended on codes 2, 3 and 4 in 7, 8 and 1 runs on PRBS7 and in 5, 9
+and 2 on PRBS31 (receive logic page, Checks).
+
 Interfaces
 ----------
 

@@ -474,6 +474,22 @@ No-tail case too strict
    and still wants exactly 0 for the negative tail, whose balance lies below
    0.
 
+Tail case against the tau table
+   On the parameter files of the front end of 4b0ced5, the 400 ps tail under
+   PRBS31 at typical left tau at 4, two codes above code 2, whose tau_s of
+   391 ps is the nearest. The tap's wave there decays faster over its first
+   lags than the time constant fitted to its whole decay (about 413 ps
+   against 439 ps at code 3), so on the model a 400 ps tail is best cancelled
+   at code 3. The fit leaves 0.050 mV rms from lag 3 on at code 3, 0.093 mV at
+   code 2 and 0.129 mV at code 4, and the noise-free PRBS7 eye is 145.5 mV at
+   code 3 against 145.1 mV at codes 2 and 4. The tau regressor balances
+   between codes 2 and 3 on both patterns (mean block sums of +2,209 and -391
+   on PRBS31 against a spread of about 2,250), and over 16 seeds tau ended on
+   codes 2, 3 and 4 in 5, 9 and 2 runs on PRBS31 and in 7, 8 and 1 on PRBS7.
+   The 4 of seed 1 is the loop's spread under its dead band, not a bias of
+   PRBS31. The tail cases now expect tau within one code of the code whose
+   tap wave fits the tail best in least squares.
+
 Unpacked array parameters in Icarus
    Icarus 13 refuses an unpacked-array localparam, so the lag table of the tau
    regressor is a function with a case statement.

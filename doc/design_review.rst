@@ -256,7 +256,7 @@ cursors and DAC transfers.
      - Logic bench cases ``tail_330ps_typical``, ``tail_400ps_typical``,
        ``tail_480ps_typical``, ``tail_400ps_fast`` and
        ``tail_400ps_typical_prbs31``, each with tau within one code of the
-       code nearest the tail.
+       code whose tap wave fits the tail best in least squares.
    * - 17
      - The model carried offsets but not the DAC transfers, so codes found on
        nominal steps missed on transistors by 18 to 23 mV at fast.

@@ -747,6 +747,16 @@ tail) or at most 1 (no tail, where the loop dithers about its balance at 0). pea
 checks that the peaking code after PEAK is exactly the one whose pulse has
 the least abs(h1).
 
+The tail cases replace every pulse from h2 on by an exponential (330 to
+480 ps, and 440 ps at 10% of h0), and tau must end within one code of the
+code whose tap wave, at its least-squares amplitude, leaves the least tail
+from lag 3 on. That code is not always the one whose tau_s is nearest the
+tail. tau_s is fitted to the tap's whole decay, and the tap's wave can decay
+faster over its first lags, where most of its weight lies. At typical a
+400 ps tail fits code 3 best, although code 2 (391 ps) is nearest.
+tau_end_0 and tau_end_7 put the tail beyond the range and want the end code
+exactly.
+
 The logic bench's PRBS cases are:
 
 * prbs7_error_count and prbs31_error_count, which flip 12 bits after ready

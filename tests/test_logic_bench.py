@@ -220,6 +220,21 @@ def test_least_squares_tap_finds_a_matching_tail():
     assert logic_cases.least_squares_tap(params, 0, 3) < 0.5 * 127
 
 
+def test_best_fit_tau_follows_the_waves_not_the_table():
+    table = (300e-12, 350e-12, 400e-12, 450e-12)
+    tail = [0.5 * math.exp(-lag * UI / 400e-12) for lag in range(1, 44)]
+    params = params_with_cursors([[0.2, 0.01] + tail[1:]], table)
+    assert logic_cases.best_fit_tau(params, 0) == 2
+    code, residual = logic_cases.tap_fit(params, 0, 2)
+    assert code == pytest.approx(0.5 * 127, rel=1e-3) and residual < 1e-6
+    assert logic_cases.tap_fit(params, 0, 1)[1] > 1e-4
+
+    # a table that reads 50 ps long leaves the fit where it was
+    params["tap"]["tau_s"] = [value + 50e-12 for value in table]
+    assert logic_cases.nearest_tau(params, 400e-12) == 1
+    assert logic_cases.best_fit_tau(params, 0) == 2
+
+
 def test_tap_demand_scales_the_tail_to_the_code():
     params = params_with_cursors([[0.2, 0.01, 0.008, 0.006]])
     changed = logic_cases.with_tap_demand(params, 180, tail_s=400e-12, peak=0)

@@ -121,11 +121,11 @@ async def run_bringup(bench, run, params, results):
 
 
 async def run_tail(bench, run, params, results):
-    """Bring-up on a pulse with a replaced tail; tau must settle by the code nearest the tail."""
+    """Bring-up on a pulse with a replaced tail; tau must settle within a code of the tau
+    whose tap wave fits the tail best, or exactly on an end code."""
     name = run["cases"][0]
     changes = run["changes"]
     exact = "tail_end" in changes
-    expected = changes["tail_end"] if exact else logic_cases.nearest_tau(params, changes["tail_s"])
     if not await bring_up(bench, run["pattern"]):
         results.fail_all(await bench.stop_reason())
         return
@@ -133,9 +133,15 @@ async def run_tail(bench, run, params, results):
     tau = settled(bench, "tau")
     tap = settled(bench, "tap")
     peak = settled(bench, "peak")
+    expected = changes["tail_end"] if exact else logic_cases.best_fit_tau(params, peak)
     fitted = logic_cases.least_squares_tap(params, peak, expected)
     table = ", ".join(f"{value * 1e12:.0f}" for value in params["tap"]["tau_s"])
-    text = (f"tau {tau}, expected {expected} (tau_s {table} ps); tap {tap}, least squares {fitted:.0f} "
+    if exact:
+        target = f"expected {expected}"
+    else:
+        target = (f"best fit {expected}, nearest tau_s "
+                  f"{logic_cases.nearest_tau(params, changes['tail_s'])}")
+    text = (f"tau {tau}, {target} (tau_s {table} ps); tap {tap}, least squares {fitted:.0f} "
             f"at tau {expected}; {errors} checker errors in {words} words")
     results.case(name, tau == expected if exact else abs(tau - expected) <= 1, text)
 
