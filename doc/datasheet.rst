@@ -583,12 +583,14 @@ error counts, and the reset test. The run took 615 CPU s on 4 jobs.
 
 Four cases were added after that run. ``loop_gain_coarse_15`` writes LOOP_GAIN
 [7:4] = 15 and finds the tap's shift at 15 in the second quarter of ADAPT,
-with ready at 17.13 µs. ``precursor_10pct_typical`` and
-``precursor_10pct_tail_fast`` put h-1 at 10% of h0, and the tap ends at 17 and 78
-against least-squares fits of 16.0 and 77.2 with no checker error.
+with ready at 16.11 µs. ``precursor_10pct_typical`` and
+``precursor_10pct_tail_fast`` put h-1 at 10% of h0, and the tap ends at 18 and 60
+against least-squares fits of 16.5 and 62.9 with no checker error.
 ``precursor_10pct_quiet_typical`` does the same at typical with 2.0 mV rms of
-noise and is a listed miss, with the tap at 24 against a fit of 16.9 and a
-model eye of 99.0 mV against 101.0 mV at the fit (design review 28).
+noise and is a listed miss, with the tap at 26 against a fit of 16.5 and a
+model eye of 128.2 mV against 132.6 mV at the fit (design review 28). These
+figures are from the cases run by hand on the parameter files of the reworked
+front end (model, seed 1).
 
 On the parameter files made again for the front end of 4b0ced5, the whole
 bench gives 65 case lines with failures = 0, and

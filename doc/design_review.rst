@@ -336,10 +336,11 @@ used are uncorrelated on both patterns. The loop that the logic now has
      - Logic-bench cases ``precursor_10pct_typical`` (the typical file's own
        pulse with h-1 at 10% of h0) and ``precursor_10pct_tail_fast`` (the
        same on the fast file with the 440 ps tail of 10% of h0 at h2) reach
-       ready at 15.12 µs with no error in 1,000 words, and the tap ends at 17
-       against a least-squares 16.0 and at 78 against 77.2 (model, seed 1).
-       At the plan's 2.0 mV of noise ready still comes with the tap 7 codes
-       off its fit (finding 28).
+       ready at 15.12 and 16.12 µs with no error in 1,000 words, and the tap
+       ends at 18 against a least-squares 16.5 and at 60 against 62.9 (model,
+       seed 1, on the parameter files of the reworked front end). At the
+       plan's 2.0 mV of noise ready still comes with the tap 9.5 codes off its
+       fit (finding 28).
    * - 21
      - Ringing of 0.5% of h0 at lag 9 drives tau to an end code and raises the
        summed residual from 0.8 to 3.8% of h0.
@@ -439,11 +440,11 @@ sign-only decisions and the time budget were found sound.
        sigma (the block pulses give 1 to 4%).
      - Logic-bench case ``precursor_10pct_quiet_typical`` is a listed miss.
        With h-1 at 10% of h0 and 2.0 mV rms of noise at typical the tap ends
-       at 24 against a least-squares 16.9 while ready is asserted, with no
-       error and a model eye of 99.0 mV against 101.0 mV at the fit (model,
-       seed 1). The tap ends above its fit here, not short of it. At the
+       at 26 against a least-squares 16.5 while ready is asserted, with no
+       error and a model eye of 128.2 mV against 132.6 mV at the fit (model,
+       seed 1, on the parameter files of the reworked front end). The tap ends above its fit here, not short of it. At the
        files' own 4.9 to 5.7 mV the two levels of a 1 overlap and the tap
-       ends within a code of its fit (finding 20). Pending
+       ends within 3 codes of its fit (finding 20). Pending
        ``logic_precursor_case``.
    * - 29
      - With a weak signal (85 mV, 5 mV of noise, a 1.5% tail) the tap's

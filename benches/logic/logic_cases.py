@@ -19,9 +19,9 @@ SETTLE_WORDS = 500
 # Cases that fail for a known reason not mended yet. Each stays in the bench and in
 # signoff/pending until the reason is mended.
 LISTED_MISSES = {
-    "precursor_10pct_quiet_typical": "with a 10% pre-cursor and 2.0 mV rms of noise the tap ends at 24 against "
-                                     "a least-squares 16.9 (+7.1 codes, tolerance 4), with ready, no errors and "
-                                     "a model eye of 99.0 mV against 101.0 mV at the fit (design review 28)",
+    "precursor_10pct_quiet_typical": "with a 10% pre-cursor and 2.0 mV rms of noise the tap ends at 26 against "
+                                     "a least-squares 16.5 (+9.5 codes, tolerance 4), with ready, no errors and "
+                                     "a model eye of 128.2 mV against 132.6 mV at the fit (design review 28)",
 }
 
 # Injected errors are spaced wider than the PRBS31 register, so each breaks the words'
