@@ -1141,6 +1141,72 @@ A frozen or overridden code never fails with its own cause. In READY a thr below
 STATUS[6] (signal lost) instead, which stays set until COMMAND[2] is written
 or the sequence restarts.
 
+Receive logic on ASAP7
+----------------------
+
+rx_logic goes through the kit's stock OpenROAD flow (OpenROAD-flow-scripts in
+``$FLOW_HOME``) by one script, ``flow/run`` (``make flow`` runs it through the
+flow bench). Synthesis maps onto the slow (WC) library, and the flow places,
+builds the clock trees, repairs and routes with both library corners loaded:
+slow is SS at 0.63 V and 100 °C, fast is FF at 0.77 V and 0 °C, both NLDM and
+RVT. The SDC (``flow/rx_logic.sdc``) is in ps and fF. clk2 has a 500 ps
+period on its port, clk500 is a clock generated from it by four on the
+divider's flop, and a clock forwarded from that flop to the clk500 port. d
+and e arrive 200 to 300 ps after clk2, the host port 50 to 400 ps after
+clk500, and the codes, status and words leave with 400 ps of clk500's period
+kept for the wires beyond the port. rst_n is asynchronous, with a bound of
+one clk2 period to the synchronisers. A 5% derate, early and late, applies at
+both corners. The gearbox reads banks that never load on the clk2 edge that
+raises clk500, so their hold check takes its launch one clk2 period later
+(receive logic page, Capture and words), and setup keeps one clk2 period.
+
+After the flow, ``flow/run`` times the routed layout with its extracted
+parasitics at each library corner in a session of its own. With both corners
+in one session OpenSTA gives the divided clock the slow corner's latency up
+to its divider at the fast corner too (design notes, Logic layout). On the
+first layout, before the banks' hold check was set, the flow's own final
+report gave -2.5 ps of setup and -30.9 ps of hold, where each corner alone
+met both by at least 16.9 ps. On the present layout the two agree within
+1 ps.
+
+.. list-table:: rx_logic after routing (flow bench, ``signoff sim signoff/ebetail.toml flow`` on commit {{flow_commit}}, extracted layout)
+   :header-rows: 1
+
+   * - Figure
+     - Slow library
+     - Fast library
+   * - Worst setup slack
+     - {{slow_setup}} ps
+     - {{fast_setup}} ps
+   * - Worst hold slack
+     - {{slow_hold}} ps
+     - {{fast_hold}} ps
+   * - Total power at the tool's default switching activity
+     - {{power_slow}} mW
+     - {{power_fast}} mW
+
+The rows ``flow.slow_slack_ns`` and ``flow.fast_slack_ns`` take the worse of
+setup and hold at each corner: {{slow_slack}} and {{fast_slack}} ns.
+Detailed routing ends with {{violations}} violations. No endpoint is
+unconstrained and no register unclocked; the clk500 port carries the
+forwarded clock and is counted apart. The layout holds {{cells}} cells of
+{{area}} µm² (1,353 registers, 671 tap and 1,355 tie cells, one tie a
+register for its unused set pin, and 1,333 clock inverters that the flow
+cloned next to the clk500 registers) in a core of 3,642 µm² on a die of
+64.6 µm square, at 45% utilisation. The bench took {{flow_cpu}} CPU s.
+The power figure uses OpenSTA's default activity on the inputs, not a
+traffic pattern, so it is an estimate of the order of magnitude only.
+
+.. image:: plots/rx_logic_layout.png
+   :width: 360
+
+Routed layout, metal 2 to metal 7 (``make layout-plot``, drawn by
+``flow/plot_layout.py`` with KLayout from the flow's GDS).
+
+The flow's ``make lvs`` fails as installed, so no LVS of the logic was run.
+DRC of the GDS with the kit's deck was not run either; the routing's own
+violation count above is the flow's check.
+
 Blocks
 ------
 
@@ -1418,12 +1484,19 @@ project. It must turn a passing row into a failing one.
      - The iir_tap subcircuit lists its code pins MSB first (tap6 to tap0), while the lane and every bench connect them LSB first
      - Tap bench, ``tap.step_pct``
      - 18.59, 19.09 and 18.98% against 0.26, 0.26 and 0.26% (typical, slow, fast)
+   * - ``flow_clock_in_ns``
+     - The SDC gives clk2's period in ns (0.5), while ASAP7's SDC is in ps
+     - Flow bench, ``flow.slow_slack_ns``
+     - -1.611 ns at slow and -0.778 ns at fast (flow/run by hand on the patched commit 216e83e)
 
-The figures are from the faults of the whole sign-off run of 2026-12-22 on
+The figures of the first three are from the faults of the whole sign-off run of 2026-12-22 on
 commit 4b0ced5. The faults took 3,826 CPU s and 490 s of wall time. With the transimpedance halved, the signal at the slicer input falls to about half while the slicer's own noise stays (the threshold code that the logic trains to drops from 20 to 11), so the estimate at 1e-12 has no opening left. With the tap's code pins
 reversed every code takes the current of its bit-reversed code, so codes 63
 and 64 carry those of 126 and 1, and the step between them is nearly the
-whole range. The layout fault is not built yet.
+whole range. With clk2 at 0.5 ps the flow times every register path against
+a period it can never meet, so both library corners miss by hundreds of ps
+after routing. That flow run cost about 70 CPU minutes, as much as the flow
+bench itself.
 
 CPU
 ---

@@ -556,11 +556,22 @@ The word clock's port untimed
 
 Hold misses at fast from a mixed latency
    With both corners in one session, OpenSTA gave the divided clock the slow
-   corner's latency up to its divider at the fast corner too, so the reset
-   synchroniser's removal check at fast read a hold miss of about 37 ps
-   after global routing that is not on the layout. The corner figures are
-   now taken after the flow in one session a corner, with only that corner's
-   libraries loaded, on the flow's final layout and extraction.
+   corner's latency up to its divider at the fast corner too. On the first
+   routed layout the flow's final report gave -2.5 ps of setup on a clk2 to
+   clk500 path and -30.9 ps of hold, while the same layout timed one corner
+   at a time met setup by 67.0 and 204.9 ps and hold by 44.5 and 16.9 ps
+   (slow, fast). The corner figures are now taken after the flow in one
+   session a corner, with only that corner's libraries loaded, on the flow's
+   final layout and extraction.
+
+Hold buffers on the bank-to-word paths
+   Timed by default, the hold check from the capture banks to the gearbox
+   took the clk2 edge that raises clk500, where clk500's tree arrives about
+   270 ps after clk2's, and the flow put 916 hold buffers on those 48 paths.
+   No bank that the gearbox reads loads on that edge (rx_capture.sv), so the
+   SDC now moves their hold launch one clk2 period later. The flow then
+   inserts no hold buffer, and the worst hold slack is 44.0 ps at slow and
+   16.4 ps at fast (flow/run by hand on commit 8993ceb).
 
 Model
 -----

@@ -71,14 +71,26 @@ peak-to-peak deterministic jitter.
 | CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
 
+The receive logic, rx_logic, goes through the kit's stock OpenROAD flow by
+`flow/run`, and its routed layout is timed with its extracted parasitics at
+the kit's slow and fast libraries, each in its own session, with a 5% derate
+(flow bench, `signoff sim signoff/ebetail.toml flow` on commit {{flow_commit}},
+extracted layout):
+
+| Figure | Limit | Slow library | Fast library |
+|---|---|---|---|
+| Worst setup or hold slack, clk2 at 2 GHz and clk500 | 0 ns at least | {{slow_slack}} ns | {{fast_slack}} ns |
+| Detailed-routing violations | 0 | {{violations}} | |
+| Cells, area; power at the tool's default activity | | {{cells}} cells, {{area}} µm²; {{power_slow}} mW | {{power_fast}} mW |
+
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
-parameter files in `tests/cases`, which come from the front end before this
-one) reports 0 failures over its case lines. ready
+parameter files in `tests/cases`, made again from this front end) reports 0
+failures over its case lines, one of them a listed miss (a 10% pre-cursor at
+the plan's 2.0 mV of noise, where the tap ends 9.5 codes above its fit). ready
 rises when every loop holds its code within its band, and the 20 µs row is
-judged on the trace of the codes. Rows still open stand in `signoff/pending`
-with their reasons, together with every part of the specification not built
-yet (the flow bench and the layout fault) and the review findings not yet
-mended.
+judged on the trace of the codes. Every part of the specification is built.
+Items still open stand in `signoff/pending` with their reasons: the review
+findings not yet mended and the CPU budget.
 
 The front end was reworked against the review's findings 43 to 45 and 50 to
 52: the CTLE's peaking is placed for 8 GHz with a 14 GHz load pole, the gain
@@ -90,10 +102,11 @@ the IIR tap's full scale rose by about half and row 4 is taken against the
 largest h0 that the tap bench meets, and the slicer integrates on 1 fF at its
 x nodes, because its own noise, now counted in the model's estimate, had
 closed the slow opening. The whole sign-off with its faults cost 30,249 CPU s and `.ci/run` 69.4 minutes on 8 cores, over the plan's 25,000 s and 60 minutes (datasheet, CPU; `cpu_budget` in pending).
-The three faults built so far, a PRBS31 tap slip in the logic, a halved TIA
-feedback resistor and the tap's code pins listed MSB first, are caught by the
-logic bench, by the model's horizontal opening at slow and by the tap bench's
-step between codes (datasheet, Faults). The four crossings of the
+The four faults, a PRBS31 tap slip in the logic, a halved TIA feedback
+resistor, the tap's code pins listed MSB first and clk2's period written in ns
+in the flow's SDC, are caught by the logic bench, by the model's horizontal
+opening at slow, by the tap bench's step between codes and by the flow
+bench's slow slack (datasheet, Faults). The four crossings of the
 specification's ranges that the locked corners leave out were run outside
 CI (datasheet, Corner crossings).
 
@@ -104,7 +117,9 @@ The project needs the `signoff` command (the sign-off of this project; only a
 last line of `SIGNOFF PASS` is signed off), ngspice with OSDI, the ASAP7 kit
 under `$PDK_ROOT`, Icarus Verilog, Verilator and Yosys, and Python 3 with the
 packages in `requirements.txt` (numpy, scipy, cocotb, pytest, matplotlib),
-which the make targets install.
+which the make targets install, and for the logic's layout OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout's Python module under
+`$PYTHON_EXE`.
 
 | Command | What it does |
 |---|---|
@@ -116,6 +131,8 @@ which the make targets install.
 | `make prbs31-long` | rx_logic trained on PRBS31 on each parameter file, then 1e8 bits of PRBS31 on the model with noise and jitter (`BITS=` to change) |
 | `make test` | the unit tests beside `signoff run signoff/ebetail.toml -j 24`, whole |
 | `make block BENCH=slicer CORNER=slow` | one bench at one corner: a block bench, or `offset`, `tap` or `wireload` (slow) |
+| `make flow` | rx_logic through the kit's stock OpenROAD flow (`flow/run`) in `build/flow`, and the flow bench's figures (about 45 CPU minutes) |
+| `make layout-plot` | the picture of the routed layout in `doc/plots` from the last `make flow` |
 | `make plots` | the plots in `doc/plots` from the last `make lane`; `python3 benches/plots.py RUN_FOLDER doc/plots` on a wire-load run folder draws its three eyes |
 
 The test command is `make test`. CI runs `.ci/run`, which installs what it uses
@@ -131,8 +148,9 @@ default).
 |---|---|
 | `analog/` | leaf blocks, the lane top level, and the generator of the tap netlist (`iir_tap.py`) |
 | `rtl/` | rx_logic in SystemVerilog: capture rank, divider, gearbox, PRBS generator and checker, registers, sequencer, offset calibration, LMS |
-| `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, and thin command benches: block simulations (`blocks.py`), lane and model (`lane.py`), wire loads, offset and tap (`wireload.py`, `offset.py`, `tap.py`), the logic bench and its cocotb testbench (`logic.py`, `logic/`), the long PRBS31 run and plots; behavioural stand-ins |
-| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner |
+| `benches/` | photodiode model, channel bench, block benches in `benches/blocks/`, and thin command benches: block simulations (`blocks.py`), lane and model (`lane.py`), wire loads, offset and tap (`wireload.py`, `offset.py`, `tap.py`), the logic bench and its cocotb testbench (`logic.py`, `logic/`), the flow bench (`flow.py`), the long PRBS31 run and plots; behavioural stand-ins |
+| `ebetail/` | what the benches share: block decks at a corner (`corner.py`), the block simulations for the model (`blocks.py`), slicer tracking and reference tables (`tracking.py`), the lane chain (`chain.py`), rx_logic's training in Icarus (`training.py`), the reading of the flow's reports (`flow_reports.py`), the tail fit (`tail.py`), PRBS, eye, pulse cursors, mismatch draw, the bit-by-bit model, ngspice runner |
+| `flow/` | the flow's design configuration, SDC, corner report and `run` script, and the layout picture's generator |
 | `signoff/` | sign-off configuration, the locked limits, the pending list |
 | `doc/` | datasheet, design review, design notes, receive logic, plots |
 | `tests/` | unit tests, the model's parameter files (`tests/cases/`), fault patches (`tests/faults/`) |
