@@ -13,6 +13,7 @@ from ebetail.bench import log
 from ebetail.corner import (EDGE, OVERSAMPLE, UI, Corner, crossings, fit_decay, pwl, sign_magnitude,  # noqa: F401
                             signed)
 from ebetail.ngspice import SimulationError, workers
+from ebetail.tail import pulse_peak
 from ebetail.tracking import SLICER_PARTS, slicer_codes, slicer_tables, thresholds  # noqa: F401
 
 FORMAT = "ebetail-model-1"
@@ -432,12 +433,7 @@ def without_draw(corner):
 
 def main_cursors(wave, oversample=OVERSAMPLE):
     """(h0, h1) of a pulse sampled OVERSAMPLE points a UI: its peak and one UI later."""
-    wave = np.asarray(wave, dtype=float)
-    if wave.ndim != 1 or not wave.size or not np.all(np.isfinite(wave)):
-        raise SimulationError("the pulse is empty or not finite")
-    peak = int(np.argmax(wave))
-    if wave[peak] <= 0:
-        raise SimulationError("the pulse has no positive main cursor")
+    wave, peak = pulse_peak(wave, SimulationError)
     if peak + oversample >= wave.size:
         raise SimulationError(f"the pulse ends {wave.size - 1 - peak} points after its peak, short of one UI")
     return float(wave[peak]), float(wave[peak + oversample])

@@ -15,14 +15,20 @@ TAIL_FIRST = 4
 TAIL_BOUNDS = (20e-12, 5e-9)
 
 
-def cursors(wave, oversample, count):
-    """h0 (the wave's peak) and the COUNT - 1 cursors after it, one UI apart."""
+def pulse_peak(wave, error=BenchFailed):
+    """The wave as an array and the index of its main cursor; ERROR if it has none."""
     wave = np.asarray(wave, dtype=float)
     if wave.ndim != 1 or not wave.size or not np.all(np.isfinite(wave)):
-        raise BenchFailed("the pulse is empty or not finite")
+        raise error("the pulse is empty or not finite")
     peak = int(np.argmax(wave))
     if wave[peak] <= 0:
-        raise BenchFailed("the pulse has no positive main cursor")
+        raise error("the pulse has no positive main cursor")
+    return wave, peak
+
+
+def cursors(wave, oversample, count):
+    """h0 (the wave's peak) and the COUNT - 1 cursors after it, one UI apart."""
+    wave, peak = pulse_peak(wave)
     found = wave[peak::oversample][:count]
     if len(found) < count:
         raise BenchFailed(f"the pulse ends {len(found)} cursors after its peak, short of {count}")

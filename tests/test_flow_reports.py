@@ -114,18 +114,13 @@ def test_garbled_drc_report_fails(tmp_path):
         flow_reports.read(flow_work(tmp_path, drc_text="Segmentation fault\n", drc_metric=0))
 
 
-@pytest.mark.parametrize("name", ["6_corners.rpt", "5_route_drc.rpt"])
-def test_missing_report_fails(tmp_path, name):
+@pytest.mark.parametrize("folder, name", [(flow_reports.reports_dir, "6_corners.rpt"),
+                                          (flow_reports.reports_dir, "5_route_drc.rpt"),
+                                          (flow_reports.logs_dir, "5_2_route.json"),
+                                          (flow_reports.logs_dir, "6_report.json")])
+def test_missing_report_fails(tmp_path, folder, name):
     work = flow_work(tmp_path)
-    (flow_reports.reports_dir(work) / name).unlink()
-    with pytest.raises(FlowReportError):
-        flow_reports.read(work)
-
-
-@pytest.mark.parametrize("name", ["5_2_route.json", "6_report.json"])
-def test_missing_metrics_fail(tmp_path, name):
-    work = flow_work(tmp_path)
-    (flow_reports.logs_dir(work) / name).unlink()
+    (folder(work) / name).unlink()
     with pytest.raises(FlowReportError):
         flow_reports.read(work)
 
