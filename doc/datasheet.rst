@@ -1169,31 +1169,31 @@ report gave -2.5 ps of setup and -30.9 ps of hold, where each corner alone
 met both by at least 16.9 ps. On the present layout the two agree within
 1 ps.
 
-.. list-table:: rx_logic after routing (flow bench, ``signoff sim signoff/ebetail.toml flow`` on commit {{flow_commit}}, extracted layout)
+.. list-table:: rx_logic after routing (flow bench, ``signoff sim signoff/ebetail.toml flow`` on commit 3de9db0, extracted layout)
    :header-rows: 1
 
    * - Figure
      - Slow library
      - Fast library
    * - Worst setup slack
-     - {{slow_setup}} ps
-     - {{fast_setup}} ps
+     - 73.3 ps
+     - 205.2 ps
    * - Worst hold slack
-     - {{slow_hold}} ps
-     - {{fast_hold}} ps
+     - 44.0 ps
+     - 16.4 ps
    * - Total power at the tool's default switching activity
-     - {{power_slow}} mW
-     - {{power_fast}} mW
+     - 0.42 mW
+     - 0.68 mW
 
 The rows ``flow.slow_slack_ns`` and ``flow.fast_slack_ns`` take the worse of
-setup and hold at each corner: {{slow_slack}} and {{fast_slack}} ns.
-Detailed routing ends with {{violations}} violations. No endpoint is
+setup and hold at each corner: 0.044 and 0.016 ns.
+Detailed routing ends with 0 violations. No endpoint is
 unconstrained and no register unclocked; the clk500 port carries the
-forwarded clock and is counted apart. The layout holds {{cells}} cells of
-{{area}} µm² (1,353 registers, 671 tap and 1,355 tie cells, one tie a
+forwarded clock and is counted apart. The layout holds 14,206 cells of
+1,645 µm² (1,353 registers, 671 tap and 1,355 tie cells, one tie a
 register for its unused set pin, and 1,333 clock inverters that the flow
 cloned next to the clk500 registers) in a core of 3,642 µm² on a die of
-64.6 µm square, at 45% utilisation. The bench took {{flow_cpu}} CPU s.
+64.6 µm square, at 45% utilisation. The bench took 3,133 CPU s.
 The power figure uses OpenSTA's default activity on the inputs, not a
 traffic pattern, so it is an estimate of the order of magnitude only.
 

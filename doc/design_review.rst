@@ -772,8 +772,8 @@ A finding marked open is listed in signoff/pending under the key given.
        ``flow.unclocked_registers`` are 0, with the clk500 port counted
        apart as ``flow.forwarded_clock_ports`` = 1, and clk2 to clk500
        paths are among the slacks of ``flow.slow_slack_ns`` and
-       ``flow.fast_slack_ns`` ({{slow_slack}} and {{fast_slack}} ns;
-       extracted layout, ``signoff sim`` on commit {{flow_commit}}). The
+       ``flow.fast_slack_ns`` (0.044 and 0.016 ns;
+       extracted layout, ``signoff sim`` on commit 3de9db0). The
        fault ``flow_clock_in_ns`` checks that the slack rows see the
        clocks' periods.
 

@@ -74,14 +74,14 @@ peak-to-peak deterministic jitter.
 The receive logic, rx_logic, goes through the kit's stock OpenROAD flow by
 `flow/run`, and its routed layout is timed with its extracted parasitics at
 the kit's slow and fast libraries, each in its own session, with a 5% derate
-(flow bench, `signoff sim signoff/ebetail.toml flow` on commit {{flow_commit}},
+(flow bench, `signoff sim signoff/ebetail.toml flow` on commit 3de9db0,
 extracted layout):
 
 | Figure | Limit | Slow library | Fast library |
 |---|---|---|---|
-| Worst setup or hold slack, clk2 at 2 GHz and clk500 | 0 ns at least | {{slow_slack}} ns | {{fast_slack}} ns |
-| Detailed-routing violations | 0 | {{violations}} | |
-| Cells, area; power at the tool's default activity | | {{cells}} cells, {{area}} µm²; {{power_slow}} mW | {{power_fast}} mW |
+| Worst setup or hold slack, clk2 at 2 GHz and clk500 | 0 ns at least | 0.044 ns | 0.016 ns |
+| Detailed-routing violations | 0 | 0 | |
+| Cells, area; power at the tool's default activity | | 14,206 cells, 1,645 µm²; 0.42 mW | 0.68 mW |
 
 The logic bench (rx_logic in Icarus under cocotb, around the model on the
 parameter files in `tests/cases`, made again from this front end) reports 0
