@@ -19,13 +19,13 @@ export CORNERS         = slow fast
 export SLOW_LIB_FILES  = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES  = $(BC_NLDM_LIB_FILES)
 
-# Floorplan: about 4,000 cells of 0.054 um2 rows; half the core left for buffers and routing
+# Floorplan: about 1,500 um2 of cells after synthesis, in a core of 40% utilisation
 export CORE_UTILIZATION  = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 2
 export PLACE_DENSITY     = 0.60
 
-# 20 ps of hold margin covers what the 5% early derate and the extraction move after repair
+# repair targets above zero slack
 export HOLD_SLACK_MARGIN  = 20
 export SETUP_SLACK_MARGIN = 10
 
