@@ -4,7 +4,7 @@ CONFIG := signoff/ebetail.toml
 CORNER ?= typical
 STAMP := build/.deps
 
-.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long crossings flow layout-plot
+.PHONY: deps lane model test unit signoff channel block plots clean logic prbs31-long crossings flow layout-plot tau-seeds
 
 $(STAMP): requirements.txt
 	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
@@ -62,6 +62,13 @@ crossings: $(STAMP)
 # rx_logic in Icarus around the model: every case of the logic bench
 logic: $(STAMP)
 	$(PYTHON) benches/logic.py bench
+
+# tau's seed runs of design review 19, 26 and 29 on the model, by hand: 280 trainings
+# on 3 jobs, about 25 minutes; SEEDS=20 takes the first 20 seeds of each set. The
+# table is printed and every run lands in build/tau_seeds.json.
+TAU_JOBS ?= 3
+tau-seeds: $(STAMP)
+	$(PYTHON) benches/tau_seeds.py --jobs $(TAU_JOBS) $(if $(SEEDS),--seeds $(SEEDS))
 
 # rx_logic trained on PRBS31 on each corner's parameter file, then BITS of PRBS31 on the
 # model with its noise and jitter, every decision compared

@@ -427,11 +427,29 @@ async def run_reset(bench, run, params, results):
     results.case(name, not bench.unknowns, text)
 
 
+async def start_tau(bench, code):
+    """Load tau with code through its override and release it in DC_WAIT.
+
+    The release must come after IDLE, whose clear would put tau back to its reset code."""
+    bit = 1 << logic_harness.FREEZE_BIT["tau"]
+    await bench.write("tau", code)
+    await bench.write("override", bit)
+    if not await bench.wait_state("dc_wait", LIMIT_CYCLES):
+        raise CaseFailure(f"no DC_WAIT to release tau in, {await bench.stop_reason()}")
+    await bench.write("override", 0)
+    if bench.pins()["tau"] != code:
+        raise CaseFailure(f"tau reads {bench.pins()['tau']} after its release, not {code}")
+
+
 async def run_train(bench, run, params, results):
+    changes = run.get("changes", {})
     trace = []
     bench.change_log = []
     await bench.start()
     await bench.configure(run["pattern"])
+    if "tau_start" in changes:
+        await start_tau(bench, changes["tau_start"])
+    after_ready = changes.get("after_ready_cycles", logic_cases.TRAIN_SETTLE_CYCLES)
     end = LIMIT_CYCLES
     at_ready = None
     while bench.cycle < end and not bench.fail:
@@ -440,7 +458,7 @@ async def run_train(bench, run, params, results):
             trace.append([round(bench.time_us, 4), *bench.codes])
         if bench.ready and at_ready is None:
             at_ready = bench.codes
-            end = bench.ready_cycle + logic_cases.TRAIN_SETTLE_CYCLES
+            end = bench.ready_cycle + after_ready
 
     # the status read below steps on, so the log ends here
     end_cycle = bench.cycle
