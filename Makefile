@@ -64,7 +64,7 @@ logic: $(STAMP)
 	$(PYTHON) benches/logic.py bench
 
 # tau's seed runs of design review 19, 26 and 29 on the model, by hand: 280 trainings
-# on 3 jobs, about 25 minutes; SEEDS=20 takes the first 20 seeds of each set. The
+# on 3 jobs, about 22 minutes; SEEDS=20 takes the first 20 seeds of each set. The
 # table is printed and every run lands in build/tau_seeds.json.
 TAU_JOBS ?= 3
 tau-seeds: $(STAMP)

@@ -603,6 +603,69 @@ ends there at 3 on PRBS7 and at 4 on PRBS31, and over 16 seeds of each
 pattern it ended on codes 2, 3 and 4 in 7, 8 and 1 runs on PRBS7 and in 5, 9
 and 2 on PRBS31 (receive logic page, Checks).
 
+The tau seed runs train the logic on the model over many fixed seeds and
+compare the end tau with the code whose tap wave best fits the run's own
+pulse from lag 3 on, at the peaking code the run ended on. They are run by
+hand (``make tau-seeds``, benches/tau_seeds.py), because the 280 trainings
+take 22 minutes on 3 jobs. The slow set is the run of design review 19. It
+uses the slow file's own pulse with 3 or 5 mV rms of noise, and tau is loaded
+with code 0 or 7 through its override before its phase starts. The weak set
+covers design review 26 and 29. It uses the typical file scaled to h0 = 85 mV
+with 5 mV rms of noise, once on its own pulse and once with the pulse from h2
+on replaced by a 440 ps decay at 1.5% of h0. In that set tau starts from its
+reset code 3.
+
+.. list-table:: tau seed runs (by hand, model, seeds 1 to 50 and 1 to 40, commit 7bd929b)
+   :header-rows: 1
+
+   * - Set
+     - Runs
+     - Reached ready
+     - tau within one code of its best fit
+     - Worst miss (codes)
+   * - Slow, 3 mV, tau from 0
+     - 50
+     - 50
+     - 49
+     - +2
+   * - Slow, 3 mV, tau from 7
+     - 50
+     - 50
+     - 29
+     - +2
+   * - Slow, 5 mV, tau from 0
+     - 50
+     - 50
+     - 48
+     - +2
+   * - Slow, 5 mV, tau from 7
+     - 50
+     - 50
+     - 39
+     - +3
+   * - 85 mV, 5 mV, own pulse
+     - 40
+     - 40
+     - 39
+     - +2
+   * - 85 mV, 5 mV, 1.5% tail
+     - 40
+     - 40
+     - 32
+     - -3
+
+Every run reached ready, at 15.12 to 17.14 µs. At slow the best fit is code
+1 in 194 of the 200 runs (code 0 in the rest), and every miss ends above it.
+The fit's minimum is shallow there, with the residual tail at codes 2 and 3
+7% and 30% above that at code 1. From code 7 tau's three sign decisions
+bring it to code 4 at best, and it then needs two of its four dead-band
+decisions to come within one code, so started there it misses in 32 of 100
+runs. With the 1.5% tail the best fit is code 4, where the tap's
+least-squares code is only 4.6, next to the code 4 below which tau holds.
+tau ends on code 4 in 14 of 40 runs, and the 8 misses end 2 or 3 codes below
+it. Both sets stay open in signoff/pending (``logic_tau_seeds``,
+``logic_weak_signal``).
+
 Interfaces
 ----------
 

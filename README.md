@@ -128,6 +128,7 @@ OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout's Python module under
 | `make logic` | the logic bench: rx_logic in Icarus under cocotb, around the model, every case and the reset test |
 | `make rtl` | Icarus, Verilator lint and Yosys synthesis of rx_logic, and its loop sums against a Python reference |
 | `make cases` | the model's parameter files in `tests/cases/` from the block simulations at every corner |
+| `make tau-seeds` | tau's seed runs of design review 19, 26 and 29 on the model, by hand: 280 trainings of rx_logic on 3 jobs (about 22 minutes, `SEEDS=20` for the first 20 seeds of each set), the table printed and every run in `build/tau_seeds.json` |
 | `make prbs31-long` | rx_logic trained on PRBS31 on each parameter file, then 1e8 bits of PRBS31 on the model with noise and jitter (`BITS=` to change) |
 | `make test` | the unit tests beside `signoff run signoff/ebetail.toml -j 24`, whole |
 | `make block BENCH=slicer CORNER=slow` | one bench at one corner: a block bench, or `offset`, `tap` or `wireload` (slow) |
