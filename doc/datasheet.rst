@@ -175,11 +175,14 @@ the block decks' front-end pulse at the trained peaking code, where no tap
 is in play. The errors, eyes and residuals come from decks with the clocks
 running.
 
-At typical the model bench's tail fitted to the block decks' front-end pulse
-at the trained peaking code, from h4 on as in the tap bench, is 373.2 ps
-(``tail_fit_ps``), and the tau code whose block time constant lies nearest
-it, code 2 at 391.2 ps (``tau_code_nearest_tail``), is the code that the logic
-trained (model bench at typical, schematic block simulations, commit 2077ddc).
+The model bench fits the tail to the block decks' front-end pulse at the
+trained peaking code, from h4 on as the tap bench does (``tail_fit_ps``), and
+prints the tau code whose block time constant lies nearest it
+(``tau_code_nearest_tail``) beside the code that the logic trained. The tail
+is 373.2, 414.0 and 334.1 ps at typical, slow and fast, the nearest codes are
+2, 0 and 4, and the logic trained 2, 1 and 4 (model bench, schematic block
+simulations, clean-clone sign-off run of commit 9f6c8e6). At slow the trained
+code is one above the nearest.
 
 Noise and the opening's margins
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1232,7 +1235,7 @@ report gave -2.5 ps of setup and -30.9 ps of hold, where each corner alone
 met both by at least 16.9 ps. On the present layout the two agree within
 1 ps.
 
-.. list-table:: rx_logic after routing (flow bench, ``signoff sim signoff/ebetail.toml flow`` on commit 3de9db0, extracted layout)
+.. list-table:: rx_logic after routing (flow bench, clean-clone sign-off run of 2026-12-22 on commit 9f6c8e6, extracted layout; the same figures in ``signoff sim signoff/ebetail.toml flow`` on commit 3de9db0)
    :header-rows: 1
 
    * - Figure
@@ -1256,7 +1259,9 @@ forwarded clock and is counted apart. The layout holds 14,206 cells of
 1,645 µm² (1,353 registers, 671 tap and 1,355 tie cells, one tie a
 register for its unused set pin, and 1,333 clock inverters that the flow
 cloned next to the clk500 registers) in a core of 3,642 µm² on a die of
-64.6 µm square, at 45% utilisation. The bench took 3,133 CPU s.
+64.6 µm square, at 45% utilisation. The bench took 2,827 CPU s in the
+sign-off run and 3,133 CPU s and 17.7 minutes on four threads in the run by
+hand.
 The power figure uses OpenSTA's default activity on the inputs, not a
 traffic pattern, so it is an estimate of the order of magnitude only.
 
@@ -1550,15 +1555,19 @@ project. It must turn a passing row into a failing one.
    * - ``flow_clock_in_ns``
      - The SDC gives clk2's period in ns (0.5), while ASAP7's SDC is in ps
      - Flow bench, ``flow.slow_slack_ns``
-     - -1.611 ns at slow and -0.778 ns at fast (flow/run by hand on the patched commit 216e83e)
+     - -1.611 ns at slow and -0.778 ns at fast
 
-The figures of the first three are from the faults of the whole sign-off run of 2026-12-22 on
-commit 4b0ced5. The faults took 3,826 CPU s and 490 s of wall time. With the transimpedance halved, the signal at the slicer input falls to about half while the slicer's own noise stays (the threshold code that the logic trains to drops from 20 to 11), so the estimate at 1e-12 has no opening left. With the tap's code pins
+The figure of ``flow_clock_in_ns`` is from the faults of the clean-clone
+sign-off run of 2026-12-22 on commit 9f6c8e6, where the four faults took
+7,851 CPU s and 1,643 s of wall time (the flow fault 3,963 CPU s). The
+figures of the first three are from the faults of the whole sign-off run of
+2026-12-22 on commit 4b0ced5, whose front end and tap are those of 9f6c8e6;
+there the three took 3,826 CPU s and 490 s of wall time. With the transimpedance halved, the signal at the slicer input falls to about half while the slicer's own noise stays (the threshold code that the logic trains to drops from 20 to 11), so the estimate at 1e-12 has no opening left. With the tap's code pins
 reversed every code takes the current of its bit-reversed code, so codes 63
 and 64 carry those of 126 and 1, and the step between them is nearly the
 whole range. With clk2 at 0.5 ps the flow times every register path against
 a period it can never meet, so both library corners miss by hundreds of ps
-after routing. That flow run cost about 70 CPU minutes, as much as the flow
+after routing. That flow run cost 3,963 CPU s, more than the flow
 bench itself.
 
 CPU
@@ -1744,6 +1753,50 @@ gain on every seed), the tap bench (960, 778 and 1,074 s against 234, 224 and
 281 s; it now measures h0 on 22 parts and the larger tap, and its fault
 reruns it at every corner), and the lane and wire-load decks, which carry the
 tap's 176 more devices.
+
+.. list-table:: CPU seconds of each run in the clean-clone sign-off run of 2026-12-22 on commit 9f6c8e6
+   :header-rows: 1
+
+   * - Bench
+     - typical
+     - slow
+     - fast
+   * - lane, 100 µA and 60 µA
+     - 1,235 and 1,096
+     - 1,441 and 1,345
+     - 1,668 and 1,357
+   * - model
+     - 589
+     - 710
+     - 863
+   * - wireload
+     - 
+     - 3,093
+     - 
+   * - offset
+     - 1,808
+     - 1,614
+     - 2,207
+   * - tap
+     - 824
+     - 656
+     - 913
+   * - logic (Icarus, 4 jobs) and flow (OpenROAD, 4 threads)
+     - 665 and 2,827
+     - 
+     - 
+   * - faults: ``tap_code_reversed``, ``tia_feedback_half``, ``prbs31_tap``, ``flow_clock_in_ns``
+     - 815, 689 (logic), 3,963 (flow)
+     - 677, 738 (model)
+     - 969
+
+That run, with the flow bench and its fault new in it, sums to 24,910 CPU s
+of benches and 7,851 s of faults, 32,761 s in all, against the plan's 25,000
+s. The spec rows took 3,134 s of wall time and the faults 1,643 s, and the
+whole ``.ci/run`` 79.7 minutes with the 821 unit tests beside the sign-off,
+against the plan's 60. No other work shared the machine's ngspice slots
+during it. The flow and its fault cost 6,790 s, against the plan's 900 s for
+the flow alone, most of it in detailed routing.
 
 Corner crossings
 ----------------

@@ -281,10 +281,11 @@ cursors and DAC transfers.
        from h4 on as the tap bench does (``model.tail_fit_ps``), and prints
        the tau code whose time constant in the block simulations lies
        nearest it (``model.tau_code_nearest_tail``) beside
-       ``model.tau_code``. At typical the tail is 373.2 ps, code 2
-       (391.2 ps) is nearest, and the logic trained tau to code 2 (model
-       bench at typical, schematic block simulations, commit 2077ddc). Slow
-       and fast give these figures in the next whole run.
+       ``model.tau_code``. The tail is 373.2, 414.0 and 334.1 ps at
+       typical, slow and fast, the nearest codes are 2, 0 and 4, and the
+       logic trained 2, 1 and 4, within one code at every corner (model
+       bench, schematic block simulations, clean-clone sign-off run of
+       commit 9f6c8e6).
 
 Reading of the revised tau loop
 -------------------------------

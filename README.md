@@ -29,7 +29,9 @@ and pad are a bench model in `benches/photodiode.sp`.
 
 Every row is from the whole sign-off run of 2026-12-22 on commit 4b0ced5
 (`.ci/run` on a clean clone, which runs `signoff run signoff/ebetail.toml`), on
-the schematic (no layout exists), unless the row names another run.
+the schematic (the lane has no layout), unless the row names another run. The
+clean-clone run of commit 9f6c8e6, whose analog blocks are the same, printed
+every one of these figures again, digit for digit, and ended in SIGNOFF PASS.
 The lane bench runs the chain at each corner: block simulations under one
 fixed-seed mismatch draw (15 mV sigma a transistor, keyed by its hierarchical
 name), rx_logic in Icarus trained on the bit-by-bit model built from them, then
@@ -74,8 +76,9 @@ peak-to-peak deterministic jitter.
 The receive logic, rx_logic, goes through the kit's stock OpenROAD flow by
 `flow/run`, and its routed layout is timed with its extracted parasitics at
 the kit's slow and fast libraries, each in its own session, with a 5% derate
-(flow bench, `signoff sim signoff/ebetail.toml flow` on commit 3de9db0,
-extracted layout):
+(flow bench in the clean-clone sign-off run of commit 9f6c8e6, extracted
+layout; the same figures in `signoff sim signoff/ebetail.toml flow` on commit
+3de9db0):
 
 | Figure | Limit | Slow library | Fast library |
 |---|---|---|---|
@@ -101,7 +104,7 @@ is 0.90 to 1.07 (0.69 to 1.00 before; typical and fast still reach
 the IIR tap's full scale rose by about half and row 4 is taken against the
 largest h0 that the tap bench meets, and the slicer integrates on 1 fF at its
 x nodes, because its own noise, now counted in the model's estimate, had
-closed the slow opening. The whole sign-off with its faults cost 30,249 CPU s and `.ci/run` 69.4 minutes on 8 cores, over the plan's 25,000 s and 60 minutes (datasheet, CPU; `cpu_budget` in pending).
+closed the slow opening. The whole sign-off with its faults, the OpenROAD flow and its fault among them, cost 32,761 CPU s and `.ci/run` 79.7 minutes on 8 cores in the clean-clone run of commit 9f6c8e6, which ended in SIGNOFF PASS, over the plan's 25,000 s and 60 minutes (datasheet, CPU; `cpu_budget` in pending).
 The four faults, a PRBS31 tap slip in the logic, a halved TIA feedback
 resistor, the tap's code pins listed MSB first and clk2's period written in ns
 in the flow's SDC, are caught by the logic bench, by the model's horizontal
