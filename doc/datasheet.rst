@@ -1895,15 +1895,61 @@ diode) sits lowest, and the gain stage gives 3.00 at ss with R and C -15%,
 where its self-biased tail runs at a lower gate voltage. Every block works at
 every crossing, and each miss stands in signoff/pending.
 
-The tap bench was not run at the crossings on this front end: its four runs
-were stopped to leave the cores to the sign-off. On the CTLE of commit
-1446590, with the earlier gain stage, summer and tap, the tap bench selected
-codes with abs(h1) of 1.9, 0.35, 4.5 and 3.7% of h0 at the four crossings in
-the order of the table, three of them at an end code. On the front end of
-commit 8f76c8d it could not run at ff, 100 °C, 0.665 V and at ss with R and C
--15%, where h0/2 fell under the even slicer's raw offset in its clock-to-q
-deck, and the effective tail lay 11.4 and 7.4% from the nearest tau code at
-ss, -10 °C and at ff with R and C +15%.
+The tap bench ran at three of the crossings on this front end (``signoff
+sim signoff/ebetail.toml tap`` at the locked corner with ``--at``, by hand on
+2026-12-22 on commit 85457a2, schematic; the analog blocks are those of
+4b0ced5). Its rows 4 to 6 are met at all three, but at ff with R and C +15%
+the lane's draw needs path code 127, the end of the path DAC's range, and one
+of the 20 seeds gives an h0 of only 1.4 mV, a part whose front end stays
+saturated there. At ss with R and C -15% the least abs(h1) is 6.8%, at the
+end code, against the 5% aim.
+
+.. list-table:: Tap bench at the crossings, shared draw (schematic, by hand on commit 85457a2)
+   :header-rows: 1
+
+   * - Figure
+     - ff, 100 °C, 0.665 V
+     - ss, R and C -15%
+     - ff, R and C +15%
+   * - Nulling path code (sign-magnitude, 127 is -63)
+     - 106
+     - 88
+     - 127
+   * - Selected peaking code, h1 over h0
+     - 3, 3.3%
+     - 3, 6.8%
+     - 1, 0.6%
+   * - h0 with no draw, least and largest over the seeds (mV)
+     - 116.9, 60.1, 139.2
+     - 105.8, 66.2, 123.1
+     - 182.1, 1.4, 223.1
+   * - Row 4, h2 at full code over the largest h0 (at least 12%)
+     - 17.75%
+     - 15.98%
+     - 18.01%
+   * - Rows 5 and 6, code 0 and largest step (0.25% and 0.5% at most)
+     - 0.0003%, 0.317%
+     - 0.0001%, 0.299%
+     - 0.0001%, 0.311%
+   * - Effective tail, nearest tau code's distance (aim 7%)
+     - 358 ps, 0.4%
+     - 373 ps, 3.9%
+     - 392 ps, 5.1%
+   * - Least step at a carry (LSB)
+     - -0.084
+     - -0.127
+     - -0.053
+
+At ss, -10 °C and 0.665 V the run had not ended after the others. There the
+tap bench's step-table decks fail their first operating-point start (KLU with
+source stepping) and fall back to the usual starts a code at a time, which
+takes hours. An earlier start of the same run was stopped after 45 minutes.
+Its saved pulse waveforms, read by hand, give the lane's draw path code 106,
+h1 at 0.7% of h0 at peaking code 0 (-5.9% at code 1), h0 of 170.9 mV and
+ringing of +0.6% about the fitted decay. On the CTLE of commit 1446590, with the earlier
+gain stage, summer and tap, the tap bench selected codes with abs(h1) of 1.9,
+0.35, 4.5 and 3.7% of h0 at the four crossings in the order of the block
+table, three of them at an end code.
 
 Known shortfalls
 ----------------
