@@ -569,7 +569,10 @@ A finding marked open is listed in signoff/pending under the key given.
        ``path_offset_150mv``. Partly covered: with the draw on the path
        DAC's own devices its full scale falls to 114 mV on one seed (pending
        ``path_dac_spread``), and it gives 176 and 181 mV at two corner
-       crossings (pending ``crossings``).
+       crossings (pending ``crossings``). At ff with R and C +15% the tap
+       bench found the lane's draw nulled only at path code 127, the end of
+       the range, and one of its 20 seeds with an h0 of 1.4 mV (schematic,
+       signoff sim by hand on commit 85457a2; pending ``crossings``).
    * - 37
      - The offset search ends on the code below the crossing and can leave a
        whole step.
