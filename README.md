@@ -93,7 +93,8 @@ the plan's 2.0 mV of noise, where the tap ends 9.5 codes above its fit). ready
 rises when every loop holds its code within its band, and the 20 µs row is
 judged on the trace of the codes. Every part of the specification is built.
 Items still open stand in `signoff/pending` with their reasons: the review
-findings not yet mended and the CPU budget.
+findings not yet mended, the misses at the corner crossings and the CPU
+budget. None of them has the three recorded attempts of doc/attempts/ yet.
 
 The front end was reworked against the review's findings 43 to 45 and 50 to
 52: the CTLE's peaking is placed for 8 GHz with a 14 GHz load pole, the gain
