@@ -1256,9 +1256,9 @@ setup and hold at each corner: 0.044 and 0.016 ns.
 Detailed routing ends with 0 violations. No endpoint is
 unconstrained and no register unclocked; the clk500 port carries the
 forwarded clock and is counted apart. The layout holds 14,206 cells of
-1,645 µm² (1,353 registers, 671 tap and 1,355 tie cells, one tie a
-register for its unused set pin, and 1,333 clock inverters that the flow
-cloned next to the clk500 registers) in a core of 3,642 µm² on a die of
+1,645 µm² (1,353 registers, 671 tap and 1,355 tie cells, nearly all of
+them holding a register's unused set pin high, and 1,333 clock inverters that
+the flow cloned next to the clk500 registers) in a core of 3,642 µm² on a die of
 64.6 µm square, at 45% utilisation. The bench took 2,827 CPU s in the
 sign-off run and 3,133 CPU s and 17.7 minutes on four threads in the run by
 hand.
