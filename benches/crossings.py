@@ -14,6 +14,10 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from ebetail.bench import source_commit  # noqa: E402
+
 CONFIG = "signoff/ebetail.toml"
 SWEEP = "benches/crossings.toml"
 SWEEP_NAME = "sweep"
@@ -189,12 +193,7 @@ def command(bench, case):
 
 
 def commit():
-    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    if head.returncode != 0:
-        return "unknown"
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True).stdout.strip()
-    return head.stdout.strip() + ("+changes" if changed else "")
+    return source_commit(ROOT)
 
 
 def sim_folder(bench, case):

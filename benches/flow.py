@@ -12,6 +12,7 @@ fails.
 
 import argparse
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -35,8 +36,12 @@ def work_dir():
 
 
 def run_flow(work, cores):
-    """flow/run into WORK, its log beside it; a failed flow fails the bench."""
-    work.mkdir(parents=True, exist_ok=True)
+    """flow/run into an empty WORK, its log beside it; a failed flow fails the bench."""
+    # the flow's Makefile skips steps whose results exist, so nothing of an earlier run
+    # may stay in the folder
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
     log_path = work / "flow.log"
     env = dict(os.environ, FLOW_CORES=str(cores))
     with open(log_path, "w") as out:
@@ -70,8 +75,8 @@ def main():
     cpu_figures(clock.total())
     if untimed:
         print(f"error: {figures['unconstrained_endpoints']} unconstrained endpoints and "
-              f"{figures['unclocked_registers']} unclocked registers; the slacks are not printed "
-              f"(check_setup -verbose -unconstrained_endpoints -no_clock on the final layout lists them)", file=sys.stderr)
+              f"{figures['unclocked_registers']} unclocked registers, so no slack is printed; "
+              f"check_setup -verbose on the final layout lists them", file=sys.stderr)
         sys.exit(2)
 
 

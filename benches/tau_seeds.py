@@ -29,7 +29,6 @@ has its end tau compared."""
 import argparse
 import json
 import logging
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -39,6 +38,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from ebetail import model, pulse_changes  # noqa: E402
+from ebetail.bench import source_commit  # noqa: E402
 from ebetail.training import BenchError, build, simulate, work_dir  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -116,14 +116,7 @@ def table(rows):
 
 
 def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return None
-    return head + ("+changes" if dirty else "")
+    return source_commit(ROOT)
 
 
 def evaluate(run, trained, params):

@@ -715,7 +715,7 @@ Receive logic ports
 
 rx_logic runs on the lane's clk2 and on clk500, which it divides from clk2
 by four. Only d and e are taken on clk2. The host port and the other outputs
-are on the rising edge of clk500, and every output comes straight from a
+are on the rising edge of clk500, and every output but clk500 comes straight from a
 flop. Signed codes are sign-magnitude, with the top bit set for a negative
 code (path 7'h47 is -7).
 

@@ -548,6 +548,13 @@ Tree builder crash on the word clock
    The clock now sits on the flop's QN with -invert, and the tree is built
    from there.
 
+Corner report with globals
+   The first corner report ran inside the flow's final-report step, where
+   its procedure's global variables did not exist, so the report stopped and
+   the flow failed after routing (the flow fault's first run, 38 minutes in).
+   The report now runs in its own OpenROAD session after the flow, and counts
+   without globals.
+
 The word clock's port untimed
    The corner report first counted one unconstrained endpoint, the clk500
    output port, which carries the clock itself. The SDC now creates a clock
@@ -845,6 +852,16 @@ Carries over the seeds
    Running the 15/16 and 31/32 carries beside the major one nearly doubled the
    CPU of each seed's deck (9.7 against 5.2 s at typical), so the 20-seed run
    takes the major carry (63 to 64) of each half alone.
+
+Tap bench at ss, -10 °C
+   Run at the crossing of ss, -10 °C and 0.665 V, the step-table decks fail
+   their first operating-point start (KLU with source stepping) and fall back
+   to the usual starts, first for a group of codes and then a code at a
+   time. One group took 3 minutes, the next 20 minutes before it fell back,
+   and one deck ran over 19 CPU minutes, so the run did not end within the
+   hour it was given. The other three crossings ran in 4 to 7 minutes. Not
+   mended: the crossing is outside CI, and it stands under crossings in
+   signoff/pending.
 
 Sign-off cost
 -------------

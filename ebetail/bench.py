@@ -2,6 +2,7 @@
 
 import math
 import resource
+import subprocess
 import sys
 
 
@@ -45,3 +46,16 @@ class CpuClock:
 def cpu_figures(seconds):
     """Print the bench's CPU seconds."""
     figure("cpu_s", seconds)
+
+
+def source_commit(root):
+    """Short hash of ROOT's checkout, with "+changes" when tracked files differ from it;
+    "unknown" outside a git checkout."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=root, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=root,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + ("+changes" if changed else "")

@@ -2,9 +2,9 @@
 
 flow/run writes them under WORK/reports/asap7/rx_logic/base and WORK/logs/...:
 
-- 6_corners.rpt (flow/corners.tcl, the flow's last step): the worst setup and hold
-  slack at each library corner, in ps, on the extracted layout with the SDC's 5%
-  derate, the total power at each corner at the flow's default switching activity, and
+- 6_corners.rpt (flow/corner.tcl, which flow/run calls once a library corner after
+  the flow): the worst setup and hold slack at each corner, in ps, on the extracted
+  layout with the SDC's 5% derate, the total power at each corner at the flow's default switching activity, and
   the counts of unconstrained endpoints, unclocked registers and forwarded clock ports;
 - 5_route_drc.rpt: detailed routing's violations, one block each, and 5_2_route.json,
   whose detailedroute__route__drc_errors must give the same count;
@@ -35,10 +35,6 @@ def reports_dir(work):
 
 def logs_dir(work):
     return Path(work) / "logs" / PLATFORM / DESIGN / VARIANT
-
-
-def results_dir(work):
-    return Path(work) / "results" / PLATFORM / DESIGN / VARIANT
 
 
 def _read(path):

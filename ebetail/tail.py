@@ -4,8 +4,8 @@ import numpy as np
 from scipy.optimize import minimize_scalar
 
 from ebetail.bench import BenchFailed
+from ebetail.corner import UI
 
-UI = 62.5e-12
 # The tail fit starts at h4. At h3 the CTLE's undershoot (peak codes 2 and 3) or the
 # fast part (peak code 0 at fast) still sits 0.2 to 0.9% of h0 off the fitted decay,
 # and from h4 on every peaking code stays within 0.1% of it at every corner. A start at

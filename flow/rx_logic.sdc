@@ -38,8 +38,8 @@ set lane_inputs [get_ports {d[*] e[*]}]
 set_input_delay -clock clk2 -max 300 $lane_inputs
 set_input_delay -clock clk2 -min 200 $lane_inputs
 
-# The host port arrives on clk500 with a fifth of its period left to the logic's
-# own margin taken by the host's flops and wires.
+# The host port changes 50 to 400 ps after clk500 rises: a fifth of the period goes
+# to the host's own flops and wires.
 set host_inputs [get_ports {host_sel host_write host_addr[*] host_wdata[*]}]
 set_input_delay -clock clk500 -max 400 $host_inputs
 set_input_delay -clock clk500 -min 50 $host_inputs
