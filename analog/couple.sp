@@ -6,8 +6,9 @@ Ccp inp farp {10p*cscale}
 Ccn inn farn {10p*cscale}
 
 * Far plates stay at vcm through the mute, so the capacitors keep tracking the
-* DC restore and release gives no step. 200k here and 200k after the switch
-* put the corner at 160 kHz.
+* DC restore and release after it has settled gives no step; while the light's
+* turn-on still settles, they follow it through this resistor alone. 200k here
+* and 200k after the switch put the corner at 160 kHz.
 Rholdp farp vcm {200k*rscale}
 Rholdn farn vcm {200k*rscale}
 

@@ -150,7 +150,7 @@ printed beside it.
      - 17, 1
      - 11, 2
      - 18, 3
-   * - CTLE-input differential at mute release
+   * - CTLE-input differential at mute release, DC restore settled (light on from the operating point)
      - 2 mV (finding 7)
      - 0.064 mV
      - 0.002 mV
@@ -165,6 +165,15 @@ printed beside it.
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
      - 6.02 dB, 25.06%, 439.8 ps
+
+The mute-release row comes from the block simulation of the front end that
+starts from an operating point with the light already on, so the DC restore
+and the coupling capacitors are settled. In a bring-up from dark at the
+default timing the coupling capacitors' far plates, held to vcm through their
+holding resistors alone while muted, are still following the light's turn-on
+at release, so the step is larger, and at slow it exceeds the 2 mV aim of
+design review finding 7 (pending ``release_from_dark``). No project bench
+runs that case.
 
 The lane's block simulations, training and transistor decks are all its own:
 no bench reads a deck that another bench ran. With the clocks stopped, the
@@ -683,7 +692,10 @@ Interfaces
      - photodiode pad; 20 µA bias reference into iref
    * - clk8p, clk8n
      - in
-     - 8 GHz sampling phases, even on clk8p rising, odd on clk8n rising
+     - 8 GHz sampling phases, even on clk8p rising, odd on clk8n rising. The
+       lane bench drives each from 100 Ω with rail-to-rail ramps of 25 ps
+       (15 ps from 20 to 80%) and, in its PRBS7 deck, 1 ps rms of random
+       jitter, one seeded draw an edge; clk8n is the complement of clk8p
    * - mute
      - in
      - high opens the coupling switches and shorts the CTLE inputs
@@ -1024,14 +1036,17 @@ receive logic page (Sign conventions).
    * - trim_e, trim_o, trim_x
      - 6
      - sign-magnitude
-     - 5.72 mV (4.74, 6.98) on the slicer's threshold, slicer trim LSB
-     - -31 to +31, reach of 164 mV (133, 205) at +31
+     - 5.72 mV (4.74, 6.98) on the slicer's threshold, slicer trim LSB at
+       0.45 V input common mode
+     - -31 to +31, reach of 164 mV (133, 205) at +31, at 0.45 V input common
+       mode
      - 0
    * - thr
      - 6
      - unsigned
      - one step of the error slicer's threshold (no step figure is stated)
-     - 0 to 63, threshold of 219 mV (177, 267) at code 63
+     - 0 to 63, threshold of 219 mV (177, 267) at code 63, at 0.45 V input
+       common mode
      - 0
    * - tap
      - 7
@@ -1064,6 +1079,12 @@ receive logic page (Sign conventions).
 A path code of magnitude 63 or a trim code of magnitude 31 after its search
 stops the sequencer in FAIL (causes 1 to 4), so a calibrated part uses at
 most ±62 and ±30.
+
+The trim and threshold figures are the slicer bench's, at 0.45 V input common
+mode. In the lane the slicers sit at the summer's output common mode (Blocks),
+where the trim step, its reach and the threshold range are smaller. The
+model's slicer tables and the offset bench track the slicers in the lane at
+its own common mode, so their figures already hold there.
 
 Bring-up sequence and timing
 ----------------------------
@@ -1140,6 +1161,12 @@ are those of the reset values of the timing registers, in clk500 cycles of
      - until restart or hold
      - 
      - 
+
+DC_WAIT's default covers the DC restore's settling with vcm from an ideal
+source (Blocks, Front end). In the lane, where vcm comes from the bias block,
+the DC restore settles more slowly and at slow is still settling when the
+default DC_WAIT of 4.0 µs ends; calibration runs muted and does not depend on
+it.
 
 The two extra cycles of each calibration state are the start pulse and the
 done flag. The window checks fall every 512 cycles from the start of ADAPT,
@@ -1316,7 +1343,7 @@ benches, whose blocks have not changed since.
      - 436, 78
      - 218, 83
      - 635, 77
-   * - DC restore settling to 1 mV, light 0 to 83.6 µA (µs)
+   * - DC restore settling to 1 mV, light 0 to 83.6 µA, vcm from an ideal source (µs)
      - 1.45
      - 3.33
      - 0.95
@@ -1324,6 +1351,16 @@ benches, whose blocks have not changed since.
      - 159, 101
      - 120, 79
      - 220, 120
+
+The settling row comes from the dc_restore block bench, which holds vcm with
+an ideal 0.45 V source through 100 Ω. In the lane, vcm comes from the bias
+block: when the light turns on, the far plate of the TIA side's coupling
+capacitor follows the TIA output and its holding resistor pulls vcm, and the
+other coupling capacitor carries that to rep_filt, the DC restore's reference.
+There the DC restore settles more slowly, and at slow it is still settling
+when the default DC_WAIT of 4.0 µs ends. Calibration runs muted, with the
+coupling switches open and the CTLE inputs shorted, so its codes do not
+depend on this; the step at mute release does (Lane).
 
 .. list-table:: Equaliser, gain stage and path offset
    :header-rows: 1
@@ -1428,11 +1465,11 @@ benches, whose blocks have not changed since.
      - 25.4, 29.8
      - 35.1, 41.2
      - 19.4, 23.0
-   * - Slicer trim LSB and reach at +31 (mV)
+   * - Slicer trim LSB and reach at +31, at 0.45 V input common mode (mV)
      - 5.72, 164
      - 4.74, 133
      - 6.98, 205
-   * - Slicer threshold at code 63 (mV)
+   * - Slicer threshold at code 63, at 0.45 V input common mode (mV)
      - 219
      - 177
      - 267
@@ -1444,6 +1481,11 @@ benches, whose blocks have not changed since.
      - 0.097
      - 0.090
      - 0.109
+
+The slicer bench drives the slicers at 0.45 V input common mode. In the lane
+they sit at the summer's output common mode (above), where the trim step, its
+reach and the threshold range are smaller. The model's slicer tables are
+tracked in the lane's wiring at its own common mode, so they are not affected.
 
 .. list-table:: Clocks and demultiplexers (clocking bench)
    :header-rows: 1
@@ -1872,7 +1914,7 @@ CI and gate nothing; a miss stands in signoff/pending.
      - 12.1
      - 14.7
      - 12.1
-   * - Slicer threshold at code 63 (mV), aim 150, and trim reach at +31 (mV)
+   * - Slicer threshold at code 63 (mV), aim 150, and trim reach at +31 (mV), at 0.45 V input common mode
      - 176, 129
      - 184, 138
      - 178, 133
@@ -1893,7 +1935,10 @@ to 597 and 594 Ω with R -15% (and 606 Ω at the fast corner), the path DAC's
 full scale falls to 176 and 181 mV where its drop reference (0.8 of a PMOS
 diode) sits lowest, and the gain stage gives 3.00 at ss with R and C -15%,
 where its self-biased tail runs at a lower gate voltage. Every block works at
-every crossing, and each miss stands in signoff/pending.
+every crossing, and each miss stands in signoff/pending. The slicer row is
+the slicer bench's, at 0.45 V input common mode, as in Blocks; at the
+summer's output common mode in the lane the threshold range and the trim
+reach are smaller.
 
 The tap bench ran at three of the crossings on this front end (``signoff
 sim signoff/ebetail.toml tap`` at the locked corner with ``--at``, by hand on

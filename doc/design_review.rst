@@ -117,7 +117,11 @@ First review
        ``break_before_make_release_ps``); model bench ``model.release_mv``,
        the CTLE-input differential after release in the block simulation of
        TIA to gain stage under the draw: 0.064, 0.002 and 0.126 mV at
-       typical, slow and fast (schematic, whole run of commit 4b0ced5).
+       typical, slow and fast (schematic, whole run of commit 4b0ced5),
+       with the DC restore settled (light on from the operating point).
+       Partly covered: in a bring-up from dark at the default timing the
+       step is larger and exceeds the 2 mV aim at slow, and no project
+       bench runs that case (pending ``release_from_dark``).
    * - 8
      - A lane transient that starts from a bit level puts the light 50 µA off
        its mean.

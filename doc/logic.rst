@@ -198,6 +198,15 @@ resets to 0). Times are in clk500 cycles of 2 ns and come from registers.
      -
      -
 
+The DC restore settling that DC_WAIT's default of 4.0 µs covers is the
+block bench's, with vcm from an ideal source (datasheet, Blocks). In the
+lane, where vcm comes from the bias block, the DC restore settles more
+slowly, and at slow it is still settling when the default DC_WAIT ends.
+Calibration runs muted, with the coupling switches open and the CTLE inputs
+shorted, so its codes do not depend on this. The step that the CTLE inputs
+take at mute release does: after a bring-up from dark at the default timing
+it is larger than with a settled DC restore (datasheet, Lane).
+
 ready means converged. ADAPT ends only when ADAPT_TIME has passed and every
 loop has held its code within its band, which is checked at the end of every
 512-cycle window (from the start of ADAPT) over the last two windows, 2.05 µs.
@@ -310,9 +319,11 @@ One more step of CAL_DWELL (0.16 µs with the defaults) then measures
 whichever of c and c + 1 the last bit step did not, and keeps the code whose
 ones minus zeros lies nearer zero. A tie keeps c, and so does c at the top of
 the range, where there is no c + 1. The slicers see a few mV of noise against
-a trim step of 4.7 to 7.0 mV over the corners (datasheet, slicer table), so the ones density is graded over the two
-codes and the one kept is the code whose threshold lies nearer the input,
-which bounds the residual by half a step. For example, with the input 1 mV
+a trim step of 4.7 to 7.0 mV over the corners at the slicer bench's 0.45 V
+input common mode, and a smaller one at the lane's (datasheet, slicer table),
+so the ones density is graded over the two codes and the one kept is the
+code whose threshold lies nearer the input, which bounds the residual by half
+a step. For example, with the input 1 mV
 above the threshold of c + 1 and 4 mV below that of c, c + 1 gives about 60%
 ones and c about 16% at 4 mV rms, and c + 1 is kept. Without noise both
 counts are full scale and c is kept. The code then goes to the pins in

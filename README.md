@@ -70,8 +70,15 @@ peak-to-peak deterministic jitter.
 | Noise-free eye over noise; noise factor to 0.08 UI; opening with 12 mV more offset, model | 30 (plan) | 20.6; 1.46; 0.300 UI | 19.3; 1.32; 0.125 UI | 20.2; 1.47; 0.349 UI |
 | Codes at ready: thr, tap, tau, peak |  | 20, 17, 2, 1 | 21, 11, 1, 2 | 25, 19, 4, 3 |
 | Model's best-eye tap code and least-h1 peaking code | within 2 codes of the logic's | 17, 1 | 11, 2 | 18, 3 |
-| CTLE-input differential at mute release | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
+| CTLE-input differential at mute release, DC restore settled (light on from the operating point) | 2 mV (finding 7) | 0.064 mV | 0.002 mV | 0.126 mV |
 | Channel loss at 8 GHz, tail share, tail time constant | 5.8 to 6.2 dB, 24 to 26%, 420 to 460 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps | 6.02 dB, 25.06%, 439.8 ps |
+
+The mute-release row is for a settled DC restore: its deck starts from an
+operating point with the light already on. In a bring-up from dark at the
+default timing the far plates of the coupling capacitors are still following
+the light's turn-on at release, so the step is larger, and at slow it exceeds
+the 2 mV aim of finding 7 (`release_from_dark` in pending). No project bench
+runs that case.
 
 The receive logic, rx_logic, goes through the kit's stock OpenROAD flow by
 `flow/run`, and its routed layout is timed with its extracted parasitics at
