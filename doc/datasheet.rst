@@ -1080,11 +1080,8 @@ A path code of magnitude 63 or a trim code of magnitude 31 after its search
 stops the sequencer in FAIL (causes 1 to 4), so a calibrated part uses at
 most ±62 and ±30.
 
-The trim and threshold figures are the slicer bench's, at 0.45 V input common
-mode. In the lane the slicers sit at the summer's output common mode (Blocks),
-where the trim step, its reach and the threshold range are smaller. The
-model's slicer tables and the offset bench track the slicers in the lane at
-its own common mode, so their figures already hold there.
+At the summer's output common mode in the lane the trim step, its reach and
+the threshold range are smaller than these figures at 0.45 V (Blocks).
 
 Bring-up sequence and timing
 ----------------------------
@@ -1112,7 +1109,8 @@ are those of the reset values of the timing registers, in clk500 cycles of
      - CONTROL[1]
    * - 1
      - DC_WAIT
-     - Mute, waits for the DC restore
+     - Mute, waits for the DC restore (its settling in the lane: Blocks,
+       Front end)
      - 2,000
      - 4.0
      - DC_WAIT
@@ -1161,12 +1159,6 @@ are those of the reset values of the timing registers, in clk500 cycles of
      - until restart or hold
      - 
      - 
-
-DC_WAIT's default covers the DC restore's settling with vcm from an ideal
-source (Blocks, Front end). In the lane, where vcm comes from the bias block,
-the DC restore settles more slowly and at slow is still settling when the
-default DC_WAIT of 4.0 µs ends; calibration runs muted and does not depend on
-it.
 
 The two extra cycles of each calibration state are the start pulse and the
 done flag. The window checks fall every 512 cycles from the start of ADAPT,
@@ -1484,8 +1476,9 @@ depend on this; the step at mute release does (Lane).
 
 The slicer bench drives the slicers at 0.45 V input common mode. In the lane
 they sit at the summer's output common mode (above), where the trim step, its
-reach and the threshold range are smaller. The model's slicer tables are
-tracked in the lane's wiring at its own common mode, so they are not affected.
+reach and the threshold range are smaller. The model's slicer tables and the
+offset bench track the slicers in the lane's wiring at its own common mode, so
+they are not affected.
 
 .. list-table:: Clocks and demultiplexers (clocking bench)
    :header-rows: 1

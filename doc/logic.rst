@@ -203,9 +203,8 @@ block bench's, with vcm from an ideal source (datasheet, Blocks). In the
 lane, where vcm comes from the bias block, the DC restore settles more
 slowly, and at slow it is still settling when the default DC_WAIT ends.
 Calibration runs muted, with the coupling switches open and the CTLE inputs
-shorted, so its codes do not depend on this. The step that the CTLE inputs
-take at mute release does: after a bring-up from dark at the default timing
-it is larger than with a settled DC restore (datasheet, Lane).
+shorted, so its codes do not depend on this; the step at mute release does
+(datasheet, Lane).
 
 ready means converged. ADAPT ends only when ADAPT_TIME has passed and every
 loop has held its code within its band, which is checked at the end of every
